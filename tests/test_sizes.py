@@ -1,0 +1,119 @@
+"""The sizes loader: every refusal names the file and the device; nothing is written on an error."""
+import re
+
+import pytest
+
+from thalamsize import netlist, sizes
+from thalamsize.sizes import SizesError
+
+from conftest import SIZES, SPEC
+
+
+def edit(tmp_path, device, key, value):
+    """A copy of the committed sizes file with one key of one device set to `value` (TOML text)."""
+    text = SIZES.read_text()
+    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
+    assert block, device
+    body = block.group(1)
+    if re.search(rf"^{key} = .*$", body, re.M):
+        new = re.sub(rf"^{key} = .*$", f"{key} = {value}", body, flags=re.M)
+    else:
+        new = body + f"\n{key} = {value}"
+    p = tmp_path / "sizes.toml"
+    p.write_text(text[:block.start(1)] + new + text[block.end(1):])
+    return p
+
+
+def test_committed_sizes_load():
+    dev = sizes.load(SIZES, required=netlist.COL_TILE_DEVICES)
+    assert set(netlist.COL_TILE_DEVICES) <= set(dev)
+    assert dev["MP4A"].nf == dev["MP4B"].nf == 10
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(SizesError, match=r"nope\.toml: no such sizes file"):
+        sizes.load(tmp_path / "nope.toml")
+
+
+def test_garbled_toml(tmp_path):
+    p = tmp_path / "bad.toml"
+    p.write_text("[device.MN3\nkind = nmos\n")
+    with pytest.raises(SizesError, match="bad.toml: not valid TOML"):
+        sizes.load(p)
+
+
+def test_garbled_value_names_file_and_device(tmp_path):
+    p = edit(tmp_path, "MN3", "l", '"eight"')
+    with pytest.raises(SizesError, match=r"sizes\.toml: device MN3: l = 'eight' is not a number"):
+        sizes.load(p)
+
+
+def test_non_integer_fingers(tmp_path):
+    p = edit(tmp_path, "MN3", "nf", "1.5")
+    with pytest.raises(SizesError, match="device MN3: nf = 1.5 is not a whole number"):
+        sizes.load(p)
+
+
+def test_unknown_and_missing_keys(tmp_path):
+    with pytest.raises(SizesError, match="device MN3: unknown key"):
+        sizes.load(edit(tmp_path, "MN3", "vt", "0.5"))
+    text = SIZES.read_text().replace("[device.MN3]\nkind = \"nmos\"\n", "[device.MN3]\nkind = \"nmos\"\nwf_missing = 1\n")
+    p = tmp_path / "m.toml"
+    p.write_text(text)
+    with pytest.raises(SizesError, match="device MN3"):
+        sizes.load(p)
+
+
+def test_unknown_kind(tmp_path):
+    with pytest.raises(SizesError, match="device MN3: kind = 'nokit_nmos'"):
+        sizes.load(edit(tmp_path, "MN3", "kind", '"nokit_nmos"'))
+
+
+@pytest.mark.parametrize("device,key,bad,good", [
+    ("MN6", "wf", 0.29, 0.30),     # kit minimum width
+    ("MN6", "l", 0.44, 0.45),      # nMOS minimum length
+    ("MP6", "l", 0.39, 0.40),      # pMOS minimum length
+    ("MN1", "wf", 0.87, 0.90),     # mirror width per finger (DR-6), on the 30 nm grid
+    ("MN1", "l", 1.32, 1.35),      # nMOS mirror length (DR-6)
+    ("MPD", "l", 1.17, 1.20),      # pMOS mirror length (DR-6)
+])
+def test_just_past_each_minimum(tmp_path, device, key, bad, good):
+    with pytest.raises(SizesError, match=rf"device {device}: .*{key} = {bad} um is below"):
+        sizes.load(edit(tmp_path, device, key, bad))
+    assert getattr(sizes.load(edit(tmp_path, device, key, good))[device], key) == good
+
+
+@pytest.mark.parametrize("device,key,bad", [
+    ("MN3", "l", 8.005),   # off the 10 nm grid
+    ("MN1", "wf", 1.51),   # a mirror off the 30 nm grid
+    ("MPD", "l", 3.01),
+])
+def test_off_grid(tmp_path, device, key, bad):
+    with pytest.raises(SizesError, match=rf"device {device}: .*{key} = {bad} um is off the"):
+        sizes.load(edit(tmp_path, device, key, bad))
+
+
+@pytest.mark.parametrize("nf", [9, 11])
+def test_link_has_ten_fingers(tmp_path, nf):
+    with pytest.raises(SizesError, match=f"device MP4A: the link is drawn as 10 equal fingers, not nf = {nf}"):
+        sizes.load(edit(tmp_path, "MP4A", "nf", nf))
+
+
+def test_diode_minimum(tmp_path):
+    with pytest.raises(SizesError, match="device DPH: w = 0.77 um is below"):
+        sizes.load(edit(tmp_path, "DPH", "w", 0.77))
+
+
+def test_required_device_missing(tmp_path):
+    text = re.sub(r"\[device\.MSEL\]\n(.*?)(?=\n\[|\Z)", "", SIZES.read_text(), flags=re.S)
+    p = tmp_path / "s.toml"
+    p.write_text(text)
+    with pytest.raises(SizesError, match="device\\(s\\) MSEL missing"):
+        sizes.load(p, required=netlist.COL_TILE_DEVICES)
+
+
+def test_bad_sizes_write_nothing(tmp_path):
+    out = tmp_path / "build"
+    with pytest.raises(SizesError):
+        netlist.render_all(edit(tmp_path, "MN1", "wf", 0.6), SPEC, out)
+    assert not out.exists()

@@ -1,0 +1,36 @@
+"""Command line: python -m thalamsize COMMAND (see --help)."""
+from __future__ import annotations
+
+import argparse
+import sys
+
+from . import netlist, sizes
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="thalamsize")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    n = sub.add_parser("netlist", help="render build/cells and build/benches from the sizes and the specification")
+    n.add_argument("--sizes", default="design/column.sizes.toml")
+    n.add_argument("--spec", default="spec/column.toml")
+    n.add_argument("--out", default="build")
+    lay = sub.add_parser("layout", help="place col_tile with laygo2 and write its JSON placement")
+    lay.add_argument("--sizes", default="design/column.sizes.toml")
+    lay.add_argument("--out", default="build/layout")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "netlist":
+            for p in netlist.render_all(args.sizes, args.spec, args.out):
+                print(f"wrote {p}")
+        elif args.cmd == "layout":
+            from .layout import generate
+            for p in generate.main(args.sizes, args.out):
+                print(f"wrote {p}")
+    except (sizes.SizesError, netlist.SpecError) as e:
+        print(f"thalamsize: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""Render the cell netlists and the benches from Jinja2 templates, and read a rendered subcircuit."""
+from __future__ import annotations
+
+import re
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from . import sizes as sizes_mod
+
+TEMPLATES = Path(__file__).parent / "templates"
+MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+CELLS = ("col_tile",)
+COL_TILE_DEVICES = ("MF1", "MA1", "MB1", "DPH", "MP5", "MN5", "MP6", "MN7", "MN6", "MN3", "MPD", "MP2",
+                    "MP3", "MN1", "MN2", "MP4A", "MP4B", "MSEL", "MPRK")
+
+
+class SpecError(ValueError):
+    pass
+
+
+def um(x: float) -> str:
+    """A length in um as SPICE text on the 10 nm grid, e.g. 0.45 -> '0.45u'."""
+    return f"{round(x * 100) / 100:g}u"
+
+
+def load_spec(path: str | Path) -> dict:
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"{path}: no such specification file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(f"{path}: not valid TOML: {e}") from None
+    cond = data.get("conditions")
+    if not isinstance(cond, dict):
+        raise SpecError(f"{path}: no [conditions] table")
+    for key in ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to",
+                "ibias_ph", "row_time_us", "slot_us"):
+        v = cond.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise SpecError(f"{path}: conditions.{key} = {v!r} is missing or not a number")
+    if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
+        raise SpecError(f"{path}: need 0 < iph_min < slope_from < slope_to < iph_max")
+    return data
+
+
+def environment() -> jinja2.Environment:
+    env = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             trim_blocks=False)
+    env.globals["um"] = um
+    env.globals["model"] = MODEL
+    return env
+
+
+def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path) -> list[Path]:
+    """Render build/cells/*.spice and build/benches/*.sp; return the files written.
+
+    Everything is rendered in memory first, so a bad input writes nothing."""
+    dev = sizes_mod.load(sizes_path, required=COL_TILE_DEVICES)
+    spec = load_spec(spec_path)
+    env = environment()
+    ctx = {"dev": dev, "spec": spec, "cond": spec["conditions"]}
+    out = Path(out)
+    rendered: dict[Path, str] = {}
+    for cell in CELLS:
+        rendered[out / "cells" / f"{cell}.spice"] = env.get_template(f"{cell}.spice.j2").render(**ctx)
+    for t in sorted((TEMPLATES / "benches").glob("*.sp.j2")):
+        rendered[out / "benches" / t.name[:-3]] = env.get_template(f"benches/{t.name}").render(**ctx)
+    for p, text in rendered.items():
+        p.parent.mkdir(parents=True, exist_ok=True)
+        p.write_text(text)
+    return list(rendered)
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
+
+
+def read_subckt(path: str | Path, name: str) -> tuple[list[str], dict[str, list[str]]]:
+    """Ports and instances (name -> node list, model last) of one subcircuit in a SPICE file."""
+    lines = Path(path).read_text().splitlines()
+    ports: list[str] | None = None
+    inst: dict[str, list[str]] = {}
+    for line in lines:
+        s = line.strip()
+        if not s or s.startswith("*"):
+            continue
+        m = _SUBCKT.match(s)
+        if m and m.group(1) == name:
+            ports = m.group(2).split()
+            continue
+        if ports is None:
+            continue
+        if s.lower().startswith(".ends"):
+            return ports, inst
+        words = [w for w in s.split() if "=" not in w]
+        inst[words[0]] = words[1:]
+    raise ValueError(f"{path}: subcircuit {name} not found or not closed by .ends")

@@ -1,0 +1,130 @@
+"""Load and check design/column.sizes.toml.
+
+Every error names the file and the device. Nothing is written by this module.
+"""
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+# Kit minimums (SG13_dev PCells nmosHV / pmosHV: Wmin 0.30 um; Lmin 0.45 um nMOS, 0.40 um pMOS;
+# dpantenna 0.78 um square minimum as drawn by its PCell) and the project's layout grid.
+MIN_WF = {"nmos": 0.30, "pmos": 0.30}
+MIN_L = {"nmos": 0.45, "pmos": 0.40}
+MIN_DIODE = 0.78
+GRID = 0.01
+# Mirror devices (DR-6): W per finger >= 0.9 um, L >= 1.35 um (nMOS) / 1.20 um (pMOS), 30 nm grid,
+# so that W/3 and L/3 stay legal and on the grid.
+MIRRORS = ("MPD", "MP2", "MP3", "MN1", "MN2")
+MIRROR_GRID = 0.03
+MIRROR_MIN_WF = 0.9
+MIRROR_MIN_L = {"nmos": 1.35, "pmos": 1.20}
+LINK = ("MP4A", "MP4B")
+LINK_FINGERS = 10
+KINDS = ("nmos", "pmos", "dpantenna")
+
+
+class SizesError(ValueError):
+    """A sizes file that cannot be used; the message names the file and the device."""
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str
+    wf: float = 0.0
+    l: float = 0.0
+    nf: int = 1
+    w: float = 0.0  # diodes only
+
+    @property
+    def w_total(self) -> float:
+        return self.wf * self.nf
+
+
+def _on_grid(x: float, grid: float) -> bool:
+    n = round(x / grid)
+    return math.isclose(n * grid, x, rel_tol=0, abs_tol=1e-9)
+
+
+def _num(path, name, key, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizesError(f"{path}: device {name}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def check_device(path, d: Device) -> None:
+    """Raise SizesError when a device breaks a kit minimum, the grid or a DR-6 bound."""
+    p = f"{path}: device {d.name}"
+    if d.kind == "dpantenna":
+        for key, v in (("w", d.w), ("l", d.l)):
+            if v < MIN_DIODE - 1e-9:
+                raise SizesError(f"{p}: {key} = {v} um is below the kit's minimum {MIN_DIODE} um")
+            if not _on_grid(v, GRID):
+                raise SizesError(f"{p}: {key} = {v} um is off the {GRID} um grid")
+        return
+    if d.wf < MIN_WF[d.kind] - 1e-9:
+        raise SizesError(f"{p}: wf = {d.wf} um is below the kit's minimum {MIN_WF[d.kind]} um")
+    if d.l < MIN_L[d.kind] - 1e-9:
+        raise SizesError(f"{p}: l = {d.l} um is below the kit's minimum {MIN_L[d.kind]} um")
+    if d.nf < 1:
+        raise SizesError(f"{p}: nf = {d.nf} must be at least 1")
+    for key, v in (("wf", d.wf), ("l", d.l)):
+        if not _on_grid(v, GRID):
+            raise SizesError(f"{p}: {key} = {v} um is off the {GRID} um grid")
+    if d.name in MIRRORS:
+        if d.wf < MIRROR_MIN_WF - 1e-9:
+            raise SizesError(f"{p}: mirror wf = {d.wf} um is below {MIRROR_MIN_WF} um (DR-6)")
+        if d.l < MIRROR_MIN_L[d.kind] - 1e-9:
+            raise SizesError(f"{p}: mirror l = {d.l} um is below {MIRROR_MIN_L[d.kind]} um (DR-6)")
+        for key, v in (("wf", d.wf), ("l", d.l)):
+            if not _on_grid(v, MIRROR_GRID):
+                raise SizesError(f"{p}: mirror {key} = {v} um is off the {MIRROR_GRID} um grid (DR-6)")
+    if d.name in LINK and d.nf != LINK_FINGERS:
+        raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
+
+
+def load(path: str | Path, required: tuple[str, ...] = ()) -> dict[str, Device]:
+    """Read a sizes file; every device is checked, and every name in `required` must be present."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no such sizes file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise SizesError(f"{path}: not valid TOML: {e}") from None
+    table = data.get("device")
+    if not isinstance(table, dict) or not table:
+        raise SizesError(f"{path}: no [device.NAME] tables")
+    out: dict[str, Device] = {}
+    for name, row in table.items():
+        if not isinstance(row, dict):
+            raise SizesError(f"{path}: device {name}: not a table")
+        kind = row.get("kind")
+        if kind not in KINDS:
+            raise SizesError(f"{path}: device {name}: kind = {kind!r} is not one of {', '.join(KINDS)}")
+        if kind == "dpantenna":
+            allowed = {"kind", "w", "l"}
+        else:
+            allowed = {"kind", "wf", "l", "nf"}
+        extra = set(row) - allowed
+        missing = allowed - set(row)
+        if extra:
+            raise SizesError(f"{path}: device {name}: unknown key(s) {', '.join(sorted(extra))}")
+        if missing:
+            raise SizesError(f"{path}: device {name}: missing key(s) {', '.join(sorted(missing))}")
+        if kind == "dpantenna":
+            d = Device(name, kind, w=_num(path, name, "w", row["w"]), l=_num(path, name, "l", row["l"]))
+        else:
+            nf = row["nf"]
+            if isinstance(nf, bool) or not isinstance(nf, int):
+                raise SizesError(f"{path}: device {name}: nf = {nf!r} is not a whole number")
+            d = Device(name, kind, wf=_num(path, name, "wf", row["wf"]), l=_num(path, name, "l", row["l"]), nf=nf)
+        check_device(path, d)
+        out[name] = d
+    absent = [n for n in required if n not in out]
+    if absent:
+        raise SizesError(f"{path}: device(s) {', '.join(absent)} missing")
+    return out

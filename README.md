@@ -1,0 +1,39 @@
+# thalamsize
+
+A Python 3.11 tool that turns a specification table into sizes for IHP SG13G2 3.3 V devices
+(sg13_hv_nmos, sg13_hv_pmos), checks them in ngspice 45, hands a placement to laygo2, draws the layout
+with the kit's SG13_dev PCells in KLayout, and signs the block off. Its first block is the retina
+edge-detection column of "A Low Power Analog CMOS Vision Chip for Edge Detection Using Electronic
+Switches" (logarithmic photocircuit, electronic switch, horizontal pMOS link, current mirrors into
+an I/V converter).
+
+## The two commands
+
+    make          # creates .venv, renders netlists and benches, draws the layout, runs signoff
+    make test     # pytest, everything built from source, `signoff run signoff/column.toml` whole
+
+Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
+`make build` (netlists and layout from the committed sizes, never the solver), `make signoff`,
+`make pending` (prints signoff/pending).
+
+## Tools the project needs
+
+On the machine's PATH: `python3.11`, `ngspice` (45), `klayout`, `magic`, `netgen`, `openvaf`,
+`xschem`, and `signoff`, the sign-off command; the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
+(PDK_ROOT defaults to /opt/pdk). `.ci/run` checks each and fails with the name of a missing one.
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, signoff/pending, which `make test` prints: rows of
+the specification not met yet (with the measured figure), parts not built yet (todo: rows) and
+listed misses of the project's own tests (miss: rows).
+
+## Layout of the repository
+
+    spec/column.toml            operating conditions the tool sizes and benches to (default input)
+    design/column.sizes.toml    the sized design point (sized by hand until the solver step)
+    thalamsize/                 sizes loader, netlist rendering (Jinja2 templates), layout (laygo2, KLayout)
+    signoff/                    column.toml, column.limits.toml (locked copy), pending
+    tests/                      unit tests; cases/ (inputs written here); fixtures/ (from elsewhere)
+    docs/                       design notes, the review table
+
+signoff/column.limits.toml is an unchanged copy of the locked specification and is never edited.
