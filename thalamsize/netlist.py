@@ -1,6 +1,7 @@
 """Render the cell netlists and the benches from Jinja2 templates, and read a rendered subcircuit."""
 from __future__ import annotations
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -37,13 +38,54 @@ def load_spec(path: str | Path) -> dict:
     if not isinstance(cond, dict):
         raise SpecError(f"{path}: no [conditions] table")
     for key in ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to",
-                "ibias_ph", "row_time_us", "slot_us"):
+                "ibias_ph", "ton_iph", "row_time_us", "slot_us"):
         v = cond.get(key)
         if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise SpecError(f"{path}: conditions.{key} = {v!r} is missing or not a number")
     if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
         raise SpecError(f"{path}: need 0 < iph_min < slope_from < slope_to < iph_max")
+    if not cond["iph_min"] <= cond["ton_iph"] <= cond["iph_max"]:
+        raise SpecError(f"{path}: need iph_min <= ton_iph <= iph_max")
+    ppd = cond["iph_points_per_decade"]
+    if not isinstance(ppd, int) or ppd < 1:
+        raise SpecError(f"{path}: conditions.iph_points_per_decade = {ppd!r} is not a whole number of at least 1")
+    for key in ("slope_from", "slope_to", "iph_max"):
+        decades = math.log10(cond[key] / cond["iph_min"])
+        if abs(decades - round(decades)) > 1e-6:
+            raise SpecError(f"{path}: conditions.{key} = {cond[key]!r} is not a whole number of decades above iph_min")
     return data
+
+
+_PREFIX = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
+
+
+def current_name(amps: float) -> str:
+    """A decade current as a figure's name part: 1e-13 -> '100fa', 1e-12 -> '1pa', 1e-6 -> '1ua'."""
+    e = math.floor(math.log10(amps) + 1e-9)
+    group = 3 * math.floor(e / 3)
+    if group not in _PREFIX or abs(amps / 10.0 ** e - 1) > 1e-6:
+        raise SpecError(f"{amps!r} A is not a decade current between 1 fA and 1 A")
+    return f"{10 ** (e - group)}{_PREFIX[group]}a"
+
+
+def iph_sweep(cond: dict) -> dict:
+    """The I_PH sweep of the photo and switch benches, as sweep indices k (I_PH = iph_min * 10^(k/ppd)).
+
+    points: how many; ppd: points a decade; first / last: the indices of slope_from and slope_to;
+    decades: (index, name part) of each whole decade from iph_min to iph_max."""
+    ppd = cond["iph_points_per_decade"]
+
+    def index(x: float) -> int:
+        return round(ppd * math.log10(x / cond["iph_min"]))
+
+    last = index(cond["iph_max"])
+    return {
+        "points": last + 1,
+        "ppd": ppd,
+        "first": index(cond["slope_from"]),
+        "last": index(cond["slope_to"]),
+        "decades": [(k, current_name(cond["iph_min"] * 10 ** (k // ppd))) for k in range(0, last + 1, ppd)],
+    }
 
 
 def environment() -> jinja2.Environment:
@@ -62,7 +104,7 @@ def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path) -
     dev = sizes_mod.load(sizes_path, required=COL_TILE_DEVICES)
     spec = load_spec(spec_path)
     env = environment()
-    ctx = {"dev": dev, "spec": spec, "cond": spec["conditions"]}
+    ctx = {"dev": dev, "spec": spec, "cond": spec["conditions"], "sweep": iph_sweep(spec["conditions"])}
     out = Path(out)
     rendered: dict[Path, str] = {}
     for cell in CELLS:

@@ -1,0 +1,137 @@
+switch: col_tile electronic switch and column supply current over the I_PH sweep (thalamsize)
+{%- set ton = {'iph': cond.ton_iph, 'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'step_ns': 100} %}
+* Rendered by `thalamsize netlist` from thalamsize/templates/benches/switch.sp.j2, the sizes file and
+* the [conditions] of the specification table; do not edit the rendered copy. signoff supplies the
+* models, the temperature, the options (gmin = 1e-15, DR-10) and the cell; {vdd} is the corner's supply.
+*
+* Sense: V_C rises with I_PH (feedback photoreceptor; the opposite of equation (1) of "A Low Power Analog CMOS Vision Chip for Edge Detection Using Electronic Switches",
+* Section II), so the highest V_C, and MN3's largest current, is expected at the bright end. The
+* bench does not assume it: idd_on is read at the sweep point where V_C is highest.
+*
+* I_PH: {{ cond.iph_min }} A to {{ cond.iph_max }} A, {{ sweep.ppd }} points a decade ({{ sweep.points }} points), drawn from PD to ground by the
+* bench's current source; at each point one operating point with the switch on (VTRNS = 0) and one
+* with it off (VTRNS = vdd). The output is held at VREF: the tile is selected (SEL = vdd, SELB = 0)
+* and the bench's source Vbus holds BUS at VREF, as the I/V converter's virtual ground does; VREF
+* is a source of its own. XR is tied to XL (array-end style) and VGATE = 0 (link on).
+*
+* Prints:
+*   idd_on_ua        current into the VDD pin, switch on, at the sweep point of the highest V_C, uA
+*   idd_off_na       current into the VDD pin plus |I(VREF)| plus |I(BUS)|, switch off, largest over
+*                    the sweep, nA
+*   gate_pass_err_mv largest |V_GMN3 - V_C| with the switch on over the sweep, mV
+*   t_on_us          one VTRNS off-to-on transient at I_PH = {{ ton.iph }} A: time from the start of the VTRNS
+*                    fall ({{ ton.fall_ns }} ns long, at {{ ton.edge_us }} us) until V_GMN3 stays within {{ ton.band_mv }} mV (the gate_pass_err
+*                    limit) of its final value, the switch-on operating point at that I_PH, us.
+*                    Why this I_PH: when the switch closes, MN3's gate takes its charge from the V_C
+*                    node and V_C dips; the photoreceptor's loop restores it. At mid light the loop is
+*                    underdamped (MF1's transconductance over the PD capacitance comes near the output
+*                    node's own pole) and V_C rings, and the last ring beyond the band sets t_on. A scan
+*                    of ton_iph over the sweep at all 11 corners (the design notes, section "Hand
+*                    sizing") found the slowest settling at 30-50 pA; {{ ton.iph }} A is within 10 % of the
+*                    slowest at every corner. The paper's darkest level (1 pA, Section III) settles 2-3 times faster.
+*                    Run {{ ton.stop_us }} us past the edge, three times the t_on limit, with a largest step of
+*                    {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}); no figure when V_GMN3 is still
+*                    outside the band at the end.
+
+Vdd vdd 0 {vdd}
+Vddph vddph 0 {vdd}
+
+* Photoreceptor bias. The diode-connected pMOS (MB1's size) and its ideal {{ cond.ibias_ph }} A sink stand in for
+* the array's bias cell, which is not built yet; the ideal source is the bench's only, never the cell's.
+Vddb vddb 0 {vdd}
+XMBB vbp vbp vddb vddb sg13_hv_pmos w={{ um(dev.MB1.wf * dev.MB1.nf) }} l={{ um(dev.MB1.l) }} ng={{ dev.MB1.nf }} m=1
+Ibias vbp 0 {{ cond.ibias_ph }}
+
+* Photodiode current (bench source, PD to ground).
+Iph pd 0 {{ cond.iph_min }}
+
+* VTRNS: the operating points set its dc value; the transient starts off (vdd) and falls at {{ ton.edge_us }} us.
+Vtrns vtrns 0 dc 0 pwl(0 {vdd} {{ ton.edge_us }}u {vdd} {{ ton.edge_us + ton.fall_ns / 1000 }}u 0)
+Vgate vgate 0 0
+Vsel sel 0 {vdd}
+Vselb selb 0 0
+Vref vref 0 {{ cond.vref }}
+Vbus bus 0 {{ cond.vref }}
+
+xdut vdd vddph 0 pd vbp vtrns vgate xs xs sel selb bus vref col_tile
+
+.control
+* Every scalar is made here, in the constant plot, so that destroying an operating point's plot keeps it.
+let npts = {{ sweep.points }}
+let vsup = 0
+let ival = 0
+let vfin = 0
+let ton = -1
+let vcon = vector(npts)
+let vgon = vector(npts)
+let iddon = vector(npts)
+let iddoff = vector(npts)
+op
+let vsup = v(vdd)
+destroy
+let k = 0
+while k < npts
+  let ival = {{ cond.iph_min }} * 10^(k/{{ sweep.ppd }})
+  alter iph dc = $&ival
+  alter vtrns dc = 0
+  op
+  let vcon[k] = v(xdut.vc)
+  let vgon[k] = v(xdut.vgmn3)
+  let iddon[k] = -i(vdd)
+  destroy
+  alter vtrns dc = $&vsup
+  op
+  let iddoff[k] = -i(vdd) + abs(i(vref)) + abs(i(vbus))
+  destroy
+  let k = k + 1
+end
+
+* idd_on at the sweep point of the highest V_C (the first such point, should two be equal).
+let kmax = 0
+let k = 1
+while k < npts
+  if vcon[k] > vcon[kmax]
+    let kmax = k
+  end
+  let k = k + 1
+end
+let iddonmax = 1e6*iddon[kmax]
+let iddoffmax = 1e9*vecmax(iddoff)
+let gperr = 1000*vecmax(abs(vgon - vcon))
+
+* Switch-on transient at I_PH = {{ ton.iph }} A; the final value is the switch-on operating point there.
+alter iph dc = {{ ton.iph }}
+alter vtrns dc = 0
+op
+let vfin = v(xdut.vgmn3)
+destroy
+tran {{ ton.step_ns / 5 }}n {{ ton.edge_us + ton.stop_us }}u 0 {{ ton.step_ns }}n
+let vgt = v(xdut.vgmn3)
+let err = abs(vgt - vfin)
+let nt = length(time)
+let ix = vector(nt)
+* Only points from the edge on count; klast is the last of them outside the band (0: none is).
+let outside = (err gt {{ ton.band_mv / 1000 }}) * (time ge {{ ton.edge_us }}e-6)
+let klast = vecmax(outside * ix)
+if klast = 0
+  let ton = 0
+end
+if klast > 0
+  if klast < nt - 1
+    let ka = klast
+    let kb = klast + 1
+    let tcross = time[ka] + (time[kb] - time[ka]) * (err[ka] - {{ ton.band_mv / 1000 }}) / (err[ka] - err[kb])
+    let ton = 1e6*(tcross - {{ ton.edge_us }}e-6)
+  end
+end
+
+echo "idd_on_ua = $&iddonmax"
+echo "idd_off_na = $&iddoffmax"
+echo "gate_pass_err_mv = $&gperr"
+if ton >= 0
+  echo "t_on_us = $&ton"
+else
+  echo "switch bench: V_GMN3 not within {{ ton.band_mv }} mV of its final value by the end of the transient, no t_on"
+end
+.endc
+.end

@@ -1,0 +1,221 @@
+# col_tile design notes
+
+## Hand sizing
+
+The sizes in design/column.sizes.toml are chosen by the hand sums below until the solver step
+writes that file. Every figure here is from the schematic (build/cells/col_tile.spice); nothing has
+been extracted yet. Runs named here:
+
+| run | command (from the project's root) | what | date |
+|---|---|---|---|
+| P1 | `python -m thalamsize netlist && signoff sim signoff/column.toml photo --schematic -j 4` | photo bench, all 11 corners | 2026-12-21 |
+| S1 | `python -m thalamsize netlist && signoff sim signoff/column.toml switch --schematic -j 4` | switch bench, all 11 corners | 2026-12-21 |
+| P0 | as P1, rendered with `--sizes` a copy of the sizes file with MF1 at nf = 1 (W/L = 2/1) | photo bench before the MF1 change | 2026-12-21 |
+| T1 | for each level L: `ton_iph = L` in a copy of spec/column.toml, `python -m thalamsize netlist`, then as S1 | t_on against the transient's I_PH | 2026-12-21 |
+| Q1 | tests/cases/mos_square_law.sp with process, temp and vdd filled in for each corner, `ngspice -b` in a folder with the kit's .spiceinit (PDK=ihp-sg13g2, gmin 1e-15), straight line through sqrt(I_D) | square-law constants at each corner | 2026-12-21 |
+
+Tools: ngspice 45, signoff 1.6c, the kit's HV MOS corner library (cornerMOShv.lib), gmin 1e-15 S
+from signoff's [spice] options (DR-10 of "Design review of the plan"). P0, P1, S1 and T1 ran in a
+scratch copy of the source tree so that nothing else rewrote build/ during the runs.
+
+### Constants
+
+From the kit's PSP model card of sg13_hv_nmos (typical): t_ox = 7.43 nm, so C_ox = 4.65 fF/um^2;
+N_sub = 1.86e23 m^-3, so gamma = sqrt(2 q eps_si N_sub) / C_ox = 0.534 V^0.5 and
+2 phi_F = 0.866 V at 27 C (n_i = 1e16 m^-3). The square law I_D = KP/2 (W/L) (V_GS - V_T)^2 was fitted
+to ngspice (run Q1; nMOS 0.5/8 um at V_DS = 2 V over V_GS 1.1-1.6 V; pMOS 3/3 um at |V_DS| = 2 V over
+|V_GS| 1.2-1.8 V). thalamsize/handcalc.py holds the tt 27 C values and a test re-fits them.
+
+| corner | V_Tn (V) | KP_n (uA/V^2) | abs(V_Tp) (V) | KP_p (uA/V^2) |
+|---|---|---|---|---|
+| tt | 0.624 | 96.1 | 0.634 | 27.2 |
+| tt_cold | 0.704 | 130.9 | 0.702 | 35.6 |
+| tt_hot | 0.549 | 73.8 | 0.563 | 21.8 |
+| ss_cold | 0.739 | 119.8 | 0.756 | 34.2 |
+| ss_hot | 0.586 | 68.7 | 0.612 | 20.8 |
+| ff_cold | 0.667 | 143.5 | 0.647 | 36.9 |
+| ff_hot | 0.511 | 79.6 | 0.512 | 22.7 |
+| sf_cold | 0.722 | 125.3 | 0.674 | 36.2 |
+| sf_hot | 0.568 | 71.2 | 0.538 | 22.2 |
+| fs_cold | 0.685 | 137.1 | 0.729 | 34.9 |
+| fs_hot | 0.530 | 76.6 | 0.588 | 21.3 |
+
+### Photoreceptor: MF1, MA1, MB1, bias, D_PH
+
+Sense. V_C rises with I_PH: the opposite of equation (1) of "A Low Power Analog CMOS Vision Chip
+for Edge Detection Using Electronic Switches" (Section II). MA1 (gate PD, source VSS) carries the bias
+current, so the loop holds V_PD at MA1's V_GS at I_bias; MF1 (gate V_C, source PD) carries I_PH, so
+V_C = V_PD + V_GS,MF1(I_PH) and, in weak inversion, dV_C/dlog10(I_PH) = +n kT/q ln(10), with n taken
+at MF1's V_SB = V_PD.
+
+- MA1, 1/2 um. V_PD by the EKV interpolation at I_bias = 50 nA: I_spec = 2 n^2 KP (W/L) U_T^2 =
+  106 nA (n = 1.287 at V_SB = 0), IC = 0.47, V_PD = 0.623 V. L = 2 um for the stage's gain, so that
+  PD barely moves while V_C moves 0.3 V over the judged four decades (the simulated slope's agreement
+  with n kT/q ln(10), within 4 % at 27 C, bears it out).
+- Slope by hand: n = 1 + gamma / (2 sqrt(2 phi_F + V_PD)) = 1.219, so n kT/q ln(10) = +72.6 mV/decade
+  at 27 C; with n held, 56.4 mV/decade at -40 C and 86.6 mV/decade at 85 C. Limits: 50 to 110. The
+  window's ratio (2.2) is wider than the temperature ratio (358 K / 233 K = 1.54), so the slope fits
+  at both ends; the margin at -40 C is the tighter one and no size moves it much (dn/dV_SB =
+  -0.07 per volt). Simulated (P1): 56.5 to 58.1 at -40 C, 74.1 to 75.3 at 27 C, 90.0 to 91.5 at 85 C:
+  the hand sum reads 0-3 % low at -40 C, 2-4 % low at 27 C and 4-5 % low at 85 C (the depletion
+  charge is taken at 2 phi_F, and n is held at its 27 C value).
+- MF1, 4/1 um as 2 fingers of 2 um (was 2/1 um, one finger). The judged decades reach 100 nA, where
+  MF1 must still be in weak inversion or the top decade's slope grows: I_spec = 2 n^2 KP (W/L) U_T^2
+  at n = 1.219 is 0.19 uA a square, so IC(100 nA) = 0.26 at W/L = 2 and 0.13 at W/L = 4. Run P0
+  (W/L = 2) gave a top decade 3.6 % steeper than the others at tt and vc_slope_max 93.4 mV/decade
+  (ss_hot); at W/L = 4 (P1) it is 1.6 % steeper and vc_slope_max is 91.5 (ss_hot): 17 % under the
+  110 limit. The 10-100 pA decade now sets the maximum at 85 C.
+- MB1, 0.5/4 um (W/L = 1/8): a long pMOS load for output resistance; the benches bias it from a
+  diode-connected pMOS of the same size (a stand-in for the array's bias cell, bench only). V_SG at
+  50 nA is about 0.81 V by the square law (overdrive 0.17 V); at the highest V_C (1.56 V, ss_cold,
+  2.97 V) MB1 still has 1.4 V across it.
+- I_bias = 50 nA (spec/column.toml ibias_ph, unchanged). It sets the pull-up that restores V_C
+  after the switch closes (the t_on sum below); t_on holds with a tenfold margin, and idd_ph
+  (printed, not a row) is I_bias plus I_PH, 1.05 uA at 1 uA of light.
+- D_PH, dpantenna 3 x 3 um (unchanged): the photodiode's capacitance stand-in; its leakage is
+  femtoamperes (the architecture's device fact F3).
+
+### MN3 and the column supply: idd_on
+
+idd_on = (1 + 2 copies) x I_MN3 at the highest V_C, the mirrors being 1:1; the inverter draws no
+static current and the select switch carries only the output current, which the mirrors count.
+V_C is highest at 1 uA (the sense) and at the corner with the highest nMOS V_T: V_C is about two
+nMOS gate voltages (MA1's plus MF1's), so MN3's overdrive V_C - V_T is about V_T plus two small
+terms, largest at ss and sf, cold.
+
+- MN3, 0.5/8 um. Square law at the simulated highest V_C (P1) with each corner's constants (Q1),
+  against the simulated idd_on (S1):
+
+| corner | V_C,max (V) | I_MN3 by hand (uA) | 3 I_MN3 by hand (uA) | idd_on simulated (uA) | hand - sim | V_SG of MPD by hand (V) | V_DS of MN3 (V) | MN3 overdrive (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.342 | 1.547 | 4.64 | 4.65 | -0.2 % | 0.97 | 2.33 | 0.72 |
+| tt_cold | 1.454 | 2.300 | 6.90 | 6.91 | -0.2 % | 1.06 | 2.24 | 0.75 |
+| tt_hot | 1.224 | 1.052 | 3.16 | 3.16 | -0.3 % | 0.87 | 2.43 | 0.68 |
+| ss_cold | 1.562 | 2.539 | 7.62 | 7.66 | -0.6 % | 1.14 | 1.83 | 0.82 |
+| ss_hot | 1.331 | 1.193 | 3.58 | 3.58 | +0.1 % | 0.95 | 2.02 | 0.75 |
+| ff_cold | 1.341 | 2.038 | 6.12 | 6.12 | -0.1 % | 0.98 | 2.65 | 0.67 |
+| ff_hot | 1.113 | 0.902 | 2.71 | 2.74 | -1.3 % | 0.79 | 2.84 | 0.60 |
+| sf_cold | 1.507 | 2.412 | 7.24 | 7.28 | -0.6 % | 1.04 | 2.26 | 0.78 |
+| sf_hot | 1.277 | 1.117 | 3.35 | 3.36 | -0.4 % | 0.86 | 2.44 | 0.71 |
+| fs_cold | 1.399 | 2.182 | 6.55 | 6.53 | +0.2 % | 1.08 | 2.22 | 0.71 |
+| fs_hot | 1.170 | 0.980 | 2.94 | 2.96 | -0.6 % | 0.89 | 2.41 | 0.64 |
+
+  The worst corner, ss_cold, draws 7.7 uA against 20 uA: a margin of 2.6. MN3 stays saturated
+  everywhere (V_DS = VDD - V_SG,MPD exceeds the overdrive by at least 1 V).
+- A wholly hand chain (V_C,max = V_PD + V_GS,MF1(1 uA) by EKV, then the square law) gives 1.45 V and
+  6.1 uA at tt against 1.34 V and 4.65 uA simulated: the hand V_C is 8 % high, so that estimate is on
+  the safe side.
+- L = 8 um leaves room for the planted fault mn3_short_l: by the square law (current as 1/L, not
+  run), idd_on passes 20 uA at ss_cold below L = 3.06 um and at every corner below L = 1.1 um, both
+  legal (the kit's minimum is 0.45 um). The area is 4 um^2; sigma(V_T) = 7 mV um / sqrt(4 um^2) =
+  3.5 mV (the architecture's device fact F4).
+
+### Mirrors: MPD, MP2, MP3, MN1, MN2 (unchanged: 3/3 um as 2 fingers of 1.5 um)
+
+DR-6 bounds hold (W per finger 1.5 >= 0.9 um, L 3 um >= 1.35 / 1.20 um, on the 30 nm grid). Headroom
+at the largest current (2.54 uA, ss_cold): V_SG,MPD = 0.756 + sqrt(2 x 2.54 uA / 34.2 uA/V^2) =
+1.14 V; MP3's V_SD at OUT = VREF (1 V) is 1.97 V and MN2's V_DS is 1 V, against overdrives of 0.39 V
+and 0.21 V. Pelgrom (F4): a pair's sigma(Delta V_T) is sqrt(2) x 7 / 3 = 3.3 mV (nMOS) and
+sqrt(2) x 4.5 / 3 = 2.1 mV (pMOS); at the overdrives above, about 3 % and 1 % of the current. The
+mirrors' size against the Monte Carlo rows is for the array step.
+
+### Link: MP4A, MP4B (unchanged: 10 fingers of 0.5/2 um each)
+
+MP4's V_SG is V_XS = V_GS of MN1 at I_MN3 (its well sits at XM, so no body effect). At the dark
+background (1 pA, tt) V_C = 0.878 V (P1) gives I_MN3 = 0.19 uA by the square law and
+V_XS = 0.624 + sqrt(2 x 0.19 / 96.1) = 0.69 V: only 0.05 V above abs(V_Tp), so the link works in
+moderate inversion at the dark level, and a square-law conductance is not valid there. This is an
+open point for the edge bench (array step): lowering MN1's W/L raises V_XS and the link's drive.
+
+### Switch: MP5, MN5, MP6, MN7, MN6; select MSEL, park MPRK (unchanged)
+
+- gate_pass_err. At the hardest point (V_C = 1.56 V, ss_cold, VDD = 2.97 V) MN5's V_GS is 1.41 V
+  against V_T(V_SB = 1.56 V) = 0.739 + gamma (sqrt(0.866 + 1.56) - sqrt(0.866)) = 1.07 V, so MN5
+  alone conducts about KP (W/L) V_ov = 120 uA/V^2 x 2.2 x 0.33 V = 90 uS, with MP5 in parallel. The
+  only DC current through the gate is MN6's off leakage and MN3's gate leakage, picoamperes, so the
+  error is microvolts. Simulated (S1): at most 1.5e-5 mV (ff_hot) against 5 mV.
+- idd_off. MN6 holds MN3's gate at 0 V: MN3's subthreshold current is I_spec exp(-V_T / (n U_T)),
+  I_spec = 2 n^2 KP (W/L) U_T^2 = 1.7e-8 A times exp(-0.511 / (1.35 x 0.0309)), 8e-14 A even at
+  ff_hot (n = 1.35 at V_SB = 0). What remains is the off
+  leakage of the short devices and the mirrors, picoamperes each. Simulated (S1): at most 0.11 nA
+  (ff_hot) against 50 nA.
+- MP6/MN7 (1/0.45 and 0.5/0.45 um) drive only MN5's gate; MN6 (0.5/0.45 um) discharges MN3's gate
+  (about 19 fF) in nanoseconds. MSEL and MPRK (1/0.45 um) pass at most the output current with
+  V_GS = VDD - VREF >= 1.97 V, a few kilo-ohms: millivolts at a microampere.
+
+### t_on
+
+When VTRNS falls, MN3's gate (0 V, about C_ox W L = 19 fF in strong inversion) takes its charge from
+the V_C node (MF1's gate, about 19 fF, and the drains, a few fF), so V_C dips by about
+C_G / (C_G + C_VC) = 0.44 of itself; MB1 then pulls it back at up to I_bias, with V_C near 1 V:
+43 fF x 0.44 V / 50 nA = 0.4 us. The ring that follows decays with the photoreceptor's loop, whose output-node conductance
+(a few nS) a hand sum does not pin down; the loop is most underdamped where MF1's transconductance
+over the PD capacitance comes near the output node's pole, at mid light. So the transient's I_PH
+was chosen by scan (T1), t_on in us:
+
+| corner | 0.1 pA | 1 pA | 10 pA | 20 pA | 30 pA | 50 pA | 70 pA | 100 pA | 1 nA | 100 nA | 1 uA |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.67 | 0.72 | 0.72 | 1.28 | 1.87 | 1.87 | 1.71 | 1.50 | 0.98 | 0.43 | 0.52 |
+| tt_cold | 0.67 | 0.69 | 0.68 | 1.22 | 1.57 | 1.53 | 1.40 | 1.24 | 1.09 | 0.65 | 0.53 |
+| tt_hot | 0.44 | 0.65 | 0.71 | 0.69 | 1.86 | 2.04 | 1.89 | 1.69 | 1.08 | 0.45 | 0.49 |
+| ss_cold | 0.63 | 0.65 | 0.63 | 0.60 | 1.44 | 1.45 | 1.33 | 1.20 | 0.87 | 0.49 | 0.41 |
+| ss_hot | 0.62 | 0.71 | 0.71 | 0.69 | 1.87 | 2.04 | 1.87 | 1.66 | 1.04 | 0.34 | 0.38 |
+| ff_cold | 0.77 | 0.79 | 0.79 | 1.71 | 1.91 | 1.76 | 1.58 | 1.38 | 1.28 | 0.71 | 0.80 |
+| ff_hot | 0.73 | 0.85 | 0.86 | 1.84 | 2.44 | 2.40 | 2.17 | 1.88 | 1.16 | 0.41 | 0.45 |
+| sf_cold | 0.65 | 0.68 | 0.66 | 0.64 | 1.51 | 1.49 | 1.38 | 1.22 | 0.96 | 0.46 | 0.56 |
+| sf_hot | 0.89 | 0.98 | 0.94 | 2.60 | 2.83 | 2.58 | 2.22 | 1.89 | 1.11 | 0.41 | 0.47 |
+| fs_cold | 0.68 | 0.73 | 0.71 | 1.34 | 1.65 | 1.60 | 1.45 | 1.27 | 1.09 | 0.64 | 0.63 |
+| fs_hot | 0.79 | 0.89 | 0.62 | 0.61 | 1.38 | 1.90 | 1.84 | 1.66 | 1.08 | 0.43 | 0.52 |
+
+The reference paper's darkest level (1 pA, Section III) is not the worst: it settles in under 1 us.
+The switch bench runs its transient at 50 pA (spec/column.toml ton_iph), within 10 % of the slowest
+level at every corner; the slowest seen is 2.83 us (sf_hot, 30 pA) against the 26 us row. The steps
+in the table (for example 0.69 to 1.86 us at tt_hot from 20 to 30 pA) are a ring's peak crossing
+the 5 mV band.
+
+### Simulated figures, schematic, all corners
+
+Runs P1 (photo) and S1 (switch), 2026-12-21:
+
+| corner | process, VDD, T | vc_slope_min (mV/dec) | vc_slope_max (mV/dec) | vc_monotonic | idd_on (uA) | idd_off (nA) | gate_pass_err (mV) | t_on (us) | idd_ph (nA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | tt 3.3 V 27 C | 74.1 | 75.3 | 1 | 4.65 | 0.0012 | 6.3e-08 | 1.87 | 1053 |
+| tt_cold | tt 3.3 V -40 C | 56.7 | 57.7 | 1 | 6.91 | 0.00011 | 3.2e-09 | 1.53 | 1053 |
+| tt_hot | tt 3.3 V 85 C | 90.1 | 91.3 | 1 | 3.16 | 0.017 | 3.3e-06 | 2.04 | 1054 |
+| ss_cold | ss 2.97 V -40 C | 56.9 | 58.1 | 1 | 7.66 | 1.8e-05 | 6.3e-09 | 1.45 | 1051 |
+| ss_hot | ss 2.97 V 85 C | 90.2 | 91.5 | 1 | 3.58 | 0.0045 | 4.8e-07 | 2.04 | 1051 |
+| ff_cold | ff 3.63 V -40 C | 56.5 | 57.5 | 1 | 6.12 | 0.0087 | 2.8e-09 | 1.76 | 1059 |
+| ff_hot | ff 3.63 V 85 C | 90.0 | 91.3 | 1 | 2.74 | 0.11 | 1.5e-05 | 2.40 | 1062 |
+| sf_cold | sf 3.3 V -40 C | 56.8 | 57.9 | 1 | 7.28 | 0.00061 | 3.5e-09 | 1.49 | 1052 |
+| sf_hot | sf 3.3 V 85 C | 90.1 | 91.3 | 1 | 3.36 | 0.033 | 1.2e-06 | 2.58 | 1054 |
+| fs_cold | fs 3.3 V -40 C | 56.6 | 57.6 | 1 | 6.53 | 2.5e-05 | 3.0e-09 | 1.60 | 1053 |
+| fs_hot | fs 3.3 V 85 C | 90.0 | 91.3 | 1 | 2.96 | 0.0093 | 7.7e-06 | 1.90 | 1054 |
+| limit | | >= 50 | <= 110 | >= 1 | <= 20 | <= 50 | <= 5 | <= 26 | printed |
+
+Worst against each limit: vc_slope_min 56.5 (ff_cold, 13 % margin), vc_slope_max 91.5 (ss_hot,
+17 %), idd_on 7.66 uA (ss_cold, 62 %), idd_off 0.11 nA (ff_hot), gate_pass_err 1.5e-5 mV (ff_hot),
+t_on 2.58 us (sf_hot). slope_agree and idd_agree are not measured: the equation layer does not
+exist yet, so the benches print no prediction errors.
+
+V_C at each decade of I_PH (run P1, V):
+
+| corner | 0.1 pA | 1 pA | 10 pA | 100 pA | 1 nA | 10 nA | 100 nA | 1 uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.799 | 0.878 | 0.953 | 1.028 | 1.103 | 1.177 | 1.252 | 1.342 |
+| tt_cold | 1.037 | 1.097 | 1.154 | 1.211 | 1.268 | 1.325 | 1.382 | 1.454 |
+| tt_hot | 0.568 | 0.662 | 0.755 | 0.846 | 0.936 | 1.026 | 1.118 | 1.224 |
+| ss_cold | 1.144 | 1.203 | 1.261 | 1.318 | 1.375 | 1.432 | 1.490 | 1.562 |
+| ss_hot | 0.674 | 0.768 | 0.860 | 0.951 | 1.042 | 1.132 | 1.223 | 1.331 |
+| ff_cold | 0.926 | 0.986 | 1.043 | 1.100 | 1.157 | 1.213 | 1.271 | 1.341 |
+| ff_hot | 0.457 | 0.552 | 0.645 | 0.736 | 0.826 | 0.916 | 1.007 | 1.113 |
+| sf_cold | 1.089 | 1.149 | 1.206 | 1.263 | 1.320 | 1.377 | 1.435 | 1.507 |
+| sf_hot | 0.619 | 0.714 | 0.806 | 0.897 | 0.988 | 1.078 | 1.169 | 1.277 |
+| fs_cold | 0.983 | 1.042 | 1.099 | 1.156 | 1.213 | 1.270 | 1.327 | 1.399 |
+| fs_hot | 0.513 | 0.608 | 0.700 | 0.792 | 0.882 | 0.972 | 1.063 | 1.170 |
+
+### Tests
+
+tests/test_hand_sums.py holds the slope (value and sense), MN3's current at the highest V_C and the
+supply current against ngspice on the rendered schematic at tt, 27 C, within 25 %, and re-fits the
+square-law constants from tests/cases/mos_square_law.sp. tests/test_benches.py holds what signoff
+needs of the two bench decks.
