@@ -23,9 +23,13 @@ def main(argv=None) -> int:
             for p in netlist.render_all(args.sizes, args.spec, args.out):
                 print(f"wrote {p}")
         elif args.cmd == "layout":
-            from .layout import generate
-            for p in generate.main(args.sizes, args.out):
-                print(f"wrote {p}")
+            from .layout import cellgen, export, generate, pcells
+            try:
+                for p in generate.main(args.sizes, args.out):
+                    print(f"wrote {p}")
+            except (cellgen.LayoutError, export.ExportError, pcells.KitError) as e:
+                print(f"thalamsize layout: {e}", file=sys.stderr)
+                return 2
     except (sizes.SizesError, netlist.SpecError) as e:
         print(f"thalamsize: {e}", file=sys.stderr)
         return 2

@@ -1,5 +1,5 @@
 switch: col_tile electronic switch and column supply current over the I_PH sweep (thalamsize)
-{%- set ton = {'iph': cond.ton_iph, 'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'step_ns': 100} %}
+{%- set ton = {'iph': cond.ton_iph, 'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'hold_us': 20, 'step_ns': 100} %}
 * Rendered by `thalamsize netlist` from thalamsize/templates/benches/switch.sp.j2, the sizes file and
 * the [conditions] of the specification table; do not edit the rendered copy. signoff supplies the
 * models, the temperature, the options (gmin = 1e-15, DR-10) and the cell; {vdd} is the corner's supply.
@@ -30,8 +30,9 @@ switch: col_tile electronic switch and column supply current over the I_PH sweep
 *                    sizing") found the slowest settling at 30-50 pA; {{ ton.iph }} A is within 10 % of the
 *                    slowest at every corner. The paper's darkest level (1 pA, Section III) settles 2-3 times faster.
 *                    Run {{ ton.stop_us }} us past the edge, three times the t_on limit, with a largest step of
-*                    {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}); no figure when V_GMN3 is still
-*                    outside the band at the end.
+*                    {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}). Settled means inside the band for
+*                    the last {{ ton.hold_us }} us of the run at least: no figure when V_GMN3 leaves the band later than
+*                    {{ ton.stop_us - ton.hold_us }} us after the edge (still settling, or ringing with its last point by chance inside).
 
 Vdd vdd 0 {vdd}
 Vddph vddph 0 {vdd}
@@ -117,7 +118,7 @@ if klast = 0
   let ton = 0
 end
 if klast > 0
-  if klast < nt - 1
+  if time[klast] <= {{ ton.edge_us + ton.stop_us - ton.hold_us }}e-6
     let ka = klast
     let kb = klast + 1
     let tcross = time[ka] + (time[kb] - time[ka]) * (err[ka] - {{ ton.band_mv / 1000 }}) / (err[ka] - err[kb])
@@ -131,7 +132,7 @@ echo "gate_pass_err_mv = $&gperr"
 if ton >= 0
   echo "t_on_us = $&ton"
 else
-  echo "switch bench: V_GMN3 not within {{ ton.band_mv }} mV of its final value by the end of the transient, no t_on"
+  echo "switch bench: V_GMN3 not within {{ ton.band_mv }} mV of its final value for the last {{ ton.hold_us }} us of the transient, no t_on"
 end
 .endc
 .end

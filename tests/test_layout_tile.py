@@ -1,0 +1,200 @@
+"""col_tile's layout generator: port labels against the schematic, and the rows it draws."""
+import dataclasses
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+from thalamsize import netlist, sizes
+from thalamsize.layout import cellgen, export, generate
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "column.sizes.toml"
+SPEC = ROOT / "spec" / "column.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
+pytestmark = pytest.mark.skipif(not (KIT / "python" / "sg13g2_pycell_lib").is_dir(), reason="the kit is not installed")
+
+
+def _render(tmp_path, sizes_text=None):
+    s = SIZES
+    if sizes_text is not None:
+        s = tmp_path / "sizes.toml"
+        s.write_text(sizes_text)
+    netlist.render_all(s, SPEC, tmp_path / "build")
+    return s, tmp_path / "build" / "cells" / "col_tile.spice"
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    d = tmp_path_factory.mktemp("tile")
+    s, spice = _render(d)
+    out = generate.main(s, d / "layout", netlist_path=spice)
+    return spice, json.loads(out[0].read_text()), out[0]
+
+
+def test_port_labels_equal_the_schematic_ports(tile):
+    spice, data, _ = tile
+    ports, _ = netlist.read_subckt(spice, "col_tile")
+    labels = [t["text"] for t in data["labels"]]
+    assert [t for t in labels if t in ports] == ports          # every port, in the .subckt order
+    assert labels == ports + [n for n in generate.PROBED if n not in ports]
+    assert len(set(labels)) == len(labels)
+
+
+def test_drawn_top_cell_labels_every_port_on_metal(tile, tmp_path):
+    """The GDS that signoff reads: one text a port, in the top cell, on a metal's text purpose."""
+    pya = pytest.importorskip("pya")
+    from thalamsize.layout import draw_klayout
+    spice, _, path = tile
+    gds = tmp_path / "col_tile.gds"
+    assert draw_klayout.draw(str(path), str(gds)) == "col_tile"
+    ly = pya.Layout()
+    ly.read(str(gds))
+    top = ly.cell("col_tile")
+    texts = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for sh in top.shapes(li).each(pya.Shapes.STexts):
+            texts.setdefault(sh.text.string, set()).add((info.layer, info.datatype))
+    ports, _ = netlist.read_subckt(spice, "col_tile")
+    for port in ports + list(generate.PROBED):
+        assert port in texts, port
+        assert texts[port] <= {(8, 25), (10, 25), (30, 25)}, (port, texts[port])
+    assert set(texts) == set(ports) | set(generate.PROBED)
+
+
+def test_every_label_sits_on_a_shape_of_its_net(tile):
+    _, data, _ = tile
+    for t in data["labels"]:
+        metal = t["layer"]
+        x, y = t["xy"]
+        under = [r for r in data["rects"] if r["layer"] == metal and r["net"] == t["text"]
+                 and r["box"][0] <= x <= r["box"][2] and r["box"][1] <= y <= r["box"][3]]
+        assert under, f"label {t['text']} at {x}, {y} is on no {metal} shape of its net"
+        assert t["purpose"] == "text" and t["gds"][1] == 25
+
+
+def test_abutment_ports_on_opposite_edges_at_one_height(tile):
+    _, data, _ = tile
+    x0, _, x1, _ = data["boundary"]
+    at = {t["text"]: t["xy"] for t in data["labels"]}
+    assert at["XL"][1] == at["XR"][1]
+    edge = {r["net"]: r["box"] for r in data["rects"] if r["layer"] == "Metal2" and r["net"] in ("XL", "XR")
+            and (r["box"][0] == x0 or r["box"][2] == x1)}
+    assert edge["XL"][0] == x0 and edge["XR"][2] == x1
+    # Buses run edge to edge on Metal2.
+    for net in ("VDD", "VDDPH", "VBP", "VTRNS", "VGATE", "BUS", "VREF"):
+        assert any(r["net"] == net and r["layer"] == "Metal2" and r["box"][0] == x0 and r["box"][2] == x1
+                   for r in data["rects"]), net
+
+
+def test_pcell_parameters_are_strings_and_sizes_come_from_the_file(tile):
+    _, data, _ = tile
+    dev = sizes.load(SIZES)
+    params = [i["params"] for i in data["instances"] if i["cell"] in ("nmosHV", "pmosHV")]
+    assert all(isinstance(v, str) for p in params for v in p.values())
+    # Every finger length drawn is a device's L from the sizes file.
+    ls = {p["l"] for p in params}
+    assert ls <= {netlist.um(d.l) for d in dev.values() if d.kind != "dpantenna"}
+
+
+def _centroid(rows, dev):
+    pts = [(x, y) for y, row in enumerate(rows) for x, d in enumerate(row) if d == dev]
+    return sum(p[0] for p in pts) / len(pts), sum(p[1] for p in pts) / len(pts)
+
+
+@pytest.mark.parametrize("counts", [{"MN1": 2, "MN2": 2}, {"MPD": 2, "MP2": 2, "MP3": 2}, {"A": 4, "B": 2}, {"A": 6, "B": 2}])
+@pytest.mark.parametrize("rows", [1, 2])
+def test_matched_groups_share_one_centroid(counts, rows):
+    out = cellgen.common_centroid(counts, rows)
+    assert len(out) == rows and all(len(r) == len(out[0]) for r in out)
+    assert sorted(d for r in out for d in r) == sorted(d for d, n in counts.items() for _ in range(n))
+    centres = {_centroid(out, d) for d in counts}
+    assert len(centres) == 1                      # every device's centroid is the array's centre
+    if rows == 1:
+        assert out[0] == out[0][::-1]             # ABBA-like
+
+
+def test_matched_groups_with_odd_counts_fall_back_to_one_row():
+    out = cellgen.common_centroid({"A": 3, "B": 3}, 2)
+    assert out[1] == [] and sorted(out[0]) == ["A"] * 3 + ["B"] * 3
+
+
+def test_a_mirror_row_begins_and_ends_with_tied_dummies(tmp_path):
+    s, spice = _render(tmp_path)
+    fp = generate.floorplan(sizes.load(s), generate.Netlist(spice))
+    rows = [g for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) and g.name.startswith(("MPD_MP2_MP3", "MN1_MN2"))]
+    assert len(rows) == 4      # two rows each
+    for g in rows:
+        first, last = g.fingers[0], g.fingers[-1]
+        assert first.dummy and last.dummy and first.gate in ("VDD", "VSS")
+        assert not any(f.dummy for f in g.fingers[1:-1])
+
+
+def test_orientation_shares_strips_and_breaks_only_where_nets_differ():
+    f = lambda dev, g, s, d: cellgen.Finger(dev, "nmosHV", 1000, 500, g, s, d)
+    sides, breaks = cellgen.orient([f("A", "G", "S", "DA")] * 2 + [f("B", "G", "S", "DB")] * 2)
+    assert breaks == [True, False, False, False]
+    assert all(a[1] == b[0] for a, b in zip(sides, sides[1:]))
+    # Two devices that share no net break into two instances.
+    _, breaks = cellgen.orient([f("A", "G", "S1", "DA"), f("B", "G", "S2", "DB")])
+    assert breaks == [True, True]
+    # A B B A with private drains: one instance, drains at the ends.
+    sides, breaks = cellgen.orient([f("A", "G", "S", "DA"), f("B", "G", "S", "DB"), f("B", "G", "S", "DB"), f("A", "G", "S", "DA")])
+    assert breaks == [True, False, False, False]
+    assert sides[0][0] == "DA" and sides[-1][1] == "DA"
+
+
+def _netlist_from(dev, folder):
+    """col_tile.spice rendered from a sizes dict as it stands (a planted fault's sizes may be under
+    the loader's bounds, and its build still draws them)."""
+    spec = netlist.load_spec(SPEC)
+    path = folder / "col_tile.spice"
+    path.write_text(netlist.environment().get_template("col_tile.spice.j2").render(dev=dev, spec=spec, cond=spec["conditions"]))
+    return path
+
+
+@pytest.mark.parametrize("change", ["mirror_div3", "odd_fingers", "link_one_finger"])
+def test_generator_follows_sizes(tmp_path, change):
+    dev = sizes.load(SIZES)
+    if change == "mirror_div3":       # as the planted fault mirror_area_div9: W and L of a finger / 3
+        for d in ("MPD", "MP2", "MP3", "MN1", "MN2"):
+            dev[d] = dataclasses.replace(dev[d], wf=round(dev[d].wf / 3, 2), l=round(dev[d].l / 3, 2))
+    elif change == "odd_fingers":
+        for d in ("MN1", "MP3"):
+            dev[d] = dataclasses.replace(dev[d], nf=3)
+    else:                             # as the planted fault link_w_div10: MP4 keeps one finger
+        dev["MP4A"] = dataclasses.replace(dev["MP4A"], nf=1)
+    fp = generate.floorplan(dev, generate.Netlist(_netlist_from(dev, tmp_path)))
+    res = cellgen.assemble(fp)
+    data = export.to_dict(res.cell.dsn, res.boundary)
+    drawn = sum(int(i["params"]["ng"]) for i in data["instances"] if i["cell"] in ("nmosHV", "pmosHV"))
+    mirror_rows = [g for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) and g.fingers[0].dummy]
+    assert all(g.fingers[-1].dummy for g in mirror_rows) and len(mirror_rows) >= 2
+    assert drawn == sum(d.nf for d in dev.values() if d.kind != "dpantenna") + 2 * len(mirror_rows)
+    for i in data["instances"]:
+        if i["cell"] in ("nmosHV", "pmosHV"):
+            assert i["params"]["l"] in {netlist.um(d.l) for d in dev.values() if d.kind != "dpantenna"}
+
+
+def test_a_device_the_floorplan_lacks_is_refused(tmp_path):
+    s, spice = _render(tmp_path)
+    text = spice.read_text().replace(".ends col_tile", "XMNEW VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends col_tile")
+    spice.write_text(text)
+    with pytest.raises(cellgen.LayoutError, match="MNEW"):
+        generate.floorplan(sizes.load(s), generate.Netlist(spice))
+
+
+def test_a_device_left_out_of_the_netlist_is_left_out_of_the_layout(tmp_path):
+    s, spice = _render(tmp_path)
+    text = "\n".join(line for line in spice.read_text().splitlines() if not line.startswith("XMN6 "))
+    spice.write_text(text + "\n")
+    fp = generate.floorplan(sizes.load(s), generate.Netlist(spice))
+    devs = {f.dev for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) for f in g.fingers}
+    assert "MN6" not in devs and "MN7" in devs
+
+
+def test_a_missing_netlist_is_named(tmp_path):
+    with pytest.raises(cellgen.LayoutError, match="run `python -m thalamsize netlist` first"):
+        generate.main(SIZES, tmp_path, netlist_path=tmp_path / "nothing.spice")

@@ -1,0 +1,129 @@
+"""Geometry of the kit's SG13_dev PCells, read from the PCells themselves.
+
+Each PCell is instantiated once per parameter set in a scratch layout (KLayout's Python module, the
+kit's PCell library loaded as the kit's own KLayout start-up does), and its shapes are recorded in
+nm. The generators place and route against these records, so a change in the kit's PCells shows up
+here and not as a mismatch in the drawing. Results are cached per parameter set; the PCells are
+deterministic, so the records are too.
+"""
+from __future__ import annotations
+
+import functools
+import os
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+LIBRARY = "SG13_dev"
+# (layer, datatype) of the layers the generators need to know about.
+GDS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0),
+}
+
+
+class KitError(RuntimeError):
+    """The kit's KLayout folder or PCell library cannot be found or loaded."""
+
+
+def kit_klayout() -> Path:
+    """$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, checked."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    if not (path / "python" / "sg13g2_pycell_lib").is_dir():
+        raise KitError(f"{path}: no sg13g2_pycell_lib here; is PDK_ROOT right?")
+    return path
+
+
+def load_library():
+    """Register the kit's SG13_dev PCell library in this process (once) and return pya."""
+    import pya  # KLayout's own module inside the klayout binary; the klayout package's outside it
+
+    if pya.Library.library_by_name(LIBRARY) is None:
+        kit = kit_klayout()
+        for p in (kit / "python", kit / "python" / "pycell4klayout-api" / "source" / "python"):
+            if str(p) not in sys.path:
+                sys.path.append(str(p))
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev, as the kit's autorun macro does)
+        if pya.Library.library_by_name(LIBRARY) is None:
+            raise KitError(f"the kit's PCell library {LIBRARY} did not register")
+    return pya
+
+
+Box = tuple[int, int, int, int]  # x0, y0, x1, y1 in nm
+
+
+@dataclass(frozen=True)
+class PCellShape:
+    cell: str
+    params: tuple[tuple[str, str], ...]
+    bbox: Box
+    layers: dict = field(hash=False, compare=False)  # name -> list of boxes (merged bounding boxes of shapes)
+
+    def boxes(self, layer: str) -> list[Box]:
+        return self.layers.get(layer, [])
+
+    def extent(self, layer: str) -> Box | None:
+        bs = self.boxes(layer)
+        if not bs:
+            return None
+        return (min(b[0] for b in bs), min(b[1] for b in bs), max(b[2] for b in bs), max(b[3] for b in bs))
+
+
+@functools.lru_cache(maxsize=None)
+def _read(cell: str, params: tuple[tuple[str, str], ...]) -> PCellShape:
+    pya = load_library()
+    ly = pya.Layout()
+    ly.technology_name = "sg13g2"
+    c = ly.create_cell(cell, LIBRARY, dict(params))
+    if c is None:
+        raise KitError(f"{LIBRARY} has no PCell {cell}")
+    layers: dict[str, list[Box]] = {}
+    for name, (num, dt) in GDS.items():
+        li = ly.find_layer(num, dt)
+        if li is None:
+            continue
+        region = pya.Region(c.begin_shapes_rec(li))
+        # Metal1 and GatPoly strips are separate polygons: keep them apart; others merged.
+        boxes = sorted((p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top) for p in region.merged().each())
+        if boxes:
+            layers[name] = boxes
+    b = c.bbox()
+    return PCellShape(cell, params, (b.left, b.bottom, b.right, b.top), layers)
+
+
+def read(cell: str, params: dict[str, str]) -> PCellShape:
+    """The shapes of one PCell variant; params as the PCell takes them (strings such as '2u')."""
+    return _read(cell, tuple(sorted((k, str(v)) for k, v in params.items())))
+
+
+def um(x_nm: int | float) -> str:
+    """nm -> PCell parameter text in um on the 10 nm grid, e.g. 1500 -> '1.5u'."""
+    return f"{round(x_nm / 10) / 100:g}u"
+
+
+def mos_params(wf_nm: int, l_nm: int, ng: int) -> dict[str, str]:
+    """nmosHV / pmosHV parameters: w is the total width (all fingers), ng the number of fingers."""
+    return {"w": um(wf_nm * ng), "l": um(l_nm), "ng": str(ng)}
+
+
+@dataclass(frozen=True)
+class MosGeometry:
+    """A multi-finger nmosHV/pmosHV in its own coordinates (Activ's lower left at 0, 0)."""
+    activ: Box
+    strips: tuple[Box, ...]   # Metal1 source/drain strips, left to right (ng + 1)
+    gates: tuple[Box, ...]    # GatPoly fingers, left to right (ng)
+    bbox: Box
+
+
+@functools.lru_cache(maxsize=None)
+def mos(cell: str, wf_nm: int, l_nm: int, ng: int) -> MosGeometry:
+    s = read(cell, mos_params(wf_nm, l_nm, ng))
+    strips = tuple(sorted(s.boxes("Metal1")))
+    gates = tuple(sorted(s.boxes("GatPoly")))
+    if len(strips) != ng + 1 or len(gates) != ng:
+        raise KitError(f"{cell} {mos_params(wf_nm, l_nm, ng)}: expected {ng + 1} Metal1 strips and {ng} gates, "
+                       f"found {len(strips)} and {len(gates)}")
+    return MosGeometry(s.extent("Activ"), strips, gates, s.bbox)
