@@ -53,6 +53,9 @@ def decks(tmp_path_factory):
         "photo": (out / "benches" / "photo.sp").read_text(),
         "switch": switch,
         "ton_x": math.log10(cond["ton_iph"] / cond["iph_min"]),
+        "dark_x": math.log10(cond["ton_dark_iph"] / cond["iph_min"]),
+        "ton_fig": f"t_on_{netlist.level_name(cond['ton_iph'])}_us",
+        "dark_fig": f"t_on_{netlist.level_name(cond['ton_dark_iph'])}_us",
         "edge_us": edge_us,
         "fall_us": fall_end_us - edge_us,
         "window_us": float(stop.group(1)) - edge_us,
@@ -227,11 +230,16 @@ def test_photo_without_vc_fails(decks, tmp_path):
 BAND = 5e-3  # V, the t_on band (the gate_pass_err limit)
 
 
-def switch_cell(vc, err, idd_on="1e-6", idd_off="1e-9", iref="0", ibus="0", tau=1e-6, vg_off=0.0, vg_extra="0"):
-    """vc, err: pwl points (x, V); tau through rg = 1 Meg."""
-    rg = 1e6
+def switch_cell(vc, err, idd_on="1e-6", idd_off="1e-9", iref="0", ibus="0", tau=1e-6, vg_off=0.0, vg_extra="0",
+                tau_dark=None):
+    """vc, err: pwl points (x, V); the gate's time constant is tau, or tau_dark at and below the dark
+    transient's level (x < 1.5; the dark level sits at x = 1, the other at x = 2.7), through
+    cg = 1 pF."""
+    cg = 1e-12
+    td = tau if tau_dark is None else tau_dark
+    rg = pwl([(0, td / cg), (1.5, td / cg), (2, tau / cg), (7, tau / cg)])
     return standin("switch", vc_pwl=pwl(vc), err_pwl=pwl(err), idd_on=idd_on, idd_off=idd_off, iref=iref,
-                   ibus=ibus, rg=f"{rg:g}", cg=f"{tau / rg:.9g}", vg_off=f"{vg_off:g}", vg_extra=vg_extra)
+                   ibus=ibus, rg_pwl=rg, cg=f"{cg:g}", vg_off=f"{vg_off:g}", vg_extra=vg_extra)
 
 
 def tau_for(t_on_us, v0):
@@ -254,33 +262,33 @@ SWITCH = {
     "peak_mid": dict(vc=[(0, 1.46), (3.5, 1.6), (7, 1.46)], err=(-5.1e-3, 3e-3),
                      idd_on="10.05e-6*(1 + v(x)/3.5)", idd_off="(2*v(x) + 0.1)*1e-9",
                      iref="(10 - v(x))*1e-9", ibus="33e-9", idd_on_ua=20.1, idd_off_na=50.1,
-                     gate_mv=5.1, t_on=26.5),
+                     gate_mv=5.1, t_on=26.5, t_on_dark=3.0),
     # V_C highest at the dark end: idd_on read there (3 uA; its largest, at the bright end, 17).
     # idd_off = (2(7 - x) + 0.1) + (3 + x) + 33 nA: largest at the dark end, 50.1. Error +3 mV dark to
-    # -5.1 bright: 5.1 at the end, negative. t_on 25.5 us, just inside 26.
+    # -5.1 bright: 5.1 at the end, negative. t_on 25.5 us, just inside 26; here the dark level is the
+    # slower (25.5 against 10 us at the other level), so the greater is taken in the other order.
     "dark_high": dict(vc=[(0, 1.6), (7, 1.04)], err=(3e-3, -5.1e-3),
                       idd_on="3e-6 + 2e-6*v(x)", idd_off="(2*(7 - v(x)) + 0.1)*1e-9",
                       iref="(3 + v(x))*1e-9", ibus="33e-9", idd_on_ua=3.0, idd_off_na=50.1,
-                      gate_mv=5.1, t_on=25.5),
+                      gate_mv=5.1, t_on=10.0, t_on_dark=25.5),
     # V_C highest at the bright end (the bench's expected sense): idd_on 17 uA there. Error -3 mV dark
     # to +5.1 bright: positive at the end. idd_off 49.9, just inside.
     "bright_high": dict(vc=[(0, 1.04), (7, 1.6)], err=(-3e-3, 5.1e-3),
                         idd_on="3e-6 + 2e-6*v(x)", idd_off="(2*v(x) - 0.1)*1e-9",
                         iref="(10 - v(x))*1e-9", ibus="33e-9", idd_on_ua=17.0, idd_off_na=49.9,
-                        gate_mv=5.1, t_on=10.0),
+                        gate_mv=5.1, t_on=10.0, t_on_dark=4.0),
     # V_C equal and highest from point 30 to 40 (x 2.95 - 4.05 flat): the first of them, 1e-10 A,
     # 9 uA (its other points read 9.2 - 11). Error +5.1 mV dark to -3 bright: positive at the start,
     # 4.9 mV just inside. idd_off 49.9 at the dark end.
     "plateau": dict(vc=[(0, 1.3), (2.95, 1.5), (4.05, 1.5), (7, 1.3)], err=(4.9e-3, -3e-3),
                     idd_on="3e-6 + 2e-6*v(x)", idd_off="(2*(7 - v(x)) - 0.1)*1e-9",
                     iref="(3 + v(x))*1e-9", ibus="33e-9", idd_on_ua=9.0, idd_off_na=49.9,
-                    gate_mv=4.9, t_on=3.0),
+                    gate_mv=4.9, t_on=3.0, t_on_dark=2.0),
 }
 
 
-def switch_v0(decks, c):
-    """V_GMN3's step when the switch closes: its final value (V_C + error at ton_iph) less 0 V."""
-    x = decks["ton_x"]
+def switch_v0(decks, c, x):
+    """V_GMN3's step when the switch closes at level x: its final value (V_C + error there) less 0 V."""
     return interp(c["vc"], x) + interp([(0, c["err"][0]), (7, c["err"][1])], x)
 
 
@@ -288,12 +296,12 @@ def switch_v0(decks, c):
 def switch_runs(decks, tmp_path_factory):
     runs = {}
     for name, c in SWITCH.items():
-        v0 = switch_v0(decks, c)
-        tau = tau_for(c["t_on"], v0)
+        v0, v0d = switch_v0(decks, c, decks["ton_x"]), switch_v0(decks, c, decks["dark_x"])
+        tau, tau_d = tau_for(c["t_on"], v0), tau_for(c["t_on_dark"], v0d)
         cell = switch_cell(c["vc"], [(0, c["err"][0]), (7, c["err"][1])], c["idd_on"], c["idd_off"],
-                           c["iref"], c["ibus"], tau)
+                           c["iref"], c["ibus"], tau, tau_dark=tau_d)
         figs, out = run_bench(decks, "switch", cell, tmp_path_factory.mktemp(f"switch_{name}"))
-        runs[name] = (figs, out, hand_ton_us(decks, tau, v0))
+        runs[name] = (figs, out, {"ring": hand_ton_us(decks, tau, v0), "dark": hand_ton_us(decks, tau_d, v0d)})
     return runs
 
 
@@ -318,13 +326,30 @@ def test_switch_gate_pass_err_largest_magnitude(switch_runs, name):
 
 
 @pytest.mark.parametrize("name", sorted(SWITCH))
-def test_switch_t_on_hand_value(switch_runs, name):
-    """V_GMN3 relaxes from 0 V to its switch-on value through an RC after VTRNS falls:
-    t_on = fall / 2 + tau ln(V0 / 5 mV)."""
+def test_switch_t_on_hand_value(decks, switch_runs, name):
+    """V_GMN3 relaxes from 0 V to its switch-on value through an RC after VTRNS falls, at each of the
+    two levels: t_on = fall / 2 + tau ln(V0 / 5 mV); t_on_us is the greater (the ring level's in
+    peak_mid, bright_high and plateau, the dark level's in dark_high)."""
     figs, _, hand = switch_runs[name]
-    assert "t_on_us" in figs
-    assert figs["t_on_us"] == pytest.approx(hand, rel=0.02)
-    assert figs["t_on_us"] == pytest.approx(SWITCH[name]["t_on"], rel=0.02)
+    assert figs[decks["ton_fig"]] == pytest.approx(hand["ring"], rel=0.02)
+    assert figs[decks["dark_fig"]] == pytest.approx(hand["dark"], rel=0.02)
+    assert figs["t_on_us"] == pytest.approx(max(SWITCH[name]["t_on"], SWITCH[name]["t_on_dark"]), rel=0.02)
+    assert figs["t_on_us"] == pytest.approx(max(hand.values()), rel=0.02)
+
+
+@pytest.mark.parametrize("stuck", ["dark", "ring"])
+def test_switch_t_on_one_level_unsettled(decks, tmp_path, stuck):
+    """One level never settles (tau = 1 s), the other settles in 3 us: that level's figure stands,
+    the other level and t_on_us print nothing (never the settled level's value as the worst)."""
+    c = SWITCH["plateau"]
+    fast = tau_for(3.0, switch_v0(decks, c, decks["ton_x"]))
+    taus = {"dark": (fast, 1.0), "ring": (1.0, fast)}[stuck]
+    cell = switch_cell(c["vc"], [(0, c["err"][0]), (7, c["err"][1])], tau=taus[0], tau_dark=taus[1])
+    figs, out = run_bench(decks, "switch", cell, tmp_path)
+    assert "t_on_us" not in figs and "switch bench: no t_on" in out
+    settled = decks["ton_fig"] if stuck == "dark" else decks["dark_fig"]
+    unsettled = decks["dark_fig"] if stuck == "dark" else decks["ton_fig"]
+    assert unsettled not in figs and settled in figs
 
 
 FLAT = dict(vc=[(0, 1.2), (7, 1.2)], err=[(0, 0.0), (7, 0.0)])

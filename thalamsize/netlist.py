@@ -38,14 +38,19 @@ def load_spec(path: str | Path) -> dict:
     if not isinstance(cond, dict):
         raise SpecError(f"{path}: no [conditions] table")
     for key in ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to",
-                "ibias_ph", "ton_iph", "row_time_us", "slot_us"):
+                "ibias_ph", "ton_iph", "ton_dark_iph", "row_time_us", "slot_us"):
         v = cond.get(key)
         if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise SpecError(f"{path}: conditions.{key} = {v!r} is missing or not a number")
     if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
         raise SpecError(f"{path}: need 0 < iph_min < slope_from < slope_to < iph_max")
-    if not cond["iph_min"] <= cond["ton_iph"] <= cond["iph_max"]:
-        raise SpecError(f"{path}: need iph_min <= ton_iph <= iph_max")
+    for key in ("ton_iph", "ton_dark_iph"):
+        if not cond["iph_min"] <= cond[key] <= cond["iph_max"]:
+            raise SpecError(f"{path}: need iph_min <= {key} <= iph_max")
+    level_name(cond["ton_iph"])
+    level_name(cond["ton_dark_iph"])
+    if level_name(cond["ton_iph"]) == level_name(cond["ton_dark_iph"]):
+        raise SpecError(f"{path}: ton_iph and ton_dark_iph are the same level")
     ppd = cond["iph_points_per_decade"]
     if not isinstance(ppd, int) or ppd < 1:
         raise SpecError(f"{path}: conditions.iph_points_per_decade = {ppd!r} is not a whole number of at least 1")
@@ -66,6 +71,18 @@ def current_name(amps: float) -> str:
     if group not in _PREFIX or abs(amps / 10.0 ** e - 1) > 1e-6:
         raise SpecError(f"{amps!r} A is not a decade current between 1 fA and 1 A")
     return f"{10 ** (e - group)}{_PREFIX[group]}a"
+
+
+def level_name(amps: float) -> str:
+    """A current of one to three significant digits as a figure's name part: 5e-11 -> '50pa',
+    1e-12 -> '1pa', 2.5e-10 -> '250pa'. Anything else is refused."""
+    if isinstance(amps, bool) or not isinstance(amps, (int, float)) or not 1e-15 <= amps < 1:
+        raise SpecError(f"{amps!r} A is not a current between 1 fA and 1 A")
+    group = 3 * math.floor(math.log10(amps) / 3 + 1e-9)
+    mant = amps / 10.0 ** group
+    if abs(mant - round(mant)) > 1e-6 * mant:
+        raise SpecError(f"{amps!r} A is not a whole number of {_PREFIX[group] or ''}A")
+    return f"{round(mant)}{_PREFIX[group]}a"
 
 
 def iph_sweep(cond: dict) -> dict:
@@ -94,6 +111,7 @@ def environment() -> jinja2.Environment:
                              trim_blocks=False)
     env.globals["um"] = um
     env.globals["model"] = MODEL
+    env.globals["level_name"] = level_name
     return env
 
 

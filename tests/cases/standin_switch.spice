@@ -9,7 +9,8 @@
 *   idd_off   current into the VDD pin with the switch off, A, an expression of v(x)
 *   iref      current the cell sinks from the VREF pin, A, an expression of v(x)
 *   ibus      current the cell sources into the BUS pin, A, an expression of v(x)
-*   rg, cg    MN3's gate follows its target through rg (ohm) into cg (F): tau = rg * cg
+*   rg_pwl    MN3's gate follows its target through a resistance (ohm) against x, pwl pairs, into cg
+*   cg        (F): tau = rg * cg at the transient's I_PH, so that each light level settles at its own rate
 *   vg_off    MN3's gate target with the switch off, V
 *   vg_extra  a term added to V_GMN3 after the RC, V (0; a function of time for a gate that never settles)
 .subckt col_tile VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF
@@ -22,7 +23,7 @@ Bdd VDD VSS I = ({idd_on}) * (1 - v(off)) + ({idd_off}) * v(off)
 Bref VREF VSS I = {iref}
 Bbus VSS BUS I = {ibus}
 Btg tg VSS V = (v(vc) + pwl(v(x), {err_pwl})) * (1 - v(off)) + {vg_off} * v(off)
-Rg tg gi {rg}
+Brg tg gi I = (v(tg) - v(gi)) / pwl(v(x), {rg_pwl})
 Cg gi VSS {cg}
 Bg vgmn3 VSS V = v(gi) + {vg_extra}
 * XL and XR meet only here in a single-tile bench; a DC path keeps them defined

@@ -1,5 +1,6 @@
 switch: col_tile electronic switch and column supply current over the I_PH sweep (thalamsize)
-{%- set ton = {'iph': cond.ton_iph, 'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'hold_us': 20, 'step_ns': 100} %}
+{%- set ton = {'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'hold_us': 20, 'step_ns': 100} %}
+{%- set levels = [(cond.ton_dark_iph, level_name(cond.ton_dark_iph)), (cond.ton_iph, level_name(cond.ton_iph))] %}
 * Rendered by `thalamsize netlist` from thalamsize/templates/benches/switch.sp.j2, the sizes file and
 * the [conditions] of the specification table; do not edit the rendered copy. signoff supplies the
 * models, the temperature, the options (gmin = 1e-15, DR-10) and the cell; {vdd} is the corner's supply.
@@ -19,18 +20,23 @@ switch: col_tile electronic switch and column supply current over the I_PH sweep
 *   idd_off_na       current into the VDD pin plus |I(VREF)| plus |I(BUS)|, switch off, largest over
 *                    the sweep, nA
 *   gate_pass_err_mv largest |V_GMN3 - V_C| with the switch on over the sweep, mV
-*   t_on_us          one VTRNS off-to-on transient at I_PH = {{ ton.iph }} A: time from the start of the VTRNS
-*                    fall ({{ ton.fall_ns }} ns long, at {{ ton.edge_us }} us) until V_GMN3 stays within {{ ton.band_mv }} mV (the gate_pass_err
-*                    limit) of its final value, the switch-on operating point at that I_PH, us.
-*                    Why this I_PH: when the switch closes, MN3's gate takes its charge from the V_C
+*   t_on_<I>_us      one VTRNS off-to-on transient at each of two levels of I_PH, {{ levels[0][0] }} A and {{ levels[1][0] }} A: time from
+*                    the start of the VTRNS fall ({{ ton.fall_ns }} ns long, at {{ ton.edge_us }} us) until V_GMN3 stays within {{ ton.band_mv }} mV (the
+*                    gate_pass_err limit) of its final value, the switch-on operating point at that I_PH, us
+*   t_on_us          the greater of the two; nothing when either level gave no figure.
+*                    Why these levels. When the switch closes, MN3's gate takes its charge from the V_C
 *                    node and V_C dips; the photoreceptor's loop restores it. At mid light the loop is
 *                    underdamped (MF1's transconductance over the PD capacitance comes near the output
-*                    node's own pole) and V_C rings, and the last ring beyond the band sets t_on. A scan
-*                    of ton_iph over the sweep at all 11 corners (the design notes, section "Hand
-*                    sizing") found the slowest settling at 30-50 pA; {{ ton.iph }} A is within 10 % of the
-*                    slowest at every corner. The paper's darkest level (1 pA, Section III) settles 2-3 times faster.
-*                    Run {{ ton.stop_us }} us past the edge, three times the t_on limit, with a largest step of
-*                    {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}). Settled means inside the band for
+*                    node's own pole) and V_C rings: a scan of the level over the sweep at all 11
+*                    corners on the schematic (the design notes, section "Hand sizing") found the
+*                    slowest settling at 30-50 pA, and {{ levels[1][0] }} A is within 10 % of the slowest there. In the
+*                    dark the loop is slow in another way: any charge that the switch's rising nets
+*                    (V_GMN3, VTRNSB) couple onto PD through wiring capacitance leaves only through the
+*                    photocurrent, in about dQ / I_PH, so on the extracted netlist the darkest level
+*                    of the workload, the 1 pA background of the reference paper's Fig. 7 (Section III),
+*                    is judged too ({{ levels[0][0] }} A).
+*                    Each transient runs {{ ton.stop_us }} us past the edge, three times the t_on limit, with a largest step
+*                    of {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}). Settled means inside the band for
 *                    the last {{ ton.hold_us }} us of the run at least: no figure when V_GMN3 leaves the band later than
 *                    {{ ton.stop_us - ton.hold_us }} us after the edge (still settling, or ringing with its last point by chance inside).
 
@@ -63,6 +69,9 @@ let vsup = 0
 let ival = 0
 let vfin = 0
 let ton = -1
+{%- for iph, name in levels %}
+let ton{{ loop.index }} = -1
+{%- endfor %}
 let vcon = vector(npts)
 let vgon = vector(npts)
 let iddon = vector(npts)
@@ -100,8 +109,10 @@ let iddonmax = 1e6*iddon[kmax]
 let iddoffmax = 1e9*vecmax(iddoff)
 let gperr = 1000*vecmax(abs(vgon - vcon))
 
-* Switch-on transient at I_PH = {{ ton.iph }} A; the final value is the switch-on operating point there.
-alter iph dc = {{ ton.iph }}
+{%- for iph, name in levels %}
+
+* Switch-on transient at I_PH = {{ iph }} A; the final value is the switch-on operating point there.
+alter iph dc = {{ iph }}
 alter vtrns dc = 0
 op
 let vfin = v(xdut.vgmn3)
@@ -115,24 +126,43 @@ let ix = vector(nt)
 let outside = (err gt {{ ton.band_mv / 1000 }}) * (time ge {{ ton.edge_us }}e-6)
 let klast = vecmax(outside * ix)
 if klast = 0
-  let ton = 0
+  let ton{{ loop.index }} = 0
 end
 if klast > 0
   if time[klast] <= {{ ton.edge_us + ton.stop_us - ton.hold_us }}e-6
     let ka = klast
     let kb = klast + 1
     let tcross = time[ka] + (time[kb] - time[ka]) * (err[ka] - {{ ton.band_mv / 1000 }}) / (err[ka] - err[kb])
-    let ton = 1e6*(tcross - {{ ton.edge_us }}e-6)
+    let ton{{ loop.index }} = 1e6*(tcross - {{ ton.edge_us }}e-6)
   end
 end
+destroy
+{%- endfor %}
 
 echo "idd_on_ua = $&iddonmax"
 echo "idd_off_na = $&iddoffmax"
 echo "gate_pass_err_mv = $&gperr"
-if ton >= 0
+{%- for iph, name in levels %}
+if ton{{ loop.index }} >= 0
+  echo "t_on_{{ name }}_us = $&ton{{ loop.index }}"
+else
+  echo "switch bench: at {{ iph }} A, V_GMN3 not within {{ ton.band_mv }} mV of its final value for the last {{ ton.hold_us }} us of the transient, no t_on"
+end
+{%- endfor %}
+* The greater of the levels' figures, only when every level gave one.
+let tonok = 1
+{%- for iph, name in levels %}
+if ton{{ loop.index }} < 0
+  let tonok = 0
+end
+if ton{{ loop.index }} > ton
+  let ton = ton{{ loop.index }}
+end
+{%- endfor %}
+if tonok = 1
   echo "t_on_us = $&ton"
 else
-  echo "switch bench: V_GMN3 not within {{ ton.band_mv }} mV of its final value for the last {{ ton.hold_us }} us of the transient, no t_on"
+  echo "switch bench: no t_on"
 end
 .endc
 .end
