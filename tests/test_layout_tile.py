@@ -198,3 +198,75 @@ def test_a_device_left_out_of_the_netlist_is_left_out_of_the_layout(tmp_path):
 def test_a_missing_netlist_is_named(tmp_path):
     with pytest.raises(cellgen.LayoutError, match="run `python -m thalamsize netlist` first"):
         generate.main(SIZES, tmp_path, netlist_path=tmp_path / "nothing.spice")
+
+
+# PD carries picoamperes: charge that a switching net couples onto it at switch-on leaves only
+# through the photocurrent (t_on). The floorplan keeps PD's metal in the photocircuit's row, between a
+# quiet shield and a quiet bus, and every switching net's metal at least PD_CLEAR from it on the same
+# or a neighbouring metal layer (as drawn 2.48 um, OUT's via over DPH with the n-well ring between;
+# V_GMN3 3.2 um, VTRNSB 3.6 um).
+SWITCHING = ("VGMN3", "VTRNSB", "VTRNS", "GP", "XL", "OUT", "SEL", "SELB")
+QUIET = ("VSS", "VDD", "VDDPH", "VBP", "VREF")
+PD_CLEAR = 2400
+METAL = {"Metal1": 1, "Metal2": 2, "Metal3": 3}
+
+
+def _gap(a, b):
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _pd_clearance(rects, nets):
+    """Least distance (nm) from PD's metal to the metal of `nets`, same or neighbouring layer: (gap, net)."""
+    pd = [r for r in rects if r["net"] == "PD" and r["layer"] in METAL]
+    assert pd
+    return min(((_gap(p["box"], r["box"]), r["net"]) for p in pd for r in rects
+                if r["net"] in nets and r["layer"] in METAL and abs(METAL[r["layer"]] - METAL[p["layer"]]) <= 1),
+               default=(float("inf"), None))
+
+
+def _pd_route(rects):
+    m2 = [r for r in rects if r["net"] == "PD" and r["layer"] == "Metal2"]
+    return max(m2, key=lambda r: r["box"][2] - r["box"][0])["box"]
+
+
+def _neighbours_of_route(rects):
+    """Nets of the nearest Metal2 above and below PD's route, at every 100 nm along it."""
+    lo, y0, hi, y1 = _pd_route(rects)
+    m2 = [r for r in rects if r["layer"] == "Metal2" and r["net"] != "PD"]
+    out = set()
+    for x in range(lo, hi + 1, 100):
+        over = [r for r in m2 if r["box"][0] <= x <= r["box"][2]]
+        above = [r for r in over if r["box"][1] >= y1]
+        below = [r for r in over if r["box"][3] <= y0]
+        if above:
+            out.add(min(above, key=lambda r: r["box"][1])["net"])
+        if below:
+            out.add(max(below, key=lambda r: r["box"][3])["net"])
+    return out
+
+
+def test_pd_keeps_clear_of_the_switching_nets(tile):
+    _, data, _ = tile
+    gap, net = _pd_clearance(data["rects"], SWITCHING)
+    assert gap >= PD_CLEAR, f"{net} is {gap:.0f} nm from PD"
+    # PD stays in one band: no Metal3 of its own, and its route is one Metal2 line over its row.
+    assert not [r for r in data["rects"] if r["net"] == "PD" and r["layer"] == "Metal3"]
+    assert _neighbours_of_route(data["rects"]) <= set(QUIET)
+
+
+def test_pd_clearance_check_finds_a_switching_wire_just_inside(tile):
+    _, data, _ = tile
+    lo, y0, hi, y1 = _pd_route(data["rects"])
+    for net, layer in (("VGMN3", "Metal2"), ("VTRNSB", "Metal3"), ("OUT", "Metal1")):
+        # Over the highest PD shape on this or a neighbouring layer, across all of them.
+        pd = [r["box"] for r in data["rects"] if r["net"] == "PD" and r["layer"] in METAL
+              and abs(METAL[r["layer"]] - METAL[layer]) <= 1]
+        x0, x1, top = min(b[0] for b in pd), max(b[2] for b in pd), max(b[3] for b in pd)
+        for gap, ok in ((PD_CLEAR - 10, False), (PD_CLEAR, True)):
+            wire = {"layer": layer, "net": net, "box": [x0, top + gap, x1, top + gap + 200]}
+            assert (_pd_clearance(data["rects"] + [wire], SWITCHING)[0] >= PD_CLEAR) is ok, (net, layer, gap)
+    # A switching wire slipped between the route and its shield is the route's neighbour.
+    wire = {"layer": "Metal2", "net": "VGMN3", "box": [lo, y1 + 5, hi, y1 + 6]}
+    assert "VGMN3" in _neighbours_of_route(data["rects"] + [wire])

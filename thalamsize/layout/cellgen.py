@@ -8,14 +8,26 @@ poly contact drawn under its finger. In the channel a net runs on one horizontal
 channels, or that ties a ring, gets a vertical Metal3 spine (Via2 on its tracks, a Via2/Via1 stack on
 its ring). Metal2 tracks lie on the routing_23 grid's rows and spines on its columns.
 
+A sensitive net (a picoampere node such as the photodiode's) stays out of the channels. Its devices
+sit in one band, and it runs on one Metal2 line over their row (a row route): Via1 on its source/drain
+strips and on its diode's anode, and its gates contacted above their fingers instead of below, so that
+no stub of it runs beside another net's stub in the channel. A Metal2 shield at a quiet net (the
+band's island well net, tied by Via1 to its ring) runs one pitch above the route; the channel's top
+track under it is a quiet bus, or else no net outside the quiet set (supplies and biases) runs there
+within KEEP_OUT of the route; and no spine of such a net runs over the groups that carry it, KEEP_OUT
+either side.
+
 Devices in a row are sequences of fingers. Adjacent fingers share a diffusion strip where the nets
 allow it (one PCell instance with ng fingers); elsewhere the row breaks into a new instance. The
 orientation of every finger is chosen to break as seldom as possible (dynamic programming, ties
 resolved in a fixed order, so the result is deterministic).
 
-Well islands are n-wells drawn as one rectangle inside a closed ntap1 ring; the whole cell sits
-inside a closed ptap1 ring. A ring is four kit PCells (verticals full height, horizontals between
-them) joined by short fills of the same layers.
+Well islands are n-wells drawn as one rectangle inside a closed n-tap ring; the whole cell sits
+inside a closed ptap1 ring. The ptap1 ring is four kit PCells (verticals full height, horizontals
+between them) joined by short fills of the same layers. The n-tap ring is drawn here: a frame of
+n+ Activ (Activ without pSD) with one row of contacts under a Metal1 frame, and no nBuLay. The
+kit's ntap1 draws nBuLay over its tie, and nBuLay costs NBL.c (3.2 um) between wells on different
+nets and 1 um of width (NBL.a); the island's own NWell encloses the tie by NW.e1 as before.
 """
 from __future__ import annotations
 
@@ -42,18 +54,22 @@ ROW_SPACE_METAL = 250    # a channel's lowest Metal1 to the next row's highest M
 ISLAND_INNER_X = 400     # device Activ to its ring's Activ, sideways (pSD 180 + pSD.d1 30)
 ISLAND_INNER_TOP = 500   # device Activ to the ring above it (pSD 400 + pSD.d1 30)
 RING_TO_METAL = 350      # a channel's lowest Metal1 to the ring under it
-NTAP_T, PTAP_T = 1000, 780   # ring thickness: ntap1 1 um (NBL.a), ptap1 its minimum
+NTAP_T, PTAP_T = 360, 780    # ring thickness: the n-tap one contact row (Cnt.a 160, Cnt.c 70 + 30), ptap1 its minimum
+NTAP_M1_IN = 50          # the n-tap's Metal1 frame inside its Activ (260 wide: M1.c1 50 over the contacts)
+CONT_PITCH = 340         # contacts in a row (Cnt.a 160 + Cnt.b 180)
 RING_GAP = 60            # gap between ring PCells, filled (keeps their contacts 0.18 apart)
-NBL_OVER = 240           # ntap1's own NWell and nBuLay beyond its Activ
 NWELL_OVER = 620         # an island's NWell beyond its ring's Activ (NW.e1: a tie in thick oxide)
 # From a ring's outer Activ edge (island rings) to other things; each the largest of the rules that apply.
-RING_TO_NACTIV = max(NWELL_OVER + RULE["NW.d1"], NBL_OVER + RULE["NBL.e"]) + 100
-RING_TO_RING = max(2 * NWELL_OVER + RULE["NW.b1"], 2 * NBL_OVER + RULE["NBL.c"]) + 100
-RING_TO_PTAP = max(NWELL_OVER + RULE["NW.f1"], NBL_OVER + 500) + 100      # NBL.f 0.5
+RING_TO_NACTIV = NWELL_OVER + RULE["NW.d1"] + 100
+RING_TO_RING = 2 * NWELL_OVER + RULE["NW.b1"] + 100
+RING_TO_PTAP = NWELL_OVER + RULE["NW.f1"] + 100
 NACTIV_TO_PTAP = 550     # nMOS Activ to the substrate ring (pSD.j1 400 + pSD 30)
 TGO_HOLE = 300           # thick oxide kept this far off a diode's Activ (TGO.b 270): Magic reads no pdiode in it
 MIN_TRACK = 800          # shortest Metal2 piece (M2.d: 0.144 um2 at 0.2 um wide is 0.72 um)
 STACK_M2 = (480, 340)    # Metal2 pad of a Via2/Via1 stack (0.163 um2, M2.d)
+KEEP_OUT = 1500          # a sensitive net's wires to a switching net's track or spine, sideways
+TOP_CONT = 230           # a gate contacted above its finger: the contact's centre over the Activ (GATE_CONT mirrored)
+TOP_PAD = (330, 290)     # Metal1 over that contact, centred (0.096 um2, M1.d 0.09)
 
 
 class LayoutError(ValueError):
@@ -212,13 +228,25 @@ class Group:
     def tgo_holes(self, x0: int, yb: int) -> list:
         return []
 
+    def taps(self, x0: int, yb: int, net: str) -> list:
+        return []
+
 
 class MosGroup(Group):
-    def __init__(self, name: str, fingers: list[Finger], island: str | None = None):
+    """Fingers side by side. flip mirrors the row (its first finger on the right); gates on a net in
+    top_nets are contacted above their fingers (set by assemble for row-routed nets)."""
+
+    def __init__(self, name: str, fingers: list[Finger], island: str | None = None, flip: bool = False):
         if not fingers:
             raise LayoutError(f"row group {name} has no fingers")
         self.name, self.fingers, self.island = name, fingers, island
+        self.top_nets = frozenset()
         sides, breaks = orient(fingers)
+        if flip:
+            fingers = self.fingers = fingers[::-1]
+            sides = [(r, l) for l, r in sides[::-1]]
+            breaks = [True] + [not _joins(fingers[i - 1], fingers[i], sides[i - 1][1], sides[i][0])
+                               for i in range(1, len(fingers))]
         self.chunks: list[Chunk] = []
         for f, (left, right), brk in zip(fingers, sides, breaks):
             if brk:
@@ -244,14 +272,33 @@ class MosGroup(Group):
                 out.append(Term(f.gate, x0 + c.x + (b[0] + b[2]) // 2, yb - 100, f"{f.dev} gate"))
         return out
 
+    def taps(self, x0, yb, net):
+        """Where a row route picks up `net`: (x, lowest y, highest y) of Metal1 it may put a Via1 on."""
+        out = []
+        for c in self.chunks:
+            g = c.geom
+            for n, b in zip(c.strips, g.strips):
+                if n == net:
+                    out.append((x0 + c.x + (b[0] + b[2]) // 2, yb + b[1], yb + b[3]))
+            for f, b in zip(c.fingers, g.gates):
+                if f.gate == net:
+                    y = yb + c.height + TOP_CONT
+                    out.append(((x0 + c.x + (b[0] + b[2]) // 2), y, y))
+        return out
+
     def emit(self, cell, x0, yb):
         for c in self.chunks:
             f = c.fingers[0]
             params = pcells.mos_params(f.wf, f.l, len(c.fingers))
             cell.instance(f.cell, params, x0 + c.x, yb, f"{self.name}_{c.x}")
-            for b in c.geom.gates:
+            for fg, b in zip(c.fingers, c.geom.gates):
                 gx0, gx1 = x0 + c.x + b[0], x0 + c.x + b[2]
                 cx = (gx0 + gx1) // 2
+                if fg.gate in self.top_nets:
+                    top = yb + c.height
+                    cell.rect("GatPoly", (gx0, top + 100, gx1, top + GATE_POLY_BOTTOM))
+                    cell.rect("Cont", (cx - 80, top + GATE_CONT[0], cx + 80, top + GATE_CONT[1]))
+                    continue
                 cell.rect("GatPoly", (gx0, yb - GATE_POLY_BOTTOM, gx1, yb - 100))
                 cell.rect("Cont", (cx - 80, yb - GATE_CONT[1], cx + 80, yb - GATE_CONT[0]))
 
@@ -284,6 +331,12 @@ class DiodeGroup(Group):
         m = self.m1
         cell.rect("Metal1", (x0 + m[0] - e, yb + m[1] - e, x0 + m[2] + e, yb + m[3] + e), self.anode)
 
+    def taps(self, x0, yb, net):
+        if net != self.anode:
+            return []
+        e, m = RULE["M1.c1"], self.m1
+        return [(x0 + TGO_HOLE + (m[0] + m[2]) // 2, yb + m[1] - e, yb + m[3] + e)]
+
     def tgo_holes(self, x0, yb):
         a = self.activ
         x0 += TGO_HOLE
@@ -300,7 +353,7 @@ class DiodeGroup(Group):
 @dataclass
 class Island:
     name: str
-    net: str                 # the well's net, tied through its ntap1 ring
+    net: str                 # the well's net, tied through its n-tap ring
     bands: list[int] = field(default_factory=list)
     box: tuple = None        # ring's outer Activ box, set by the floorplan
 
@@ -319,10 +372,11 @@ class Band:
 
 @dataclass
 class Ring:
-    kind: str                # 'ntap1' or 'ptap1'
+    kind: str                # 'ntap' (drawn here) or 'ptap1' (kit PCells)
     box: tuple               # outer Activ box
     t: int
     net: str
+    bands: list = None       # bands it encloses (None: all)
 
     def segments(self):
         """(x, y, w, l) of the four PCells: left, right (full height), bottom, top (between them)."""
@@ -331,13 +385,22 @@ class Ring:
         return [(x0, y0, t, y1 - y0), (x1 - t, y0, t, y1 - y0),
                 (x0 + t + g, y0, x1 - x0 - 2 * (t + g), t), (x0 + t + g, y1 - t, x1 - x0 - 2 * (t + g), t)]
 
-    def horizontal_m1(self):
-        """Metal1 of the bottom and top PCells (absolute), where nets tie in."""
+    def m1(self):
+        """Metal1 of the left, right, bottom and top sides (absolute)."""
+        if self.kind == "ntap":
+            x0, y0, x1, y1 = self.box
+            t, e = self.t, NTAP_M1_IN
+            return [(x0 + e, y0 + e, x0 + t - e, y1 - e), (x1 - t + e, y0 + e, x1 - e, y1 - e),
+                    (x0 + e, y0 + e, x1 - e, y0 + t - e), (x0 + e, y1 - t + e, x1 - e, y1 - e)]
         out = []
-        for (x, y, w, l) in self.segments()[2:]:
+        for (x, y, w, l) in self.segments():
             m = pcells.read(self.kind, {"w": pcells.um(w), "l": pcells.um(l)}).extent("Metal1")
             out.append((x + m[0], y + m[1], x + m[2], y + m[3]))
         return out
+
+    def horizontal_m1(self):
+        """Metal1 of the bottom and top sides (absolute), where nets tie in."""
+        return self.m1()[2:]
 
 
 # ----------------------------------------------------------------------------------------------
@@ -379,6 +442,8 @@ class CellBuilder:
         self.dsn.append(Text(xy=[int(x), int(y)], layer=[layer, "text"], text=text, name=f"T{next(self._n)}"))
 
     def ring(self, ring: Ring):
+        if ring.kind == "ntap":
+            return self.ntap_ring(ring)
         kind, (x0, y0, x1, y1), t, g = ring.kind, ring.box, ring.t, RING_GAP
         shapes = []
         for (x, y, w, l) in ring.segments():
@@ -392,17 +457,39 @@ class CellBuilder:
         for xa, xb in ((x0 + t, x0 + t + g), (x1 - t - g, x1 - t)):
             for ya, yb in ((y0, y0 + t), (y1 - t, y1)):
                 self.rect("Activ", (xa, ya, xb, yb))
-                if kind == "ptap1":
-                    self.rect("pSD", (xa, ya - 30, xb, yb + 30))
-                    self.rect("Substrate", (xa, ya, xb, yb))
-                else:
-                    self.rect("nBuLay", (xa, ya - NBL_OVER, xb, yb + NBL_OVER))
+                self.rect("pSD", (xa, ya - 30, xb, yb + 30))
+                self.rect("Substrate", (xa, ya, xb, yb))
         for hz in (bottom, top):
             for vt, at_left in ((left, True), (right, False)):
                 ya, yb = max(hz[1], vt[1]), min(hz[3], vt[3])
                 xa, xb = (vt[2] - 10, hz[0] + 10) if at_left else (hz[2] - 10, vt[0] + 10)
                 self.rect("Metal1", (xa, ya, xb, yb), ring.net)
         return shapes
+
+    def ntap_ring(self, ring: Ring):
+        """An n-well tie ring: n+ Activ frame, one row of contacts along its middle, Metal1 frame."""
+        x0, y0, x1, y1 = ring.box
+        t = ring.t
+        if x1 - x0 < 3 * t or y1 - y0 < 3 * t:
+            raise LayoutError(f"n-tap ring around {ring.net} is too small ({ring.box})")
+        for box in ((x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1), (x0 + t, y0, x1 - t, y0 + t), (x0 + t, y1 - t, x1 - t, y1)):
+            self.rect("Activ", box)
+        for box in ring.m1():
+            self.rect("Metal1", box, ring.net)
+        h = t // 2
+        c = RULE["Cnt.a"] // 2
+
+        def row(a, b):
+            # Centres from a to b (both included), evenly, at least CONT_PITCH apart, on the 10 nm grid.
+            n = max(1, (b - a) // CONT_PITCH)
+            return [a + snap_down((b - a) * i // n, tech.PLACE_PITCH) for i in range(n + 1)]
+
+        for cx in (x0 + h, x1 - h):
+            for cy in row(y0 + h, y1 - h):
+                self.rect("Cont", (cx - c, cy - c, cx + c, cy + c))
+        for cy in (y0 + h, y1 - h):
+            for cx in row(x0 + h + CONT_PITCH, x1 - h - CONT_PITCH):
+                self.rect("Cont", (cx - c, cy - c, cx + c, cy + c))
 
 
 # ----------------------------------------------------------------------------------------------
@@ -420,6 +507,16 @@ class NetPlan:
     x_range: tuple | None = None                    # where its column may go (over its ring's Metal1)
 
 
+@dataclass
+class KeepOut:
+    """Where a sensitive net's wires are: switching nets keep their tracks and spines away."""
+    net: str
+    quiet: frozenset         # nets allowed beside it (supplies, biases, the net itself)
+    bands: set               # the band whose row carries it
+    x: tuple                 # (lo, hi): the groups that carry it, KEEP_OUT either side
+    route: tuple = None      # (lo, hi) of its Metal2 line over the row
+
+
 class Router:
     def __init__(self, cell: CellBuilder, bands: list[Band], x_left: int, x_right: int):
         self.cell, self.bands = cell, bands
@@ -427,6 +524,14 @@ class Router:
         self.plans: dict[str, NetPlan] = {}
         self.assign: dict[tuple[int, str], int] = {}    # (band, net) -> track index
         self.intervals: dict[tuple[int, str], tuple[int, int]] = {}
+        self.keep_outs: list[KeepOut] = []
+
+    def spans(self, p: NetPlan) -> set:
+        """Bands a net's spine may pass: from its first to its last band, rings' bands included."""
+        bands = set(p.channels) | ({p.bus} if p.bus is not None else set()) | ({p.edge[1]} if p.edge else set())
+        for r in p.rings:
+            bands |= set(range(len(self.bands))) if r.bands is None else set(r.bands)
+        return set(range(min(bands), max(bands) + 1)) if bands else set()
 
     def plan(self, net) -> NetPlan:
         return self.plans.setdefault(net, NetPlan(net))
@@ -454,8 +559,11 @@ class Router:
             target = xs[len(xs) // 2] if xs else (lo + hi) // 2
             if p.edge:
                 target = lo if p.edge[0] == "left" else hi
+            span = self.spans(p)
+            blocked = [k.x for k in self.keep_outs if net not in k.quiet and span & k.bands]
             cands = [x for x in range(lo, hi + 1, M3_PITCH) if x not in used
-                     and (p.x_range is None or p.x_range[0] <= x <= p.x_range[1])]
+                     and (p.x_range is None or p.x_range[0] <= x <= p.x_range[1])
+                     and not any(a - M3_WIDTH // 2 < x < b + M3_WIDTH // 2 for a, b in blocked)]
             if not cands:
                 raise LayoutError(f"no Metal3 column left for {net}")
             x = min(cands, key=lambda c: (abs(c - target), c))
@@ -493,16 +601,28 @@ class Router:
                 lo, hi = snap_down(lo, tech.PLACE_PITCH), snap_up(hi, tech.PLACE_PITCH)
                 self.intervals[(b, net, role)] = (lo, hi)
                 fixed.append((lo, hi, net, role))
-            # Abutment pieces first, together on track 0; then buses; then by left end.
-            fixed.sort(key=lambda it: ({"edge": 0, "bus": 1, "main": 2}[it[3]], it[0], it[2]))
+            # Under a row route, a quiet bus first (the route's shield below); then abutment pieces,
+            # together on track 0; then buses; then by left end.
+            guards = [k for k in self.keep_outs if b in k.bands]
+            quiet = frozenset.intersection(*[k.quiet for k in guards]) if guards else frozenset()
+            shield = next((it for it in sorted(fixed, key=lambda it: it[2]) if it[3] == "bus" and it[2] in quiet), None)
+            fixed.sort(key=lambda it: (-1 if it is shield else {"edge": 0, "bus": 1, "main": 2}[it[3]], it[0], it[2]))
             ends: list[int] = []
+
+            def near_route(k, lo, hi, net):
+                # Track 0 lies under the row routes: only quiet nets within KEEP_OUT of one.
+                return k == 0 and any(net not in g.quiet and lo < g.route[1] + KEEP_OUT and hi > g.route[0] - KEEP_OUT
+                                      for g in guards)
+
             for lo, hi, net, role in fixed:
                 for k, end in enumerate(ends):
-                    if lo >= end + RULE["M2.b"] + 40:
+                    if lo >= end + RULE["M2.b"] + 40 and not near_route(k, lo, hi, net):
                         ends[k] = hi
                         self.assign[(b, net, role)] = k
                         break
                 else:
+                    if near_route(len(ends), lo, hi, net):   # leave track 0 empty under the route
+                        ends.append(self.x_right + 1)
                     if role == "edge" and ends:
                         raise LayoutError(f"abutment ports overlap on the edge track of band {b}: {net}")
                     ends.append(hi)
@@ -568,6 +688,7 @@ class Floorplan:
     edges: dict[str, tuple] = field(default_factory=dict)    # net -> ('left'|'right', band)
     labels: list[str] = field(default_factory=list)          # ports and probed nets, in order
     ports: list[str] = field(default_factory=list)           # the subcircuit's ports
+    sensitive: dict = field(default_factory=dict)            # net -> nets allowed beside it (see KeepOut)
 
 
 @dataclass
@@ -661,22 +782,35 @@ def assemble(fp: Floorplan) -> Result:
     router = Router(cell, fp.bands, x_left, x_right)
     for bi, band in enumerate(fp.bands):
         for g, x in zip(band.groups, band.xs):
-            router.add_terms(bi, g.terms(x, 0))
+            router.add_terms(bi, [t for t in g.terms(x, 0) if t.net not in fp.sensitive])
+            if isinstance(g, MosGroup):
+                g.top_nets = frozenset(fp.sensitive)
     for net, b in fp.buses.items():
         router.plan(net).bus = b
     for net, e in fp.edges.items():
         router.plan(net).edge = e
+    for net, quiet in fp.sensitive.items():
+        boxes = [(bi, x, x + g.width, g.taps(x, 0, net)) for bi, band in enumerate(fp.bands)
+                 for g, x in zip(band.groups, band.xs) if any(t.net == net for t in g.terms(x, 0))]
+        if not boxes:
+            raise LayoutError(f"sensitive net {net} is on no device terminal")
+        if len({b for b, *_ in boxes}) > 1:
+            raise LayoutError(f"sensitive net {net} is on devices in bands {sorted({b for b, *_ in boxes})}; "
+                              f"its devices go in one band")
+        xs = [t[0] for *_, taps in boxes for t in taps]
+        router.keep_outs.append(KeepOut(net, frozenset(quiet) | {net}, {boxes[0][0]},
+                                        (min(a for _, a, _, _ in boxes) - KEEP_OUT, max(c for _, _, c, _ in boxes) + KEEP_OUT),
+                                        (min(xs) - VIA_EXT, max(xs) + VIA_EXT)))
     # Rings (x known now; y follows).
-    rings = {name: Ring("ntap1", None, NTAP_T, isl.net) for name, isl in fp.islands.items() if isl.box}
+    rings = {name: Ring("ntap", None, NTAP_T, isl.net, list(isl.bands)) for name, isl in fp.islands.items() if isl.box}
     outer = Ring("ptap1", None, PTAP_T, fp.substrate_net)
     for name, r in rings.items():
         router.plan(r.net).rings.append(r)
     router.plan(outer.net).rings.append(outer)
     for name, r in rings.items():
         box = fp.islands[name].box
-        x, _, w, l = Ring("ntap1", (box[0], 0, box[2], 10 * NTAP_T), NTAP_T, r.net).segments()[2]
-        m = pcells.read("ntap1", {"w": pcells.um(w), "l": pcells.um(l)}).extent("Metal1")
-        router.plan(r.net).x_range = (x + m[0] + 300, x + m[2] - 300)
+        m = Ring("ntap", (box[0], 0, box[2], 10 * NTAP_T), NTAP_T, r.net).m1()[2]
+        router.plan(r.net).x_range = (m[0] + 300, m[2] - 300)
     router.choose_spines()
     router.pack()
 
@@ -739,7 +873,8 @@ def assemble(fp: Floorplan) -> Result:
     for box in _minus((bbox[0] - o, bbox[1] - o, bbox[2] + o, bbox[3] + o), holes):
         cell.rect("ThickGateOx", box)
     router.emit()
-    labels = _labels(fp, router, outer)
+    routes = {k.net: _row_route(cell, fp, k, rings) for k in router.keep_outs}
+    labels = _labels(fp, router, outer, routes)
     for text, (layer, x, y) in labels.items():
         cell.label(text, layer, x, y)
         if text in fp.ports:   # a pin shape on the wire under the label (Metal2 tracks are 0.2 wide)
@@ -748,11 +883,53 @@ def assemble(fp: Floorplan) -> Result:
     return Result(cell, boundary, bbox, labels, router)
 
 
-def _labels(fp: Floorplan, router: Router, outer: Ring) -> dict:
-    """A label for each name in fp.labels, on a Metal2 track of its net (Metal1 ring for the substrate)."""
+def _row_route(cell: CellBuilder, fp: Floorplan, k: KeepOut, rings: dict) -> tuple:
+    """Draw a sensitive net's Metal2 line over its row and the quiet shield above it; returns the line's box."""
+    b = next(iter(k.bands))
+    band = fp.bands[b]
+    taps = [t for g, x in zip(band.groups, band.xs) for t in g.taps(x, band.yb, k.net)]
+    # The line runs at the top gate contacts' height (or mid-way up the strips if it has no gate);
+    # every strip and diode it picks up must reach that height. (A line over the tallest transistor's
+    # Activ instead, its strips brought up on Metal1 between the gates' end caps, couples more to
+    # those gates: measured.)
+    gates = [y for _, y, y1 in taps if y == y1]
+    y = max(gates) if gates else snap_down(max(y0 for _, y0, _ in taps) + min(y1 for _, _, y1 in taps), 2 * tech.PLACE_PITCH) // 2
+    for x, y0, y1 in taps:
+        if y0 == y1:    # a top gate contact: a Metal1 pad over it (wide enough for M1.d), up to the line
+            cell.rect("Metal1", (x - TOP_PAD[0] // 2, y0 - TOP_PAD[1] // 2, x + TOP_PAD[0] // 2, y + TOP_PAD[1] // 2), k.net)
+        elif not (y0 + VIA_EXT <= y <= y1 - VIA_EXT):
+            raise LayoutError(f"{k.net}: the row route at {y} misses the Metal1 at x={x} ({y0} to {y1})")
+        cell.via("via1", x, y, k.net)
+    lo, hi = k.route
+    if hi - lo < MIN_TRACK:
+        lo, hi = (lo + hi) // 2 - MIN_TRACK // 2, (lo + hi) // 2 + MIN_TRACK // 2
+    box = (lo, y - M2_WIDTH // 2, hi, y + M2_WIDTH // 2)
+    cell.rect("Metal2", box, k.net)
+    # The shield: one pitch up, KEEP_OUT past the line's ends, tied to a quiet ring it crosses.
+    ys = y + M2_PITCH
+    slo, shi = lo - KEEP_OUT, hi + KEEP_OUT
+    for r in rings.values():
+        if r.net not in k.quiet or r.box is None:
+            continue
+        for m in r.m1()[:2]:
+            cx = (m[0] + m[2]) // 2
+            if slo < cx < shi and m[1] + 300 <= ys <= m[3] - 300:
+                cell.rect("Metal2", (slo, ys - M2_WIDTH // 2, shi, ys + M2_WIDTH // 2), r.net)
+                cell.via("via1", cx, ys, r.net)
+                return box
+    raise LayoutError(f"{k.net}: no ring at a quiet net crosses the row route's shield")
+
+
+def _labels(fp: Floorplan, router: Router, outer: Ring, routes: dict) -> dict:
+    """A label for each name in fp.labels, on a Metal2 track of its net (Metal1 ring for the substrate;
+    a row-routed net's on its line)."""
     out = {}
     cell = router.cell
     for text in fp.labels:
+        if text in routes:
+            lo, y0, hi, y1 = routes[text]
+            out[text] = ("Metal2", lo + 150, (y0 + y1) // 2)
+            continue
         p = router.plans.get(text)
         if p is None:
             raise LayoutError(f"{text} is to be labelled but no device terminal is on it")

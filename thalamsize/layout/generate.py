@@ -12,15 +12,25 @@ so a change in either is drawn without touching this file. What this file fixes 
   n-well at VDD in its ntap ring:  the pMOS mirror MPD/MP2/MP3 in two rows, the second the first
                                     reversed (one centroid for all three), a dummy at each row's ends;
                                     MP6 and MP5 beside the second row
-  substrate:                       the nMOS mirror MN1/MN2 likewise in two rows, with MN3, MF1 and MA1
-                                    beside them; MN5, MN6, MN7, MSEL, MPRK and, in an n-well at VDDPH
-                                    in its own ntap ring, MB1 and the photodiode stand-in DPH
+  substrate:                       the nMOS mirror MN1/MN2 likewise in two rows, with MN3 beside the
+                                    first and the switch (MN5, MN6, MN7) and MSEL, MPRK beside the second
+  photocircuit:                    in an n-well at VDDPH in its own ntap ring, MB1 (mirrored, its VDDPH
+                                    source towards DPH) and the photodiode stand-in DPH; beside the ring
+                                    MF1 and MA1
   n-well at XM in its ntap ring:   MP4A and MP4B (ten fingers each), one finger sequence in three rows
 
 all inside a ptap guard ring at VSS. Dummies have gate, source and drain on the row's rail, so LVS
 drops them. XL leaves on the left edge and XR on the right edge on one Metal2 track, so that tiles
 abut into an array (the abutment box is the guard ring's centre lines); VDD, VDDPH, VBP, VTRNS,
 VGATE, BUS and VREF run across the whole tile on Metal2, and VSS on the guard ring.
+
+PD, the photodiode node, carries picoamperes: charge that the switch's rising nets (V_GMN3, VTRNSB)
+couple onto it at switch-on leaves only through the photocurrent, in about dQ / I_PH, which the
+t_on row judges at 1 pA on the extracted netlist. So PD's three terminals (MF1's source, MA1's gate,
+DPH's anode) share the photocircuit's row, where the switch has no device, and PD runs on one Metal2
+line over that row (MA1's gate contacted from above) instead of in a channel, with a VDDPH shield
+line above it, tied to the n-well's ring, and the VBP bus under it; no spine of a net outside
+SENSITIVE's quiet set passes over those devices (cellgen: row routes and keep-outs).
 """
 from __future__ import annotations
 
@@ -40,12 +50,12 @@ PCELL = {"nmos": NMOS, "pmos": PMOS}
 # matched group with a common centroid and a dummy at each end of each row), 'row' (devices' fingers
 # side by side), 'diode'. A group drawn in several rows appears once a band, with its row index.
 FLOORPLAN = [
-    [("mirror", ("MPD", "MP2", "MP3"), "nw_vdd", 0, 2)],
-    [("mirror", ("MPD", "MP2", "MP3"), "nw_vdd", 1, 2), ("row", ("MP6", "MP5"), "nw_vdd", 0, 1)],
+    [("mirror", ("MPD", "MP2", "MP3"), "nw_vdd", 0, 2), ("row", ("MP6",), "nw_vdd", 0, 1)],
+    [("mirror", ("MPD", "MP2", "MP3"), "nw_vdd", 1, 2), ("row", ("MP5",), "nw_vdd", 0, 1)],
     [("mirror", ("MN1", "MN2"), None, 0, 2), ("row", ("MN3",), None, 0, 1)],
-    [("mirror", ("MN1", "MN2"), None, 1, 2), ("row", ("MF1", "MA1"), None, 0, 1)],
-    [("row", ("MN5", "MN6", "MN7"), None, 0, 1), ("row", ("MSEL", "MPRK"), None, 0, 1),
-     ("row", ("MB1",), "nw_ph", 0, 1), ("diode", ("DPH",), "nw_ph", 0, 1)],
+    [("mirror", ("MN1", "MN2"), None, 1, 2), ("row", ("MN5", "MN6", "MN7"), None, 0, 1),
+     ("row", ("MSEL", "MPRK"), None, 0, 1)],
+    [("row", ("MB1",), "nw_ph", 0, 1), ("diode", ("DPH",), "nw_ph", 0, 1), ("row", ("MF1", "MA1"), None, 0, 1)],
     [("row", ("MP4A", "MP4B"), "nw_xm", 0, 3)],
     [("row", ("MP4A", "MP4B"), "nw_xm", 1, 3)],
     [("row", ("MP4A", "MP4B"), "nw_xm", 2, 3)],
@@ -55,6 +65,10 @@ ISLAND_OF = {"nw_vdd": "MPD", "nw_ph": "MB1", "nw_xm": "MP4A"}
 BUSES = ("VDD", "VDDPH", "VBP", "VTRNS", "VGATE", "BUS", "VREF")
 EDGES = {"XL": "left", "XR": "right"}
 EDGE_DEVICE = "MP4B"                 # the abutment track runs in this device's channel
+# PD carries picoamperes: charge coupled onto it at switch-on leaves only through the photocurrent.
+# Its wires stay in one band, beside these nets only (supplies and biases, which do not swing).
+SENSITIVE = {"PD": ("VSS", "VDD", "VDDPH", "VBP", "VREF")}
+FLIP = {"MB1"}                       # drawn mirrored: its source (VDDPH), not its drain (VC), faces DPH
 
 
 def nm(um: float) -> int:
@@ -129,7 +143,8 @@ def floorplan(sizes, nl: Netlist) -> Floorplan:
                     fingers += _fingers(d, sizes[d], nl.devices[d])
                 part = wrap(fingers, rows)[row]
                 if part:
-                    groups.append(MosGroup("_".join(devs) + (f"_r{row}" if rows > 1 else ""), part, island))
+                    groups.append(MosGroup("_".join(devs) + (f"_r{row}" if rows > 1 else ""), part, island,
+                                           flip=bool(FLIP & set(devs))))
             elif kind == "diode":
                 for d in devs:
                     s, n = sizes[d], nl.devices[d]
@@ -162,7 +177,8 @@ def floorplan(sizes, nl: Netlist) -> Floorplan:
             buses[net] = max(counts, key=lambda i: (counts[i], -i))
     edges = {net: (side, edge_band) for net, side in EDGES.items()}
     labels = list(nl.ports) + [n for n in PROBED if n not in nl.ports]
-    return Floorplan(CELL, bands, islands, SUBSTRATE, buses, edges, labels, list(nl.ports))
+    sensitive = {n: q for n, q in SENSITIVE.items() if any(n in nl.devices[d].values() for d in placed)}
+    return Floorplan(CELL, bands, islands, SUBSTRATE, buses, edges, labels, list(nl.ports), sensitive)
 
 
 def build(sizes_path, netlist_path):
