@@ -52,10 +52,9 @@ def decks(tmp_path_factory):
     return {
         "photo": (out / "benches" / "photo.sp").read_text(),
         "switch": switch,
-        "ton_x": math.log10(cond["ton_iph"] / cond["iph_min"]),
-        "dark_x": math.log10(cond["ton_dark_iph"] / cond["iph_min"]),
-        "ton_fig": f"t_on_{netlist.level_name(cond['ton_iph'])}_us",
-        "dark_fig": f"t_on_{netlist.level_name(cond['ton_dark_iph'])}_us",
+        # (x, figure) of each t_on level; the stand-in's gate settles at tau_dark below x = 1.3 (the
+        # 1 pA level) and at tau above x = 1.7 (the others)
+        "levels": [(math.log10(i / cond["iph_min"]), f"t_on_{netlist.level_name(i)}_us") for i in cond["ton_levels"]],
         "edge_us": edge_us,
         "fall_us": fall_end_us - edge_us,
         "window_us": float(stop.group(1)) - edge_us,
@@ -233,11 +232,12 @@ BAND = 5e-3  # V, the t_on band (the gate_pass_err limit)
 def switch_cell(vc, err, idd_on="1e-6", idd_off="1e-9", iref="0", ibus="0", tau=1e-6, vg_off=0.0, vg_extra="0",
                 tau_dark=None):
     """vc, err: pwl points (x, V); the gate's time constant is tau, or tau_dark at and below the dark
-    transient's level (x < 1.5; the dark level sits at x = 1, the other at x = 2.7), through
+    transient's level (x < 1.3: the 1 pA level sits at x = 1; tau from x = 1.7, where the 10, 20 and
+    50 pA levels sit, x = 2 to 2.7), through
     cg = 1 pF."""
     cg = 1e-12
     td = tau if tau_dark is None else tau_dark
-    rg = pwl([(0, td / cg), (1.5, td / cg), (2, tau / cg), (7, tau / cg)])
+    rg = pwl([(0, td / cg), (1.3, td / cg), (1.7, tau / cg), (7, tau / cg)])
     return standin("switch", vc_pwl=pwl(vc), err_pwl=pwl(err), idd_on=idd_on, idd_off=idd_off, iref=iref,
                    ibus=ibus, rg_pwl=rg, cg=f"{cg:g}", vg_off=f"{vg_off:g}", vg_extra=vg_extra)
 
@@ -292,16 +292,28 @@ def switch_v0(decks, c, x):
     return interp(c["vc"], x) + interp([(0, c["err"][0]), (7, c["err"][1])], x)
 
 
+def level_taus(decks, c):
+    """The stand-in's two time constants for a case: (tau at the levels above x = 2, tau_dark), each
+    set so that the level of that kind with the largest step settles in the case's t_on."""
+    dark = [x for x, _ in decks["levels"] if x < 1.5]
+    ring = [x for x, _ in decks["levels"] if x > 1.7]
+    assert dark and ring and len(dark) + len(ring) == len(decks["levels"])
+    tau = tau_for(c["t_on"], max(switch_v0(decks, c, x) for x in ring))
+    tau_d = tau_for(c["t_on_dark"], max(switch_v0(decks, c, x) for x in dark))
+    return tau, tau_d
+
+
 @pytest.fixture(scope="module")
 def switch_runs(decks, tmp_path_factory):
     runs = {}
     for name, c in SWITCH.items():
-        v0, v0d = switch_v0(decks, c, decks["ton_x"]), switch_v0(decks, c, decks["dark_x"])
-        tau, tau_d = tau_for(c["t_on"], v0), tau_for(c["t_on_dark"], v0d)
+        tau, tau_d = level_taus(decks, c)
         cell = switch_cell(c["vc"], [(0, c["err"][0]), (7, c["err"][1])], c["idd_on"], c["idd_off"],
                            c["iref"], c["ibus"], tau, tau_dark=tau_d)
         figs, out = run_bench(decks, "switch", cell, tmp_path_factory.mktemp(f"switch_{name}"))
-        runs[name] = (figs, out, {"ring": hand_ton_us(decks, tau, v0), "dark": hand_ton_us(decks, tau_d, v0d)})
+        hand = {fig: hand_ton_us(decks, tau_d if x < 1.5 else tau, switch_v0(decks, c, x))
+                for x, fig in decks["levels"]}
+        runs[name] = (figs, out, hand)
     return runs
 
 
@@ -327,29 +339,30 @@ def test_switch_gate_pass_err_largest_magnitude(switch_runs, name):
 
 @pytest.mark.parametrize("name", sorted(SWITCH))
 def test_switch_t_on_hand_value(decks, switch_runs, name):
-    """V_GMN3 relaxes from 0 V to its switch-on value through an RC after VTRNS falls, at each of the
-    two levels: t_on = fall / 2 + tau ln(V0 / 5 mV); t_on_us is the greater (the ring level's in
-    peak_mid, bright_high and plateau, the dark level's in dark_high)."""
+    """V_GMN3 relaxes from 0 V to its switch-on value through an RC after VTRNS falls, at each level:
+    t_on = fall / 2 + tau ln(V0 / 5 mV); t_on_us is the greatest (a brighter level's in peak_mid,
+    bright_high and plateau, the dark level's in dark_high)."""
     figs, _, hand = switch_runs[name]
-    assert figs[decks["ton_fig"]] == pytest.approx(hand["ring"], rel=0.02)
-    assert figs[decks["dark_fig"]] == pytest.approx(hand["dark"], rel=0.02)
+    for _, fig in decks["levels"]:
+        assert figs[fig] == pytest.approx(hand[fig], rel=0.02), fig
     assert figs["t_on_us"] == pytest.approx(max(SWITCH[name]["t_on"], SWITCH[name]["t_on_dark"]), rel=0.02)
     assert figs["t_on_us"] == pytest.approx(max(hand.values()), rel=0.02)
 
 
 @pytest.mark.parametrize("stuck", ["dark", "ring"])
 def test_switch_t_on_one_level_unsettled(decks, tmp_path, stuck):
-    """One level never settles (tau = 1 s), the other settles in 3 us: that level's figure stands,
-    the other level and t_on_us print nothing (never the settled level's value as the worst)."""
+    """The dark level, or the brighter ones, never settle (tau = 1 s), the others settle in 3 us:
+    their figures stand, the stuck levels and t_on_us print nothing (never a settled level's value
+    as the worst)."""
     c = SWITCH["plateau"]
-    fast = tau_for(3.0, switch_v0(decks, c, decks["ton_x"]))
-    taus = {"dark": (fast, 1.0), "ring": (1.0, fast)}[stuck]
-    cell = switch_cell(c["vc"], [(0, c["err"][0]), (7, c["err"][1])], tau=taus[0], tau_dark=taus[1])
+    fast = level_taus(decks, dict(c, t_on=3.0, t_on_dark=3.0))[0]
+    tau, tau_d = {"dark": (fast, 1.0), "ring": (1.0, fast)}[stuck]
+    cell = switch_cell(c["vc"], [(0, c["err"][0]), (7, c["err"][1])], tau=tau, tau_dark=tau_d)
     figs, out = run_bench(decks, "switch", cell, tmp_path)
     assert "t_on_us" not in figs and "switch bench: no t_on" in out
-    settled = decks["ton_fig"] if stuck == "dark" else decks["dark_fig"]
-    unsettled = decks["dark_fig"] if stuck == "dark" else decks["ton_fig"]
-    assert unsettled not in figs and settled in figs
+    for x, fig in decks["levels"]:
+        stuck_here = (x < 1.5) == (stuck == "dark")
+        assert (fig not in figs) if stuck_here else (fig in figs), fig
 
 
 FLAT = dict(vc=[(0, 1.2), (7, 1.2)], err=[(0, 0.0), (7, 0.0)])

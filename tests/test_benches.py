@@ -12,7 +12,8 @@ PORTS = "VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF".split()
 FIGURES = {
     "photo": ["vc_slope_min_mv", "vc_slope_max_mv", "vc_monotonic", "vc_100fa_v", "vc_1pa_v", "vc_10pa_v",
               "vc_100pa_v", "vc_1na_v", "vc_10na_v", "vc_100na_v", "vc_1ua_v", "idd_ph_na"],
-    "switch": ["idd_on_ua", "idd_off_na", "gate_pass_err_mv", "t_on_1pa_us", "t_on_50pa_us", "t_on_us"],
+    "switch": ["idd_on_ua", "idd_off_na", "gate_pass_err_mv", "t_on_1pa_us", "t_on_10pa_us", "t_on_20pa_us",
+               "t_on_50pa_us", "t_on_us"],
 }
 
 
@@ -96,11 +97,13 @@ def test_level_name():
 
 
 @pytest.mark.parametrize("old,new,message", [
-    ("ton_iph = 5e-11", "ton_iph = 2e-6", "iph_min <= ton_iph <= iph_max"),
-    ("ton_dark_iph = 1e-12", "ton_dark_iph = 0.99e-13", "iph_min <= ton_dark_iph <= iph_max"),
-    ("ton_dark_iph = 1e-12", "ton_dark_iph = 1.5e-12", "not a whole number of pA"),
-    ("ton_dark_iph = 1e-12", "ton_dark_iph = 5e-11", "the same level"),
-    ("ton_iph = 5e-11", "ton_iph = 0.99e-13", "iph_min <= ton_iph <= iph_max"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = [1e-12, 2e-6]", "2ua is outside"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = [0.99e-13, 1e-12]", "99fa is outside"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = [1.5e-12]", "not a whole number of pA"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = [5e-11, 1e-12]", "must rise"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = [1e-12, 1e-12]", "must rise"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = []", "not a list"),
+    ("ton_levels = [1e-12, 1e-11, 2e-11, 5e-11]", "ton_levels = 1e-12", "not a list"),
     ("slope_from = 1e-11", "slope_from = 2e-11", "slope_from .* not a whole number of decades"),
     ("iph_points_per_decade = 10", "iph_points_per_decade = 10.5", "iph_points_per_decade"),
 ])

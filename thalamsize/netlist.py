@@ -38,19 +38,21 @@ def load_spec(path: str | Path) -> dict:
     if not isinstance(cond, dict):
         raise SpecError(f"{path}: no [conditions] table")
     for key in ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to",
-                "ibias_ph", "ton_iph", "ton_dark_iph", "row_time_us", "slot_us"):
+                "ibias_ph", "row_time_us", "slot_us"):
         v = cond.get(key)
         if isinstance(v, bool) or not isinstance(v, (int, float)):
             raise SpecError(f"{path}: conditions.{key} = {v!r} is missing or not a number")
     if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
         raise SpecError(f"{path}: need 0 < iph_min < slope_from < slope_to < iph_max")
-    for key in ("ton_iph", "ton_dark_iph"):
-        if not cond["iph_min"] <= cond[key] <= cond["iph_max"]:
-            raise SpecError(f"{path}: need iph_min <= {key} <= iph_max")
-    level_name(cond["ton_iph"])
-    level_name(cond["ton_dark_iph"])
-    if level_name(cond["ton_iph"]) == level_name(cond["ton_dark_iph"]):
-        raise SpecError(f"{path}: ton_iph and ton_dark_iph are the same level")
+    levels = cond.get("ton_levels")
+    if not isinstance(levels, list) or not 1 <= len(levels) <= 6:
+        raise SpecError(f"{path}: conditions.ton_levels = {levels!r} is not a list of one to six currents")
+    for v in levels:
+        name = level_name(v)  # refuses a non-number or an odd value
+        if not cond["iph_min"] <= v <= cond["iph_max"]:
+            raise SpecError(f"{path}: ton_levels: {name} is outside iph_min .. iph_max")
+    if sorted(set(levels)) != levels:
+        raise SpecError(f"{path}: ton_levels must rise, each level once")
     ppd = cond["iph_points_per_decade"]
     if not isinstance(ppd, int) or ppd < 1:
         raise SpecError(f"{path}: conditions.iph_points_per_decade = {ppd!r} is not a whole number of at least 1")

@@ -1,6 +1,6 @@
 switch: col_tile electronic switch and column supply current over the I_PH sweep (thalamsize)
 {%- set ton = {'band_mv': 5, 'edge_us': 2, 'fall_ns': 10, 'stop_us': 80, 'hold_us': 20, 'step_ns': 100} %}
-{%- set levels = [(cond.ton_dark_iph, level_name(cond.ton_dark_iph)), (cond.ton_iph, level_name(cond.ton_iph))] %}
+{%- set levels = [] %}{% for i in cond.ton_levels %}{% set _ = levels.append((i, level_name(i))) %}{% endfor %}
 * Rendered by `thalamsize netlist` from thalamsize/templates/benches/switch.sp.j2, the sizes file and
 * the [conditions] of the specification table; do not edit the rendered copy. signoff supplies the
 * models, the temperature, the options (gmin = 1e-15, DR-10) and the cell; {vdd} is the corner's supply.
@@ -20,21 +20,20 @@ switch: col_tile electronic switch and column supply current over the I_PH sweep
 *   idd_off_na       current into the VDD pin plus |I(VREF)| plus |I(BUS)|, switch off, largest over
 *                    the sweep, nA
 *   gate_pass_err_mv largest |V_GMN3 - V_C| with the switch on over the sweep, mV
-*   t_on_<I>_us      one VTRNS off-to-on transient at each of two levels of I_PH, {{ levels[0][0] }} A and {{ levels[1][0] }} A: time from
-*                    the start of the VTRNS fall ({{ ton.fall_ns }} ns long, at {{ ton.edge_us }} us) until V_GMN3 stays within {{ ton.band_mv }} mV (the
-*                    gate_pass_err limit) of its final value, the switch-on operating point at that I_PH, us
-*   t_on_us          the greater of the two; nothing when either level gave no figure.
+*   t_on_<I>_us      one VTRNS off-to-on transient at each level of I_PH in ton_levels ({% for i, n in levels %}{{ n }}{{ ", " if not loop.last }}{% endfor %}):
+*                    time from the start of the VTRNS fall ({{ ton.fall_ns }} ns long, at {{ ton.edge_us }} us) until V_GMN3 stays
+*                    within {{ ton.band_mv }} mV (the gate_pass_err limit) of its final value, the switch-on operating point
+*                    at that I_PH, us
+*   t_on_us          the greatest of them; nothing when any level gave no figure.
 *                    Why these levels. When the switch closes, MN3's gate takes its charge from the V_C
 *                    node and V_C dips; the photoreceptor's loop restores it. At mid light the loop is
 *                    underdamped (MF1's transconductance over the PD capacitance comes near the output
-*                    node's own pole) and V_C rings: a scan of the level over the sweep at all 11
-*                    corners on the schematic (the design notes, section "Hand sizing") found the
-*                    slowest settling at 30-50 pA, and {{ levels[1][0] }} A is within 10 % of the slowest there. In the
-*                    dark the loop is slow in another way: any charge that the switch's rising nets
-*                    (V_GMN3, VTRNSB) couple onto PD through wiring capacitance leaves only through the
-*                    photocurrent, in about dQ / I_PH, so on the extracted netlist the darkest level
-*                    of the workload, the 1 pA background of the reference paper's Fig. 7 (Section III),
-*                    is judged too ({{ levels[0][0] }} A).
+*                    node's own pole) and V_C rings longest: at 30-50 pA on the schematic and 10-20 pA
+*                    on the extracted tile (scans in the design notes, section "t_on"). In the dark
+*                    the loop is slow in another way: charge that the switch's rising nets (V_GMN3,
+*                    VTRNSB) couple onto PD through wiring capacitance leaves only through the
+*                    photocurrent, in about dQ / I_PH; 1 pA is the background of the reference paper's
+*                    workload (Fig. 7, Section III).
 *                    Each transient runs {{ ton.stop_us }} us past the edge, three times the t_on limit, with a largest step
 *                    of {{ ton.step_ns }} ns (about 850 time points; at least {{ ((ton.edge_us + ton.stop_us) * 1000 / ton.step_ns) | int }}). Settled means inside the band for
 *                    the last {{ ton.hold_us }} us of the run at least: no figure when V_GMN3 leaves the band later than
@@ -149,7 +148,7 @@ else
   echo "switch bench: at {{ iph }} A, V_GMN3 not within {{ ton.band_mv }} mV of its final value for the last {{ ton.hold_us }} us of the transient, no t_on"
 end
 {%- endfor %}
-* The greater of the levels' figures, only when every level gave one.
+* The greatest of the levels' figures, only when every level gave one.
 let tonok = 1
 {%- for iph, name in levels %}
 if ton{{ loop.index }} < 0
