@@ -167,11 +167,12 @@ was chosen by scan (T1), t_on in us:
 | fs_cold | 0.68 | 0.73 | 0.71 | 1.34 | 1.65 | 1.60 | 1.45 | 1.27 | 1.09 | 0.64 | 0.63 |
 | fs_hot | 0.79 | 0.89 | 0.62 | 0.61 | 1.38 | 1.90 | 1.84 | 1.66 | 1.08 | 0.43 | 0.52 |
 
-The reference paper's darkest level (1 pA, Section III) is not the worst: it settles in under 1 us.
-The switch bench runs its transient at 50 pA (spec/column.toml ton_iph), within 10 % of the slowest
-level at every corner; the slowest seen is 2.83 us (sf_hot, 30 pA) against the 26 us row. The steps
+On the schematic the reference paper's darkest level (1 pA, Section III) is not the worst: it
+settles in under 1 us; the slowest seen is 2.83 us (sf_hot, 30 pA) against the 26 us row. The steps
 in the table (for example 0.69 to 1.86 us at tt_hot from 20 to 30 pA) are a ring's peak crossing
-the 5 mV band.
+the 5 mV band. After extraction the picture changes (section "t_on after extraction" below), so the
+switch bench now runs one transient at each of 1, 10, 20 and 50 pA (spec/column.toml ton_levels)
+and judges the slowest.
 
 ### Simulated figures, schematic, all corners
 
@@ -213,9 +214,119 @@ V_C at each decade of I_PH (run P1, V):
 | fs_cold | 0.983 | 1.042 | 1.099 | 1.156 | 1.213 | 1.270 | 1.327 | 1.399 |
 | fs_hot | 0.513 | 0.608 | 0.700 | 0.792 | 0.882 | 0.972 | 1.063 | 1.170 |
 
-### Tests
+### Tests of the hand sums
 
 tests/test_hand_sums.py holds the slope (value and sense), MN3's current at the highest V_C and the
 supply current against ngspice on the rendered schematic at tt, 27 C, within 25 %, and re-fits the
 square-law constants from tests/cases/mos_square_law.sp. tests/test_benches.py holds what signoff
 needs of the two bench decks.
+
+## t_on after extraction
+
+The first extracted tile (run X0: `make test`, 2026-12-21, signoff 1.6c) passed t_on at 50 pA with
+8.1 us, but a scan of the transient's level on the extracted netlist (`signoff sim
+signoff/column.toml switch --corner C` with spec/column.toml's level changed, a scratch copy of the
+tree) showed the dark end failing: at tt 36.5 us at 10 pA and no settling within 80 us at 5 pA and
+1 pA (ss_cold 39.9 us at 10 pA; ff_hot 58.2 us at 5 pA).
+
+Cause: PD carries picoamperes, and charge that a rising net couples onto it leaves only through
+the photocurrent, in about dQ / I_PH. When the switch closes, V_GMN3 rises from 0 V to V_C (about
+1 V); the extracted netlist held 0.275 fF of wiring capacitance from PD to V_GMN3 (Cw21), which is
+0.27 fC, or 27 us at 10 pA and 270 us at 1 pA. A charge pushed the other way (VTRNS falling) recovers
+fast, because the loop then opens MF1, whose current grows exponentially. Second simulation: the
+same switch bench run directly in ngspice on the extracted netlist at tt (typical MOS and diode
+models, gmin 1e-15) gave t_on = 36.5 us at 10 pA with all wiring capacitance, 5.4 us at 10 pA and
+1.1 us at 1 pA with only the PD-V_GMN3 and PD-VTRNS capacitors deleted: the coupling is the whole
+effect.
+
+Fix in the layout (thalamsize/layout/generate.py, the photocircuit row): MF1, MA1 and the photodiode
+stand-in share one row with no switch device; PD runs on one Metal2 line over that row with a VDDPH
+shield line above it and the VBP bus below it, and no wire of a switching net passes over those
+devices. tests/test_layout_tile.py holds every switching net 2.4 um or more from PD's metal on the
+same or an adjacent layer, with a case just past that distance. Extracted coupling from PD after the
+fix: 0.0012 fF to V_GMN3, 0.0014 fF to VTRNSB, 0.0024 fF to VTRNS, 0.013 fF to OUT; 0.22 fF to VC
+remains, most of it inside MF1 and MA1 themselves (a tile extracted with PD's wiring removed still
+held 0.17 fF).
+
+The scan after the fix (run X1, same commands, 2026-12-21), t_on in us on the extracted tile:
+
+| level | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0.1 pA | 2.32 | 2.42 | 2.18 | 2.00 | 2.58 | 1.94 | 1.77 | 2.07 | 2.30 | 1.93 | 2.01 |
+| 1 pA | 2.40 | 2.28 | 2.31 | 2.00 | 2.76 | 1.99 | 2.02 | 2.03 | 2.39 | 1.91 | 2.23 |
+| 2 pA | 2.34 | 2.19 | 2.27 | 1.92 | 2.64 | 1.94 | 2.02 | 1.96 | 2.43 | 1.85 | 2.20 |
+| 5 pA | 2.18 | 2.03 | 2.18 | 1.79 | 2.42 | 1.84 | 1.96 | 1.83 | 2.32 | 1.74 | 2.11 |
+| 10 pA | 5.08 | 3.97 | 5.89 | 3.68 | 6.45 | 3.97 | 5.25 | 3.61 | 5.66 | 3.15 | 5.45 |
+| 20 pA | 4.90 | 3.96 | 5.68 | 3.87 | 5.89 | 3.85 | 5.31 | 3.71 | 5.70 | 3.54 | 5.50 |
+| 30 pA | 4.24 | 3.48 | 4.87 | 3.46 | 4.95 | 3.34 | 4.62 | 3.24 | 4.89 | 3.15 | 4.76 |
+| 100 pA | 3.49 | 3.04 | 3.84 | 3.28 | 4.16 | 2.85 | 2.71 | 2.78 | 3.99 | 2.65 | 3.67 |
+| 1 nA | 2.20 | 2.05 | 2.34 | 1.57 | 2.43 | 1.92 | 2.22 | 1.84 | 2.36 | 1.77 | 2.31 |
+| 1 uA | 1.27 | 0.59 | 1.23 | 0.65 | 1.28 | 0.83 | 1.04 | 0.63 | 1.19 | 0.89 | 1.11 |
+
+The slowest level moved from 30-50 pA (schematic) to 10-20 pA (extracted: more capacitance on PD
+and V_C moves the loop's ringing). The bench therefore runs 1 pA (the workload's background, where
+a coupling fault shows first), 10, 20 and 50 pA, and prints the slowest: 6.45 us at ss_hot, 10 pA,
+against 26 us.
+
+## Simulated figures, extracted col_tile, all corners
+
+Run X2: `make test` at commit 81325e9, 2026-12-21, signoff 1.6c, ngspice 45, on the netlist that
+signoff extracts from build/gds/col_tile.gds (Magic, wiring capacitance). Read from each corner's
+run.log under build/signoff/column/spec/.
+
+| corner | vc_slope_min (mV/dec) | vc_slope_max (mV/dec) | vc_monotonic | idd_on (uA) | idd_off (nA) | gate_pass_err (mV) | t_on 1 pA | t_on 10 pA | t_on 20 pA | t_on 50 pA | t_on (us) | idd_ph (nA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 74.1 | 75.3 | 1 | 4.65 | 0.00051 | 6.3e-08 | 2.40 | 5.08 | 4.90 | 3.36 | 5.08 | 1053 |
+| tt_cold | 56.7 | 57.7 | 1 | 6.91 | 5.5e-05 | 3.2e-09 | 2.28 | 3.97 | 3.96 | 2.84 | 3.97 | 1053 |
+| tt_hot | 90.1 | 91.3 | 1 | 3.16 | 0.012 | 3.3e-06 | 2.31 | 5.89 | 5.68 | 3.85 | 5.89 | 1054 |
+| ss_cold | 56.9 | 58.1 | 1 | 7.66 | 2.4e-05 | 6.3e-09 | 2.00 | 3.67 | 3.87 | 2.94 | 3.87 | 1051 |
+| ss_hot | 90.2 | 91.5 | 1 | 3.58 | 0.0045 | 4.8e-07 | 2.76 | 6.45 | 5.89 | 3.93 | 6.45 | 1051 |
+| ff_cold | 56.5 | 57.5 | 1 | 6.12 | 0.0028 | 2.8e-09 | 1.99 | 3.97 | 3.85 | 2.72 | 3.97 | 1059 |
+| ff_hot | 90.0 | 91.3 | 1 | 2.74 | 0.054 | 1.5e-05 | 2.02 | 5.25 | 5.31 | 3.69 | 5.31 | 1062 |
+| sf_cold | 56.8 | 57.9 | 1 | 7.28 | 0.00022 | 3.5e-09 | 2.03 | 3.61 | 3.71 | 2.66 | 3.71 | 1052 |
+| sf_hot | 90.1 | 91.3 | 1 | 3.36 | 0.02 | 1.2e-06 | 2.39 | 5.66 | 5.70 | 3.87 | 5.70 | 1054 |
+| fs_cold | 56.6 | 57.6 | 1 | 6.53 | 2.9e-05 | 3e-09 | 1.91 | 3.15 | 3.54 | 2.61 | 3.54 | 1053 |
+| fs_hot | 90.0 | 91.3 | 1 | 2.96 | 0.0084 | 7.7e-06 | 2.23 | 5.45 | 5.50 | 3.79 | 5.50 | 1054 |
+| limit | >= 50 | <= 110 | >= 1 | <= 20 | <= 50 | <= 5 | | | | | <= 26 | printed |
+
+Every row these two benches judge is met at all 11 corners after extraction. The photo and supply
+figures moved little from the schematic (vc_slope, idd_on equal to three figures); idd_off fell
+(0.054 against 0.11 nA at ff_hot) and t_on grew (6.45 against 2.83 us).
+slope_agree and idd_agree stay open: the equation layer that predicts them is a later step.
+
+## Layout
+
+col_tile is drawn by thalamsize/layout/generate.py on the laygo2 grids of thalamsize/layout/tech.py
+and instantiated with the kit's SG13_dev PCells by thalamsize/layout/draw_klayout.py (top to bottom):
+the pMOS mirror MPD/MP2/MP3 in two rows (the second the first reversed, one centroid for all three,
+a dummy at each row's ends) with MP5 and MP6, in an n-well at VDD; the nMOS mirror MN1/MN2 likewise
+with MN3 and the switch devices MN5, MN6, MN7, MSEL, MPRK; the photocircuit row (MF1, MA1, and in an
+n-well at VDDPH, MB1 and the photodiode stand-in DPH); MP4A and MP4B (ten fingers each) in an n-well
+at XM. Each n-well sits in its own n+ tie ring (drawn by the generator, 0.36 um wide, without the
+ntap1 PCell's buried layer, which would force 3.2 um between wells on different nets), and the tile in
+a ptap guard ring at VSS. XL leaves on the left edge and XR on the right on one Metal2 track;
+VDD, VDDPH, VBP, VTRNS, VGATE, BUS and VREF cross the tile on Metal2.
+
+Size (run X2): 25.7 x 42.7 um between the guard ring's centre lines (the abutment box); the
+bounding box that signoff measures is 27.05 x 43.25 um, against the stretch rows' 26 x 25 um (they
+gate nothing and are printed as missed). The height goes to three n-wells on three nets with their
+spacing, two rows each of 3 um-long mirror fingers, the link's twenty fingers in three rows, and a
+routing channel per row.
+
+## Changes from the architecture's reference topology
+
+- The horizontal link is two equal series pMOS, MP4A and MP4B, in one n-well tied to their middle
+  node XM, not one pMOS with its well at its left XS terminal: the first link conducts unequally in
+  the two directions and, with VGATE at VDD, forward-biases its right junction (tests/test_link_well.py;
+  the second review of the plan, case 1). The planted fault link_w_div10 will keep one finger of each.
+- Select and park are single nMOS (MSEL, gate SEL; MPRK, gate SELB): OUT sits near VREF = 1 V, where
+  an nMOS with VDD on its gate conducts at every corner.
+- The mirror's input diode is named MPD.
+
+## Run times
+
+On this machine (8 cores): `make test` 29 s wall (pytest 11 s, netlists and layout 3 s, `signoff run`
+whole 15 s: drc 5 s, the 22 bench runs 13 s on the cores signoff uses); `.ci/run` on a fresh clone
+with an empty HOME, virtual environment included, is in the notes of the issue that recorded it.
+Each bench run takes under 2 s of one core (the switch bench: 71 operating-point pairs and four
+transients of about 850 time points).
