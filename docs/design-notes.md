@@ -327,6 +327,6 @@ routing channel per row.
 
 On this machine (8 cores): `make test` 29 s wall (pytest 11 s, netlists and layout 3 s, `signoff run`
 whole 15 s: drc 5 s, the 22 bench runs 13 s on the cores signoff uses); `.ci/run` on a fresh clone
-with an empty HOME, virtual environment included, is in the notes of the issue that recorded it.
+with an empty HOME, the virtual environment included, 54 s wall (2026-12-21, 8 cores).
 Each bench run takes under 2 s of one core (the switch bench: 71 operating-point pairs and four
 transients of about 850 time points).
