@@ -11,14 +11,17 @@ from pathlib import Path
 
 import pytest
 
-pya = pytest.importorskip("pya")
+import pya  # KLayout's Python module: a missing one fails the tests, never skips them
 
 from thalamsize.layout import draw_klayout, export, pcells, tech  # noqa: E402
 from thalamsize.layout.cellgen import CellBuilder  # noqa: E402
 
 DRAW = Path(draw_klayout.__file__)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-pytestmark = pytest.mark.skipif(not (KIT / "python" / "sg13g2_pycell_lib").is_dir(), reason="the kit is not installed")
+
+
+def test_the_kit_is_there():
+    assert (KIT / "python" / "sg13g2_pycell_lib").is_dir(), f"the kit's PCell library is missing under {KIT}"
 
 
 def two_devices():
@@ -113,8 +116,8 @@ def test_drawn_json_matches_export(exported):
     assert (31, 0) in shapes and (44, 0) in shapes      # the pmosHV's well and the thick oxide
 
 
-@pytest.mark.skipif(shutil.which("klayout") is None, reason="no klayout binary")
 def test_binary_and_module_draw_the_same(exported):
+    assert shutil.which("klayout"), "the klayout binary is not on PATH"
     d, path, _ = exported
     a, b = d / "module.gds", d / "binary.gds"
     draw_klayout.draw(str(path), str(a))
@@ -128,3 +131,40 @@ def test_binary_and_module_draw_the_same(exported):
     for layer in sa:
         assert (sa[layer] ^ sb[layer]).is_empty(), f"layer {layer} differs"
     assert ta == tb
+
+
+def test_draw_refuses_a_missing_input(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        draw_klayout.draw(str(tmp_path / "none.json"), str(tmp_path / "x.gds"))
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_draw_refuses_garbled_input(tmp_path):
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"format": "thalamsize-layout-1", "cell": "x", "instances": [')
+    with pytest.raises(json.JSONDecodeError):
+        draw_klayout.draw(str(bad), str(tmp_path / "x.gds"))
+    other = tmp_path / "other.json"
+    other.write_text('{"format": "nokit-layout", "cell": "x"}')
+    with pytest.raises(RuntimeError, match="not a thalamsize layout export"):
+        draw_klayout.draw(str(other), str(tmp_path / "x.gds"))
+    assert not (tmp_path / "x.gds").exists()
+
+
+def test_draw_refuses_an_unknown_pcell(exported, tmp_path):
+    _, path, data = exported
+    data = json.loads(json.dumps(data))
+    data["instances"][0]["cell"] = "nokitMOS"
+    p = tmp_path / "unknown.json"
+    p.write_text(json.dumps(data))
+    with pytest.raises(RuntimeError, match="has no PCell nokitMOS"):
+        draw_klayout.draw(str(p), str(tmp_path / "x.gds"))
+
+
+def test_binary_run_fails_on_a_missing_input(tmp_path):
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT))
+    run = subprocess.run(["klayout", "-zz", "-r", str(DRAW), "-rd", f"input={tmp_path / 'none.json'}",
+                          "-rd", f"output={tmp_path / 'x.gds'}"], env=env, capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert not (tmp_path / "x.gds").exists()

@@ -13,7 +13,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
-pytestmark = pytest.mark.skipif(not (KIT / "python" / "sg13g2_pycell_lib").is_dir(), reason="the kit is not installed")
+
+
+def test_the_kit_is_there():
+    assert (KIT / "python" / "sg13g2_pycell_lib").is_dir(), f"the kit's PCell library is missing under {KIT}"
 
 
 def _render(tmp_path, sizes_text=None):
@@ -44,7 +47,7 @@ def test_port_labels_equal_the_schematic_ports(tile):
 
 def test_drawn_top_cell_labels_every_port_on_metal(tile, tmp_path):
     """The GDS that signoff reads: one text a port, in the top cell, on a metal's text purpose."""
-    pya = pytest.importorskip("pya")
+    import pya  # a missing KLayout module fails, never skips
     from thalamsize.layout import draw_klayout
     spice, _, path = tile
     gds = tmp_path / "col_tile.gds"
