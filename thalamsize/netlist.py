@@ -3,7 +3,6 @@ from __future__ import annotations
 
 import math
 import re
-import tomllib
 from pathlib import Path
 
 import jinja2
@@ -28,12 +27,7 @@ def um(x: float) -> str:
 
 def load_spec(path: str | Path) -> dict:
     path = Path(path)
-    if not path.is_file():
-        raise SpecError(f"{path}: no such specification file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise SpecError(f"{path}: not valid TOML: {e}") from None
+    data = sizes_mod.read_toml(path, "specification", SpecError)
     cond = data.get("conditions")
     if not isinstance(cond, dict):
         raise SpecError(f"{path}: no [conditions] table")

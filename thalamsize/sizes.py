@@ -86,15 +86,20 @@ def check_device(path, d: Device) -> None:
         raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
 
 
+def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
+    """A TOML file's tables; a missing file or bad TOML raises `error` naming the file."""
+    if not path.is_file():
+        raise error(f"{path}: no such {what} file")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise error(f"{path}: not valid TOML: {e}") from None
+
+
 def load(path: str | Path, required: tuple[str, ...] = ()) -> dict[str, Device]:
     """Read a sizes file; every device is checked, and every name in `required` must be present."""
     path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as e:
-        raise SizesError(f"{path}: not valid TOML: {e}") from None
+    data = read_toml(path, "sizes", SizesError)
     table = data.get("device")
     if not isinstance(table, dict) or not table:
         raise SizesError(f"{path}: no [device.NAME] tables")
