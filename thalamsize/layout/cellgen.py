@@ -27,7 +27,7 @@ inside a closed ptap1 ring. The ptap1 ring is four kit PCells (verticals full he
 between them) joined by short fills of the same layers. The n-tap ring is drawn here: a frame of
 n+ Activ (Activ without pSD) with one row of contacts under a Metal1 frame, and no nBuLay. The
 kit's ntap1 draws nBuLay over its tie, and nBuLay costs NBL.c (3.2 um) between wells on different
-nets and 1 um of width (NBL.a); the island's own NWell encloses the tie by NW.e1 as before.
+nets and 1 um of width (NBL.a); the island's own NWell encloses the tie by NW.e1.
 """
 from __future__ import annotations
 

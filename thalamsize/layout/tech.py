@@ -48,9 +48,6 @@ RULE = {
     "NW.b1": 1800,     # NWell to NWell, different nets
     "NW.d1": 620,      # NWell to N+Activ outside it, thick oxide
     "NW.f1": 620,      # NWell to substrate tie, thick oxide
-    "NW.e": 240,       # NWell over an n-tap (as ntap1 draws it)
-    "NBL.c": 3200,     # nBuLay to nBuLay, different nets (ntap1 draws nBuLay over its NWell)
-    "NBL.e": 1000,     # nBuLay to unrelated N+Activ
     "pSD.j1": 400,     # pSD to an NFET gate in thick oxide
     "TGO.a": 270,      # ThickGateOx over Activ
 }
@@ -114,7 +111,7 @@ def load_templates():
     tlib = laygo2.object.database.TemplateLibrary(name=LIBNAME)
     for cell in ("nmosHV", "pmosHV"):
         tlib.append(ParameterizedInstanceTemplate(LIBNAME, cell, bbox_func=_mos_bbox(cell), pins_func=_mos_pins(cell)))
-    for cell, names in (("ptap1", ["TIE"]), ("ntap1", ["TIE"]), ("dpantenna", ["ANODE"])):
+    for cell, names in (("ptap1", ["TIE"]), ("dpantenna", ["ANODE"])):
         tlib.append(ParameterizedInstanceTemplate(LIBNAME, cell, bbox_func=_mos_bbox(cell),
                                                   pins_func=_two_terminal_pins(cell, names)))
     v = RULE["V1.a"]

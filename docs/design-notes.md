@@ -245,8 +245,8 @@ shield line above it and the VBP bus below it, and no wire of a switching net pa
 devices. tests/test_layout_tile.py holds every switching net 2.4 um or more from PD's metal on the
 same or an adjacent layer, with a case just past that distance. Extracted coupling from PD after the
 fix (run X2's extraction, build/signoff/column/netlists/col_tile.spice): 0.0012 fF to V_GMN3, 0.0014 fF to VTRNSB, 0.0024 fF to VTRNS, 0.013 fF to OUT; 0.22 fF to VC
-remains, most of it inside MF1 and MA1 themselves (a tile extracted with PD's wiring removed still
-held 0.17 fF).
+remains, most of it inside MF1 and MA1 themselves (`signoff run --only drc,lvs,pex` on a copy of the
+tile drawn without PD's wiring, 2026-12-21, still extracted 0.17 fF).
 
 The scan after the fix (run X1, same commands, 2026-12-21), t_on in us on the extracted tile:
 
