@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv netlist layout build signoff test pytest pending clean
+.PHONY: all venv tables figures netlist layout build signoff test pytest pending clean
 
 all: build signoff
 
@@ -24,6 +24,20 @@ $(VENV)/.done: requirements.lock pyproject.toml
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.lock
 	$(PY) -m pip install -q --disable-pip-version-check --no-deps -e .
 	touch $@
+
+# Device tables (build step 1): sg13_hv_nmos and sg13_hv_pmos at 5 process corners x 3 temperatures,
+# 30 decks on at most `nproc` cores, into build/tables/ (never committed). The sweep and its budget in
+# counts (decks, operating points a deck) are stated in thalamsize/tablegen.py. Rebuilt when the
+# generator, the loader or the plot changes; .done is written only when every table is.
+TABLES := build/tables/.done
+tables: $(TABLES)
+$(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/tableplot.py
+	$(PY) -m thalamsize tables --out build/tables
+
+# The small copy of the tables' plot that docs/design-notes.md shows (committed; its PNG metadata
+# names this target).
+figures: $(TABLES)
+	$(PY) -c 'from thalamsize import tableplot as t; t.plot("build/tables", "docs/gmid_tt_27.png", dpi=80, source=t.DOCS_SOURCE)'
 
 # Netlists and benches from the committed sizes (never the solver: DR-6).
 netlist: venv
@@ -46,15 +60,16 @@ build: netlist layout
 signoff: build
 	signoff run $(CONFIG)
 
-pytest: venv
+# The tests read build/tables, so the tables are built from source first.
+pytest: venv tables
 	$(PY) -m pytest -q
 
 pending:
 	@echo "== signoff/pending (what stands open) =="
 	@cat signoff/pending
 
-# The README's test command: unit tests, everything built from source, signoff run whole.
-test: pytest build
+# The README's test command: the tables, unit tests, everything built from source, signoff run whole.
+test: tables pytest build
 	$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
 

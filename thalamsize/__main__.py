@@ -17,7 +17,19 @@ def main(argv=None) -> int:
     lay = sub.add_parser("layout", help="place col_tile with laygo2 and write its JSON placement")
     lay.add_argument("--sizes", default="design/column.sizes.toml")
     lay.add_argument("--out", default="build/layout")
+    tab = sub.add_parser("tables", help="sweep sg13_hv_nmos and sg13_hv_pmos in ngspice and write build/tables")
+    tab.add_argument("--out", default="build/tables")
+    tab.add_argument("--jobs", type=int, default=None, help="decks at once (at most the core count)")
     args = ap.parse_args(argv)
+    if args.cmd == "tables":
+        from . import tablegen, tables
+        try:
+            for p in tablegen.build(args.out, args.jobs):
+                print(f"wrote {p}")
+        except (tablegen.TableGenError, tables.TableError) as e:
+            print(f"thalamsize tables: {e}", file=sys.stderr)
+            return 2
+        return 0
     try:
         if args.cmd == "netlist":
             for p in netlist.render_all(args.sizes, args.spec, args.out):

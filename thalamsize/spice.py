@@ -30,7 +30,9 @@ def run(deck: str, folder: str | Path) -> str:
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    # One thread: ngspice 45 sets its OpenMP thread count itself (two unless num_threads is set), so
+    # OMP_NUM_THREADS alone does not hold it; OMP_THREAD_LIMIT does.
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     p = subprocess.run([exe, "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     out = p.stdout + p.stderr
     (folder / "ngspice.out").write_text(out)

@@ -1,0 +1,427 @@
+"""The table loader (thalamsize.tables): refusals, interpolation, and the built tables against a hand
+calculation and a second simulation.
+
+The loader tests write small tables of their own (the `small` helper below: a grid of 2 to 3 points
+an axis with values from a stated formula). The tests of the built tables read build/tables, which
+`make tables` writes before pytest runs (the Makefile's pytest target depends on it); a missing table
+fails them, it never skips them.
+"""
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from thalamsize import spice, tablegen, tables
+
+from conftest import ROOT
+
+BUILT = ROOT / "build" / "tables"
+CORNER_TEMPS = [(c, t) for c in ("tt", "ss", "ff", "sf", "fs") for t in (-40, 27, 85)]
+
+# --- small tables written here --------------------------------------------------------------------
+
+AX = {"L": [1.0, 4.0], "W": [1.0, 2.0], "VGS": [0.0, 1.0, 2.0], "VDS": [0.05, 3.63], "VBS": [0.0, 3.63]}
+
+
+def header(ax=None, **over):
+    ax = ax or AX
+    h = {"kit": "ihp-sg13g2", "device": "sg13_hv_nmos", "corner": "tt", "temp": "27", "ngspice": "ngspice-45"}
+    for a in tables.AXES:
+        h[f"sweep.{a}"] = " ".join(f"{v:g}" for v in ax[a])
+    h.update(over)
+    return h
+
+
+def grid_cols(f=None, ax=None):
+    """Every grid point of ax (default AX), with outputs from f(L, W, VGS, VDS, VBS) -> dict
+    (default: a smooth, positive set)."""
+    g = np.meshgrid(*[np.array((ax or AX)[a]) for a in tables.AXES], indexing="ij")
+    L, W, VGS, VDS, VBS = (x.ravel() for x in g)
+    if f is None:
+        out = {"ID/W": 1e-9 * np.exp(3 * VGS) * (1 + 0.1 * VDS) / L, "gm/ID": 20 - 5 * VGS + 0 * L,
+               "gds/ID": 0.1 + 0 * L, "gmb/ID": 2 + 0 * L, "cgg/W": 1e-15 * L, "V_T": 0.6 + 0.1 * VBS}
+    else:
+        out = f(L, W, VGS, VDS, VBS)
+    return {"L": L, "W": W, "VGS": VGS, "VDS": VDS, "VBS": VBS, **out}
+
+
+def small(tmp_path, name="t.csv", hdr=None, cols=None) -> Path:
+    p = tmp_path / name
+    tables.write(p, hdr or header(), cols or grid_cols())
+    return p
+
+
+def edit_line(path: Path, pred, new):
+    """Replace the first line for which pred(line) holds by new(line) (None deletes it)."""
+    lines = path.read_text().splitlines(keepends=True)
+    for i, line in enumerate(lines):
+        if pred(line):
+            repl = new(line)
+            if repl is None:
+                del lines[i]
+            else:
+                lines[i] = repl
+            break
+    else:
+        raise AssertionError("no such line")
+    path.write_text("".join(lines))
+
+
+def test_small_table_loads(tmp_path):
+    t = tables.load(small(tmp_path))
+    assert t.device == "sg13_hv_nmos" and t.corner == "tt" and t.temp == 27
+    r = t.at(1.0, 1.0, 1.0, 0.05, 0.0)
+    assert r["ID/W"] == pytest.approx(1e-9 * math.exp(3) * 1.005)
+    assert isinstance(r["gm/ID"], float)
+
+
+def test_refuses_another_kit(tmp_path):
+    p = small(tmp_path, hdr=header(kit="nokit"))
+    with pytest.raises(tables.TableError, match=r"t\.csv: kit = 'nokit'"):
+        tables.load(p)
+
+
+@pytest.mark.parametrize("key", ["kit", "device", "corner", "temp", "ngspice", "sweep.VDS"])
+def test_refuses_missing_header_key(tmp_path, key):
+    p = small(tmp_path)
+    edit_line(p, lambda s: s.startswith(f"# {key} ="), lambda s: None)
+    with pytest.raises(tables.TableError, match=f"the header has no {key}"):
+        tables.load(p)
+
+
+def test_refuses_unknown_device(tmp_path):
+    with pytest.raises(tables.TableError, match="device = 'sg13_lv_nmos'"):
+        tables.load(small(tmp_path, hdr=header(device="sg13_lv_nmos")))
+
+
+def test_refuses_garbled_header(tmp_path):
+    with pytest.raises(tables.TableError, match="sweep.VGS .* not a list of numbers"):
+        tables.load(small(tmp_path, hdr=header(**{"sweep.VGS": "0 1 two"})))
+    with pytest.raises(tables.TableError, match="temp = 'warm'"):
+        tables.load(small(tmp_path, hdr=header(temp="warm")))
+    with pytest.raises(tables.TableError, match="sweep.L does not rise"):
+        tables.load(small(tmp_path, hdr=header(**{"sweep.L": "4 1"})))
+
+
+@pytest.mark.parametrize("col", tables.COLUMNS)
+def test_refuses_missing_column(tmp_path, col):
+    cols = grid_cols()
+    p = tmp_path / "t.csv"
+    names = [c for c in tables.COLUMNS if c != col]
+    data = np.column_stack([cols[c] for c in names])
+    text = "".join(f"# {k} = {v}\n" for k, v in header().items()) + ",".join(names) + "\n"
+    text += "\n".join(",".join(f"{x:.6g}" for x in row) for row in data) + "\n"
+    p.write_text(text)
+    with pytest.raises(tables.TableError, match=f"missing column '{re.escape(col)}'"):
+        tables.load(p)
+
+
+
+@pytest.mark.parametrize("bad", ["abc", "", "nan", "1.2.3", "inf"])
+def test_refuses_non_numeric_entry(tmp_path, bad):
+    p = small(tmp_path)
+    lines = p.read_text().splitlines()
+    first = next(i for i, s in enumerate(lines) if s.startswith("L,"))
+    fields = lines[first + 3].split(",")
+    fields[6] = bad  # gm/ID of the third data row
+    lines[first + 3] = ",".join(fields)
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(tables.TableError, match=rf"line {first + 4}, column gm/ID: .* is not a number"):
+        tables.load(p)
+
+
+def test_refuses_hole_in_sweep(tmp_path):
+    p = small(tmp_path)
+    edit_line(p, lambda s: s.startswith("4,2,1,3.63,0,"), lambda s: None)
+    with pytest.raises(tables.TableError, match=r"hole in the sweep: no row at L 4, W 2, VGS 1, VDS 3\.63, VBS 0 "
+                                                 r"\(1 grid points missing\)"):
+        tables.load(p)
+
+
+def test_refuses_point_twice(tmp_path):
+    p = small(tmp_path)
+    edit_line(p, lambda s: s.startswith("1,1,0,0.05,0,"), lambda s: s + s)
+    with pytest.raises(tables.TableError, match="appears 2 times"):
+        tables.load(p)
+
+
+def test_refuses_value_off_the_sweep(tmp_path):
+    p = small(tmp_path)
+    edit_line(p, lambda s: s.startswith("1,1,1,0.05,0,"), lambda s: s.replace("1,1,1,0.05,0,", "1,1,1.001,0.05,0,", 1))
+    with pytest.raises(tables.TableError, match="VGS = 1.001 is not on the header's sweep"):
+        tables.load(p)
+
+
+def test_refuses_missing_file_and_garbage(tmp_path):
+    with pytest.raises(tables.TableError, match="no such table"):
+        tables.load(tmp_path / "none.csv")
+    p = tmp_path / "junk.csv"
+    p.write_bytes(b"# kit = ihp-sg13g2\n\x00\xff\xfe garbage")
+    with pytest.raises(tables.TableError):
+        tables.load(p)
+    p.write_text("".join(f"# {k} = {v}\n" for k, v in header().items()))  # a header and nothing else
+    with pytest.raises(tables.TableError, match="not a readable CSV table|no rows"):
+        tables.load(p)
+
+
+def test_refuses_non_positive_current(tmp_path):
+    cols = grid_cols()
+    cols["ID/W"] = cols["ID/W"].copy()
+    cols["ID/W"][5] = 0.0
+    with pytest.raises(tables.TableError, match="ID/W is zero or negative"):
+        tables.load(small(tmp_path, cols=cols))
+
+
+def test_find_checks_the_header(tmp_path):
+    small(tmp_path, name="sg13_hv_pmos_tt_27.csv")  # says sg13_hv_nmos inside
+    with pytest.raises(tables.TableError, match="the header says sg13_hv_nmos"):
+        tables.find(tmp_path, "sg13_hv_pmos", "tt", 27)
+    small(tmp_path, name="sg13_hv_nmos_ss_m40.csv", hdr=header(corner="ss", temp="-40"))
+    assert tables.find(tmp_path, "sg13_hv_nmos", "ss", -40).temp == -40
+
+
+# --- requests at and just past each end of each axis -----------------------------------------------
+
+@pytest.mark.parametrize("axis,inside,outside", [
+    ("L", 1.0, 0.99), ("L", 4.0, 4.01), ("W", 1.0, 0.99), ("W", 2.0, 2.01), ("VGS", 0.0, -0.01),
+    ("VGS", 2.0, 2.01), ("VDS", 0.05, 0.04), ("VDS", 3.63, 3.64), ("VBS", 0.0, -0.01), ("VBS", 3.63, 3.64)])
+def test_range_end_served_just_past_refused(tmp_path, axis, inside, outside):
+    t = tables.load(small(tmp_path))
+    req = dict(L=2.0, W=1.5, VGS=1.0, VDS=1.0, VBS=1.0)
+    t.at(**{**req, axis: inside})
+    with pytest.raises(tables.TableError, match=f"{axis} = {outside:g} is outside the swept range"):
+        t.at(**{**req, axis: outside})
+
+
+def test_refuses_unknown_output_and_nan_request(tmp_path):
+    t = tables.load(small(tmp_path))
+    with pytest.raises(tables.TableError, match="no output 'gm'"):
+        t.at(1, 1, 1, 1, 1, outputs=("gm",))
+    with pytest.raises(tables.TableError, match="VDS = nan is not a number"):
+        t.at(1, 1, 1, float("nan"), 1)
+
+
+# --- interpolation with unequal neighbours, both orders --------------------------------------------
+
+def one_axis_table(tmp_path, axis, lo, hi):
+    """gm/ID and ID/W that change along `axis` only, from lo at its first point to hi at its last."""
+    def f(L, W, VGS, VDS, VBS):
+        x = {"L": L, "W": W, "VGS": VGS, "VDS": VDS, "VBS": VBS}[axis]
+        first = x == AX[axis][0]
+        v = np.where(first, lo, hi).astype(float)
+        if axis == "VGS":  # three points on this axis: the middle one takes hi as well
+            v = np.where(x == AX["VGS"][0], lo, hi).astype(float)
+        return {"ID/W": v * 1e-6, "gm/ID": v, "gds/ID": v, "gmb/ID": v, "cgg/W": v * 1e-15, "V_T": v}
+    return tables.load(small(tmp_path, name=f"{axis}_{lo}_{hi}.csv", cols=grid_cols(f)))
+
+
+@pytest.mark.parametrize("lo,hi", [(10.0, 30.0), (30.0, 10.0)])
+@pytest.mark.parametrize("axis", ["L", "W", "VDS", "VBS"])
+def test_interpolation_weights(tmp_path, axis, lo, hi):
+    """A quarter of the way along a two-point axis (in its own coordinate: ln L, 1/W, volts), an
+    output is lo + (hi - lo) / 4 and ID/W is lo^(3/4) hi^(1/4), whichever neighbour is the greater.
+    (VBS has two points here, so its quadratic rule falls back to the straight line.)"""
+    t = one_axis_table(tmp_path, axis, lo, hi)
+    a0, a1 = AX[axis][0], AX[axis][1]
+    if axis == "L":
+        q = math.exp(math.log(a0) + 0.25 * (math.log(a1) - math.log(a0)))
+    elif axis == "W":
+        q = 1.0 / (1 / a0 + 0.25 * (1 / a1 - 1 / a0))
+    else:
+        q = a0 + 0.25 * (a1 - a0)
+    req = dict(L=1.0, W=1.0, VGS=0.0, VDS=0.05, VBS=0.0)
+    req[axis] = q
+    r = t.at(**req)
+    assert r["gm/ID"] == pytest.approx(lo + 0.25 * (hi - lo), rel=1e-9)
+    assert r["V_T"] == pytest.approx(lo + 0.25 * (hi - lo), rel=1e-9)
+    assert r["ID/W"] == pytest.approx(1e-6 * lo ** 0.75 * hi ** 0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("lo,hi", [(10.0, 30.0), (30.0, 10.0)])
+def test_interpolation_quadratic_end_interval(tmp_path, lo, hi):
+    """VGS has three points (0, 1, 2 V) here: at 0.25 V the one quadratic through them weighs the
+    nodes 0.65625, 0.4375 and -0.09375; with lo at 0 V and hi at 1 and 2 V that is
+    0.65625 lo + 0.34375 hi, in either order."""
+    t = one_axis_table(tmp_path, "VGS", lo, hi)
+    r = t.at(1.0, 1.0, 0.25, 0.05, 0.0)
+    assert r["gm/ID"] == pytest.approx(0.65625 * lo + 0.34375 * hi, rel=1e-9)
+    assert r["ID/W"] == pytest.approx(1e-6 * lo ** 0.65625 * hi ** 0.34375, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+@pytest.mark.parametrize("axis", ["VGS", "VBS"])
+def test_interpolation_quadratic_axes_reproduce_a_parabola(tmp_path, axis, sign):
+    """Along VGS and VBS (five points each here) the rule reproduces a parabola exactly in every
+    interval, end and interior, whether it rises or falls; straight lines would miss by up to
+    c h^2 / 4 at a midpoint."""
+    ax = dict(AX, **{axis: [0.0, 0.3, 0.6, 0.9, 1.2]})
+
+    def para(x):
+        return 5.0 + sign * (2.0 * x - 3.0 * x * x)
+
+    def f(L, W, VGS, VDS, VBS):
+        x = VGS if axis == "VGS" else VBS
+        v = para(x)
+        return {"ID/W": 1e-6 * np.exp(v), "gm/ID": v, "gds/ID": v, "gmb/ID": v, "cgg/W": 1e-15 + 0 * v, "V_T": v}
+    t = tables.load(small(tmp_path, hdr=header(ax), cols=grid_cols(f, ax)))
+    for x in (0.1, 0.45, 0.75, 1.15):
+        req = dict(L=1.0, W=1.0, VGS=0.5, VDS=0.05, VBS=0.5)
+        req[axis] = x
+        r = t.at(**req)
+        assert r["gm/ID"] == pytest.approx(para(x), rel=1e-9)
+        assert math.log(r["ID/W"] / 1e-6) == pytest.approx(para(x), rel=1e-6)  # ID/W is written to 7 digits
+
+
+@pytest.mark.parametrize("lo,hi", [(1e-9, 1e-7), (1e-7, 1e-9)])
+def test_vgs_for_inverts_and_refuses_a_falling_curve(tmp_path, lo, hi):
+    def f(L, W, VGS, VDS, VBS):
+        idw = lo * (hi / lo) ** (VGS / 2.0)  # log-linear in V_GS from lo at 0 V to hi at 2 V
+        return {"ID/W": idw, "gm/ID": 1 + 0 * L, "gds/ID": 1 + 0 * L, "gmb/ID": 1 + 0 * L,
+                "cgg/W": 1e-15 + 0 * L, "V_T": 0.5 + 0 * L}
+    t = tables.load(small(tmp_path, cols=grid_cols(f)))
+    target = math.sqrt(lo * hi) * (hi / lo) ** 0.125  # a quarter of the way past the middle point
+    if hi > lo:
+        assert t.vgs_for(target, 1, 1, 1, 1) == pytest.approx(1.25, rel=1e-9)
+        with pytest.raises(tables.TableError, match="outside"):
+            t.vgs_for(hi * 1.01, 1, 1, 1, 1)
+        with pytest.raises(tables.TableError, match="outside"):
+            t.vgs_for(lo * 0.99, 1, 1, 1, 1)
+    else:
+        with pytest.raises(tables.TableError, match="outside|does not rise"):
+            t.vgs_for(target, 1, 1, 1, 1)
+    with pytest.raises(tables.TableError, match="not a positive current density"):
+        t.vgs_for(-1e-9, 1, 1, 1, 1)
+
+
+# --- the built tables ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def built():
+    if not (BUILT / ".done").is_file():
+        raise AssertionError(f"{BUILT} is not complete: run `make tables` (the Makefile runs it before pytest)")
+    return {(d, c, t): BUILT / f"{tables.table_name(d, c, t)}.csv"
+            for d in tables.DEVICES for c, t in CORNER_TEMPS}
+
+
+def test_table_count_and_headers(built):
+    """2 devices x 15 corner-temperature pairs, no other table, each complete and labelled."""
+    assert len(built) == 30
+    on_disk = sorted(p.name for p in BUILT.glob("*.csv"))
+    assert on_disk == sorted(p.name for p in built.values())
+    for (d, c, temp), p in built.items():
+        t = tables.find(BUILT, d, c, temp)
+        assert t.header["kit"] == "ihp-sg13g2"
+        assert t.header["ngspice"] == "ngspice-45"
+        assert t.axes["VDS"].tolist() == [0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3, 3.63]
+        vbs = t.axes["VBS"]
+        assert vbs[0] == 0 and vbs[-1] == pytest.approx(3.63) and np.max(np.diff(vbs)) <= 0.3 + 1e-9
+        vgs = t.axes["VGS"]
+        assert vgs[0] == 0 and vgs[-1] == pytest.approx(3.63)
+        assert t.axes["L"][0] == (0.45 if d == "sg13_hv_nmos" else 0.40) and t.axes["L"][-1] == 10
+        assert len(t.axes["W"]) >= 3
+    assert (BUILT / "gmid_tt_27.png").stat().st_size > 10_000
+
+
+def test_built_range_vds_363_served_364_refused(built):
+    """DR-4: the ff corners run at 3.63 V."""
+    t = tables.find(BUILT, "sg13_hv_nmos", "ff", 85)
+    t.at(0.45, 0.5, 0.0, 3.63, 3.63)
+    for axis in ("VDS", "VBS", "VGS"):
+        req = dict(L=0.45, W=0.5, VGS=0.0, VDS=3.63, VBS=0.0)
+        req[axis] = 3.64
+        with pytest.raises(tables.TableError, match=f"{axis} = 3.64 is outside the swept range 0(.05)? to 3.63"):
+            t.at(**req)
+
+
+# Hand calculation: the kit's process specification (SG13G2 process specification, HV MOS tables,
+# parameter "Sub Threshold Slope", measurement note A.e: |V_DS| = 0.1 V, V_BS = 0, currents J_SS1 and
+# J_SS2 times W/L) gives 84 mV/decade for the HV nMOS (W x L = 10 x 0.45 um, J_SS 0.5 and 5 nA) and
+# -92 mV/decade for the HV pMOS (10 x 0.4 um, J_SS 0.1 and 1 nA). In weak inversion
+# gm/ID = 1 / (n kT/q) with n = S / (ln(10) kT/q), that is ln(10) / S: 27.4 /V and 25.0 /V.
+# The pMOS figure is negative because V_GS falls as |I_D| rises; the table holds magnitudes, so its
+# |V_GS| rises with |I_D| and its gm/ID is positive: the hand figure compared is ln(10) / |S|.
+# The table's widest finger is 5 um; a 10 um device is two such fingers side by side, with the same
+# current density and gm/ID.
+SPEC_SLOPE = {"sg13_hv_nmos": (84e-3, 0.45, 0.5e-9), "sg13_hv_pmos": (-92e-3, 0.40, 0.1e-9)}
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_weak_inversion_gm_id_against_process_specification(built, device):
+    s_spec, l, jss1 = SPEC_SLOPE[device]
+    t = tables.find(BUILT, device, "tt", 27)
+    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    n = abs(s_spec) / (math.log(10) * ut)
+    hand = 1 / (n * ut)
+    i1, i2 = jss1 / l, 10 * jss1 / l  # A/um: J_SS W/L over W
+    v1, v2 = (t.vgs_for(i, l, 5.0, 0.1, 0.0) for i in (i1, i2))
+    assert v2 > v1, "|V_GS| must rise with |I_D| in the table (magnitudes) for both devices"
+    signed_slope = (v2 - v1) * (1 if s_spec > 0 else -1)  # V_GS itself: falls for the pMOS
+    assert signed_slope == pytest.approx(s_spec, rel=0.10)
+    vm = t.vgs_for(math.sqrt(i1 * i2), l, 5.0, 0.1, 0.0)
+    g = t.at(l, 5.0, vm, 0.1, 0.0)["gm/ID"]
+    assert g > 0
+    assert g == pytest.approx(hand, rel=0.10)  # a factor of 2 or a swapped sense fails
+
+
+def single_op(device, w, l, vgs, vds, vbs, folder):
+    """|I_D| and gm (central difference of +-2 mV on |V_GS|) of one device alone at tt, 27 C."""
+    s = -1 if device == "sg13_hv_pmos" else 1
+    deck = (ROOT / "tests" / "cases" / "single_device_op.sp").read_text()
+    for k, v in dict(corner="tt", temp=27, device=device, w=w, l=l, vg=s * vgs, vd=s * vds, vb=-s * vbs).items():
+        deck = deck.replace("{" + k + "}", f"{v:g}" if isinstance(v, float) else str(v))
+    out = spice.values(spice.run(deck, folder))
+    for key in ("id0", "idlo", "idhi"):
+        assert key in out, f"the deck printed no {key}"
+    # |V_GS| + 2 mV is 'hi' for the nMOS and 'lo' (more negative) for the pMOS
+    i_up, i_dn = (abs(out["idhi"]), abs(out["idlo"])) if s > 0 else (abs(out["idlo"]), abs(out["idhi"]))
+    gm = (i_up - i_dn) / 0.004
+    assert gm > 0
+    return abs(out["id0"]), gm
+
+
+# Second simulation: one device alone (tests/cases/single_device_op.sp) at a strong-inversion point,
+# V_GS off the table's grid (1.5 V lies between 1.485 and 1.54 V), L, W, V_DS on it, V_BS 0.6 V so
+# that the bulk's sense is part of the check. gm there is the central difference of the drain
+# current, not the model output that the table holds. Within 1 %.
+POINT = dict(L=1.0, VGS=1.5, VDS=1.65, VBS=0.6)
+WIDTH = {"sg13_hv_nmos": 2.0, "sg13_hv_pmos": 1.0}
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_strong_inversion_point_against_single_device_op(built, device, tmp_path):
+    w = WIDTH[device]
+    i0, gm = single_op(device, w, POINT["L"], POINT["VGS"], POINT["VDS"], POINT["VBS"], tmp_path / "op")
+    t = tables.find(BUILT, device, "tt", 27)
+    assert not np.isclose(t.axes["VGS"], POINT["VGS"]).any()
+    r = t.at(POINT["L"], w, POINT["VGS"], POINT["VDS"], POINT["VBS"])
+    assert r["ID/W"] == pytest.approx(i0 / w, rel=0.01)
+    assert r["gm/ID"] == pytest.approx(gm / i0, rel=0.01)
+
+
+# The same with every coordinate off the grid (DR-9: W between the swept finger widths), in moderate
+# and strong inversion. Within 3 %; when written (tt, 27 C) the largest error of the four was 1.9 %
+# (pMOS gm/ID at 0.7/0.7 um).
+OFF_GRID = [("sg13_hv_nmos", 1.5, 1.5, 1.2, 2.2, 1.05), ("sg13_hv_pmos", 3.0, 5.0, 1.2, 2.2, 1.0),
+            ("sg13_hv_nmos", 0.7, 0.7, 0.9, 0.7, 0.45), ("sg13_hv_pmos", 0.7, 0.7, 0.9, 0.7, 0.45)]
+
+
+@pytest.mark.parametrize("device,w,l,vgs,vds,vbs", OFF_GRID)
+def test_off_grid_points_against_single_device_op(built, tmp_path, device, w, l, vgs, vds, vbs):
+    i0, gm = single_op(device, w, l, vgs, vds, vbs, tmp_path / "op")
+    t = tables.find(BUILT, device, "tt", 27)
+    for a, x in zip(tables.AXES, (l, w, vgs, vds, vbs)):
+        assert not np.isclose(t.axes[a], x).any(), f"{a} = {x} is on the grid"
+    r = t.at(l, w, vgs, vds, vbs)
+    assert r["ID/W"] == pytest.approx(i0 / w, rel=0.03)
+    assert r["gm/ID"] == pytest.approx(gm / i0, rel=0.03)
+
+
+def test_table_sweep_is_the_generators(built):
+    """What the tables hold is the sweep that tablegen states (its budget counts that sweep)."""
+    t = tables.find(BUILT, "sg13_hv_pmos", "tt", 27)
+    assert t.axes["L"].tolist() == list(tablegen.L_UM["sg13_hv_pmos"])
+    assert t.axes["W"].tolist() == list(tablegen.W_UM)
+    assert np.allclose(t.axes["VGS"], tablegen.VGS_V)
+    assert t.axes["VBS"].tolist() == list(tablegen.VBS_V)

@@ -1,0 +1,338 @@
+"""Device tables of sg13_hv_nmos and sg13_hv_pmos (build step 1): file format, loader, interpolation.
+
+A table is a CSV file written by `make tables` (thalamsize/tablegen.py) into build/tables/, one a
+device, process corner and temperature, named DEVICE_CORNER_TEMP.csv (temperature -40 as m40). Its
+first lines are a header, `# key = value`: kit, device, corner, temp, ngspice, and the sweep of each
+axis (sweep.L, sweep.W, sweep.VGS, sweep.VDS, sweep.VBS, each a list of values). Then the columns
+
+    L, W        gate length and finger width, um
+    VGS, VDS    |V_GS|, |V_DS|, V (source-referred magnitudes; for the pMOS V_SG and V_SD)
+    VBS         |V_BS|, V: the bulk reverse-biased against the source by this much
+    ID/W        |I_D| at the drain terminal over W, A/um
+    gm/ID       d|I_D|/d|V_GS| over |I_D|, 1/V (positive for both devices)
+    gds/ID      d|I_D|/d|V_DS| over |I_D|, 1/V
+    gmb/ID      d|I_D|/dV_BS over |I_D|, 1/V, V_BS positive towards forward bias (so |I_D| falls
+                as |V_BS| grows)
+    cgg/W       total gate capacitance over W, F/um
+    V_T         the model's threshold voltage magnitude at that bias, V
+
+The loader refuses, naming the file and the fault: a kit other than ihp-sg13g2, a missing header
+key or column, a non-numeric or empty entry, a value off the header's sweep, a hole in the sweep (a
+grid point without a row) or a point twice, and any request outside the swept range: it never
+extrapolates.
+
+Interpolation is on the grid, a tensor product of one-dimensional rules: linear in ln(L), in 1/W
+(narrow-width effects go as 1/W) and in V_DS; along V_GS and V_BS the mean of the two quadratics
+through each interval's nodes and the next node on either side (see QUADRATIC). ID/W is interpolated
+in its logarithm, the other columns as they are.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+AXES = ("L", "W", "VGS", "VDS", "VBS")
+OUTPUTS = ("ID/W", "gm/ID", "gds/ID", "gmb/ID", "cgg/W", "V_T")
+COLUMNS = AXES + OUTPUTS
+HEADER_KEYS = ("kit", "device", "corner", "temp", "ngspice") + tuple(f"sweep.{a}" for a in AXES)
+# How close a value must come to a sweep value or a range end to count as on it.
+TOL = 1e-6
+# Axes interpolated by piecewise quadratics rather than straight lines: along them ln(ID/W) bends
+# most between grid points (body effect and moderate inversion). A second simulation at pMOS
+# L 4 um, |V_GS| 1.21 V, |V_BS| 1.0 V (tt, 27 C) put the straight line 4.8 % low in ID/W.
+QUADRATIC = ("VGS", "VBS")
+
+
+class TableError(ValueError):
+    """A table that cannot be used, or a request it cannot serve; the message names the file."""
+
+
+def kit_spiceinit() -> Path:
+    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not p.is_file():
+        raise TableError(f"the kit's ngspice set-up is missing: {p}")
+    return p
+
+
+def table_name(device: str, corner: str, temp: int | float) -> str:
+    t = int(round(temp))
+    return f"{device}_{corner}_{'m' if t < 0 else ''}{abs(t)}"
+
+
+def write(path: str | Path, header: dict[str, str], cols: dict[str, np.ndarray]) -> None:
+    """Write a table: the header lines, then the columns in COLUMNS order."""
+    path = Path(path)
+    n = {len(v) for v in cols.values()}
+    if len(n) != 1 or set(cols) != set(COLUMNS):
+        raise TableError(f"{path}: cannot write columns {sorted(cols)} of lengths {sorted(n)}")
+    lines = [f"# thalamsize device table, written by `make tables` (thalamsize/tablegen.py); not committed"]
+    lines += [f"# {k} = {v}" for k, v in header.items()]
+    data = np.column_stack([np.asarray(cols[c], dtype=float) for c in COLUMNS])
+    tmp = path.with_suffix(".tmp")
+    with open(tmp, "w") as f:
+        f.write("\n".join(lines) + "\n" + ",".join(COLUMNS) + "\n")
+        fmt = ["%.6g"] * len(AXES) + ["%.6e"] * len(OUTPUTS)
+        np.savetxt(f, data, fmt=fmt, delimiter=",")
+    tmp.replace(path)
+
+
+def _read_header(path: Path) -> tuple[dict[str, str], int]:
+    header: dict[str, str] = {}
+    n = 0
+    with open(path, errors="replace") as f:
+        for line in f:
+            if not line.startswith("#"):
+                break
+            n += 1
+            m = re.match(r"#\s*([\w.]+)\s*=\s*(.*?)\s*$", line)
+            if m:
+                header[m.group(1)] = m.group(2)
+    return header, n
+
+
+def _floats(path: Path, key: str, text: str) -> np.ndarray:
+    try:
+        v = np.array([float(x) for x in text.split()])
+    except ValueError:
+        raise TableError(f"{path}: header {key} = {text!r} is not a list of numbers") from None
+    if len(v) == 0 or not np.all(np.isfinite(v)):
+        raise TableError(f"{path}: header {key} is empty or not finite")
+    if len(v) > 1 and not np.all(np.diff(v) > 0):
+        raise TableError(f"{path}: header {key} does not rise")
+    return v
+
+
+@dataclass
+class Table:
+    path: Path
+    header: dict[str, str]
+    axes: dict[str, np.ndarray]
+    values: dict[str, np.ndarray]  # each of shape (nL, nW, nVGS, nVDS, nVBS)
+
+    @property
+    def device(self) -> str:
+        return self.header["device"]
+
+    @property
+    def corner(self) -> str:
+        return self.header["corner"]
+
+    @property
+    def temp(self) -> float:
+        return float(self.header["temp"])
+
+    def _coords(self, name: str, x) -> np.ndarray:
+        x = np.asarray(x, dtype=float)
+        if name == "L":
+            return np.log(x)
+        if name == "W":
+            return -1.0 / x
+        return x
+
+    def check_range(self, **req) -> None:
+        for a in AXES:
+            v = np.asarray(req[a], dtype=float)
+            lo, hi = self.axes[a][0], self.axes[a][-1]
+            if not np.all(np.isfinite(v)):
+                raise TableError(f"{self.path}: {a} = {req[a]!r} is not a number")
+            bad = (v < lo - TOL) | (v > hi + TOL)
+            if np.any(bad):
+                first = np.atleast_1d(v)[np.atleast_1d(bad)][0]
+                raise TableError(f"{self.path}: {a} = {first:g} is outside the swept range {lo:g} to {hi:g} "
+                                 "(no extrapolation)")
+
+    def _weights(self, a: str, x: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """Node indices and weights along axis `a` for query coordinates x (shape N): linear between
+        the two neighbours; along QUADRATIC axes with three or more nodes, the mean of the two
+        quadratics through the interval's nodes and the node on either side (a single quadratic in
+        an end interval), which is continuous and passes through every node."""
+        c = self._coords(a, self.axes[a])
+        n = len(c)
+        if n == 1:
+            return np.zeros((len(x), 1), dtype=int), np.ones((len(x), 1))
+        k = np.clip(np.searchsorted(c, x, side="right") - 1, 0, n - 2)
+        if a not in QUADRATIC or n < 3:
+            t = (x - c[k]) / (c[k + 1] - c[k])
+            return np.stack([k, k + 1], axis=1), np.stack([1 - t, t], axis=1)
+        idx = np.stack([k - 1, k, k + 1, k + 2], axis=1)
+        w = np.zeros((len(x), 4))
+
+        def lagrange(nodes):
+            xs = c[np.clip(nodes, 0, n - 1)]
+            out = np.zeros((len(x), 3))
+            for p in range(3):
+                term = np.ones(len(x))
+                for q in range(3):
+                    if p != q:
+                        term *= (x - xs[:, q]) / (xs[:, p] - xs[:, q])
+                out[:, p] = term
+            return out
+
+        has_left, has_right = k >= 1, k + 2 <= n - 1
+        # nodes k-1, k, k+1 and k, k+1, k+2; where one side runs off the axis its weight is 0, and
+        # a shifted (valid) triple stands in so that no division by zero occurs
+        left = np.where(has_left[:, None], lagrange(idx[:, 0:3] + (~has_left)[:, None]), 0.0)
+        right = np.where(has_right[:, None], lagrange(idx[:, 1:4] - (~has_right)[:, None]), 0.0)
+        both = has_left & has_right
+        wl = np.where(both, 0.5, np.where(has_left, 1.0, 0.0))[:, None]
+        wr = np.where(both, 0.5, np.where(has_right, 1.0, 0.0))[:, None]
+        w[:, 0:3] += wl * left
+        w[:, 1:4] += wr * right
+        return np.clip(idx, 0, n - 1), w
+
+    def _interpolate(self, out: str, coords: list[np.ndarray]) -> np.ndarray:
+        v = self.values[out]
+        if out == "ID/W":
+            v = np.log(v)
+        parts = [self._weights(a, x) for a, x in zip(AXES, coords)]
+        n = len(coords[0])
+        total = np.zeros(n)
+        shape = [p[0].shape[1] for p in parts]
+        for combo in np.ndindex(*shape):
+            w = np.ones(n)
+            idx = []
+            for (ix, wx), j in zip(parts, combo):
+                w = w * wx[:, j]
+                idx.append(ix[:, j])
+            total += w * v[tuple(idx)]
+        return np.exp(total) if out == "ID/W" else total
+
+    def at(self, L, W, VGS, VDS, VBS, outputs=OUTPUTS) -> dict[str, np.ndarray | float]:
+        """Interpolated outputs at a point (or arrays of points, broadcast together)."""
+        req = dict(L=L, W=W, VGS=VGS, VDS=VDS, VBS=VBS)
+        self.check_range(**req)
+        b = np.broadcast_arrays(*[np.asarray(req[a], dtype=float) for a in AXES])
+        coords = [np.clip(self._coords(a, x), self._coords(a, self.axes[a][0]), self._coords(a, self.axes[a][-1])).ravel()
+                  for a, x in zip(AXES, b)]
+        res = {}
+        for out in outputs:
+            if out not in OUTPUTS:
+                raise TableError(f"{self.path}: no output {out!r}; the outputs are {', '.join(OUTPUTS)}")
+            v = self._interpolate(out, coords).reshape(b[0].shape)
+            res[out] = float(v) if np.ndim(v) == 0 else v
+        return res
+
+    def vgs_for(self, idw: float, L: float, W: float, VDS: float, VBS: float) -> float:
+        """|V_GS| at which |I_D|/W equals `idw` (A/um) at the given L, W, V_DS and V_BS: the
+        interpolated curve along the sweep's V_GS points, inverted in ln(ID/W). Refused where the
+        current is outside what the sweep reaches or the curve does not rise there."""
+        if not (isinstance(idw, (int, float)) and math.isfinite(idw) and idw > 0):
+            raise TableError(f"{self.path}: ID/W = {idw!r} is not a positive current density")
+        vg = self.axes["VGS"]
+        curve = np.log(self.at(L, W, vg, VDS, VBS, outputs=("ID/W",))["ID/W"])
+        target = math.log(idw)
+        if not curve[0] <= target <= curve[-1]:
+            raise TableError(f"{self.path}: ID/W = {idw:g} A/um is outside {math.exp(curve[0]):g} to "
+                             f"{math.exp(curve[-1]):g} A/um reached over V_GS {vg[0]:g} to {vg[-1]:g} V "
+                             f"at L {L:g}, W {W:g}, V_DS {VDS:g}, V_BS {VBS:g}")
+        k = int(np.searchsorted(curve, target))
+        k = min(max(k, 1), len(vg) - 1)
+        lo, hi = curve[k - 1], curve[k]
+        if not hi > lo:
+            raise TableError(f"{self.path}: ID/W does not rise with V_GS between {vg[k-1]:g} and {vg[k]:g} V")
+        return float(vg[k - 1] + (target - lo) / (hi - lo) * (vg[k] - vg[k - 1]))
+
+
+def load(path: str | Path) -> Table:
+    """Read and check one table (see the module's text for what is refused)."""
+    import pandas as pd
+
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"{path}: no such table (build it with `make tables`)")
+    header, n_head = _read_header(path)
+    for key in HEADER_KEYS:
+        if key not in header:
+            raise TableError(f"{path}: the header has no {key}")
+    if header["kit"] != KIT:
+        raise TableError(f"{path}: kit = {header['kit']!r}; this tool reads {KIT} tables only")
+    if header["device"] not in DEVICES:
+        raise TableError(f"{path}: device = {header['device']!r} is not one of {', '.join(DEVICES)}")
+    try:
+        float(header["temp"])
+    except ValueError:
+        raise TableError(f"{path}: temp = {header['temp']!r} is not a number") from None
+    axes = {a: _floats(path, f"sweep.{a}", header[f"sweep.{a}"]) for a in AXES}
+
+    def read(dtype):
+        try:
+            return pd.read_csv(path, skiprows=n_head, dtype=dtype, keep_default_na=False, engine="c")
+        except (pd.errors.ParserError, pd.errors.EmptyDataError, UnicodeDecodeError) as e:
+            raise TableError(f"{path}: not a readable CSV table: {str(e).splitlines()[0]}") from None
+
+    try:
+        df = read(float)  # the fast path; any entry that is not a number sends it to the slow one
+    except (ValueError, TypeError):
+        df = read(str)
+    df.columns = [str(c).strip() for c in df.columns]
+    for c in COLUMNS:
+        if c not in df.columns:
+            raise TableError(f"{path}: missing column {c!r}")
+    if len(df) == 0:
+        raise TableError(f"{path}: no rows")
+    data = {}
+    for c in COLUMNS:
+        col = df[c]
+        if not pd.api.types.is_numeric_dtype(col):
+            col = col.astype(str).str.strip()
+            num = pd.to_numeric(col, errors="coerce").to_numpy(dtype=float)
+        else:
+            num = col.to_numpy(dtype=float)
+        bad = ~np.isfinite(num)
+        if bad.any():
+            i = int(np.argmax(bad))
+            line = n_head + 2 + i
+            raise TableError(f"{path}: line {line}, column {c}: {str(df[c].iloc[i])!r} is not a number")
+        data[c] = num
+
+    shape = tuple(len(axes[a]) for a in AXES)
+    idx = []
+    for a in AXES:
+        ax = axes[a]
+        k = np.clip(np.searchsorted(ax, data[a]), 0, len(ax) - 1)
+        km = np.clip(k - 1, 0, len(ax) - 1)
+        near = np.where(np.abs(ax[km] - data[a]) < np.abs(ax[k] - data[a]), km, k)
+        off = np.abs(ax[near] - data[a]) > TOL * np.maximum(1.0, np.abs(data[a]))
+        if off.any():
+            i = int(np.argmax(off))
+            raise TableError(f"{path}: line {n_head + 2 + i}: {a} = {data[a][i]:g} is not on the header's sweep")
+        idx.append(near)
+    flat = np.ravel_multi_index(tuple(idx), shape)
+    count = np.bincount(flat, minlength=int(np.prod(shape)))
+    if (count > 1).any():
+        p = np.unravel_index(int(np.argmax(count > 1)), shape)
+        raise TableError(f"{path}: the point {_point(axes, p)} appears {int(count.max())} times")
+    if (count == 0).any():
+        p = np.unravel_index(int(np.argmax(count == 0)), shape)
+        raise TableError(f"{path}: hole in the sweep: no row at {_point(axes, p)} "
+                         f"({int((count == 0).sum())} grid points missing)")
+    values = {}
+    for c in OUTPUTS:
+        v = np.empty(int(np.prod(shape)))
+        v[flat] = data[c]
+        values[c] = v.reshape(shape)
+    if np.any(values["ID/W"] <= 0):
+        i = int(np.argmax(values["ID/W"].ravel() <= 0))
+        raise TableError(f"{path}: ID/W is zero or negative at {_point(axes, np.unravel_index(i, shape))}")
+    return Table(path=path, header=header, axes=axes, values=values)
+
+
+def _point(axes, p) -> str:
+    return ", ".join(f"{a} {axes[a][i]:g}" for a, i in zip(AXES, p))
+
+
+def find(folder: str | Path, device: str, corner: str, temp: int | float) -> Table:
+    """The table of a device at a process corner and temperature, checked against its own header."""
+    path = Path(folder) / f"{table_name(device, corner, temp)}.csv"
+    t = load(path)
+    if t.device != device or t.corner != corner or abs(t.temp - temp) > 1e-9:
+        raise TableError(f"{path}: the header says {t.device}, {t.corner}, {t.temp:g} C, not "
+                         f"{device}, {corner}, {temp:g} C")
+    return t

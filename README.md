@@ -10,11 +10,13 @@ an I/V converter).
 ## The two commands
 
     make          # creates .venv, renders netlists and benches, draws the layout, runs signoff
-    make test     # pytest, everything built from source, `signoff run signoff/column.toml` whole
+    make test     # device tables, pytest, everything built from source, `signoff run signoff/column.toml` whole
 
 Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
+`make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
+temperatures, into build/tables/, about 9 core-minutes of ngspice; the tests read them),
 `make build` (netlists and layout from the committed sizes, never the solver), `make signoff`,
-`make pending` (prints signoff/pending).
+`make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/).
 
 ## Tools the project needs
 
@@ -31,7 +33,8 @@ listed misses of the project's own tests (miss: rows).
 
     spec/column.toml            operating conditions the tool sizes and benches to (default input)
     design/column.sizes.toml    the sized design point (sized by hand until the solver step)
-    thalamsize/                 sizes loader, netlist rendering (Jinja2 templates), layout (laygo2, KLayout)
+    thalamsize/                 sizes loader, device tables (tablegen.py sweeps, tables.py reads),
+                                netlist rendering (Jinja2 templates), layout (laygo2, KLayout)
     signoff/                    column.toml, column.limits.toml (locked copy), pending
     tests/                      unit tests; cases/ (inputs written here); fixtures/ (from elsewhere)
     docs/                       design notes, the review table

@@ -323,6 +323,105 @@ routing channel per row.
   an nMOS with VDD on its gate conducts at every corner.
 - The mirror's input diode is named MPD.
 
+## Device tables (build step 1)
+
+`make tables` (thalamsize/tablegen.py) sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice 45 at tt, ss,
+ff, sf and fs of the kit's HV MOS corner library and at -40, 27 and 85 C, and writes 30 tables
+(2 devices x 15 corner-temperature pairs) to build/tables/, never committed. thalamsize/tables.py
+reads them; its module text gives the columns, their units and senses, and what it refuses.
+
+The sweep (architecture section 2.1; DR-4 and DR-9 of "Design review of the plan"):
+
+| axis | values |
+|---|---|
+| L (um) | nMOS 0.45, 0.6, 0.8, 1, 1.35, 2, 3, 4, 6, 8, 10; pMOS the same with 0.40 and 1.2 for 0.45 and 1.35 (the kit's minimum and the mirrors' DR-6 bound) |
+| W, one finger (um) | 0.3, 0.5, 1, 2, 5: the kit's minimum to 5 um; a wider device is more fingers, and a request above 5 um is refused |
+| abs(V_GS) (V) | 0 to 3.63 in 55 mV steps (67 points) |
+| abs(V_DS) (V) | 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3, 3.63 |
+| abs(V_BS) (V) | 0 to 3.3 in 0.3 V steps, 3.465, 3.63 (14 levels, no step over 0.3 V) |
+
+Voltages and currents are source-referred magnitudes for both devices: the pMOS deck puts gate and
+drain below the source and the bulk above it, and the table holds abs(I_D). I_D is the drain
+terminal current (a 0 V source in each drain), so off-state junction leakage and GIDL are in it;
+gm, gds, gmb, cgg and V_T are the PSP model's operating-point outputs. Where GIDL carries the drain
+current (a pMOS with its gate near its source and a large abs(V_BS)), gm/ID is negative: GIDL falls
+as abs(V_GS) rises. That is the model's figure, kept as it is.
+
+One deck a table: every (L, W, abs(V_BS)) is an instance of its own (770 in the nMOS deck and in
+the pMOS deck), sharing the gate and drain nodes; each V_DS level is a DC sweep of V_GS. The budget,
+held in counts by thalamsize/tablegen.py before anything runs: 30 decks of at most 470,000 device
+operating points each (the sweep has 464,310). Each deck runs in its own folder under
+build/tables/runs/ beside a copy of the kit's .spiceinit, with gmin 1e-15 S stated in the deck
+(DR-10), through spicelib's ngspice runner (without spicelib's default compatibility mode), at most
+as many at once as the machine has cores. Any deck that fails, a short sweep, a missing trace or a
+log line of an ngspice failure fails the whole build, and build/tables/.done is not written.
+
+Two findings on the way:
+
+- One thread. ngspice 45 runs its device evaluation on two OpenMP threads unless the variable
+  num_threads says otherwise, and OMP_NUM_THREADS=1 does not hold it: a 858-instance test deck took
+  3.4 s wall and 4.6 s of CPU with OMP_NUM_THREADS=1 alone, and 4.0 s wall and 3.9 s of CPU with
+  `set num_threads=1` in the deck or OMP_THREAD_LIMIT=1 in the environment (2026-12-22). The table
+  decks set num_threads=1; thalamsize.spice.run, the runner of the project's own test decks, now
+  sets OMP_THREAD_LIMIT=1 as well.
+- spicelib's raw-file reader, asked for one trace at a time, re-read the file for each and grew to
+  23 GB on a deck's 5,149 traces; reading all traces at once (`traces_to_read="*"`) takes 0.25 s and
+  38 MB a file.
+
+Run times (run TB1: `make test` from a tree without build/tables, 2026-12-22, this machine, 8
+cores): `make tables` 73 s wall; the 30 decks took 527 s of one core together (15.1 to 19.1 s each,
+ngspice and the conversion to CSV), 8.8 core-minutes against the target of 10. On a 2-core machine
+that is about 4.5 minutes of wall time (an estimate from the same per-deck times, not run). The
+tables take 1.2 GB of disk in build/tables; the loader reads one in 0.3 s.
+
+### Interpolation and its errors
+
+The loader interpolates on the grid, never beyond it: linear in ln(L), in 1/W and in V_DS; along
+V_GS and V_BS the mean of the two quadratics through each interval's nodes and the next node on
+either side. ID/W goes in its logarithm. Straight lines along V_BS were not enough: against a
+single-device operating point the linear rule put the pMOS (L 4 um, W 2 um, abs(V_GS) 1.21 V,
+abs(V_BS) 1.0 V, tt, 27 C) 4.8 % low in ID/W and 3.4 % high in gm/ID, and 5.9 % low at W 3 um,
+L 5 um; a square-root coordinate for V_BS (body-effect style) made it worse (5.6 to 6.0 %). With the
+quadratic rule the same points read 0.5 % and 0.8 % off. At the fourteen points compared in
+moderate and strong inversion (tt, 27 C, tests/cases/single_device_op.sp: the device alone, gm from
+a +-2 mV central difference of the drain current) the largest error is 1.9 % (pMOS gm/ID at
+0.7/0.7 um, every coordinate off the grid). One off-state point (pMOS 1.5/1.5 um, abs(V_GS) 0.7 V,
+abs(V_BS) 3.5 V, where GIDL carries 3.7 fA) reads 1.4 % off in ID/W and 2.4 % in gm/ID, whose
+difference quotient is negative there too (-0.105 /V against the table's -0.108 /V).
+tests/test_tables.py holds four all-off-grid points within 3 % and one point of each device with
+V_GS off the grid within 1 %.
+
+DR-9 holds in the tables: at L 1 um, abs(V_GS) 1.0 V, abs(V_DS) 1.65 V, V_BS 0, ID/W at W 0.5 um is
+1.27 times that at 5 um for the nMOS and 1.19 times for the pMOS.
+
+### Checks against the process specification and a second simulation
+
+Hand calculation (tests/test_tables.py, tt, 27 C). The kit's process specification (SG13G2 process
+specification, HV MOS tables, "Sub Threshold Slope", measurement A.e: abs(V_DS) = 0.1 V, V_BS = 0,
+between J_SS1 and J_SS2 times W/L) gives 84 mV/decade for the HV nMOS (10 x 0.45 um, 0.5 and 5 nA)
+and -92 mV/decade for the HV pMOS (10 x 0.4 um, 0.1 and 1 nA). In weak inversion
+gm/ID = 1 / (n kT/q) with n = S / (ln(10) kT/q): n = 1.41 and 1.55, gm/ID = 27.4 /V and 25.0 /V. The
+pMOS figure is negative because V_GS falls as abs(I_D) rises; the table holds magnitudes, so its
+abs(V_GS) rises with abs(I_D) and its gm/ID is positive, and the test states and checks both senses.
+From the tables (W 5 um, one half of the specification's 10 um device; V_DS 0.1 V between the swept
+0.05 and 0.3 V):
+
+| device | slope between the two currents (mV/decade) | specification | gm/ID at their geometric mean (1/V) | hand 1/(n kT/q) | error |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | 82.3 | 84 | 28.0 | 27.4 | +2.2 % |
+| sg13_hv_pmos | -88.5 | -92 | 26.1 | 25.0 | +4.1 % |
+
+The test allows 10 %: a factor of 2 or a swapped sense fails.
+
+Second simulation: ID/W and gm/ID at one strong-inversion point of each device (L 1 um, W 2 um
+nMOS and 1 um pMOS, abs(V_GS) 1.5 V off the grid, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V) against the
+device alone in ngspice: nMOS -0.12 % and +0.11 %, pMOS -0.16 % and +0.14 % (limit 1 %).
+
+The plot of gm/ID against ID/W for each L at tt and 27 C (W 1 um, abs(V_DS) 1.65 V, V_BS 0), one
+panel a device, is written by `make tables` to build/tables/gmid_tt_27.png; docs/gmid_tt_27.png is a
+smaller copy written by `make figures`. The weak-inversion plateau sits at about 28 /V (nMOS) and
+25 /V (pMOS), the figures of the hand calculation above.
+
 ## Run times
 
 On this machine (8 cores): `make test` 29 s wall (pytest 11 s, netlists and layout 3 s, `signoff run`
