@@ -366,25 +366,32 @@ def test_weak_inversion_gm_id_against_process_specification(built, device):
 
 
 def single_op(device, w, l, vgs, vds, vbs, folder):
-    """|I_D| and gm (central difference of +-2 mV on |V_GS|) of one device alone at tt, 27 C."""
+    """The device alone at tt, 27 C (tests/cases/single_device_op.sp): abs(I_D), and gm, gds and gmb
+    as central differences of abs(I_D) (+-2 mV on abs(V_GS), +-20 mV on abs(V_DS) and abs(V_BS)),
+    in the table's senses, and the total gate capacitance from the AC gate current at 1 MHz."""
     s = -1 if device == "sg13_hv_pmos" else 1
     deck = (ROOT / "tests" / "cases" / "single_device_op.sp").read_text()
-    for k, v in dict(corner="tt", temp=27, device=device, w=w, l=l, vg=s * vgs, vd=s * vds, vb=-s * vbs).items():
+    for k, v in dict(corner="tt", temp=27, device=device, w=w, l=l, vg=s * vgs, vd=s * vds, vb=-s * vbs,
+                     sg=s, sb=-s).items():
         deck = deck.replace("{" + k + "}", f"{v:g}" if isinstance(v, float) else str(v))
     out = spice.values(spice.run(deck, folder))
-    for key in ("id0", "idlo", "idhi"):
+    for key in ("id0", "idglo", "idghi", "iddlo", "iddhi", "idblo", "idbhi", "igim"):
         assert key in out, f"the deck printed no {key}"
-    # |V_GS| + 2 mV is 'hi' for the nMOS and 'lo' (more negative) for the pMOS
-    i_up, i_dn = (abs(out["idhi"]), abs(out["idlo"])) if s > 0 else (abs(out["idlo"]), abs(out["idhi"]))
-    gm = (i_up - i_dn) / 0.004
-    assert gm > 0
-    return abs(out["id0"]), gm
+    a = {k: abs(v) for k, v in out.items()}
+    return {
+        "I": a["id0"],
+        "gm": (a["idghi"] - a["idglo"]) / 0.004,   # abs(V_GS) up
+        "gds": (a["iddhi"] - a["iddlo"]) / 0.04,   # abs(V_DS) up
+        "gmb": (a["idblo"] - a["idbhi"]) / 0.04,   # V_BS towards forward = abs(V_BS) down
+        "cgg": a["igim"] / (2 * math.pi * 1e6),
+    }
 
 
 # Second simulation: one device alone (tests/cases/single_device_op.sp) at a strong-inversion point,
 # V_GS off the table's grid (1.5 V lies between 1.485 and 1.54 V), L, W, V_DS on it, V_BS 0.6 V so
-# that the bulk's sense is part of the check. gm there is the central difference of the drain
-# current, not the model output that the table holds. Within 1 %.
+# that the bulk's sense is part of the check. gm, gds and gmb there are central differences of the
+# drain current and the gate capacitance comes from an AC analysis, not from the model outputs that
+# the table holds. Within 1 %.
 POINT = dict(L=1.0, VGS=1.5, VDS=1.65, VBS=0.6)
 WIDTH = {"sg13_hv_nmos": 2.0, "sg13_hv_pmos": 1.0}
 
@@ -392,30 +399,64 @@ WIDTH = {"sg13_hv_nmos": 2.0, "sg13_hv_pmos": 1.0}
 @pytest.mark.parametrize("device", tables.DEVICES)
 def test_strong_inversion_point_against_single_device_op(built, device, tmp_path):
     w = WIDTH[device]
-    i0, gm = single_op(device, w, POINT["L"], POINT["VGS"], POINT["VDS"], POINT["VBS"], tmp_path / "op")
+    m = single_op(device, w, POINT["L"], POINT["VGS"], POINT["VDS"], POINT["VBS"], tmp_path / "op")
+    assert m["gm"] > 0 and m["gds"] > 0 and m["gmb"] > 0
     t = tables.find(BUILT, device, "tt", 27)
     assert not np.isclose(t.axes["VGS"], POINT["VGS"]).any()
     r = t.at(POINT["L"], w, POINT["VGS"], POINT["VDS"], POINT["VBS"])
-    assert r["ID/W"] == pytest.approx(i0 / w, rel=0.01)
-    assert r["gm/ID"] == pytest.approx(gm / i0, rel=0.01)
+    assert r["ID/W"] == pytest.approx(m["I"] / w, rel=0.01)
+    assert r["gm/ID"] == pytest.approx(m["gm"] / m["I"], rel=0.01)
+    assert r["gds/ID"] == pytest.approx(m["gds"] / m["I"], rel=0.01)
+    assert r["gmb/ID"] == pytest.approx(m["gmb"] / m["I"], rel=0.01)
+    assert r["cgg/W"] == pytest.approx(m["cgg"] / w, rel=0.01)
 
 
 # The same with every coordinate off the grid (DR-9: W between the swept finger widths), in moderate
-# and strong inversion. Within 3 %; when written (tt, 27 C) the largest error of the four was 1.9 %
-# (pMOS gm/ID at 0.7/0.7 um).
+# and strong inversion, for ID/W and gm/ID. Within 3 %; when written (tt, 27 C) the largest error of
+# the four was 1.9 % (pMOS gm/ID at 0.7/0.7 um).
 OFF_GRID = [("sg13_hv_nmos", 1.5, 1.5, 1.2, 2.2, 1.05), ("sg13_hv_pmos", 3.0, 5.0, 1.2, 2.2, 1.0),
             ("sg13_hv_nmos", 0.7, 0.7, 0.9, 0.7, 0.45), ("sg13_hv_pmos", 0.7, 0.7, 0.9, 0.7, 0.45)]
 
 
 @pytest.mark.parametrize("device,w,l,vgs,vds,vbs", OFF_GRID)
 def test_off_grid_points_against_single_device_op(built, tmp_path, device, w, l, vgs, vds, vbs):
-    i0, gm = single_op(device, w, l, vgs, vds, vbs, tmp_path / "op")
+    m = single_op(device, w, l, vgs, vds, vbs, tmp_path / "op")
     t = tables.find(BUILT, device, "tt", 27)
     for a, x in zip(tables.AXES, (l, w, vgs, vds, vbs)):
         assert not np.isclose(t.axes[a], x).any(), f"{a} = {x} is on the grid"
     r = t.at(l, w, vgs, vds, vbs)
-    assert r["ID/W"] == pytest.approx(i0 / w, rel=0.03)
-    assert r["gm/ID"] == pytest.approx(gm / i0, rel=0.03)
+    assert r["ID/W"] == pytest.approx(m["I"] / w, rel=0.03)
+    assert r["gm/ID"] == pytest.approx(m["gm"] / m["I"], rel=0.03)
+
+
+# Hand figures of V_T and the saturation current from the same process specification (HV MOS tables;
+# measurement A.a2: abs(V_DS) 0.1 V, V_BS 0, V_T extrapolated from the steepest slope of I_D against
+# V_GS, less V_DS / 2; A.b2: abs(V_GS) = abs(V_DS) = 3.3 V): long-channel V_T 0.69 V (nMOS,
+# 10 x 10 um) and -0.70 V (pMOS), saturation current 560 uA/um (nMOS, 10 x 0.45 um) and -240 uA/um
+# (pMOS, 10 x 0.4 um); the table's figures are magnitudes. The extrapolated V_T is formed from the
+# table's ID/W and gm/ID the way the specification measures it, within 5 %. The table's V_T column is
+# the model's own threshold, another definition: when written it read 0.558 V (nMOS, 19 % under the
+# extrapolated figure) and 0.686 V (pMOS, 2 % under), so that comparison allows 25 %, which still
+# fails a factor of 2 or a sign.
+SPEC_VT_IDS = {"sg13_hv_nmos": (0.69, 0.45, 560e-6), "sg13_hv_pmos": (-0.70, 0.40, -240e-6)}
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_threshold_and_saturation_current_against_process_specification(built, device):
+    vt, lmin, ids = SPEC_VT_IDS[device]
+    t = tables.find(BUILT, device, "tt", 27)
+    vg = np.linspace(0.2, 2.0, 361)
+    r = t.at(10.0, 5.0, vg, 0.1, 0.0, outputs=("ID/W", "gm/ID"))
+    gm = r["gm/ID"] * r["ID/W"]
+    k = int(np.argmax(gm))
+    assert 0 < k < len(vg) - 1, "the steepest point must lie inside the V_GS range searched"
+    extrapolated = vg[k] - r["ID/W"][k] / gm[k] - 0.1 / 2
+    assert extrapolated == pytest.approx(abs(vt), rel=0.05)
+    column = t.at(10.0, 5.0, abs(vt), 0.1, 0.0)["V_T"]
+    assert column > 0
+    assert column == pytest.approx(abs(vt), rel=0.25)
+    sat = t.at(lmin, 5.0, 3.3, 3.3, 0.0)["ID/W"]
+    assert sat == pytest.approx(abs(ids), rel=0.15)
 
 
 def test_table_sweep_is_the_generators(built):

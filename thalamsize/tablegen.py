@@ -10,7 +10,10 @@ One deck a table: every (L, W, |V_BS|) of the sweep is an instance of its own in
 and drain nodes, and each |V_BS| level has a bulk node of its own. The deck runs one DC sweep of V_GS
 at each V_DS. Voltages and currents are source-referred magnitudes: the pMOS deck puts gate and drain
 below the source and the bulk above it, and stores |I_D|. The PSP model's operating-point outputs
-gm, gds, gmb, cgg and vth are type-normalised (positive for the pMOS too), read as they are.
+gm, gds, gmb, cgg and vth are type-normalised (positive for the pMOS too), read as they are. The
+table's gate capacitance is the whole of it: PSP's cgg is the intrinsic part only, so the gate-source
+and gate-drain overlap outputs (cgsol, cgdol, fringe included) and the gate-bulk overlap (the
+instance's lp_cgbov) are added; an AC gate current of the device alone agrees (tests/test_tables.py).
 
 The budget is a count, held by `check_budget` before anything runs: DECKS decks of at most
 POINTS_PER_DECK device operating points each (instances x V_DS levels x V_GS points).
@@ -49,7 +52,7 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 85)
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 INNER = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
-OPVARS = ("gm", "gds", "gmb", "cgg", "vth")
+OPVARS = ("gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "lp_cgbov", "vth")
 
 # Budget, in counts: decks, and device operating points per deck.
 DECKS = 30
@@ -241,7 +244,7 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
         "gm/ID": arrays["gm"] / arrays["ID"],
         "gds/ID": arrays["gds"] / arrays["ID"],
         "gmb/ID": arrays["gmb"] / arrays["ID"],
-        "cgg/W": arrays["cgg"] / w_of,
+        "cgg/W": (arrays["cgg"] + arrays["cgsol"] + arrays["cgdol"] + arrays["lp_cgbov"]) / w_of,
         "V_T": arrays["vth"],
     }
     header = {

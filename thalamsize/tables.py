@@ -13,7 +13,7 @@ axis (sweep.L, sweep.W, sweep.VGS, sweep.VDS, sweep.VBS, each a list of values).
     gds/ID      d|I_D|/d|V_DS| over |I_D|, 1/V
     gmb/ID      d|I_D|/dV_BS over |I_D|, 1/V, V_BS positive towards forward bias (so |I_D| falls
                 as |V_BS| grows)
-    cgg/W       total gate capacitance over W, F/um
+    cgg/W       total gate capacitance over W, F/um: intrinsic, overlaps and fringe
     V_T         the model's threshold voltage magnitude at that bias, V
 
 The loader refuses, naming the file and the fault: a kit other than ihp-sg13g2, a missing header

@@ -343,7 +343,11 @@ The sweep (architecture section 2.1; DR-4 and DR-9 of "Design review of the plan
 Voltages and currents are source-referred magnitudes for both devices: the pMOS deck puts gate and
 drain below the source and the bulk above it, and the table holds abs(I_D). I_D is the drain
 terminal current (a 0 V source in each drain), so off-state junction leakage and GIDL are in it;
-gm, gds, gmb, cgg and V_T are the PSP model's operating-point outputs. Where GIDL carries the drain
+gm, gds, gmb and V_T are the PSP model's operating-point outputs. cgg/W is the whole gate
+capacitance: PSP's own cgg output is the intrinsic part only (5.90 fF of 7.77 fF for an nMOS
+2/1 um at abs(V_GS) 1.5 V, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V, tt, 27 C, against the AC gate current
+of the device alone), so the deck also saves the gate-source and gate-drain overlap outputs (cgsol,
+cgdol, fringe included) and the gate-bulk overlap (lp_cgbov), and the table holds their sum. Where GIDL carries the drain
 current (a pMOS with its gate near its source and a large abs(V_BS)), gm/ID is negative: GIDL falls
 as abs(V_GS) rises. That is the model's figure, kept as it is.
 
@@ -413,9 +417,25 @@ From the tables (W 5 um, one half of the specification's 10 um device; V_DS 0.1 
 
 The test allows 10 %: a factor of 2 or a swapped sense fails.
 
-Second simulation: ID/W and gm/ID at one strong-inversion point of each device (L 1 um, W 2 um
-nMOS and 1 um pMOS, abs(V_GS) 1.5 V off the grid, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V) against the
-device alone in ngspice: nMOS -0.12 % and +0.11 %, pMOS -0.16 % and +0.14 % (limit 1 %).
+The same process specification gives the long-channel threshold (A.a2: abs(V_DS) 0.1 V, extrapolated
+from the steepest slope, less V_DS / 2) as 0.69 V (nMOS, 10 x 10 um) and -0.70 V (pMOS), and the
+saturation current at abs(V_GS) = abs(V_DS) = 3.3 V (A.b2) as 560 uA/um (nMOS, 10 x 0.45 um) and
+-240 uA/um (pMOS, 10 x 0.4 um). The threshold extrapolated the same way from the tables' ID/W and
+gm/ID (L 10 um, W 5 um) is 0.696 V and 0.702 V (+0.9 % and +0.3 %; test limit 5 %); the tables'
+V_T column, the model's own threshold and not an extrapolated one, reads 0.558 V and 0.686 V there
+(-19 % and -2 %; test limit 25 %, which still fails a factor of 2 or a sign); the saturation
+current reads 548 and 238 uA/um (-2.2 % and -0.8 %; limit 15 %).
+
+Second simulation: every output at one strong-inversion point of each device (L 1 um, W 2 um nMOS
+and 1 um pMOS, abs(V_GS) 1.5 V off the grid, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V) against the device
+alone in ngspice (tests/cases/single_device_op.sp): gm, gds and gmb as central differences of the
+drain current, the gate capacitance from the AC gate current at 1 MHz. Test limit 1 %; found (run
+TB2, below):
+
+| device | ID/W | gm/ID | gds/ID | gmb/ID | cgg/W |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | 31.4 uA/um, -0.001 % | 2.682 /V, +0.001 % | 0.0371 /V, -0.009 % | 0.595 /V, -0.002 % | 3.885 fF/um, 0.000 % |
+| sg13_hv_pmos | 5.69 uA/um, -0.001 % | 3.238 /V, +0.001 % | 0.00911 /V, -0.007 % | 1.310 /V, -0.005 % | 3.616 fF/um, 0.000 % |
 
 The plot of gm/ID against ID/W for each L at tt and 27 C (W 1 um, abs(V_DS) 1.65 V, V_BS 0), one
 panel a device, is written by `make tables` to build/tables/gmid_tt_27.png; docs/gmid_tt_27.png is a
