@@ -33,7 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import tables
+from . import rawfile, tables
 
 # The sweep (build step 1, architecture section 2.1; DR-4 and DR-9 of "Design review of the plan").
 L_UM = {
@@ -52,7 +52,11 @@ CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 85)
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 INNER = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos"}
-OPVARS = ("gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "lp_cgbov", "vth")
+OPVARS = ("gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "vth")
+# Bias-independent: read once, from an operating point before the sweeps (each saved output costs
+# the DC sweeps time at every point).
+CONSTVARS = ("lp_cgbov",)
+CONST_OUT = "const.raw"
 
 # Budget, in counts: decks, and device operating points per deck.
 DECKS = 30
@@ -108,7 +112,7 @@ def sweep_header() -> dict[str, str]:
             "sweep.W": " ".join(f"{v:g}" for v in W_UM)}
 
 
-def _raw_name(i: int) -> str:
+def _out_name(i: int) -> str:
     return f"vds{i}.raw"
 
 
@@ -130,21 +134,26 @@ def deck_text(deck: Deck) -> str:
     ]
     for j, vbs in enumerate(VBS_V):
         lines.append(f"Vb{j} b{j} 0 {-s * vbs:g}")
-    saves = []
+    saves, consts = [], []
     for k, (l, w, vbs) in enumerate(instances(deck.device)):
         j = VBS_V.index(vbs)
         lines.append(f"Vm{k} d d{k} 0")
         lines.append(f"X{k} d{k} g 0 b{j} {deck.device} w={w:g}u l={l:g}u ng=1")
         saves.append(f"i(vm{k})")
         saves.extend(f"@n.x{k}.{inner}[{p}]" for p in OPVARS)
+        consts.extend(f"@n.x{k}.{inner}[{p}]" for p in CONSTVARS)
     lines += [".control", "* one thread: ngspice's own thread count, not OMP_NUM_THREADS, sets it",
               "set num_threads=1", "set filetype=binary"]
+    for i in range(0, len(consts), 24):
+        lines.append("save " + " ".join(consts[i:i + 24]))
+    lines += ["op", f"write {CONST_OUT}", "destroy all", "* `delete all` empties the save list",
+              "delete all"]
     for i in range(0, len(saves), 24):
         lines.append("save " + " ".join(saves[i:i + 24]))
     for i, vds in enumerate(VDS_V):
         lines += [f"alter vd dc = {s * vds:g}",
                   f"dc vg 0 {s * VGS_STOP:g} {s * VGS_STEP:g}",
-                  f"write {_raw_name(i)}",
+                  f"write {_out_name(i)}",
                   "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -168,7 +177,6 @@ _LOG_FAULTS = re.compile(r"^\s*(error|fatal)|simulation\(s\) aborted|timestep to
 
 def run_deck(deck: Deck, out: Path, version: str) -> Path:
     """Run one deck in its own folder and write its table; returns the table's path."""
-    from spicelib.raw.raw_read import RawRead
     from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
     class KitNgspice(NGspiceSimulator):
@@ -183,6 +191,7 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
     shutil.copy(tables.kit_spiceinit(), folder / ".spiceinit")
     netlist = folder / "deck.sp"
     netlist.write_text(deck_text(deck))
+    t_start = time.monotonic()
     env_keep = dict(os.environ)
     os.environ.update(PDK="ihp-sg13g2", OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     try:
@@ -196,6 +205,7 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
         ((folder / "deck.exe.log").read_text(errors="replace") if (folder / "deck.exe.log").is_file() else "")
     if rc != 0:
         raise TableGenError(f"{deck.name}: ngspice exited {rc}; see {folder}")
+    t_sim = time.monotonic() - t_start
     m = _LOG_FAULTS.search(text)
     if m:
         raise TableGenError(f"{deck.name}: ngspice reported {m.group(0).strip()!r}; see {folder}")
@@ -203,32 +213,45 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
     inst = instances(deck.device)
     n_l, n_w, n_b = len(L_UM[deck.device]), len(W_UM), len(VBS_V)
     shape = (n_l, n_w, n_b, len(VDS_V), len(VGS_V))
-    arrays = {k: np.empty(shape) for k in ("ID", *OPVARS)}
+    arrays = {k: np.empty(shape) for k in ("ID", *OPVARS, *CONSTVARS)}
     sign = -1.0 if deck.pmos else 1.0
     inner = INNER[deck.device]
+
+    def read(path: Path) -> dict[str, np.ndarray]:
+        try:
+            return rawfile.read(path)
+        except rawfile.RawFileError as e:
+            raise TableGenError(f"{deck.name}: {e}") from None
+
+    def pick(cols, path, name, n):
+        if name not in cols:
+            raise TableGenError(f"{deck.name}: {path.name} has no vector {name}")
+        v = cols[name]
+        if len(v) != n:
+            raise TableGenError(f"{deck.name}: {path.name} holds {len(v)} points of {name}, not {n}")
+        return v
+
+    path_c = folder / CONST_OUT
+    cols = read(path_c)
+    for k in range(len(inst)):
+        il, iw, ib = k // (n_w * n_b), (k // n_b) % n_w, k % n_b
+        for p in CONSTVARS:
+            arrays[p][il, iw, ib, :, :] = pick(cols, path_c, f"@n.x{k}.{inner}[{p}]", 1)[0]
     for i, vds in enumerate(VDS_V):
-        raw_path = folder / _raw_name(i)
-        if not raw_path.is_file():
-            raise TableGenError(f"{deck.name}: no raw file {raw_path.name} (V_DS {vds} V); see {folder}")
-        raw = RawRead(str(raw_path), traces_to_read="*", verbose=False)  # all at once: lazy reads re-read the file a trace
-        names = {}
-        for n in raw.get_trace_names():  # ngspice writes a voltage-valued output as v(@...)
-            key = n.lower()
-            names[key[2:-1] if key.startswith("v(@") and key.endswith(")") else key] = n
-        if "v(v-sweep)" not in names:
-            raise TableGenError(f"{deck.name}: {raw_path.name} has no sweep vector v(v-sweep)")
-        scale = np.abs(np.real(raw.get_trace(names["v(v-sweep)"]).get_wave()))
+        path_i = folder / _out_name(i)
+        cols = read(path_i)
+        if "v(v-sweep)" not in cols:
+            raise TableGenError(f"{deck.name}: {path_i.name} has no sweep vector v(v-sweep)")
+        scale = np.abs(cols["v(v-sweep)"])
         if len(scale) != len(VGS_V) or not np.allclose(scale, VGS_V, atol=1e-6):
-            raise TableGenError(f"{deck.name}: {raw_path.name} holds {len(scale)} V_GS points, not the "
+            raise TableGenError(f"{deck.name}: {path_i.name} holds {len(scale)} V_GS points, not the "
                                 f"{len(VGS_V)} of the sweep 0 to {VGS_STOP} V; see {folder}")
-        for k, (l, w, vbs) in enumerate(inst):
-            il, iw, ib = divmod(k, n_w * n_b)[0], (k // n_b) % n_w, k % n_b
-            wanted = [("ID", f"i(vm{k})")] + [(p, f"@n.x{k}.{inner}[{p}]") for p in OPVARS]
-            for key, trace in wanted:
-                if trace not in names:
-                    raise TableGenError(f"{deck.name}: {raw_path.name} has no trace {trace}")
-                v = np.real(raw.get_trace(names[trace]).get_wave())
-                arrays[key][il, iw, ib, i, :] = sign * v if key == "ID" else v
+        n = len(VGS_V)
+        for k in range(len(inst)):
+            il, iw, ib = k // (n_w * n_b), (k // n_b) % n_w, k % n_b
+            arrays["ID"][il, iw, ib, i, :] = sign * pick(cols, path_i, f"i(vm{k})", n)
+            for p in OPVARS:
+                arrays[p][il, iw, ib, i, :] = pick(cols, path_i, f"@n.x{k}.{inner}[{p}]", n)
     for key, a in arrays.items():
         if not np.all(np.isfinite(a)):
             raise TableGenError(f"{deck.name}: {key} holds a value that is not finite")
@@ -259,8 +282,10 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
     }
     path = out / f"{deck.name}.csv"
     tables.write(path, header, {k: v.ravel() for k, v in cols.items()})
-    for i in range(len(VDS_V)):  # the table holds all of it; the raw files are large
-        (folder / _raw_name(i)).unlink()
+    for i in range(len(VDS_V)):  # the table holds all of it
+        (folder / _out_name(i)).unlink()
+    (folder / CONST_OUT).unlink()
+    (folder / "times.txt").write_text(f"ngspice {t_sim:.1f} s, table {time.monotonic() - t_start - t_sim:.1f} s\n")
     return path
 
 
@@ -268,7 +293,8 @@ def _job(args):
     deck, out, version = args
     t0 = time.monotonic()
     path = run_deck(deck, Path(out), version)
-    return deck.name, path, time.monotonic() - t0
+    times = (Path(out).resolve() / "runs" / deck.name / "times.txt").read_text().strip()
+    return deck.name, path, time.monotonic() - t0, times
 
 
 def cores() -> int:
@@ -295,9 +321,9 @@ def build(out: str | Path, jobs: int | None = None, log=print) -> list[Path]:
         futures = {ex.submit(_job, (d, str(out), version)): d for d in decks}
         for fut, d in futures.items():
             try:
-                name, path, secs = fut.result()
+                name, path, secs, times = fut.result()
                 paths.append(path)
-                log(f"table {name}: {secs:.1f} s")
+                log(f"table {name}: {secs:.1f} s ({times})")
             except Exception as e:  # every failure is reported, and fails the build below
                 failed.append(f"{d.name}: {e}")
     if failed:
