@@ -222,7 +222,7 @@ def one_axis_table(tmp_path, axis, lo, hi):
 def test_interpolation_weights(tmp_path, axis, lo, hi):
     """A quarter of the way along a two-point axis (in its own coordinate: ln L, 1/W, volts), an
     output is lo + (hi - lo) / 4 and ID/W is lo^(3/4) hi^(1/4), whichever neighbour is the greater.
-    (VBS has two points here, so its quadratic rule falls back to the straight line.)"""
+    (L and VBS have two points here, so their quadratic rule falls back to the straight line.)"""
     t = one_axis_table(tmp_path, axis, lo, hi)
     a0, a1 = AX[axis][0], AX[axis][1]
     if axis == "L":
@@ -251,27 +251,32 @@ def test_interpolation_quadratic_end_interval(tmp_path, lo, hi):
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-@pytest.mark.parametrize("axis", ["VGS", "VBS"])
+@pytest.mark.parametrize("axis", ["L", "VGS", "VBS"])
 def test_interpolation_quadratic_axes_reproduce_a_parabola(tmp_path, axis, sign):
-    """Along VGS and VBS (five points each here) the rule reproduces a parabola exactly in every
-    interval, end and interior, whether it rises or falls; straight lines would miss by up to
-    c h^2 / 4 at a midpoint."""
-    ax = dict(AX, **{axis: [0.0, 0.3, 0.6, 0.9, 1.2]})
+    """Along L (in ln L), VGS and VBS (five points each here) the rule reproduces a parabola exactly
+    in every interval, end and interior, whether it rises or falls; straight lines would miss by up
+    to c h^2 / 4 at a midpoint."""
+    nodes = [1.0, 2.0, 4.0, 8.0, 16.0] if axis == "L" else [0.0, 0.3, 0.6, 0.9, 1.2]
+    ax = dict(AX, **{axis: nodes})
+
+    def coord(x):
+        return np.log(x) / np.log(16.0) * 1.2 if axis == "L" else x
 
     def para(x):
-        return 5.0 + sign * (2.0 * x - 3.0 * x * x)
+        c = coord(x)
+        return 5.0 + sign * (2.0 * c - 3.0 * c * c)
 
     def f(L, W, VGS, VDS, VBS):
-        x = VGS if axis == "VGS" else VBS
-        v = para(x)
+        v = para({"L": L, "VGS": VGS, "VBS": VBS}[axis])
         return {"ID/W": 1e-6 * np.exp(v), "gm/ID": v, "gds/ID": v, "gmb/ID": v, "cgg/W": 1e-15 + 0 * v, "V_T": v}
     t = tables.load(small(tmp_path, hdr=header(ax), cols=grid_cols(f, ax)))
-    for x in (0.1, 0.45, 0.75, 1.15):
+    queries = (1.3, 2.9, 5.5, 14.0) if axis == "L" else (0.1, 0.45, 0.75, 1.15)
+    for x in queries:
         req = dict(L=1.0, W=1.0, VGS=0.5, VDS=0.05, VBS=0.5)
         req[axis] = x
         r = t.at(**req)
-        assert r["gm/ID"] == pytest.approx(para(x), rel=1e-9)
-        assert math.log(r["ID/W"] / 1e-6) == pytest.approx(para(x), rel=1e-6)  # ID/W is written to 7 digits
+        assert r["gm/ID"] == pytest.approx(para(x), rel=1e-6)  # written to 7 digits
+        assert math.log(r["ID/W"] / 1e-6) == pytest.approx(para(x), rel=1e-6)
 
 
 @pytest.mark.parametrize("lo,hi", [(1e-9, 1e-7), (1e-7, 1e-9)])
@@ -413,7 +418,7 @@ def test_strong_inversion_point_against_single_device_op(built, device, tmp_path
 
 # The same with every coordinate off the grid (DR-9: W between the swept finger widths), in moderate
 # and strong inversion, for ID/W and gm/ID. Within 3 %; when written (tt, 27 C) the largest error of
-# the four was 1.9 % (pMOS gm/ID at 0.7/0.7 um).
+# the four was 2.4 % (nMOS ID/W and pMOS gm/ID at 0.7/0.7 um).
 OFF_GRID = [("sg13_hv_nmos", 1.5, 1.5, 1.2, 2.2, 1.05), ("sg13_hv_pmos", 3.0, 5.0, 1.2, 2.2, 1.0),
             ("sg13_hv_nmos", 0.7, 0.7, 0.9, 0.7, 0.45), ("sg13_hv_pmos", 0.7, 0.7, 0.9, 0.7, 0.45)]
 
@@ -427,6 +432,29 @@ def test_off_grid_points_against_single_device_op(built, tmp_path, device, w, l,
     r = t.at(l, w, vgs, vds, vbs)
     assert r["ID/W"] == pytest.approx(m["I"] / w, rel=0.03)
     assert r["gm/ID"] == pytest.approx(m["gm"] / m["I"], rel=0.03)
+
+
+# The same in weak inversion (ID/W from 0.16 pA/um to 7 nA/um), where a few millivolts of threshold
+# between grid points is a few per cent of current. Within 3 % as above; when written the ID/W errors
+# were -2.8 % to +3.9 % and the gm/ID errors under 1.1 %. The pMOS 0.4/0.5 um case, between the two
+# narrowest widths and the two shortest lengths, reads ID/W 3.9 % high: a listed miss
+# (miss:tables:weak_inversion_narrow_short in signoff/pending), kept as it is.
+WEAK = [("sg13_hv_nmos", 0.7, 1.0, 0.4, 1.65, 0.0), ("sg13_hv_nmos", 1.5, 1.0, 0.4, 1.65, 0.0),
+        ("sg13_hv_nmos", 1.0, 1.5, 0.4, 1.65, 0.0), ("sg13_hv_nmos", 0.7, 0.7, 0.35, 1.65, 0.45),
+        ("sg13_hv_pmos", 0.7, 1.0, 0.4, 1.65, 0.0), ("sg13_hv_pmos", 1.5, 1.5, 0.45, 1.65, 0.45),
+        ("sg13_hv_nmos", 3.0, 5.0, 0.45, 2.2, 1.05),
+        pytest.param("sg13_hv_pmos", 0.4, 0.5, 0.45, 1.65, 0.0, marks=pytest.mark.xfail(
+            strict=True, reason="listed miss: miss:tables:weak_inversion_narrow_short (signoff/pending)"))]
+
+
+@pytest.mark.parametrize("device,w,l,vgs,vds,vbs", WEAK)
+def test_weak_inversion_off_grid_points_against_single_device_op(built, tmp_path, device, w, l, vgs, vds, vbs):
+    m = single_op(device, w, l, vgs, vds, vbs, tmp_path / "op")
+    t = tables.find(BUILT, device, "tt", 27)
+    r = t.at(l, w, vgs, vds, vbs)
+    assert r["ID/W"] < 1e-8 and r["gm/ID"] > 20, "the point must lie in weak inversion"
+    assert r["gm/ID"] == pytest.approx(m["gm"] / m["I"], rel=0.03)
+    assert r["ID/W"] == pytest.approx(m["I"] / w, rel=0.03)
 
 
 # Hand figures of V_T and the saturation current from the same process specification (HV MOS tables;

@@ -21,8 +21,8 @@ key or column, a non-numeric or empty entry, a value off the header's sweep, a h
 grid point without a row) or a point twice, and any request outside the swept range: it never
 extrapolates.
 
-Interpolation is on the grid, a tensor product of one-dimensional rules: linear in ln(L), in 1/W
-(narrow-width effects go as 1/W) and in V_DS; along V_GS and V_BS the mean of the two quadratics
+Interpolation is on the grid, a tensor product of one-dimensional rules: linear in 1/W
+(narrow-width effects go as 1/W) and in V_DS; in ln(L), V_GS and V_BS the mean of the two quadratics
 through each interval's nodes and the next node on either side (see QUADRATIC). ID/W is interpolated
 in its logarithm, the other columns as they are.
 """
@@ -45,9 +45,11 @@ HEADER_KEYS = ("kit", "device", "corner", "temp", "ngspice") + tuple(f"sweep.{a}
 # How close a value must come to a sweep value or a range end to count as on it.
 TOL = 1e-6
 # Axes interpolated by piecewise quadratics rather than straight lines: along them ln(ID/W) bends
-# most between grid points (body effect and moderate inversion). A second simulation at pMOS
-# L 4 um, |V_GS| 1.21 V, |V_BS| 1.0 V (tt, 27 C) put the straight line 4.8 % low in ID/W.
-QUADRATIC = ("VGS", "VBS")
+# most between grid points (body effect, moderate inversion, short channels). Against a second
+# simulation (tt, 27 C) straight lines put a pMOS at L 4 um, |V_GS| 1.21 V, |V_BS| 1.0 V 4.8 % low
+# in ID/W, and an nMOS 0.7/0.7 um in weak inversion 10 % high; along W the quadratic did worse than
+# the straight line and is not used (docs/design-notes.md, section "Device tables").
+QUADRATIC = ("L", "VGS", "VBS")
 
 
 class TableError(ValueError):

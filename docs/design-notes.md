@@ -360,7 +360,7 @@ build/tables/runs/ beside a copy of the kit's .spiceinit, with gmin 1e-15 S stat
 as many at once as the machine has cores. Any deck that fails, a short sweep, a missing trace or a
 log line of an ngspice failure fails the whole build, and build/tables/.done is not written.
 
-Two findings on the way:
+Findings on the way:
 
 - One thread. ngspice 45 runs its device evaluation on two OpenMP threads unless the variable
   num_threads says otherwise, and OMP_NUM_THREADS=1 does not hold it: a 858-instance test deck took
@@ -368,34 +368,60 @@ Two findings on the way:
   `set num_threads=1` in the deck or OMP_THREAD_LIMIT=1 in the environment (2026-12-22). The table
   decks set num_threads=1; thalamsize.spice.run, the runner of the project's own test decks, now
   sets OMP_THREAD_LIMIT=1 as well.
-- spicelib's raw-file reader, asked for one trace at a time, re-read the file for each and grew to
-  23 GB on a deck's 5,149 traces; reading all traces at once (`traces_to_read="*"`) takes 0.25 s and
-  38 MB a file.
+- Reading the decks' output. Each deck writes ten binary raw files (one operating point for the
+  gate-bulk overlap, then one a V_DS level) of up to 6,161 vectors. spicelib's raw-file reader,
+  asked for one trace at a time, re-read the file for each and grew to 23 GB; asked for all at once
+  it took 4.2 s a deck (its header is read a character at a time), 2 of the 11 core-minutes of the
+  build. ngspice's text output (wrdata) read by pandas was tried next: ngspice took 40 s longer over
+  the 30 decks to write it, and the total did not fall (661 against 651 core-seconds).
+  thalamsize/rawfile.py reads the binary files with numpy (tests/test_rawfile.py: files that
+  ngspice writes, and cut, padded, garbled, complex and two-plot files, which it refuses); the
+  conversion of a deck to its CSV table now takes about 2 s, most of it writing the text.
 
-Run times (run TB1: `make test` from a tree without build/tables, 2026-12-22, this machine, 8
-cores): `make tables` 73 s wall; the 30 decks took 527 s of one core together (15.1 to 19.1 s each,
-ngspice and the conversion to CSV), 8.8 core-minutes against the target of 10. On a 2-core machine
-that is about 4.5 minutes of wall time (an estimate from the same per-deck times, not run). The
-tables take 1.2 GB of disk in build/tables; the loader reads one in 0.3 s.
+Run times, `make tables` on this machine (8 cores, all 8 decks at once), each deck's ngspice time
+and conversion time as thalamsize/tablegen.py prints them:
+
+| run | what | date | wall | ngspice, 30 decks | conversion, 30 decks | core-minutes |
+|---|---|---|---|---|---|---|
+| TB1 | `make tables`, gate capacitance from PSP's cgg alone (the first build) | 2026-12-22 | 73 s | (not split) | (not split) | 8.8 |
+| TB2 | `make tables` with the whole gate capacitance, spicelib's raw reader | 2026-12-22 | 90 s | 491 s | 158 s | 10.9 |
+| TB3 | as TB2, ngspice's wrdata text read by pandas | 2026-12-22 | 91 s | 531 s | 129 s | 11.0 |
+| TB4 | as TB2, binary raw files read by thalamsize/rawfile.py (the committed generator) | 2026-12-22 | 81 s | 512 s | 67 s | 9.7 |
+
+The target is under 10 core-minutes; TB4 is the build that `make tables` runs. A deck takes
+16 to 18 s of ngspice alone and 15 to 25 s with all eight cores busy (TB4). On a 2-core machine the
+build would take about 5 minutes of wall time (an estimate from the same per-deck times, not run).
+The tables take 1.2 GB of disk in build/tables; the loader reads one in 0.3 s.
 
 ### Interpolation and its errors
 
-The loader interpolates on the grid, never beyond it: linear in ln(L), in 1/W and in V_DS; along
-V_GS and V_BS the mean of the two quadratics through each interval's nodes and the next node on
-either side. ID/W goes in its logarithm. Straight lines along V_BS were not enough: against a
-single-device operating point the linear rule put the pMOS (L 4 um, W 2 um, abs(V_GS) 1.21 V,
-abs(V_BS) 1.0 V, tt, 27 C) 4.8 % low in ID/W and 3.4 % high in gm/ID, and 5.9 % low at W 3 um,
-L 5 um; a square-root coordinate for V_BS (body-effect style) made it worse (5.6 to 6.0 %). With the
-quadratic rule the same points read 0.5 % and 0.8 % off. At the fourteen points compared in
-moderate and strong inversion (tt, 27 C, tests/cases/single_device_op.sp: the device alone, gm from
-a +-2 mV central difference of the drain current) the largest error is 1.9 % (pMOS gm/ID at
-0.7/0.7 um, every coordinate off the grid). One off-state point (pMOS 1.5/1.5 um, abs(V_GS) 0.7 V,
-abs(V_BS) 3.5 V, where GIDL carries 3.7 fA) reads 1.4 % off in ID/W and 2.4 % in gm/ID, whose
-difference quotient is negative there too (-0.105 /V against the table's -0.108 /V).
-tests/test_tables.py holds four all-off-grid points within 3 % and one point of each device with
-V_GS off the grid within 1 %.
+The loader interpolates on the grid, never beyond it: linear in 1/W and in V_DS; in ln(L), V_GS
+and V_BS the mean of the two quadratics through each interval's nodes and the next node on either
+side. ID/W goes in its logarithm. Each choice was held against the device alone in ngspice (tt,
+27 C, tests/cases/single_device_op.sp, gm from a +-2 mV central difference of the drain current),
+on the tables of run TB1 and then TB4, whose ID/W and gm/ID columns are the same:
 
-DR-9 holds in the tables: at L 1 um, abs(V_GS) 1.0 V, abs(V_DS) 1.65 V, V_BS 0, ID/W at W 0.5 um is
+- Straight lines along V_BS put the pMOS at L 4 um, W 2 um, abs(V_GS) 1.21 V, abs(V_BS) 1.0 V 4.8 %
+  low in ID/W and 3.4 % high in gm/ID, and 5.9 % low at W 3 um, L 5 um; a square-root coordinate
+  for V_BS (body-effect style) did worse (5.6 to 6.0 %). The quadratic rule reads 0.5 % and 0.7 %.
+- Straight lines along ln(L) put two weak-inversion points between the shortest lengths 10 % and
+  11 % high in ID/W (nMOS 0.7/0.7 um at abs(V_GS) 0.35 V; pMOS 0.4/0.5 um at 0.45 V); the quadratic
+  rule reads -1.0 % and +3.9 %. A quadratic along W did worse than the straight line (+6.5 % against
+  +0.3 % at nMOS W 0.7 um) and is not used.
+
+With the committed rule, at the sixteen points compared (four in strong or moderate inversion with
+every coordinate off the grid, eight in weak inversion, four more with L, W or V_GS off the grid)
+the ID/W errors lie between -2.8 % and +3.9 % and the gm/ID errors under 2.4 %. tests/test_tables.py
+holds one point of each device with V_GS off the grid within 1 % (every column), four all-off-grid
+points in moderate and strong inversion within 3 %, and eight weak-inversion points within 3 %; of
+those, the pMOS 0.4/0.5 um point (between the two narrowest widths and the two shortest lengths,
+ID/W 3.9 % high) fails and stands as a listed miss, miss:tables:weak_inversion_narrow_short in
+signoff/pending: in weak inversion 3.9 % of current is 1 mV of V_GS. One off-state point (pMOS
+1.5/1.5 um, abs(V_GS) 0.7 V, abs(V_BS) 3.5 V, where GIDL carries 3.7 fA; TB1 tables, linear rule
+along L) read 1.4 % off in ID/W and 2.4 % in gm/ID, whose difference quotient is negative there too
+(-0.105 /V against the table's -0.108 /V).
+
+DR-9 holds in the tables (run TB4): at L 1 um, abs(V_GS) 1.0 V, abs(V_DS) 1.65 V, V_BS 0, ID/W at W 0.5 um is
 1.27 times that at 5 um for the nMOS and 1.19 times for the pMOS.
 
 ### Checks against the process specification and a second simulation
@@ -407,13 +433,13 @@ and -92 mV/decade for the HV pMOS (10 x 0.4 um, 0.1 and 1 nA). In weak inversion
 gm/ID = 1 / (n kT/q) with n = S / (ln(10) kT/q): n = 1.41 and 1.55, gm/ID = 27.4 /V and 25.0 /V. The
 pMOS figure is negative because V_GS falls as abs(I_D) rises; the table holds magnitudes, so its
 abs(V_GS) rises with abs(I_D) and its gm/ID is positive, and the test states and checks both senses.
-From the tables (W 5 um, one half of the specification's 10 um device; V_DS 0.1 V between the swept
-0.05 and 0.3 V):
+From the tables of run TB4 (W 5 um, one half of the specification's 10 um device; V_DS 0.1 V between
+the swept 0.05 and 0.3 V):
 
 | device | slope between the two currents (mV/decade) | specification | gm/ID at their geometric mean (1/V) | hand 1/(n kT/q) | error |
 |---|---|---|---|---|---|
-| sg13_hv_nmos | 82.3 | 84 | 28.0 | 27.4 | +2.2 % |
-| sg13_hv_pmos | -88.5 | -92 | 26.1 | 25.0 | +4.1 % |
+| sg13_hv_nmos | 82.3 | 84 | 28.1 | 27.4 | +2.5 % |
+| sg13_hv_pmos | -88.5 | -92 | 26.1 | 25.0 | +4.2 % |
 
 The test allows 10 %: a factor of 2 or a swapped sense fails.
 
@@ -429,8 +455,8 @@ current reads 548 and 238 uA/um (-2.2 % and -0.8 %; limit 15 %).
 Second simulation: every output at one strong-inversion point of each device (L 1 um, W 2 um nMOS
 and 1 um pMOS, abs(V_GS) 1.5 V off the grid, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V) against the device
 alone in ngspice (tests/cases/single_device_op.sp): gm, gds and gmb as central differences of the
-drain current, the gate capacitance from the AC gate current at 1 MHz. Test limit 1 %; found (run
-TB2, below):
+drain current, the gate capacitance from the AC gate current at 1 MHz. Test limit 1 %; found on the
+tables of run TB4 (below):
 
 | device | ID/W | gm/ID | gds/ID | gmb/ID | cgg/W |
 |---|---|---|---|---|---|
