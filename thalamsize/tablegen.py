@@ -20,12 +20,10 @@ POINTS_PER_DECK device operating points each (instances x V_DS levels x V_GS poi
 """
 from __future__ import annotations
 
-import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -325,7 +323,8 @@ def build(out: str | Path, jobs: int | None = None, log=print) -> list[Path]:
                 paths.append(path)
                 log(f"table {name}: {secs:.1f} s ({times})")
             except Exception as e:  # every failure is reported, and fails the build below
-                failed.append(f"{d.name}: {e}")
+                msg = str(e) or type(e).__name__
+                failed.append(msg if msg.startswith(d.name) else f"{d.name}: {type(e).__name__}: {msg}")
     if failed:
         raise TableGenError("decks failed:\n  " + "\n  ".join(failed))
     from . import tableplot

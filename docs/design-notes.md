@@ -470,6 +470,11 @@ smaller copy written by `make figures`. The weak-inversion plateau sits at about
 
 ## Run times
 
+With the device tables (run CI4: `.ci/run` on a clean clone of commit fa835f8 with an empty HOME,
+2026-12-22, 8 cores): 156 s wall, of which `make tables` 74 s (30 decks, 8.9 core-minutes: 471 s of
+ngspice and 61 s of conversion), pytest 33 s (248 tests, one listed miss), and the rest the virtual
+environment, the build and `signoff run`. Before the tables:
+
 On this machine (8 cores): `make test` 29 s wall (pytest 11 s, netlists and layout 3 s, `signoff run`
 whole 15 s: drc 5 s, the 22 bench runs 13 s on the cores signoff uses); `.ci/run` on a fresh clone
 with an empty HOME, the virtual environment included, 54 s wall (2026-12-21, 8 cores).
