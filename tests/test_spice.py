@@ -34,3 +34,12 @@ def test_good_deck(tmp_path):
     out = spice.run("* t\nR1 a 0 1k\nV1 a 0 1\n.control\nop\necho \"i_ma = $&i(V1)\"\n.endc\n.end\n",
                     tmp_path / "r")
     assert spice.values(out)["i_ma"] == pytest.approx(-1e-3)
+
+
+def test_one_thread(tmp_path):
+    """ngspice 45 picks its own OpenMP thread count (two) unless held: OMP_NUM_THREADS alone does not
+    hold it, OMP_THREAD_LIMIT does (docs/design-notes.md, section "Device tables"). The deck reads the
+    limit that reached it through ngspice's own shell."""
+    out = spice.run("* t\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nshell echo thread_limit = $OMP_THREAD_LIMIT\n"
+                    ".endc\n.end\n", tmp_path / "r")
+    assert spice.values(out)["thread_limit"] == 1
