@@ -14,7 +14,7 @@ an I/V converter).
 
 Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
 `make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
-temperatures, into build/tables/, about 9 core-minutes of ngspice; the tests read them),
+temperatures, into build/tables/, about 10 core-minutes of ngspice and conversion; the tests read them),
 `make build` (netlists and layout from the committed sizes, never the solver), `make signoff`,
 `make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/).
 

@@ -387,9 +387,17 @@ and conversion time as thalamsize/tablegen.py prints them:
 | TB2 | `make tables` with the whole gate capacitance, spicelib's raw reader | 2026-12-22 | 90 s | 491 s | 158 s | 10.9 |
 | TB3 | as TB2, ngspice's wrdata text read by pandas | 2026-12-22 | 91 s | 531 s | 129 s | 11.0 |
 | TB4 | as TB2, binary raw files read by thalamsize/rawfile.py (the committed generator) | 2026-12-22 | 81 s | 512 s | 67 s | 9.7 |
+| CI4 | `.ci/run` on a clean clone, commit fa835f8 | 2026-12-22 | 74 s | 471 s | 61 s | 8.9 |
+| CI7 | `.ci/run` on a clean clone, commit d385187 | 2026-12-22 | 85 s | 558 s | 73 s | 10.5 |
 
 The target is under 10 core-minutes; TB4 is the build that `make tables` runs. A deck takes
-16 to 18 s of ngspice alone and 15 to 25 s with all eight cores busy (TB4). On a 2-core machine the
+16 to 18 s of ngspice alone and 15 to 25 s with all eight cores busy (TB4). The same generator in
+the clean-clone CI runs took 8.9 core-minutes (run CI4, commit fa835f8) and 10.5 (run CI7, commit
+d385187, 631 s: 558 s of ngspice, 73 s of conversion): with eight decks at once the per-deck time
+moves with the load on the machine, and the target is met on average, not in every run. A coarser
+V_GS step was weighed and not taken: with every other V_GS point dropped (110 mV), the interpolated
+tables miss the dropped points by up to 8.9 % in ID/W (nMOS, tt, 27 C, near threshold at a large
+abs(V_BS)), so a step much above 55 mV costs accuracy where the equation layer needs it. On a 2-core machine the
 build would take about 5 minutes of wall time (an estimate from the same per-deck times, not run).
 The tables take 1.2 GB of disk in build/tables; the loader reads one in 0.3 s.
 
