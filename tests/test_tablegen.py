@@ -130,5 +130,5 @@ def test_missing_ngspice_and_wrong_version(tmp_path, monkeypatch):
 
 def test_missing_kit(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(tables.TableError, match="the kit's ngspice set-up is missing"):
+    with pytest.raises(tablegen.TableGenError, match="the kit's ngspice set-up is missing"):
         tablegen.build(tmp_path / "t")

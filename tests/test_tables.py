@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from thalamsize import spice, tablegen, tables
+from thalamsize import handcalc, spice, tablegen, tables
 
 from conftest import ROOT
 
@@ -356,7 +356,7 @@ SPEC_SLOPE = {"sg13_hv_nmos": (84e-3, 0.45, 0.5e-9), "sg13_hv_pmos": (-92e-3, 0.
 def test_weak_inversion_gm_id_against_process_specification(built, device):
     s_spec, l, jss1 = SPEC_SLOPE[device]
     t = tables.find(BUILT, device, "tt", 27)
-    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
+    ut = handcalc.thermal_voltage(27.0)
     n = abs(s_spec) / (math.log(10) * ut)
     hand = 1 / (n * ut)
     i1, i2 = jss1 / l, 10 * jss1 / l  # A/um: J_SS W/L over W

@@ -31,7 +31,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile, tables
+from . import rawfile, spice, tables
 
 # The sweep (build step 1, architecture section 2.1; DR-4 and DR-9 of "Design review of the plan").
 L_UM = {
@@ -157,6 +157,14 @@ def deck_text(deck: Deck) -> str:
     return "\n".join(lines)
 
 
+def kit_spiceinit() -> Path:
+    """The kit's .spiceinit (found by thalamsize.spice, the project's one place for it)."""
+    try:
+        return spice.kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    except spice.SpiceError as e:
+        raise TableGenError(str(e)) from None
+
+
 def ngspice_version() -> str:
     exe = shutil.which("ngspice")
     if exe is None:
@@ -186,7 +194,7 @@ def run_deck(deck: Deck, out: Path, version: str) -> Path:
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(tables.kit_spiceinit(), folder / ".spiceinit")
+    shutil.copy(kit_spiceinit(), folder / ".spiceinit")
     netlist = folder / "deck.sp"
     netlist.write_text(deck_text(deck))
     t_start = time.monotonic()
@@ -305,7 +313,7 @@ def build(out: str | Path, jobs: int | None = None, log=print) -> list[Path]:
     out = Path(out)
     decks = plan()
     check_budget(decks)
-    tables.kit_spiceinit()  # a missing kit fails before anything runs
+    kit_spiceinit()  # a missing kit fails before anything runs
     version = ngspice_version()
     if version != "ngspice-45":
         raise TableGenError(f"this is {version}; the tables are made with ngspice-45")

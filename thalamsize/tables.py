@@ -29,7 +29,6 @@ in its logarithm, the other columns as they are.
 from __future__ import annotations
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -54,13 +53,6 @@ QUADRATIC = ("L", "VGS", "VBS")
 
 class TableError(ValueError):
     """A table that cannot be used, or a request it cannot serve; the message names the file."""
-
-
-def kit_spiceinit() -> Path:
-    p = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not p.is_file():
-        raise TableError(f"the kit's ngspice set-up is missing: {p}")
-    return p
 
 
 def table_name(device: str, corner: str, temp: int | float) -> str:

@@ -345,8 +345,9 @@ drain below the source and the bulk above it, and the table holds abs(I_D). I_D 
 terminal current (a 0 V source in each drain), so off-state junction leakage and GIDL are in it;
 gm, gds, gmb and V_T are the PSP model's operating-point outputs. cgg/W is the whole gate
 capacitance: PSP's own cgg output is the intrinsic part only (5.90 fF of 7.77 fF for an nMOS
-2/1 um at abs(V_GS) 1.5 V, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V, tt, 27 C, against the AC gate current
-of the device alone), so the deck also saves the gate-source and gate-drain overlap outputs (cgsol,
+2/1 um at abs(V_GS) 1.5 V, abs(V_DS) 1.65 V, abs(V_BS) 0.6 V, tt, 27 C: run TC1, the device alone
+in ngspice with `show` of its operating point against the AC gate current of
+tests/cases/single_device_op.sp, 2026-12-22), so the deck also saves the gate-source and gate-drain overlap outputs (cgsol,
 cgdol, fringe included) and the gate-bulk overlap (lp_cgbov), and the table holds their sum. Where GIDL carries the drain
 current (a pMOS with its gate near its source and a large abs(V_BS)), gm/ID is negative: GIDL falls
 as abs(V_GS) rises. That is the model's figure, kept as it is.
@@ -363,15 +364,18 @@ log line of an ngspice failure fails the whole build, and build/tables/.done is 
 Findings on the way:
 
 - One thread. ngspice 45 runs its device evaluation on two OpenMP threads unless the variable
-  num_threads says otherwise, and OMP_NUM_THREADS=1 does not hold it: a 858-instance test deck took
-  3.4 s wall and 4.6 s of CPU with OMP_NUM_THREADS=1 alone, and 4.0 s wall and 3.9 s of CPU with
-  `set num_threads=1` in the deck or OMP_THREAD_LIMIT=1 in the environment (2026-12-22). The table
+  num_threads says otherwise, and OMP_NUM_THREADS=1 does not hold it. Run TH1 (2026-12-22,
+  `ngspice -b` timed by the shell on a first form of the nMOS table deck, 858 instances and one DC
+  sweep of 122 V_GS points, not committed): 3.4 s wall and 4.6 s of CPU with OMP_NUM_THREADS=1
+  alone, and 4.0 s wall and 3.9 s of CPU with `set num_threads=1` in the deck or
+  OMP_THREAD_LIMIT=1 in the environment. The table
   decks set num_threads=1; thalamsize.spice.run, the runner of the project's own test decks, now
   sets OMP_THREAD_LIMIT=1 as well.
 - Reading the decks' output. Each deck writes ten binary raw files (one operating point for the
   gate-bulk overlap, then one a V_DS level) of up to 6,161 vectors. spicelib's raw-file reader,
-  asked for one trace at a time, re-read the file for each and grew to 23 GB; asked for all at once
-  it took 4.2 s a deck (its header is read a character at a time), 2 of the 11 core-minutes of the
+  asked for one trace at a time, re-read the file for each and grew to 23 GB (the first build attempt,
+  one nMOS deck of 5,149 traces, 2026-12-22, ended at 23 GB); asked for all at once it took 4.2 s
+  a deck (cProfile of one deck's conversion, 2026-12-22) (its header is read a character at a time), 2 of the 11 core-minutes of the
   build. ngspice's text output (wrdata) read by pandas was tried next: ngspice took 40 s longer over
   the 30 decks to write it, and the total did not fall (661 against 651 core-seconds).
   thalamsize/rawfile.py reads the binary files with numpy (tests/test_rawfile.py: files that
