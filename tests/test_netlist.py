@@ -77,3 +77,34 @@ def test_read_subckt_unclosed(tmp_path):
     p.write_text(".subckt a b c\nX1 b c d m\n")
     with pytest.raises(ValueError, match="not closed"):
         netlist.read_subckt(p, "a")
+
+
+def test_device_not_in_the_schematic_is_refused(tmp_path):
+    """A sizes entry that the col_tile template has no device for (MN33 for MN3) is refused, naming
+    the file and the device, and nothing is written."""
+    from thalamsize.sizes import SizesError
+    p = tmp_path / "typo.sizes.toml"
+    p.write_text(SIZES.read_text() + '\n[device.MN33]\nkind = "nmos"\nwf = 0.5\nl = 2.0\nnf = 1\n')
+    out = tmp_path / "build"
+    with pytest.raises(SizesError, match=r"typo\.sizes\.toml: device\(s\) MN33 not in the col_tile schematic"):
+        netlist.render_all(p, SPEC, out)
+    assert not out.exists()
+
+
+def test_device_check_reads_the_template(tmp_path, monkeypatch):
+    """The devices compared against are the rendered template's, not a typed list: a template
+    without MN6 refuses the committed sizes file, which has it."""
+    import shutil
+    from thalamsize.sizes import SizesError
+    templates = tmp_path / "templates"
+    shutil.copytree(netlist.TEMPLATES, templates)
+    t = templates / "col_tile.spice.j2"
+    text = t.read_text()
+    line = '{{ mos("MN6", "VGMN3", "VTRNS", "VSS", "VSS") }}\n'
+    assert line in text
+    t.write_text(text.replace(line, ""))
+    monkeypatch.setattr(netlist, "TEMPLATES", templates)
+    out = tmp_path / "build"
+    with pytest.raises(SizesError, match=r"column\.sizes\.toml: device\(s\) MN6 not in the col_tile schematic"):
+        netlist.render_all(SIZES, SPEC, out)
+    assert not out.exists()

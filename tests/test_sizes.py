@@ -117,3 +117,22 @@ def test_bad_sizes_write_nothing(tmp_path):
     with pytest.raises(SizesError):
         netlist.render_all(edit(tmp_path, "MN1", "wf", 0.6), SPEC, out)
     assert not out.exists()
+
+
+@pytest.mark.parametrize("device", ["MN3", "MP6"])     # an nMOS and a pMOS
+def test_widest_finger_just_past(tmp_path, device):
+    """wf at most the device tables' widest finger: 5.0 um is served, 5.01 um refused."""
+    assert sizes.load(edit(tmp_path, device, "wf", 5.0))[device].wf == 5.0
+    with pytest.raises(SizesError, match=rf"device {device}: wf = 5.01 um is above 5.0 um, the widest finger"):
+        sizes.load(edit(tmp_path, device, "wf", 5.01))
+
+
+def test_widest_finger_is_the_tables_widest():
+    """The bound is the widest finger width that build step 1 sweeps, no other figure."""
+    from thalamsize import tablegen
+    assert sizes.MAX_WF == max(tablegen.W_UM)
+
+
+def test_committed_sizes_within_the_widest_finger():
+    dev = sizes.load(SIZES)
+    assert all(d.wf <= sizes.MAX_WF for d in dev.values() if d.kind != "dpantenna")

@@ -114,15 +114,25 @@ def environment() -> jinja2.Environment:
 def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path) -> list[Path]:
     """Render build/cells/*.spice and build/benches/*.sp; return the files written.
 
-    Everything is rendered in memory first, so a bad input writes nothing."""
+    Everything is rendered in memory first, so a bad input writes nothing. A device of the sizes file
+    that no rendered cell has (a misspelt name) is refused: the template would leave it out without a
+    word, and the design would not be the one sized."""
     dev = sizes_mod.load(sizes_path, required=COL_TILE_DEVICES)
     spec = load_spec(spec_path)
     env = environment()
     ctx = {"dev": dev, "spec": spec, "cond": spec["conditions"], "sweep": iph_sweep(spec["conditions"])}
     out = Path(out)
     rendered: dict[Path, str] = {}
+    drawn: set[str] = set()
     for cell in CELLS:
-        rendered[out / "cells" / f"{cell}.spice"] = env.get_template(f"{cell}.spice.j2").render(**ctx)
+        text = env.get_template(f"{cell}.spice.j2").render(**ctx)
+        rendered[out / "cells" / f"{cell}.spice"] = text
+        _, inst = parse_subckt(text, cell, f"the rendered {cell}")
+        drawn |= {n[1:] if n[:1].upper() == "X" else n for n in inst}
+    unused = sorted(set(dev) - drawn)
+    if unused:
+        raise sizes_mod.SizesError(f"{sizes_path}: device(s) {', '.join(unused)} not in the {' or '.join(CELLS)} "
+                                   f"schematic (a misspelt name?); nothing written")
     for t in sorted((TEMPLATES / "benches").glob("*.sp.j2")):
         rendered[out / "benches" / t.name[:-3]] = env.get_template(f"benches/{t.name}").render(**ctx)
     for p, text in rendered.items():
@@ -136,7 +146,12 @@ _SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s+(.*)$", re.I)
 
 def read_subckt(path: str | Path, name: str) -> tuple[list[str], dict[str, list[str]]]:
     """Ports and instances (name -> node list, model last) of one subcircuit in a SPICE file."""
-    lines = Path(path).read_text().splitlines()
+    return parse_subckt(Path(path).read_text(), name, str(path))
+
+
+def parse_subckt(text: str, name: str, where: str) -> tuple[list[str], dict[str, list[str]]]:
+    """Ports and instances of one subcircuit in SPICE text; `where` names the text in an error."""
+    lines = text.splitlines()
     ports: list[str] | None = None
     inst: dict[str, list[str]] = {}
     for line in lines:
@@ -153,4 +168,4 @@ def read_subckt(path: str | Path, name: str) -> tuple[list[str], dict[str, list[
             return ports, inst
         words = [w for w in s.split() if "=" not in w]
         inst[words[0]] = words[1:]
-    raise ValueError(f"{path}: subcircuit {name} not found or not closed by .ends")
+    raise ValueError(f"{where}: subcircuit {name} not found or not closed by .ends")

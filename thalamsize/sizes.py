@@ -15,6 +15,11 @@ MIN_WF = {"nmos": 0.30, "pmos": 0.30}
 MIN_L = {"nmos": 0.45, "pmos": 0.40}
 MIN_DIODE = 0.78
 GRID = 0.01
+# Widest finger: the device tables of build step 1 sweep the finger width from the kit's minimum to
+# 5 um (thalamsize.tablegen.W_UM), and the equation layer of build step 2 is to read only those
+# tables, never beyond their range, so a wider finger would have no table behind it and is refused;
+# a wider device takes more fingers. tests/test_sizes.py holds this equal to the tables' widest W.
+MAX_WF = 5.0
 # Mirror devices (DR-6): W per finger >= 0.9 um, L >= 1.35 um (nMOS) / 1.20 um (pMOS), 30 nm grid,
 # so that W/3 and L/3 stay legal and on the grid.
 MIRRORS = ("MPD", "MP2", "MP3", "MN1", "MN2")
@@ -56,7 +61,7 @@ def _num(path, name, key, value) -> float:
 
 
 def check_device(path, d: Device) -> None:
-    """Raise SizesError when a device breaks a kit minimum, the grid or a DR-6 bound."""
+    """Raise SizesError when a device breaks a kit minimum, the widest tabled finger, the grid or a DR-6 bound."""
     p = f"{path}: device {d.name}"
     if d.kind == "dpantenna":
         for key, v in (("w", d.w), ("l", d.l)):
@@ -67,6 +72,9 @@ def check_device(path, d: Device) -> None:
         return
     if d.wf < MIN_WF[d.kind] - 1e-9:
         raise SizesError(f"{p}: wf = {d.wf} um is below the kit's minimum {MIN_WF[d.kind]} um")
+    if d.wf > MAX_WF + 1e-9:
+        raise SizesError(f"{p}: wf = {d.wf} um is above {MAX_WF} um, the widest finger of the device tables "
+                         f"(build step 1); a wider device takes more fingers")
     if d.l < MIN_L[d.kind] - 1e-9:
         raise SizesError(f"{p}: l = {d.l} um is below the kit's minimum {MIN_L[d.kind]} um")
     if d.nf < 1:
