@@ -14,9 +14,9 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv tables figures netlist layout build signoff test pytest pending clean
+.PHONY: all venv tables figures netlist layout build check-layout signoff test pytest pending clean
 
-all: build signoff
+all: build check-layout signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.lock pyproject.toml
@@ -44,18 +44,28 @@ netlist: venv
 	$(PY) -m thalamsize netlist --sizes $(SIZES) --spec $(SPEC) --out build
 
 # Placement with laygo2 (JSON), then the SG13_dev PCells drawn by KLayout. Where the klayout
-# binary is missing, the same script runs under the klayout Python module.
+# binary is missing, the same script runs under the klayout Python module. The kit's PCell library
+# writes a module of its own under a fixed name in the temporary folder while it loads, so each
+# build gives it a folder inside its own build/ (signoff builds its planted faults at the same time,
+# each in a copy of the project).
+LAYOUT_TMP := $(CURDIR)/build/tmp
 layout: netlist
-	$(PY) -m thalamsize layout --sizes $(SIZES) --out build/layout
-	mkdir -p build/gds
+	mkdir -p build/gds $(LAYOUT_TMP)
+	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --sizes $(SIZES) --out build/layout
 ifneq ($(KLAYOUT_BIN),)
-	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_BIN) -zz -r thalamsize/layout/draw_klayout.py \
+	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_BIN) -zz -r thalamsize/layout/draw_klayout.py \
 	  -rd json=build/layout/col_tile.json -rd gds=build/gds/col_tile.gds
 else
-	$(PY) thalamsize/layout/draw_klayout.py build/layout/col_tile.json build/gds/col_tile.gds
+	TMPDIR=$(LAYOUT_TMP) $(PY) thalamsize/layout/draw_klayout.py build/layout/col_tile.json build/gds/col_tile.gds
 endif
 
 build: netlist layout
+
+# The project's own layout check on the drawn GDS (guard ring, mirror dummies), which signoff does
+# not make. It reads build/gds/col_tile.gds and build/cells/col_tile.spice as they are and fails
+# when either is missing; `make build` makes them.
+check-layout: venv
+	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
 
 signoff: build
 	signoff run $(CONFIG)
@@ -68,8 +78,10 @@ pending:
 	@echo "== signoff/pending (what stands open) =="
 	@cat signoff/pending
 
-# The README's test command: the tables, unit tests, everything built from source, signoff run whole.
+# The README's test command: the tables, unit tests, everything built from source, the layout
+# check, signoff run whole.
 test: tables pytest build
+	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
 

@@ -1,0 +1,353 @@
+"""The project's own layout check (thalamsize.layout.check): guard ring and mirror dummies.
+
+Rule cases on small drawn regions and device lists (a case just past each limit, both orders where
+the check picks one), then the drawn col_tile: clean, with its ring or a dummy taken out of the GDS,
+and unreadable inputs, which must fail."""
+import json
+
+import klayout.db as db
+import pytest
+
+from thalamsize import netlist
+from thalamsize.layout import check, generate
+from thalamsize.layout.check import Mos
+
+from conftest import SIZES, SPEC
+
+# ----------------------------------------------------------------------------------------------
+# The guard-ring rule on drawn regions (nm)
+
+OUT, T = 20000, 780          # a 20 um ring, 0.78 um wide (the ptap1 width of the tile)
+C, PITCH = 160, 340          # contacts 0.16 um at 0.34 um
+
+
+def _frame(t=T, size=OUT):
+    return db.Region(db.Box(0, 0, size, size)) - db.Region(db.Box(t, t, size - t, size - t))
+
+
+def _contacts(skip=None):
+    """Contacts along the ring's centre line, every PITCH; `skip` = (side, lo, hi): none whose
+    extent along the bottom side overlaps lo..hi."""
+    r = db.Region()
+    mid = T // 2
+    n = (OUT - T) // PITCH
+    for i in range(n + 1):
+        a = T // 2 - C // 2 + i * (OUT - T) // n
+        for box in (db.Box(a, mid - C // 2, a + C, mid + C // 2), db.Box(a, OUT - mid - C // 2, a + C, OUT - mid + C // 2),
+                    db.Box(mid - C // 2, a, mid + C // 2, a + C), db.Box(OUT - mid - C // 2, a, OUT - mid + C // 2, a + C)):
+            if skip and box.bottom == mid - C // 2 and box.right > skip[0] and box.left < skip[1]:
+                continue
+            r.insert(box)
+    return r.merged()
+
+
+def _layers(**change):
+    activ = _frame() + db.Region(db.Box(5000, 5000, 8000, 6000))     # the ring and one device inside
+    r = {"Activ": activ, "pSD": _frame().sized(30), "NWell": db.Region(), "GatPoly": db.Region(),
+         "Cont": _contacts(), "Metal1": _frame(t=T - 100).moved(50, 50) & _frame()}
+    r.update(change)
+    return {k: v.merged() for k, v in r.items()}
+
+
+def _vss(x, y):
+    return "VSS"
+
+
+def _cut(region, x0, width, vertical=False):
+    """The region with a slot `width` nm wide across the ring's bottom side at x0."""
+    slot = db.Box(x0, -10, x0 + width, T + 10)
+    return region - db.Region(slot)
+
+
+def test_clean_ring_has_no_finding():
+    assert check.ring_findings(_layers(), _vss, "VSS", "t") == []
+
+
+def test_smallest_gap_in_activ_breaks_the_ring():
+    f = check.ring_findings(_layers(Activ=_cut(_layers()["Activ"], 9000, 1)), _vss, "VSS", "t")
+    assert f and f[0].startswith("guard ring: no closed ptap ring")
+
+
+def test_gap_in_psd_only_is_named():
+    f = check.ring_findings(_layers(pSD=_cut(_frame().sized(30), 9000, 1)), _vss, "VSS", "t")
+    assert len(f) == 1 and "pSD leaves a gap" in f[0]
+
+
+def test_gap_in_metal1_only():
+    m1 = _layers()["Metal1"]
+    f = check.ring_findings(_layers(Metal1=_cut(m1, 9000, 1)), _vss, "VSS", "t")
+    assert f == ["guard ring: its Metal1 is not closed over it"]
+
+
+def test_contact_gap_at_the_limit_passes_and_just_past_fails():
+    # Contacts along the bottom side are removed between two that stay; the gap between them is
+    # the distance from one's right edge to the next one's left edge.
+    base = _contacts()
+    bottom = sorted(b.bbox().left for b in base.each() if b.bbox().bottom == T // 2 - C // 2 and 2000 < b.bbox().left < 6000)
+    left_edge = bottom[0] + C
+
+    def with_gap(gap):
+        r = db.Region()
+        for p in base.each():
+            b = p.bbox()
+            if b.bottom == T // 2 - C // 2 and left_edge - C < b.left < left_edge + gap + 2 * PITCH:
+                continue
+            r.insert(p)
+        r.insert(db.Box(left_edge + gap, T // 2 - C // 2, left_edge + gap + C, T // 2 + C // 2))
+        return r.merged()
+
+    assert check.ring_findings(_layers(Cont=with_gap(check.MAX_CONTACT_GAP)), _vss, "VSS", "t") == []
+    f = check.ring_findings(_layers(Cont=with_gap(check.MAX_CONTACT_GAP + 10)), _vss, "VSS", "t")
+    assert f == ["guard ring: its contacts leave a gap of more than 1 um along it"]
+
+
+def test_activ_outside_the_ring():
+    activ = _layers()["Activ"] + db.Region(db.Box(OUT + 2000, 0, OUT + 3000, 1000))
+    f = check.ring_findings(_layers(Activ=activ), _vss, "VSS", "t")
+    assert f == ["guard ring: 1 Activ shape(s) outside it, the first near (22, 0) um"]
+
+
+def test_ring_on_another_net():
+    f = check.ring_findings(_layers(), lambda x, y: "VDD", "VSS", "t")
+    assert f == ["guard ring: on net VDD, not VSS"]
+
+
+def test_no_activ_at_all_fails():
+    f = check.ring_findings(_layers(Activ=db.Region()), _vss, "VSS", "t")
+    assert f == ["guard ring: t has no Activ"]
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+def test_of_two_rings_the_one_around_everything_is_judged(inner_first):
+    """An inner ring around part of the cell and the outer ring around all of it, drawn in either
+    order: the outer is the guard ring and nothing lies outside it."""
+    inner = _frame(t=T, size=6000).moved(4000, 4000)
+    outer = _frame()
+    device = db.Region(db.Box(12000, 12000, 14000, 13000))
+    activ = (inner + outer if inner_first else outer + inner) + device
+    psd = (inner + outer).sized(30)
+    m1 = (inner + outer)
+    cont = _contacts()
+    f = check.ring_findings(_layers(Activ=activ, pSD=psd, Metal1=m1, Cont=cont), _vss, "VSS", "t")
+    assert f == []
+
+
+# ----------------------------------------------------------------------------------------------
+# The dummy rule on device lists (nm)
+
+W, L, STEP = 1500, 3000, 3380     # the tile's mirror finger and its pitch across a shared strip
+
+
+def _row(y=0, left=True, right=True, **dummy):
+    """A mirror row: a dummy, the diode A (gate G, drain G), B (drain OUT), a dummy; rail VSS."""
+    out = []
+    if left:
+        out.append(Mos("nmos", 0, y, dummy.get("w", W), dummy.get("l", L), "VSS", "VSS", "VSS"))
+    out += [Mos("nmos", STEP, y, W, L, "G", "VSS", "G"), Mos("nmos", 2 * STEP, y, W, L, "G", "VSS", "OUT")]
+    if right:
+        x = 3 * STEP + dummy.get("shift", 0)
+        out.append(Mos("nmos", x, y, W, L, dummy.get("g", "VSS"), "VSS", "VSS"))
+    return out
+
+
+def test_clean_rows_have_no_finding():
+    f, rows = check.dummy_findings(_row(0) + _row(-5000))
+    assert f == [] and rows == 2
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_missing_end_dummy(side):
+    f, _ = check.dummy_findings(_row(left=side != "left", right=side != "right"))
+    assert f == [f"dummies: nmos mirror (gate G, rail VSS), row at y = 0 um has no dummy at its {side} end"]
+
+
+def test_dummy_of_the_wrong_length_and_width():
+    f, _ = check.dummy_findings(_row(l=L - 10))
+    assert f == ["dummies: nmos mirror (gate G, rail VSS), row at y = 0 um: the dummy at its left end has "
+                 "W 1.5 um, L 2.99 um, not the end finger's W 1.5 um, L 3 um"]
+    f, _ = check.dummy_findings(_row(w=W + 10))
+    assert len(f) == 1 and "W 1.51 um, L 3 um" in f[0]
+
+
+def test_dummy_gate_off_the_rail():
+    f, _ = check.dummy_findings(_row(g="VB"))
+    assert len(f) == 1 and "no dummy at its right end" in f[0] and "gate VB" in f[0]
+
+
+def test_dummy_gap_at_the_limit_passes_and_just_past_fails():
+    base_gap = STEP - L                           # 0.38 um in the drawn rows
+    ok = check.MAX_DUMMY_GAP - base_gap
+    f, _ = check.dummy_findings(_row(shift=ok))
+    assert f == []
+    f, _ = check.dummy_findings(_row(shift=ok + 10))
+    assert f == ["dummies: nmos mirror (gate G, rail VSS), row at y = 0 um: the dummy at its right end is "
+                 "1.01 um from the end finger (at most 1 um)"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_nearest_device_is_the_end(reverse):
+    """A far dummy beyond a near non-dummy does not count; a near dummy with a far other device
+    beyond it does; in either list order."""
+    row = _row(right=False)
+    near_other = Mos("nmos", 3 * STEP, 0, W, L, "X", "VSS", "Y")
+    far_dummy = Mos("nmos", 5 * STEP, 0, W, L, "VSS", "VSS", "VSS")
+    devs = row + [near_other, far_dummy]
+    f, _ = check.dummy_findings(devs[::-1] if reverse else devs)
+    assert len(f) == 1 and "no dummy at its right end" in f[0]
+    near_dummy = Mos("nmos", 3 * STEP, 0, W, L, "VSS", "VSS", "VSS")
+    far_other = Mos("nmos", 5 * STEP, 0, W, L, "X", "VSS", "Y")
+    devs = row + [far_other, near_dummy]
+    f, _ = check.dummy_findings(devs[::-1] if reverse else devs)
+    assert f == []
+
+
+def test_devices_of_another_row_are_not_neighbours():
+    """A dummy in the row below, at the right x, is not this row's dummy."""
+    row = _row(right=False)
+    below = Mos("nmos", 3 * STEP, -W - 10, W, L, "VSS", "VSS", "VSS")
+    f, _ = check.dummy_findings(row + [below])
+    assert len(f) == 1 and "row at y = 0 um has no dummy at its right end" in f[0]
+
+
+def test_what_counts_as_a_mirror():
+    # A series link (no diode) and a lone diode are not mirrors; a pMOS diode with one copy is.
+    link = [Mos("pmos", 0, 0, 500, 2000, "VG", "XL", "XM"), Mos("pmos", 2380, 0, 500, 2000, "VG", "XM", "XR")]
+    diode = [Mos("nmos", 0, 9000, 1000, 1000, "A", "VSS", "A")]
+    pair = [Mos("pmos", 0, 20000, W, L, "GP", "VDD", "GP"), Mos("pmos", STEP, 20000, W, L, "GP", "XL", "VDD")]
+    assert list(check.mirrors(link + diode + pair)) == [("pmos", "GP", "VDD")]
+
+
+# ----------------------------------------------------------------------------------------------
+# The drawn col_tile
+
+
+@pytest.fixture(scope="module")
+def tile(tmp_path_factory):
+    from thalamsize.layout import draw_klayout
+    d = tmp_path_factory.mktemp("check")
+    netlist.render_all(SIZES, SPEC, d / "build")
+    spice = d / "build" / "cells" / "col_tile.spice"
+    js = generate.main(SIZES, d / "layout", netlist_path=spice)[0]
+    gds = d / "col_tile.gds"
+    assert draw_klayout.draw(str(js), str(gds)) == "col_tile"
+    return gds, spice
+
+
+def _edited(gds, out, drop):
+    """A copy of the GDS without the top cell's instances for which drop(cell name, bbox) is true."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("col_tile")
+    gone = [i for i in top.each_inst() if drop(i.cell.name, i.bbox())]
+    for i in gone:
+        i.delete()
+    ly.write(str(out))
+    return len(gone)
+
+
+def test_drawn_tile_is_clean(tile):
+    gds, spice = tile
+    findings, summary = check.check(gds, "col_tile", spice)
+    assert findings == [], findings
+    assert "2 mirrors in 4 rows" in summary
+
+
+def test_drawn_tile_mirrors_and_sizes_against_the_schematic(tile):
+    """By hand from design/column.sizes.toml: MPD, MP2, MP3 at 2 fingers of 1.5/3 um on VDD;
+    MN1, MN2 at 2 fingers of 1.5/3 um on VSS."""
+    gds, spice = tile
+    assert check.schematic_mirrors(spice, "col_tile") == {("pmos", "VDD"): [6], ("nmos", "VSS"): [4]}
+    ex = check.Extraction(*check.read(gds, "col_tile"))
+    found = check.mirrors(ex.devices)
+    assert sorted((k[0], k[2], len(v)) for k, v in found.items()) == [("nmos", "VSS", 4), ("pmos", "VDD", 6)]
+    assert {(m.w, m.l) for v in found.values() for m in v} == {(1500, 3000)}
+    assert len(ex.devices) == 50     # 19 devices' fingers (MP4A/B 10 each, 2 for each mirror device, MF1 2) + 8 dummies
+
+
+def test_device_centres_are_on_their_gates(tile):
+    gds, _ = tile
+    ly, top = check.read(gds, "col_tile")
+    ex = check.Extraction(ly, top)
+    gates = (ex.regions["GatPoly"] & ex.regions["Activ"]).merged()
+    for m in ex.devices:
+        box = db.Region(db.Box(m.x - m.l // 2, m.y - m.w // 2, m.x + m.l // 2, m.y + m.w // 2))
+        assert (box - gates).is_empty(), m
+
+
+def test_tile_without_its_guard_ring(tile, tmp_path):
+    gds, spice = tile
+    out = tmp_path / "noring.gds"
+    assert _edited(gds, out, lambda name, box: name.startswith("ptap1")) == 4
+    findings, _ = check.check(out, "col_tile", spice)
+    assert findings[0] == "guard ring: no closed ptap ring (Activ under pSD, outside the n-wells) in col_tile"
+
+
+def test_tile_with_one_side_of_its_ring_gone(tile, tmp_path):
+    gds, spice = tile
+    out = tmp_path / "gap.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    lefts = sorted((i.bbox().left, i.bbox().height()) for i in ly.cell("col_tile").each_inst() if i.cell.name.startswith("ptap1"))
+    x_left = lefts[0][0]
+    assert _edited(gds, out, lambda name, box: name.startswith("ptap1") and box.left == x_left and box.height() > 10000) == 1
+    findings, _ = check.check(out, "col_tile", spice)
+    assert any(f.startswith("guard ring: no closed ptap ring") for f in findings)
+
+
+def test_tile_without_one_end_dummy(tile, tmp_path):
+    """The pMOS mirror's upper row ends, at its right, in a dummy drawn as a PCell of its own."""
+    gds, spice = tile
+    ex = check.Extraction(*check.read(gds, "col_tile"))
+    pm = [m for m in ex.devices if m.kind == "pmos" and m.dummy and m.w == 1500]
+    top_row = max(m.y for m in pm)
+    right = max((m for m in pm if m.y == top_row), key=lambda m: m.x)
+    out = tmp_path / "nodummy.gds"
+    hit = _edited(gds, out, lambda name, box: name.startswith("pmosHV") and box.contains(db.Point(right.x, right.y))
+                  and box.width() < 5000)
+    assert hit == 1
+    findings, _ = check.check(out, "col_tile", spice)
+    # MP6 stands further right in the same row: it is named as the device beside the row's end.
+    assert len(findings) == 1
+    assert findings[0].startswith(f"dummies: pmos mirror (gate {_gate(ex)}, rail VDD), "
+                                  f"row at y = {top_row / 1000:g} um has no dummy at its right end: the MOS beside it")
+
+
+def _gate(ex):
+    return next(k[1] for k in check.mirrors(ex.devices) if k[0] == "pmos")
+
+
+def test_unreadable_inputs_fail(tile, tmp_path):
+    gds, spice = tile
+    with pytest.raises(check.CheckError, match="no such GDS"):
+        check.check(tmp_path / "none.gds", "col_tile", spice)
+    bad = tmp_path / "bad.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02garbled" * 10)
+    with pytest.raises(check.CheckError, match="not a readable GDS"):
+        check.check(bad, "col_tile", spice)
+    with pytest.raises(check.CheckError, match="no cell nocell"):
+        check.check(gds, "nocell", spice)
+    with pytest.raises(check.CheckError, match="no such schematic"):
+        check.check(gds, "col_tile", tmp_path / "none.spice")
+    # A drawing without thick oxide: a layer that the extraction needs. (Written without the PCells'
+    # context, which would rebuild them, thick oxide and all, where the kit's library is loaded.)
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.clear_layer(ly.find_layer(44, 0))
+    thin = tmp_path / "thin.gds"
+    opts = db.SaveLayoutOptions()
+    opts.write_context_info = False
+    ly.write(str(thin), opts)
+    with pytest.raises(check.CheckError, match="no shapes on layer.*ThickGateOx 44/0"):
+        check.check(thin, "col_tile", spice)
+
+
+def test_command_line_exit_status(tile, tmp_path, capsys):
+    gds, spice = tile
+    assert check.main([str(gds), "--schematic", str(spice)]) == 0
+    assert "check-layout: clean:" in capsys.readouterr().out
+    out = tmp_path / "noring.gds"
+    _edited(gds, out, lambda name, box: name.startswith("ptap1"))
+    assert check.main([str(out), "--schematic", str(spice)]) == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed[0].startswith("check-layout: guard ring: no closed ptap ring")
+    assert check.main([str(tmp_path / "none.gds"), "--schematic", str(spice)]) == 2

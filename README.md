@@ -9,13 +9,15 @@ an I/V converter).
 
 ## The two commands
 
-    make          # creates .venv, renders netlists and benches, draws the layout, runs signoff
-    make test     # device tables, pytest, everything built from source, `signoff run signoff/column.toml` whole
+    make          # creates .venv, renders netlists and benches, draws the layout, checks it, runs signoff
+    make test     # device tables, pytest, everything built from source, the layout check, `signoff run signoff/column.toml` whole
 
 Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
 `make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
 temperatures, into build/tables/, about 10 core-minutes of ngspice and conversion; the tests read them),
-`make build` (netlists and layout from the committed sizes, never the solver), `make signoff`,
+`make build` (netlists and layout from the committed sizes, never the solver), `make check-layout`
+(the project's own check of the drawn GDS: a closed ptap guard ring at VSS around every device, and a
+dummy at both ends of every mirror row; signoff checks neither), `make signoff`,
 `make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/).
 
 ## Tools the project needs
@@ -34,9 +36,11 @@ listed misses of the project's own tests (miss: rows).
     spec/column.toml            operating conditions the tool sizes and benches to (default input)
     design/column.sizes.toml    the sized design point (sized by hand until the solver step)
     thalamsize/                 sizes loader, device tables (tablegen.py sweeps, tables.py reads),
-                                netlist rendering (Jinja2 templates), layout (laygo2, KLayout)
+                                netlist rendering (Jinja2 templates), layout (laygo2, KLayout) and
+                                its own check of the drawn GDS (layout/check.py)
     signoff/                    column.toml, column.limits.toml (locked copy), pending
-    tests/                      unit tests; cases/ (inputs written here); fixtures/ (from elsewhere)
+    tests/                      unit tests; cases/ (inputs written here); fixtures/ (from elsewhere);
+                                faults/ (planted faults: patches that are deliberate test bugs)
     docs/                       design notes, the review table
 
 signoff/column.limits.toml is an unchanged copy of the locked specification and is never edited.
