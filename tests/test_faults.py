@@ -1,0 +1,207 @@
+"""Planted faults ([[fault]] in signoff/column.toml): each patch says in its first lines that it is a
+deliberate test bug and applies to the tree; applied to a copy of the sources, it leaves sizes files
+that the loader accepts (DR-6: a fault must fail its row, not the loader) and a tree whose netlist
+and layout steps succeed (a crash is no catch). Every entry has one of the project's forms."""
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from thalamsize import sizes
+
+from conftest import ROOT
+
+CONFIG = ROOT / "signoff" / "column.toml"
+COPIED = ("thalamsize", "design", "spec", "signoff")   # what netlist and layout read
+PHRASE = "deliberate test bug"
+HEAD_LINES = 10                                      # signoff reads the first ten lines for it
+BUILD = "make build"
+OWN_CHECKS = ("drc", "lvs")                          # signoff checks a layout fault may fail
+OWN_COMMAND = "make check-layout"                    # the project's own layout check
+
+
+def read_config(path=CONFIG) -> dict:
+    """The configuration with its included files' [[spec]] rows added."""
+    data = tomllib.loads(Path(path).read_text())
+    inc = data.get("include")
+    if inc:
+        data["spec"] = tomllib.loads((ROOT / inc).read_text()).get("spec", []) + data.get("spec", [])
+    return data
+
+
+def tile_rows(data: dict) -> set[str]:
+    """Binding rows of the specification that col_tile's benches measure."""
+    return {r["name"] for r in data.get("spec", []) if r.get("cell") == "col_tile" and not r.get("stretch")}
+
+
+def form_problem(entry: dict, rows: set[str]) -> str | None:
+    """What is wrong with a [[fault]] entry's form, or None. The forms: a patch
+    tests/faults/NAME.patch built with `make build`, and either fails = "drc", "lvs" or
+    "spec:ROW" (a binding col_tile row), or command = "make check-layout" with says."""
+    name = entry.get("name")
+    if not name:
+        return "no name"
+    if entry.get("patch") != f"tests/faults/{name}.patch":
+        return f"patch = {entry.get('patch')!r}, not tests/faults/{name}.patch"
+    if entry.get("build") != BUILD:
+        return f"build = {entry.get('build')!r}, not {BUILD!r}"
+    if ("fails" in entry) == ("command" in entry):
+        return "needs exactly one of fails and command"
+    if "command" in entry:
+        if entry["command"] != OWN_COMMAND:
+            return f"command = {entry['command']!r}, not {OWN_COMMAND!r}"
+        if not entry.get("says"):
+            return "a command needs says"
+        return None
+    fails = entry["fails"]
+    if fails in OWN_CHECKS:
+        return None
+    check, _, row = fails.partition(":")
+    if check == "spec" and row in rows:
+        return None
+    return f"fails = {fails!r} is none of {', '.join(OWN_CHECKS)} or spec:ROW of a binding col_tile row"
+
+
+def says_deliberate(patch: Path) -> bool:
+    head = patch.read_text(errors="replace").splitlines()[:HEAD_LINES]
+    return PHRASE in " ".join(head).lower()
+
+
+def dry_run(patch: Path, root: Path) -> subprocess.CompletedProcess:
+    return subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--forward", "-i", str(patch)],
+                          cwd=root, capture_output=True, text=True)
+
+
+def copy_sources(dest: Path) -> Path:
+    for d in COPIED:
+        shutil.copytree(ROOT / d, dest / d, ignore=shutil.ignore_patterns("__pycache__"))
+    return dest
+
+
+def build(copy: Path) -> list[subprocess.CompletedProcess]:
+    """`python -m thalamsize netlist`, then `layout`, in the copy: its working directory and
+    PYTHONPATH are the copy, so the copy's (patched) package is imported, not the editable install.
+    Each run has a temporary folder of its own: the kit's PCell library writes a preprocessed module
+    under the temporary folder and deletes it, and two runs at once could delete each other's."""
+    tmp = copy / "tmp"
+    tmp.mkdir()
+    env = {**os.environ, "PYTHONPATH": str(copy), "TMPDIR": str(tmp)}
+    done = []
+    for argv in (["netlist"], ["layout"],
+                 ["-c", "import thalamsize; print(thalamsize.__file__)"]):
+        cmd = [sys.executable] + (argv if argv[0] == "-c" else ["-m", "thalamsize"] + argv)
+        done.append(subprocess.run(cmd, cwd=copy, env=env, capture_output=True, text=True, timeout=120))
+        if done[-1].returncode:
+            break
+    return done
+
+
+CONFIG_DATA = read_config()
+FAULTS = [f for f in CONFIG_DATA.get("fault", []) if "patch" in f]
+NAMES = [f.get("name") or Path(f["patch"]).stem for f in FAULTS]
+
+
+@pytest.fixture(scope="module")
+def planted(tmp_path_factory):
+    """Each patched fault applied to a copy of the sources and built there, all at once; 'clean' is
+    the unpatched copy. name -> (copy, patch result or None, [netlist, layout, import] results)."""
+    base = tmp_path_factory.mktemp("faults")
+
+    def one(item):
+        name, patch = item
+        copy = copy_sources(base / name)
+        applied = None
+        if patch is not None:
+            applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / patch)],
+                                     cwd=copy, capture_output=True, text=True)
+            if applied.returncode:
+                return name, (copy, applied, [])
+        return name, (copy, applied, build(copy))
+
+    items = [("clean", None)] + [(n, f["patch"]) for n, f in zip(NAMES, FAULTS)]
+    with ThreadPoolExecutor(max_workers=len(items)) as pool:
+        return dict(pool.map(one, items))
+
+
+def test_every_fault_has_a_project_form():
+    rows = tile_rows(CONFIG_DATA)
+    assert {"idd_on", "idd_off"} <= rows
+    problems = {f.get("name"): form_problem(f, rows) for f in CONFIG_DATA.get("fault", [])}
+    assert not {n: p for n, p in problems.items() if p}
+    assert len(set(NAMES)) == len(NAMES)
+
+
+@pytest.mark.parametrize("entry,says", [
+    ({"fails": "spec:idd_on"}, None),
+    ({"fails": "lvs"}, None),
+    ({"command": OWN_COMMAND, "says": "has no dummy"}, None),
+    ({"fails": "spec:tile_width"}, "spec:ROW"),              # a stretch row gates nothing
+    ({"fails": "spec:settle_1us"}, "spec:ROW"),              # col_array16's, no bench yet
+    ({"fails": "spec:nokit_row"}, "spec:ROW"),
+    ({"fails": "timing"}, "none of"),
+    ({"fails": "drc", "command": OWN_COMMAND, "says": "x"}, "exactly one"),
+    ({"command": OWN_COMMAND}, "needs says"),
+    ({"command": "make test", "says": "x"}, "not 'make check-layout'"),
+])
+def test_form_check_refuses_other_forms(entry, says):
+    rows = tile_rows(CONFIG_DATA)
+    e = {"name": "f", "patch": "tests/faults/f.patch", "build": BUILD, **entry}
+    problem = form_problem(e, rows)
+    assert problem is None if says is None else (problem is not None and says in problem)
+    assert "not tests/faults/f.patch" in form_problem({**e, "patch": "f.patch"}, rows)
+    assert "build" in form_problem({**e, "build": "make layout"}, rows)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_patch_says_it_is_deliberate_and_applies(name):
+    patch = ROOT / FAULTS[NAMES.index(name)]["patch"]
+    assert patch.is_file(), f"{patch} is missing"
+    assert says_deliberate(patch), f"{patch}: its first {HEAD_LINES} lines do not say '{PHRASE}'"
+    done = dry_run(patch, ROOT)
+    assert done.returncode == 0, f"{patch} does not apply to the tree: {done.stdout}{done.stderr}"
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_patched_copy_has_legal_sizes_and_builds(planted, name):
+    copy, applied, done = planted[name]
+    assert applied is not None and applied.returncode == 0, applied and applied.stdout
+    files = sorted(copy.rglob("*.sizes.toml"))
+    assert files
+    for f in files:
+        sizes.load(f)       # raises SizesError, naming the file and the device, if the fault breaks a bound
+    assert [d.returncode for d in done] == [0, 0, 0], "\n".join(d.stderr for d in done)
+    assert Path(done[2].stdout.strip()).resolve() == (copy / "thalamsize" / "__init__.py").resolve()
+    assert (copy / "build" / "cells" / "col_tile.spice").is_file()
+    assert (copy / "build" / "layout" / "col_tile.json").is_file()
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_a_fault_changes_what_is_built(planted, name):
+    """The copy's patched sources are the ones run: each fault's netlist or layout differs from the
+    clean copy's (a fault in the layout generator alone changes the layout alone)."""
+    clean, _, ok = planted["clean"]
+    copy, _, done = planted[name]
+    assert [d.returncode for d in ok] == [0, 0, 0] and [d.returncode for d in done] == [0, 0, 0]
+    parts = ("cells/col_tile.spice", "layout/col_tile.json")
+    changed = [p for p in parts if (copy / "build" / p).read_bytes() != (clean / "build" / p).read_bytes()]
+    assert changed, f"{name}: the patched copy built the same netlist and layout as the clean one"
+
+
+def test_helpers_refuse_missing_and_garbled_patches(tmp_path):
+    root = copy_sources(tmp_path / "tree")
+    missing = dry_run(tmp_path / "nope.patch", root)
+    assert missing.returncode != 0
+    good = (ROOT / FAULTS[0]["patch"]).read_text() if FAULTS else ""
+    plain = tmp_path / "plain.patch"
+    plain.write_text("\n".join(l for l in good.splitlines() if PHRASE not in l.lower()) + "\n")
+    assert not says_deliberate(plain)
+    garbled = tmp_path / "garbled.patch"
+    garbled.write_text("Deliberate test bug (a test's own).\n\n--- a/design/column.sizes.toml\n"
+                       "+++ b/design/column.sizes.toml\n@@ -1,2 +1,2 @@\n-no such line\n+nor this\n no context\n")
+    assert says_deliberate(garbled)
+    assert dry_run(garbled, root).returncode != 0

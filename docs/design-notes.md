@@ -107,8 +107,9 @@ terms, largest at ss and sf, cold.
   the safe side.
 - L = 8 um leaves room for the planted fault mn3_short_l: by the square law (current as 1/L, not
   run), idd_on passes 20 uA at ss_cold below L = 3.06 um and at every corner below L = 1.1 um, both
-  legal (the kit's minimum is 0.45 um). The area is 4 um^2; sigma(V_T) = 7 mV um / sqrt(4 um^2) =
-  3.5 mV (the architecture's device fact F4).
+  legal (the kit's minimum is 0.45 um). The device tables put the first bound higher, at
+  L = 3.71 um, and run F1 bore them out (section "Planted faults"). The area is 4 um^2;
+  sigma(V_T) = 7 mV um / sqrt(4 um^2) = 3.5 mV (the architecture's device fact F4).
 
 ### Mirrors: MPD, MP2, MP3, MN1, MN2 (unchanged: 3/3 um as 2 fingers of 1.5 um)
 
@@ -313,6 +314,68 @@ gate nothing and are printed as missed). The height goes to three n-wells on thr
 spacing, two rows each of 3 um-long mirror fingers, the link's twenty fingers in three rows, and a
 routing channel per row.
 
+## Layout check (`make check-layout`)
+
+signoff's drc and lvs see neither the guard ring nor the mirror dummies: the kit's rule deck asks for
+no ring, and LVS drops a device whose gate, source and drain share a net, so a missing dummy leaves
+the extracted netlist as it was. thalamsize/layout/check.py reads the drawn GDS (what signoff signs,
+never the generator's JSON). It extracts the MOS fingers and nets with klayout.db's LayoutToNetlist,
+using the layer derivations and MOS extraction of the kit's KLayout LVS rule deck for sg13_hv_nmos
+and sg13_hv_pmos, with net names from the labels. It then holds two rules:
+
+- Guard ring: a closed ring of substrate tie (Activ under pSD, outside the n-wells, no gate poly) with
+  every Activ shape of the cell inside it. Its Metal1 must be closed over it, and its contacts must run
+  along its whole length: closed once each contact is grown by 0.5 um, so no gap between neighbours
+  exceeds 1 um. Its Metal1 must be on the net labelled VSS. Where the tie does not close, the message
+  says whether Activ alone would close (then pSD leaves the gap).
+- Dummies: a current mirror is found by its structure: a diode-connected finger, and every finger of
+  its kind on the same gate with a source or drain on the diode's other net (the rail); two fingers at
+  least. In each row the mirror is drawn in, the nearest MOS beyond each end finger must be a dummy:
+  the mirror's kind, the end finger's W and L, gate, source and drain on the rail, and its gate at most
+  1 um from the end finger's (gate edge to gate edge). In the drawn rows a shared strip puts 0.38 um
+  between gates and an Activ break 0.93 um. The mirrors found must be the schematic's, read from
+  build/cells/col_tile.spice by the same rule. So a drawing that the extraction cannot read as the
+  schematic fails, and a check that has found no mirror cannot pass.
+
+It prints one line per finding and exits 1 on any finding. It exits 2 on a missing or unreadable GDS,
+a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic.
+`make test` (and so CI) runs it after `make build` and before `signoff run`.
+
+Run C1: `make check-layout` on the tile of `make build`, 2026-12-22, at commit 2235e34 with this
+change's working tree. It was clean and printed: 50 MOS inside one closed ptap ring at VSS, 2 mirrors
+in 4 rows, each row with a dummy at both ends. By hand from design/column.sizes.toml:
+
+- The 50 fingers are the 42 of the sized devices plus 8 dummies. The 42 are MP4A and MP4B with 10
+  each, 2 each for MF1, MPD, MP2, MP3, MN1 and MN2, and 1 each for the other ten MOS.
+- The pMOS mirror has 6 fingers (MPD, MP2, MP3 at nf = 2) and the nMOS mirror 4, each 1.5/3 um.
+- On the drawn ring, the contacts close when grown by 0.15 um each side but not by 0.13 um, so the
+  widest gap is between 0.26 and 0.3 um (at the corners where the four ptap1 PCells meet).
+
+tests/test_layout_check.py holds these figures, and device centres on their gates.
+
+Rule cases on small drawn regions:
+- A 1 nm cut in the ring's Activ, in its pSD alone and in its Metal1 alone.
+- A contact gap of exactly 1 um (passes) and 1.01 um (fails).
+- An Activ shape outside the ring, and a ring on another net.
+- Two nested rings drawn in both orders; the outer one is judged.
+
+Dummy cases on device lists:
+- A missing dummy at either end.
+- A dummy of L 2.99 um against 3 um, and one of W 1.51 um against 1.5 um.
+- A dummy gate off the rail.
+- A dummy at 1 um (passes) and 1.01 um (fails).
+- The nearest device chosen in both list orders, and a dummy in the row below that does not count.
+
+Cases on the drawn tile's GDS:
+- With the four ptap1 PCells taken out, and with one side of the ring taken out.
+- With the pMOS mirror's upper right dummy taken out: the finding names MP6, the MOS beside that end.
+- A missing, garbled or cell-less GDS, a GDS without thick oxide, and a missing schematic: each stops
+  the check, with exit status 2.
+
+What it does not check: devices without Activ (poly resistors, MIM capacitors: col_tile has none);
+a mirror whose diode is drawn in another cell; dummies of matched groups that are not mirrors (the
+link MP4A/MP4B has none, by the floorplan); the n-wells' own n-tap rings (lvs sees their nets).
+
 ## Changes from the architecture's reference topology
 
 - The horizontal link is two equal series pMOS, MP4A and MP4B, in one n-well tied to their middle
@@ -480,6 +543,177 @@ panel a device, is written by `make tables` to build/tables/gmid_tt_27.png; docs
 smaller copy written by `make figures`. The weak-inversion plateau sits at about 28 /V (nMOS) and
 25 /V (pMOS), the figures of the hand calculation above.
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
+a [[fault]] in signoff/column.toml with `build = "make build"`: signoff applies it to a copy of the
+project, rebuilds the netlists, the layout and the GDS there from the patched sizes and sources, and
+runs the named check, which must go from pass to fail. tests/test_faults.py holds, for every patch,
+that it says so, that it applies to the tree, that every sizes file it leaves loads (DR-6: a fault
+fails its row, not the loader), and that `python -m thalamsize netlist` and `layout` succeed in a
+patched copy of the sources and build something other than the clean copy does.
+
+The figure by which each of the four spec and signoff-check faults below should fail was written here
+before any run of the faulted design (hand sums; the device tables of build step 1 where stated). What signoff then
+measured follows each, from run F1: `signoff run signoff/column.toml --only faults`, 2026-12-22, at
+commit 2235e34 with the working tree's changes (these faults, their tests, the refusal of a sized
+device that the schematic lacks, and the widest-finger bound), signoff 1.6c, ngspice 45, 8 cores;
+read from build/signoff/column/report.json and each fault's logs under build/signoff/column/faults/.
+All six faults listed then were caught, the two of the project's layout check (no_guard_ring,
+no_dummy) among them.
+
+### mn3_short_l: MN3 0.5/2 um instead of 0.5/8 um; fails = "spec:idd_on"
+
+L = 2.0 um is legal (kit minimum 0.45 um, 10 nm grid) and leaves everything else as it is; V_C does
+not depend on MN3 (its gate draws no DC current), so V_C,max stays at run P1's figures.
+
+- Square law, current as 1/L from the extracted idd_on of run X2: four times, so 30.6 uA at
+  ss_cold (7.66 x 8 / 2), 29.1 at sf_cold, 27.6 at tt_cold, 26.1 at fs_cold, 24.5 at ff_cold and
+  18.6 uA at tt; 11.0 to 14.3 uA at the hot corners.
+- The device tables (build step 1, sg13_hv_nmos W 0.5 um at V_GS = V_C,max, with V_DS = VDD - V_SG of
+  MPD found from the pMOS table at the new current) give more: at L = 2 um the nMOS carries 4.8 to
+  6.4 times its L = 8 um current, not 4 (the tables at L = 8 um give the simulated idd_on within
+  0.5 % at every corner). Predicted idd_on: ss_cold 46.2 uA, sf_cold 45.0, tt_cold 43.1, fs_cold 41.1,
+  ff_cold 39.1, tt 24.5; ss_hot 17.1, sf_hot 16.3, tt_hot 15.3, fs_hot 14.4, ff_hot 13.4 uA.
+- Against 20 uA: the five cold corners fail by either sum (ss_cold by 2.3 times by the tables, 1.5
+  times by the square law), tt by the tables only; the hot corners pass.
+- MN3 stays saturated: at ss_cold MPD's V_SG at 15.4 uA is 1.71 V (pMOS table; 1.53 V by the square
+  law at 10.2 uA), so MN3's V_DS = 2.97 - 1.71 = 1.26 V against an overdrive of 1.562 - 0.694 = 0.87 V
+  (the table's V_T at L = 2 um). MP3 (V_SD 1.97 V at OUT = VREF) and MP2 (V_SD about 1.8 V) stay
+  saturated too, so the supply current is three times MN3's.
+
+Measured (run F1): caught, "spec:idd_on: 46.3823 uA (at most 20) at ss_cold; 11 values from 13.478 to
+46.382, 6 outside". Per corner (each corner's run.log), idd_on in uA:
+
+| | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tables (predicted) | 24.5 | 43.1 | 15.3 | 46.2 | 17.1 | 39.1 | 13.4 | 45.0 | 16.3 | 41.1 | 14.4 |
+| square law, 1/L (predicted) | 18.6 | 27.6 | 12.6 | 30.6 | 14.3 | 24.5 | 11.0 | 29.1 | 13.4 | 26.1 | 11.8 |
+| measured, extracted | 24.54 | 43.11 | 15.37 | 46.38 | 17.12 | 39.20 | 13.48 | 44.99 | 16.28 | 41.07 | 14.39 |
+
+The tables' sum is within 0.6 % at every corner and names the same six failing corners; the square
+law with current as 1/L reads 34 % low at ss_cold (the HV nMOS at 2 um carries six times its 8 um
+current at the cold corners, not four) and would have missed tt. The bound in section "MN3 and the
+column supply: idd_on" (idd_on passes 20 uA at ss_cold below L = 3.06 um, by the same square law) is
+therefore on the unsafe side: by the same table sum idd_on reaches 20 uA at ss_cold at L = 3.71 um
+(26.3 uA at 3.06 um).
+
+### no_pulldown: MN6 left out; fails = "spec:idd_off"
+
+MN6 leaves the schematic template, the generator's floorplan and the sizes file alike, so layout and
+schematic still agree (lvs passes) and only the switch-off state changes: with VTRNS at VDD the
+transmission gate MP5/MN5 is off and nothing drives V_GMN3. What holds it:
+
+- Towards V_C: PSP 103 (the kit's model) puts a fixed conductance of 1e-15 S between each
+  transistor's inner drain and source, so the off gate is 2e-15 S from V_C (MN5 and MP5, one finger
+  each); MN5's subthreshold current adds while V_GMN3 is below V_C and vanishes above it (its gate is
+  at 0 V, so its V_GS is -V_GMN3: nothing from about 0.3 V up).
+- Down: MN5's n+ drain at V_GMN3 to the substrate. JUNCAP2 of the kit's HV nMOS card: generation
+  current CSRHBOT = 100 A/m^3 over about 0.1 um of depletion and MN5's 0.34 um^2 drain, about 3e-18 A
+  at 21 C (the diffusion part, IDSATRBOT = 5.4e-8 A/m^2, is 100 times less); n_i rises about
+  fifty-fold to 85 C, so about 1.5e-16 A there. The HV nMOS card turns GIDL off (SWGIDL = 0); MN3's
+  gate has no leakage term (IGINV and IGOV 0).
+- Up: MP5's p+ drain at V_GMN3 in the n-well at VDD: its junction leakage, and GIDL (on in the HV
+  pMOS card) with its gate at VDD about 2 V above that drain.
+- So V_GMN3 settles where the off gate's 2e-15 S carries the difference of the two junctions: at
+  most 1.5e-16 A / 2e-15 S = 0.08 V below V_C at 85 C, within a millivolt of it at -40 C, and above
+  V_C where MP5's leakage wins. MN3 is then on about as with the switch on: idd_off = 3 I_MN3 at
+  V_GS near V_C, worst at the top of the I_PH sweep. Predicted idd_off: about the idd_on of run X2
+  at the cold corners (ss_cold 7.7 uA, sf_cold 7.3, tt_cold 6.9 uA) and no less than about 0.7 of it
+  at the hot ones (ff_hot: 2.74 uA x (0.52 / 0.60)^2 = 2.1 uA): from about 2 uA to 7.7 uA against
+  50 nA, a failure by 40 times or more at every corner.
+
+Measured (run F1): caught, "spec:idd_off: 54925.5 nA (at most 50) at ff_hot; 11 values from 5249.5 to
+54926, 11 outside". Per corner, idd_off against the same run's idd_on (switch bench, run.log):
+
+| | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| idd_off (uA) | 5.25 | 6.49 | 40.3 | 7.18 | 28.7 | 20.1 | 54.9 | 7.31 | 38.3 | 6.11 | 42.4 |
+| idd_on (uA) | 4.65 | 6.91 | 3.16 | 7.66 | 3.58 | 6.12 | 2.74 | 7.28 | 3.36 | 6.53 | 2.96 |
+
+Every corner fails, as predicted, but the hand sum sized only the cold corners (idd_off 0.94 to 1.13
+times idd_on at tt, tt_cold, ss_cold, sf_cold and fs_cold). At the hot corners and at ff_cold the side
+that pulls V_GMN3 up (MP5's p+ drain in its VDD well) outweighs the off gate's return path by far
+more than the hand sum allowed for, and V_GMN3 rises well above V_C: run D1 (ngspice 45 alone on
+signoff's decks of run F1 for this fault, build/signoff/column/faults/no_pulldown/run/spec/switch/
+CORNER/run.sp, with the control block replaced by switch-off operating points at I_PH = 1 uA and
+0.1 pA that print V_C and V_GMN3; 2026-12-22) gives at 1 uA V_GMN3 = 3.40 V against V_C = 1.11 V at
+ff_hot (VDD 3.63 V), 1.87 against 1.34 V at ff_cold, 1.385 against 1.342 V at tt and 1.536 against
+1.563 V at ss_cold. So MN3 is driven harder than with the switch on, and idd_off reaches 20 times
+idd_on at ff_hot. The sizes of those leakages (fA) are not pinned down by this hand sum; the catch
+does not depend on them, since either side leaves MN3 on.
+
+### vc_short_vdd: V_C joined to VDD in the layout; fails = "lvs"
+
+The patched generator carries V_C's Metal3 column (x = 20.91 um) from its top track in band 1 on up
+to the VDD bus's Metal2 track in band 0 (y = -4.51 um) and puts a Via2 there; the schematic is
+unchanged. The added metal is drawn to the same widths and on the same grid as the router's own
+(Metal3 0.2 um, in V_C's own column, so no other column comes nearer than before) and should leave
+drc clean. Predicted: lvs fails, the layout's V_C (MF1's gate, MA1's and MB1's drains, MP5's and
+MN5's sources) being one net with VDD, 18 nets in the layout against the schematic's 19, with the
+labels VC and VDD on that one net.
+
+Measured (run F1): caught, "lvs:col_tile: 18 nets in the layout, 19 in the schematic; in the layout,
+port VDD also has 1 sg13_hv_nmos gate, 2 sg13_hv_nmos source/drain, 2 sg13_hv_pmos source/drain;
+unmatched nets of the schematic: vc (1 sg13_hv_nmos gate, 2 sg13_hv_nmos source/drain, 2 sg13_hv_pmos
+source/drain)". This fault changes thalamsize/layout/generate.py alone, so the catch also shows that
+signoff's copy drew with the patched generator (below).
+
+### mirror_spacing: 150 nm of Activ space in a mirror row; fails = "drc"
+
+In the first MN1/MN2 mirror row (band 2) the patched MosGroup leaves 150 nm between the Activ of its
+two instances instead of CHUNK_GAP (250 nm); the second instance and everything right of it in the
+row moves 100 nm left. The facing Activ edges (the first instance's XL strip, the second's OUT strip)
+are 1.5 um long (the mirror's finger width). Predicted: one Act.b error (Activ space 0.15 um
+against 0.21 um) over those 1.5 um. Nothing else comes below its rule: the two strips' Metal1 and
+contacts (0.16 um wide, 0.07 um inside the Activ) are 0.29 um apart (M1.b 0.18, Cnt.b 0.18), and the
+gates and their contacts are at least 0.34 um further in. The two Activ areas stay apart, so lvs
+still passes.
+
+Measured (run F1): caught, "drc:col_tile/Act.b: KLayout: 2 of '5.5. Act.b : Min. Activ space or
+notch: 0.21 um.' at (7.685, -12.38), (7.685, -12.907)". The kit's deck wrote three edge pairs, all
+between x = 7.61 and 7.76 um (0.15 um) on the same two Activ edges: one over their whole 1.5 um and
+two over parts of it (the Activ of an instance is more than one shape there); no other rule. So one
+spacing error, as predicted, reported at two places.
+
+### no_guard_ring and no_dummy: the project's layout check; command = "make check-layout"
+
+no_guard_ring: the generator leaves out the ptap guard ring (its four ptap1 PCells and their fills).
+no_dummy: the first MN1/MN2 row loses its right-hand dummy. Each entry gives the line the check must
+print (`says`), set before either fault was run:
+- no_guard_ring: "guard ring: no closed ptap ring". With no ring at all, nothing of Activ under pSD
+  outside the n-wells closes.
+- no_dummy: "has no dummy at its right end". The nearest MOS right of that row's last mirror finger
+  is then MN3, beside the row in band 2, so the finding names it.
+
+Measured, first in a trial run of these two entries alone (`signoff run --only faults` on a copy of
+this configuration, 2026-12-22) and again in run F1: both caught, the command exiting non-zero and
+printing the expected line. In F1 the no_dummy copy printed one finding: "nmos mirror (gate XL, rail
+VSS), row at y = -12.38 um has no dummy at its right end: the MOS beside it at (16.68, -12.88) um is a
+nmos with gate VGMN3, source VSS, drain $23". The no_guard_ring copy printed the ring finding and a
+second one: with the ring gone, the nMOS sources no longer reach the VSS label, which sits on the
+ring's Metal1, so the nMOS mirror's rail is an unnamed net. The check reports that the drawing's
+mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'): [4], ...}).
+
+### The faults check: copies, the virtual environment, time
+
+- Each fault runs in a copy of the whole project under /var/tmp (under 3 GB, so every file is copied,
+  build/tables' 1.2 GB included; about 14 s from the start of the run to the first patch). signoff sets PYTHONPATH to the copy's root and rewrites the copied
+  virtual environment's editable-install finder to point at the copy; `python -m thalamsize` from the
+  copy's root also puts the copy first on sys.path. Two faults that change only the layout generator
+  (vc_short_vdd, thalamsize/layout/generate.py; mirror_spacing, thalamsize/layout/cellgen.py) were
+  caught by lvs and drc at the place each patch draws, so the copies drew with their patched sources.
+  tests/test_faults.py holds the same for the project's own copies (the imported package is the
+  copy's, and each patched copy builds a netlist or layout other than the clean copy's).
+- The virtual environment is not rebuilt: signoff copies .venv with hard links, keeping .venv/.done
+  and its time, so make's venv target is up to date and each fault's build log starts at
+  `python -m thalamsize netlist`. A fault's `make build` took 7 s.
+- Run F1 took 3 min 30 s wall (209 s in the check; /usr/bin/time: 355 s user and 38 s system CPU in
+  all) on 8 cores (`nproc`). signoff gives each check 8 // 6 = 1 core (-j 1). After the copies, lvs ran in 1 to 2 s, drc in 18 s, the two faulted spec runs (one row each, 11
+  corners) about 85 s each, and then the clean spec check, run in the project's root on one core
+  for every row, 102 s more; that last step is most of the wall time. The clean checks judge the
+  project's own build/, so it must be current: `make build` ran just before run F1.
+
 ## Run times
 
 With the device tables (run CI4: `.ci/run` on a clean clone of commit fa835f8 with an empty HOME,
@@ -492,3 +726,7 @@ whole 15 s: drc 5 s, the 22 bench runs 13 s on the cores signoff uses); `.ci/run
 with an empty HOME, the virtual environment included, 54 s wall (2026-12-21, 8 cores).
 Each bench run takes under 2 s of one core (the switch bench: 71 operating-point pairs and four
 transients of about 850 time points).
+
+The faults check alone (run F1: `signoff run signoff/column.toml --only faults`, 2026-12-22, commit
+2235e34 with the working tree's changes, six faults): 3 min 30 s wall on 8 cores, most of it the
+spec runs on one core each (section "Planted faults").

@@ -11,10 +11,10 @@ corners of the specification.
 |---|---|---|---|
 | DR-1 | MP4 in the VDD n-well is held near or below threshold by body effect; the link dies | the link is two pMOS (MP4A, MP4B) in an n-well of their own tied to their middle node XM: tests/test_netlist.py::test_link_well_is_its_own; the drawn well and its own n-tap ring: lvs in signoff run (the body terminals must land on XM) | the link equation at real VBS (equation layer); the tables it reads are swept over abs(V_BS) 0 to 3.63 V (DR-4 row) |
 | DR-2 | a pMOS-only pass cannot bring V_C (0.6-1.7 V) to MN3's gate | transmission gate MP5/MN5 with the in-cell inverter MP6/MN7; rows gate_pass_err (5 mV) and t_on (26 us) of signoff/column.toml, switch bench, signoff run | MN3's current from its real gate voltage in the equation layer (step 3) |
-| DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run | fault no_pulldown (its issue) |
+| DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run; the planted fault no_pulldown (MN6 left out) fails idd_off at all 11 corners, 5.2 to 54.9 uA against 50 nA (the design notes, section "Planted faults", run F1) | - |
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
 | DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | - | equation layer prediction before planting; link_w_div10_mc (faults step) |
-| DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile) | a unit test holding every patched sizes file legal (with the faults) |
+| DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py | - |
 | DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times" | edge and mc as operating points, readout by slots (array step) |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
 | DR-9 | tables at one width misjudge ID/W by 11-16 % | tables at five finger widths (0.3, 0.5, 1, 2, 5 um), interpolated in 1/W: tests/test_tables.py::test_interpolation_weights (W, both orders) and ::test_off_grid_points_against_single_device_op (W 0.7, 1.5 and 3 um against ngspice, within 3 %) and ::test_weak_inversion_off_grid_points_against_single_device_op (eight weak-inversion points within 3 %; the pMOS 0.4/0.5 um point reads 3.9 % and is a listed miss, miss:tables:weak_inversion_narrow_short); the width effect measured in the tables is in docs/design-notes.md, section "Device tables" | - |
