@@ -716,6 +716,15 @@ mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'):
 
 ## Run times
 
+With the planted faults and the layout check (run CI10: `.ci/run` on a clean clone of commit b808582
+with an empty HOME, 2026-12-22, 8 cores): 298 s wall. Of that, `make tables` took 102 s (30 decks, 8
+at once), pytest 41 s (312 passed, one listed miss), `make check-layout` under a second, and in
+`signoff run` the faults check 102 s (six faults, one core each, each in a copy of the whole
+project), the spec check 17 s and drc 6 s. The faults check is the largest part of `signoff run`
+now. On the 2 cores the budget is set for, signoff gives each fault one core: the two spec faults run
+11 corners each, one after another within the fault. They also run beside the four layout faults,
+so the check should take two to three times as long. That was not run here.
+
 With the device tables (run CI4: `.ci/run` on a clean clone of commit fa835f8 with an empty HOME,
 2026-12-22, 8 cores): 156 s wall, of which `make tables` 74 s (30 decks, 8.9 core-minutes: 471 s of
 ngspice and 61 s of conversion), pytest 33 s (248 tests, one listed miss), and the rest the virtual

@@ -27,3 +27,11 @@ corners of the specification.
 | 1 | MP4's n-well tied to its left XS makes the link depend on the edge's direction, and with VGATE at VDD a 0.6 V XS difference forward-biases the right p+/n-well junction | yes: the deck tests/cases/link_well.sp (ngspice 45, tt, 85 C, the link's sizes from design/column.sizes.toml, 2026-12-21), which tests/test_link_well.py runs, puts the first link beside the drawn one; the first link passes 46.6 uA one way and 25.8 uA the other at 0.6 V (4.8 and 4.2 uA at 0.1 V), and 200 nA with its gate at VDD and XR 0.6 V above XL | fixed in the cell: two equal series pMOS in one n-well tied to their middle node; the same test holds the drawn link symmetric within 1 % and under 1 nA when off. The edge benches in both directions and with VGATE at VDD come with the array benches (listed under todo:step:benches) |
 | 2 | settle_err_pct judges only the largest step, so a slow transition in the other direction passes | not simulated (no readout bench or I/V converter yet) | not built yet: the readout bench will run both edge directions and take the worst error over every slot that enters or leaves an edge pixel, each against its own step (listed under todo:step:benches) |
 | 3 | the tile's rows are measured without the real bias cell, so its corner spread is not counted | the mechanism holds: the switch bench on the schematic with the bias at 75 nA instead of 50 nA (spec/column.toml ibias_ph, `signoff sim signoff/column.toml switch --schematic`, 2026-12-21) raises idd_on by 4.7 % at ss_cold (7.66 to 8.02 uA), 6.4 % at tt and 8.9 % at ff_hot; with idd_on at 8.0 uA against 20 uA it does not fail this design. The photo and switch benches bias VBP from a diode-connected pMOS with an ideal 50 nA sink (said in each bench) | not built yet: the bias cell comes with col_array16; then each corner's bench bias is set to the current the extracted bias cell delivers and a binding col_array16 row holds the cell to it (listed under todo:cell:col_array16) |
+
+## The project's own layout check (the plan, section "Layout")
+
+| rule | covered now by |
+|---|---|
+| a closed ptap guard ring at VSS around every device of the tile | `make check-layout` (thalamsize/layout/check.py) in `make test` before `signoff run`; tests/test_layout_check.py: a 1 nm cut in the ring's Activ, pSD or Metal1, a contact gap of 1 um and of 1.01 um, Activ outside the ring, a ring on another net, two nested rings in both orders, the drawn tile clean, without its ring and without one side of it; planted fault no_guard_ring (signoff's faults check) |
+| a dummy at both ends of every mirror row, of the row's W and L, on the rail | the same command; tests/test_layout_check.py: a missing dummy at either end, L 2.99 against 3 um, W 1.51 against 1.5 um, a gate off the rail, 1 um and 1.01 um from the end finger, the nearest device in both list orders, a dummy in another row, the drawn tile clean and without one end dummy, the mirrors found against the schematic's; planted fault no_dummy |
+| a check that cannot read its input fails | tests/test_layout_check.py::test_unreadable_inputs_fail (missing, garbled and cell-less GDS, a missing layer, a missing schematic: exit status 2) |
