@@ -328,6 +328,10 @@ def test_unreadable_inputs_fail(tile, tmp_path):
         check.check(gds, "nocell", spice)
     with pytest.raises(check.CheckError, match="no such schematic"):
         check.check(gds, "col_tile", tmp_path / "none.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(spice.read_text().replace("ng=2", "ng=two", 1))
+    with pytest.raises(check.CheckError, match="ng=two is not a finger count"):
+        check.check(gds, "col_tile", garbled)
     # A drawing without thick oxide: a layer that the extraction needs. (Written without the PCells'
     # context, which would rebuild them, thick oxide and all, where the kit's library is loaded.)
     ly = db.Layout()

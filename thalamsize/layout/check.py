@@ -327,19 +327,20 @@ def schematic_mirrors(path: str | Path, cell: str) -> dict[tuple[str, str], list
         _, inst = netlist_mod.read_subckt(path, cell)
     except ValueError as e:
         raise CheckError(str(e)) from None
-    text = path.read_text()
+    fingers = {}                  # instance name -> ng (1 where the line has none)
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0] in inst:
+            ng = next((w[3:] for w in words if w.lower().startswith("ng=")), "1")
+            if not ng.isdigit() or int(ng) < 1:
+                raise CheckError(f"{path}: {words[0]}: ng={ng} is not a finger count")
+            fingers[words[0]] = int(ng)
     devices = []
     kinds = {v: k for k, v in MODELS.items()}
     for name, nodes in inst.items():
-        if nodes[-1] not in kinds:
-            continue
-        ng = 1
-        for line in text.splitlines():
-            words = line.split()
-            if words and words[0] == name:
-                ng = next((int(w.split("=")[1]) for w in words if w.lower().startswith("ng=")), 1)
-        d, g, s = nodes[:3]
-        devices += [Mos(kinds[nodes[-1]], 0, 0, 0, 0, g, s, d)] * ng
+        if nodes[-1] in kinds:
+            d, g, s = nodes[:3]
+            devices += [Mos(kinds[nodes[-1]], 0, 0, 0, 0, g, s, d)] * fingers[name]
     return _by_rail(mirrors(devices))
 
 
