@@ -20,8 +20,8 @@ def main(argv=None) -> int:
     tab = sub.add_parser("tables", help="sweep sg13_hv_nmos and sg13_hv_pmos in ngspice and write build/tables")
     tab.add_argument("--out", default="build/tables")
     tab.add_argument("--jobs", type=int, default=None, help="decks at once (at most the core count)")
-    chk = sub.add_parser("check-layout", add_help=False,
-                         help="the project's own layout check of the drawn GDS (guard ring, mirror dummies)")
+    sub.add_parser("check-layout", add_help=False,
+                   help="the project's own layout check of the drawn GDS (guard ring, mirror dummies)")
     if argv is None:
         argv = sys.argv[1:]
     if argv[:1] == ["check-layout"]:
