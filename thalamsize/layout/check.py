@@ -34,15 +34,15 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import netlist as netlist_mod
+from . import tech
 
-# GDS (layer, datatype) of the kit's layers that the extraction reads (IHP SG13G2 layer table).
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "pSD": (14, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
-OPTIONAL = {"Substrate": (40, 0), "nSD_block": (7, 21), "Recog_diode": (99, 31)}
-TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+# GDS (layer, datatype) of the layers that the extraction reads: the ones the generator draws come
+# from its technology (thalamsize.layout.tech); it draws neither of the two recognition layers that
+# the kit's LVS deck also reads (IHP SG13G2 layer table), which may be absent.
+LAYERS = {name: tech.LAYERS[(name, "drawing")] for name in
+          ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell", "ThickGateOx")}
+OPTIONAL = {"Substrate": tech.LAYERS[("Substrate", "drawing")], "nSD_block": (7, 21), "Recog_diode": (99, 31)}
+TEXTS = {name: tech.LAYERS[(name, "text")] for name in ("Metal1", "Metal2", "Metal3")}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 # The ring is tied along its length when no two neighbouring contacts on it are more than this
