@@ -14,7 +14,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv tables figures netlist layout build check-layout signoff test pytest pending clean
+.PHONY: all venv tables figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
 
 all: build check-layout signoff
 
@@ -69,6 +69,7 @@ check-layout: venv
 
 signoff: build
 	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory check-op
 
 # The tests read build/tables, so the tables are built from source first.
 pytest: venv tables
@@ -78,12 +79,27 @@ pending:
 	@echo "== signoff/pending (what stands open) =="
 	@cat signoff/pending
 
+# The equation layer's predictions at every corner (tables and build/sizes/predicted.json), and
+# after a signoff run, each corner's predicted slope and supply current beside the simulated ones.
+predict: $(TABLES)
+	$(PY) -m thalamsize predict --sizes $(SIZES) --spec $(SPEC)
+
+agree: venv
+	$(PY) -m thalamsize agree --spec $(SPEC)
+
+# After a signoff run: every bench run it left found its operating point by ngspice's DC solver,
+# not by the transient-op fallback whose figures signoff's runner judges (signoff/pending, row
+# tool:transient_op). It fails when there is no run to read.
+check-op: venv
+	$(PY) -m thalamsize check-op build/signoff/column/spec
+
 # The README's test command: the tables, unit tests, everything built from source, the layout
-# check, signoff run whole.
+# check, signoff run whole, then the operating-point check on signoff's bench runs.
 test: tables pytest build
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)
+	$(MAKE) --no-print-directory check-op
 
 clean:
 	rm -rf build

@@ -8,6 +8,24 @@ SIZES = ROOT / "design" / "column.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
 
 
+def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3) -> dict:
+    """col_tile at one operating point, tt, 27 C, switch on (tests/cases/col_tile_op.sp filled in
+    with the rendered cell, the bias diode of MB1's size and the specification's conditions): the
+    figures it prints, each required."""
+    from thalamsize import spice
+
+    d = dev["MB1"]
+    deck = (ROOT / "tests" / "cases" / "col_tile_op.sp").read_text()
+    for key, value in dict(cell=cell, vdd=vdd, iph=iph, ibias=cond["ibias_ph"], vref=cond["vref"],
+                           wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf).items():
+        deck = deck.replace("{" + key + "}", str(value))
+    out = spice.values(spice.run(deck, folder))
+    for key in ("vc", "vgmn3", "i_mn3", "idd", "iout"):
+        if key not in out:
+            raise AssertionError(f"the operating-point deck printed no {key}")
+    return out
+
+
 @pytest.fixture
 def root():
     return ROOT

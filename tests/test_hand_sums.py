@@ -10,7 +10,7 @@ import pytest
 
 from thalamsize import handcalc, netlist, sizes, spice
 
-from conftest import ROOT, SIZES, SPEC
+from conftest import ROOT, SIZES, SPEC, col_tile_op
 
 TOL = 0.25
 VDD_TT = 3.3
@@ -66,16 +66,7 @@ def decade_vc(design, photo):
 
 
 def op_at(design, iph, folder):
-    d = design["dev"]["MB1"]
-    deck = (ROOT / "tests" / "cases" / "col_tile_op.sp").read_text()
-    for key, value in dict(cell=design["cell"], vdd=VDD_TT, iph=iph, ibias=design["cond"]["ibias_ph"],
-                           vref=design["cond"]["vref"], wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf).items():
-        deck = deck.replace("{" + key + "}", str(value))
-    out = spice.values(spice.run(deck, folder))
-    for key in ("vc", "vgmn3", "i_mn3", "idd"):
-        if key not in out:
-            raise AssertionError(f"the operating-point deck printed no {key}")
-    return out
+    return col_tile_op(design["cell"], design["dev"], design["cond"], iph, folder, VDD_TT)
 
 
 def within(sim, hand):

@@ -222,7 +222,9 @@ def one_axis_table(tmp_path, axis, lo, hi):
 def test_interpolation_weights(tmp_path, axis, lo, hi):
     """A quarter of the way along a two-point axis (in its own coordinate: ln L, 1/W, volts), an
     output is lo + (hi - lo) / 4 and ID/W is lo^(3/4) hi^(1/4), whichever neighbour is the greater.
-    (L and VBS have two points here, so their quadratic rule falls back to the straight line.)"""
+    (L and VBS have two points here, so their quadratic rule falls back to the straight line.) Along
+    V_DS, ID/W follows the Hermite rule with the nodes' gds/ID as slopes (lo and hi per volt here):
+    test_interpolation_vds_hermite_reproduces_a_cubic holds that."""
     t = one_axis_table(tmp_path, axis, lo, hi)
     a0, a1 = AX[axis][0], AX[axis][1]
     if axis == "L":
@@ -236,7 +238,39 @@ def test_interpolation_weights(tmp_path, axis, lo, hi):
     r = t.at(**req)
     assert r["gm/ID"] == pytest.approx(lo + 0.25 * (hi - lo), rel=1e-9)
     assert r["V_T"] == pytest.approx(lo + 0.25 * (hi - lo), rel=1e-9)
-    assert r["ID/W"] == pytest.approx(1e-6 * lo ** 0.75 * hi ** 0.25, rel=1e-9)
+    if axis == "VDS":
+        h = a1 - a0
+        hermite = (0.84375 * math.log(lo) + 0.15625 * math.log(hi)
+                   + h * (0.140625 * lo - 0.046875 * hi))  # s = 1/4: h00, h01, h10, h11
+        assert r["ID/W"] == pytest.approx(1e-6 * math.exp(hermite), rel=1e-9)
+    else:
+        assert r["ID/W"] == pytest.approx(1e-6 * lo ** 0.75 * hi ** 0.25, rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_interpolation_vds_hermite_reproduces_a_cubic(tmp_path, sign):
+    """Along V_DS, ln(ID/W) between two nodes is the cubic Hermite curve whose slopes are the nodes'
+    gds/ID, so a cubic in V_DS whose derivative the table gives as gds/ID comes back exactly, rising
+    or falling; straight lines in ln(ID/W) miss it inside the interval."""
+    nodes = [0.05, 0.3, 1.0, 1.65, 3.63]
+    ax = dict(AX, VDS=nodes)
+
+    def cubic(v):
+        return sign * (0.4 * v - 0.3 * v**2 + 0.05 * v**3)
+
+    def slope(v):
+        return sign * (0.4 - 0.6 * v + 0.15 * v**2)
+
+    def f(L, W, VGS, VDS, VBS):
+        return {"ID/W": 1e-7 * np.exp(cubic(VDS)), "gm/ID": 10 + 0 * L, "gds/ID": slope(VDS),
+                "gmb/ID": 1 + 0 * L, "cgg/W": 1e-15 + 0 * L, "V_T": 0.5 + 0 * L}
+    t = tables.load(small(tmp_path, hdr=header(ax), cols=grid_cols(f, ax)))
+    for v in (0.1, 0.61, 0.75, 1.3, 2.7):
+        r = t.at(1.0, 1.0, 0.5, v, 0.0)
+        assert math.log(r["ID/W"] / 1e-7) == pytest.approx(cubic(v), abs=1e-6)  # 7 digits written
+    a, b = 0.3, 1.0
+    straight = cubic(a) + (0.61 - a) / (b - a) * (cubic(b) - cubic(a))
+    assert abs(straight - cubic(0.61)) > 1e-3  # the case would catch the straight line
 
 
 @pytest.mark.parametrize("lo,hi", [(10.0, 30.0), (30.0, 10.0)])
@@ -283,7 +317,7 @@ def test_interpolation_quadratic_axes_reproduce_a_parabola(tmp_path, axis, sign)
 def test_vgs_for_inverts_and_refuses_a_falling_curve(tmp_path, lo, hi):
     def f(L, W, VGS, VDS, VBS):
         idw = lo * (hi / lo) ** (VGS / 2.0)  # log-linear in V_GS from lo at 0 V to hi at 2 V
-        return {"ID/W": idw, "gm/ID": 1 + 0 * L, "gds/ID": 1 + 0 * L, "gmb/ID": 1 + 0 * L,
+        return {"ID/W": idw, "gm/ID": 1 + 0 * L, "gds/ID": 0 * L, "gmb/ID": 1 + 0 * L,
                 "cgg/W": 1e-15 + 0 * L, "V_T": 0.5 + 0 * L}
     t = tables.load(small(tmp_path, cols=grid_cols(f)))
     target = math.sqrt(lo * hi) * (hi / lo) ** 0.125  # a quarter of the way past the middle point
@@ -347,6 +381,19 @@ def test_built_range_vds_363_served_364_refused(built):
 # gm/ID = 1 / (n kT/q) with n = S / (ln(10) kT/q), that is ln(10) / S: 27.4 /V and 25.0 /V.
 # The pMOS figure is negative because V_GS falls as |I_D| rises; the table holds magnitudes, so its
 # |V_GS| rises with |I_D| and its gm/ID is positive: the hand figure compared is ln(10) / |S|.
+@pytest.mark.parametrize("device,current", [("sg13_hv_pmos", 2.3e-7), ("sg13_hv_nmos", 1e-11), ("sg13_hv_nmos", 1.5e-6)])
+def test_vgs_for_is_the_inverse_of_at(built, device, current):
+    """vgs_for solves the same interpolant that `at` serves: the current at the V_GS it returns is
+    the one asked for (a 3/3 um mirror device in moderate inversion, MF1's size in weak inversion and
+    MN3's size above threshold, tt, 27 C). The straight line between the V_GS nodes that it used
+    before missed by 2 % in moderate inversion."""
+    t = tables.find(BUILT, device, "tt", 27)
+    for l, w, vds, vbs in ((3.0, 1.5, 0.75, 0.0), (1.0, 2.0, 2.6, 0.6), (8.0, 0.5, 2.3, 0.0)):
+        v = t.vgs_for(current / w, l, w, vds, vbs)
+        back = t.at(l, w, v, vds, vbs)["ID/W"] * w
+        assert back == pytest.approx(current, rel=1e-5)
+
+
 # The table's widest finger is 5 um; a 10 um device is two such fingers side by side, with the same
 # current density and gm/ID.
 SPEC_SLOPE = {"sg13_hv_nmos": (84e-3, 0.45, 0.5e-9), "sg13_hv_pmos": (-92e-3, 0.40, 0.1e-9)}

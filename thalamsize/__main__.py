@@ -20,10 +20,23 @@ def main(argv=None) -> int:
     tab = sub.add_parser("tables", help="sweep sg13_hv_nmos and sg13_hv_pmos in ngspice and write build/tables")
     tab.add_argument("--out", default="build/tables")
     tab.add_argument("--jobs", type=int, default=None, help="decks at once (at most the core count)")
+    ops = sub.add_parser("check-op", help="every bench run that signoff left: its operating point found by "
+                         "ngspice's DC solver, not its transient-op fallback")
+    ops.add_argument("runs", nargs="?", default="build/signoff/column/spec")
+    sub.add_parser("predict", add_help=False,
+                   help="every figure of the equation layer at every corner (tables, build/sizes/predicted.json)")
+    sub.add_parser("agree", add_help=False,
+                   help="each corner's predicted and simulated V_C slope and supply current, from a signoff run")
     sub.add_parser("check-layout", add_help=False,
                    help="the project's own layout check of the drawn GDS (guard ring, mirror dummies)")
     if argv is None:
         argv = sys.argv[1:]
+    if argv[:1] == ["predict"]:
+        from .equations import report
+        return report.main(argv[1:])
+    if argv[:1] == ["agree"]:
+        from .equations import agree
+        return agree.main(argv[1:])
     if argv[:1] == ["check-layout"]:
         from .layout import check
         return check.main(argv[1:])
@@ -36,6 +49,19 @@ def main(argv=None) -> int:
         except (tablegen.TableGenError, tables.TableError) as e:
             print(f"thalamsize tables: {e}", file=sys.stderr)
             return 2
+        return 0
+    if args.cmd == "check-op":
+        from . import spice
+        try:
+            n, found = spice.check_runs(args.runs)
+        except spice.SpiceError as e:
+            print(f"check-op: {e}", file=sys.stderr)
+            return 2
+        for line in found:
+            print(f"check-op: {line}")
+        if found:
+            return 1
+        print(f"check-op: {n} bench runs read under {args.runs}; each found its operating point by the DC solver")
         return 0
     try:
         if args.cmd == "netlist":

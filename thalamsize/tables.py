@@ -24,7 +24,8 @@ extrapolates.
 Interpolation is on the grid, a tensor product of one-dimensional rules: linear in 1/W
 (narrow-width effects go as 1/W) and in V_DS; in ln(L), V_GS and V_BS the mean of the two quadratics
 through each interval's nodes and the next node on either side (see QUADRATIC). ID/W is interpolated
-in its logarithm, the other columns as they are.
+in its logarithm, the other columns as they are; along V_DS, ln(ID/W) is a cubic Hermite curve whose
+slope at each node is the table's gds/ID (see HERMITE).
 """
 from __future__ import annotations
 
@@ -49,6 +50,16 @@ TOL = 1e-6
 # in ID/W, and an nMOS 0.7/0.7 um in weak inversion 10 % high; along W the quadratic did worse than
 # the straight line and is not used (docs/design-notes.md, section "Device tables").
 QUADRATIC = ("L", "VGS", "VBS")
+# ln(ID/W) along V_DS is the cubic Hermite rule between the two neighbouring nodes, each node's slope
+# being the table's gds/ID there (the other columns stay straight lines in V_DS). Straight lines in
+# ln(ID/W) between the V_DS nodes 0.3 and 1.0 V, across the saturation knee, put a diode-connected
+# mirror device's current low against its copy at another V_DS: the mirrors of col_tile read a
+# systematic flat-field error of -6.7 nA against ngspice's -5.5 nA (tt, 27 C, 1 pA), and the Hermite
+# rule -5.3 nA (the design notes, section "Interpolation and its errors").
+HERMITE = "VDS"
+# vgs_for solves the interpolant to this V_GS (V) within at most this many steps (a count).
+VGS_XTOL = 1e-10
+VGS_MAXITER = 60
 
 
 class TableError(ValueError):
@@ -181,12 +192,9 @@ class Table:
         w[:, 1:4] += wr * right
         return np.clip(idx, 0, n - 1), w
 
-    def _interpolate(self, out: str, coords: list[np.ndarray]) -> np.ndarray:
-        v = self.values[out]
-        if out == "ID/W":
-            v = np.log(v)
-        parts = [self._weights(a, x) for a, x in zip(AXES, coords)]
-        n = len(coords[0])
+    def _tensor(self, v: np.ndarray, parts: list[tuple[np.ndarray, np.ndarray]]) -> np.ndarray:
+        """The tensor product of the axes' (node indices, weights) over the node values v."""
+        n = len(parts[0][0])
         total = np.zeros(n)
         shape = [p[0].shape[1] for p in parts]
         for combo in np.ndindex(*shape):
@@ -196,7 +204,28 @@ class Table:
                 w = w * wx[:, j]
                 idx.append(ix[:, j])
             total += w * v[tuple(idx)]
-        return np.exp(total) if out == "ID/W" else total
+        return total
+
+    def _interpolate(self, out: str, coords: list[np.ndarray]) -> np.ndarray:
+        parts = [self._weights(a, x) for a, x in zip(AXES, coords)]
+        if out != "ID/W":
+            return self._tensor(self.values[out], parts)
+        # ln(ID/W) along V_DS: the cubic Hermite rule through the two neighbouring nodes with the
+        # table's own slope there, d ln|I_D| / d|V_DS| = gds/ID (see HERMITE).
+        j = AXES.index(HERMITE)
+        c = self._coords(HERMITE, self.axes[HERMITE])
+        if len(c) < 2:
+            return np.exp(self._tensor(np.log(self.values[out]), parts))
+        x = coords[j]
+        k = np.clip(np.searchsorted(c, x, side="right") - 1, 0, len(c) - 2)
+        h = c[k + 1] - c[k]
+        s = (x - c[k]) / h
+        idx = np.stack([k, k + 1], axis=1)
+        value_w = np.stack([2 * s**3 - 3 * s**2 + 1, -2 * s**3 + 3 * s**2], axis=1)
+        slope_w = np.stack([(s**3 - 2 * s**2 + s) * h, (s**3 - s**2) * h], axis=1)
+        y = self._tensor(np.log(self.values["ID/W"]), parts[:j] + [(idx, value_w)] + parts[j + 1:])
+        d = self._tensor(self.values["gds/ID"], parts[:j] + [(idx, slope_w)] + parts[j + 1:])
+        return np.exp(y + d)
 
     def at(self, L, W, VGS, VDS, VBS, outputs=OUTPUTS) -> dict[str, np.ndarray | float]:
         """Interpolated outputs at a point (or arrays of points, broadcast together)."""
@@ -214,9 +243,10 @@ class Table:
         return res
 
     def vgs_for(self, idw: float, L: float, W: float, VDS: float, VBS: float) -> float:
-        """|V_GS| at which |I_D|/W equals `idw` (A/um) at the given L, W, V_DS and V_BS: the
-        interpolated curve along the sweep's V_GS points, inverted in ln(ID/W). Refused where the
-        current is outside what the sweep reaches or the curve does not rise there."""
+        """|V_GS| at which |I_D|/W equals `idw` (A/um) at the given L, W, V_DS and V_BS: the inverse
+        of `at`, the interval found on the interpolated curve at the sweep's V_GS points and the root
+        solved inside it. Refused where the current is outside what the sweep reaches or the curve
+        does not rise there."""
         if not (isinstance(idw, (int, float)) and math.isfinite(idw) and idw > 0):
             raise TableError(f"{self.path}: ID/W = {idw!r} is not a positive current density")
         vg = self.axes["VGS"]
@@ -231,7 +261,20 @@ class Table:
         lo, hi = curve[k - 1], curve[k]
         if not hi > lo:
             raise TableError(f"{self.path}: ID/W does not rise with V_GS between {vg[k-1]:g} and {vg[k]:g} V")
-        return float(vg[k - 1] + (target - lo) / (hi - lo) * (vg[k] - vg[k - 1]))
+        if target == lo:
+            return float(vg[k - 1])
+        if target == hi:
+            return float(vg[k])
+        # The root of the same interpolation that `at` serves, inside the bracketing interval (the
+        # interpolant passes through both nodes, so the ends bracket it). A straight line in ln(ID/W)
+        # between the nodes alone disagreed with `at` by up to 2 % in current in moderate inversion
+        # (a pMOS diode of 3/3 um at 0.23 uA, tt, 27 C), which a mirror's ratio cannot bear.
+        from scipy.optimize import brentq
+
+        def f(v: float) -> float:
+            return math.log(float(self.at(L, W, v, VDS, VBS, outputs=("ID/W",))["ID/W"])) - target
+
+        return float(brentq(f, float(vg[k - 1]), float(vg[k]), xtol=VGS_XTOL, maxiter=VGS_MAXITER))
 
 
 def load(path: str | Path) -> Table:

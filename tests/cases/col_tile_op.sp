@@ -1,4 +1,5 @@
-* col_tile at one operating point, switch on, for the hand-sum tests (tests/test_hand_sums.py), tt 27 C.
+* col_tile at one operating point, switch on, for the hand-sum tests (tests/test_hand_sums.py) and the
+* equation layer's tests (tests/test_equations.py), tt 27 C.
 * The test fills in each name in braces below: cell (the rendered col_tile subcircuit), vdd (the
 * supply), iph (I_PH), ibias (the photoreceptor bias), vref (the output level), wb, lb and ngb (the
 * bias diode's size, MB1's). The bias diode and its ideal sink stand in for the array's bias cell (test deck only).
@@ -27,9 +28,12 @@ let vc = v(xdut.vc)
 let vgmn3 = v(xdut.vgmn3)
 let i_mn3 = @n.xdut.xmn3.nsg13_hv_nmos[ids]
 let idd = -i(vdd)
+* the output current into BUS (held at VREF): positive when the tile sources current into the bus
+let iout = i(vbus)
 echo "vc = $&vc"
 echo "vgmn3 = $&vgmn3"
 echo "i_mn3 = $&i_mn3"
 echo "idd = $&idd"
+echo "iout = $&iout"
 .endc
 .end

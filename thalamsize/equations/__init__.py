@@ -1,0 +1,159 @@
+"""The equation layer (build step 2, first half): each predicted figure of col_tile from the device
+tables, the committed sizes, the specification table and the kit's own files, and nothing else.
+
+A prediction is made for one corner of the specification (its process, supply and temperature):
+
+    tile = Tile.load(corner)                 # the corner's two tables, the sizes, the conditions
+    tile.op("MN3", vgs=1.3, vds=2.0, vbs=0)  # a device of the sizes file at a bias: I_D, gm, gds, ...
+    tile.vgs("MF1", 1e-9, vds=2.6, vbs=0.6)  # |V_GS| at which it carries a current
+
+Voltages are source-referred magnitudes, as in the tables (thalamsize.tables): for a pMOS, V_SG, V_SD
+and V_BS the well's reverse bias above the source. A device's current is the table's ID/W at its
+finger width, times the finger width and the finger count. Nothing is extrapolated: a bias outside
+the tables' sweep is refused (thalamsize.tables.TableError).
+
+Modules: photo (the log law), supply (MN3, the mirrors, the supply current), mismatch (the Pelgrom
+sigma from the kit's mismatch file), link (the horizontal link and the 16-pixel ladder), post (the
+benches' post script that prints each prediction beside its simulated figure).
+"""
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import netlist, sizes, tables
+
+ROOT = Path(__file__).resolve().parents[2]
+SPEC = "spec/column.toml"
+SIZES = "design/column.sizes.toml"
+TABLES = "build/tables"
+MODEL = netlist.MODEL  # kind -> device name of the tables
+
+
+class EquationError(ValueError):
+    """A prediction that cannot be made: a missing input, a corner that cannot be placed, a solve
+    that does not close. The message names the cause; nothing is printed in place of a figure."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def read_corners(spec_path: str | Path = SPEC) -> dict[str, Corner]:
+    """The corners of the locked specification that the specification table names (its `limits`)."""
+    spec_path = Path(spec_path)
+    spec = sizes.read_toml(spec_path, "specification", EquationError)
+    lim = spec.get("limits")
+    if not isinstance(lim, str):
+        raise EquationError(f"{spec_path}: no limits = \"FILE\" naming the locked specification")
+    lim_path = Path(lim) if Path(lim).is_absolute() else spec_path.resolve().parent.parent / lim
+    data = sizes.read_toml(lim_path, "limits", EquationError)
+    rows = data.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise EquationError(f"{lim_path}: no [[corner]] rows")
+    out: dict[str, Corner] = {}
+    for r in rows:
+        try:
+            c = Corner(str(r["name"]), str(r["process"]), float(r["vdd"]), float(r["temp"]))
+        except (KeyError, TypeError, ValueError):
+            raise EquationError(f"{lim_path}: corner {r!r} lacks a name, process, vdd or temp") from None
+        out[c.name] = c
+    return out
+
+
+def place_corner(name: str | None, process: str | None, vdd, temp, spec_path: str | Path = SPEC) -> Corner:
+    """The corner a run names, held to the specification's: a name it does not list, or a process,
+    supply or temperature other than the listed corner's, is refused."""
+    known = read_corners(spec_path)
+    if not name:
+        raise EquationError("no corner named (SIGNOFF_CORNER is not set)")
+    if name not in known:
+        raise EquationError(f"corner {name!r} is not one of the specification's: {', '.join(known)}")
+    c = known[name]
+    try:
+        given = (str(process), float(vdd), float(temp))
+    except (TypeError, ValueError):
+        raise EquationError(f"corner {name}: process {process!r}, vdd {vdd!r}, temp {temp!r} cannot be read") from None
+    if given[0] != c.process or not math.isclose(given[1], c.vdd, abs_tol=1e-6) or not math.isclose(given[2], c.temp, abs_tol=1e-6):
+        raise EquationError(f"corner {name}: the run says {given[0]}, {given[1]:g} V, {given[2]:g} C; the "
+                            f"specification says {c.process}, {c.vdd:g} V, {c.temp:g} C")
+    return c
+
+
+def corner_from_env(env=None, spec_path: str | Path = SPEC) -> Corner:
+    """The corner of a signoff run, from SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP."""
+    env = os.environ if env is None else env
+    return place_corner(env.get("SIGNOFF_CORNER"), env.get("SIGNOFF_PROCESS"), env.get("SIGNOFF_VDD"),
+                        env.get("SIGNOFF_TEMP"), spec_path)
+
+
+@dataclass
+class Tile:
+    """col_tile's devices at one corner: the sizes, the specification's conditions and the corner's
+    two device tables."""
+    corner: Corner
+    dev: dict[str, sizes.Device]
+    cond: dict
+    nmos: tables.Table
+    pmos: tables.Table
+    spec_path: Path = field(default=Path(SPEC))
+
+    @classmethod
+    def load(cls, corner: Corner, sizes_path: str | Path = SIZES, spec_path: str | Path = SPEC,
+             tables_dir: str | Path = TABLES) -> "Tile":
+        dev = sizes.load(sizes_path, required=netlist.COL_TILE_DEVICES)
+        spec = netlist.load_spec(spec_path)
+        tab = {k: tables.find(tables_dir, MODEL[k], corner.process, corner.temp) for k in MODEL}
+        return cls(corner, dev, spec["conditions"], tab["nmos"], tab["pmos"], Path(spec_path))
+
+    @property
+    def vdd(self) -> float:
+        return self.corner.vdd
+
+    def table(self, name: str) -> tables.Table:
+        d = self.device(name)
+        return self.nmos if d.kind == "nmos" else self.pmos
+
+    def device(self, name: str) -> sizes.Device:
+        if name not in self.dev:
+            raise EquationError(f"no device {name} in the sizes")
+        d = self.dev[name]
+        if d.kind not in MODEL:
+            raise EquationError(f"{name} is a {d.kind}, not a MOS device of the tables")
+        return d
+
+    def op(self, name: str, vgs: float, vds: float, vbs: float = 0.0, l: float | None = None,
+           wf: float | None = None, nf: int | None = None) -> dict[str, float]:
+        """Device `name` (or its L, finger width, finger count replaced) at a bias: id (A), gm, gds,
+        gmb (S), cgg (F), vt (V)."""
+        d = self.device(name)
+        L, W, n = (d.l if l is None else l), (d.wf if wf is None else wf), (d.nf if nf is None else nf)
+        r = self.table(name).at(L, W, vgs, vds, vbs)
+        i = r["ID/W"] * W * n
+        return {"id": i, "gm": r["gm/ID"] * i, "gds": r["gds/ID"] * i, "gmb": r["gmb/ID"] * i,
+                "cgg": r["cgg/W"] * W * n, "vt": r["V_T"]}
+
+    def current(self, name: str, vgs: float, vds: float, vbs: float = 0.0, **kw) -> float:
+        return self.op(name, vgs, vds, vbs, **kw)["id"]
+
+    def vgs(self, name: str, current: float, vds: float, vbs: float = 0.0) -> float:
+        """|V_GS| of device `name` carrying `current` (A) at |V_DS| and |V_BS|."""
+        d = self.device(name)
+        return self.table(name).vgs_for(current / (d.wf * d.nf), d.l, d.wf, vds, vbs)
+
+    def diode_vgs(self, name: str, current: float, tol: float = 1e-7, limit: int = 60) -> float:
+        """|V_GS| = |V_DS| of a diode-connected device (source at its bulk) carrying `current`: a
+        fixed-point iteration on V_DS, at most `limit` steps (a count, not a time)."""
+        v = 1.0
+        for _ in range(limit):
+            nxt = self.vgs(name, current, vds=v, vbs=0.0)
+            if abs(nxt - v) < tol:
+                return nxt
+            v = nxt
+        raise EquationError(f"{name}: the diode's V_GS at {current:g} A did not settle within {limit} steps")

@@ -1,0 +1,92 @@
+"""The feedback photoreceptor's log law from the device tables: V_C against I_PH.
+
+The loop (col_tile: MF1 VDDPH-VC-PD, MA1 VC-PD-VSS, MB1 VC-VBP-VDDPH) holds PD where MA1 carries
+MB1's bias current, and MF1 (gate V_C, source PD, bulk VSS) carries the photocurrent, so
+
+    V_C = V_PD + V_GS,MF1(I_PH)        with  V_PD = V_GS,MA1(I_MB1) at V_DS,MA1 = V_C
+                                             V_GS,MF1 at V_DS = VDD - V_PD and V_SB = V_PD.
+
+Each decade's slope comes out of the tables: in weak inversion it is n U_T ln 10 with n at MF1's
+V_SB; where MF1 nears moderate inversion at the top of the range the slope grows, and the tables
+show it. The sense is +: V_C rises with I_PH (the opposite of equation (1) of "A Low Power Analog
+CMOS Vision Chip for Edge Detection Using Electronic Switches", Section II; design notes, section
+"Photoreceptor"). No slope of the reference paper is used.
+
+The bias: the benches feed VBP from a diode-connected pMOS of MB1's size carrying the specification
+table's ibias_ph (the stand-in for the array's bias cell), so MB1 carries that current changed by its
+own V_SD = VDD - V_C against the diode's. The photo and switch benches run at VDDPH = VDD.
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import EquationError, Tile
+
+# The solve of V_C brackets its root between these gate voltages and stops after this many
+# iterations (a count); xtol is the voltage it resolves.
+VC_LO, VC_HI = 0.2, 3.0
+MAXITER = 100
+XTOL = 1e-7
+
+
+def bias_vsg(tile: Tile) -> float:
+    """|V_GS| of the bench's bias diode (MB1's size) at the specification table's ibias_ph."""
+    return tile.diode_vgs("MB1", tile.cond["ibias_ph"])
+
+
+def state(tile: Tile, iph: float, vsg_bias: float | None = None) -> dict[str, float]:
+    """The photoreceptor at photocurrent `iph` (A): vc, vpd, vgs_mf1, i_mb1 (A) and MF1's gm/ID."""
+    if not (isinstance(iph, (int, float)) and math.isfinite(iph) and iph > 0):
+        raise EquationError(f"I_PH = {iph!r} is not a positive current")
+    vdd = tile.vdd
+    vb = bias_vsg(tile) if vsg_bias is None else vsg_bias
+    parts: dict[str, float] = {}
+
+    def residual(vc: float) -> float:
+        i_mb1 = tile.current("MB1", vb, vdd - vc, 0.0)
+        vpd = tile.vgs("MA1", i_mb1, vds=vc, vbs=0.0)
+        vgs_f = tile.vgs("MF1", iph, vds=vdd - vpd, vbs=vpd)
+        parts.update(vpd=vpd, vgs_mf1=vgs_f, i_mb1=i_mb1)
+        return vpd + vgs_f - vc
+
+    try:
+        vc = brentq(residual, VC_LO, min(VC_HI, vdd - 0.1), xtol=XTOL, maxiter=MAXITER)
+    except ValueError as e:
+        raise EquationError(f"{tile.corner.name}: V_C at I_PH = {iph:g} A is not bracketed between "
+                            f"{VC_LO} and {min(VC_HI, vdd - 0.1):g} V ({e})") from None
+    except RuntimeError as e:
+        raise EquationError(f"{tile.corner.name}: V_C at I_PH = {iph:g} A did not converge: {e}") from None
+    residual(vc)
+    gmid = tile.op("MF1", parts["vgs_mf1"], vdd - parts["vpd"], parts["vpd"])
+    return {"vc": vc, **parts, "gm_id_mf1": gmid["gm"] / gmid["id"]}
+
+
+def vc(tile: Tile, iph: float) -> float:
+    """V_C (V) at photocurrent `iph` (A)."""
+    return state(tile, iph)["vc"]
+
+
+def decades(tile: Tile) -> list[float]:
+    """The whole decades of I_PH from the specification table's slope_from to slope_to (A)."""
+    c = tile.cond
+    n = round(math.log10(c["slope_to"] / c["slope_from"]))
+    if n < 1 or not math.isclose(c["slope_from"] * 10 ** n, c["slope_to"], rel_tol=1e-6):
+        raise EquationError(f"slope_from {c['slope_from']!r} to slope_to {c['slope_to']!r} is not a whole "
+                            "number of decades")
+    return [c["slope_from"] * 10 ** k for k in range(n + 1)]
+
+
+def slopes(tile: Tile) -> dict:
+    """V_C at each decade from slope_from to slope_to and the signed slope of each decade, mV/decade
+    (positive: V_C rises with I_PH); also the weak-inversion figure n U_T ln 10 with n = 1 over
+    (U_T gm/ID) of MF1 at the decade's lower end, for reading beside it."""
+    vb = bias_vsg(tile)
+    pts = decades(tile)
+    st = [state(tile, i, vb) for i in pts]
+    vcs = np.array([s["vc"] for s in st])
+    slope = 1000 * np.diff(vcs)
+    return {"iph": pts, "vc": vcs.tolist(), "slope_mv": slope.tolist(),
+            "gm_id_mf1": [s["gm_id_mf1"] for s in st]}

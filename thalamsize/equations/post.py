@@ -1,0 +1,129 @@
+"""The post script of the photo and switch benches: each prediction beside the run's simulated figure.
+
+signoff runs it after each run of a bench, from the project's root, with SIGNOFF_DIR (the run's
+folder, whose run.log is the deck's ngspice output) and SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP
+set (signoff/column.toml, [[bench]] post):
+
+    python -m thalamsize.equations.post photo     prints slope_pred_err_pct and the predicted slopes
+    python -m thalamsize.equations.post switch    prints idd_pred_err_pct and the predicted supply current
+
+The prediction comes from the device tables, the committed sizes and the specification table alone
+(thalamsize.equations); the simulated figure enters only the error, 100 |predicted - simulated| /
+|simulated| (the architecture, section "Figures"). slope_pred_err_pct is the largest such error over
+the judged decades (slope_from to slope_to), each decade's predicted signed slope against its
+simulated signed slope, so a wrong sense reads as an error of about 200 %.
+
+Nothing stands in for a figure it cannot form: a corner the specification does not list (or lists
+with another process, supply or temperature), a missing table, sizes or specification file, a
+missing run folder or run.log, a simulated figure that is absent or not a number, or a simulated
+slope of zero prints no error figure, writes the reason to standard error and exits 2, so the row
+has no value and fails.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from .. import netlist, sizes, spice, tables
+from . import SIZES, SPEC, TABLES, EquationError, Tile, corner_from_env, photo, supply
+
+
+class PostError(EquationError):
+    pass
+
+
+def simulated(run_dir: str | Path | None) -> dict[str, float]:
+    """The `name = number` lines of the run's ngspice output (run.log in the run's folder)."""
+    if not run_dir:
+        raise PostError("SIGNOFF_DIR is not set: no run to read")
+    log = Path(run_dir) / "run.log"
+    if not log.is_file():
+        raise PostError(f"{log}: no such file (the run's output)")
+    return spice.values(log.read_text(errors="replace"))
+
+
+def need(sim: dict[str, float], name: str) -> float:
+    if name not in sim:
+        raise PostError(f"the run printed no '{name} = number' line")
+    v = sim[name]
+    if not math.isfinite(v):
+        raise PostError(f"the run's {name} = {v} is not a finite number")
+    return v
+
+
+def err_pct(pred: float, sim: float, what: str) -> float:
+    """100 |pred - sim| / |sim|; a zero or non-finite simulated figure is refused."""
+    if not (math.isfinite(pred) and math.isfinite(sim)):
+        raise PostError(f"{what}: predicted {pred} or simulated {sim} is not a finite number")
+    if sim == 0:
+        raise PostError(f"{what}: the simulated figure is zero, so no relative error can be formed")
+    return 100 * abs(pred - sim) / abs(sim)
+
+
+def worst(errors: dict[str, float]) -> tuple[str, float]:
+    """The largest error and its name (the first of equal ones); an empty set is refused."""
+    if not errors:
+        raise PostError("no decade to judge")
+    name = max(errors, key=lambda k: errors[k])
+    return name, errors[name]
+
+
+def photo_lines(tile: Tile, sim: dict[str, float], pred: dict | None = None) -> list[tuple[str, float]]:
+    """The photo bench's lines; `pred` is photo.slopes(tile), made here unless given."""
+    pred = photo.slopes(tile) if pred is None else pred
+    names = [netlist.current_name(i) for i in pred["iph"]]
+    sim_vc = [need(sim, f"vc_{n}_v") for n in names]
+    out: list[tuple[str, float]] = []
+    errors: dict[str, float] = {}
+    for k, s in enumerate(pred["slope_mv"]):
+        sim_s = 1000 * (sim_vc[k + 1] - sim_vc[k])
+        errors[names[k]] = err_pct(s, sim_s, f"slope of the decade from {names[k]}")
+        out.append((f"slope_pred_{names[k]}_mv", s))
+        out.append((f"slope_err_{names[k]}_pct", errors[names[k]]))
+    for n, v in zip(names, pred["vc"]):
+        out.append((f"vc_pred_{n}_v", v))
+    _, e = worst(errors)
+    out.append(("slope_pred_err_pct", e))
+    return out
+
+
+def switch_lines(tile: Tile, sim: dict[str, float], pred: dict | None = None) -> list[tuple[str, float]]:
+    """The switch bench's lines; `pred` is supply.idd_on(tile), made here unless given."""
+    sim_idd = need(sim, "idd_on_ua")
+    p = supply.idd_on(tile) if pred is None else pred
+    pred_ua = 1e6 * p["idd"]
+    return [("idd_on_pred_ua", pred_ua), ("vc_max_pred_v", p["vc"]), ("i_mn3_pred_ua", 1e6 * p["i_mn3"]),
+            ("mirror_copies_pred", p["copies"]),
+            ("idd_pred_err_pct", err_pct(pred_ua, sim_idd, "idd_on"))]
+
+
+BENCHES = {"photo": photo_lines, "switch": switch_lines}
+
+
+def main(argv=None, env=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m thalamsize.equations.post",
+                                 description="print the equation layer's predictions beside a bench run's figures")
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--sizes", default=SIZES)
+    ap.add_argument("--spec", default=SPEC)
+    ap.add_argument("--tables", default=TABLES)
+    args = ap.parse_args(argv)
+    env = os.environ if env is None else env
+    try:
+        corner = corner_from_env(env, args.spec)
+        sim = simulated(env.get("SIGNOFF_DIR"))
+        tile = Tile.load(corner, args.sizes, args.spec, args.tables)
+        lines = BENCHES[args.bench](tile, sim)
+    except (EquationError, tables.TableError, sizes.SizesError, netlist.SpecError) as e:
+        print(f"post {args.bench}: no prediction figures: {e}", file=sys.stderr)
+        return 2
+    for name, v in lines:
+        print(f"{name} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

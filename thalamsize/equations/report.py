@@ -1,0 +1,197 @@
+"""`thalamsize predict`: every figure of the equation layer at every corner, as tables and JSON.
+
+For each corner of the specification (or those named), from the device tables, the committed sizes,
+the specification table and the kit's mismatch files only:
+
+- the V_C slope of each judged decade (photo), and the supply current with the switch on at the
+  highest V_C with its parts (supply);
+- the mirrors' systematic flat-field output current at the edge workload's background (supply), and
+  the Pelgrom sigma of the MN1/MN2 and MPD/MP3 current ratios there (mismatch);
+- the link's conductance and MN1's diode conductance at the background, the linear ladder's space
+  constant, and the 16-pixel ladder's edge ratio for each step of the edge workload, with the link
+  as drawn (MP4A and MP4B at their finger count) and with one finger of each (the planted fault
+  link_w_div10 of DR-5: the link's W cut by 10) (link).
+
+A figure that the equations refuse (a link step beyond what the linearised link was measured to, say)
+is reported as refused with the reason, never as a number. JSON goes to build/sizes/predicted.json
+unless --json names another file; the markdown tables go to standard output.
+
+The edge workload (the architecture, section "Netlists and benches": 8 pixels at the background, 8
+at the step) is the specification table's conditions edge_background and edge_steps.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+from .. import netlist, sizes, tables
+from . import SIZES, SPEC, TABLES, Corner, EquationError, Tile, read_corners
+from . import link, mismatch, photo, supply
+
+JSON = "build/sizes/predicted.json"
+FAULT_NF = 1  # link_w_div10 keeps one finger of MP4A's and MP4B's ten
+
+
+def edge_conditions(cond: dict, where: str = "the specification table") -> tuple[float, list[float]]:
+    """The edge workload's background and steps (A), each a positive number, the steps above the
+    background and rising."""
+    bg, steps = cond.get("edge_background"), cond.get("edge_steps")
+    if isinstance(bg, bool) or not isinstance(bg, (int, float)) or not (math.isfinite(bg) and bg > 0):
+        raise EquationError(f"{where}: conditions.edge_background = {bg!r} is missing or not a positive current")
+    if not isinstance(steps, list) or not steps:
+        raise EquationError(f"{where}: conditions.edge_steps = {steps!r} is not a list of currents")
+    for s in steps:
+        if isinstance(s, bool) or not isinstance(s, (int, float)) or not (math.isfinite(s) and s > bg):
+            raise EquationError(f"{where}: conditions.edge_steps: {s!r} is not a current above edge_background")
+    if sorted(steps) != steps or len(set(steps)) != len(steps):
+        raise EquationError(f"{where}: conditions.edge_steps must rise, each step once")
+    return float(bg), [float(s) for s in steps]
+
+
+def _refused(fn, *args, **kw):
+    try:
+        return fn(*args, **kw)
+    except (EquationError, tables.TableError) as e:
+        return {"refused": str(e)}
+
+
+def predict_corner(tile: Tile) -> dict:
+    """Every prediction at the tile's corner (see the module's text)."""
+    c = tile.corner
+    bg, steps = edge_conditions(tile.cond)
+    out: dict = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp}
+    out["photo"] = photo.slopes(tile)
+    out["supply"] = supply.idd_on(tile)
+    flat = supply.flat_error(tile, bg)
+    out["flat_dark"] = flat
+    vref = tile.cond["vref"]
+    m_dark = supply.mn3(tile, flat["vc"])
+    out["sigma_mn1_mn2_dark"] = mismatch.mirror_sigma(tile, "MN1", "MN2", flat["i_mp2"], vref)
+    out["sigma_mpd_mp3_dark"] = mismatch.mirror_sigma(tile, "MPD", "MP3", m_dark["i"], tile.vdd - vref)
+    nf = tile.device(link.LINK[0]).nf
+    out["link"] = {"nf": nf, "fault_nf": FAULT_NF,
+                   "g_pair_dark": link.pair_conductance(tile, flat["v_xs"]),
+                   "g_pair_dark_fault": link.pair_conductance(tile, flat["v_xs"], FAULT_NF),
+                   "g_mn1_dark": link.diode_conductance(tile, "MN1", flat["i_mp2"])}
+    edges = {}
+    for s in steps:
+        m_b = supply.mn3(tile, photo.vc(tile, s))
+        name = netlist.level_name(s)
+        for label, n in (("drawn", None), ("fault", FAULT_NF)):
+            r = _refused(link.edge_prediction, tile, m_dark["i"], m_dark["v_sg"], m_b["i"], m_b["v_sg"], nf=n)
+            edges[f"{name}_{label}"] = r
+    out["edge"] = edges
+    # The Monte Carlo rows' figure (mc_flat_dark, mc_flat_bright: the sigma of the flat output over
+    # the edge peak, at the step the rows name), from the flat pixel's sigma without the link's
+    # sharing (mismatch.flat_sigma) over the predicted edge peak of the drawn link.
+    mc_step = tile.cond.get("mc_step")
+    if mc_step not in steps:
+        raise EquationError(f"conditions.mc_step = {mc_step!r} is not one of edge_steps {steps}")
+    bright = supply.flat_error(tile, mc_step)
+    sd, sb = mismatch.flat_sigma(tile, flat), mismatch.flat_sigma(tile, bright)
+    e = edges[f"{netlist.level_name(mc_step)}_drawn"]
+    out["mc"] = {"step": mc_step, "sigma_flat_dark": sd["sigma"], "sigma_flat_bright": sb["sigma"],
+                 "flat_bright": bright}
+    if "refused" in e:
+        out["mc"].update(refused=e["refused"])
+    else:
+        out["mc"].update(edge_peak=e["edge_peak"], dark_over_edge=sd["sigma"] / e["edge_peak"],
+                         bright_over_edge=sb["sigma"] / e["edge_peak"])
+    return out
+
+
+def _one(args) -> dict:
+    corner, sizes_path, spec_path, tables_dir = args
+    return predict_corner(Tile.load(corner, sizes_path, spec_path, tables_dir))
+
+
+def predict(corners: list[Corner], sizes_path=SIZES, spec_path=SPEC, tables_dir=TABLES, jobs: int = 1) -> list[dict]:
+    """predict_corner at each corner, in the given order, `jobs` corners at once."""
+    work = [(c, sizes_path, spec_path, tables_dir) for c in corners]
+    if jobs <= 1:
+        return [_one(w) for w in work]
+    with ProcessPoolExecutor(max_workers=jobs) as ex:
+        return list(ex.map(_one, work))
+
+
+def _fmt(r: dict, key: str = "edge_ratio", digits: int = 2) -> str:
+    if "refused" in r:
+        return "refused"
+    return f"{r[key]:.{digits}f}"
+
+
+def markdown(results: list[dict], steps: list[float]) -> str:
+    """Two tables: the photoreceptor, supply and mirrors; the link and the edge ratios."""
+    a = ["| corner | slope per decade (mV) | V_C max (V) | idd_on (uA) | copies | flat I_out dark (nA) | "
+         "flat / I_MN3 | sigma MN1/MN2 dark (%) | sigma MPD/MP3 dark (%) | sigma flat dark (nA) | "
+         "mc_flat_dark | mc_flat_bright |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        s, p, f, mc = r["photo"], r["supply"], r["flat_dark"], r["mc"]
+        ratios = ("refused | refused" if "refused" in mc else
+                  f"{mc['dark_over_edge']:.2f} | {mc['bright_over_edge']:.2f}")
+        a.append(f"| {r['corner']} | {', '.join(f'{x:.1f}' for x in s['slope_mv'])} | {p['vc']:.3f} | "
+                 f"{1e6 * p['idd']:.3f} | {p['copies']:.3f} | {1e9 * f['i_out']:.2f} | {f['frac']:+.2%} | "
+                 f"{100 * r['sigma_mn1_mn2_dark']['sigma']:.2f} | {100 * r['sigma_mpd_mp3_dark']['sigma']:.2f} | "
+                 f"{1e9 * mc['sigma_flat_dark']:.2f} | {ratios} |")
+    names = [netlist.level_name(s) for s in steps]
+    b = ["| corner | V_XS dark (V) | g link dark (nS) | g MN1 dark (nS) | space constant (px) | "
+         + " | ".join(f"edge ratio {n}" for n in names) + " | "
+         + " | ".join(f"{n}, link W/10" for n in names) + " |",
+         "|---|---|---|---|---|" + "---|" * (2 * len(names))]
+    for r in results:
+        L, f = r["link"], r["flat_dark"]
+        sc = next((e["space_constant"] for e in r["edge"].values() if "refused" not in e), float("nan"))
+        b.append(f"| {r['corner']} | {f['v_xs']:.3f} | {1e9 * L['g_pair_dark']:.0f} | {1e9 * L['g_mn1_dark']:.0f} | "
+                 f"{sc:.2f} | " + " | ".join(_fmt(r["edge"][f"{n}_drawn"]) for n in names) + " | "
+                 + " | ".join(_fmt(r["edge"][f"{n}_fault"]) for n in names) + " |")
+    refusals = [f"- {r['corner']}, {k}: {e['refused']}" for r in results for k, e in r["edge"].items() if "refused" in e]
+    text = "\n".join(a) + "\n\n" + "\n".join(b)
+    if refusals:
+        text += "\n\nRefused:\n" + "\n".join(refusals)
+    return text
+
+
+def _plain(x):
+    """JSON-safe copies of numpy values."""
+    if isinstance(x, dict):
+        return {k: _plain(v) for k, v in x.items()}
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if hasattr(x, "tolist"):
+        return x.tolist()
+    return x
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="thalamsize predict", description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", action="append", help="a corner of the specification (default: all), repeatable")
+    ap.add_argument("--sizes", default=SIZES)
+    ap.add_argument("--spec", default=SPEC)
+    ap.add_argument("--tables", default=TABLES)
+    ap.add_argument("--json", default=JSON)
+    ap.add_argument("--jobs", type=int, default=min(11, os.cpu_count() or 1), help="corners at once")
+    args = ap.parse_args(argv)
+    try:
+        known = read_corners(args.spec)
+        names = args.corner or list(known)
+        bad = [n for n in names if n not in known]
+        if bad:
+            raise EquationError(f"corner(s) {', '.join(bad)} not in the specification: {', '.join(known)}")
+        _, steps = edge_conditions(netlist.load_spec(args.spec)["conditions"], args.spec)
+        results = predict([known[n] for n in names], args.sizes, args.spec, args.tables, max(1, args.jobs))
+    except (EquationError, tables.TableError, sizes.SizesError, netlist.SpecError) as e:
+        print(f"thalamsize predict: {e}", file=sys.stderr)
+        return 2
+    out = Path(args.json)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps({"generated_by": "thalamsize predict", "sizes": str(args.sizes), "spec": str(args.spec),
+                               "tables": str(args.tables), "corners": _plain(results)}, indent=1) + "\n")
+    print(markdown(results, steps))
+    print(f"\nwrote {out}")
+    return 0

@@ -10,7 +10,8 @@ an I/V converter).
 ## The two commands
 
     make          # creates .venv, renders netlists and benches, draws the layout, checks it, runs signoff
-    make test     # device tables, pytest, everything built from source, the layout check, `signoff run signoff/column.toml` whole
+    make test     # device tables, pytest, everything built from source, the layout check, `signoff run signoff/column.toml` whole,
+                  # then `make check-op` on signoff's bench runs
 
 Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
 `make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
@@ -18,7 +19,15 @@ temperatures, into build/tables/, about 10 core-minutes of ngspice and conversio
 `make build` (netlists and layout from the committed sizes, never the solver), `make check-layout`
 (the project's own check of the drawn GDS: a closed ptap guard ring at VSS around every device, and a
 dummy at both ends of every mirror row; signoff checks neither), `make signoff`,
-`make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/).
+`make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/),
+`make predict` (every figure of the equation layer at every corner, from the tables and the
+committed sizes: slopes, supply current, the mirrors' flat-field error and Pelgrom sigma, the link
+and the 16-pixel edge ratio; tables on the terminal and build/sizes/predicted.json; about a minute
+on 8 cores), `make agree` (after a signoff run: each corner's predicted slope and supply current
+beside the simulated ones), `make check-op` (after a signoff run: every bench run found its
+operating point by ngspice's DC solver, not its transient-op fallback, which signoff's runner
+accepts). The photo and switch benches' post script (thalamsize/equations/post.py) prints the
+predictions beside each run's figures; signoff holds them by the rows slope_agree and idd_agree.
 
 ## Tools the project needs
 
@@ -36,8 +45,10 @@ listed misses of the project's own tests (miss: rows).
     spec/column.toml            operating conditions the tool sizes and benches to (default input)
     design/column.sizes.toml    the sized design point (sized by hand until the solver step)
     thalamsize/                 sizes loader, device tables (tablegen.py sweeps, tables.py reads),
-                                netlist rendering (Jinja2 templates), layout (laygo2, KLayout) and
-                                its own check of the drawn GDS (layout/check.py)
+                                the equation layer (equations/: log law, supply and mirrors, Pelgrom
+                                sigma from the kit's mismatch files, link and ladder, the benches'
+                                post script), netlist rendering (Jinja2 templates), layout (laygo2,
+                                KLayout) and its own check of the drawn GDS (layout/check.py)
     signoff/                    column.toml, column.limits.toml (locked copy), pending
     tests/                      unit tests; cases/ (inputs written here); fixtures/ (from elsewhere);
                                 faults/ (planted faults: patches that are deliberate test bugs)
