@@ -11,13 +11,13 @@ import pytest
 
 from thalamsize import spice, tables
 from thalamsize.equations import EquationError, Tile, read_corners
-from thalamsize.equations import link
+from thalamsize.equations import link, supply
 
 from conftest import ROOT
 
 PAIR = (ROOT / "tests" / "cases" / "link_pair.sp").read_text()
 LADDER = (ROOT / "tests" / "cases" / "ladder16.sp").read_text()
-# V_C at 1 pA and 100 pA of I_PH, tt 27 C (docs/design-notes.md, table "V_C at each decade of I_PH",
+# V_C at 1 pA and 100 pA of I_PH, tt 27 C (the design notes, table "V_C at each decade of I_PH",
 # run P1): the dark background and the bright half of the edge_ratio_100p workload.
 VC_TT = {"1p": 0.878, "100p": 1.028}
 
@@ -262,17 +262,10 @@ def test_edge_ratio_refuses_a_zero_flat_deviation():
 
 # --- the ladder of the cell against ngspice ----------------------------------------------------------
 
-def mirror_input(t: Tile, vc: float, limit: int = 50):
-    """MN3's current at V_GS = vc with V_DS = VDD - V_SG of MPD, and that V_SG: a fixed point over the
-    tables, at most `limit` steps."""
-    vsg = 1.0
-    for _ in range(limit):
-        i = t.op("MN3", vc, t.vdd - vsg, 0.0)["id"]
-        nxt = t.diode_vgs("MPD", i)
-        if abs(nxt - vsg) < 1e-9:
-            return i, nxt
-        vsg = nxt
-    raise AssertionError("MN3 and MPD did not settle")
+def mirror_input(t: Tile, vc: float):
+    """MN3's current at V_GS = vc with V_DS = VDD - V_SG of MPD, and that V_SG (supply.mn3)."""
+    m = supply.mn3(t, vc)
+    return m["i"], m["v_sg"]
 
 
 def sim_ladder(tmp_path, t: Tile, vsg_dark, vsg_bright, nf=None):

@@ -19,7 +19,7 @@ and its model file (MODEL_LIB) applies them in the subcircuit sg13_hv_<kind>, to
 
 with w and l the subcircuit's own parameters in metres (the netlist sets w to the total width, finger
 width times ng), so m*l*w*1e12 is the gate area in um^2. ngspice's agauss(nominal, abs_variation, sigma) is
-nominal + abs_variation/sigma * N(0, 1) (ngspice's numparam source, function agauss), so with
+nominal + abs_variation/sigma * N(0, 1) (as ngspice's example deck "agauss test" defines it: nom + avar/sig * sgauss(0)), so with
 mm_ok = 1 (the subcircuit's default) each abs_variation above is one standard deviation. Draws of
 the kit's tt mismatch section read back from the PSP instances agree: 2000 draws of an nMOS of w 3 um,
 l 3 um gave sigma(delvto) 2.31 mV (the formula: 7 mV / sqrt(9) = 2.33 mV), sigma(factuo) 1.67e-3

@@ -196,8 +196,8 @@ Runs P1 (photo) and S1 (switch), 2026-12-21:
 
 Worst against each limit: vc_slope_min 56.5 (ff_cold, 13 % margin), vc_slope_max 91.5 (ss_hot,
 17 %), idd_on 7.66 uA (ss_cold, 62 %), idd_off 0.11 nA (ff_hot), gate_pass_err 1.5e-5 mV (ff_hot),
-t_on 2.58 us (sf_hot). slope_agree and idd_agree are not measured: the equation layer does not
-exist yet, so the benches print no prediction errors.
+t_on 2.58 us (sf_hot). slope_agree and idd_agree were not measured in these runs: the equation
+layer did not exist yet (section "Equation layer" has them).
 
 V_C at each decade of I_PH (run P1, V):
 
@@ -293,7 +293,7 @@ run.log under build/signoff/column/spec/.
 Every row these two benches judge is met at all 11 corners after extraction. The photo and supply
 figures moved little from the schematic (vc_slope, idd_on equal to three figures); idd_off fell
 (0.054 against 0.11 nA at ff_hot) and t_on grew (6.45 against 2.83 us).
-slope_agree and idd_agree stay open: the equation layer that predicts them is a later step.
+slope_agree and idd_agree were not measured in run X2; section "Equation layer" has them (run CI11).
 
 ## Layout
 
@@ -472,7 +472,10 @@ The tables take 1.2 GB of disk in build/tables; the loader reads one in 0.3 s.
 
 The loader interpolates on the grid, never beyond it: linear in 1/W and in V_DS; in ln(L), V_GS
 and V_BS the mean of the two quadratics through each interval's nodes and the next node on either
-side. ID/W goes in its logarithm. Each choice was held against the device alone in ngspice (tt,
+side. ID/W goes in its logarithm, and along V_DS it follows the cubic Hermite curve whose slope at
+each node is the table's gds/ID (added with the equation layer; section "Equation layer" says why
+and what it moved). The figures below are of the straight-line rule along V_DS, except where that
+section gives the new ones. Each choice was held against the device alone in ngspice (tt,
 27 C, tests/cases/single_device_op.sp, gm from a +-2 mV central difference of the drain current),
 on the tables of run TB1 and then TB4, whose ID/W and gm/ID columns are the same:
 
@@ -542,6 +545,203 @@ The plot of gm/ID against ID/W for each L at tt and 27 C (W 1 um, abs(V_DS) 1.65
 panel a device, is written by `make tables` to build/tables/gmid_tt_27.png; docs/gmid_tt_27.png is a
 smaller copy written by `make figures`. The weak-inversion plateau sits at about 28 /V (nMOS) and
 25 /V (pMOS), the figures of the hand calculation above.
+
+## Equation layer (build step 2, first half)
+
+thalamsize/equations predicts col_tile's figures at each corner of the specification from the device
+tables, the committed sizes, the specification table and the kit's mismatch files; no figure of the
+reference paper is used. Runs named here:
+
+| run | command (from the project's root) | what | date |
+|---|---|---|---|
+| CI11 | `.ci/run` on a clean clone of commit e340252, empty HOME, 8 cores | signoff run whole on the extracted tile, with the benches' post script; `thalamsize agree` read its runs | 2026-12-22 |
+| PR1 | `python -m thalamsize predict --jobs 8` in the same clone after CI11 (the tables CI11 built) | every prediction at every corner | 2026-12-22 |
+| EQ1 | the comparisons of tests/test_equations.py, tests/test_mismatch.py and tests/test_link_equations.py at commit e340252, printed by a scratch script running the same decks with the same inputs | the figures of the comparisons below | 2026-12-22 |
+
+### The equations
+
+- Log law (photo.py). V_C = V_PD + V_GS,MF1(I_PH): V_PD is MA1's V_GS at MB1's current (the bench's
+  bias diode of MB1's size at ibias_ph, copied by MB1 at its own V_SD = VDD - V_C), V_GS,MF1 is read
+  from the tables at I_PH, MF1's L and finger width, V_DS = VDD - V_PD and V_SB = V_PD; a bracketed
+  root solve closes the loop (MB1's current and MA1's V_DS depend on V_C). Each decade's slope is the
+  difference of two such V_C. The top decade (10 to 100 nA) comes out steeper than the others at every
+  corner (75.3 against 74.0 to 74.7 mV/decade at tt, run PR1): MF1's gm/ID falls from 30.6 to 29.2 /V
+  there, the approach to moderate inversion.
+- Supply (supply.py). MN3 at V_GS = V_C of the top of the sweep (the sweep's highest V_C, checked to
+  be above the decade below) and V_DS = VDD - V_SG,MPD(I_MN3), a fixed point; MP2 at V_SD = VDD - V_XS
+  with V_XS the diode MN1's voltage at I_MP2 (another fixed point), MP3 at VDD - VREF, MN2 at VREF.
+  idd_on = I_MPD + I_MP2 + I_MP3. The flat-field output I_MP3 - I_MN2 is the mirrors' systematic
+  error.
+- Pelgrom (mismatch.py). The kit's parameter file of the HV MOS mismatch section gives, per device
+  kind, the threshold, mobility, width and length terms; the model file applies the first two over
+  sqrt(m l w) and the last two as absolute sigmas. The module reads the four numbers at run time and
+  refuses a model file whose formulas differ. A device's current sigma is gm/ID x sigma(V_T) with the
+  three other terms in quadrature; a mirror's is the output's and the diode's (scaled by the gm/ID
+  ratio) in quadrature. A flat pixel's output sigma is MP2's and MP3's own terms and the MN1/MN2
+  mirror's: MPD's, MN3's and the photoreceptor's errors move both copies alike and cancel.
+- Link and ladder (link.py). The pair's conductance at V_DS -> 0 is each device's source
+  transconductance gm + gmb + gds, read at the tables' V_DS = 0.05 V with the well at XM = V_XS
+  (V_BS = 0), the two in series; the method is refused where that sum moves more than 5 % between
+  V_DS 0.05 and 0.3 V. The 16-pixel ladder is solved by Newton's method with MP2 and MN1 nonlinear
+  at each node and each link linearised at its mean level (a finite step forward-biases the upper
+  device's source against the well, which the tables do not hold); a step above 0.1 V across a link
+  is refused, because against ngspice the linearised pair read 7.3 % off at 100 mV and up to 2.3
+  times off at 200 mV. The edge ratio follows the architecture's figure (section "Figures").
+- `post` (post.py), after each photo and switch run: slope_pred_err_pct (the largest of the four
+  judged decades' errors, each decade's predicted signed slope against the run's) and
+  idd_pred_err_pct, with the predicted figures; the corner is held to the specification's (name,
+  process, supply, temperature) and a missing table, run.log or figure prints no figure and exits 2.
+  It computes the prediction for the run's corner itself instead of reading build/sizes/predicted.json
+  (the architecture, section "Figures"), so the figure always follows the sizes and the tables of
+  the tree that signoff runs in, a planted fault's copy included; `thalamsize predict` writes that
+  file for reading.
+
+### Two changes to the tables' interpolation
+
+Both were found when the mirrors' flat-field error first came out of the equations twice the
+ngspice figure (tt, 1 pA: -10.3 nA predicted, -5.5 nA in the col_tile operating-point deck).
+
+- `vgs_for` inverted a straight line in ln(ID/W) between the V_GS nodes, while `at` serves the mean
+  of two quadratics there: the V_GS it returned gave back a current up to 2 % off in moderate
+  inversion (MPD at 0.23 uA), and a mirror's ratio is the ratio of two such currents. It now solves
+  the same interpolant that `at` serves (a bracketed root inside the node interval).
+  tests/test_tables.py::test_vgs_for_is_the_inverse_of_at fails on the old rule and passes now.
+- Along V_DS, ln(ID/W) was a straight line between nodes, across the saturation knee between 0.3
+  and 1.0 V where a diode-connected mirror device sits (MPD at 0.75 V, MN1 at 0.61 V at tt, 1 pA). It
+  is now the cubic Hermite curve with each node's slope the table's own gds/ID. The flat-field error
+  at tt, 1 pA moved from -6.7 nA (straight line, after the first change) to -5.3 nA, against -5.5 nA
+  in ngspice; the pMOS copy ratios MP2/MPD and MP3/MPD from 1.0067 and 1.0057 to 1.0059 and 1.0050
+  (ngspice 1.0060 and 1.0052). Of the sixteen single-device points of "Interpolation and its
+  errors", the two with V_DS off the grid in moderate inversion moved from -2.43 % to -0.10 % (nMOS
+  0.7/0.7 um, V_DS 0.7 V) and from -0.89 % to -0.52 % (pMOS); the others by at most 0.11 %.
+
+### Predicted beside simulated on the extracted tile
+
+Run CI11, each corner's photo and switch run on the netlist that signoff extracts, as `thalamsize
+agree` prints it:
+
+| corner | slope predicted (mV/dec) | slope simulated (mV/dec) | slope_pred_err_pct | idd_on predicted (uA) | idd_on simulated (uA) | idd_pred_err_pct |
+|---|---|---|---|---|---|---|
+| tt | 74.02 to 75.29 | 74.14 to 75.29 | 0.16 | 4.654 | 4.652 | 0.05 |
+| tt_cold | 56.56 to 57.84 | 56.70 to 57.75 | 0.26 | 6.928 | 6.913 | 0.22 |
+| tt_hot | 89.88 to 91.42 | 90.07 to 91.29 | 0.21 | 3.163 | 3.164 | 0.03 |
+| ss_cold | 56.66 to 58.25 | 56.89 to 58.07 | 0.41 | 7.685 | 7.664 | 0.27 |
+| ss_hot | 90.04 to 91.50 | 90.20 to 91.48 | 0.21 | 3.577 | 3.576 | 0.03 |
+| ff_cold | 56.34 to 57.64 | 56.55 to 57.45 | 0.37 | 6.135 | 6.124 | 0.18 |
+| ff_hot | 89.84 to 91.41 | 89.99 to 91.34 | 0.16 | 2.738 | 2.741 | 0.13 |
+| sf_cold | 56.59 to 58.07 | 56.79 to 57.88 | 0.35 | 7.293 | 7.276 | 0.23 |
+| sf_hot | 89.97 to 91.53 | 90.13 to 91.31 | 0.25 | 3.363 | 3.363 | 0.02 |
+| fs_cold | 56.58 to 57.67 | 56.63 to 57.63 | 0.09 | 6.536 | 6.530 | 0.09 |
+| fs_hot | 89.89 to 91.38 | 90.03 to 91.31 | 0.16 | 2.957 | 2.956 | 0.04 |
+
+Worst: slope_pred_err_pct 0.41 % (ss_cold), idd_pred_err_pct 0.27 % (ss_cold); limit 20 % each (slope_agree, idd_agree).
+
+slope_agree and idd_agree pass at all 11 corners; the worst errors are under half a per cent, against
+the 20 % limit and the 5 % aim. Before the two interpolation changes the same post script gave 1.79 %
+and 1.55 % on the schematic (signoff sim, all corners).
+
+### ngspice's transient-op fallback
+
+When ngspice 45's DC solver fails (plain Newton, gmin stepping, source stepping) it starts a
+transient op on its own, prints two Notes and no Error, and exits 0. thalamsize.spice.run counted
+such a run as a success; it now refuses it (tests/cases/transient_op_fallback.sp, a gate with no DC
+path). signoff's bench runner judges such a run's figures: in run CI11 the planted fault
+no_pulldown's switch run at ss_cold (MN6 gone, so V_GMN3 has no DC path with the switch off) reached
+its operating point that way and its idd_off_na = 7181.75 was judged (the fault is caught all the
+same). That is the row tool:transient_op of signoff/pending; `make check-op`, after signoff run in
+`make test`, reads every clean bench run signoff left and fails on the fallback (22 runs read in
+CI11, none with it).
+
+### Comparisons that signoff does not re-simulate
+
+Run EQ1, each a test:
+
+| figure | prediction | second simulation or hand sum | error | test |
+|---|---|---|---|---|
+| V_C slope, 100 pA to 1 nA, tt | 74.32 mV/decade, rising | n kT/q ln 10 by hand with n at V_SB = V_PD 0.572 V: 72.81 mV/decade | +2.1 % | test_equations.py::test_slope_against_n_ut_ln10_by_hand (10 %) |
+| supply current at 1 uA, tt | 4.654 uA | col_tile operating point (tests/cases/col_tile_op.sp): 4.652 uA | +0.05 % | test_equations.py::test_idd_on_against_a_second_simulation (3 %) |
+| flat-field output current at 1 pA, tt | -5.32 nA | the same deck, the current into BUS: -5.53 nA | -3.8 % | test_equations.py::test_flat_field_error_against_a_second_simulation (25 %) |
+| sigma of I_MN2/I_MN1 at 0.2 uA, tt | 6.045 % | Monte Carlo of the pair (tests/cases/mirror_mc.sp, seed 1, 1000 samples): 6.228 % | -2.9 % | test_mismatch.py (20 %) |
+| the same at 1 uA | 3.601 % | 3.668 % | -1.8 % | test_mismatch.py (20 %) |
+| sigma of a flat pixel's output at 1 pA, tt | 14.94 nA | Monte Carlo of the whole tile (tests/cases/col_tile_mc.sp, seed 5, 300 samples): 15.19 nA | -1.7 % | test_equations.py::test_flat_sigma_against_a_tile_monte_carlo (20 %) |
+| link pair conductance, tt, V_XS 0.603 V (MN1 at 0.2 uA) | 1125.6 nS | the pair alone (tests/cases/link_pair.sp), XL and XR 2 mV apart both ways: 1128.0 nS | -0.21 % | test_link_equations.py (5 %; also 1 uA and ss_cold: -0.13 %, -0.72 %, -0.12 %; one finger the same) |
+| edge peak, 100 pA on 1 pA, tt | 57.78 nA | the 16-pixel ladder alone (tests/cases/ladder16.sp): 58.13 nA | -0.6 % | test_link_equations.py (5 %) |
+| edge ratio, the same | 6.18 | 5.84 | +5.8 % | test_link_equations.py (20 %) |
+| edge ratio, link W/10 | 1.56 | 1.48 | +5.4 % | test_link_equations.py (20 %) |
+
+The ladder deck drives each half's mirror gate from an ideal source at the MPD voltage the tables
+give; the photoreceptors and MN3 are not in it. The edge ratio reads high because the largest flat
+deviation, a difference of two mirror currents, reads 6 % low (9.35 against 9.95 nA).
+
+### Predictions at every corner (run PR1)
+
+Printed by `thalamsize predict` (flat figures at the 1 pA background; sigma columns at the typical
+mismatch of the kit at each corner's bias; mc_flat_* is the flat output's sigma over the 100 pA edge
+peak, in the dark and bright halves; the edge ratios with the drawn link and with one finger of each
+of MP4A and MP4B):
+
+| corner | slope per decade (mV) | V_C max (V) | idd_on (uA) | copies | flat I_out dark (nA) | flat / I_MN3 | sigma MN1/MN2 dark (%) | sigma MPD/MP3 dark (%) | sigma flat dark (nA) | mc_flat_dark | mc_flat_bright |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 74.7, 74.3, 74.0, 75.3 | 1.342 | 4.654 | 3.008 | -5.32 | -2.34% | 5.83 | 2.68 | 14.94 | 0.26 | 0.45 |
+| tt_cold | 56.9, 56.8, 56.6, 57.8 | 1.455 | 6.928 | 3.007 | -10.85 | -1.66% | 4.73 | 2.12 | 34.42 | 0.40 | 0.53 |
+| tt_hot | 91.4, 90.6, 89.9, 91.1 | 1.225 | 3.163 | 3.007 | -1.39 | -2.45% | 6.67 | 3.36 | 4.35 | 0.12 | 0.37 |
+| ss_cold | 57.0, 56.9, 56.7, 58.2 | 1.564 | 7.685 | 3.005 | -9.46 | -1.17% | 4.28 | 1.89 | 38.38 | 0.42 | 0.55 |
+| ss_hot | 91.5, 90.6, 90.0, 91.5 | 1.332 | 3.577 | 3.006 | -2.05 | -2.19% | 6.11 | 2.95 | 6.52 | 0.15 | 0.37 |
+| ff_cold | 56.8, 56.6, 56.3, 57.6 | 1.342 | 6.135 | 3.009 | -11.57 | -2.31% | 5.29 | 2.40 | 29.93 | 0.38 | 0.53 |
+| ff_hot | 91.4, 90.5, 89.8, 90.9 | 1.113 | 2.738 | 3.009 | -0.78 | -2.71% | 7.21 | 3.80 | 2.43 | 0.09 | 0.38 |
+| sf_cold | 57.0, 56.8, 56.6, 58.1 | 1.508 | 7.293 | 3.007 | -10.23 | -1.41% | 4.50 | 2.05 | 36.47 | 0.32 | 0.43 |
+| sf_hot | 91.5, 90.6, 90.0, 91.3 | 1.277 | 3.363 | 3.007 | -1.70 | -2.33% | 6.40 | 3.21 | 5.37 | 0.11 | 0.28 |
+| fs_cold | 56.8, 56.7, 56.6, 57.7 | 1.399 | 6.536 | 3.007 | -11.35 | -1.97% | 5.00 | 2.20 | 32.12 | 0.63 | 0.86 |
+| fs_hot | 91.4, 90.5, 89.9, 91.0 | 1.170 | 2.957 | 3.008 | -1.06 | -2.54% | 6.95 | 3.52 | 3.35 | 0.18 | 0.61 |
+
+| corner | V_XS dark (V) | g link dark (nS) | g MN1 dark (nS) | space constant (px) | edge ratio 10pa | edge ratio 100pa | edge ratio 1ua | 10pa, link W/10 | 100pa, link W/10 | 1ua, link W/10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.610 | 1284 | 4042 | 0.63 | 3.76 | 6.19 | 15.41 | 1.25 | 1.56 | refused |
+| tt_cold | 0.728 | 3185 | 9457 | 0.64 | 3.63 | 6.08 | 12.80 | 1.39 | 1.86 | refused |
+| tt_hot | 0.475 | 457 | 1150 | 0.69 | 4.90 | 6.84 | 15.73 | 1.28 | 1.48 | refused |
+| ss_cold | 0.791 | 3583 | 10600 | 0.64 | 4.18 | 6.94 | 13.63 | 1.58 | 2.30 | refused |
+| ss_hot | 0.545 | 629 | 1742 | 0.66 | 4.99 | 7.54 | 16.22 | 1.35 | 1.67 | refused |
+| ff_cold | 0.662 | 2606 | 8165 | 0.63 | 3.05 | 5.13 | 12.55 | 1.24 | 1.53 | refused |
+| ff_hot | 0.397 | 275 | 634 | 0.71 | 4.88 | 6.19 | 13.11 | 1.21 | 1.29 | refused |
+| sf_cold | 0.759 | 6716 | 10011 | 0.87 | 3.86 | 5.45 | 8.10 | 1.92 | 2.88 | 9.00 |
+| sf_hot | 0.510 | 1224 | 1424 | 0.97 | 5.22 | 6.54 | 8.11 | 2.06 | 2.62 | refused |
+| fs_cold | 0.695 | 936 | 8828 | 0.41 | 2.15 | 3.55 | 14.02 | 1.04 | 1.15 | refused |
+| fs_hot | 0.437 | 140 | 885 | 0.47 | 2.98 | 3.93 | refused | 0.76 | 0.73 | refused |
+
+Refused (the edge ratio is not predicted there):
+
+- tt, 1ua_fault: link 7-8: an XS step of -134.4 mV, over the 100 mV to which the linearised link was measured
+- tt_cold, 1ua_fault: link 7-8: an XS step of -101.8 mV, over the 100 mV to which the linearised link was measured
+- tt_hot, 1ua_fault: link 7-8: an XS step of -171.7 mV, over the 100 mV to which the linearised link was measured
+- ss_cold, 1ua_fault: link 7-8: an XS step of -101.1 mV, over the 100 mV to which the linearised link was measured
+- ss_hot, 1ua_fault: link 7-8: an XS step of -168.4 mV, over the 100 mV to which the linearised link was measured
+- ff_cold, 1ua_fault: link 7-8: an XS step of -102.9 mV, over the 100 mV to which the linearised link was measured
+- ff_hot, 1ua_fault: link 7-8: an XS step of -175.8 mV, over the 100 mV to which the linearised link was measured
+- sf_hot, 1ua_fault: link 7-8: an XS step of -157.8 mV, over the 100 mV to which the linearised link was measured
+- fs_cold, 1ua_fault: link 7-8: an XS step of -107.2 mV, over the 100 mV to which the linearised link was measured
+- fs_hot, 1ua_drawn: link 7-8: an XS step of -114.7 mV, over the 100 mV to which the linearised link was measured
+- fs_hot, 1ua_fault: link 7-8: an XS step of -188.7 mV, over the 100 mV to which the linearised link was measured
+
+What the predictions say about the rows of col_array16, which no bench measures yet:
+
+- The flat floor of the edge ratio is the mirrors' systematic offset, not the link's tail. MN1 sits
+  at V_DS = V_XS (0.40 to 0.79 V in the dark) and MN2 at VREF = 1 V, so MN2 copies 1.1 to 2.4 %
+  more than MN1 carries; the dark flat output is -0.8 to -11.6 nA, -1.2 % to -2.7 % of MN3's current.
+- edge_ratio_100p (at least 4) is predicted met at 9 corners and missed at fs_cold (3.55) and
+  fs_hot (3.93): at fs the pMOS link is weakest against MN1 (space constant 0.41 and 0.47 pixel
+  against 0.63 to 0.97 elsewhere), so the edge peak shrinks while the offset stays. edge_ratio_10p
+  (a stretch row) is predicted missed at 6 corners. The solver step has these as inputs.
+- DR-5: with the link's W cut by 10 (one finger of each of MP4A and MP4B) the predicted
+  edge_ratio_100p is 0.73 to 2.88 at all 11 corners, so the planted fault link_w_div10 would fail
+  that row: the offset that sets the floor does not follow the link, which is the case DR-5 names.
+  The 1 uA step with one finger is refused at 10 corners (an XS step of 101 to 189 mV across the
+  boundary link, over the 100 mV the linearised link was measured to), and with the drawn link at
+  fs_hot (115 mV).
+- The Monte Carlo rows (at most 0.2, at the typical corner) are predicted missed at tt: the flat
+  output's sigma over the 100 pA edge peak is 0.26 in the dark and 0.45 in the bright half, without
+  the link's sharing of MN1's error. The MN1/MN2 mirror carries most of it (13.6 of 14.9 nA at tt,
+  1 pA). Meeting 0.2 in the bright half asks about five times the mirrors' area or a larger edge
+  peak; the solver step sizes for it.
 
 ## Planted faults
 
@@ -715,6 +915,14 @@ mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'):
   project's own build/, so it must be current: `make build` ran just before run F1.
 
 ## Run times
+
+With the equation layer (run CI11: `.ci/run` on a clean clone of commit e340252 with an empty HOME,
+2026-12-22, 8 cores): 543 s wall. `make tables` 106 s, pytest 164 s (500 passed, one listed miss; the
+equation layer's tests run two Monte Carlo decks, the 16-pixel ladder and one corner of `thalamsize
+predict`), and in `signoff run` the spec check 43 s (17 s before: each photo and switch run now
+ends with the post script, about 5 to 10 s of one core, most of it the log law's root solves over
+the tables) and the faults check 187 s. `thalamsize predict` at all 11 corners (run PR1) took 82 s
+wall on 8 cores (7.4 core-minutes); it is not part of `make test`.
 
 With the planted faults and the layout check (run CI10: `.ci/run` on a clean clone of commit b808582
 with an empty HOME, 2026-12-22, 8 cores): 298 s wall. Of that, `make tables` took 102 s (30 decks, 8

@@ -9,16 +9,32 @@ corners of the specification.
 
 | id | finding, in a line | covered now by | still to come |
 |---|---|---|---|
-| DR-1 | MP4 in the VDD n-well is held near or below threshold by body effect; the link dies | the link is two pMOS (MP4A, MP4B) in an n-well of their own tied to their middle node XM: tests/test_netlist.py::test_link_well_is_its_own; the drawn well and its own n-tap ring: lvs in signoff run (the body terminals must land on XM) | the link equation at real VBS (equation layer); the tables it reads are swept over abs(V_BS) 0 to 3.63 V (DR-4 row) |
-| DR-2 | a pMOS-only pass cannot bring V_C (0.6-1.7 V) to MN3's gate | transmission gate MP5/MN5 with the in-cell inverter MP6/MN7; rows gate_pass_err (5 mV) and t_on (26 us) of signoff/column.toml, switch bench, signoff run | MN3's current from its real gate voltage in the equation layer (step 3) |
+| DR-1 | MP4 in the VDD n-well is held near or below threshold by body effect; the link dies | the link is two pMOS (MP4A, MP4B) in an n-well of their own tied to their middle node XM: tests/test_netlist.py::test_link_well_is_its_own; the drawn well and its own n-tap ring: lvs in signoff run (the body terminals must land on XM) ; the link equation with the well at XM (V_BS = 0 at a flat level): thalamsize/equations/link.py::pair_conductance, against the pair alone in ngspice within 5 % at tt and ss_cold, 10 fingers and one (tests/test_link_equations.py::test_pair_conductance_against_ngspice; -0.72 % to -0.12 %) | -
+| DR-2 | a pMOS-only pass cannot bring V_C (0.6-1.7 V) to MN3's gate | transmission gate MP5/MN5 with the in-cell inverter MP6/MN7; rows gate_pass_err (5 mV) and t_on (26 us) of signoff/column.toml, switch bench, signoff run ; MN3's current at V_GS = V_C with its real V_DS (thalamsize/equations/supply.py), the supply current beside every switch run (idd_agree, within 0.27 % at all 11 corners after extraction, run CI11) and against the col_tile operating point (tests/test_equations.py::test_idd_on_against_a_second_simulation) | - |
 | DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run; the planted fault no_pulldown (MN6 left out) fails idd_off at all 11 corners, 5.2 to 54.9 uA against 50 nA (the design notes, section "Planted faults", run F1) | - |
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
-| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | - | equation layer prediction before planting; link_w_div10_mc (faults step) |
+| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py; the design notes, section "Equation layer", run PR1): with one finger of each of MP4A and MP4B the edge ratio of the 100 pA step is 0.73 to 2.88, under 4 at all 11 corners, because the flat floor is the mirrors' systematic offset (MN1 at V_XS, MN2 at VREF), which does not follow the link. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder (tt, the drawn link and one finger: 6.18 and 1.56 predicted, 5.84 and 1.48 simulated); the linear ladder against its closed form and DR-5's own figures (0.28 and 0.077 of the contrast current, ratios 6.9 and 142): ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | the planted fault link_w_div10 with the array benches; link_w_div10_mc only if the edge bench shows the fault escaping, which the prediction does not |
 | DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py | - |
 | DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times" | edge and mc as operating points, readout by slots (array step) |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
 | DR-9 | tables at one width misjudge ID/W by 11-16 % | tables at five finger widths (0.3, 0.5, 1, 2, 5 um), interpolated in 1/W: tests/test_tables.py::test_interpolation_weights (W, both orders) and ::test_off_grid_points_against_single_device_op (W 0.7, 1.5 and 3 um against ngspice, within 3 %) and ::test_weak_inversion_off_grid_points_against_single_device_op (eight weak-inversion points within 3 %; the pMOS 0.4/0.5 um point reads 3.9 % and is a listed miss, miss:tables:weak_inversion_narrow_short); the width effect measured in the tables is in docs/design-notes.md, section "Device tables" | - |
 | DR-10 | ngspice's default gmin reads as picoamperes of diode leakage | gmin 1e-15 in [spice] options of signoff/column.toml (with its reason) and in every project deck that works at pA (tests/cases/link_well.sp, the hand-sum decks under tests/cases) | - |
+
+## The equation layer (build step 2, first half)
+
+| finding or comparison | covered now by |
+|---|---|
+| each judged decade's V_C slope predicted beside the simulated one at every corner (slope_agree, 20 %) | the photo bench's post script (thalamsize/equations/post.py) in signoff run: worst 0.41 % (ss_cold) on the extracted tile, run CI11; the post script's own cases (the worst decade in both orders, just past 20 %, a swapped sense, a missing, garbled or zero figure, a corner it cannot place, a missing table): tests/test_equations.py |
+| the supply current with the switch on predicted beside the simulated one (idd_agree, 20 %) | the switch bench's post script: worst 0.27 % (ss_cold), run CI11; tests/test_equations.py::test_idd_error, ::test_post_main_prints_and_fails_plainly |
+| the log law against n kT/q ln 10 by hand | tests/test_equations.py::test_slope_against_n_ut_ln10_by_hand (74.3 against 72.8 mV/decade, 10 %) and ::test_top_decade_shows_moderate_inversion |
+| the Pelgrom sigma from the kit's mismatch files, read at run time | tests/test_mismatch.py: the MN1/MN2 pair against a fixed-seed Monte Carlo (6.05 against 6.23 % at 0.2 uA, 3.60 against 3.67 % at 1 uA; 20 %), hand sums at two sizes, the kit's draws read back, a missing file or parameter, a garbled value and nine changed formulas refused |
+| the flat pixel's output sigma (the Monte Carlo rows' numerator) | tests/test_equations.py::test_flat_sigma_against_a_tile_monte_carlo (14.9 against 15.2 nA, 300 samples, 20 %) |
+| the link pair's conductance | tests/test_link_equations.py::test_pair_conductance_against_ngspice (5 %) |
+| the mirrors' systematic flat-field current (the edge ratio's floor) | tests/test_equations.py::test_flat_field_error_against_a_second_simulation (-5.32 against -5.53 nA, 25 %) |
+| the tables' inverse disagreed with their interpolation by up to 2 % in current | tests/test_tables.py::test_vgs_for_is_the_inverse_of_at |
+| straight lines in ln(ID/W) along V_DS misread a diode-connected mirror device | the Hermite rule with the tables' gds/ID: tests/test_tables.py::test_interpolation_vds_hermite_reproduces_a_cubic, ::test_interpolation_weights (V_DS) |
+| ngspice's transient-op fallback counted as a run | thalamsize.spice.run refuses it: tests/test_spice.py::test_transient_op_fallback_raises (tests/cases/transient_op_fallback.sp) and the cases around it; signoff's runner accepts it (signoff/pending, tool:transient_op), and `make check-op` after signoff run stands in: tests/test_spice.py::test_check_runs_* |
+| edge_ratio_100p predicted missed at fs_cold (3.55) and fs_hot (3.93), the Monte Carlo rows at tt (0.26 dark, 0.45 bright) with the hand sizes | the design notes, section "Equation layer", run PR1; the rows stay in signoff/pending with these predictions until the array benches measure them |
 
 ## Second review of the plan (cases read from the plan and the specification)
 
