@@ -394,6 +394,15 @@ def test_vgs_for_is_the_inverse_of_at(built, device, current):
         assert back == pytest.approx(current, rel=1e-5)
 
 
+def test_vgs_for_fails_plainly_past_its_step_count(built, monkeypatch):
+    """The root solve stops after VGS_MAXITER steps (a count); one step is too few, and that is an
+    error naming the cause, never a V_GS."""
+    t = tables.find(BUILT, "sg13_hv_pmos", "tt", 27)
+    monkeypatch.setattr(tables, "VGS_MAXITER", 1)
+    with pytest.raises(tables.TableError, match="within 1 steps"):
+        t.vgs_for(2.3e-7 / 1.5, 3.0, 1.5, 0.75, 0.0)
+
+
 # The table's widest finger is 5 um; a 10 um device is two such fingers side by side, with the same
 # current density and gm/ID.
 SPEC_SLOPE = {"sg13_hv_nmos": (84e-3, 0.45, 0.5e-9), "sg13_hv_pmos": (-92e-3, 0.40, 0.1e-9)}

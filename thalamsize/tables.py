@@ -35,6 +35,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 KIT = "ihp-sg13g2"
 DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -55,7 +56,7 @@ QUADRATIC = ("L", "VGS", "VBS")
 # ln(ID/W) between the V_DS nodes 0.3 and 1.0 V, across the saturation knee, put a diode-connected
 # mirror device's current low against its copy at another V_DS: the mirrors of col_tile read a
 # systematic flat-field error of -6.7 nA against ngspice's -5.5 nA (tt, 27 C, 1 pA), and the Hermite
-# rule -5.3 nA (the design notes, section "Interpolation and its errors").
+# rule -5.3 nA (the design notes, section "Equation layer", "Two changes to the tables' interpolation").
 HERMITE = "VDS"
 # vgs_for solves the interpolant to this V_GS (V) within at most this many steps (a count).
 VGS_XTOL = 1e-10
@@ -269,12 +270,14 @@ class Table:
         # interpolant passes through both nodes, so the ends bracket it). A straight line in ln(ID/W)
         # between the nodes alone disagreed with `at` by up to 2 % in current in moderate inversion
         # (a pMOS diode of 3/3 um at 0.23 uA, tt, 27 C), which a mirror's ratio cannot bear.
-        from scipy.optimize import brentq
-
         def f(v: float) -> float:
             return math.log(float(self.at(L, W, v, VDS, VBS, outputs=("ID/W",))["ID/W"])) - target
 
-        return float(brentq(f, float(vg[k - 1]), float(vg[k]), xtol=VGS_XTOL, maxiter=VGS_MAXITER))
+        try:
+            return float(brentq(f, float(vg[k - 1]), float(vg[k]), xtol=VGS_XTOL, maxiter=VGS_MAXITER))
+        except (RuntimeError, ValueError) as e:
+            raise TableError(f"{self.path}: no V_GS for ID/W = {idw:g} A/um between {vg[k-1]:g} and {vg[k]:g} V "
+                             f"within {VGS_MAXITER} steps ({e})") from None
 
 
 def load(path: str | Path) -> Table:
