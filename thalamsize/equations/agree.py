@@ -13,26 +13,14 @@ the reason (exit 2), never a blank.
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from .. import netlist, spice
-from . import SPEC, EquationError, read_corners
+from .. import netlist
+from . import SPEC, EquationError, photo, read_corners
+from .post import figures as _figures, need as _need
 
 RUNS = "build/signoff/column/spec"
-
-
-def _figures(path: Path) -> dict[str, float]:
-    if not path.is_file():
-        raise EquationError(f"{path}: no such file")
-    return spice.values(path.read_text(errors="replace"))
-
-
-def _need(fig: dict[str, float], name: str, where: Path) -> float:
-    if name not in fig:
-        raise EquationError(f"{where}: no '{name} = number' line")
-    return fig[name]
 
 
 def corner_row(runs: Path, corner: str, decades: list[str]) -> dict[str, float]:
@@ -58,8 +46,7 @@ def table(runs: str | Path = RUNS, spec: str | Path = SPEC) -> str:
     """The markdown table, one row a corner of the specification, in its order."""
     runs = Path(runs)
     cond = netlist.load_spec(spec)["conditions"]
-    n = round(math.log10(cond["slope_to"] / cond["slope_from"]))
-    decades = [netlist.current_name(cond["slope_from"] * 10 ** k) for k in range(n + 1)]
+    decades = [netlist.current_name(i) for i in photo.decades(cond)]
     lines = ["| corner | slope predicted (mV/dec) | slope simulated (mV/dec) | slope_pred_err_pct | "
              "idd_on predicted (uA) | idd_on simulated (uA) | idd_pred_err_pct |",
              "|---|---|---|---|---|---|---|"]

@@ -223,7 +223,7 @@ def flat_sigma(tile: Tile, flat: dict, kit_n: KitMismatch | None = None,
                kit_p: KitMismatch | None = None) -> dict[str, float]:
     """The one-sigma mismatch of one pixel's output current I_MP3 - I_MN2 in a flat field, the link
     carrying nothing (as the tile benches, XR tied to XL): `flat` is supply.flat_error's result at
-    the light level (v_sg of MPD is taken from supply.mn3 there).
+    the light level (MPD's V_SG there among them).
 
     MP2 and MP3 copy the same gate voltage, so MPD's own error (and MN3's, and the photoreceptor's)
     moves both copies alike and cancels in the difference to first order; what is left is MP2's and
@@ -232,14 +232,11 @@ def flat_sigma(tile: Tile, flat: dict, kit_n: KitMismatch | None = None,
         sigma(I_out) = sqrt( (I_MP3 e_MP3)^2 + (I_MN2 e_MP2)^2 + (I_MN2 sigma_MN1/MN2)^2 )
 
     with e the device_sigma totals. Returns sigma (A) and its three parts (A)."""
-    from . import supply
-
     vref, vdd = tile.cond["vref"], tile.vdd
-    m = supply.mn3(tile, flat["vc"])
     kit_p = kit_p or kit_mismatch("pmos")
     kit_n = kit_n or kit_mismatch("nmos")
-    e3 = device_sigma(tile, "MP3", m["v_sg"], vdd - vref, 0.0, kit_p)["total"]
-    e2 = device_sigma(tile, "MP2", m["v_sg"], vdd - flat["v_xs"], 0.0, kit_p)["total"]
+    e3 = device_sigma(tile, "MP3", flat["v_sg"], vdd - vref, 0.0, kit_p)["total"]
+    e2 = device_sigma(tile, "MP2", flat["v_sg"], vdd - flat["v_xs"], 0.0, kit_p)["total"]
     n = mirror_sigma(tile, "MN1", "MN2", flat["i_mp2"], vref, kit_n)["sigma"]
     parts = {"mp3": flat["i_mp3"] * e3, "mp2": flat["i_mn2"] * e2, "mn1_mn2": flat["i_mn2"] * n}
     return {"sigma": math.sqrt(sum(v * v for v in parts.values())), **parts}

@@ -69,9 +69,10 @@ def vc(tile: Tile, iph: float) -> float:
     return state(tile, iph)["vc"]
 
 
-def decades(tile: Tile) -> list[float]:
-    """The whole decades of I_PH from the specification table's slope_from to slope_to (A)."""
-    c = tile.cond
+def decades(cond: dict) -> list[float]:
+    """The whole decades of I_PH from the specification table's slope_from to slope_to (A); `cond` is
+    its [conditions] table."""
+    c = cond
     n = round(math.log10(c["slope_to"] / c["slope_from"]))
     if n < 1 or not math.isclose(c["slope_from"] * 10 ** n, c["slope_to"], rel_tol=1e-6):
         raise EquationError(f"slope_from {c['slope_from']!r} to slope_to {c['slope_to']!r} is not a whole "
@@ -84,7 +85,7 @@ def slopes(tile: Tile) -> dict:
     (positive: V_C rises with I_PH); also the weak-inversion figure n U_T ln 10 with n = 1 over
     (U_T gm/ID) of MF1 at the decade's lower end, for reading beside it."""
     vb = bias_vsg(tile)
-    pts = decades(tile)
+    pts = decades(tile.cond)
     st = [state(tile, i, vb) for i in pts]
     vcs = np.array([s["vc"] for s in st])
     slope = 1000 * np.diff(vcs)

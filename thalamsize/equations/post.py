@@ -35,22 +35,27 @@ class PostError(EquationError):
     pass
 
 
+def figures(path: Path) -> dict[str, float]:
+    """The `name = number` lines of a log (a run's run.log or post.log)."""
+    if not path.is_file():
+        raise PostError(f"{path}: no such file")
+    return spice.values(path.read_text(errors="replace"))
+
+
 def simulated(run_dir: str | Path | None) -> dict[str, float]:
     """The `name = number` lines of the run's ngspice output (run.log in the run's folder)."""
     if not run_dir:
         raise PostError("SIGNOFF_DIR is not set: no run to read")
-    log = Path(run_dir) / "run.log"
-    if not log.is_file():
-        raise PostError(f"{log}: no such file (the run's output)")
-    return spice.values(log.read_text(errors="replace"))
+    return figures(Path(run_dir) / "run.log")
 
 
-def need(sim: dict[str, float], name: str) -> float:
+def need(sim: dict[str, float], name: str, where: str | Path = "the run") -> float:
+    """A figure that must be there and be a finite number; `where` names the log in the error."""
     if name not in sim:
-        raise PostError(f"the run printed no '{name} = number' line")
+        raise PostError(f"{where} printed no '{name} = number' line")
     v = sim[name]
     if not math.isfinite(v):
-        raise PostError(f"the run's {name} = {v} is not a finite number")
+        raise PostError(f"{where}: {name} = {v} is not a finite number")
     return v
 
 

@@ -70,9 +70,8 @@ def predict_corner(tile: Tile) -> dict:
     flat = supply.flat_error(tile, bg)
     out["flat_dark"] = flat
     vref = tile.cond["vref"]
-    m_dark = supply.mn3(tile, flat["vc"])
     out["sigma_mn1_mn2_dark"] = mismatch.mirror_sigma(tile, "MN1", "MN2", flat["i_mp2"], vref)
-    out["sigma_mpd_mp3_dark"] = mismatch.mirror_sigma(tile, "MPD", "MP3", m_dark["i"], tile.vdd - vref)
+    out["sigma_mpd_mp3_dark"] = mismatch.mirror_sigma(tile, "MPD", "MP3", flat["i_mn3"], tile.vdd - vref)
     nf = tile.device(link.LINK[0]).nf
     out["link"] = {"nf": nf, "fault_nf": FAULT_NF,
                    "g_pair_dark": link.pair_conductance(tile, flat["v_xs"]),
@@ -83,7 +82,7 @@ def predict_corner(tile: Tile) -> dict:
         m_b = supply.mn3(tile, photo.vc(tile, s))
         name = netlist.level_name(s)
         for label, n in (("drawn", None), ("fault", FAULT_NF)):
-            r = _refused(link.edge_prediction, tile, m_dark["i"], m_dark["v_sg"], m_b["i"], m_b["v_sg"], nf=n)
+            r = _refused(link.edge_prediction, tile, flat["i_mn3"], flat["v_sg"], m_b["i"], m_b["v_sg"], nf=n)
             edges[f"{name}_{label}"] = r
     out["edge"] = edges
     # The Monte Carlo rows' figure (mc_flat_dark, mc_flat_bright: the sigma of the flat output over

@@ -82,10 +82,10 @@ def idd_on(tile: Tile) -> dict[str, float]:
 
 def flat_error(tile: Tile, iph: float) -> dict[str, float]:
     """The mirrors' systematic output current in a flat field at photocurrent `iph` (no link current):
-    I_MP3 - I_MN2 (A) and its fraction of MN3's current."""
+    I_MP3 - I_MN2 (A) and its fraction of MN3's current, with MN3's current and MPD's V_SG there."""
     vc = photo.vc(tile, iph)
     m = mn3(tile, vc)
     cp = copies(tile, m["i"], m["v_sg"])
     if not math.isfinite(cp["i_out"]):
         raise EquationError(f"{tile.corner.name}: no flat-field output at {iph:g} A")
-    return {"vc": vc, "i_mn3": m["i"], **cp, "frac": cp["i_out"] / m["i"]}
+    return {"vc": vc, "i_mn3": m["i"], "v_sg": m["v_sg"], **cp, "frac": cp["i_out"] / m["i"]}
