@@ -556,6 +556,7 @@ reference paper is used. Runs named here:
 |---|---|---|---|
 | CI11 | `.ci/run` on a clean clone of commit e340252, empty HOME, 8 cores | signoff run whole on the extracted tile, with the benches' post script; `thalamsize agree` read its runs | 2026-12-22 |
 | PR1 | `python -m thalamsize predict --jobs 8` in the same clone after CI11 (the tables CI11 built) | every prediction at every corner | 2026-12-22 |
+| IN1 | a scratch script at tt, 27 C: the tables under the straight-line and the Hermite rule along V_DS (and the old and new inverse) against the col_tile operating-point deck (tests/cases/col_tile_op.sp, each mirror device's current) and the single-device points of tests/test_tables.py (tests/cases/single_device_op.sp) | the figures of "Two changes to the tables' interpolation" | 2026-12-22 |
 | EQ1 | the comparisons of tests/test_equations.py, tests/test_mismatch.py and tests/test_link_equations.py at commit e340252, printed by a scratch script running the same decks with the same inputs | the figures of the comparisons below | 2026-12-22 |
 
 ### The equations
@@ -599,7 +600,8 @@ reference paper is used. Runs named here:
 ### Two changes to the tables' interpolation
 
 Both were found when the mirrors' flat-field error first came out of the equations twice the
-ngspice figure (tt, 1 pA: -10.3 nA predicted, -5.5 nA in the col_tile operating-point deck).
+ngspice figure (tt, 1 pA: -10.3 nA predicted, -5.5 nA in the col_tile operating-point deck). The
+figures of this subsection are run IN1's.
 
 - `vgs_for` inverted a straight line in ln(ID/W) between the V_GS nodes, while `at` serves the mean
   of two quadratics there: the V_GS it returned gave back a current up to 2 % off in moderate
