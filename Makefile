@@ -9,6 +9,7 @@ PY        := $(VENV)/bin/python
 SPEC      ?= spec/column.toml
 SIZES     ?= design/column.sizes.toml
 CONFIG    := signoff/column.toml
+TABLES    := build/tables/.done
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -16,7 +17,9 @@ KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
 .PHONY: all venv tables figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
 
-all: build check-layout signoff
+# The main job on the default specification: the device tables (which the photo and switch benches'
+# post script reads), the netlists and layout, the project's layout check, then signoff.
+all: $(TABLES) build check-layout signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.lock pyproject.toml
@@ -29,7 +32,6 @@ $(VENV)/.done: requirements.lock pyproject.toml
 # 30 decks on at most `nproc` cores, into build/tables/ (never committed). The sweep and its budget in
 # counts (decks, operating points a deck) are stated in thalamsize/tablegen.py. Rebuilt when the
 # generator, the loader or the plot changes; .done is written only when every table is.
-TABLES := build/tables/.done
 tables: $(TABLES)
 $(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/tableplot.py
 	$(PY) -m thalamsize tables --out build/tables
@@ -67,7 +69,8 @@ build: netlist layout
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
 
-signoff: build
+# signoff runs the benches and their post script, which reads the device tables.
+signoff: build $(TABLES)
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory check-op
 
