@@ -6,6 +6,20 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
+LIMITS = ROOT / "signoff" / "column.limits.toml"
+
+
+def spec_copy(folder, *edits, name: str = "spec.toml"):
+    """A copy of the committed specification table in `folder`, naming the committed limits file by
+    its absolute path, with each (old, new) text edit made; each old text must be there."""
+    text = SPEC.read_text()
+    edits = (('limits = "signoff/column.limits.toml"', f'limits = "{LIMITS}"'),) + edits
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    p = Path(folder) / name
+    p.write_text(text)
+    return p
 
 
 def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3) -> dict:

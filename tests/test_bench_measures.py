@@ -19,7 +19,7 @@ import re
 
 import pytest
 
-from thalamsize import netlist, spice
+from thalamsize import netlist, specification, spice
 
 from conftest import ROOT, SIZES, SPEC
 
@@ -37,8 +37,8 @@ NO_TON = "no t_on"
 def decks(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     netlist.render_all(SIZES, SPEC, out)
-    cond = netlist.load_spec(SPEC)["conditions"]
-    sw = netlist.iph_sweep(cond)
+    cond = specification.load(SPEC).conditions
+    sw = specification.iph_sweep(cond)
     # The hand values below are written for this sweep (tests/test_benches.py holds it too).
     assert (sw["points"], sw["ppd"], sw["first"], sw["last"]) == (71, 10, 20, 60)
     assert [n for _, n in sw["decades"]] == DECADE_NAMES
@@ -54,7 +54,7 @@ def decks(tmp_path_factory):
         "switch": switch,
         # (x, figure) of each t_on level; the stand-in's gate settles at tau_dark below x = 1.3 (the
         # 1 pA level) and at tau above x = 1.7 (the others)
-        "levels": [(math.log10(i / cond["iph_min"]), f"t_on_{netlist.level_name(i)}_us") for i in cond["ton_levels"]],
+        "levels": [(math.log10(i / cond["iph_min"]), f"t_on_{specification.level_name(i)}_us") for i in cond["ton_levels"]],
         "edge_us": edge_us,
         "fall_us": fall_end_us - edge_us,
         "window_us": float(stop.group(1)) - edge_us,

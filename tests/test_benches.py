@@ -3,10 +3,10 @@ import re
 
 import pytest
 
-from thalamsize import netlist
-from thalamsize.netlist import SpecError
+from thalamsize import netlist, specification
+from thalamsize.specification import SpecError
 
-from conftest import SIZES, SPEC
+from conftest import SIZES, SPEC, spec_copy
 
 PORTS = "VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF".split()
 FIGURES = {
@@ -71,29 +71,29 @@ def test_bias_stand_in_is_said_to_be_bench_only(benches, name):
 
 
 def test_sweep_indices():
-    sw = netlist.iph_sweep(netlist.load_spec(SPEC)["conditions"])
+    sw = specification.iph_sweep(specification.load(SPEC).conditions)
     assert sw["points"] == 71 and sw["ppd"] == 10 and sw["first"] == 20 and sw["last"] == 60
     assert [n for _, n in sw["decades"]] == ["100fa", "1pa", "10pa", "100pa", "1na", "10na", "100na", "1ua"]
     assert [k for k, _ in sw["decades"]] == list(range(0, 71, 10))
 
 
 def test_current_name():
-    assert netlist.current_name(1e-13) == "100fa"
-    assert netlist.current_name(1e-12) == "1pa"
-    assert netlist.current_name(1e-6) == "1ua"
+    assert specification.current_name(1e-13) == "100fa"
+    assert specification.current_name(1e-12) == "1pa"
+    assert specification.current_name(1e-6) == "1ua"
     with pytest.raises(SpecError, match="not a decade current"):
-        netlist.current_name(2e-12)
+        specification.current_name(2e-12)
 
 
 def test_level_name():
-    assert netlist.level_name(5e-11) == "50pa"
-    assert netlist.level_name(1e-12) == "1pa"
-    assert netlist.level_name(2.5e-10) == "250pa"
-    assert netlist.level_name(1e-6) == "1ua"
+    assert specification.level_name(5e-11) == "50pa"
+    assert specification.level_name(1e-12) == "1pa"
+    assert specification.level_name(2.5e-10) == "250pa"
+    assert specification.level_name(1e-6) == "1ua"
     with pytest.raises(SpecError, match="not a whole number of pA"):
-        netlist.level_name(1.5e-12)
+        specification.level_name(1.5e-12)
     with pytest.raises(SpecError, match="not a current"):
-        netlist.level_name("1p")
+        specification.level_name("1p")
 
 
 @pytest.mark.parametrize("old,new,message", [
@@ -108,9 +108,6 @@ def test_level_name():
     ("iph_points_per_decade = 10", "iph_points_per_decade = 10.5", "iph_points_per_decade"),
 ])
 def test_spec_sweep_checks(tmp_path, old, new, message):
-    text = SPEC.read_text()
-    assert old in text
-    p = tmp_path / "s.toml"
-    p.write_text(text.replace(old, new))
+    p = spec_copy(tmp_path, (old, new))
     with pytest.raises(SpecError, match=message):
-        netlist.load_spec(p)
+        specification.load(p)

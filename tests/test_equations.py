@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from thalamsize import equations as eq
-from thalamsize import handcalc, netlist, sizes, tables
+from thalamsize import handcalc, netlist, sizes, specification, tables
 from thalamsize.equations import photo, post, supply
 
 from conftest import ROOT, SIZES, SPEC, col_tile_op
@@ -74,17 +74,20 @@ def test_corner_from_env():
 
 
 def test_missing_or_garbled_limits(tmp_path):
+    """The limits file is found beside the table's folder (spec/ under the project's root), and read
+    with the table: a missing one, a garbled corner and a table that names none are refused."""
+    from thalamsize.specification import SpecError
     spec = tmp_path / "spec" / "column.toml"
     spec.parent.mkdir()
-    spec.write_text('limits = "signoff/none.toml"\n')
-    with pytest.raises(eq.EquationError, match="no such limits file"):
+    spec.write_text(SPEC.read_text().replace('limits = "signoff/column.limits.toml"', 'limits = "signoff/none.toml"'))
+    with pytest.raises(SpecError, match=r"signoff/none\.toml: no such limits file"):
         eq.read_corners(spec)
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "none.toml").write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
-    with pytest.raises(eq.EquationError, match="lacks a name, process, vdd or temp"):
+    (tmp_path / "signoff" / "none.toml").write_text('kit = "ihp-sg13g2"\n[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(SpecError, match="lacks a name, process, vdd or temp"):
         eq.read_corners(spec)
     spec.write_text("[conditions]\n")
-    with pytest.raises(eq.EquationError, match="no limits"):
+    with pytest.raises(SpecError, match="no limits"):
         eq.read_corners(spec)
 
 
@@ -186,7 +189,7 @@ def photo_sim(pred, scale=None):
     vc = [pred["vc"][0]]
     for s, f in zip(pred["slope_mv"], scale):
         vc.append(vc[-1] + s / f / 1000)
-    return {f"vc_{netlist.current_name(i)}_v": v for i, v in zip(pred["iph"], vc)}
+    return {f"vc_{specification.current_name(i)}_v": v for i, v in zip(pred["iph"], vc)}
 
 
 def figure(lines, name):
@@ -326,20 +329,6 @@ def test_agree_refuses_a_missing_corner_or_figure(tmp_path, capsys):
 
 
 # --- thalamsize predict -----------------------------------------------------------------------------
-
-def test_edge_conditions_refusals():
-    from thalamsize.equations import report
-    assert report.edge_conditions({"edge_background": 1e-12, "edge_steps": [1e-11, 1e-6]}) == (1e-12, [1e-11, 1e-6])
-    bad = [({"edge_steps": [1e-11]}, "edge_background"),
-           ({"edge_background": 0, "edge_steps": [1e-11]}, "edge_background"),
-           ({"edge_background": 1e-12}, "edge_steps"),
-           ({"edge_background": 1e-12, "edge_steps": [1e-12]}, "not a current above"),  # just not above
-           ({"edge_background": 1e-12, "edge_steps": [1e-10, 1e-11]}, "must rise"),
-           ({"edge_background": 1e-12, "edge_steps": ["1n"]}, "not a current above")]
-    for cond, msg in bad:
-        with pytest.raises(eq.EquationError, match=msg):
-            report.edge_conditions(cond)
-
 
 def test_predict_command_at_tt(tmp_path, capsys):
     """The whole command at one corner: its JSON names the generator and holds each group of figures,

@@ -8,7 +8,7 @@ swapped sense fails. ngspice missing fails the test (thalamsize.spice raises); n
 import numpy as np
 import pytest
 
-from thalamsize import handcalc, netlist, sizes, spice
+from thalamsize import handcalc, netlist, sizes, specification, spice
 
 from conftest import ROOT, SIZES, SPEC, col_tile_op
 
@@ -28,12 +28,12 @@ HEADER = f""".lib cornerMOShv.lib mos_tt
 def design(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
     netlist.render_all(SIZES, SPEC, out)
-    cond = netlist.load_spec(SPEC)["conditions"]
+    cond = specification.load(SPEC).conditions
     return {
         "out": out,
         "dev": sizes.load(SIZES),
         "cond": cond,
-        "sweep": netlist.iph_sweep(cond),
+        "sweep": specification.iph_sweep(cond),
         "cell": (out / "cells" / "col_tile.spice").read_text(),
     }
 

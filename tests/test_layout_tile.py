@@ -2,11 +2,12 @@
 import dataclasses
 import json
 import os
+import re
 from pathlib import Path
 
 import pytest
 
-from thalamsize import netlist, sizes
+from thalamsize import netlist, sizes, specification
 from thalamsize.layout import cellgen, export, generate
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -152,9 +153,9 @@ def test_orientation_shares_strips_and_breaks_only_where_nets_differ():
 def _netlist_from(dev, folder):
     """col_tile.spice rendered from a sizes dict as it stands (a planted fault's sizes may be under
     the loader's bounds, and its build still draws them)."""
-    spec = netlist.load_spec(SPEC)
+    cond = specification.load(SPEC).conditions
     path = folder / "col_tile.spice"
-    path.write_text(netlist.environment().get_template("col_tile.spice.j2").render(dev=dev, spec=spec, cond=spec["conditions"]))
+    path.write_text(netlist.environment().get_template("col_tile.spice.j2").render(dev=dev, cond=cond))
     return path
 
 
@@ -273,3 +274,57 @@ def test_pd_clearance_check_finds_a_switching_wire_just_inside(tile):
     # A switching wire slipped between the route and its shield is the route's neighbour.
     wire = {"layer": "Metal2", "net": "VGMN3", "box": [lo, y1 + 5, hi, y1 + 6]}
     assert "VGMN3" in _neighbours_of_route(data["rects"] + [wire])
+
+
+def _largest(text):
+    """The committed sizes with every device at the largest size the loader accepts: MOS fingers
+    of 5 um (4.98 um for a mirror, on its 30 nm grid), gates of 10 um (9.99 um), 20 fingers (the link
+    keeps its ten), the diode 25 um square."""
+    for name, kind in netlist.COL_TILE_DEVICES.items():
+        block = re.search(rf"\[device\.{name}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
+        if kind == "dpantenna":
+            new = {"w": sizes.MAX_DIODE, "l": sizes.MAX_DIODE}
+        else:
+            mirror = name in sizes.MIRRORS
+            new = {"wf": 4.98 if mirror else sizes.MAX_WF, "l": 9.99 if mirror else sizes.MAX_L[kind]}
+            if name not in sizes.LINK:
+                new["nf"] = sizes.MAX_NF
+        body = block.group(1)
+        for key, v in new.items():
+            body = re.sub(rf"^{key} = .*$", f"{key} = {v}", body, flags=re.M)
+        text = text[:block.start(1)] + body + text[block.end(1):]
+    return text
+
+
+# Listed miss (signoff/pending, miss:layout:pd_route_wide_ma1): sizes that the loader accepts but the
+# generator cannot route. With MF1's fingers at 2 um, an MA1 finger of 1.9 or 2 um (one finger or
+# two) stops the generator with "PD: the row route ... misses the Metal1", in under a second; MA1 at
+# 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at 2 um beside MF1 at 4 um (probed with the generator
+# alone, 2026-12-22). Every device at its largest but MA1 is drawn. Kept as it is.
+PD_ROUTE_MISS = pytest.mark.xfail(strict=True, raises=cellgen.LayoutError,
+                                  reason="listed miss: miss:layout:pd_route_wide_ma1 (signoff/pending)")
+
+
+@pytest.mark.parametrize("change", [
+    pytest.param("largest", marks=PD_ROUTE_MISS),
+    pytest.param("ma1_wf_2", marks=PD_ROUTE_MISS),
+    "largest_but_ma1",
+])
+def test_accepted_sizes_are_drawn(tmp_path, change):
+    """Every size the loader accepts is drawn, in a bounded count of fingers: each device at its
+    largest, and MA1 as wide as MF1. The generator ends on each (a LayoutError is a miss, not a hang)."""
+    text = SIZES.read_text()
+    if change == "ma1_wf_2":
+        text = text.replace("[device.MA1]\nkind = \"nmos\"\nwf = 1.0", "[device.MA1]\nkind = \"nmos\"\nwf = 2.0")
+    else:
+        base = text
+        text = _largest(text)
+        if change == "largest_but_ma1":
+            ma1 = re.search(r"\[device\.MA1\]\n(.*?)(?=\n\[|\Z)", base, re.S).group(0)
+            text = re.sub(r"\[device\.MA1\]\n(.*?)(?=\n\[|\Z)", lambda m: ma1, text, flags=re.S)
+    s, spice = _render(tmp_path, text)
+    dev = sizes.load(s, schematic=netlist.COL_TILE_DEVICES)
+    out = generate.main(s, tmp_path / "layout", netlist_path=spice)
+    data = json.loads(out[0].read_text())
+    drawn = sum(int(i["params"]["ng"]) for i in data["instances"] if i["cell"] in ("nmosHV", "pmosHV"))
+    assert drawn >= sum(d.nf for d in dev.values() if d.kind != "dpantenna")

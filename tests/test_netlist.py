@@ -3,10 +3,10 @@ import re
 
 import pytest
 
-from thalamsize import netlist
-from thalamsize.netlist import SpecError
+from thalamsize import netlist, specification
+from thalamsize.specification import SpecError
 
-from conftest import SIZES, SPEC
+from conftest import SIZES, SPEC, spec_copy
 
 PORTS = "VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF".split()
 
@@ -62,14 +62,13 @@ def test_um_text():
 
 def test_spec_missing_and_garbled(tmp_path):
     with pytest.raises(SpecError, match="no such specification file"):
-        netlist.load_spec(tmp_path / "none.toml")
-    p = tmp_path / "s.toml"
-    p.write_text(SPEC.read_text().replace("vref = 1.0", 'vref = "one"'))
+        specification.load(tmp_path / "none.toml")
+    p = spec_copy(tmp_path, ("vref = 1.0", 'vref = "one"'))
     with pytest.raises(SpecError, match="conditions.vref"):
-        netlist.load_spec(p)
-    p.write_text(SPEC.read_text().replace("slope_to = 1e-7", "slope_to = 1e-5"))
+        specification.load(p)
+    p = spec_copy(tmp_path, ("slope_to = 1e-7", "slope_to = 1e-5"))
     with pytest.raises(SpecError, match="iph_min < slope_from < slope_to < iph_max"):
-        netlist.load_spec(p)
+        specification.load(p)
 
 
 def test_read_subckt_unclosed(tmp_path):

@@ -25,7 +25,7 @@ def edit(tmp_path, device, key, value):
 
 
 def test_committed_sizes_load():
-    dev = sizes.load(SIZES, required=netlist.COL_TILE_DEVICES)
+    dev = sizes.load(SIZES, schematic=netlist.COL_TILE_DEVICES)
     assert set(netlist.COL_TILE_DEVICES) <= set(dev)
     assert dev["MP4A"].nf == dev["MP4B"].nf == 10
 
@@ -109,7 +109,7 @@ def test_required_device_missing(tmp_path):
     p = tmp_path / "s.toml"
     p.write_text(text)
     with pytest.raises(SizesError, match="device\\(s\\) MSEL missing"):
-        sizes.load(p, required=netlist.COL_TILE_DEVICES)
+        sizes.load(p, schematic=netlist.COL_TILE_DEVICES)
 
 
 def test_bad_sizes_write_nothing(tmp_path):
@@ -136,3 +136,53 @@ def test_widest_finger_is_the_tables_widest():
 def test_committed_sizes_within_the_widest_finger():
     dev = sizes.load(SIZES)
     assert all(d.wf <= sizes.MAX_WF for d in dev.values() if d.kind != "dpantenna")
+
+
+@pytest.mark.parametrize("device,key,good,bad,message", [
+    ("MF1", "l", 10.0, 10.01, r"l = 10\.01 um is above 10\.0 um, the longest gate of the device tables"),   # nMOS
+    ("MB1", "l", 10.0, 10.01, r"l = 10\.01 um is above 10\.0 um, the longest gate"),                      # pMOS
+    ("MN1", "l", 9.99, 10.02, r"l = 10\.02 um is above 10\.0 um"),                                       # a mirror, 30 nm grid
+    ("MF1", "nf", 20, 21, r"nf = 21 is above 20, the most fingers of one device"),
+    ("MN2", "nf", 20, 21, r"nf = 21 is above 20"),
+    ("DPH", "w", 25.0, 25.01, r"w = 25\.01 um is above 25\.0 um, the smaller side of the tile outline"),
+    ("DPH", "l", 25.0, 25.01, r"l = 25\.01 um is above 25\.0 um"),
+])
+def test_just_inside_and_past_each_upper_bound(tmp_path, device, key, good, bad, message):
+    assert getattr(sizes.load(edit(tmp_path, device, key, good), schematic=netlist.COL_TILE_DEVICES)[device], key) == good
+    with pytest.raises(SizesError, match=rf"device {device}: {message}"):
+        sizes.load(edit(tmp_path, device, key, bad))
+
+
+def test_upper_bounds_are_the_tables_and_the_tile():
+    """The longest gate is the device tables' longest L; the diode's side is the smaller of the
+    specification's tile_width and tile_height rows."""
+    import tomllib
+
+    from thalamsize import tablegen
+    assert sizes.MAX_L == {"nmos": max(tablegen.L_UM["sg13_hv_nmos"]), "pmos": max(tablegen.L_UM["sg13_hv_pmos"])}
+    rows = {r["name"]: r for r in tomllib.loads((SIZES.parents[1] / "signoff" / "column.limits.toml").read_text())["spec"]}
+    assert sizes.MAX_DIODE == min(rows["tile_width"]["max"], rows["tile_height"]["max"])
+
+
+@pytest.mark.parametrize("device,kind,schematic", [
+    ("MA1", "pmos", "nmos"),     # an nMOS of the schematic given as a pMOS
+    ("MB1", "nmos", "pmos"),     # and the other way round
+])
+def test_kind_differs_from_the_schematic(tmp_path, device, kind, schematic):
+    p = edit(tmp_path, device, "kind", f'"{kind}"')
+    sizes.load(p)    # a legal device of its own kind: only the schematic refuses it
+    with pytest.raises(SizesError, match=rf"sizes\.toml: device {device}: kind = '{kind}' differs from the "
+                                         rf"schematic's '{schematic}'"):
+        sizes.load(p, schematic=netlist.COL_TILE_DEVICES)
+
+
+def test_schematic_kinds_are_the_rendered_models():
+    """Each device of the schematic table renders with its kind's model (the template reads the
+    table), and the table names every instance of the rendered col_tile."""
+    text = netlist.environment().get_template("col_tile.spice.j2").render(
+        dev=sizes.load(SIZES, schematic=netlist.COL_TILE_DEVICES), cond={})
+    _, inst = netlist.parse_subckt(text, "col_tile", "the rendered col_tile")
+    assert sorted(n[1:] for n in inst) == sorted(netlist.COL_TILE_DEVICES)
+    for name, kind in netlist.COL_TILE_DEVICES.items():
+        model = inst["X" + name][-1]
+        assert model == (netlist.MODEL[kind] if kind != "dpantenna" else "dpantenna"), name

@@ -4,7 +4,7 @@ from __future__ import annotations
 import argparse
 import sys
 
-from . import netlist, sizes
+from . import netlist, sizes, specification
 
 
 def main(argv=None) -> int:
@@ -75,7 +75,7 @@ def main(argv=None) -> int:
             except (cellgen.LayoutError, export.ExportError, pcells.KitError) as e:
                 print(f"thalamsize layout: {e}", file=sys.stderr)
                 return 2
-    except (sizes.SizesError, netlist.SpecError) as e:
+    except (sizes.SizesError, specification.SpecError) as e:
         print(f"thalamsize: {e}", file=sys.stderr)
         return 2
     return 0

@@ -1,104 +1,46 @@
 """Render the cell netlists and the benches from Jinja2 templates, and read a rendered subcircuit."""
 from __future__ import annotations
 
-import math
 import re
 from pathlib import Path
 
 import jinja2
 
 from . import sizes as sizes_mod
+from . import specification
+from .specification import iph_sweep, level_name
 
 TEMPLATES = Path(__file__).parent / "templates"
 MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 CELLS = ("col_tile",)
-COL_TILE_DEVICES = ("MF1", "MA1", "MB1", "DPH", "MP5", "MN5", "MP6", "MN7", "MN6", "MN3", "MPD", "MP2",
-                    "MP3", "MN1", "MN2", "MP4A", "MP4B", "MSEL", "MPRK")
-
-
-class SpecError(ValueError):
-    pass
+# The devices of the col_tile schematic (templates/col_tile.spice.j2) and the kind of each, which the
+# template renders: a sizes file must give each of them, of this kind (thalamsize.sizes.load).
+COL_TILE_DEVICES = {
+    "MF1": "nmos",
+    "MA1": "nmos",
+    "MB1": "pmos",
+    "DPH": "dpantenna",
+    "MP5": "pmos",
+    "MN5": "nmos",
+    "MP6": "pmos",
+    "MN7": "nmos",
+    "MN6": "nmos",
+    "MN3": "nmos",
+    "MPD": "pmos",
+    "MP2": "pmos",
+    "MP3": "pmos",
+    "MN1": "nmos",
+    "MN2": "nmos",
+    "MP4A": "pmos",
+    "MP4B": "pmos",
+    "MSEL": "nmos",
+    "MPRK": "nmos",
+}
 
 
 def um(x: float) -> str:
     """A length in um as SPICE text on the 10 nm grid, e.g. 0.45 -> '0.45u'."""
     return f"{round(x * 100) / 100:g}u"
-
-
-def load_spec(path: str | Path) -> dict:
-    path = Path(path)
-    data = sizes_mod.read_toml(path, "specification", SpecError)
-    cond = data.get("conditions")
-    if not isinstance(cond, dict):
-        raise SpecError(f"{path}: no [conditions] table")
-    for key in ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to",
-                "ibias_ph", "row_time_us", "slot_us"):
-        v = cond.get(key)
-        if isinstance(v, bool) or not isinstance(v, (int, float)):
-            raise SpecError(f"{path}: conditions.{key} = {v!r} is missing or not a number")
-    if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
-        raise SpecError(f"{path}: need 0 < iph_min < slope_from < slope_to < iph_max")
-    levels = cond.get("ton_levels")
-    if not isinstance(levels, list) or not 1 <= len(levels) <= 6:
-        raise SpecError(f"{path}: conditions.ton_levels = {levels!r} is not a list of one to six currents")
-    for v in levels:
-        name = level_name(v)  # refuses a non-number or an odd value
-        if not cond["iph_min"] <= v <= cond["iph_max"]:
-            raise SpecError(f"{path}: ton_levels: {name} is outside iph_min .. iph_max")
-    if sorted(set(levels)) != levels:
-        raise SpecError(f"{path}: ton_levels must rise, each level once")
-    ppd = cond["iph_points_per_decade"]
-    if not isinstance(ppd, int) or ppd < 1:
-        raise SpecError(f"{path}: conditions.iph_points_per_decade = {ppd!r} is not a whole number of at least 1")
-    for key in ("slope_from", "slope_to", "iph_max"):
-        decades = math.log10(cond[key] / cond["iph_min"])
-        if abs(decades - round(decades)) > 1e-6:
-            raise SpecError(f"{path}: conditions.{key} = {cond[key]!r} is not a whole number of decades above iph_min")
-    return data
-
-
-_PREFIX = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
-
-
-def current_name(amps: float) -> str:
-    """A decade current as a figure's name part: 1e-13 -> '100fa', 1e-12 -> '1pa', 1e-6 -> '1ua'."""
-    e = math.floor(math.log10(amps) + 1e-9)
-    group = 3 * math.floor(e / 3)
-    if group not in _PREFIX or abs(amps / 10.0 ** e - 1) > 1e-6:
-        raise SpecError(f"{amps!r} A is not a decade current between 1 fA and 1 A")
-    return f"{10 ** (e - group)}{_PREFIX[group]}a"
-
-
-def level_name(amps: float) -> str:
-    """A current of one to three significant digits as a figure's name part: 5e-11 -> '50pa',
-    1e-12 -> '1pa', 2.5e-10 -> '250pa'. Anything else is refused."""
-    if isinstance(amps, bool) or not isinstance(amps, (int, float)) or not 1e-15 <= amps < 1:
-        raise SpecError(f"{amps!r} A is not a current between 1 fA and 1 A")
-    group = 3 * math.floor(math.log10(amps) / 3 + 1e-9)
-    mant = amps / 10.0 ** group
-    if abs(mant - round(mant)) > 1e-6 * mant:
-        raise SpecError(f"{amps!r} A is not a whole number of {_PREFIX[group] or ''}A")
-    return f"{round(mant)}{_PREFIX[group]}a"
-
-
-def iph_sweep(cond: dict) -> dict:
-    """The I_PH sweep of the photo and switch benches, as sweep indices k (I_PH = iph_min * 10^(k/ppd)).
-
-    points: how many; ppd: points a decade; first / last: the indices of slope_from and slope_to;
-    decades: (index, name part) of each whole decade from iph_min to iph_max."""
-    ppd = cond["iph_points_per_decade"]
-
-    def index(x: float) -> int:
-        return round(ppd * math.log10(x / cond["iph_min"]))
-
-    last = index(cond["iph_max"])
-    return {
-        "points": last + 1,
-        "ppd": ppd,
-        "first": index(cond["slope_from"]),
-        "last": index(cond["slope_to"]),
-        "decades": [(k, current_name(cond["iph_min"] * 10 ** (k // ppd))) for k in range(0, last + 1, ppd)],
-    }
 
 
 def environment() -> jinja2.Environment:
@@ -108,6 +50,7 @@ def environment() -> jinja2.Environment:
     env.globals["um"] = um
     env.globals["model"] = MODEL
     env.globals["level_name"] = level_name
+    env.globals["schematic"] = COL_TILE_DEVICES
     return env
 
 
@@ -117,10 +60,10 @@ def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path) -
     Everything is rendered in memory first, so a bad input writes nothing. A device of the sizes file
     that no rendered cell has (a misspelt name) is refused: the template would leave it out without a
     word, and the design would not be the one sized."""
-    dev = sizes_mod.load(sizes_path, required=COL_TILE_DEVICES)
-    spec = load_spec(spec_path)
+    dev = sizes_mod.load(sizes_path, schematic=COL_TILE_DEVICES)
+    cond = specification.load(spec_path).conditions
     env = environment()
-    ctx = {"dev": dev, "spec": spec, "cond": spec["conditions"], "sweep": iph_sweep(spec["conditions"])}
+    ctx = {"dev": dev, "cond": cond, "sweep": iph_sweep(cond)}
     out = Path(out)
     rendered: dict[Path, str] = {}
     drawn: set[str] = set()

@@ -23,7 +23,8 @@ import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import netlist, sizes, tables
+from .. import netlist, sizes, specification, tables
+from ..specification import Corner
 
 ROOT = Path(__file__).resolve().parents[2]
 SPEC = "spec/column.toml"
@@ -37,34 +38,10 @@ class EquationError(ValueError):
     that does not close. The message names the cause; nothing is printed in place of a figure."""
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-
 def read_corners(spec_path: str | Path = SPEC) -> dict[str, Corner]:
-    """The corners of the locked specification that the specification table names (its `limits`)."""
-    spec_path = Path(spec_path)
-    spec = sizes.read_toml(spec_path, "specification", EquationError)
-    lim = spec.get("limits")
-    if not isinstance(lim, str):
-        raise EquationError(f"{spec_path}: no limits = \"FILE\" naming the locked specification")
-    lim_path = Path(lim) if Path(lim).is_absolute() else spec_path.resolve().parent.parent / lim
-    data = sizes.read_toml(lim_path, "limits", EquationError)
-    rows = data.get("corner")
-    if not isinstance(rows, list) or not rows:
-        raise EquationError(f"{lim_path}: no [[corner]] rows")
-    out: dict[str, Corner] = {}
-    for r in rows:
-        try:
-            c = Corner(str(r["name"]), str(r["process"]), float(r["vdd"]), float(r["temp"]))
-        except (KeyError, TypeError, ValueError):
-            raise EquationError(f"{lim_path}: corner {r!r} lacks a name, process, vdd or temp") from None
-        out[c.name] = c
-    return out
+    """The corners of the locked specification that the specification table names (its `limits`),
+    read and checked with the table itself (thalamsize.specification)."""
+    return specification.load(spec_path).corners
 
 
 def place_corner(name: str | None, process: str | None, vdd, temp, spec_path: str | Path = SPEC) -> Corner:
@@ -107,10 +84,10 @@ class Tile:
     @classmethod
     def load(cls, corner: Corner, sizes_path: str | Path = SIZES, spec_path: str | Path = SPEC,
              tables_dir: str | Path = TABLES) -> "Tile":
-        dev = sizes.load(sizes_path, required=netlist.COL_TILE_DEVICES)
-        spec = netlist.load_spec(spec_path)
+        dev = sizes.load(sizes_path, schematic=netlist.COL_TILE_DEVICES)
+        cond = specification.load(spec_path).conditions
         tab = {k: tables.find(tables_dir, MODEL[k], corner.process, corner.temp) for k in MODEL}
-        return cls(corner, dev, spec["conditions"], tab["nmos"], tab["pmos"], Path(spec_path))
+        return cls(corner, dev, cond, tab["nmos"], tab["pmos"], Path(spec_path))
 
     @property
     def vdd(self) -> float:

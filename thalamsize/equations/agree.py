@@ -16,7 +16,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .. import netlist
+from .. import specification
 from . import SPEC, EquationError, photo, read_corners
 from .post import figures as _figures, need as _need
 
@@ -45,8 +45,8 @@ def corner_row(runs: Path, corner: str, decades: list[str]) -> dict[str, float]:
 def table(runs: str | Path = RUNS, spec: str | Path = SPEC) -> str:
     """The markdown table, one row a corner of the specification, in its order."""
     runs = Path(runs)
-    cond = netlist.load_spec(spec)["conditions"]
-    decades = [netlist.current_name(i) for i in photo.decades(cond)]
+    cond = specification.load(spec).conditions
+    decades = [specification.current_name(i) for i in photo.decades(cond)]
     lines = ["| corner | slope predicted (mV/dec) | slope simulated (mV/dec) | slope_pred_err_pct | "
              "idd_on predicted (uA) | idd_on simulated (uA) | idd_pred_err_pct |",
              "|---|---|---|---|---|---|---|"]
@@ -70,7 +70,7 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         print(table(args.runs, args.spec))
-    except (EquationError, netlist.SpecError) as e:
+    except (EquationError, specification.SpecError) as e:
         print(f"thalamsize agree: {e}", file=sys.stderr)
         return 2
     return 0

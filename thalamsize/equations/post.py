@@ -27,7 +27,7 @@ import os
 import sys
 from pathlib import Path
 
-from .. import netlist, sizes, spice, tables
+from .. import sizes, specification, spice, tables
 from . import SIZES, SPEC, TABLES, EquationError, Tile, corner_from_env, photo, supply
 
 
@@ -79,7 +79,7 @@ def worst(errors: dict[str, float]) -> tuple[str, float]:
 def photo_lines(tile: Tile, sim: dict[str, float], pred: dict | None = None) -> list[tuple[str, float]]:
     """The photo bench's lines; `pred` is photo.slopes(tile), made here unless given."""
     pred = photo.slopes(tile) if pred is None else pred
-    names = [netlist.current_name(i) for i in pred["iph"]]
+    names = [specification.current_name(i) for i in pred["iph"]]
     sim_vc = [need(sim, f"vc_{n}_v") for n in names]
     out: list[tuple[str, float]] = []
     errors: dict[str, float] = {}
@@ -122,7 +122,7 @@ def main(argv=None, env=None) -> int:
         sim = simulated(env.get("SIGNOFF_DIR"))
         tile = Tile.load(corner, args.sizes, args.spec, args.tables)
         lines = BENCHES[args.bench](tile, sim)
-    except (EquationError, tables.TableError, sizes.SizesError, netlist.SpecError) as e:
+    except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"post {args.bench}: no prediction figures: {e}", file=sys.stderr)
         return 2
     for name, v in lines:

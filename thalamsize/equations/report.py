@@ -23,34 +23,17 @@ from __future__ import annotations
 
 import argparse
 import json
-import math
 import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from .. import netlist, sizes, tables
+from .. import sizes, specification, tables
 from . import SIZES, SPEC, TABLES, Corner, EquationError, Tile, read_corners
 from . import link, mismatch, photo, supply
 
 JSON = "build/sizes/predicted.json"
 FAULT_NF = 1  # link_w_div10 keeps one finger of MP4A's and MP4B's ten
-
-
-def edge_conditions(cond: dict, where: str = "the specification table") -> tuple[float, list[float]]:
-    """The edge workload's background and steps (A), each a positive number, the steps above the
-    background and rising."""
-    bg, steps = cond.get("edge_background"), cond.get("edge_steps")
-    if isinstance(bg, bool) or not isinstance(bg, (int, float)) or not (math.isfinite(bg) and bg > 0):
-        raise EquationError(f"{where}: conditions.edge_background = {bg!r} is missing or not a positive current")
-    if not isinstance(steps, list) or not steps:
-        raise EquationError(f"{where}: conditions.edge_steps = {steps!r} is not a list of currents")
-    for s in steps:
-        if isinstance(s, bool) or not isinstance(s, (int, float)) or not (math.isfinite(s) and s > bg):
-            raise EquationError(f"{where}: conditions.edge_steps: {s!r} is not a current above edge_background")
-    if sorted(steps) != steps or len(set(steps)) != len(steps):
-        raise EquationError(f"{where}: conditions.edge_steps must rise, each step once")
-    return float(bg), [float(s) for s in steps]
 
 
 def _refused(fn, *args, **kw):
@@ -63,7 +46,7 @@ def _refused(fn, *args, **kw):
 def predict_corner(tile: Tile) -> dict:
     """Every prediction at the tile's corner (see the module's text)."""
     c = tile.corner
-    bg, steps = edge_conditions(tile.cond)
+    bg, steps = tile.cond["edge_background"], tile.cond["edge_steps"]  # checked by thalamsize.specification
     out: dict = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp}
     out["photo"] = photo.slopes(tile)
     out["supply"] = supply.idd_on(tile)
@@ -80,7 +63,7 @@ def predict_corner(tile: Tile) -> dict:
     edges = {}
     for s in steps:
         m_b = supply.mn3(tile, photo.vc(tile, s))
-        name = netlist.level_name(s)
+        name = specification.level_name(s)
         for label, n in (("drawn", None), ("fault", FAULT_NF)):
             r = _refused(link.edge_prediction, tile, flat["i_mn3"], flat["v_sg"], m_b["i"], m_b["v_sg"], nf=n)
             edges[f"{name}_{label}"] = r
@@ -88,12 +71,10 @@ def predict_corner(tile: Tile) -> dict:
     # The Monte Carlo rows' figure (mc_flat_dark, mc_flat_bright: the sigma of the flat output over
     # the edge peak, at the step the rows name), from the flat pixel's sigma without the link's
     # sharing (mismatch.flat_sigma) over the predicted edge peak of the drawn link.
-    mc_step = tile.cond.get("mc_step")
-    if mc_step not in steps:
-        raise EquationError(f"conditions.mc_step = {mc_step!r} is not one of edge_steps {steps}")
+    mc_step = tile.cond["mc_step"]   # one of edge_steps (thalamsize.specification)
     bright = supply.flat_error(tile, mc_step)
     sd, sb = mismatch.flat_sigma(tile, flat), mismatch.flat_sigma(tile, bright)
-    e = edges[f"{netlist.level_name(mc_step)}_drawn"]
+    e = edges[f"{specification.level_name(mc_step)}_drawn"]
     out["mc"] = {"step": mc_step, "sigma_flat_dark": sd["sigma"], "sigma_flat_bright": sb["sigma"],
                  "flat_bright": bright}
     if "refused" in e:
@@ -138,7 +119,7 @@ def markdown(results: list[dict], steps: list[float]) -> str:
                  f"{1e6 * p['idd']:.3f} | {p['copies']:.3f} | {1e9 * f['i_out']:.2f} | {f['frac']:+.2%} | "
                  f"{100 * r['sigma_mn1_mn2_dark']['sigma']:.2f} | {100 * r['sigma_mpd_mp3_dark']['sigma']:.2f} | "
                  f"{1e9 * mc['sigma_flat_dark']:.2f} | {ratios} |")
-    names = [netlist.level_name(s) for s in steps]
+    names = [specification.level_name(s) for s in steps]
     b = ["| corner | V_XS dark (V) | g link dark (nS) | g MN1 dark (nS) | space constant (px) | "
          + " | ".join(f"edge ratio {n}" for n in names) + " | "
          + " | ".join(f"{n}, link W/10" for n in names) + " |",
@@ -182,9 +163,9 @@ def main(argv=None) -> int:
         bad = [n for n in names if n not in known]
         if bad:
             raise EquationError(f"corner(s) {', '.join(bad)} not in the specification: {', '.join(known)}")
-        _, steps = edge_conditions(netlist.load_spec(args.spec)["conditions"], args.spec)
+        steps = specification.load(args.spec).conditions["edge_steps"]
         results = predict([known[n] for n in names], args.sizes, args.spec, args.tables, max(1, args.jobs))
-    except (EquationError, tables.TableError, sizes.SizesError, netlist.SpecError) as e:
+    except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"thalamsize predict: {e}", file=sys.stderr)
         return 2
     out = Path(args.json)

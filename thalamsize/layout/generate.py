@@ -182,7 +182,7 @@ def floorplan(sizes, nl: Netlist) -> Floorplan:
 
 
 def build(sizes_path, netlist_path):
-    dev = sizes_mod.load(sizes_path)
+    dev = sizes_mod.load(sizes_path, schematic=netlist_mod.COL_TILE_DEVICES)
     nl = Netlist(netlist_path)
     missing = sorted(set(nl.devices) - set(dev))
     if missing:

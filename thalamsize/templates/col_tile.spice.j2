@@ -9,7 +9,7 @@
 * VREF (park level). Inner nets labelled for probes: VC, VGMN3.
 {%- macro mos(name, d, g, s, b) -%}
 {%- set x = dev[name] -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model[x.kind] }} w={{ um(x.wf * x.nf) }} l={{ um(x.l) }} ng={{ x.nf }} m=1
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ model[schematic[name]] }} w={{ um(x.wf * x.nf) }} l={{ um(x.l) }} ng={{ x.nf }} m=1
 {%- endmacro %}
 .subckt col_tile VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF
 

@@ -1,0 +1,139 @@
+"""The specification reader (thalamsize.specification): the committed table and limits load; each
+bound refuses a value just past it and takes one just inside, with a message that names the file,
+the key and the bound; a missing or garbled table or limits file fails."""
+import pytest
+
+from thalamsize import specification
+from thalamsize.specification import SpecError
+
+from conftest import LIMITS, SPEC, spec_copy
+
+
+def limits_copy(folder, *edits):
+    """A specification table in `folder` naming a copy of the committed limits file with each
+    (old, new) text edit made; each old text must be there."""
+    text = LIMITS.read_text()
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    lim = folder / "limits.toml"
+    lim.write_text(text)
+    return spec_copy(folder, (f'limits = "{LIMITS}"', f'limits = "{lim}"'))
+
+
+def test_committed_specification_loads():
+    s = specification.load(SPEC)
+    assert s.kit == "ihp-sg13g2" and s.limits == LIMITS
+    assert len(s.corners) == 11 and min(c.vdd for c in s.corners.values()) == 2.97
+    assert s.conditions["vref"] == 1.0 and s.conditions["mc_step"] in s.conditions["edge_steps"]
+
+
+# (old text, new text, a value just past the bound: the message it must give)
+PAST = [
+    ("vref = 1.0", "vref = 5.0", r"spec\.toml: conditions\.vref = 5\.0 V is not above 0 V and below 2\.97 V, the lowest supply"),
+    ("vref = 1.0", "vref = 2.97", r"conditions\.vref = 2\.97 V is not above 0 V and below 2\.97 V, .*\(ss_cold\)"),
+    ("vref = 1.0", "vref = 0.0", r"conditions\.vref = 0\.0 V is not above 0 V"),
+    ("vref = 1.0", "vref = 1.0\nvreff = 1.2", r"spec\.toml: unknown key\(s\) vreff in \[conditions\]"),
+    ('limits = ', 'limit_file = "x"\nlimits = ', r"spec\.toml: unknown key\(s\) limit_file in the table's top level"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [-1e-11, 1e-10, 1e-6]",
+     r"conditions\.edge_steps: -1e-11 A is not a current above edge_background = 1e-12 A"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [1e-11, 1e-10, 2e-6]",
+     r"conditions\.edge_steps = 2e-06 A is above iph_max = 1e-06 A"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [1e-11, 1e-10, 1.55e-9]", r"not a whole number of nA"),
+    ("edge_background = 1e-12", "edge_background = 0.9e-13", r"conditions\.edge_background = 9e-14 A is below iph_min"),
+    ("edge_background = 1e-12", "edge_background = 0", r"edge_background = 0\.0 A is below iph_min"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [1e-10, 1e-11, 1e-6]", r"edge_steps must rise"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [1e-12, 1e-10, 1e-6]",
+     r"edge_steps: 1e-12 A is not a current above edge_background = 1e-12 A"),          # just not above
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", 'edge_steps = ["1n", 1e-10, 1e-6]', r"edge_steps = '1n' is missing or not a number"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "", r"conditions\.edge_steps = None is not a list of currents"),
+    ("mc_step = 1e-10", "mc_step = 2e-10", r"conditions\.mc_step = 2e-10 is not one of edge_steps"),
+    ("slot_us = 2", "slot_us = 0", r"spec\.toml: conditions\.slot_us = 0 us is not above 0 us"),
+    ("slot_us = 2", "slot_us = 16.26", r"conditions\.slot_us = 16\.26 us: 16 slots .* take longer than row_time_us = 260"),
+    ("row_time_us = 260", "row_time_us = 0", r"conditions\.row_time_us = 0 us is not above 0 us"),
+    ("ibias_ph = 50e-9", "ibias_ph = 0", r"spec\.toml: conditions\.ibias_ph = 0 A is not above 0 A and at most 2e-05 A"),
+    ("ibias_ph = 50e-9", "ibias_ph = 2.01e-5", r"conditions\.ibias_ph = 2\.01e-05 A is not above 0 A and at most 2e-05 A"),
+    ("iph_points_per_decade = 10", "iph_points_per_decade = 21", r"iph_points_per_decade = 21 is not a whole number from 1 to 20"),
+    ("iph_points_per_decade = 10", "iph_points_per_decade = 0", r"iph_points_per_decade = 0 is not a whole number from 1 to 20"),
+    ("iph_min = 1e-13", "iph_min = 1e-16", r"conditions\.iph_min = 1e-16 A is below 1 fA"),
+    ("iph_max = 1e-6 ", "iph_max = 1.0 ", r"conditions\.iph_max = 1\.0 A is not below 1 A"),
+    ("vref = 1.0", 'vref = "1 V"', r"conditions\.vref = '1 V' is missing or not a number"),
+    ("vref = 1.0", "vref = nan", r"conditions\.vref = nan is missing or not a number"),
+    ("slot_us = 2", "", r"conditions\.slot_us = None is missing or not a number"),
+    ("mc_step = 1e-10", "", r"conditions\.mc_step = None is missing"),
+]
+
+# (old text, new text): a value just inside the bound that PAST's neighbour breaks.
+INSIDE = [
+    ("vref = 1.0", "vref = 2.96"),
+    ("vref = 1.0", "vref = 0.01"),
+    ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [2e-12, 1e-10, 1e-6]"),
+    ("edge_background = 1e-12", "edge_background = 1e-13"),
+    ("slot_us = 2", "slot_us = 16.25"),
+    ("slot_us = 2", "slot_us = 0.001"),
+    ("ibias_ph = 50e-9", "ibias_ph = 2e-5"),
+    ("ibias_ph = 50e-9", "ibias_ph = 1e-15"),
+    ("iph_points_per_decade = 10", "iph_points_per_decade = 20"),
+    ("iph_points_per_decade = 10", "iph_points_per_decade = 1"),
+    ("iph_min = 1e-13", "iph_min = 1e-15"),
+    ("iph_max = 1e-6 ", "iph_max = 1e-1 "),
+    ("mc_step = 1e-10", "mc_step = 1e-11"),
+]
+
+
+@pytest.mark.parametrize("old,new,message", PAST)
+def test_just_past_each_bound(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        specification.load(spec_copy(tmp_path, (old, new)))
+
+
+@pytest.mark.parametrize("old,new", INSIDE)
+def test_just_inside_each_bound(tmp_path, old, new):
+    specification.load(spec_copy(tmp_path, (old, new)))
+
+
+def test_limits_missing_garbled_or_of_another_kit(tmp_path):
+    spec = spec_copy(tmp_path, (f'limits = "{LIMITS}"', 'limits = "signoff/none.toml"'))
+    with pytest.raises(SpecError, match=r"signoff/none\.toml: no such limits file"):
+        specification.load(spec)
+    with pytest.raises(SpecError, match=r"limits\.toml: kit = 'nokit' is not 'ihp-sg13g2'"):
+        specification.load(limits_copy(tmp_path, ('kit = "ihp-sg13g2"', 'kit = "nokit"')))
+    with pytest.raises(SpecError, match=r"limits\.toml: kit = None"):
+        specification.load(limits_copy(tmp_path, ('kit = "ihp-sg13g2"', '')))
+    with pytest.raises(SpecError, match=r"limits\.toml: not valid TOML"):
+        specification.load(limits_copy(tmp_path, ('kit = "ihp-sg13g2"', 'kit = ihp-sg13g2')))
+    with pytest.raises(SpecError, match="no limits"):
+        specification.load(spec_copy(tmp_path, (f'limits = "{LIMITS}"', '')))
+    p = tmp_path / "bad.toml"
+    p.write_text("[conditions\nvref = 1\n")
+    with pytest.raises(SpecError, match=r"bad\.toml: not valid TOML"):
+        specification.load(p)
+    with pytest.raises(SpecError, match=r"none\.toml: no such specification file"):
+        specification.load(tmp_path / "none.toml")
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('name = "tt"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\n', 'name = "tt"\nprocess = "tt"\ntemp = 27\n',
+     "lacks a name, process, vdd or temp"),
+    ('name = "tt_hot"\nprocess = "tt"', 'name = "tt_hot"\nprocess = "zz"', r"corner tt_hot: process = 'zz' is not one of"),
+    ('name = "tt_hot"', 'name = "tt"', r"corner tt: the name is given twice"),
+    ('name = "tt"\nprocess = "tt"\nvdd = 3.3', 'name = "tt"\nprocess = "tt"\nvdd = 0', r"corner tt: vdd = 0 V is not above 0 V"),
+])
+def test_limits_corner_refusals(tmp_path, old, new, message):
+    with pytest.raises(SpecError, match=message):
+        specification.load(limits_copy(tmp_path, (old, new)))
+
+
+def test_vref_bound_follows_the_lowest_supply(tmp_path):
+    """The lowest supply is the least of unequal corners, whichever comes first: with ss_cold at 2.5 V
+    a vref of 2.6 V is refused naming ss_cold, and with ff_cold at 2.5 V (later in the file) naming
+    ff_cold."""
+    spec = limits_copy(tmp_path, ('name = "ss_cold"\nprocess = "ss"\nvdd = 2.97', 'name = "ss_cold"\nprocess = "ss"\nvdd = 2.5'))
+    text = spec.read_text().replace("vref = 1.0", "vref = 2.6")
+    spec.write_text(text)
+    with pytest.raises(SpecError, match=r"below 2\.5 V, the lowest supply of the specification's corners \(ss_cold\)"):
+        specification.load(spec)
+    spec = limits_copy(tmp_path, ('name = "ff_cold"\nprocess = "ff"\nvdd = 3.63', 'name = "ff_cold"\nprocess = "ff"\nvdd = 2.5'))
+    spec.write_text(spec.read_text().replace("vref = 1.0", "vref = 2.6"))
+    with pytest.raises(SpecError, match=r"\(ff_cold\)"):
+        specification.load(spec)

@@ -1,0 +1,247 @@
+"""Load and check the specification table (spec/column.toml) and the locked limits file it names.
+
+This is the one reader of both: every command that reads the specification table (netlist, predict,
+agree, the benches' post script, the equation layer) calls load(), so the limits file is read and
+its kit checked wherever the specification is. Nothing is written here.
+
+Every refusal is a SpecError whose message names the file, the key and the bound. The bounds:
+
+- the table holds `limits` and `[conditions]` and no other key; [conditions] holds the keys of
+  CONDITIONS and no other (a misspelt key is refused, never ignored);
+- `limits` names a file that exists, whose kit is KIT and whose [[corner]] rows each have a name
+  (once), a process of the device tables (thalamsize.tablegen.CORNERS), a supply above 0 V and a
+  temperature;
+- vref lies above 0 V and below the lowest supply of the corners (the I/V converter holds its
+  input there and the idle tiles park at it);
+- the I_PH sweep runs from iph_min (at least 1 fA) to iph_max (below 1 A) in whole decades, with
+  slope_from and slope_to between them, at 1 to MAX_POINTS_PER_DECADE points a decade;
+- ibias_ph lies above 0 and at most MAX_IBIAS;
+- row_time_us and slot_us lie above 0, and the PIXELS slots of one column's readout fit in a row
+  time;
+- ton_levels are one to six rising currents within the sweep; edge_background and edge_steps are
+  currents within the sweep, the steps rising, above the background and each a whole number of fA,
+  pA, nA or uA (a step names its figures, edge_ratio_100p); mc_step is one of the steps.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import sizes as sizes_mod
+from .tablegen import CORNERS as TABLE_PROCESSES
+
+KIT = "ihp-sg13g2"
+TOP_KEYS = ("limits", "conditions")
+CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ibias_ph",
+              "ton_levels", "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us")
+# Points a decade of the I_PH sweep: the photo and switch benches solve one operating point a point
+# (71 at 10 a decade over 0.1 pA to 1 uA), and the plan's budget gives each run 15 s on one core
+# (the architecture, section "Tests and CI"); 20 a decade doubles the count, and more is refused.
+MAX_POINTS_PER_DECADE = 20
+# The photoreceptor bias: a pixel's bias above the specification's whole column supply limit
+# (idd_on, 20 uA) is no pixel bias but a slip of unit (50 for 50e-9, say).
+MAX_IBIAS = 20e-6
+# Pixels of one column's readout (col_array16); their slots must fit in one row time.
+PIXELS = 16
+_PREFIX = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
+
+
+class SpecError(ValueError):
+    """A specification table or limits file that cannot be used; the message names the file and
+    the key."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Spec:
+    path: Path
+    limits: Path
+    kit: str
+    corners: dict[str, Corner]
+    conditions: dict
+
+
+def current_name(amps: float) -> str:
+    """A decade current as a figure's name part: 1e-13 -> '100fa', 1e-12 -> '1pa', 1e-6 -> '1ua'."""
+    e = math.floor(math.log10(amps) + 1e-9)
+    group = 3 * math.floor(e / 3)
+    if group not in _PREFIX or abs(amps / 10.0 ** e - 1) > 1e-6:
+        raise SpecError(f"{amps!r} A is not a decade current between 1 fA and 1 A")
+    return f"{10 ** (e - group)}{_PREFIX[group]}a"
+
+
+def level_name(amps: float) -> str:
+    """A current of one to three significant digits as a figure's name part: 5e-11 -> '50pa',
+    1e-12 -> '1pa', 2.5e-10 -> '250pa'. Anything else is refused."""
+    if isinstance(amps, bool) or not isinstance(amps, (int, float)) or not 1e-15 <= amps < 1:
+        raise SpecError(f"{amps!r} A is not a current between 1 fA and 1 A")
+    group = 3 * math.floor(math.log10(amps) / 3 + 1e-9)
+    mant = amps / 10.0 ** group
+    if abs(mant - round(mant)) > 1e-6 * mant:
+        raise SpecError(f"{amps!r} A is not a whole number of {_PREFIX[group] or ''}A")
+    return f"{round(mant)}{_PREFIX[group]}a"
+
+
+def iph_sweep(cond: dict) -> dict:
+    """The I_PH sweep of the photo and switch benches, as sweep indices k (I_PH = iph_min * 10^(k/ppd)).
+
+    points: how many; ppd: points a decade; first / last: the indices of slope_from and slope_to;
+    decades: (index, name part) of each whole decade from iph_min to iph_max."""
+    ppd = cond["iph_points_per_decade"]
+
+    def index(x: float) -> int:
+        return round(ppd * math.log10(x / cond["iph_min"]))
+
+    last = index(cond["iph_max"])
+    return {
+        "points": last + 1,
+        "ppd": ppd,
+        "first": index(cond["slope_from"]),
+        "last": index(cond["slope_to"]),
+        "decades": [(k, current_name(cond["iph_min"] * 10 ** (k // ppd))) for k in range(0, last + 1, ppd)],
+    }
+
+
+def _number(where: str, key: str, v) -> float:
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        raise SpecError(f"{where}: {key} = {v!r} is missing or not a number")
+    return float(v)
+
+
+def _unknown(where: str, table: dict, known: tuple[str, ...], what: str) -> None:
+    extra = sorted(set(table) - set(known))
+    if extra:
+        raise SpecError(f"{where}: unknown key(s) {', '.join(extra)} in {what} (known: {', '.join(known)})")
+
+
+def limits_path(spec_path: Path, value) -> Path:
+    """The limits file a specification table names: relative to the project's root (the folder above
+    the table's own folder, spec/), or absolute."""
+    if not isinstance(value, str) or not value:
+        raise SpecError(f"{spec_path}: no limits = \"FILE\" naming the locked specification")
+    p = Path(value)
+    return p if p.is_absolute() else spec_path.resolve().parent.parent / p
+
+
+def read_limits(path: Path) -> tuple[str, dict[str, Corner]]:
+    """The kit and the corners of a limits file; another kit, a missing or garbled corner, or a
+    process that the device tables do not have is refused."""
+    data = sizes_mod.read_toml(path, "limits", SpecError)
+    kit = data.get("kit")
+    if kit != KIT:
+        raise SpecError(f"{path}: kit = {kit!r} is not {KIT!r}, the kit this tool sizes for")
+    rows = data.get("corner")
+    if not isinstance(rows, list) or not rows:
+        raise SpecError(f"{path}: no [[corner]] rows")
+    out: dict[str, Corner] = {}
+    for r in rows:
+        if not isinstance(r, dict) or not isinstance(r.get("name"), str) or not isinstance(r.get("process"), str):
+            raise SpecError(f"{path}: corner {r!r} lacks a name, process, vdd or temp")
+        where = f"{path}: corner {r['name']}"
+        try:
+            vdd, temp = _number(where, "vdd", r.get("vdd")), _number(where, "temp", r.get("temp"))
+        except SpecError:
+            raise SpecError(f"{path}: corner {r!r} lacks a name, process, vdd or temp") from None
+        if r["process"] not in TABLE_PROCESSES:
+            raise SpecError(f"{where}: process = {r['process']!r} is not one of the device tables' "
+                            f"{', '.join(TABLE_PROCESSES)}")
+        if vdd <= 0:
+            raise SpecError(f"{where}: vdd = {vdd:g} V is not above 0 V")
+        if r["name"] in out:
+            raise SpecError(f"{where}: the name is given twice")
+        out[r["name"]] = Corner(r["name"], r["process"], vdd, temp)
+    return kit, out
+
+
+def _within(where: str, key: str, v, lo: float, hi: float) -> float:
+    """A current within the I_PH sweep, iph_min .. iph_max; the message names the key and the bound."""
+    x = _number(where, key, v)
+    if x < lo * (1 - 1e-9):
+        raise SpecError(f"{where}: {key} = {x!r} A is below iph_min = {lo!r} A")
+    if x > hi * (1 + 1e-9):
+        raise SpecError(f"{where}: {key} = {x!r} A is above iph_max = {hi!r} A")
+    return x
+
+
+def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None:
+    """Raise SpecError at the first condition that breaks a bound (see the module's text); `where`
+    names the file."""
+    c = f"{where}: conditions"
+    _unknown(where, cond, CONDITIONS, "[conditions]")
+    for key in ("vref", "iph_min", "iph_max", "slope_from", "slope_to", "ibias_ph", "row_time_us", "slot_us",
+                "edge_background", "mc_step"):
+        _number(where, f"conditions.{key}", cond.get(key))
+    ppd = cond.get("iph_points_per_decade")
+    if isinstance(ppd, bool) or not isinstance(ppd, int) or not 1 <= ppd <= MAX_POINTS_PER_DECADE:
+        raise SpecError(f"{c}.iph_points_per_decade = {ppd!r} is not a whole number from 1 to "
+                        f"{MAX_POINTS_PER_DECADE}")
+    low = min(corners.values(), key=lambda k: k.vdd)
+    if not 0 < cond["vref"] < low.vdd:
+        raise SpecError(f"{c}.vref = {cond['vref']!r} V is not above 0 V and below {low.vdd:g} V, the "
+                        f"lowest supply of the specification's corners ({low.name})")
+    if cond["iph_min"] < 1e-15:
+        raise SpecError(f"{c}.iph_min = {cond['iph_min']!r} A is below 1 fA")
+    if cond["iph_max"] >= 1:
+        raise SpecError(f"{c}.iph_max = {cond['iph_max']!r} A is not below 1 A")
+    if not 0 < cond["iph_min"] < cond["slope_from"] < cond["slope_to"] < cond["iph_max"]:
+        raise SpecError(f"{where}: need 0 < iph_min < slope_from < slope_to < iph_max")
+    for key in ("slope_from", "slope_to", "iph_max"):
+        decades = math.log10(cond[key] / cond["iph_min"])
+        if abs(decades - round(decades)) > 1e-6:
+            raise SpecError(f"{c}.{key} = {cond[key]!r} is not a whole number of decades above iph_min")
+    lo, hi = cond["iph_min"], cond["iph_max"]
+    if not 0 < cond["ibias_ph"] <= MAX_IBIAS:
+        raise SpecError(f"{c}.ibias_ph = {cond['ibias_ph']!r} A is not above 0 A and at most {MAX_IBIAS:g} A "
+                        f"(the specification's column supply limit idd_on)")
+    if cond["row_time_us"] <= 0:
+        raise SpecError(f"{c}.row_time_us = {cond['row_time_us']!r} us is not above 0 us")
+    if cond["slot_us"] <= 0:
+        raise SpecError(f"{c}.slot_us = {cond['slot_us']!r} us is not above 0 us")
+    if PIXELS * cond["slot_us"] > cond["row_time_us"] * (1 + 1e-9):
+        raise SpecError(f"{c}.slot_us = {cond['slot_us']!r} us: {PIXELS} slots (one column's readout) take "
+                        f"longer than row_time_us = {cond['row_time_us']!r} us")
+    levels = cond.get("ton_levels")
+    if not isinstance(levels, list) or not 1 <= len(levels) <= 6:
+        raise SpecError(f"{c}.ton_levels = {levels!r} is not a list of one to six currents")
+    for v in levels:
+        name = level_name(v)  # refuses a non-number or an odd value
+        if not lo <= v <= hi:
+            raise SpecError(f"{c}.ton_levels: {name} is outside iph_min .. iph_max")
+    if sorted(set(levels)) != levels:
+        raise SpecError(f"{c}.ton_levels must rise, each level once")
+    bg = _within(where, "conditions.edge_background", cond["edge_background"], lo, hi)
+    steps = cond.get("edge_steps")
+    if not isinstance(steps, list) or not steps:
+        raise SpecError(f"{c}.edge_steps = {steps!r} is not a list of currents")
+    for s in steps:
+        x = _number(where, "conditions.edge_steps", s)
+        if x <= bg:
+            raise SpecError(f"{c}.edge_steps: {s!r} A is not a current above edge_background = {bg!r} A")
+        _within(where, "conditions.edge_steps", x, lo, hi)
+        level_name(x)  # a step names its figures (edge_ratio_100p): a whole number of fA, pA, nA or uA
+    if sorted(steps) != steps or len(set(steps)) != len(steps):
+        raise SpecError(f"{c}.edge_steps must rise, each step once")
+    if cond["mc_step"] not in steps:
+        raise SpecError(f"{c}.mc_step = {cond['mc_step']!r} is not one of edge_steps {steps}")
+
+
+def load(path: str | Path) -> Spec:
+    """Read and check a specification table and the limits file it names."""
+    path = Path(path)
+    data = sizes_mod.read_toml(path, "specification", SpecError)
+    _unknown(str(path), data, TOP_KEYS, "the table's top level")
+    lim = limits_path(path, data.get("limits"))
+    kit, corners = read_limits(lim)
+    cond = data.get("conditions")
+    if not isinstance(cond, dict):
+        raise SpecError(f"{path}: no [conditions] table")
+    check_conditions(str(path), cond, corners)
+    return Spec(path, lim, kit, corners, cond)
