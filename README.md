@@ -9,11 +9,16 @@ an I/V converter).
 
 ## The two commands
 
-    make          # creates .venv, renders netlists and benches, draws the layout, checks it, runs signoff
+    make          # creates .venv, builds the device tables, renders netlists and benches, draws the layout,
+                  # checks it, runs signoff
     make test     # device tables, pytest, everything built from source, the layout check, `signoff run signoff/column.toml` whole,
                   # then `make check-op` on signoff's bench runs
 
-Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Other targets:
+Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Every input
+a designer types is checked before anything is written: the specification table and the limits file
+it names by thalamsize/specification.py (its bounds are listed there and in the design notes,
+section "Inputs and their bounds"), the sizes file by thalamsize/sizes.py; a refusal names the file,
+the key and the bound, and the command exits 2. Other targets:
 `make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
 temperatures, into build/tables/, about 10 core-minutes of ngspice and conversion; the tests read them),
 `make build` (netlists and layout from the committed sizes, never the solver), `make check-layout`
@@ -44,7 +49,8 @@ listed misses of the project's own tests (miss: rows).
 
     spec/column.toml            operating conditions the tool sizes and benches to (default input)
     design/column.sizes.toml    the sized design point (sized by hand until the solver step)
-    thalamsize/                 sizes loader, device tables (tablegen.py sweeps, tables.py reads),
+    thalamsize/                 sizes loader, specification reader (specification.py: the table
+                                and its limits file), device tables (tablegen.py sweeps, tables.py reads),
                                 the equation layer (equations/: log law, supply and mirrors, Pelgrom
                                 sigma from the kit's mismatch files, link and ladder, the benches'
                                 post script), netlist rendering (Jinja2 templates), layout (laygo2,

@@ -916,6 +916,55 @@ mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'):
   for every row, 102 s more; that last step is most of the wall time. The clean checks judge the
   project's own build/, so it must be current: `make build` ran just before run F1.
 
+## Inputs and their bounds
+
+Every file a designer types is checked where it is read, and a refusal names the file, the key and
+the bound; the command exits 2 and writes nothing. The specification table and the limits file it
+names are read in one place, thalamsize/specification.py, by every command that reads either
+(`thalamsize netlist`, `predict`, `agree`, the benches' post script, the equation layer), so the
+limits file's kit is checked wherever the table is read. The sizes file is read by
+thalamsize/sizes.py, which `thalamsize netlist`, `thalamsize layout` and the equation layer call
+with the col_tile schematic's device table (thalamsize/netlist.py, COL_TILE_DEVICES: each device
+and its kind; the template renders each device's model from it).
+
+Specification table (bounds beyond "a finite number"):
+
+| key | bound | why |
+|---|---|---|
+| (top level), [conditions] | only the keys listed in specification.py | a misspelt key (vreff) would be ignored and the default used without a word |
+| limits | a file that exists, kit = "ihp-sg13g2", each corner a name (once), a process of the device tables (tt, ss, ff, sf, fs), vdd above 0 V and a temperature | the corners are where every bench and prediction runs; another kit's limits have no tables or models here |
+| vref | above 0 V and below the lowest corner supply (2.97 V, ss_cold and ss_hot) | the I/V converter holds the bus there and idle tiles park there; it cannot sit at or over a rail |
+| iph_min, iph_max | at least 1 fA; below 1 A; whole decades apart, with slope_from and slope_to between | the figure names (vc_100fa_v, ...) are decade currents from 1 fA up |
+| iph_points_per_decade | a whole number from 1 to 20 | the photo and switch benches solve one operating point a sweep point: 71 at 10 a decade, and the plan's budget gives a run 15 s of one core; 20 a decade doubles that |
+| ibias_ph | above 0 A, at most 20 uA | a photoreceptor bias over the specification's whole column supply limit (idd_on, 20 uA) is a slip of unit, such as 50 for 50e-9 |
+| row_time_us, slot_us | above 0 us; 16 slots (col_array16's readout) within a row time | the reference paper reads its column in 2 us slots within a 260 us row |
+| ton_levels | one to six rising currents within the sweep, each a whole number of fA, pA, nA or uA | each names a figure (t_on_1pa_us) |
+| edge_background, edge_steps | within the sweep; the steps rising, above the background, each a whole number of fA, pA, nA or uA | the photoreceptor is predicted and benched over the sweep only; a step names its figures (edge_ratio_100p) |
+| mc_step | one of edge_steps | the Monte Carlo rows are judged at an edge that the edge bench has |
+
+Sizes file, upper bounds (the lower ones are the kit's minimums and DR-6's, in the hand sizing):
+
+| key | bound | why |
+|---|---|---|
+| kind | the schematic's kind of that device | an nMOS given as a pMOS would render and draw as a pMOS, another circuit than the one sized |
+| wf | 5 um | the widest finger of the device tables (thalamsize/tablegen.py, W_UM); the equation layer reads nothing beyond the tables, so a wider finger has no table behind it; a wider device takes more fingers |
+| l | 10 um (nMOS and pMOS) | the longest gate of the device tables (L_UM), for the same reason |
+| nf | 20 | twice the link's ten. At the kit's shortest gate a finger adds 0.83 um to its row as drawn (MN5 to MN7's row, `make build` at 92058ce: one finger 1.13 um, two 1.96 um), so 20 fingers take about 17 um of the about 23 um inside the guard ring of a tile at the specification's tile_width of 26 um. It also bounds the layout generator's work: it places and routes each finger, and with MF1 at 100000 fingers it ran over 600 s and was stopped (main at 92058ce, before the bound) |
+| DPH w, l | 25 um | the smaller side of the tile outline of the specification's stretch rows (tile_width 26 um, tile_height 25 um) |
+
+With every device at its largest accepted size but MA1 (5 um fingers, or 4.98 um on a mirror's
+30 nm grid; 10 um gates, or 9.99 um; 20 fingers, the link's ten kept; the diode 25 um square),
+`thalamsize layout` draws a tile 245 um wide in about 4 s (tests/test_layout_tile.py::
+test_accepted_sizes_are_drawn, run on 2026-12-22). With MA1 also at its largest, and with MA1's
+finger at 1.9 or 2 um beside MF1's 2 um, the generator stops with "PD: the row route ... misses the
+Metal1" in under a second: PD's row route runs at one height over the photocircuit's row, and MA1's
+gate, contacted from above, does not reach it. MA1 at 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at
+2 um beside MF1 at 4 um (the generator alone, 2026-12-22). It stays a listed miss
+(miss:layout:pd_route_wide_ma1) until the generator joins each terminal to the row route.
+
+The eleven inputs that were accepted before these bounds, and their tests, are listed in the review
+table, section "Garbled inputs".
+
 ## Run times
 
 With the equation layer (run CI11: `.ci/run` on a clean clone of commit e340252 with an empty HOME,

@@ -51,3 +51,39 @@ corners of the specification.
 | a closed ptap guard ring at VSS around every device of the tile | `make check-layout` (thalamsize/layout/check.py) in `make test` before `signoff run`; tests/test_layout_check.py: a 1 nm cut in the ring's Activ, pSD or Metal1, a contact gap of 1 um and of 1.01 um, Activ outside the ring, a ring on another net, two nested rings in both orders, the drawn tile clean, without its ring and without one side of it; planted fault no_guard_ring (signoff's faults check) |
 | a dummy at both ends of every mirror row, of the row's W and L, on the rail | the same command; tests/test_layout_check.py: a missing dummy at either end, L 2.99 against 3 um, W 1.51 against 1.5 um, a gate off the rail, 1 um and 1.01 um from the end finger, the nearest device in both list orders, a dummy in another row, the drawn tile clean and without one end dummy, the mirrors found against the schematic's; planted fault no_dummy |
 | a check that cannot read its input fails | tests/test_layout_check.py::test_unreadable_inputs_fail (missing, garbled and cell-less GDS, a missing layer, a missing schematic: exit status 2) |
+
+## Garbled inputs and `make` on a fresh clone
+
+Eleven inputs that the tool accepted on main at 92058ce (each a copy of the specification table, the
+limits file or the sizes file with one change, run through `thalamsize netlist` and `thalamsize
+layout`), each refused now with a message naming the file, the key and the bound (exit 2, nothing
+written). The bounds and their reasons are in the design notes, section "Inputs and their bounds".
+
+| input | change | refused by | test |
+|---|---|---|---|
+| specification | vref = 5.0 (over every corner's supply) | vref below the lowest corner supply, 2.97 V | tests/test_garbled_inputs.py::test_spec_case_refused_by_netlist[vref_over_supply]; 2.96 V taken, 2.97 V refused, both orders of the lowest corner: tests/test_specification.py |
+| specification | vreff = 1.2 beside vref (a typo) | no unknown key in [conditions] or at the top level | [unknown_key]; tests/test_specification.py |
+| specification | limits names a file that does not exist | the limits file is read wherever the table is | [limits_missing]; tests/test_specification.py::test_limits_missing_garbled_or_of_another_kit |
+| limits | kit = "nokit" | kit must be ihp-sg13g2 | tests/test_garbled_inputs.py::test_limits_of_another_kit_refused_by_every_command (netlist, predict, agree, the post script) |
+| specification | edge_steps holds a negative current | each step above the background and within the sweep | [edge_step_negative]; just past iph_max and iph_min, equal to the background: tests/test_specification.py |
+| specification | slot_us = 0 | above 0 us; 16 slots within the row time | [slot_zero]; 16.25 us taken, 16.26 us refused |
+| specification | ibias_ph = 0 | above 0 A, at most 20 uA | [ibias_zero]; 20 uA taken, 20.1 uA refused |
+| sizes | MA1 kind = "pmos" | the schematic's kind (thalamsize/netlist.py, COL_TILE_DEVICES) | tests/test_garbled_inputs.py::test_sizes_case_refused_by_netlist_and_layout[ma1_pmos]; an nMOS and a pMOS each given as the other: tests/test_sizes.py::test_kind_differs_from_the_schematic |
+| sizes | DPH w = 3000 um | 25 um, the smaller side of the tile outline | [dph_3000]; 25 um taken, 25.01 um refused, both sides: tests/test_sizes.py::test_just_inside_and_past_each_upper_bound |
+| sizes | MF1 l = 500 um | 10 um, the longest gate of the tables | [mf1_l_500]; 10 um taken, 10.01 um refused, nMOS, pMOS and a mirror |
+| sizes | MF1 nf = 100000 (the layout ran over 600 s) | 20 fingers | [mf1_nf_100000], refused by `thalamsize layout` before the generator runs; 20 taken, 21 refused |
+
+Every accepted size ends in the generator: tests/test_layout_tile.py::test_accepted_sizes_are_drawn
+draws every device at its largest but MA1. With MA1 at its largest, or at a finger of 2 um beside
+MF1's 2 um, the generator stops with a LayoutError naming PD (a listed miss,
+miss:layout:pd_route_wide_ma1; the design notes, section "Inputs and their bounds").
+
+`make` on a fresh clone ran the photo and switch benches before the device tables existed, so their
+post script had no tables and the verdict was SIGNOFF FAIL. The Makefile's main job now builds the
+tables first, and its signoff rule depends on them. tests/test_make.py::
+test_every_input_of_signoff_is_made_before_it reads `make -n` (and `make -n signoff`) on a copy of
+the sources without build/ or .venv. It finds a command before `signoff run` that makes each file
+that signoff's cells and benches and the benches' post script read: the virtual environment, the
+tables, the bench decks, the schematic and the GDS. The committed inputs (sizes, specification
+table, limits file) must be there. ::test_a_makefile_that_runs_signoff_before_the_tables_is_caught
+holds that the old Makefile is caught.
