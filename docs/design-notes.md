@@ -954,8 +954,9 @@ Sizes file, upper bounds (the lower ones are the kit's minimums and DR-6's, in t
 
 With every device at its largest accepted size but MA1 (5 um fingers, or 4.98 um on a mirror's
 30 nm grid; 10 um gates, or 9.99 um; 20 fingers, the link's ten kept; the diode 25 um square),
-`thalamsize layout` draws a tile 245 um wide in about 4 s (tests/test_layout_tile.py::
-test_accepted_sizes_are_drawn, run on 2026-12-22). With MA1 also at its largest, and with MA1's
+the generator places and routes a tile 1271 um wide and 93 um tall in about 2 s (the sizes of
+tests/test_layout_tile.py::test_accepted_sizes_are_drawn[largest_but_ma1], the generator alone,
+2026-12-22, beside a running CI). With MA1 also at its largest, and with MA1's
 finger at 1.9 or 2 um beside MF1's 2 um, the generator stops with "PD: the row route ... misses the
 Metal1" in under a second: PD's row route runs at one height over the photocircuit's row, and MA1's
 gate, contacted from above, does not reach it. MA1 at 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at
@@ -966,6 +967,13 @@ The eleven inputs that were accepted before these bounds, and their tests, are l
 table, section "Garbled inputs".
 
 ## Run times
+
+With the specification reader and the sizes bounds (run CI12: `.ci/run` on a clean clone of
+commit d61ca06 with an empty HOME and the locked specification beside it, 2026-12-22, 8 cores): 476 s
+wall; pytest 144 s (575 passed, 3 listed misses: the tables' weak-inversion point and the two cases
+of miss:layout:pd_route_wide_ma1), and in `signoff run` the spec check 35 s and the faults check
+166 s. The change adds no bench run; its tests add a few seconds of pytest (the layout generator
+at the largest accepted sizes about 2 s, and `make -n` on a copy of the sources).
 
 With the equation layer (run CI11: `.ci/run` on a clean clone of commit e340252 with an empty HOME,
 2026-12-22, 8 cores): 543 s wall. `make tables` 106 s, pytest 164 s (500 passed, one listed miss; the
