@@ -87,6 +87,6 @@ that signoff's cells and benches and the benches' post script read: the virtual 
 tables, the bench decks, the schematic and the GDS. The committed inputs (sizes, specification
 table, limits file) must be there. ::test_a_makefile_that_runs_signoff_before_the_tables_is_caught
 holds that the old Makefile is caught. `make` on a fresh clone of commit d61ca06 (run MK1,
-2026-12-22, 8 cores, no ../shared beside it, so signoff's lock check had nothing to compare) built
-the tables before signoff and ended SIGNOFF OPEN (the four array rows of signoff/pending open), in
-301 s wall.
+2026-12-22, 8 cores, with no locked specification beside the clone, so signoff's lock check had
+nothing to compare) built the tables before signoff and ended SIGNOFF OPEN (the four array rows of
+signoff/pending open), in 301 s wall.
