@@ -1,4 +1,5 @@
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -7,6 +8,27 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
 LIMITS = ROOT / "signoff" / "column.limits.toml"
+
+
+def set_device(text: str, device: str, **keys) -> str:
+    """Sizes-file text with keys of one device's table set (each value as TOML text); a key the
+    table lacks is added."""
+    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
+    assert block, device
+    body = block.group(1)
+    for key, value in keys.items():
+        if re.search(rf"^{key} = .*$", body, re.M):
+            body = re.sub(rf"^{key} = .*$", f"{key} = {value}", body, flags=re.M)
+        else:
+            body += f"\n{key} = {value}"
+    return text[:block.start(1)] + body + text[block.end(1):]
+
+
+def sizes_copy(folder, device, key, value):
+    """A copy of the committed sizes file in `folder` with one key of one device set to `value`."""
+    p = Path(folder) / "sizes.toml"
+    p.write_text(set_device(SIZES.read_text(), device, **{key: value}))
+    return p
 
 
 def spec_copy(folder, *edits, name: str = "spec.toml"):

@@ -11,7 +11,7 @@ from thalamsize import netlist
 from thalamsize.__main__ import main
 from thalamsize.equations import agree, post, report
 
-from conftest import LIMITS, SIZES, SPEC, spec_copy
+from conftest import LIMITS, SIZES, SPEC, sizes_copy, spec_copy
 
 # (name, (old, new) edit of the specification table, message)
 SPEC_CASES = [
@@ -32,15 +32,6 @@ SIZES_CASES = [
     ("mf1_l_500", "MF1", "l", 500, r"device MF1: l = 500\.0 um is above 10\.0 um, the longest gate"),
     ("mf1_nf_100000", "MF1", "nf", 100000, r"device MF1: nf = 100000 is above 20"),
 ]
-
-
-def sizes_copy(folder, device, key, value):
-    text = SIZES.read_text()
-    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
-    body = re.sub(rf"^{key} = .*$", f"{key} = {value}", block.group(1), flags=re.M)
-    p = folder / "sizes.toml"
-    p.write_text(text[:block.start(1)] + body + text[block.end(1):])
-    return p
 
 
 @pytest.mark.parametrize("name,edit,message", SPEC_CASES, ids=[c[0] for c in SPEC_CASES])

@@ -2,13 +2,14 @@
 import dataclasses
 import json
 import os
-import re
 from pathlib import Path
 
 import pytest
 
 from thalamsize import netlist, sizes, specification
 from thalamsize.layout import cellgen, export, generate
+
+from conftest import set_device
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
@@ -276,12 +277,13 @@ def test_pd_clearance_check_finds_a_switching_wire_just_inside(tile):
     assert "VGMN3" in _neighbours_of_route(data["rects"] + [wire])
 
 
-def _largest(text):
-    """The committed sizes with every device at the largest size the loader accepts: MOS fingers
-    of 5 um (4.98 um for a mirror, on its 30 nm grid), gates of 10 um (9.99 um), 20 fingers (the link
-    keeps its ten), the diode 25 um square."""
+def _largest(text, keep=()):
+    """The committed sizes with every device but those in `keep` at the largest size the loader
+    accepts: MOS fingers of 5 um (4.98 um for a mirror, on its 30 nm grid), gates of 10 um (9.99 um),
+    20 fingers (the link keeps its ten), the diode 25 um square."""
     for name, kind in netlist.COL_TILE_DEVICES.items():
-        block = re.search(rf"\[device\.{name}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
+        if name in keep:
+            continue
         if kind == "dpantenna":
             new = {"w": sizes.MAX_DIODE, "l": sizes.MAX_DIODE}
         else:
@@ -289,10 +291,7 @@ def _largest(text):
             new = {"wf": 4.98 if mirror else sizes.MAX_WF, "l": 9.99 if mirror else sizes.MAX_L[kind]}
             if name not in sizes.LINK:
                 new["nf"] = sizes.MAX_NF
-        body = block.group(1)
-        for key, v in new.items():
-            body = re.sub(rf"^{key} = .*$", f"{key} = {v}", body, flags=re.M)
-        text = text[:block.start(1)] + body + text[block.end(1):]
+        text = set_device(text, name, **new)
     return text
 
 
@@ -315,13 +314,9 @@ def test_accepted_sizes_are_drawn(tmp_path, change):
     largest, and MA1 as wide as MF1. The generator ends on each (a LayoutError is a miss, not a hang)."""
     text = SIZES.read_text()
     if change == "ma1_wf_2":
-        text = text.replace("[device.MA1]\nkind = \"nmos\"\nwf = 1.0", "[device.MA1]\nkind = \"nmos\"\nwf = 2.0")
+        text = set_device(text, "MA1", wf=2.0)
     else:
-        base = text
-        text = _largest(text)
-        if change == "largest_but_ma1":
-            ma1 = re.search(r"\[device\.MA1\]\n(.*?)(?=\n\[|\Z)", base, re.S).group(0)
-            text = re.sub(r"\[device\.MA1\]\n(.*?)(?=\n\[|\Z)", lambda m: ma1, text, flags=re.S)
+        text = _largest(text, keep=("MA1",) if change == "largest_but_ma1" else ())
     s, spice = _render(tmp_path, text)
     dev = sizes.load(s, schematic=netlist.COL_TILE_DEVICES)
     out = generate.main(s, tmp_path / "layout", netlist_path=spice)

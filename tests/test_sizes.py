@@ -6,22 +6,10 @@ import pytest
 from thalamsize import netlist, sizes
 from thalamsize.sizes import SizesError
 
-from conftest import SIZES, SPEC
+from conftest import SIZES, SPEC, sizes_copy
 
 
-def edit(tmp_path, device, key, value):
-    """A copy of the committed sizes file with one key of one device set to `value` (TOML text)."""
-    text = SIZES.read_text()
-    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\[|\Z)", text, re.S)
-    assert block, device
-    body = block.group(1)
-    if re.search(rf"^{key} = .*$", body, re.M):
-        new = re.sub(rf"^{key} = .*$", f"{key} = {value}", body, flags=re.M)
-    else:
-        new = body + f"\n{key} = {value}"
-    p = tmp_path / "sizes.toml"
-    p.write_text(text[:block.start(1)] + new + text[block.end(1):])
-    return p
+edit = sizes_copy  # a copy of the committed sizes file with one key of one device changed
 
 
 def test_committed_sizes_load():
