@@ -71,7 +71,7 @@ written). The bounds and their reasons are in the design notes, section "Inputs 
 | sizes | MA1 kind = "pmos" | the schematic's kind (thalamsize/netlist.py, COL_TILE_DEVICES) | tests/test_garbled_inputs.py::test_sizes_case_refused_by_netlist_and_layout[ma1_pmos]; an nMOS and a pMOS each given as the other: tests/test_sizes.py::test_kind_differs_from_the_schematic |
 | sizes | DPH w = 3000 um | 25 um, the smaller side of the tile outline | [dph_3000]; 25 um taken, 25.01 um refused, both sides: tests/test_sizes.py::test_just_inside_and_past_each_upper_bound |
 | sizes | MF1 l = 500 um | 10 um, the longest gate of the tables | [mf1_l_500]; 10 um taken, 10.01 um refused, nMOS, pMOS and a mirror |
-| sizes | MF1 nf = 100000 (the layout ran over 600 s) | 20 fingers | [mf1_nf_100000], refused by `thalamsize layout` before the generator runs; 20 taken, 21 refused |
+| sizes | MF1 nf = 100000 (the layout ran over 600 s on main at 92058ce) | 20 fingers | [mf1_nf_100000], refused by `thalamsize layout` before the generator runs; 20 taken, 21 refused |
 
 Every accepted size ends in the generator: tests/test_layout_tile.py::test_accepted_sizes_are_drawn
 draws every device at its largest but MA1. With MA1 at its largest, or at a finger of 2 um beside
