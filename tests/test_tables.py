@@ -550,3 +550,56 @@ def test_table_sweep_is_the_generators(built):
     assert t.axes["W"].tolist() == list(tablegen.W_UM)
     assert np.allclose(t.axes["VGS"], tablegen.VGS_V)
     assert t.axes["VBS"].tolist() == list(tablegen.VBS_V)
+
+
+# --- the fast paths against the rule they stand for ------------------------------------------------
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_fast_weights_are_the_rule(built, device):
+    """_fast_weights (each interval's weights kept as quadratics) gives _weights's nodes and weights
+    within 1e-12 on every axis of a built table: at every node and at 500 points drawn inside the
+    sweep (seed 3)."""
+    t = tables.find(BUILT, device, "tt", 27)
+    rng = np.random.default_rng(3)
+    for a in tables.AXES:
+        c = t._coords(a, t.axes[a])
+        x = np.concatenate([c, rng.uniform(c[0], c[-1], 500)])
+        i1, w1 = t._weights(a, x)
+        i2, w2 = t._fast_weights(a, x)
+        assert np.all((i1 == i2) | (np.abs(w1) < 1e-12)), a
+        assert np.abs(w1 - w2).max() < 1e-12, a
+
+
+@pytest.mark.parametrize("device", tables.DEVICES)
+def test_device_view_is_the_whole_rule(built, device):
+    """A point with one L and one W goes through that size's DeviceView; the same point as arrays of
+    one L and W takes the whole five-axis tensor product. Every output agrees within 1e-12 at 200
+    points drawn off the grid (seed 4), and so does vgs_for with the inverse of the whole rule."""
+    t = tables.find(BUILT, device, "tt", 27)
+    rng = np.random.default_rng(4)
+    for _ in range(200):
+        p = {a: float(rng.uniform(t.axes[a][0], t.axes[a][-1])) for a in tables.AXES}
+        p["VGS"] = float(rng.uniform(0.3, 2.0))
+        fast = t.at(**p)
+        whole = t.at(**{a: (np.array([v]) if a in ("L", "W") else v) for a, v in p.items()})
+        for out in tables.OUTPUTS:
+            assert fast[out] == pytest.approx(float(whole[out][0]), rel=1e-12, abs=1e-300), out
+    v = t.vgs_for(1e-7, 2.0, 1.0, 1.0, 0.3)
+    whole = t.at(np.array([2.0]), np.array([1.0]), v, 1.0, 0.3, outputs=("ID/W",))["ID/W"][0]
+    assert whole == pytest.approx(1e-7, rel=1e-9)
+
+
+def test_device_views_are_bounded_and_range_checked(built):
+    """Views are kept by size up to VIEWS a table, the oldest dropped first; a size outside the sweep
+    is refused, not extrapolated."""
+    t = tables.find(BUILT, "sg13_hv_nmos", "tt", 27)
+    first = t.view(1.0, 1.0)
+    assert t.view(1.0, 1.0) is first
+    for k in range(tables.VIEWS):
+        t.view(1.0 + 1e-4 * (k + 1), 1.0)
+    assert len(t._views) == tables.VIEWS
+    assert (1.0, 1.0) not in t._views
+    with pytest.raises(tables.TableError, match="L = 11 is outside the swept range"):
+        t.view(11.0, 1.0)
+    with pytest.raises(tables.TableError, match="W = 0.2 is outside the swept range"):
+        t.view(1.0, 0.2)

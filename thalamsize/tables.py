@@ -121,6 +121,14 @@ class Table:
     header: dict[str, str]
     axes: dict[str, np.ndarray]
     values: dict[str, np.ndarray]  # each of shape (nL, nW, nVGS, nVDS, nVBS)
+    _ln_idw: np.ndarray | None = None  # ln(ID/W) at the nodes, taken once (the whole table's log)
+    _poly: dict | None = None          # each axis's weights as quadratics in each interval (_fast_weights)
+    _views: dict | None = None         # DeviceView by (L, W), at most VIEWS of them
+
+    def ln_idw(self) -> np.ndarray:
+        if self._ln_idw is None:
+            self._ln_idw = np.log(self.values["ID/W"])
+        return self._ln_idw
 
     @property
     def device(self) -> str:
@@ -143,7 +151,8 @@ class Table:
         return x
 
     def check_range(self, **req) -> None:
-        for a in AXES:
+        """Each axis given (by name) within its sweep, TOL allowed past either end."""
+        for a in req:
             v = np.asarray(req[a], dtype=float)
             lo, hi = self.axes[a][0], self.axes[a][-1]
             if not np.all(np.isfinite(v)):
@@ -193,75 +202,206 @@ class Table:
         w[:, 1:4] += wr * right
         return np.clip(idx, 0, n - 1), w
 
-    def _tensor(self, v: np.ndarray, parts: list[tuple[np.ndarray, np.ndarray]]) -> np.ndarray:
-        """The tensor product of the axes' (node indices, weights) over the node values v."""
-        n = len(parts[0][0])
-        total = np.zeros(n)
-        shape = [p[0].shape[1] for p in parts]
-        for combo in np.ndindex(*shape):
-            w = np.ones(n)
-            idx = []
-            for (ix, wx), j in zip(parts, combo):
-                w = w * wx[:, j]
-                idx.append(ix[:, j])
-            total += w * v[tuple(idx)]
-        return total
-
-    def _interpolate(self, out: str, coords: list[np.ndarray]) -> np.ndarray:
-        parts = [self._weights(a, x) for a, x in zip(AXES, coords)]
-        if out != "ID/W":
-            return self._tensor(self.values[out], parts)
-        # ln(ID/W) along V_DS: the cubic Hermite rule through the two neighbouring nodes with the
-        # table's own slope there, d ln|I_D| / d|V_DS| = gds/ID (see HERMITE).
-        j = AXES.index(HERMITE)
-        c = self._coords(HERMITE, self.axes[HERMITE])
-        if len(c) < 2:
-            return np.exp(self._tensor(np.log(self.values[out]), parts))
-        x = coords[j]
+    def _fast_weights(self, a: str, x: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+        """The same as _weights(a, x), from a table made once per axis: inside each interval every
+        node's weight is a polynomial of at most second degree in the coordinate (a straight line, or
+        the mean of two quadratics), so _weights is sampled at three points inside each interval and the
+        polynomial through them is kept, in the interval's own coordinate t = x - c_k. A test holds
+        the two within 1e-12 over every axis of a table."""
+        if self._poly is None:
+            self._poly = {}
+        if a not in self._poly:
+            c = self._coords(a, self.axes[a])
+            n = len(c)
+            if n == 1:
+                self._poly[a] = (c, None, None)
+            else:
+                h = np.diff(c)
+                # three points strictly inside each interval (a node itself belongs to the next one)
+                ts = np.stack([h / 4, h / 2, 3 * h / 4], axis=1)                # (n-1, 3) in t
+                ix, w = self._weights(a, (c[:-1, None] + ts).ravel())
+                m = ix.shape[1]
+                ix = ix.reshape(n - 1, 3, m)[:, 0, :]                        # the same nodes at all three
+                w = w.reshape(n - 1, 3, m)                                   # (interval, sample, node)
+                # the quadratic through (h/4, w0), (h/2, w1), (3h/4, w2): w = p0 + p1 t + p2 t^2
+                hh = h[:, None]
+                w0, w1, w2 = w[:, 0, :], w[:, 1, :], w[:, 2, :]
+                p2 = 8 * (w0 - 2 * w1 + w2) / hh**2
+                p1 = 2 * (w2 - w0) / hh - p2 * hh
+                p0 = w1 - p1 * hh / 2 - p2 * hh**2 / 4
+                self._poly[a] = (c, ix, np.stack([p0, p1, p2], axis=2))
+        c, ix, p = self._poly[a]
+        if ix is None:
+            return np.zeros((len(x), 1), dtype=int), np.ones((len(x), 1))
         k = np.clip(np.searchsorted(c, x, side="right") - 1, 0, len(c) - 2)
-        h = c[k + 1] - c[k]
-        s = (x - c[k]) / h
-        idx = np.stack([k, k + 1], axis=1)
-        value_w = np.stack([2 * s**3 - 3 * s**2 + 1, -2 * s**3 + 3 * s**2], axis=1)
-        slope_w = np.stack([(s**3 - 2 * s**2 + s) * h, (s**3 - s**2) * h], axis=1)
-        y = self._tensor(np.log(self.values["ID/W"]), parts[:j] + [(idx, value_w)] + parts[j + 1:])
-        d = self._tensor(self.values["gds/ID"], parts[:j] + [(idx, slope_w)] + parts[j + 1:])
-        return np.exp(y + d)
+        t = (x - c[k])[:, None]
+        pk = p[k]
+        return ix[k], pk[:, :, 0] + t * (pk[:, :, 1] + t * pk[:, :, 2])
+
+    def _interpolate(self, out: str, coords: list[np.ndarray], parts=None) -> np.ndarray:
+        """One output at the query coordinates (one array per axis of AXES); `parts`, each axis's
+        (node indices, weights) for those coordinates, may be passed in so that several outputs share
+        them."""
+        if parts is None:
+            parts = [self._fast_weights(a, x) for a, x in zip(AXES, coords)]
+        j = AXES.index(HERMITE)
+        return _interpolate(self.values, self.ln_idw, out, parts, j, coords[j],
+                            self._coords(HERMITE, self.axes[HERMITE]))
+
+    def _query(self, axes: tuple[str, ...], req: dict) -> tuple[tuple, list[np.ndarray]]:
+        """Range-check the request (a value per axis) and return its broadcast shape and each axis's
+        coordinates, clipped to the sweep (TOL past an end is served as the end)."""
+        self.check_range(**req)
+        b = np.broadcast_arrays(*[np.asarray(req[a], dtype=float) for a in axes])
+        coords = [np.clip(self._coords(a, x), self._coords(a, self.axes[a][0]),
+                          self._coords(a, self.axes[a][-1])).ravel() for a, x in zip(axes, b)]
+        return b[0].shape, coords
 
     def at(self, L, W, VGS, VDS, VBS, outputs=OUTPUTS) -> dict[str, np.ndarray | float]:
-        """Interpolated outputs at a point (or arrays of points, broadcast together)."""
-        req = dict(L=L, W=W, VGS=VGS, VDS=VDS, VBS=VBS)
-        self.check_range(**req)
-        b = np.broadcast_arrays(*[np.asarray(req[a], dtype=float) for a in AXES])
-        coords = [np.clip(self._coords(a, x), self._coords(a, self.axes[a][0]), self._coords(a, self.axes[a][-1])).ravel()
-                  for a, x in zip(AXES, b)]
-        res = {}
-        for out in outputs:
-            if out not in OUTPUTS:
-                raise TableError(f"{self.path}: no output {out!r}; the outputs are {', '.join(OUTPUTS)}")
-            v = self._interpolate(out, coords).reshape(b[0].shape)
-            res[out] = float(v) if np.ndim(v) == 0 else v
-        return res
+        """Interpolated outputs at a point (or arrays of points, broadcast together). With one L and
+        one W the work goes through that size's DeviceView (the same rule, contracted along L and W
+        once); arrays of L or W take the whole tensor product here."""
+        _check_outputs(self.path, outputs)
+        if np.ndim(L) == 0 and np.ndim(W) == 0:
+            return self.view(L, W).at(VGS, VDS, VBS, outputs)
+        shape, coords = self._query(AXES, dict(L=L, W=W, VGS=VGS, VDS=VDS, VBS=VBS))
+        parts = [self._fast_weights(a, x) for a, x in zip(AXES, coords)]
+        return {out: _shaped(self._interpolate(out, coords, parts), shape) for out in outputs}
+
+    def view(self, L: float, W: float) -> "DeviceView":
+        """The table at one gate length and finger width: every output (and ln(ID/W)) contracted
+        along L and W with this table's weights, so that a device of that size is interpolated along
+        V_GS, V_DS and V_BS alone. The tensor-product rule is separable, so the result is the whole
+        rule's to rounding; a test holds the two within 1e-12. Views are kept by (L, W), at most
+        VIEWS a table (the oldest dropped first)."""
+        L, W = float(L), float(W)
+        if self._views is None:
+            self._views = {}
+        key = (L, W)
+        if key not in self._views:
+            self.check_range(L=L, W=W, VGS=self.axes["VGS"][0], VDS=self.axes["VDS"][0], VBS=self.axes["VBS"][0])
+            parts = []
+            for a, x in (("L", L), ("W", W)):
+                c = np.clip(self._coords(a, x), self._coords(a, self.axes[a][0]), self._coords(a, self.axes[a][-1]))
+                ix, w = self._fast_weights(a, np.atleast_1d(c))
+                parts.append((ix[0], w[0]))
+            (il, wl), (iw, ww) = parts
+
+            def contract(v: np.ndarray) -> np.ndarray:
+                return np.einsum("i,j,ij...->...", wl, ww, v[np.ix_(il, iw)])
+
+            vals = {out: contract(self.values[out]) for out in OUTPUTS}
+            if len(self._views) >= VIEWS:
+                self._views.pop(next(iter(self._views)))
+            self._views[key] = DeviceView(self, L, W, vals, contract(self.ln_idw()))
+        return self._views[key]
 
     def vgs_for(self, idw: float, L: float, W: float, VDS: float, VBS: float) -> float:
         """|V_GS| at which |I_D|/W equals `idw` (A/um) at the given L, W, V_DS and V_BS: the inverse
-        of `at`, the interval found on the interpolated curve at the sweep's V_GS points and the root
-        solved inside it. Refused where the current is outside what the sweep reaches or the curve
-        does not rise there."""
+        of `at` (DeviceView.vgs_for)."""
+        return self.view(L, W).vgs_for(idw, VDS, VBS)
+
+
+# Device views kept a table (a count): about 0.5 MB each, so at most 32 MB a table; a tile of the
+# column uses about ten sizes a table, and the solver moves a few of them between evaluations.
+VIEWS = 64
+VIEW_AXES = ("VGS", "VDS", "VBS")
+
+
+def _check_outputs(path, outputs) -> None:
+    for out in outputs:
+        if out not in OUTPUTS:
+            raise TableError(f"{path}: no output {out!r}; the outputs are {', '.join(OUTPUTS)}")
+
+
+def _shaped(v: np.ndarray, shape: tuple):
+    v = v.reshape(shape)
+    return float(v) if np.ndim(v) == 0 else v
+
+
+def _tensor(v: np.ndarray, parts: list[tuple[np.ndarray, np.ndarray]]) -> np.ndarray:
+    """The tensor product of the axes' (node indices, weights) over the node values v: for each
+    query point, the block of node values that its weights span, contracted with the weights'
+    outer product (one gather and one contraction, not a loop over the block's nodes)."""
+    n = len(parts[0][0])
+    d = len(parts)
+    idx = []
+    for a, (ix, _) in enumerate(parts):
+        shape = [n] + [1] * d
+        shape[a + 1] = ix.shape[1]
+        idx.append(ix.reshape(shape))
+    block = v[tuple(idx)]                      # (n, k_axis1, k_axis2, ...)
+    for _, wx in parts:                        # contract one axis at a time, the first left
+        block = np.einsum("nk...,nk->n...", block, wx)
+    return block
+
+
+def _interpolate(values: dict, ln_idw, out: str, parts: list, j: int, x: np.ndarray, c: np.ndarray) -> np.ndarray:
+    """One output from node values (`values[out]`, and `ln_idw()` the nodes' ln(ID/W)) with each axis's
+    (node indices, weights) in `parts`; axis j is V_DS, x the queries' V_DS and c its nodes."""
+    if out != "ID/W":
+        return _tensor(values[out], parts)
+    # ln(ID/W) along V_DS: the cubic Hermite rule through the two neighbouring nodes with the
+    # table's own slope there, d ln|I_D| / d|V_DS| = gds/ID (see HERMITE).
+    if len(c) < 2:
+        return np.exp(_tensor(ln_idw(), parts))
+    k = np.clip(np.searchsorted(c, x, side="right") - 1, 0, len(c) - 2)
+    h = c[k + 1] - c[k]
+    s = (x - c[k]) / h
+    idx = np.stack([k, k + 1], axis=1)
+    value_w = np.stack([2 * s**3 - 3 * s**2 + 1, -2 * s**3 + 3 * s**2], axis=1)
+    slope_w = np.stack([(s**3 - 2 * s**2 + s) * h, (s**3 - s**2) * h], axis=1)
+    y = _tensor(ln_idw(), parts[:j] + [(idx, value_w)] + parts[j + 1:])
+    d = _tensor(values["gds/ID"], parts[:j] + [(idx, slope_w)] + parts[j + 1:])
+    return np.exp(y + d)
+
+
+@dataclass
+class DeviceView:
+    """A table at one L and finger width W (Table.view): outputs over V_GS, V_DS and V_BS."""
+    table: Table
+    L: float
+    W: float
+    values: dict[str, np.ndarray]   # each of shape (nVGS, nVDS, nVBS)
+    ln_values: np.ndarray           # ln(ID/W) at the nodes, contracted the same way
+
+    @property
+    def path(self) -> Path:
+        return self.table.path
+
+    def _ln(self) -> np.ndarray:
+        return self.ln_values
+
+    def at(self, VGS, VDS, VBS, outputs=OUTPUTS) -> dict[str, np.ndarray | float]:
+        """Interpolated outputs of this size at a bias (or arrays of biases, broadcast together)."""
+        t = self.table
+        _check_outputs(t.path, outputs)
+        shape, coords = t._query(VIEW_AXES, dict(VGS=VGS, VDS=VDS, VBS=VBS))
+        parts = [t._fast_weights(a, x) for a, x in zip(VIEW_AXES, coords)]
+        j = VIEW_AXES.index(HERMITE)
+        c = t._coords(HERMITE, t.axes[HERMITE])
+        return {out: _shaped(_interpolate(self.values, self._ln, out, parts, j, coords[j], c), shape)
+                for out in outputs}
+
+    def vgs_for(self, idw: float, VDS: float, VBS: float) -> float:
+        """|V_GS| at which |I_D|/W equals `idw` (A/um) at V_DS and V_BS: the interval found on the
+        interpolated curve at the sweep's V_GS points and the root solved inside it. Refused where
+        the current is outside what the sweep reaches or the curve does not rise there."""
+        t, L, W = self.table, self.L, self.W
         if not (isinstance(idw, (int, float)) and math.isfinite(idw) and idw > 0):
-            raise TableError(f"{self.path}: ID/W = {idw!r} is not a positive current density")
-        vg = self.axes["VGS"]
-        curve = np.log(self.at(L, W, vg, VDS, VBS, outputs=("ID/W",))["ID/W"])
+            raise TableError(f"{t.path}: ID/W = {idw!r} is not a positive current density")
+        vg = t.axes["VGS"]
+        curve = np.log(self.at(vg, VDS, VBS, outputs=("ID/W",))["ID/W"])
         target = math.log(idw)
         if not curve[0] <= target <= curve[-1]:
-            raise TableError(f"{self.path}: ID/W = {idw:g} A/um is outside {math.exp(curve[0]):g} to "
+            raise TableError(f"{t.path}: ID/W = {idw:g} A/um is outside {math.exp(curve[0]):g} to "
                              f"{math.exp(curve[-1]):g} A/um reached over V_GS {vg[0]:g} to {vg[-1]:g} V "
                              f"at L {L:g}, W {W:g}, V_DS {VDS:g}, V_BS {VBS:g}")
         k = int(np.searchsorted(curve, target))
         k = min(max(k, 1), len(vg) - 1)
         lo, hi = curve[k - 1], curve[k]
         if not hi > lo:
-            raise TableError(f"{self.path}: ID/W does not rise with V_GS between {vg[k-1]:g} and {vg[k]:g} V")
+            raise TableError(f"{t.path}: ID/W does not rise with V_GS between {vg[k-1]:g} and {vg[k]:g} V")
         if target == lo:
             return float(vg[k - 1])
         if target == hi:
@@ -271,12 +411,12 @@ class Table:
         # between the nodes alone disagreed with `at` by up to 2 % in current in moderate inversion
         # (a pMOS diode of 3/3 um at 0.23 uA, tt, 27 C), which a mirror's ratio cannot bear.
         def f(v: float) -> float:
-            return math.log(float(self.at(L, W, v, VDS, VBS, outputs=("ID/W",))["ID/W"])) - target
+            return math.log(float(self.at(v, VDS, VBS, outputs=("ID/W",))["ID/W"])) - target
 
         try:
             return float(brentq(f, float(vg[k - 1]), float(vg[k]), xtol=VGS_XTOL, maxiter=VGS_MAXITER))
         except (RuntimeError, ValueError) as e:
-            raise TableError(f"{self.path}: no V_GS for ID/W = {idw:g} A/um between {vg[k-1]:g} and {vg[k]:g} V "
+            raise TableError(f"{t.path}: no V_GS for ID/W = {idw:g} A/um between {vg[k-1]:g} and {vg[k]:g} V "
                              f"within {VGS_MAXITER} steps ({e})") from None
 
 
