@@ -8,6 +8,8 @@ VENV      := .venv
 PY        := $(VENV)/bin/python
 SPEC      ?= spec/column.toml
 SIZES     ?= design/column.sizes.toml
+HELD      ?= design/column.held.toml
+SOLVED    := build/sizes/column.sizes.toml
 CONFIG    := signoff/column.toml
 TABLES    := build/tables/.done
 export PDK_ROOT ?= /opt/pdk
@@ -15,11 +17,12 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv tables figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
+.PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
 
-# The main job on the default specification: the device tables (which the photo and switch benches'
-# post script reads), the netlists and layout, the project's layout check, then signoff.
-all: $(TABLES) build check-layout signoff
+# The main job on the default specification: the device tables, the solver's sizes (build/sizes/,
+# which signoff holds equal to the committed design/column.sizes.toml), the netlists and layout from
+# the committed sizes, the project's layout check, then signoff.
+all: $(TABLES) size build check-layout signoff
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.lock pyproject.toml
@@ -35,6 +38,14 @@ $(VENV)/.done: requirements.lock pyproject.toml
 tables: $(TABLES)
 $(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/tableplot.py
 	$(PY) -m thalamsize tables --out build/tables
+
+# The solver (build step 2): the sizes from the specification table, its limits, rows and margins,
+# the held devices and the tables, into build/sizes/ (with solve.json, each row's predicted figure at
+# each corner). design/column.sizes.toml is this file, committed; `make build` renders from the
+# committed file and never runs the solver (DR-6). SIZE_JOBS processes predict corners at once.
+SIZE_JOBS ?= $(shell nproc)
+size: $(TABLES)
+	$(PY) -m thalamsize size --spec $(SPEC) --held $(HELD) --out $(SOLVED) --jobs $(SIZE_JOBS)
 
 # The small copy of the tables' plot that docs/design-notes.md shows (committed; its PNG metadata
 # names this target).
@@ -69,8 +80,9 @@ build: netlist layout
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
 
-# signoff runs the benches and their post script, which reads the device tables.
-signoff: build $(TABLES)
+# signoff runs the benches and their post script, which reads the device tables, and compares the
+# committed sizes with the solver's ([[rebuilt]]).
+signoff: build $(TABLES) size
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory check-op
 
@@ -96,9 +108,9 @@ agree: venv
 check-op: venv
 	$(PY) -m thalamsize check-op build/signoff/column/spec
 
-# The README's test command: the tables, unit tests, everything built from source, the layout
-# check, signoff run whole, then the operating-point check on signoff's bench runs.
-test: tables pytest build
+# The README's test command: the tables, unit tests, the solver, everything built from source, the
+# layout check, signoff run whole, then the operating-point check on signoff's bench runs.
+test: tables pytest size build
 	$(MAKE) --no-print-directory check-layout
 	$(MAKE) --no-print-directory pending
 	signoff run $(CONFIG)

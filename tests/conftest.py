@@ -6,8 +6,11 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
+# The hand sizes, where the equation layer's one-point comparisons were written (tests/cases).
+HAND = ROOT / "tests" / "cases" / "column.hand.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
 LIMITS = ROOT / "signoff" / "column.limits.toml"
+CONFIG = ROOT / "signoff" / "column.toml"
 
 
 def set_device(text: str, device: str, **keys) -> str:
@@ -32,10 +35,12 @@ def sizes_copy(folder, device, key, value):
 
 
 def spec_copy(folder, *edits, name: str = "spec.toml"):
-    """A copy of the committed specification table in `folder`, naming the committed limits file by
-    its absolute path, with each (old, new) text edit made; each old text must be there."""
+    """A copy of the committed specification table in `folder`, naming the committed limits file and
+    sign-off configuration by their absolute paths, with each (old, new) text edit made; each old text
+    must be there."""
     text = SPEC.read_text()
-    edits = (('limits = "signoff/column.limits.toml"', f'limits = "{LIMITS}"'),) + edits
+    edits = (('limits = "signoff/column.limits.toml"', f'limits = "{LIMITS}"'),
+             ('signoff = "signoff/column.toml"', f'signoff = "{CONFIG}"')) + edits
     for old, new in edits:
         assert old in text, old
         text = text.replace(old, new)
@@ -44,19 +49,21 @@ def spec_copy(folder, *edits, name: str = "spec.toml"):
     return p
 
 
-def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3) -> dict:
-    """col_tile at one operating point, tt, 27 C, switch on (tests/cases/col_tile_op.sp filled in
-    with the rendered cell, the bias diode of MB1's size and the specification's conditions): the
-    figures it prints, each required."""
+def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3,
+                switch_on: bool = True) -> dict:
+    """col_tile at one operating point, tt, 27 C, the switch on or off (tests/cases/col_tile_op.sp
+    filled in with the rendered cell, the bias diode of MB1's size and the specification's
+    conditions): the figures it prints, each required."""
     from thalamsize import spice
 
     d = dev["MB1"]
     deck = (ROOT / "tests" / "cases" / "col_tile_op.sp").read_text()
     for key, value in dict(cell=cell, vdd=vdd, iph=iph, ibias=cond["ibias_ph"], vref=cond["vref"],
-                           wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf).items():
+                           wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf,
+                           vtrns=0 if switch_on else vdd).items():
         deck = deck.replace("{" + key + "}", str(value))
     out = spice.values(spice.run(deck, folder))
-    for key in ("vc", "vgmn3", "i_mn3", "idd", "iout"):
+    for key in ("vc", "vgmn3", "i_mn3", "idd", "iout", "idd_sum", "gperr"):
         if key not in out:
             raise AssertionError(f"the operating-point deck printed no {key}")
     return out

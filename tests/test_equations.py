@@ -14,14 +14,14 @@ from thalamsize import equations as eq
 from thalamsize import handcalc, netlist, sizes, specification, tables
 from thalamsize.equations import photo, post, supply
 
-from conftest import ROOT, SIZES, SPEC, col_tile_op
+from conftest import ROOT, HAND, SPEC, col_tile_op
 
 TABLES = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="module")
 def tt():
-    return eq.Tile.load(eq.read_corners(SPEC)["tt"], SIZES, SPEC, TABLES)
+    return eq.Tile.load(eq.read_corners(SPEC)["tt"], HAND, SPEC, TABLES)
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +37,7 @@ def tt_idd(tt):
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out)
+    netlist.render_all(HAND, SPEC, out)
     return (out / "cells" / "col_tile.spice").read_text()
 
 
@@ -93,7 +93,7 @@ def test_missing_or_garbled_limits(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(tables.TableError, match="no such table"):
-        eq.Tile.load(eq.read_corners(SPEC)["tt"], SIZES, SPEC, tmp_path)
+        eq.Tile.load(eq.read_corners(SPEC)["tt"], HAND, SPEC, tmp_path)
 
 
 # --- log law ----------------------------------------------------------------------------------------
@@ -131,7 +131,7 @@ def test_vc_refuses_a_non_current(tt):
 def test_idd_on_against_a_second_simulation(tt, tt_idd, cell, tmp_path):
     """The supply current at the top of the sweep against the col_tile operating point at 1 uA (tt,
     27 C): within 3 %, with V_C within 5 mV and MN3's current within 3 %."""
-    dev = sizes.load(SIZES)
+    dev = sizes.load(HAND)
     op = col_tile_op(cell, dev, tt.cond, tt.cond["iph_max"], tmp_path / "op")
     assert tt_idd["vc"] == pytest.approx(op["vc"], abs=5e-3)
     assert tt_idd["i_mn3"] == pytest.approx(op["i_mn3"], rel=0.03)
@@ -141,7 +141,7 @@ def test_idd_on_against_a_second_simulation(tt, tt_idd, cell, tmp_path):
 def test_mirror_copies_against_w_over_l_by_hand(tt_idd):
     """Three equal mirror devices: the supply is about three MN3 currents (hand: 1 + W/L ratios = 3),
     each copy within 3 % of 1 (only V_DS differs)."""
-    dev = sizes.load(SIZES)
+    dev = sizes.load(HAND)
     assert tt_idd["copies"] == pytest.approx(handcalc.mirror_copies(dev), rel=0.03)
     for r in ("r_mp2", "r_mp3", "r_mn2"):
         assert tt_idd[r] == pytest.approx(1.0, abs=0.03)
@@ -152,7 +152,7 @@ def test_flat_field_error_against_a_second_simulation(tt, cell, tmp_path):
     at V_XS, MN2 at VREF) against the current the operating-point deck reads through BUS: same sign,
     within 25 %. It is a difference of two currents 3 % apart, so 25 % of it is 0.7 % of either; a
     factor of 2 or a swapped sense fails."""
-    dev = sizes.load(SIZES)
+    dev = sizes.load(HAND)
     pred = supply.flat_error(tt, 1e-12)
     op = col_tile_op(cell, dev, tt.cond, 1e-12, tmp_path / "op")
     assert op["iout"] < 0 and pred["i_out"] < 0, "MN2 sinks more than MP3 sources (MN2's V_DS is the larger)"
@@ -168,7 +168,7 @@ def test_flat_sigma_against_a_tile_monte_carlo(tt, cell, tmp_path):
     from thalamsize import spice
     from thalamsize.equations import mismatch
 
-    dev = sizes.load(SIZES)
+    dev = sizes.load(HAND)
     d = dev["MB1"]
     deck = (ROOT / "tests" / "cases" / "col_tile_mc.sp").read_text()
     for key, value in dict(cell=cell, vdd=3.3, iph=1e-12, ibias=tt.cond["ibias_ph"], vref=tt.cond["vref"],

@@ -10,7 +10,7 @@ import pytest
 
 from thalamsize import handcalc, netlist, sizes, specification, spice
 
-from conftest import ROOT, SIZES, SPEC, col_tile_op
+from conftest import ROOT, HAND, SPEC, col_tile_op
 
 TOL = 0.25
 VDD_TT = 3.3
@@ -27,11 +27,11 @@ HEADER = f""".lib cornerMOShv.lib mos_tt
 @pytest.fixture(scope="module")
 def design(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out)
+    netlist.render_all(HAND, SPEC, out)
     cond = specification.load(SPEC).conditions
     return {
         "out": out,
-        "dev": sizes.load(SIZES),
+        "dev": sizes.load(HAND),
         "cond": cond,
         "sweep": specification.iph_sweep(cond),
         "cell": (out / "cells" / "col_tile.spice").read_text(),

@@ -8,7 +8,7 @@ import json
 import klayout.db as db
 import pytest
 
-from thalamsize import netlist
+from thalamsize import netlist, sizes
 from thalamsize.layout import check, generate
 from thalamsize.layout.check import Mos
 
@@ -253,14 +253,17 @@ def test_drawn_tile_is_clean(tile):
 
 
 def test_drawn_tile_mirrors_and_sizes_against_the_schematic(tile):
-    """By hand from design/column.sizes.toml: MPD, MP2, MP3 at 2 fingers of 1.5/3 um on VDD;
-    MN1, MN2 at 2 fingers of 1.5/3 um on VSS."""
+    """From design/column.sizes.toml: MPD, MP2, MP3 at 2 fingers each on VDD (6), MN1, MN2 at 2
+    fingers each on VSS (4), each finger drawn at its device's finger width and length."""
     gds, spice = tile
+    dev = sizes.load(SIZES)
+    assert {dev[n].nf for n in sizes.MIRRORS} == {2}
+    want = {(round(dev[n].wf * 1000), round(dev[n].l * 1000)) for n in sizes.MIRRORS}
     assert check.schematic_mirrors(spice, "col_tile") == {("pmos", "VDD"): [6], ("nmos", "VSS"): [4]}
     ex = check.Extraction(*check.read(gds, "col_tile"))
     found = check.mirrors(ex.devices)
     assert sorted((k[0], k[2], len(v)) for k, v in found.items()) == [("nmos", "VSS", 4), ("pmos", "VDD", 6)]
-    assert {(m.w, m.l) for v in found.values() for m in v} == {(1500, 3000)}
+    assert {(m.w, m.l) for v in found.values() for m in v} == want
     assert len(ex.devices) == 50     # 19 devices' fingers (MP4A/B 10 each, 2 for each mirror device, MF1 2) + 8 dummies
 
 
@@ -298,12 +301,14 @@ def test_tile_without_one_end_dummy(tile, tmp_path):
     """The pMOS mirror's upper row ends, at its right, in a dummy drawn as a PCell of its own."""
     gds, spice = tile
     ex = check.Extraction(*check.read(gds, "col_tile"))
-    pm = [m for m in ex.devices if m.kind == "pmos" and m.dummy and m.w == 1500]
+    mpd = sizes.load(SIZES)["MPD"]
+    wf = round(mpd.wf * 1000)
+    pm = [m for m in ex.devices if m.kind == "pmos" and m.dummy and m.w == wf]
     top_row = max(m.y for m in pm)
     right = max((m for m in pm if m.y == top_row), key=lambda m: m.x)
     out = tmp_path / "nodummy.gds"
     hit = _edited(gds, out, lambda name, box: name.startswith("pmosHV") and box.contains(db.Point(right.x, right.y))
-                  and box.width() < 5000)
+                  and box.width() < round(mpd.l * 1000) + 2000)   # one finger: its gate and two strips
     assert hit == 1
     findings, _ = check.check(out, "col_tile", spice)
     # MP6 stands further right in the same row: it is named as the device beside the row's end.

@@ -13,7 +13,7 @@ from thalamsize import spice, tables
 from thalamsize.equations import EquationError, Tile, read_corners
 from thalamsize.equations import link, supply
 
-from conftest import ROOT
+from conftest import HAND, ROOT
 
 PAIR = (ROOT / "tests" / "cases" / "link_pair.sp").read_text()
 LADDER = (ROOT / "tests" / "cases" / "ladder16.sp").read_text()
@@ -26,7 +26,7 @@ _tiles = {}
 
 def tile(name="tt") -> Tile:
     if name not in _tiles:
-        _tiles[name] = Tile.load(read_corners()[name])
+        _tiles[name] = Tile.load(read_corners()[name], HAND)
     return _tiles[name]
 
 

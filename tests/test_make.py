@@ -1,8 +1,9 @@
 """`make` (the README's main job) on a tree without build/ or .venv: `make -n` lists its commands in
 order, and every file that signoff's benches and their post scripts read is made by a command before
 `signoff run`. The files are read from signoff/column.toml (each cell's schematic and layout, each
-bench's deck and its post command's interpreter) and from the post script's own defaults (the device
-tables, the sizes and the specification table with its limits file)."""
+bench's deck and its post command's interpreter, each [[rebuilt]] pair) and from the post script's own
+defaults (the device tables, the sizes and the specification table with its limits file). The main
+job runs the tables, the solver, the build and signoff in that order."""
 import re
 import shlex
 import shutil
@@ -43,8 +44,8 @@ def writes(line: str, netlist_parts: tuple[str, ...]) -> list[str]:
             out.append(after("--out") + "/")
         elif cmd == "netlist":
             out += [f"{after('--out')}/{p}/" for p in netlist_parts]
-        elif cmd == "layout":
-            out.append(after("--out") + "/")
+        elif cmd in ("layout", "size"):
+            out.append(after("--out") + ("/" if cmd == "layout" else ""))
     for word in w:
         if word.startswith("gds="):
             out.append(word[4:])
@@ -65,6 +66,8 @@ def needed() -> list[str]:
             words = shlex.split(b["post"])
             paths.append(words[0])
             assert words[1:3] == ["-m", "thalamsize.equations.post"], b["post"]
+    for r in cfg.get("rebuilt", []):
+        paths += [r["committed"], r["built"]]
     paths += [post.TABLES + "/", post.SIZES, post.SPEC]
     paths.append(str(specification.load(ROOT / post.SPEC).limits.relative_to(ROOT)))
     return paths
@@ -107,7 +110,25 @@ def test_writes_reads_each_command():
     assert writes(".venv/bin/python -m thalamsize netlist --sizes a --spec b --out build", parts) == ["build/benches/", "build/cells/"]
     assert writes("klayout -zz -r thalamsize/layout/draw_klayout.py -rd json=x.json -rd gds=build/gds/t.gds", parts) == ["build/gds/t.gds"]
     assert writes(".venv/bin/python thalamsize/layout/draw_klayout.py build/layout/t.json build/gds/t.gds", parts) == ["build/gds/t.gds"]
+    assert writes(".venv/bin/python -m thalamsize size --spec s --held h --out build/sizes/c.toml --jobs 2", parts) == ["build/sizes/c.toml"]
     assert writes("signoff run signoff/column.toml", parts) == []
+
+
+def test_the_main_job_runs_tables_solver_build_signoff_in_order(fresh):
+    """`make` on a fresh tree: the tables, then the solver, then the netlists from the committed
+    sizes, then signoff; the build reads design/column.sizes.toml, never the solver's copy (DR-6)."""
+    lines = dry_run(fresh)
+    def first(pattern):
+        hits = [i for i, line in enumerate(lines) if re.search(pattern, line)]
+        assert hits, pattern
+        return hits[0]
+    order = [first(r"thalamsize tables "), first(r"thalamsize size "), first(r"thalamsize netlist "), first(r"^signoff run ")]
+    assert order == sorted(order), lines
+    assert all("build/sizes" not in line for line in lines if re.search(r"thalamsize (netlist|layout) ", line))
+
+
+def test_make_build_never_runs_the_solver(fresh):
+    assert not [line for line in dry_run(fresh, "build") if "thalamsize size" in line]
 
 
 def test_a_makefile_that_runs_signoff_before_the_tables_is_caught(fresh, netlist_parts, tmp_path):
@@ -116,8 +137,9 @@ def test_a_makefile_that_runs_signoff_before_the_tables_is_caught(fresh, netlist
     shutil.copytree(fresh, tree)
     mk = tree / "Makefile"
     text = mk.read_text()
-    assert "signoff: build $(TABLES)\n" in text and "all: $(TABLES) build" in text
-    mk.write_text(text.replace("signoff: build $(TABLES)\n", "signoff: build\n").replace("all: $(TABLES) build", "all: build"))
+    assert "signoff: build $(TABLES) size\n" in text and "all: $(TABLES) size build" in text
+    text = text.replace("signoff: build $(TABLES) size\n", "signoff: build\n").replace("all: $(TABLES) size build", "all: build")
+    mk.write_text(text.replace("size: $(TABLES)\n", "size:\n"))
     lines = dry_run(tree)
     at = next(i for i, line in enumerate(lines) if line.startswith("signoff run "))
     made = {p for line in lines[:at] for p in writes(line, netlist_parts)}

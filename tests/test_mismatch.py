@@ -16,7 +16,7 @@ from thalamsize import sizes, spice, tables
 from thalamsize.equations import Tile, read_corners
 from thalamsize.equations import mismatch as mm
 
-from conftest import ROOT, SIZES, SPEC
+from conftest import ROOT, HAND, SPEC
 
 DECK = ROOT / "tests" / "cases" / "mirror_mc.sp"
 # The task's tolerance of the predicted sigma against the Monte Carlo's.
@@ -29,7 +29,7 @@ COUNT_LINE = "let nsamples = 1000"
 
 @pytest.fixture(scope="module")
 def tile():
-    return Tile.load(read_corners(SPEC)["tt"], SIZES, SPEC, ROOT / "build" / "tables")
+    return Tile.load(read_corners(SPEC)["tt"], HAND, SPEC, ROOT / "build" / "tables")
 
 
 def fill(tile, text=None):

@@ -6,7 +6,7 @@ import pytest
 from thalamsize import specification
 from thalamsize.specification import SpecError
 
-from conftest import LIMITS, SPEC, spec_copy
+from conftest import CONFIG, LIMITS, SPEC, spec_copy
 
 
 def limits_copy(folder, *edits):
@@ -137,3 +137,51 @@ def test_vref_bound_follows_the_lowest_supply(tmp_path):
     spec.write_text(spec.read_text().replace("vref = 1.0", "vref = 2.6"))
     with pytest.raises(SpecError, match=r"\(ff_cold\)"):
         specification.load(spec)
+
+
+# --- the rows of the limits file and of the sign-off configuration ---------------------------------
+
+def test_rows_of_both_files_are_read():
+    s = specification.load(SPEC)
+    assert s.rows["idd_on"].max == 20 and s.rows["idd_on"].source == LIMITS
+    assert s.rows["gate_pass_err"].max == 5 and s.rows["gate_pass_err"].source == CONFIG
+    assert s.rows["mc_flat_dark"].samples == 40
+    assert s.rows["tile_width"].stretch
+
+
+@pytest.mark.parametrize("old,new,message", [
+    ('figure = "switch.idd_on_ua"', 'figure = "idd_on_ua"', "is not BENCH.NAME"),
+    ('figure = "switch.idd_on_ua"\ncell = "col_tile"\nmax = 20', 'figure = "switch.idd_on_ua"\ncell = "col_tile"',
+     "neither min nor max"),
+    ('figure = "switch.idd_on_ua"\ncell = "col_tile"\nmax = 20', 'figure = "switch.idd_on_ua"\ncell = "col_tile"\nmax = "20"',
+     "max = '20' is missing or not a number"),
+    ('samples = 40\nstatistic = "sigma"\nmax = 0.2\nunit = "ratio"\nabout = "Monte Carlo sigma of the flat output in the dark',
+     'samples = 0\nstatistic = "sigma"\nmax = 0.2\nunit = "ratio"\nabout = "Monte Carlo sigma of the flat output in the dark',
+     "samples = 0 is not a whole number above 0"),
+    ('name = "idd_off"', 'name = "idd_on"', "row idd_on: the name is given twice"),
+])
+def test_garbled_rows_are_refused(tmp_path, old, new, message):
+    text = LIMITS.read_text()
+    assert old in text, old
+    lim = tmp_path / "limits.toml"
+    lim.write_text(text.replace(old, new, 1))
+    cfg = tmp_path / "signoff.toml"
+    cfg.write_text(CONFIG.read_text().replace('include = "signoff/column.limits.toml"', f'include = "{lim}"'))
+    p = spec_copy(tmp_path, (f'limits = "{LIMITS}"', f'limits = "{lim}"'), (f'signoff = "{CONFIG}"', f'signoff = "{cfg}"'))
+    with pytest.raises(SpecError, match=message):
+        specification.load(p)
+
+
+def test_a_missing_signoff_configuration_is_refused(tmp_path):
+    p = spec_copy(tmp_path, (f'signoff = "{CONFIG}"', f'signoff = "{tmp_path / "none.toml"}"'))
+    with pytest.raises(SpecError, match="no such sign-off configuration file"):
+        specification.load(p)
+
+
+def test_a_row_in_both_files_is_refused(tmp_path):
+    cfg = tmp_path / "signoff.toml"
+    cfg.write_text(CONFIG.read_text().replace('name = "gate_pass_err"', 'name = "idd_on"')
+                   .replace('include = "signoff/column.limits.toml"', f'include = "{LIMITS}"'))
+    p = spec_copy(tmp_path, (f'signoff = "{CONFIG}"', f'signoff = "{cfg}"'))
+    with pytest.raises(SpecError, match="row idd_on is also a row of"):
+        specification.load(p)

@@ -27,6 +27,8 @@ def main(argv=None) -> int:
                    help="every figure of the equation layer at every corner (tables, build/sizes/predicted.json)")
     sub.add_parser("agree", add_help=False,
                    help="each corner's predicted and simulated V_C slope and supply current, from a signoff run")
+    sub.add_parser("size", add_help=False,
+                   help="the sizes of the column's devices from the specification table (scipy; build/sizes)")
     sub.add_parser("check-layout", add_help=False,
                    help="the project's own layout check of the drawn GDS (guard ring, mirror dummies)")
     if argv is None:
@@ -37,6 +39,9 @@ def main(argv=None) -> int:
     if argv[:1] == ["agree"]:
         from .equations import agree
         return agree.main(argv[1:])
+    if argv[:1] == ["size"]:
+        from . import solver
+        return solver.main(argv[1:])
     if argv[:1] == ["check-layout"]:
         from .layout import check
         return check.main(argv[1:])

@@ -20,19 +20,26 @@ Every refusal is a SpecError whose message names the file, the key and the bound
   time;
 - ton_levels are one to six rising currents within the sweep; edge_background and edge_steps are
   currents within the sweep, the steps rising, above the background and each a whole number of fA,
-  pA, nA or uA (a step names its figures, edge_ratio_100p); mc_step is one of the steps.
+  pA, nA or uA (a step names its figures, edge_ratio_100p); mc_step is one of the steps;
+- the rows: each [[spec]] row of the limits file, and of the sign-off configuration that `signoff`
+  names (the project's own binding rows, gate_pass_err and t_on), has a name (once over both files)
+  and a figure, and its min and max are numbers (at least one of them); that configuration must
+  include the same limits file;
+- [margins] gives a fraction from 0 to below 1 for rows of those files, and no other key: the design
+  margin the solver holds each row's predicted figure to (thalamsize.solver). A row the solver sizes
+  for must have one; it is the solver that asks.
 """
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import sizes as sizes_mod
 from .tablegen import CORNERS as TABLE_PROCESSES
 
 KIT = "ihp-sg13g2"
-TOP_KEYS = ("limits", "conditions")
+TOP_KEYS = ("limits", "signoff", "conditions", "margins")
 CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ibias_ph",
               "ton_levels", "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us")
 # Points a decade of the I_PH sweep: the photo and switch benches solve one operating point a point
@@ -61,12 +68,32 @@ class Corner:
 
 
 @dataclass(frozen=True)
+class Row:
+    """A row of the specification: its figure (BENCH.NAME) held at least `min` and/or at most `max`
+    at every corner; `samples` and `statistic` for a Monte Carlo row, `stretch` for one that gates
+    nothing; `source` the file it came from."""
+    name: str
+    figure: str
+    min: float | None
+    max: float | None
+    unit: str
+    cell: str
+    stretch: bool
+    samples: int | None
+    statistic: str | None
+    source: Path
+
+
+@dataclass(frozen=True)
 class Spec:
     path: Path
     limits: Path
     kit: str
     corners: dict[str, Corner]
     conditions: dict
+    rows: dict[str, Row] = field(default_factory=dict)
+    margins: dict[str, float] = field(default_factory=dict)
+    signoff: Path | None = None
 
 
 def current_name(amps: float) -> str:
@@ -122,11 +149,13 @@ def _unknown(where: str, table: dict, known: tuple[str, ...], what: str) -> None
         raise SpecError(f"{where}: unknown key(s) {', '.join(extra)} in {what} (known: {', '.join(known)})")
 
 
-def limits_path(spec_path: Path, value) -> Path:
-    """The limits file a specification table names: relative to the project's root (the folder above
-    the table's own folder, spec/), or absolute."""
+def limits_path(spec_path: Path, value, key: str = "limits") -> Path:
+    """The limits file (or, with key "signoff", the sign-off configuration) a specification table
+    names: relative to the project's root (the folder above the table's own folder, spec/), or
+    absolute."""
     if not isinstance(value, str) or not value:
-        raise SpecError(f"{spec_path}: no limits = \"FILE\" naming the locked specification")
+        what = "the locked specification" if key == "limits" else "the sign-off configuration"
+        raise SpecError(f"{spec_path}: no {key} = \"FILE\" naming {what}")
     p = Path(value)
     return p if p.is_absolute() else spec_path.resolve().parent.parent / p
 
@@ -233,8 +262,48 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
         raise SpecError(f"{c}.mc_step = {cond['mc_step']!r} is not one of edge_steps {steps}")
 
 
+def read_rows(path: Path, data: dict) -> dict[str, Row]:
+    """The [[spec]] rows of a limits file or sign-off configuration (already read as `data`)."""
+    rows = data.get("spec", [])
+    if not isinstance(rows, list):
+        raise SpecError(f"{path}: spec is not a list of [[spec]] rows")
+    out: dict[str, Row] = {}
+    for r in rows:
+        if not isinstance(r, dict) or not isinstance(r.get("name"), str) or not r["name"]:
+            raise SpecError(f"{path}: a [[spec]] row without a name: {r!r}")
+        where = f"{path}: row {r['name']}"
+        if not isinstance(r.get("figure"), str) or "." not in r["figure"]:
+            raise SpecError(f"{where}: figure = {r.get('figure')!r} is not BENCH.NAME")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in r:
+                bounds[key] = _number(where, key, r[key])
+        if not bounds:
+            raise SpecError(f"{where}: neither min nor max")
+        samples = r.get("samples")
+        if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 1):
+            raise SpecError(f"{where}: samples = {samples!r} is not a whole number above 0")
+        if r["name"] in out:
+            raise SpecError(f"{where}: the name is given twice")
+        out[r["name"]] = Row(r["name"], r["figure"], bounds.get("min"), bounds.get("max"), str(r.get("unit", "")),
+                             str(r.get("cell", "")), bool(r.get("stretch", False)), samples,
+                             r.get("statistic"), path)
+    return out
+
+
+def read_signoff(path: Path, limits: Path) -> dict[str, Row]:
+    """The project's own [[spec]] rows of a sign-off configuration that includes `limits`."""
+    data = sizes_mod.read_toml(path, "sign-off configuration", SpecError)
+    inc = data.get("include")
+    root = path.resolve().parent.parent
+    if not isinstance(inc, str) or (root / inc).resolve() != limits.resolve():
+        raise SpecError(f"{path}: include = {inc!r} is not the specification's limits file {limits}")
+    return read_rows(path, data)
+
+
 def load(path: str | Path) -> Spec:
-    """Read and check a specification table and the limits file it names."""
+    """Read and check a specification table, the limits file it names and the sign-off
+    configuration it names (if any)."""
     path = Path(path)
     data = sizes_mod.read_toml(path, "specification", SpecError)
     _unknown(str(path), data, TOP_KEYS, "the table's top level")
@@ -244,4 +313,22 @@ def load(path: str | Path) -> Spec:
     if not isinstance(cond, dict):
         raise SpecError(f"{path}: no [conditions] table")
     check_conditions(str(path), cond, corners)
-    return Spec(path, lim, kit, corners, cond)
+    rows = read_rows(lim, sizes_mod.read_toml(lim, "limits", SpecError))
+    sign = None
+    if "signoff" in data:
+        sign = limits_path(path, data["signoff"], "signoff")
+        for name, row in read_signoff(sign, lim).items():
+            if name in rows:
+                raise SpecError(f"{sign}: row {name} is also a row of {lim}")
+            rows[name] = row
+    margins = data.get("margins", {})
+    if not isinstance(margins, dict):
+        raise SpecError(f"{path}: margins is not a table")
+    for key, v in margins.items():
+        if key not in rows:
+            raise SpecError(f"{path}: margins.{key}: no row of that name in {lim}"
+                            + (f" or {sign}" if sign else ""))
+        x = _number(str(path), f"margins.{key}", v)
+        if not 0 <= x < 1:
+            raise SpecError(f"{path}: margins.{key} = {v!r} is not a fraction from 0 to below 1")
+    return Spec(path, lim, kit, corners, cond, rows, {k: float(v) for k, v in margins.items()}, sign)

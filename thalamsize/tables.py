@@ -410,8 +410,11 @@ class DeviceView:
         # interpolant passes through both nodes, so the ends bracket it). A straight line in ln(ID/W)
         # between the nodes alone disagreed with `at` by up to 2 % in current in moderate inversion
         # (a pMOS diode of 3/3 um at 0.23 uA, tt, 27 C), which a mirror's ratio cannot bear.
+        # The tensor product is separable, so the curve's own values at the V_GS nodes (ln(ID/W) at
+        # this V_DS and V_BS) interpolated along V_GS alone are the whole rule's value at any V_GS.
         def f(v: float) -> float:
-            return math.log(float(self.at(v, VDS, VBS, outputs=("ID/W",))["ID/W"])) - target
+            ix, w = t._fast_weights("VGS", np.array([v], dtype=float))
+            return float(w[0] @ curve[ix[0]]) - target
 
         try:
             return float(brentq(f, float(vg[k - 1]), float(vg[k]), xtol=VGS_XTOL, maxiter=VGS_MAXITER))

@@ -80,6 +80,9 @@ class Tile:
     nmos: tables.Table
     pmos: tables.Table
     spec_path: Path = field(default=Path(SPEC))
+    # Results that depend only on the devices named in their key (photo.state keys its V_C by the
+    # photoreceptor's three devices): the solver changes other devices between evaluations.
+    cache: dict = field(default_factory=dict, repr=False)
 
     @classmethod
     def load(cls, corner: Corner, sizes_path: str | Path = SIZES, spec_path: str | Path = SPEC,

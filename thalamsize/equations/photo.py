@@ -34,7 +34,10 @@ XTOL = 1e-7
 
 def bias_vsg(tile: Tile) -> float:
     """|V_GS| of the bench's bias diode (MB1's size) at the specification table's ibias_ph."""
-    return tile.diode_vgs("MB1", tile.cond["ibias_ph"])
+    key = ("photo.bias_vsg", tile.dev.get("MB1"), tile.cond["ibias_ph"])
+    if key not in tile.cache:
+        tile.cache[key] = tile.diode_vgs("MB1", tile.cond["ibias_ph"])
+    return tile.cache[key]
 
 
 def state(tile: Tile, iph: float, vsg_bias: float | None = None) -> dict[str, float]:
@@ -43,6 +46,17 @@ def state(tile: Tile, iph: float, vsg_bias: float | None = None) -> dict[str, fl
         raise EquationError(f"I_PH = {iph!r} is not a positive current")
     vdd = tile.vdd
     vb = bias_vsg(tile) if vsg_bias is None else vsg_bias
+    # The result depends on these devices and the bias only (kept in the tile's cache by them).
+    key = ("photo.state", float(iph), float(vb), tile.dev.get("MF1"), tile.dev.get("MA1"), tile.dev.get("MB1"))
+    if key in tile.cache:
+        return dict(tile.cache[key])
+    out = _state(tile, iph, vb)
+    tile.cache[key] = out
+    return dict(out)
+
+
+def _state(tile: Tile, iph: float, vb: float) -> dict[str, float]:
+    vdd = tile.vdd
     parts: dict[str, float] = {}
 
     def residual(vc: float) -> float:

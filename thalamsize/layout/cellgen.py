@@ -56,6 +56,11 @@ ISLAND_INNER_TOP = 500   # device Activ to the ring above it (pSD 400 + pSD.d1 3
 RING_TO_METAL = 350      # a channel's lowest Metal1 to the ring under it
 NTAP_T, PTAP_T = 360, 780    # ring thickness: the n-tap one contact row (Cnt.a 160, Cnt.c 70 + 30), ptap1 its minimum
 NTAP_M1_IN = 50          # the n-tap's Metal1 frame inside its Activ (260 wide: M1.c1 50 over the contacts)
+# A spine's Via1 stack on a ring's horizontal Metal1 stays this far inside that Metal1's ends: past
+# the side's Metal1 (260) by M1.b (180) plus half the stack's Metal1 pad (105). At 300 a pad could
+# stop 45 nm short of the side's Metal1, a notch that M1.b refuses (the solver's sizes put the VDDPH
+# spine there, `signoff run` at 2026-12-22, DRC at (11.607, -24.646)).
+SPINE_IN_RING = 545
 CONT_PITCH = 340         # contacts in a row (Cnt.a 160 + Cnt.b 180)
 RING_GAP = 60            # gap between ring PCells, filled (keeps their contacts 0.18 apart)
 NWELL_OVER = 620         # an island's NWell beyond its ring's Activ (NW.e1: a tie in thick oxide)
@@ -654,7 +659,7 @@ class Router:
                 m1s = ring.horizontal_m1()
                 mid = sum(ys) / len(ys) if ys else 0
                 m = min(m1s, key=lambda m: abs((m[1] + m[3]) / 2 - mid))
-                if not (m[0] + 300 <= p.spine_x <= m[2] - 300):
+                if not (m[0] + SPINE_IN_RING <= p.spine_x <= m[2] - SPINE_IN_RING):
                     raise LayoutError(f"the {net} column at {p.spine_x} misses its ring's Metal1 {m}")
                 stack_ys.append((m[1] + m[3]) // 2)
             allys = ys + stack_ys
@@ -810,7 +815,7 @@ def assemble(fp: Floorplan) -> Result:
     for name, r in rings.items():
         box = fp.islands[name].box
         m = Ring("ntap", (box[0], 0, box[2], 10 * NTAP_T), NTAP_T, r.net).m1()[2]
-        router.plan(r.net).x_range = (m[0] + 300, m[2] - 300)
+        router.plan(r.net).x_range = (m[0] + SPINE_IN_RING, m[2] - SPINE_IN_RING)
     router.choose_spines()
     router.pack()
 

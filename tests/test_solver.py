@@ -1,0 +1,302 @@
+"""The solver (thalamsize.solver, `thalamsize size`): how it judges a row, picks the worst, puts sizes
+on the grid, reads its inputs and refuses what it cannot size.
+
+The whole solve (about a minute on 2 cores) runs in `make test` (`make size`) and signoff's
+[[rebuilt]] holds its file equal to the committed design/column.sizes.toml; the cases here are
+the parts, and the refusals that stop before a solve.
+"""
+import math
+import subprocess
+import sys
+
+import pytest
+
+from thalamsize import netlist, sizes, solver, specification
+
+from conftest import CONFIG, LIMITS, ROOT, SPEC, spec_copy
+
+HELD = ROOT / "design" / "column.held.toml"
+
+
+def row(name="r", figure="switch.idd_on_ua", mn=None, mx=None, samples=None, unit="uA"):
+    return specification.Row(name, figure, mn, mx, unit, "col_tile", False, samples, None, SPEC)
+
+
+# --- a row just met and one just missed ---------------------------------------------------------------
+
+def test_a_max_row_just_met_and_just_missed():
+    h = solver.Held(row(mx=20.0), 0.2)            # held to 16
+    assert h.bound == ("max", pytest.approx(16.0))
+    assert h.slack(15.99) > 0
+    assert h.slack(16.0) == pytest.approx(0.0, abs=1e-12)
+    assert h.slack(16.01) < 0
+    assert h.slack(19.0) < 0                      # met by the limit, missed by the margin
+
+
+def test_a_min_row_just_met_and_just_missed():
+    h = solver.Held(row(figure="edge.edge_ratio_100p", mn=4.0, unit="ratio"), 0.25)   # held to 5
+    assert h.bound == ("min", pytest.approx(5.0))
+    assert h.slack(5.01) > 0
+    assert h.slack(4.99) < 0
+    assert h.slack(4.5) < 0
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf"), None, "refused: the tables end"])
+def test_a_figure_that_is_not_a_number_misses(bad):
+    assert solver.Held(row(mx=20.0), 0.2).slack(bad) == -1.0
+
+
+def test_a_yes_no_row_is_met_or_missed():
+    h = solver.Held(row(figure="photo.vc_monotonic", mn=1.0, unit="1 = yes"), 0.0)
+    assert h.slack(1.0) == 1.0
+    assert h.slack(0.0) == -1.0
+
+
+def test_monte_carlo_rows_are_judged_at_the_typical_corners_only():
+    spec = specification.load(SPEC)
+    h = solver.Held(row(figure="mc.flat_dark_over_edge", mx=0.2, samples=40), 0.25)
+    assert h.corners(spec) == ["tt", "tt_cold", "tt_hot"]
+    assert len(solver.Held(row(mx=20.0), 0.2).corners(spec)) == 11
+
+
+# --- the worst of unequal slacks, both orders ----------------------------------------------------------
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_picks_the_least_slack_in_either_order(order):
+    values = {"a": 0.05, "b": -0.01}
+    got = solver.worst({k: values[k] for k in order})
+    assert got == ("b", -0.01)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(solver.SizeError, match="no figure"):
+        solver.worst({})
+
+
+@pytest.mark.parametrize("first", ["tt", "ss_cold"])
+def test_near_worst_keeps_each_rows_worst_corner_and_those_close_to_it(first):
+    rows = [solver.Held(row(name="x", mx=1.0), 0.0), solver.Held(row(name="y", mx=1.0), 0.0)]
+    sl = {("x", "tt"): 0.30, ("x", "ss_cold"): 0.05, ("x", "ff_hot"): 0.14,
+          ("y", "tt"): 0.90, ("y", "ss_cold"): 0.70, ("y", "ff_hot"): 0.60}
+    if first == "ss_cold":
+        sl = dict(reversed(list(sl.items())))
+    # x: worst 0.05 at ss_cold, ff_hot within WINDOW (0.1); y: worst 0.60 is past FAR, so only ff_hot
+    assert solver.near_worst(sl, rows) == ["ff_hot", "ss_cold"]
+
+
+# --- sizes on the grid and within bounds --------------------------------------------------------------
+
+MIRROR_P = solver.GROUPS[0]
+LINK = solver.GROUPS[2]
+MN3 = solver.GROUPS[3]
+
+
+def test_finger_rule_just_inside_and_just_past_the_widest_finger():
+    assert MN3.fingers(solver.FINGER_MAX) == 1
+    assert MN3.fingers(solver.FINGER_MAX + 0.01) == 2
+    assert MIRROR_P.fingers(2 * solver.FINGER_MAX) == 2
+    assert MIRROR_P.fingers(2 * solver.FINGER_MAX + 0.01) == 4      # even for a mirror
+    assert MIRROR_P.fingers(0.5) == 2                              # at least two
+    assert LINK.fingers(100.0) == sizes.LINK_FINGERS
+
+
+def test_group_devices_are_on_their_grid_and_legal():
+    d = solver.group_devices(MIRROR_P, 3.1, 4.3456)["MPD"]
+    assert d.nf == 2 and d.wf == pytest.approx(1.56) and d.l == pytest.approx(4.35)  # 30 nm grid
+    d = solver.group_devices(MN3, 0.4567, 4.4321)["MN3"]
+    assert d.wf == pytest.approx(0.46) and d.l == pytest.approx(4.43)
+    # past the bounds: held to the kit's and DR-6's minimums and the tables' longest gate
+    d = solver.group_devices(MIRROR_P, 0.1, 0.2)["MP2"]
+    assert d.wf == pytest.approx(0.9) and d.l == pytest.approx(1.2)
+    d = solver.group_devices(MN3, 0.1, 12.0)["MN3"]
+    assert d.wf == pytest.approx(0.3) and d.l == pytest.approx(10.0)
+    for g in solver.GROUPS:
+        for w, l in ((g.w_bounds[0], g.l_min), (g.w_bounds[1], g.l_max)):
+            for dev in solver.group_devices(g, w, l).values():
+                sizes.check_device("test", dev)      # raises on a broken bound
+
+
+def test_the_start_and_bounds_are_the_groups():
+    x, b = solver.x_start(), solver.x_bounds()
+    assert len(x) == len(b) == 2 * len(solver.GROUPS)
+    assert all(lo <= v <= hi for v, (lo, hi) in zip(x, b))
+
+
+def test_area_is_the_sum_of_w_times_l():
+    dev = {"A": sizes.Device("A", "nmos", wf=2.0, l=3.0, nf=2), "D": sizes.Device("D", "dpantenna", w=3.0, l=3.0)}
+    assert solver.area(dev) == pytest.approx(12.0 + 9.0)
+
+
+def test_edge_step_from_the_figure_name():
+    assert solver.edge_step("edge.edge_ratio_100p") == pytest.approx(1e-10)
+    assert solver.edge_step("edge.edge_ratio_10p") == pytest.approx(1e-11)
+    assert solver.edge_step("edge.edge_ratio_1u") == pytest.approx(1e-6)
+    assert solver.edge_step("edge.edge_ratio") is None
+    assert solver.edge_step("switch.idd_on_ua") is None
+
+
+# --- the rows it sizes for ------------------------------------------------------------------------------
+
+def test_the_committed_specification_holds_these_rows():
+    held, other = solver.held_rows(specification.load(SPEC))
+    assert sorted(h.row.name for h in held) == sorted(
+        ["vc_slope_min", "vc_slope_max", "vc_monotonic", "idd_on", "idd_off", "edge_ratio_100p",
+         "mc_flat_dark", "mc_flat_bright", "gate_pass_err"])
+    assert {r.name for r in other} >= {"settle_1us", "t_on", "slope_agree", "idd_agree", "edge_ratio_10p"}
+
+
+def test_a_row_without_a_margin_is_refused(tmp_path):
+    p = spec_copy(tmp_path, ("idd_on = 0.2 ", "# idd_on left out "))
+    with pytest.raises(solver.SizeError, match=r"\[margins\] has no idd_on"):
+        solver.held_rows(specification.load(p))
+
+
+@pytest.mark.parametrize("value,match", [("1.0", "not a fraction"), ("-0.01", "not a fraction"),
+                                         ('"a lot"', "missing or not a number")])
+def test_a_margin_just_past_its_bounds_or_garbled_is_refused(tmp_path, value, match):
+    p = spec_copy(tmp_path, ("idd_on = 0.2 ", f"idd_on = {value} "))
+    with pytest.raises(specification.SpecError, match=match):
+        specification.load(p)
+
+
+def test_a_margin_just_inside_its_bound_is_taken(tmp_path):
+    p = spec_copy(tmp_path, ("idd_on = 0.2 ", "idd_on = 0.999 "))
+    assert specification.load(p).margins["idd_on"] == pytest.approx(0.999)
+
+
+def test_a_margin_for_no_row_is_refused(tmp_path):
+    p = spec_copy(tmp_path, ("idd_on = 0.2 ", "idd_onn = 0.2 "))
+    with pytest.raises(specification.SpecError, match="margins.idd_onn: no row of that name"):
+        specification.load(p)
+
+
+# --- the held devices --------------------------------------------------------------------------------
+
+def test_the_held_file_holds_every_device_the_solver_does_not_size():
+    dev = solver.load_held(HELD)
+    assert set(dev) | set(solver.FREE) == set(netlist.COL_TILE_DEVICES)
+    assert not set(dev) & set(solver.FREE)
+
+
+def test_a_missing_held_file_is_refused(tmp_path):
+    with pytest.raises(solver.SizeError, match="no such sizes file"):
+        solver.load_held(tmp_path / "none.toml")
+
+
+def test_a_garbled_held_file_is_refused(tmp_path):
+    p = tmp_path / "held.toml"
+    p.write_text(HELD.read_text().replace("wf = 2.0", "wf = two", 1))
+    with pytest.raises(solver.SizeError, match="not valid TOML"):
+        solver.load_held(p)
+
+
+def test_a_held_file_without_a_device_is_refused(tmp_path):
+    p = tmp_path / "held.toml"
+    text = HELD.read_text()
+    start = text.index("[device.MB1]")
+    p.write_text(text[:start] + text[text.index("[device.DPH]"):])
+    with pytest.raises(solver.SizeError, match="MB1"):
+        solver.load_held(p)
+
+
+def test_a_held_file_that_sizes_a_solver_device_is_refused(tmp_path):
+    p = tmp_path / "held.toml"
+    p.write_text(HELD.read_text() + '\n[device.MN3]\nkind = "nmos"\nwf = 0.5\nl = 8.0\nnf = 1\n')
+    with pytest.raises(solver.SizeError, match="MN3"):
+        solver.load_held(p)
+
+
+# --- refusals through the command ---------------------------------------------------------------------
+
+def size(tmp_path, *args):
+    out = tmp_path / "out.toml"
+    r = subprocess.run([sys.executable, "-m", "thalamsize", "size", "--out", str(out), "--report",
+                        str(tmp_path / "solve.json"), "--jobs", "1", *args],
+                       cwd=ROOT, capture_output=True, text=True, timeout=600)
+    return r, out
+
+
+def test_a_limits_file_of_another_kit_is_refused(tmp_path):
+    lim = tmp_path / "limits.toml"
+    lim.write_text(LIMITS.read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"'))
+    p = spec_copy(tmp_path, (f'limits = "{LIMITS}"', f'limits = "{lim}"'))
+    text = p.read_text()
+    p.write_text(text[:text.index("signoff = ")] + text[text.index("\n", text.index("signoff = ")) + 1:])
+    r, out = size(tmp_path, "--spec", str(p))
+    assert r.returncode == 2, r.stderr
+    assert "kit = 'nokit'" in r.stderr and not out.exists()
+
+
+@pytest.mark.parametrize("edit", [("vref = 1.0 ", "vref = "), ("vref = 1.0 ", 'vref = "one" ')])
+def test_a_missing_or_garbled_entry_is_refused(tmp_path, edit):
+    p = spec_copy(tmp_path, edit)
+    r, out = size(tmp_path, "--spec", str(p))
+    assert r.returncode == 2
+    assert "thalamsize size:" in r.stderr and not out.exists()
+
+
+def test_a_missing_vref_is_refused(tmp_path):
+    p = spec_copy(tmp_path, ("vref = 1.0 ", "# vref = 1.0 "))
+    r, out = size(tmp_path, "--spec", str(p))
+    assert r.returncode == 2 and "vref" in r.stderr and not out.exists()
+
+
+def test_an_infeasible_slope_window_names_the_row_that_binds(tmp_path):
+    """A slope window narrower than the corners' spread (50 to 60 mV/decade; the V_C slope runs from
+    about 56 mV/decade cold to 92 hot): no size can meet it, and the error names vc_slope_max."""
+    lim = tmp_path / "limits.toml"
+    text = LIMITS.read_text()
+    assert 'figure = "photo.vc_slope_max_mv"\ncell = "col_tile"\nmax = 110' in text
+    lim.write_text(text.replace('figure = "photo.vc_slope_max_mv"\ncell = "col_tile"\nmax = 110',
+                                'figure = "photo.vc_slope_max_mv"\ncell = "col_tile"\nmax = 60'))
+    cfg = tmp_path / "signoff.toml"
+    cfg.write_text((ROOT / "signoff" / "column.toml").read_text().replace(
+        'include = "signoff/column.limits.toml"', f'include = "{lim}"'))
+    p = spec_copy(tmp_path, (f'limits = "{LIMITS}"', f'limits = "{lim}"'),
+                  (f'signoff = "{CONFIG}"', f'signoff = "{cfg}"'))
+    r, out = size(tmp_path, "--spec", str(p))
+    assert r.returncode == 2, r.stdout + r.stderr
+    assert "no size meets row vc_slope_max" in r.stderr
+    assert "the corners spread from" in r.stderr and not out.exists()
+
+
+def test_a_signoff_configuration_of_other_limits_is_refused(tmp_path):
+    cfg = tmp_path / "signoff.toml"
+    cfg.write_text((ROOT / "signoff" / "column.toml").read_text().replace(
+        'include = "signoff/column.limits.toml"', 'include = "signoff/other.limits.toml"'))
+    p = spec_copy(tmp_path, (f'signoff = "{CONFIG}"', f'signoff = "{cfg}"'))
+    with pytest.raises(specification.SpecError, match="is not the specification's limits file"):
+        specification.load(p)
+
+
+# --- the file it writes ---------------------------------------------------------------------------------
+
+def test_render_says_it_is_generated_and_loads_back(tmp_path):
+    spec = specification.load(SPEC)
+    dev = {**solver.load_held(HELD), **solver.devices_at(solver.x_start(), True)}
+    result = {"spec": spec, "devices": dev}
+    text = solver.render(result, "spec/column.toml", "design/column.held.toml")
+    assert text.startswith("# Generated by `make size`")
+    assert "design/column.held.toml" in text and "signoff/column.limits.toml" in text
+    assert str(ROOT) not in text                 # no absolute path: the committed copy must match CI's
+    p = tmp_path / "s.toml"
+    p.write_text(text)
+    back = sizes.load(p, schematic=netlist.COL_TILE_DEVICES)
+    assert back == dev
+
+
+def test_the_committed_sizes_say_they_are_generated():
+    text = (ROOT / "design" / "column.sizes.toml").read_text()
+    assert text.startswith("# Generated by `make size`")
+    assert "design/column.held.toml" in text
+    held = solver.load_held(HELD)
+    committed = sizes.load(ROOT / "design" / "column.sizes.toml", schematic=netlist.COL_TILE_DEVICES)
+    for name, d in held.items():
+        assert committed[name] == d, name
+
+
+def test_unknown_top_level_keys_stay_refused(tmp_path):
+    p = spec_copy(tmp_path, ("[margins]", "[margin]"))
+    with pytest.raises(specification.SpecError, match="unknown key"):
+        specification.load(p)
+    assert math.isfinite(specification.load(SPEC).margins["idd_on"])

@@ -1,0 +1,706 @@
+"""`thalamsize size`: the column's sizes from the specification table, the locked limits and the
+equation layer (build step 2, second half).
+
+What it sizes. The devices whose rows the equation layer predicts and that no unpredicted row rests
+on, in four groups, each group one size (a mirror's devices must match):
+
+    mirror_p   MPD, MP2, MP3    total width W and length L (fingers: FINGER_RULE)
+    mirror_n   MN1, MN2         W and L
+    link       MP4A, MP4B       finger width and L; ten fingers each (DR-5, DR-6)
+    mn3        MN3              W and L
+
+The photoreceptor (MF1, MA1, MB1), the photodiode stand-in, the switch (MP5, MN5, MP6, MN7, MN6) and
+the select and park devices (MSEL, MPRK) are held at the sizes of the held-devices file
+(design/column.held.toml): t_on, which no equation predicts, rests on the photoreceptor's loop and
+on the switch, and settle_1us on the select devices; the solver still predicts and holds every row
+that rests on them (the V_C slope window, gate_pass_err, idd_off) at every corner.
+
+The rows. Each row of the locked limits and of the sign-off configuration's own rows whose figure the
+equation layer predicts (PREDICTED) and that is not a stretch row, at every corner of the
+specification; a Monte Carlo row (samples) at the corners of the typical process (tt), where signoff
+runs its samples. A row's predicted figure must lie inside its limit by the specification table's
+margin for it ([margins]): at most max x (1 - margin), at least min x (1 + margin). A row the
+equations do not predict (settle_1us, t_on, the agreement rows, the tile's size) is listed as not
+sized for.
+
+The objective: the tile's active area, the sum of W x L over all its devices (held ones included,
+as constants).
+
+The method. scipy.optimize.minimize (SLSQP) over the logarithms of the eight sizes, from the hand
+sizes (START), with the rows as inequality constraints, at most MAXITER iterations; no random draw
+is made, so the result does not depend on a seed. Between solves the corners follow an active set:
+the first solve holds each row at the corner where the start point is worst; after each solve the
+sizes are put on the grid (GRID, the mirrors' 30 nm grid) and every row is predicted at every corner;
+a corner where a row misses joins the set and the solve runs again from there, at most ROUNDS
+times. The solve holds each row SLACK inside its margin so that the grid does not push it out.
+
+Refusals (SizeError, naming the file, the row or the bound): a specification or limits file the
+specification module refuses (another kit among them), a held-devices file that is missing, garbled
+or does not hold exactly the devices the solver does not size, a row sized for without a margin, a
+row that rests on held devices only and misses its margin at the held sizes (no size the solver
+chooses can move it: the slope window narrower than the corners' spread is one), and sizes that after
+every round still miss a row: the message names the row that binds, its corner and its best figure.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import minimize
+
+from . import netlist, sizes, specification, tables
+from .equations import EquationError, Tile, link, mismatch, photo, supply, switch
+
+SPEC = "spec/column.toml"
+HELD = "design/column.held.toml"
+OUT = "build/sizes/column.sizes.toml"
+REPORT = "build/sizes/solve.json"
+TABLES = "build/tables"
+
+MAXITER = 40          # SLSQP iterations a solve (a count)
+ROUNDS = 3            # solves, each with the corners found missing after the last one added
+SLACK = 0.02          # each row is solved this much (relative) inside its margin, for the grid
+EPS = 1e-3            # the finite-difference step on ln(size)
+FTOL = 1e-4           # the area solve stops when an iteration gains less than this fraction of the area
+WINDOW = 0.1          # a round solves each row at the corners within this slack of its worst one ...
+FAR = 0.5             # ... unless even its worst slack is above this (checked at every corner after each round)
+FINGER_MAX = 2.0      # um, the widest finger the solver draws (FINGER_RULE)
+FINGER_RULE = ("the fewest fingers that keep each at most FINGER_MAX wide, at least two and even for a "
+               "mirror (a pair of fingers each side of a shared drain), one for MN3; ten for the link")
+TYPICAL = "tt"        # the process of the corners where a Monte Carlo row is judged
+
+
+class SizeError(ValueError):
+    """Sizes that cannot be chosen; the message names the file, the row or the bound."""
+
+
+@dataclass(frozen=True)
+class Group:
+    name: str
+    devices: tuple[str, ...]
+    kind: str
+    nf_fixed: int | None   # the link's ten
+    nf_min: int
+    even: bool
+    wf_min: float
+    l_min: float
+    l_max: float
+    grid: float
+    start_w: float         # total width of one device (um)
+    start_l: float
+
+    def fingers(self, w_total: float) -> int:
+        if self.nf_fixed:
+            return self.nf_fixed
+        n = max(self.nf_min, math.ceil(w_total / FINGER_MAX - 1e-9))
+        if self.even and n % 2:
+            n += 1
+        return n
+
+    @property
+    def w_bounds(self) -> tuple[float, float]:
+        if self.nf_fixed:
+            return self.wf_min * self.nf_fixed, FINGER_MAX * self.nf_fixed
+        return self.wf_min * self.nf_min, FINGER_MAX * sizes.MAX_NF
+
+
+GROUPS = (
+    Group("mirror_p", ("MPD", "MP2", "MP3"), "pmos", None, 2, True, sizes.MIRROR_MIN_WF,
+          sizes.MIRROR_MIN_L["pmos"], 9.99, sizes.MIRROR_GRID, 3.0, 3.0),
+    Group("mirror_n", ("MN1", "MN2"), "nmos", None, 2, True, sizes.MIRROR_MIN_WF,
+          sizes.MIRROR_MIN_L["nmos"], 9.99, sizes.MIRROR_GRID, 3.0, 3.0),
+    Group("link", sizes.LINK, "pmos", sizes.LINK_FINGERS, sizes.LINK_FINGERS, False, sizes.MIN_WF["pmos"],
+          sizes.MIN_L["pmos"], sizes.MAX_L["pmos"], sizes.GRID, 5.0, 2.0),
+    Group("mn3", ("MN3",), "nmos", None, 1, False, sizes.MIN_WF["nmos"], sizes.MIN_L["nmos"],
+          sizes.MAX_L["nmos"], sizes.GRID, 0.5, 8.0),
+)
+FREE = tuple(d for g in GROUPS for d in g.devices)
+# Rows whose figures the equation layer predicts here (figure -> what it is); edge ratios by step.
+PREDICTED = {
+    "photo.vc_slope_min_mv": "least V_C slope over the judged decades (photo)",
+    "photo.vc_slope_max_mv": "greatest V_C slope over the judged decades (photo)",
+    "photo.vc_monotonic": "1 when every judged decade's slope has one sign (photo)",
+    "switch.idd_on_ua": "supply current with the switch on at the highest V_C (supply)",
+    "switch.idd_off_na": "supply current with the switch off (switch)",
+    "switch.gate_pass_err_mv": "transmission gate error with the switch on (switch)",
+    "mc.flat_dark_over_edge": "flat output's sigma in the dark half over the edge peak (mismatch, link)",
+    "mc.flat_bright_over_edge": "flat output's sigma in the bright half over the edge peak (mismatch, link)",
+}
+EDGE_FIGURE = re.compile(r"^edge\.edge_ratio_(\d+)([fpnu])$")
+PHOTO_ONLY = ("photo.vc_slope_min_mv", "photo.vc_slope_max_mv", "photo.vc_monotonic")
+YES_NO = ("photo.vc_monotonic",)   # 1 = yes: met or not, no distance to its limit
+
+
+def edge_step(figure: str) -> float | None:
+    """The step current of an edge-ratio figure (edge.edge_ratio_100p -> 1e-10 A), else None."""
+    m = EDGE_FIGURE.match(figure)
+    if not m:
+        return None
+    return int(m.group(1)) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[m.group(2)]
+
+
+def predicts(row: specification.Row) -> bool:
+    return row.figure in PREDICTED or edge_step(row.figure) is not None
+
+
+# --- the rows and their margins -------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Held:
+    """A row as the solver holds it: the limit moved inward by the margin."""
+    row: specification.Row
+    margin: float
+
+    @property
+    def bound(self) -> tuple[str, float]:
+        r = self.row
+        if r.max is not None:
+            return "max", r.max * (1 - self.margin)
+        return "min", r.min * (1 + self.margin)
+
+    def slack(self, value: float) -> float:
+        """How far inside its held bound a predicted figure lies, relative to the bound: >= 0 met,
+        < 0 missed. A figure that is not a finite number misses by 1; a yes/no figure (YES_NO) is 1
+        met and -1 missed."""
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            return -1.0
+        side, b = self.bound
+        if self.row.figure in YES_NO:
+            return 1.0 if (value <= b if side == "max" else value >= b) else -1.0
+        if side == "max":
+            return (b - value) / abs(b) if b else -value
+        return (value - b) / abs(b) if b else value
+
+    def corners(self, spec: specification.Spec) -> list[str]:
+        if self.row.samples:
+            return [n for n, c in spec.corners.items() if c.process == TYPICAL]
+        return list(spec.corners)
+
+
+def held_rows(spec: specification.Spec) -> tuple[list[Held], list[specification.Row]]:
+    """The rows the solver sizes for (each with its margin) and the rows it does not predict."""
+    held, other = [], []
+    for r in spec.rows.values():
+        if r.stretch or not predicts(r):
+            other.append(r)
+            continue
+        if edge_step(r.figure) is not None:
+            step = edge_step(r.figure)
+            if not any(math.isclose(step, s, rel_tol=1e-9) for s in spec.conditions["edge_steps"]):
+                raise SizeError(f"{spec.path}: row {r.name} ({r.figure}) names a step of {step:g} A that "
+                                f"edge_steps {spec.conditions['edge_steps']} does not hold")
+        if r.name not in spec.margins:
+            raise SizeError(f"{spec.path}: [margins] has no {r.name}: every row the solver sizes for needs "
+                            "its design margin")
+        held.append(Held(r, spec.margins[r.name]))
+    if not held:
+        raise SizeError(f"{spec.path}: no row of the specification is predicted by the equation layer")
+    return held, other
+
+
+def near_worst(sl: dict[tuple[str, str], float], rows: list[Held]) -> list[str]:
+    """The corners where some row's slack lies within WINDOW of that row's least slack, for the rows
+    whose least slack is under FAR; at least each row's worst corner."""
+    out = set()
+    for h in rows:
+        mine = {c: s for (r, c), s in sl.items() if r == h.row.name}
+        if mine:
+            c0, least = worst(mine)
+            out.add(c0)
+            if least < FAR:
+                out |= {c for c, s in mine.items() if s <= least + WINDOW}
+    return sorted(out)
+
+
+def worst(slacks: dict[str, float]) -> tuple[str, float]:
+    """The key with the least slack (the first of equal ones in the given order)."""
+    if not slacks:
+        raise SizeError("no figure to judge")
+    key = min(slacks, key=lambda k: slacks[k])
+    return key, slacks[key]
+
+
+# --- the sizes --------------------------------------------------------------------------------------
+
+def snap(x: float, grid: float) -> float:
+    return round(round(x / grid) * grid, 6)
+
+
+def group_devices(g: Group, w_total: float, l: float) -> dict[str, sizes.Device]:
+    """The group's devices at total width w_total and length l, put on the grid: the finger count by
+    FINGER_RULE, the finger width w_total / nf and l each rounded to the group's grid and held to
+    its bounds."""
+    nf = g.fingers(w_total)
+    wf = min(max(snap(w_total / nf, g.grid), math.ceil(g.wf_min / g.grid - 1e-9) * g.grid),
+             math.floor(FINGER_MAX / g.grid + 1e-9) * g.grid)
+    ll = min(max(snap(l, g.grid), math.ceil(g.l_min / g.grid - 1e-9) * g.grid),
+             math.floor(g.l_max / g.grid + 1e-9) * g.grid)
+    wf, ll = round(wf, 6), round(ll, 6)
+    return {d: sizes.Device(d, g.kind, wf=wf, l=ll, nf=nf) for d in g.devices}
+
+
+def continuous_devices(g: Group, w_total: float, l: float) -> dict[str, sizes.Device]:
+    """The same off the grid (during a solve), the finger count by the same rule."""
+    nf = g.fingers(w_total)
+    return {d: sizes.Device(d, g.kind, wf=w_total / nf, l=l, nf=nf) for d in g.devices}
+
+
+def x_start() -> np.ndarray:
+    return np.log(np.array([v for g in GROUPS for v in (g.start_w, g.start_l)]))
+
+
+def x_bounds() -> list[tuple[float, float]]:
+    out = []
+    for g in GROUPS:
+        lo, hi = g.w_bounds
+        out += [(math.log(lo), math.log(hi)), (math.log(g.l_min), math.log(g.l_max))]
+    return out
+
+
+def devices_at(x: np.ndarray, on_grid: bool) -> dict[str, sizes.Device]:
+    out: dict[str, sizes.Device] = {}
+    for k, g in enumerate(GROUPS):
+        w, l = float(np.exp(x[2 * k])), float(np.exp(x[2 * k + 1]))
+        out.update((group_devices if on_grid else continuous_devices)(g, w, l))
+    return out
+
+
+def area(dev: dict[str, sizes.Device]) -> float:
+    """Active area (um^2): W x L of every MOS device, the diode's W x L."""
+    return sum((d.w * d.l) if d.kind == "dpantenna" else d.wf * d.nf * d.l for d in dev.values())
+
+
+# --- the figures at one corner ------------------------------------------------------------------------
+
+def corner_figures(tile: Tile, figures: set[str]) -> dict[str, float | str]:
+    """Each asked figure predicted at the tile's corner, in the row's unit, or the reason it is
+    refused (a string)."""
+    out: dict[str, float | str] = {}
+    cond = tile.cond
+
+    def guard(names, fn):
+        try:
+            out.update(fn())
+        except (EquationError, tables.TableError) as e:
+            out.update({n: str(e) for n in names})
+
+    photo_f = [f for f in figures if f.startswith("photo.")]
+    if photo_f:
+        def _photo():
+            s = np.array(photo.slopes(tile)["slope_mv"])
+            return {"photo.vc_slope_min_mv": float(np.min(np.abs(s))), "photo.vc_slope_max_mv": float(np.max(np.abs(s))),
+                    "photo.vc_monotonic": float(bool(np.all(s > 0)) or bool(np.all(s < 0)))}
+        guard(photo_f, _photo)
+    if "switch.idd_on_ua" in figures:
+        guard(["switch.idd_on_ua"], lambda: {"switch.idd_on_ua": 1e6 * supply.idd_on(tile)["idd"]})
+    if "switch.idd_off_na" in figures:
+        guard(["switch.idd_off_na"], lambda: {"switch.idd_off_na": 1e9 * switch.idd_off(tile)["idd"]})
+    if "switch.gate_pass_err_mv" in figures:
+        guard(["switch.gate_pass_err_mv"], lambda: {"switch.gate_pass_err_mv": 1e3 * switch.gate_pass_err(tile)["err"]})
+    edge_f = [f for f in figures if edge_step(f) is not None]
+    mc_f = [f for f in figures if f.startswith("mc.")]
+    if edge_f or mc_f:
+        def _edges():
+            res = {}
+            bg = supply.flat_error(tile, cond["edge_background"])
+            steps = {f: edge_step(f) for f in edge_f}
+            if mc_f:
+                steps["mc"] = cond["mc_step"]
+            solved: dict[str, dict] = {}       # one ladder a step (the mc rows' step is an edge row's too)
+            for f, s in steps.items():
+                k = f"{s:.6e}"
+                if k not in solved:
+                    m = supply.mn3(tile, photo.vc(tile, s))
+                    solved[k] = link.edge_prediction(tile, bg["i_mn3"], bg["v_sg"], m["i"], m["v_sg"])
+                e = solved[k]
+                if f == "mc":
+                    bright = supply.flat_error(tile, s)
+                    res["mc.flat_dark_over_edge"] = mismatch.flat_sigma(tile, bg)["sigma"] / e["edge_peak"]
+                    res["mc.flat_bright_over_edge"] = mismatch.flat_sigma(tile, bright)["sigma"] / e["edge_peak"]
+                else:
+                    res[f] = e["edge_ratio"]
+            return res
+        guard(edge_f + mc_f, _edges)
+    return {f: out[f] for f in figures}
+
+
+class Problem:
+    """The tiles at every corner with the held devices, and the rows. figures() predicts the held rows'
+    figures at (sizes, corner) points, in a pool of `jobs` processes, each loading the tables of a
+    corner when first asked for it; every corner evaluation is counted."""
+
+    def __init__(self, spec: specification.Spec, held_dev: dict[str, sizes.Device], tables_dir: str | Path,
+                 jobs: int = 1):
+        self.spec = spec
+        self.held_dev = held_dev
+        self.tables_dir = str(tables_dir)
+        self.rows, self.other = held_rows(spec)
+        self.evaluations = 0
+        self.memo: dict = {}
+        self.jobs = max(1, int(jobs))
+        self.pool = None
+        if self.jobs > 1:
+            from concurrent.futures import ProcessPoolExecutor
+            self.pool = ProcessPoolExecutor(self.jobs, initializer=_worker_init,
+                                            initargs=(str(spec.path), held_dev, self.tables_dir))
+        else:
+            _worker_init(str(spec.path), held_dev, self.tables_dir, spec)
+
+    def close(self) -> None:
+        if self.pool is not None:
+            self.pool.shutdown()
+
+    def want(self, corner: str) -> tuple[str, ...]:
+        return tuple(sorted({h.row.figure for h in self.rows if corner in h.corners(self.spec)}))
+
+    def figures(self, points: list[tuple[np.ndarray, bool]], corners: list[str]) -> list[dict[str, dict]]:
+        """For each point (x, on_grid): {row name: {corner: figure or refusal}} at the given corners."""
+        tasks, keys = [], []
+        for x, grid in points:
+            for c in corners:
+                w = self.want(c)
+                if not w:
+                    continue
+                key = (tuple(np.round(np.asarray(x, dtype=float), 12)), grid, c)
+                keys.append(key)
+                if key not in self.memo and key not in {t[0] for t in tasks}:
+                    tasks.append((key, x, grid, c, w))
+        if tasks:
+            self.evaluations += len(tasks)
+            args = [(np.asarray(x, dtype=float), grid, c, w) for _, x, grid, c, w in tasks]
+            results = list(self.pool.map(_worker_figures, args, chunksize=1)) if self.pool else [_worker_figures(a) for a in args]
+            for (key, *_), r in zip(tasks, results):
+                self.memo[key] = r
+        out = []
+        for x, grid in points:
+            fig: dict[str, dict] = {h.row.name: {} for h in self.rows}
+            for c in corners:
+                key = (tuple(np.round(np.asarray(x, dtype=float), 12)), grid, c)
+                if key not in self.memo:
+                    continue
+                for h in self.rows:
+                    if c in h.corners(self.spec):
+                        fig[h.row.name][c] = self.memo[key][h.row.figure]
+            out.append(fig)
+        return out
+
+    def table(self, x: np.ndarray, on_grid: bool = True, corners: list[str] | None = None) -> dict[str, dict]:
+        return self.figures([(x, on_grid)], corners or list(self.spec.corners))[0]
+
+    def slacks(self, fig: dict[str, dict]) -> dict[tuple[str, str], float]:
+        out = {}
+        for h in self.rows:
+            for c, v in fig[h.row.name].items():
+                out[(h.row.name, c)] = h.slack(v if not isinstance(v, str) else float("nan"))
+        return out
+
+    def g(self, fig: dict[str, dict], cons: list[tuple["Held", str]]) -> np.ndarray:
+        return np.array([h.slack(v if not isinstance(v := fig[h.row.name][c], str) else float("nan"))
+                         for h, c in cons])
+
+
+_WORKER: dict = {}
+
+
+def _worker_init(spec_path: str, held_dev: dict, tables_dir: str, spec=None) -> None:
+    _WORKER.clear()
+    _WORKER.update(spec=spec or specification.load(spec_path), held=held_dev, tables=tables_dir, tiles={})
+
+
+def _worker_figures(args) -> dict:
+    x, on_grid, corner, want = args
+    spec, tiles = _WORKER["spec"], _WORKER["tiles"]
+    if corner not in tiles:
+        c = spec.corners[corner]
+        tab = {k: tables.find(_WORKER["tables"], netlist.MODEL[k], c.process, c.temp) for k in netlist.MODEL}
+        tiles[corner] = Tile(c, dict(_WORKER["held"]), spec.conditions, tab["nmos"], tab["pmos"], spec.path)
+    t = tiles[corner]
+    t.dev.update(devices_at(x, on_grid))
+    return corner_figures(t, set(want))
+
+
+# --- the solve ------------------------------------------------------------------------------------------
+
+def _fmt(v) -> str:
+    return v if isinstance(v, str) else f"{v:.4g}"
+
+
+def precheck(p: Problem) -> None:
+    """Rows that rest on held devices only (the V_C slope window): predicted at every corner at the
+    held sizes; a miss is refused at once, since no size the solver chooses moves it."""
+    rows = [h for h in p.rows if h.row.figure in PHOTO_ONLY]
+    fig = p.table(x_start())
+    for h in rows:
+        sl = {c: h.slack(v if not isinstance(v, str) else float("nan")) for c, v in fig[h.row.name].items()}
+        c, s = worst(sl)
+        if s < 0:
+            side, b = h.bound
+            nums = [v for v in fig[h.row.name].values() if not isinstance(v, str)]
+            spread = f"; the corners spread from {min(nums):.4g} to {max(nums):.4g}" if nums else ""
+            raise SizeError(
+                f"{p.spec.path}: no size meets row {h.row.name} ({h.row.figure}): it rests on the photoreceptor "
+                f"(MF1, MA1, MB1 and its bias), which the solver holds at the held-devices file's sizes, and is "
+                f"predicted {_fmt(fig[h.row.name][c])} {h.row.unit} at {c} against {side} {b:.4g} (the limit "
+                f"{h.row.max if side == 'max' else h.row.min:g} with a margin of {h.margin:g}){spread}")
+
+
+def _g(p: Problem, x: np.ndarray, cons, corners) -> np.ndarray:
+    """The constraints (each row's slack at each corner of `cons`) at x, off the grid."""
+    return p.g(p.figures([(x, False)], corners)[0], cons)
+
+
+def _jac(p: Problem, x: np.ndarray, cons, corners) -> np.ndarray:
+    """Their forward differences, EPS on each ln size, the points predicted in one batch."""
+    pts = [(x, False)] + [(x + EPS * np.eye(len(x))[i], False) for i in range(len(x))]
+    figs = p.figures(pts, corners)
+    g0 = p.g(figs[0], cons)
+    return np.stack([(p.g(f, cons) - g0) / EPS for f in figs[1:]], axis=1)
+
+
+def _phase1(p: Problem, x: np.ndarray, cons, corners, bounds, maxiter: int) -> tuple[np.ndarray, float, int]:
+    """Largest least slack: maximise t with every constraint >= t, from x; stops once t reaches
+    2 SLACK (feasible with room for the area solve). Returns x, t and the iterations."""
+    n = len(x)
+    g0 = p.g(p.figures([(x, False)], corners)[0], cons)
+    z0 = np.append(x, min(float(np.min(g0)), 1.0))
+
+    def cfun(z):
+        return _g(p, z[:n], cons, corners) - z[n]
+
+    def cjac(z):
+        jac = _jac(p, z[:n], cons, corners)
+        return np.hstack([jac, -np.ones((jac.shape[0], 1))])
+
+    state = {"it": 0}
+
+    def stop(zk):
+        state["it"] += 1
+        if float(np.min(cfun(zk))) + zk[n] >= 2 * SLACK:   # every constraint itself, not t
+            raise StopIteration
+
+    res = minimize(lambda z: -z[n], z0, jac=lambda z: np.append(np.zeros(n), -1.0), method="SLSQP",
+                   bounds=list(bounds) + [(-10.0, 1.0)], callback=stop,
+                   constraints=[{"type": "ineq", "fun": cfun, "jac": cjac}],
+                   options={"maxiter": maxiter, "ftol": 1e-6})
+    xz = np.clip(res.x[:n], [b[0] for b in bounds], [b[1] for b in bounds])
+    t = float(np.min(p.g(p.figures([(xz, False)], corners)[0], cons)))
+    return xz, t, state["it"]
+
+
+def _phase2(p: Problem, x: np.ndarray, cons, corners, bounds, maxiter: int, a0: float) -> tuple[np.ndarray, object]:
+    """Least area with every constraint >= SLACK, from x."""
+    def fun(xv):
+        return area({**p.held_dev, **devices_at(xv, False)}) / a0
+
+    def jac(xv):
+        f0 = fun(xv)
+        return np.array([(fun(xv + EPS * np.eye(len(xv))[i]) - f0) / EPS for i in range(len(xv))])
+
+    res = minimize(fun, x, jac=jac, method="SLSQP", bounds=bounds,
+                   constraints=[{"type": "ineq", "fun": lambda xv: _g(p, xv, cons, corners) - SLACK,
+                                 "jac": lambda xv: _jac(p, xv, cons, corners)}],
+                   options={"maxiter": maxiter, "ftol": FTOL})
+    return np.clip(res.x, [b[0] for b in bounds], [b[1] for b in bounds]), res
+
+
+def solve(spec_path: str | Path = SPEC, held_path: str | Path = HELD, tables_dir: str | Path = TABLES,
+          maxiter: int = MAXITER, rounds: int = ROUNDS, jobs: int = 1, log=print) -> dict:
+    """The sizes (every device of the schematic), the predicted figures at every corner, and a record
+    of the solve. Raises SizeError (see the module's text)."""
+    t0 = time.monotonic()
+    try:
+        spec = specification.load(spec_path)
+    except specification.SpecError as e:
+        raise SizeError(str(e)) from None
+    held_dev = load_held(held_path)
+    p = Problem(spec, held_dev, tables_dir, jobs)
+    try:
+        return _solve(p, spec, held_dev, maxiter, rounds, log, t0)
+    except tables.TableError as e:
+        raise SizeError(str(e)) from None
+    finally:
+        p.close()
+
+
+def _solve(p: Problem, spec, held_dev, maxiter, rounds, log, t0) -> dict:
+    precheck(p)
+    x = x_start()
+    a0 = area({**held_dev, **devices_at(x, True)})
+    sl = p.slacks(p.table(x))
+    active = near_worst(sl, [h for h in p.rows if h.row.figure not in PHOTO_ONLY])
+    bounds = x_bounds()
+    history = []
+    for rnd in range(1, rounds + 1):
+        # The rows that rest on held devices alone were held by precheck and do not move.
+        cons = [(h, c) for h in p.rows for c in active if c in h.corners(spec) and h.row.figure not in PHOTO_ONLY]
+        x, t, it1 = _phase1(p, x, cons, active, bounds, maxiter)
+        if t < SLACK:
+            fig = p.table(x, False, active)
+            (row, corner), s = worst(p.slacks(fig))
+            h = next(h for h in p.rows if h.row.name == row)
+            side, b = h.bound
+            raise SizeError(
+                f"{spec.path}: no size found meets row {row} ({h.row.figure}): the sizes that keep the rows "
+                f"furthest inside their margins predict {_fmt(fig[row][corner])} {h.row.unit} at {corner} "
+                f"against {side} {b:.4g} (the limit {h.row.max if side == 'max' else h.row.min:g} with a margin "
+                f"of {h.margin:g})")
+        x, res = _phase2(p, x, cons, active, bounds, maxiter, a0)
+        dev = devices_at(x, True)
+        fig = p.table(x)
+        sl = p.slacks(fig)
+        missed = sorted({c for (r, c), s in sl.items() if s < 0})
+        a = area({**held_dev, **dev})
+        history.append({"round": rnd, "corners": list(active), "phase1_iterations": it1,
+                        "iterations": int(res.nit), "status": str(res.message), "area_um2": a,
+                        "missed_corners": missed})
+        log(f"size: round {rnd}: corners {', '.join(active)}; least slack {t:+.3f} after {it1} iterations; "
+            f"area {a:.1f} um^2 after {res.nit} iterations ({res.message}); rows missed at "
+            f"{', '.join(missed) or 'no corner'}")
+        if not missed:
+            break
+        active = sorted(set(active) | set(missed) | set(near_worst(sl, [h for h in p.rows if h.row.figure not in PHOTO_ONLY])))
+    (row, corner), s = worst(sl)
+    if s < 0:
+        h = next(h for h in p.rows if h.row.name == row)
+        side, b = h.bound
+        raise SizeError(
+            f"{spec.path}: no size found meets row {row} ({h.row.figure}) after {len(history)} solves: the best "
+            f"sizes predict {_fmt(fig[row][corner])} {h.row.unit} at {corner} against {side} {b:.4g} (the "
+            f"limit {h.row.max if side == 'max' else h.row.min:g} with a margin of {h.margin:g})")
+    all_dev = {**held_dev, **dev}
+    return {"devices": all_dev, "figures": fig, "slacks": sl, "rows": p.rows, "other": p.other,
+            "spec": spec, "history": history, "evaluations": p.evaluations,
+            "seconds": time.monotonic() - t0, "area_um2": area(all_dev), "start_area_um2": a0}
+
+
+def load_held(path: str | Path) -> dict[str, sizes.Device]:
+    """The held-devices file: a sizes file that holds every device of the col_tile schematic that the
+    solver does not size, each of its schematic kind, and no other."""
+    path = Path(path)
+    want = {n: k for n, k in netlist.COL_TILE_DEVICES.items() if n not in FREE}
+    try:
+        dev = sizes.load(path, schematic=want)
+    except sizes.SizesError as e:
+        raise SizeError(str(e)) from None
+    extra = sorted(set(dev) - set(want))
+    if extra:
+        raise SizeError(f"{path}: {', '.join(extra)} {'is' if len(extra) == 1 else 'are'} sized by the solver "
+                        "(thalamsize.solver.GROUPS), not held")
+    return dev
+
+
+# --- output ---------------------------------------------------------------------------------------------
+
+HEADER = """\
+# Generated by `make size` (thalamsize size, thalamsize/solver.py); do not edit. The committed copy,
+# design/column.sizes.toml, is held equal to the one `make size` writes under build/sizes/ (signoff's
+# [[rebuilt]] in signoff/column.toml).
+# Inputs:
+#   {spec} (the conditions and the [margins])
+#   {limits} (the locked rows and corners){signoff}
+#   {held} (the devices the solver holds)
+#   the device tables of `make tables`
+# Sized by the solver: {free}.
+# Held: {held_names}.
+# Units: um. wf is the width of one finger, nf the number of fingers, l the gate length; a device's
+# total width is wf * nf. Bounds held by thalamsize.sizes: kit minimums, wf at most 5, l at most 10,
+# nf at most 20, a 10 nm grid; the mirrors (MPD, MP2, MP3, MN1, MN2) wf >= 0.9 and l >= 1.35 (nMOS)
+# or 1.20 (pMOS) on a 30 nm grid (DR-6); MP4A and MP4B ten equal fingers.
+"""
+
+
+def render(result: dict, spec_arg: str, held_arg: str) -> str:
+    spec = result["spec"]
+    root = spec.path.resolve().parent.parent
+
+    def rel(p: Path) -> str:
+        try:
+            return str(p.resolve().relative_to(root))
+        except ValueError:
+            return str(p)
+    held_names = [n for n in netlist.COL_TILE_DEVICES if n not in FREE]
+    text = HEADER.format(spec=spec_arg, limits=rel(spec.limits),
+                         signoff=f"\n#   {rel(spec.signoff)} (the project's own binding rows)" if spec.signoff else "",
+                         held=held_arg,
+                         free=", ".join(FREE), held_names=", ".join(held_names))
+    for name in netlist.COL_TILE_DEVICES:
+        d = result["devices"][name]
+        text += f"\n[device.{name}]\nkind = \"{d.kind}\"\n"
+        if d.kind == "dpantenna":
+            text += f"w = {d.w:g}\nl = {d.l:g}\n"
+        else:
+            text += f"wf = {d.wf:g}\nl = {d.l:g}\nnf = {d.nf}\n"
+    return text
+
+
+def report(result: dict) -> dict:
+    rows = []
+    for h in result["rows"]:
+        sl = {c: s for (r, c), s in result["slacks"].items() if r == h.row.name}
+        c, s = worst(sl)
+        side, b = h.bound
+        rows.append({"row": h.row.name, "figure": h.row.figure, "unit": h.row.unit, "limit": [side, h.row.max if side == "max" else h.row.min],
+                     "margin": h.margin, "held_to": b, "worst_corner": c, "worst": result["figures"][h.row.name][c],
+                     "slack": s, "by_corner": result["figures"][h.row.name]})
+    return {"generated_by": "thalamsize size", "rows": rows,
+            "not_sized_for": [{"row": r.name, "figure": r.figure, "why": "stretch row" if r.stretch else "no equation"}
+                              for r in result["other"]],
+            "area_um2": result["area_um2"], "start_area_um2": result["start_area_um2"],
+            "evaluations": result["evaluations"], "seconds": result["seconds"], "history": result["history"],
+            "devices": {n: {"wf": d.wf, "l": d.l, "nf": d.nf} for n, d in result["devices"].items() if n in FREE}}
+
+
+def markdown(rep: dict) -> str:
+    lines = ["| row | limit | margin | held to | worst corner | predicted | slack |", "|---|---|---|---|---|---|---|"]
+    for r in rep["rows"]:
+        lines.append(f"| {r['row']} | {r['limit'][0]} {r['limit'][1]:g} {r['unit']} | {r['margin']:g} | "
+                     f"{r['held_to']:.4g} | {r['worst_corner']} | {_fmt(r['worst'])} | {r['slack']:+.3f} |")
+    lines.append("")
+    lines.append("Not sized for: " + ", ".join(f"{r['row']} ({r['why']})" for r in rep["not_sized_for"]))
+    lines.append(f"Area {rep['area_um2']:.1f} um^2 (start {rep['start_area_um2']:.1f}); {rep['evaluations']} corner "
+                 f"evaluations in {len(rep['history'])} solve(s); {rep['seconds']:.0f} s.")
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+
+    ap = argparse.ArgumentParser(prog="thalamsize size", description=__doc__.splitlines()[0])
+    ap.add_argument("--spec", default=SPEC)
+    ap.add_argument("--held", default=HELD)
+    ap.add_argument("--tables", default=TABLES)
+    ap.add_argument("--out", default=OUT)
+    ap.add_argument("--report", default=REPORT)
+    ap.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
+                    help="processes that predict corners at once (the figures do not depend on it)")
+    args = ap.parse_args(argv)
+    try:
+        result = solve(args.spec, args.held, args.tables, jobs=max(1, args.jobs))
+    except SizeError as e:
+        print(f"thalamsize size: {e}", file=sys.stderr)
+        return 2
+    text = render(result, args.spec, args.held)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    try:
+        sizes.load(tmp, schematic=netlist.COL_TILE_DEVICES)   # the file as the build will read it
+    except sizes.SizesError as e:
+        tmp.unlink()
+        print(f"thalamsize size: the sizes would be refused: {e}", file=sys.stderr)
+        return 2
+    tmp.replace(out)
+    rep = report(result)
+    Path(args.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.report).write_text(json.dumps(rep, indent=1, default=float) + "\n")
+    print(markdown(rep))
+    print(f"wrote {out}\nwrote {args.report}")
+    return 0

@@ -9,10 +9,10 @@ an I/V converter).
 
 ## The two commands
 
-    make          # creates .venv, builds the device tables, renders netlists and benches, draws the layout,
-                  # checks it, runs signoff
-    make test     # device tables, pytest, everything built from source, the layout check, `signoff run signoff/column.toml` whole,
-                  # then `make check-op` on signoff's bench runs
+    make          # creates .venv, builds the device tables, sizes the column (`make size`), renders netlists
+                  # and benches, draws the layout, checks it, runs signoff
+    make test     # device tables, pytest, the solver, everything built from source, the layout check,
+                  # `signoff run signoff/column.toml` whole, then `make check-op` on signoff's bench runs
 
 Both do all set-up on a fresh clone (the virtual environment from requirements.lock). Every input
 a designer types is checked before anything is written: the specification table and the limits file
@@ -21,7 +21,11 @@ section "Inputs and their bounds"), the sizes file by thalamsize/sizes.py; a ref
 the key and the bound, and the command exits 2. Other targets:
 `make tables` (gm/ID and ID/W tables of sg13_hv_nmos and sg13_hv_pmos at 5 process corners and 3
 temperatures, into build/tables/, about 10 core-minutes of ngspice and conversion; the tests read them),
-`make build` (netlists and layout from the committed sizes, never the solver), `make check-layout`
+`make size` (the solver: scipy SLSQP sizes the mirrors, the link and MN3 so that the equation layer's
+predictions meet each row it predicts at every corner with the specification table's margin, at
+least active area; build/sizes/column.sizes.toml and solve.json; about a minute on 2 cores; a table
+no size can meet is refused, naming the row that binds), `make build` (netlists and layout from the
+committed sizes, never the solver), `make check-layout`
 (the project's own check of the drawn GDS: a closed ptap guard ring at VSS around every device, and a
 dummy at both ends of every mirror row; signoff checks neither), `make signoff`,
 `make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/),
@@ -47,8 +51,10 @@ listed misses of the project's own tests (miss: rows).
 
 ## Layout of the repository
 
-    spec/column.toml            operating conditions the tool sizes and benches to (default input)
-    design/column.sizes.toml    the sized design point (sized by hand until the solver step)
+    spec/column.toml            operating conditions and design margins the tool sizes and benches to (default input)
+    design/column.sizes.toml    the sized design point: written by `make size` (thalamsize/solver.py), committed;
+                                signoff's [[rebuilt]] holds it equal to the solver's build/sizes/column.sizes.toml
+    design/column.held.toml     the devices the solver does not size (photoreceptor, switch, select), by hand
     thalamsize/                 sizes loader, specification reader (specification.py: the table
                                 and its limits file), device tables (tablegen.py sweeps, tables.py reads),
                                 the equation layer (equations/: log law, supply and mirrors, Pelgrom
