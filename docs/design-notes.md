@@ -2,9 +2,11 @@
 
 ## Hand sizing
 
-The sizes in design/column.sizes.toml are chosen by the hand sums below until the solver step
-writes that file. Every figure here is from the schematic (build/cells/col_tile.spice); nothing has
-been extracted yet. Runs named here:
+The hand sums below chose the first sizes of col_tile. Since the solver step (section "Solver"), the
+sizes of eleven devices are still theirs (design/column.held.toml), the solver starts from the other
+eight's, and tests/cases/column.hand.sizes.toml keeps them all for the equation layer's one-point
+comparisons. Every figure here is from the schematic with the hand sizes; nothing had been extracted
+yet. Runs named here:
 
 | run | command (from the project's root) | what | date |
 |---|---|---|---|
@@ -745,6 +747,153 @@ What the predictions say about the rows of col_array16, which no bench measures 
   1 pA). Meeting 0.2 in the bright half asks about five times the mirrors' area or a larger edge
   peak; the solver step sizes for it.
 
+## Solver (build step 2, second half)
+
+`thalamsize size` (`make size`, thalamsize/solver.py) writes the sizes file from the specification
+table, the locked limits, the sign-off configuration's own rows and the equation layer; the committed
+design/column.sizes.toml is its output, and signoff's [[rebuilt]] holds the two equal in every `make
+test`. `make build` still renders from the committed file and never runs the solver (DR-6). Runs named
+here:
+
+| run | command (from the project's root) | what | date |
+|---|---|---|---|
+| SV1 | `python -m thalamsize size --jobs 2`, then `--jobs 8`, in the working tree that became commit c2d4d57 (tables of `make tables`) | the solve; the same file from both | 2026-12-22 |
+| SV2 | `make build check-layout && signoff run signoff/column.toml` in a scratch copy of the same tree with the solved sizes committed (no locked specification beside it, so lock was not compared), 8 cores | the solved sizes signed off | 2026-12-22 |
+| SW1 | tests/test_switch_equations.py's decks run by a scratch script at tt, 27 C on the solved sizes, and a schematic operating point at ff_hot with the switch off (each device's current printed) | the switch equations against second simulations | 2026-12-22 |
+
+### What it sizes and what it holds
+
+Four groups, each one size, since a mirror's devices must match: the pMOS mirror MPD, MP2, MP3 (total
+width and length), the nMOS mirror MN1, MN2, the link MP4A, MP4B (finger width and length, ten fingers
+each, DR-5 and DR-6) and MN3. Fingers: the fewest that keep a finger at most 2 um wide, at least two
+and even for a mirror device. The other eleven devices are held at the hand sizes, in
+design/column.held.toml: t_on, which no equation predicts, rests on the photoreceptor's loop (MF1, MA1,
+MB1, DPH) and on the switch (MP5, MN5, MP6, MN7, MN6), and settle_1us on the select and park devices
+(MSEL, MPRK). The rows that rest on them and that the equations predict (the V_C slope window,
+gate_pass_err, idd_off) are still predicted and held at every corner; the slope rows rest on held
+devices alone, so they are checked first and a miss is refused at once.
+
+### Rows and margins
+
+Each row of the locked limits and of signoff/column.toml that the equation layer predicts, at every
+corner; the Monte Carlo rows (samples = 40) at the corners of the typical process (tt, tt_cold,
+tt_hot), where signoff's help places a row's samples. A predicted figure must lie inside its limit by
+the specification table's margin ([margins]): at most max x (1 - m), at least min x (1 + m).
+
+| row | margin | why |
+|---|---|---|
+| vc_slope_min, vc_slope_max | 0.05 | slope_agree read at most 0.41 % on the extracted tile (run CI11) |
+| vc_monotonic | 0 | a yes/no figure |
+| idd_on | 0.2 | idd_agree read at most 0.27 % (run CI11); the rest for mismatch and wiring |
+| idd_off | 0.75 | the leakage sum reads low (below): 0.33 of a simulation at tt, 27 C |
+| gate_pass_err | 0.5 | microvolts against 5 mV; the prediction within 1 % (below) |
+| edge_ratio_100p | 0.25 | the ladder's edge ratio read up to 7 % high against ngspice (the link module's text) |
+| mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma read within 3 % of a 300-sample Monte Carlo (run EQ1) |
+
+Rows not sized for, each printed by the command: settle_1us and t_on (no equation), slope_agree and
+idd_agree (agreement rows), and the stretch rows tile_width, tile_height and edge_ratio_10p.
+
+### The method
+
+The objective is the tile's active area, the sum of W x L of all its devices. SLSQP
+(scipy.optimize.minimize) works on the logarithms of the eight sizes, from the hand sizes, with
+finite differences of 0.1 % in each size; the corners of each row's eight figures are evaluated in a
+pool of processes, which changes nothing but the wall time (SV1 wrote the same file with 2 and 8).
+No random draw is made, so no seed enters. Each round has two solves, each at most 40 iterations:
+first the least slack over the rows is raised until every row is 4 % inside its margin (the hand
+sizes miss the Monte Carlo and edge rows, and SLSQP from an infeasible start stopped without a
+feasible point in a first trial), then the area is lowered with every row held 2 % inside its margin,
+so that putting the sizes on the grid (10 nm, the mirrors' 30 nm) does not push one out. A round
+solves each row at the corners within 0.1 of its worst slack (a row whose worst slack is above 0.5,
+at its worst corner only); after it, every row is predicted at every corner on the grid, and a corner
+where a row misses joins the next round, at most three.
+
+Refusals, each with exit 2 and nothing written (tests/test_solver.py): a specification or limits file
+the specification reader refuses (a limits file of kit nokit among them), a held-devices file that is
+missing, garbled, lacks a held device or holds a device the solver sizes, a row sized for without a
+margin, a slope window that no held photoreceptor meets (a window of 50 to 60 mV/decade: "no size
+meets row vc_slope_max ... the corners spread from 56.34 to 91.53"), and a table whose best sizes
+still miss a row, named with its corner and figure.
+
+### Hand sizes against solved sizes
+
+| device | hand | solved (SV1) |
+|---|---|---|
+| MPD, MP2, MP3 | 2 x 1.5 / 3 um | 2 x 0.9 / 4.35 um |
+| MN1, MN2 | 2 x 1.5 / 3 um | 2 x 0.9 / 7.92 um |
+| MP4A, MP4B | 10 x 0.5 / 2 um | 10 x 0.3 / 3.32 um |
+| MN3 | 0.5 / 8 um | 0.5 / 4.43 um |
+| active area | 88.7 um^2 | 93.8 um^2 |
+
+The solver went to long, narrow mirrors: lower gm/ID at the same current lowers the Monte Carlo sigma
+(gm/ID times sigma(V_T)) and MN1's diode conductance, which lengthens the ladder's space constant
+and raises the edge peak; the shorter MN3 raises the mirrors' current up to idd_on's margin. Each row
+at its worst corner, predicted (SV1, the solver's own report; the hand column from the same
+equations) and signed off on the extracted tile (hand: run X2, CI11 for the agreement rows; solved:
+run SV2):
+
+| row | limit (held to) | hand, predicted | hand, signed off | solved, predicted | solved, signed off |
+|---|---|---|---|---|---|
+| vc_slope_min | >= 50 (52.5) mV/dec | 56.34 ff_cold | 56.5 ff_cold | 56.34 ff_cold | 56.55 ff_cold |
+| vc_slope_max | <= 110 (104.5) | 91.53 sf_hot | 91.5 ss_hot | 91.53 sf_hot | 91.48 ss_hot |
+| idd_on | <= 20 (16) uA | 7.68 ss_cold | 7.66 ss_cold | 15.73 ss_cold | 15.68 ss_cold |
+| idd_off | <= 50 (12.5) nA | 0.032 ff_hot | 0.054 ff_hot | 0.033 ff_hot | 0.042 ff_hot |
+| gate_pass_err | <= 5 (2.5) mV | 1.51e-5 ff_hot | 1.5e-5 ff_hot | 1.51e-5 ff_hot | 1.46e-5 ff_hot |
+| edge_ratio_100p | >= 4 (5) | 3.55 fs_cold | no bench yet | 5.11 sf_cold | no bench yet |
+| mc_flat_dark | <= 0.2 (0.15) | 0.40 tt_cold | no bench yet | 0.111 tt_cold | no bench yet |
+| mc_flat_bright | <= 0.2 (0.15) | 0.53 tt_cold | no bench yet | 0.147 tt_cold | no bench yet |
+| slope_agree | <= 20 % | | 0.41 ss_cold | | 0.41 |
+| idd_agree | <= 20 % | | 0.27 ss_cold | | 0.27 |
+| t_on | <= 26 us | no equation | 6.45 ss_hot | no equation | 17.72 ss_cold |
+| tile_width x tile_height (stretch) | 26 x 25 um | | 27.05 x 43.25 | | 44.15 x 39.56 |
+
+SV2 passed drc, lvs, pex, rebuilt and the six planted faults, and every row that the photo and switch
+benches judge at all 11 corners; `make check-op` read its 22 bench runs, none through ngspice's
+transient-op fallback. Two met rows lost margin:
+
+- idd_on, from 7.66 to 15.68 uA against 20 uA: the solver shortened MN3 to raise the mirrors' current,
+  which lowers their gm/ID and so the Monte Carlo rows, until idd_on's 20 % margin bound it. The
+  planted fault mn3_short_l now shortens MN3 from 4.43 to 2 um (its patch was made anew against the
+  solved file) and still must fail idd_on.
+- t_on, from 6.45 us (ss_hot) to 17.72 us (ss_cold) against 26 us, all at the 1 pA level: SV2's
+  t_on at 1 pA is 11.4 to 17.7 us at fs_cold, fs_hot, sf_cold, ss_cold, tt, tt_cold (2 to 2.8 us with
+  the hand sizes), while 10 to 50 pA stayed at 1.6 to 5.5 us. The extracted netlist of the wider
+  tile couples PD to XL (7.1 aF) and XM (6.1 aF), which the hand tile did not; both rise by about
+  V_XS when MN3 turns on, and V_XS is now 1.08 V at ss_cold in the dark (0.79 V with the hand sizes),
+  since MN1 works in stronger inversion. The charge, about (7.1 + 6.1) aF x 1.08 V = 14 aC, leaves PD
+  only through the photocurrent: about 14 us at 1 pA (a hand estimate, not run). The layout test
+  holds switching nets' metal at least 2.4 um from PD's; XL's Metal2 track is 2.9 um from it, and XM
+  is not among the nets the test holds. A generator that keeps XL and XM further from PD is a layout
+  change left for the array step; the row stands with a margin of 1.47.
+
+The tile is 44 um wide (27 um with the hand sizes): the mirrors' 4.35 and 7.92 um gates, in rows. The
+stretch rows were missed before and gate nothing; the objective counts gate area, not the tile.
+
+### The switch equations against second simulations (run SW1)
+
+| figure | prediction | second simulation | ratio | test |
+|---|---|---|---|---|
+| gate_pass_err at 1 uA, tt | 6.38e-11 V | col_tile operating point: 6.33e-11 V | 1.008 | tests/test_switch_equations.py (20 %) |
+| MP6 off, V_DS 3.3 V, tt | 0.266 pA | the device alone: 0.259 pA | 1.026 | (10 %) |
+| MN3 off, V_DS 3.3 V, tt | 7.69 fA | the device alone: 7.70 fA | 1.000 | (10 %) |
+| idd_off sum at 1 pA, tt | 0.289 pA | col_tile, switch off: 0.880 pA | 0.33 | held between 0.2 and 1 |
+
+The sum reads low because the pMOS drains' junction leakage from their n-wells is not in the tables:
+in a schematic operating point at ff_hot with the switch off, MN1 carried 31 pA where MP2's channel
+gave 1.9 pA. Against the extracted tile's switch runs with the hand sizes (run X2) the predicted sum
+was 0.37 to 0.80 of the simulated figure; the row's limit is 50 nA and the figures tens of picoamperes.
+
+### Cost
+
+SV1: 1051 corner evaluations in two rounds (the second added sf_cold and sf_hot, where the first
+round's sizes missed edge_ratio_100p), 49 s wall with 2 processes and 33 s with 8. Each corner
+evaluation takes about 0.17 s of one core: the equation layer's tables were made faster first (one
+gather and contraction for the tensor product, each interval's weights kept as quadratics, a view of
+each device size contracted along L and W once, and the inverse solved along V_GS alone), which took
+`thalamsize predict` at one corner from 39 s to 1.2 s and left every figure within 5e-12 of the
+old (run PR1's three corners compared). Before those changes a first trial of the solve ran 12 min on
+8 cores.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -967,6 +1116,13 @@ The eleven inputs that were accepted before these bounds, and their tests, are l
 table, section "Garbled inputs".
 
 ## Run times
+
+With the solver (run CI13: `.ci/run` on a clean clone of commit c2d4d57 with an empty HOME and the
+locked specification beside it, 2026-12-22, 8 cores): 340 s wall; `make tables` 86 s, pytest 72 s
+(635 passed, 3 listed misses; 144 s in run CI12, before the tables' faster interpolation), `make
+size` 27 s (1051 corner evaluations of about 0.17 s of one core each, about 3 core-minutes), and in
+`signoff run` the spec check 19 s and the faults check 100 s. On the 2 cores of the budget the solve
+took 49 s (run SV1); it adds no bench run.
 
 With the specification reader and the sizes bounds (run CI12: `.ci/run` on a clean clone of
 commit d61ca06 with an empty HOME and the locked specification beside it, 2026-12-22, 8 cores): 476 s

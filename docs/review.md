@@ -90,3 +90,21 @@ holds that the old Makefile is caught. `make` on a fresh clone of commit d61ca06
 2026-12-22, 8 cores, with no locked specification beside the clone, so signoff's lock check had
 nothing to compare) built the tables before signoff and ended SIGNOFF OPEN (the four array rows of
 signoff/pending open), in 301 s wall.
+
+## The solver (build step 2, second half)
+
+`thalamsize size` (`make size`, thalamsize/solver.py); the design notes, section "Solver", give the
+method, the margins and the runs SV1 and SV2.
+
+| what | covered by |
+|---|---|
+| the committed sizes are the solver's | [[rebuilt]] in signoff/column.toml: design/column.sizes.toml equal to build/sizes/column.sizes.toml, which `make test` writes before signoff run (passed in run CI13 on a clean clone, whose tables were built afresh); tests/test_solver.py::test_the_committed_sizes_say_they_are_generated |
+| `make` runs the tables, the solver, the build and signoff in that order; `make build` never runs the solver (DR-6) | tests/test_make.py::test_the_main_job_runs_tables_solver_build_signoff_in_order, ::test_make_build_never_runs_the_solver, ::test_every_input_of_signoff_is_made_before_it (the [[rebuilt]] pair among the files signoff reads) |
+| a row just met and just missed by the predicted figure, a max row and a min row; a figure that is not a number; a yes/no row | tests/test_solver.py::test_a_max_row_just_met_and_just_missed, ::test_a_min_row_just_met_and_just_missed, ::test_a_figure_that_is_not_a_number_misses, ::test_a_yes_no_row_is_met_or_missed |
+| the worst row with unequal slacks in both orders; the corners a round keeps | ::test_worst_picks_the_least_slack_in_either_order, ::test_near_worst_keeps_each_rows_worst_corner_and_those_close_to_it (both orders) |
+| bounds: kit minimums, the grid, DR-6's mirror bounds, the link's ten fingers, the upper bounds; a case just past the widest finger | ::test_finger_rule_just_inside_and_just_past_the_widest_finger, ::test_group_devices_are_on_their_grid_and_legal (every group at both ends of its box through thalamsize.sizes.check_device) |
+| missing and garbled inputs: a missing or non-numeric entry, a limits file of kit nokit, the held-devices file, the margins | ::test_a_missing_or_garbled_entry_is_refused, ::test_a_missing_vref_is_refused, ::test_a_limits_file_of_another_kit_is_refused, the held-file cases, the margin cases (just past 0 and 1, garbled, for no row, missing for a row sized for); the rows' own refusals: tests/test_specification.py::test_garbled_rows_are_refused, ::test_a_row_in_both_files_is_refused |
+| an infeasible window names the binding row | ::test_an_infeasible_slope_window_names_the_row_that_binds (a window of 50 to 60 mV/decade) |
+| the switch equations that the solver holds (gate_pass_err, idd_off) against a second simulation | tests/test_switch_equations.py (gate_pass_err within 1 %, each leakage term within 3 %, the idd_off sum at 0.33 of the tile, held between 0.2 and 1) |
+| the faster tables give the same figures | tests/test_tables.py::test_fast_weights_are_the_rule, ::test_device_view_is_the_whole_rule (1e-12), ::test_device_views_are_bounded_and_range_checked |
+| the solved tile signed off; met rows that lost margin | run SV2 and run CI13: every row the photo and switch benches judge met at all 11 corners; idd_on (7.66 to 15.68 uA) and t_on (6.45 to 17.72 us) lost margin, each with its cause in the design notes, section "Solver" |
