@@ -49,6 +49,22 @@ def spec_copy(folder, *edits, name: str = "spec.toml"):
     return p
 
 
+def tt_tile(sizes_path):
+    """The equation layer's tile at the tt corner of the committed specification, with the given
+    sizes and the built tables."""
+    from thalamsize import equations as eq
+
+    return eq.Tile.load(eq.read_corners(SPEC)["tt"], sizes_path, SPEC, ROOT / "build" / "tables")
+
+
+def rendered_cell(sizes_path, folder) -> str:
+    """The col_tile subcircuit rendered from the given sizes into `folder`."""
+    from thalamsize import netlist
+
+    netlist.render_all(sizes_path, SPEC, folder)
+    return (Path(folder) / "cells" / "col_tile.spice").read_text()
+
+
 def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3,
                 switch_on: bool = True) -> dict:
     """col_tile at one operating point, tt, 27 C, the switch on or off (tests/cases/col_tile_op.sp

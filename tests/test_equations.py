@@ -11,17 +11,17 @@ import numpy as np
 import pytest
 
 from thalamsize import equations as eq
-from thalamsize import handcalc, netlist, sizes, specification, tables
+from thalamsize import handcalc, sizes, specification, tables
 from thalamsize.equations import photo, post, supply
 
-from conftest import ROOT, HAND, SPEC, col_tile_op
+from conftest import ROOT, HAND, SPEC, col_tile_op, rendered_cell, tt_tile
 
 TABLES = ROOT / "build" / "tables"
 
 
 @pytest.fixture(scope="module")
 def tt():
-    return eq.Tile.load(eq.read_corners(SPEC)["tt"], HAND, SPEC, TABLES)
+    return tt_tile(HAND)
 
 
 @pytest.fixture(scope="module")
@@ -36,9 +36,7 @@ def tt_idd(tt):
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    netlist.render_all(HAND, SPEC, out)
-    return (out / "cells" / "col_tile.spice").read_text()
+    return rendered_cell(HAND, tmp_path_factory.mktemp("build"))
 
 
 # --- corners ----------------------------------------------------------------------------------------

@@ -14,22 +14,17 @@ from thalamsize import equations as eq
 from thalamsize import netlist, sizes
 from thalamsize.equations import photo, switch
 
-from conftest import ROOT, SIZES, SPEC, col_tile_op
+from conftest import SIZES, col_tile_op, rendered_cell, tt_tile
 from test_tables import single_op
-
-TABLES = ROOT / "build" / "tables"
-
 
 @pytest.fixture(scope="module")
 def tt():
-    return eq.Tile.load(eq.read_corners(SPEC)["tt"], SIZES, SPEC, TABLES)
+    return tt_tile(SIZES)
 
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out)
-    return (out / "cells" / "col_tile.spice").read_text()
+    return rendered_cell(SIZES, tmp_path_factory.mktemp("build"))
 
 
 def test_gate_pass_err_against_the_operating_point(tt, cell, tmp_path):
