@@ -1124,6 +1124,10 @@ size` 27 s (1051 corner evaluations of about 0.17 s of one core each, about 3 co
 `signoff run` the spec check 19 s and the faults check 100 s. On the 2 cores of the budget the solve
 took 49 s (run SV1); it adds no bench run.
 
+`make` from a clean tree (run MK2: a clean clone of commit c2d4d57 with an empty HOME and the locked
+specification beside it, 2026-12-22, 8 cores): 240 s wall from the virtual environment to SIGNOFF
+OPEN (the tables 73 s, the solve 20 s), rebuilt and lock passed.
+
 With the specification reader and the sizes bounds (run CI12: `.ci/run` on a clean clone of
 commit d61ca06 with an empty HOME and the locked specification beside it, 2026-12-22, 8 cores): 476 s
 wall; pytest 144 s (575 passed, 3 listed misses: the tables' weak-inversion point and the two cases
