@@ -27,12 +27,14 @@ The objective: the tile's active area, the sum of W x L over all its devices (he
 as constants).
 
 The method. scipy.optimize.minimize (SLSQP) over the logarithms of the eight sizes, from the hand
-sizes (START), with the rows as inequality constraints, at most MAXITER iterations; no random draw
-is made, so the result does not depend on a seed. Between solves the corners follow an active set:
-the first solve holds each row at the corner where the start point is worst; after each solve the
-sizes are put on the grid (GRID, the mirrors' 30 nm grid) and every row is predicted at every corner;
-a corner where a row misses joins the set and the solve runs again from there, at most ROUNDS
-times. The solve holds each row SLACK inside its margin so that the grid does not push it out.
+sizes (each group's start_w, start_l), with forward differences of EPS on each; no random draw is
+made, so the result does not depend on a seed. A round holds each row at the corners within WINDOW
+of its worst slack (its worst corner alone if that slack is above FAR) and solves twice, each at
+most MAXITER iterations: first the least slack over those constraints is raised until each is 2 x
+SLACK inside its margin (_phase1), then the area is lowered with each held SLACK inside (_phase2),
+so that putting the sizes on the grid (10 nm, the mirrors' 30 nm) does not push a row out. After the
+round every row is predicted at every corner on the grid; a corner where a row misses joins the next
+round, at most ROUNDS.
 
 Refusals (SizeError, naming the file, the row or the bound): a specification or limits file the
 specification module refuses (another kit among them), a held-devices file that is missing, garbled
