@@ -44,7 +44,6 @@ def state(tile: Tile, iph: float, vsg_bias: float | None = None) -> dict[str, fl
     """The photoreceptor at photocurrent `iph` (A): vc, vpd, vgs_mf1, i_mb1 (A) and MF1's gm/ID."""
     if not (isinstance(iph, (int, float)) and math.isfinite(iph) and iph > 0):
         raise EquationError(f"I_PH = {iph!r} is not a positive current")
-    vdd = tile.vdd
     vb = bias_vsg(tile) if vsg_bias is None else vsg_bias
     # The result depends on these devices and the bias only (kept in the tile's cache by them).
     key = ("photo.state", float(iph), float(vb), tile.dev.get("MF1"), tile.dev.get("MA1"), tile.dev.get("MB1"))

@@ -760,6 +760,7 @@ here:
 | SV1 | `python -m thalamsize size --jobs 2`, then `--jobs 8`, in the working tree that became commit c2d4d57 (tables of `make tables`) | the solve; the same file from both | 2026-12-22 |
 | SV2 | `make build check-layout && signoff run signoff/column.toml` in a scratch copy of the same tree with the solved sizes committed (no locked specification beside it, so lock was not compared), 8 cores | the solved sizes signed off | 2026-12-22 |
 | SW1 | tests/test_switch_equations.py's decks run by a scratch script at tt, 27 C on the solved sizes, and a schematic operating point at ff_hot with the switch off (each device's current printed) | the switch equations against second simulations | 2026-12-22 |
+| PR2 | `python -m thalamsize predict --corner ss_cold --sizes FILE` at commit 15f8c47, with design/column.sizes.toml and with tests/cases/column.hand.sizes.toml | V_XS in the dark at ss_cold with each: 1.084 V and 0.791 V | 2026-12-22 |
 
 ### What it sizes and what it holds
 
@@ -787,7 +788,7 @@ the specification table's margin ([margins]): at most max x (1 - m), at least mi
 | idd_on | 0.2 | idd_agree read at most 0.27 % (run CI11); the rest for mismatch and wiring |
 | idd_off | 0.75 | the leakage sum reads low (below): 0.33 of a simulation at tt, 27 C |
 | gate_pass_err | 0.5 | microvolts against 5 mV; the prediction within 1 % (below) |
-| edge_ratio_100p | 0.25 | the ladder's edge ratio read up to 7 % high against ngspice (the link module's text) |
+| edge_ratio_100p | 0.25 | the ladder's edge ratio read 5.8 % high against ngspice at tt (run EQ1); the link module's text gives 1 % to 7 % high at 10 and 100 pA over the 11 corners, from a comparison that was not recorded as a run |
 | mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma read within 3 % of a 300-sample Monte Carlo (run EQ1) |
 
 Rows not sized for, each printed by the command: settle_1us and t_on (no equation), slope_agree and
@@ -855,19 +856,20 @@ transient-op fallback. Two met rows lost margin:
   which lowers their gm/ID and so the Monte Carlo rows, until idd_on's 20 % margin bound it. The
   planted fault mn3_short_l now shortens MN3 from 4.43 to 2 um (its patch was made anew against the
   solved file) and still must fail idd_on.
-- t_on, from 6.45 us (ss_hot) to 17.72 us (ss_cold) against 26 us, all at the 1 pA level: SV2's
-  t_on at 1 pA is 11.4 to 17.7 us at fs_cold, fs_hot, sf_cold, ss_cold, tt, tt_cold (2 to 2.8 us with
-  the hand sizes), while 10 to 50 pA stayed at 1.6 to 5.5 us. The extracted netlist of the wider
-  tile couples PD to XL (7.1 aF) and XM (6.1 aF), which the hand tile did not; both rise by about
-  V_XS when MN3 turns on, and V_XS is now 1.08 V at ss_cold in the dark (0.79 V with the hand sizes),
-  since MN1 works in stronger inversion. The charge, about (7.1 + 6.1) aF x 1.08 V = 14 aC, leaves PD
-  only through the photocurrent: about 14 us at 1 pA (a hand estimate, not run). The layout test
-  holds switching nets' metal at least 2.4 um from PD's; XL's Metal2 track is 2.9 um from it, and XM
-  is not among the nets the test holds. A generator that keeps XL and XM further from PD is a layout
-  change left for the array step; the row stands with a margin of 1.47.
+- t_on, from 6.45 us (ss_hot) to 17.72 us (ss_cold) against 26 us, all at the 1 pA level: SV2's t_on
+  at 1 pA is 11.4 to 17.7 us at fs_cold, fs_hot, sf_cold, ss_cold, tt, tt_cold (2 to 2.8 us with the
+  hand sizes, run X2), while 10 to 50 pA stayed at 1.6 to 5.5 us. SV2's extracted netlist of the
+  wider tile couples PD to XL (7.1 aF) and XM (6.1 aF), which the hand tile did not; both rise by
+  about V_XS when MN3 turns on, and V_XS is predicted at 1.08 V at ss_cold in the dark (0.79 V with
+  the hand sizes; run PR2), since MN1 works in stronger inversion. The charge, about (7.1 + 6.1) aF
+  x 1.08 V = 14 aC, leaves PD only through the photocurrent: about 14 us at 1 pA (a hand estimate,
+  not run). The layout test holds switching nets' metal at least 2.4 um from PD's; XL's Metal2 track
+  is 2.9 um from it, and XM is not among the nets the test holds. A generator that keeps XL and XM
+  further from PD is a layout change left for the array step; the row stands with a margin of 1.47.
 
-The tile is 44 um wide (27 um with the hand sizes): the mirrors' 4.35 and 7.92 um gates, in rows. The
-stretch rows were missed before and gate nothing; the objective counts gate area, not the tile.
+The tile is 44 um wide (run SV2; 27 um with the hand sizes, run X2): the mirrors' 4.35 and 7.92 um
+gates, in rows. The stretch rows were missed before and gate nothing; the objective counts gate
+area, not the tile.
 
 ### The switch equations against second simulations (run SW1)
 
@@ -886,13 +888,12 @@ was 0.37 to 0.80 of the simulated figure; the row's limit is 50 nA and the figur
 ### Cost
 
 SV1: 1051 corner evaluations in two rounds (the second added sf_cold and sf_hot, where the first
-round's sizes missed edge_ratio_100p), 49 s wall with 2 processes and 33 s with 8. Each corner
-evaluation takes about 0.17 s of one core: the equation layer's tables were made faster first (one
+round's sizes missed edge_ratio_100p), 49 s wall with 2 processes and 33 s with 8, so at most
+49 s x 2 / 1051 = 0.09 s of one core a corner evaluation. The equation layer's tables were made faster first (one
 gather and contraction for the tensor product, each interval's weights kept as quadratics, a view of
 each device size contracted along L and W once, and the inverse solved along V_GS alone), which took
 `thalamsize predict` at one corner from 39 s to 1.2 s and left every figure within 5e-12 of the
-old (run PR1's three corners compared). Before those changes a first trial of the solve ran 12 min on
-8 cores.
+old (run PR1's three corners compared).
 
 ## Planted faults
 
@@ -1120,7 +1121,7 @@ table, section "Garbled inputs".
 With the solver (run CI13: `.ci/run` on a clean clone of commit c2d4d57 with an empty HOME and the
 locked specification beside it, 2026-12-22, 8 cores): 340 s wall; `make tables` 86 s, pytest 72 s
 (635 passed, 3 listed misses; 144 s in run CI12, before the tables' faster interpolation), `make
-size` 27 s (1051 corner evaluations of about 0.17 s of one core each, about 3 core-minutes), and in
+size` 27 s (1051 corner evaluations in 8 processes, at most 27 s x 8 = 3.6 core-minutes), and in
 `signoff run` the spec check 19 s and the faults check 100 s. On the 2 cores of the budget the solve
 took 49 s (run SV1); it adds no bench run.
 
