@@ -10,6 +10,9 @@ SPEC      ?= spec/column.toml
 SIZES     ?= design/column.sizes.toml
 HELD      ?= design/column.held.toml
 SOLVED    := build/sizes/column.sizes.toml
+BIAS_SIZES ?= design/bias.sizes.toml
+BIAS_HELD  ?= design/bias.held.toml
+BIAS_SOLVED := build/sizes/bias.sizes.toml
 CONFIG    := signoff/column.toml
 TABLES    := build/tables/.done
 export PDK_ROOT ?= /opt/pdk
@@ -20,8 +23,8 @@ KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 .PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
 
 # The main job on the default specification: the device tables, the solver's sizes (build/sizes/,
-# which signoff holds equal to the committed design/column.sizes.toml), the netlists and layout from
-# the committed sizes, the project's layout check, then signoff.
+# which signoff holds equal to the committed design/column.sizes.toml and design/bias.sizes.toml),
+# the netlists and layout from the committed sizes, the project's layout check, then signoff.
 all: $(TABLES) size build check-layout signoff
 
 venv: $(VENV)/.done
@@ -39,13 +42,15 @@ tables: $(TABLES)
 $(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/tableplot.py
 	$(PY) -m thalamsize tables --out build/tables
 
-# The solver (build step 2): the sizes from the specification table, its limits, rows and margins,
-# the held devices and the tables, into build/sizes/ (with solve.json, each row's predicted figure at
-# each corner). design/column.sizes.toml is this file, committed; `make build` renders from the
-# committed file and never runs the solver (DR-6). SIZE_JOBS processes predict corners at once.
+# The solver (build step 2): the sizes of col_tile and col_bias from the specification table, its
+# limits, rows and margins, the held devices and the tables, into build/sizes/ (with solve.json, each
+# row's predicted figure at each corner). design/column.sizes.toml and design/bias.sizes.toml are these
+# files, committed; `make build` renders from the committed files and never runs the solver (DR-6).
+# SIZE_JOBS processes predict corners at once.
 SIZE_JOBS ?= $(shell nproc)
 size: $(TABLES)
-	$(PY) -m thalamsize size --spec $(SPEC) --held $(HELD) --out $(SOLVED) --jobs $(SIZE_JOBS)
+	$(PY) -m thalamsize size --spec $(SPEC) --held $(HELD) --out $(SOLVED) \
+	  --bias-held $(BIAS_HELD) --bias-out $(BIAS_SOLVED) --jobs $(SIZE_JOBS)
 
 # The small copy of the tables' plot that docs/design-notes.md shows (committed; its PNG metadata
 # names this target).
@@ -54,31 +59,35 @@ figures: $(TABLES)
 
 # Netlists and benches from the committed sizes (never the solver: DR-6).
 netlist: venv
-	$(PY) -m thalamsize netlist --sizes $(SIZES) --spec $(SPEC) --out build
+	$(PY) -m thalamsize netlist --sizes $(SIZES) --bias-sizes $(BIAS_SIZES) --spec $(SPEC) --out build
 
-# Placement with laygo2 (JSON), then the SG13_dev PCells drawn by KLayout. Where the klayout
-# binary is missing, the same script runs under the klayout Python module. The kit's PCell library
-# writes a module of its own under a fixed name in the temporary folder while it loads, so each
-# build gives it a folder inside its own build/ (signoff builds its planted faults at the same time,
-# each in a copy of the project).
+# Placement with laygo2 (JSON), then the SG13_dev PCells drawn by KLayout, for col_tile and col_bias
+# each from its own sizes. Where the klayout binary is missing, the same script runs under the klayout
+# Python module. The kit's PCell library writes a module of its own under a fixed name in the
+# temporary folder while it loads, so each build gives it a folder inside its own build/ (signoff
+# builds its planted faults at the same time, each in a copy of the project).
 LAYOUT_TMP := $(CURDIR)/build/tmp
+ifneq ($(KLAYOUT_BIN),)
+DRAW = TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_BIN) -zz -r thalamsize/layout/draw_klayout.py \
+	  -rd json=build/layout/$(1).json -rd gds=build/gds/$(1).gds
+else
+DRAW = TMPDIR=$(LAYOUT_TMP) $(PY) thalamsize/layout/draw_klayout.py build/layout/$(1).json build/gds/$(1).gds
+endif
 layout: netlist
 	mkdir -p build/gds $(LAYOUT_TMP)
 	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --sizes $(SIZES) --out build/layout
-ifneq ($(KLAYOUT_BIN),)
-	TMPDIR=$(LAYOUT_TMP) KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_BIN) -zz -r thalamsize/layout/draw_klayout.py \
-	  -rd json=build/layout/col_tile.json -rd gds=build/gds/col_tile.gds
-else
-	TMPDIR=$(LAYOUT_TMP) $(PY) thalamsize/layout/draw_klayout.py build/layout/col_tile.json build/gds/col_tile.gds
-endif
+	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --cell col_bias --sizes $(BIAS_SIZES) --out build/layout
+	$(call DRAW,col_tile)
+	$(call DRAW,col_bias)
 
 build: netlist layout
 
 # The project's own layout check on the drawn GDS (guard ring, mirror dummies), which signoff does
-# not make. It reads build/gds/col_tile.gds and build/cells/col_tile.spice as they are and fails
+# not make. It reads each cell's build/gds/CELL.gds and build/cells/CELL.spice as they are and fails
 # when either is missing; `make build` makes them.
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
+	$(PY) -m thalamsize check-layout build/gds/col_bias.gds --cell col_bias --schematic build/cells/col_bias.spice
 
 # signoff runs the benches and their post script, which reads the device tables, and compares the
 # committed sizes with the solver's ([[rebuilt]]).

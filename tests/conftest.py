@@ -6,11 +6,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
-# The hand sizes, where the equation layer's one-point comparisons were written (tests/cases).
+# hand sizes of the one-point comparisons
 HAND = ROOT / "tests" / "cases" / "column.hand.sizes.toml"
 SPEC = ROOT / "spec" / "column.toml"
 LIMITS = ROOT / "signoff" / "column.limits.toml"
 CONFIG = ROOT / "signoff" / "column.toml"
+# bias of the one-point comparisons (A), inside the window
+BIAS = 50e-9
 
 
 def set_device(text: str, device: str, **keys) -> str:
@@ -35,9 +37,8 @@ def sizes_copy(folder, device, key, value):
 
 
 def spec_copy(folder, *edits, name: str = "spec.toml"):
-    """A copy of the committed specification table in `folder`, naming the committed limits file and
-    sign-off configuration by their absolute paths, with each (old, new) text edit made; each old text
-    must be there."""
+    """A copy of the specification table in `folder`, its limits and sign-off files by absolute path,
+    with (old, new) edits made."""
     text = SPEC.read_text()
     edits = (('limits = "signoff/column.limits.toml"', f'limits = "{LIMITS}"'),
              ('signoff = "signoff/column.toml"', f'signoff = "{CONFIG}"')) + edits
@@ -49,12 +50,11 @@ def spec_copy(folder, *edits, name: str = "spec.toml"):
     return p
 
 
-def tt_tile(sizes_path):
-    """The equation layer's tile at the tt corner of the committed specification, with the given
-    sizes and the built tables."""
+def tt_tile(sizes_path, bias=BIAS):
+    """The equation layer's tile at tt with the given sizes and bias (A)."""
     from thalamsize import equations as eq
 
-    return eq.Tile.load(eq.read_corners(SPEC)["tt"], sizes_path, SPEC, ROOT / "build" / "tables")
+    return eq.Tile.load(eq.read_corners(SPEC)["tt"], sizes_path, SPEC, ROOT / "build" / "tables", bias)
 
 
 def rendered_cell(sizes_path, folder) -> str:
@@ -66,15 +66,14 @@ def rendered_cell(sizes_path, folder) -> str:
 
 
 def col_tile_op(cell: str, dev: dict, cond: dict, iph: float, folder, vdd: float = 3.3,
-                switch_on: bool = True) -> dict:
-    """col_tile at one operating point, tt, 27 C, the switch on or off (tests/cases/col_tile_op.sp
-    filled in with the rendered cell, the bias diode of MB1's size and the specification's
-    conditions): the figures it prints, each required."""
+                switch_on: bool = True, ibias: float = BIAS) -> dict:
+    """The figures of col_tile at one operating point, tt, 27 C (tests/cases/col_tile_op.sp), each
+    required."""
     from thalamsize import spice
 
     d = dev["MB1"]
     deck = (ROOT / "tests" / "cases" / "col_tile_op.sp").read_text()
-    for key, value in dict(cell=cell, vdd=vdd, iph=iph, ibias=cond["ibias_ph"], vref=cond["vref"],
+    for key, value in dict(cell=cell, vdd=vdd, iph=iph, ibias=ibias, vref=cond["vref"],
                            wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf,
                            vtrns=0 if switch_on else vdd).items():
         deck = deck.replace("{" + key + "}", str(value))

@@ -1,10 +1,4 @@
-"""The equation layer (thalamsize/equations): corners, the log law, MN3 and the mirrors, the post script.
-
-The predictions read the built device tables (build/tables, `make tables`). What signoff re-simulates
-at every corner (each decade's slope, the supply current) is also held here at one point against a
-hand sum or a second simulation, and what it does not (the mirrors' systematic flat-field current) is
-held against the col_tile operating-point deck (tests/cases/col_tile_op.sp, tt, 27 C).
-"""
+"""The equation layer against hand sums and second simulations, and its post script."""
 import math
 
 import numpy as np
@@ -17,6 +11,8 @@ from thalamsize.equations import photo, post, supply
 from conftest import ROOT, HAND, SPEC, col_tile_op, rendered_cell, tt_tile
 
 TABLES = ROOT / "build" / "tables"
+# bias cell at its held sizes
+BIAS_CELL = ROOT / "design" / "bias.held.toml"
 
 
 @pytest.fixture(scope="module")
@@ -39,13 +35,14 @@ def cell(tmp_path_factory):
     return rendered_cell(HAND, tmp_path_factory.mktemp("build"))
 
 
-# --- corners ----------------------------------------------------------------------------------------
+# corners
 
 def test_corners_are_the_specifications():
     c = eq.read_corners(SPEC)
     assert len(c) == 11
     assert c["tt"] == eq.Corner("tt", "tt", 3.3, 27.0)
-    assert c["ss_cold"] == eq.Corner("ss_cold", "ss", 2.97, -40.0)
+    assert c["ss_cold"] == eq.Corner("ss_cold", "ss", 2.97, -40.0, "wcs")
+    assert c["ff_hot"].res == "bcs" and c["sf_cold"].res == "typ"
 
 
 def test_corner_placed_and_refused():
@@ -66,14 +63,13 @@ def test_corner_placed_and_refused():
 
 def test_corner_from_env():
     env = {"SIGNOFF_CORNER": "sf_cold", "SIGNOFF_PROCESS": "sf", "SIGNOFF_VDD": "3.3", "SIGNOFF_TEMP": "-40"}
-    assert eq.corner_from_env(env, SPEC) == eq.Corner("sf_cold", "sf", 3.3, -40.0)
+    assert eq.corner_from_env(env, SPEC) == eq.Corner("sf_cold", "sf", 3.3, -40.0, "typ")
     with pytest.raises(eq.EquationError, match="cannot be read"):
         eq.corner_from_env(dict(env, SIGNOFF_TEMP=""), SPEC)
 
 
 def test_missing_or_garbled_limits(tmp_path):
-    """The limits file is found beside the table's folder (spec/ under the project's root), and read
-    with the table: a missing one, a garbled corner and a table that names none are refused."""
+    """A missing limits file, a garbled corner and a table that names none."""
     from thalamsize.specification import SpecError
     spec = tmp_path / "spec" / "column.toml"
     spec.parent.mkdir()
@@ -94,12 +90,10 @@ def test_missing_table_fails(tmp_path):
         eq.Tile.load(eq.read_corners(SPEC)["tt"], HAND, SPEC, tmp_path)
 
 
-# --- log law ----------------------------------------------------------------------------------------
+# log law
 
 def test_slope_against_n_ut_ln10_by_hand(tt, tt_slopes):
-    """The decade from 100 pA to 1 nA (MF1 in weak inversion) against n kT/q ln 10 with the hand
-    sum's n at MF1's V_SB (thalamsize.handcalc, the design notes' section "Photoreceptor"): within
-    10 %, which the hand n's few per cent allow and a factor 2 or a swapped sense does not."""
+    """The 100 pA to 1 nA decade against n kT/q ln 10 with the hand n at MF1's V_SB, within 10 %."""
     k = tt_slopes["iph"].index(pytest.approx(1e-10))
     vpd = photo.state(tt, 1e-10)["vpd"]
     hand = handcalc.vc_slope_mv_per_decade(vpd, 27.0)
@@ -124,11 +118,10 @@ def test_vc_refuses_a_non_current(tt):
             photo.state(tt, bad)
 
 
-# --- MN3, the mirrors, the supply -----------------------------------------------------------------
+# MN3, mirrors and supply
 
 def test_idd_on_against_a_second_simulation(tt, tt_idd, cell, tmp_path):
-    """The supply current at the top of the sweep against the col_tile operating point at 1 uA (tt,
-    27 C): within 3 %, with V_C within 5 mV and MN3's current within 3 %."""
+    """Against the col_tile operating point at 1 uA, tt, 27 C."""
     dev = sizes.load(HAND)
     op = col_tile_op(cell, dev, tt.cond, tt.cond["iph_max"], tmp_path / "op")
     assert tt_idd["vc"] == pytest.approx(op["vc"], abs=5e-3)
@@ -137,8 +130,7 @@ def test_idd_on_against_a_second_simulation(tt, tt_idd, cell, tmp_path):
 
 
 def test_mirror_copies_against_w_over_l_by_hand(tt_idd):
-    """Three equal mirror devices: the supply is about three MN3 currents (hand: 1 + W/L ratios = 3),
-    each copy within 3 % of 1 (only V_DS differs)."""
+    """Three equal mirror devices draw about three MN3 currents, each copy within 3 % of 1."""
     dev = sizes.load(HAND)
     assert tt_idd["copies"] == pytest.approx(handcalc.mirror_copies(dev), rel=0.03)
     for r in ("r_mp2", "r_mp3", "r_mn2"):
@@ -146,30 +138,24 @@ def test_mirror_copies_against_w_over_l_by_hand(tt_idd):
 
 
 def test_flat_field_error_against_a_second_simulation(tt, cell, tmp_path):
-    """The mirrors' systematic output current in a flat field at 1 pA (MP2 at V_XS, MP3 at VREF; MN1
-    at V_XS, MN2 at VREF) against the current the operating-point deck reads through BUS: same sign,
-    within 25 %. It is a difference of two currents 3 % apart, so 25 % of it is 0.7 % of either; a
-    factor of 2 or a swapped sense fails."""
+    """The mirrors' flat-field output at 1 pA against the operating-point deck's BUS current."""
     dev = sizes.load(HAND)
     pred = supply.flat_error(tt, 1e-12)
     op = col_tile_op(cell, dev, tt.cond, 1e-12, tmp_path / "op")
     assert op["iout"] < 0 and pred["i_out"] < 0, "MN2 sinks more than MP3 sources (MN2's V_DS is the larger)"
+    # a difference of two currents 3 % apart, so 25 % of it is 0.7 % of either
     assert pred["i_out"] == pytest.approx(op["iout"], rel=0.25)
 
 
 def test_flat_sigma_against_a_tile_monte_carlo(tt, cell, tmp_path):
-    """The one-sigma mismatch of the flat output current at 1 pA (mismatch.flat_sigma: MP2's and
-    MP3's own errors and the MN1/MN2 mirror's; MPD's, MN3's and the photoreceptor's cancel) against
-    a fixed-seed Monte Carlo of the whole tile (tests/cases/col_tile_mc.sp, seed 5, 300 samples, tt,
-    27 C): within 20 %. A missing part (the nMOS mirror alone reads 0.91 of the whole) or a doubled
-    one fails."""
+    """The flat output's sigma at 1 pA against a 300-sample Monte Carlo of the tile, within 20 %."""
     from thalamsize import spice
     from thalamsize.equations import mismatch
 
     dev = sizes.load(HAND)
     d = dev["MB1"]
     deck = (ROOT / "tests" / "cases" / "col_tile_mc.sp").read_text()
-    for key, value in dict(cell=cell, vdd=3.3, iph=1e-12, ibias=tt.cond["ibias_ph"], vref=tt.cond["vref"],
+    for key, value in dict(cell=cell, vdd=3.3, iph=1e-12, ibias=tt.bias, vref=tt.cond["vref"],
                            wb=f"{d.w_total:g}", lb=f"{d.l:g}", ngb=d.nf).items():
         deck = deck.replace("{" + key + "}", str(value))
     out = spice.values(spice.run(deck, tmp_path / "mc"))
@@ -179,7 +165,7 @@ def test_flat_sigma_against_a_tile_monte_carlo(tt, cell, tmp_path):
         f"{pred['sigma']:.3e} A predicted against {out['sigma_iout']:.3e} A in 300 samples"
 
 
-# --- post script ------------------------------------------------------------------------------------
+# post script
 
 def photo_sim(pred, scale=None):
     """Simulated V_C lines made from a prediction, each decade's slope divided by scale[k]."""
@@ -198,16 +184,14 @@ def figure(lines, name):
 
 @pytest.mark.parametrize("scale,worst", [([1.25, 1.0, 1.0, 1.1], 25.0), ([1.1, 1.0, 1.0, 1.25], 25.0)])
 def test_slope_error_is_the_worst_decade(tt, tt_slopes, scale, worst):
-    """A simulated slope 20 % under the prediction on one decade and 9.1 % on another, in both
-    orders: the figure is the larger error, 100 |pred - sim| / |sim| = 25 %."""
+    """Decades 20 % and 9.1 % under the prediction, in both orders, read 25 %."""
     lines = post.photo_lines(tt, photo_sim(tt_slopes, scale), tt_slopes)
     assert figure(lines, "slope_pred_err_pct") == pytest.approx(worst, rel=1e-6)
     assert figure(lines, "slope_err_100pa_pct") == pytest.approx(0.0, abs=1e-6)
 
 
 def test_slope_error_sense_and_limit(tt, tt_slopes):
-    """A falling simulated V_C (the other sense) reads about 200 %; a simulated slope 1/1.2001 of
-    the prediction reads just past 20 %, the row's limit."""
+    """A falling V_C reads about 200 %, a slope 1/1.2001 of the prediction just past 20 %."""
     sim = photo_sim(tt_slopes, [-1.0] * 4)
     assert figure(post.photo_lines(tt, sim, tt_slopes), "slope_pred_err_pct") == pytest.approx(200.0, rel=1e-6)
     sim = photo_sim(tt_slopes, [1.0, 1.2001, 1.0, 1.0])
@@ -257,15 +241,13 @@ def env_for(run_dir, corner="tt", process="tt", vdd="3.3", temp="27"):
 
 
 def test_post_main_prints_and_fails_plainly(tt_idd, tmp_path, capsys, monkeypatch):
-    """The command as signoff runs it: a run.log with the figure prints the prediction and its error;
-    no run folder, no run.log, a figure missing, a corner it cannot place or a missing table prints
-    no figure and exits 2 with the reason."""
+    """The command as signoff runs it, and each input it refuses with exit 2."""
     monkeypatch.chdir(ROOT)
     monkeypatch.setattr(supply, "idd_on", lambda tile: tt_idd)
     run = tmp_path / "run"
     run.mkdir()
     (run / "run.log").write_text(f"noise\nidd_on_ua = {1e6 * tt_idd['idd'] / 1.1:.9g}\n")
-    assert post.main(["switch"], env_for(run)) == 0
+    assert post.main(["switch", "--bias-sizes", str(BIAS_CELL)], env_for(run)) == 0
     out = capsys.readouterr().out
     assert "idd_pred_err_pct = 10" in out and "idd_on_pred_ua = " in out
     bad = [
@@ -275,21 +257,20 @@ def test_post_main_prints_and_fails_plainly(tt_idd, tmp_path, capsys, monkeypatc
         (env_for(run, vdd="2.97"), "the run says tt, 2.97 V"),
     ]
     for env, msg in bad:
-        assert post.main(["switch"], env) == 2
+        assert post.main(["switch", "--bias-sizes", str(BIAS_CELL)], env) == 2
         cap = capsys.readouterr()
         assert msg in cap.err and "=" not in cap.out
-    assert post.main(["switch", "--tables", str(tmp_path)], env_for(run)) == 2
+    assert post.main(["switch", "--bias-sizes", str(BIAS_CELL), "--tables", str(tmp_path)], env_for(run)) == 2
     assert "no such table" in capsys.readouterr().err
     (run / "run.log").write_text("idd_on_ua = 4.6.5\n")
-    assert post.main(["switch"], env_for(run)) == 2
+    assert post.main(["switch", "--bias-sizes", str(BIAS_CELL)], env_for(run)) == 2
     assert "printed no 'idd_on_ua" in capsys.readouterr().err
 
 
-# --- thalamsize agree ---------------------------------------------------------------------------------
+# thalamsize agree
 
 def fake_runs(root, slope_err, idd_err, skip=None):
-    """A signoff spec folder of every corner: the photo bench's V_C at each decade (75 mV a decade),
-    the switch bench's idd_on 5 uA, and post logs with the given errors by corner."""
+    """A signoff spec folder of every corner, 75 mV a decade and 5 uA, with the given errors."""
     names = ["10pa", "100pa", "1na", "10na", "100na"]
     for c in eq.read_corners(SPEC):
         if c == skip:
@@ -326,23 +307,24 @@ def test_agree_refuses_a_missing_corner_or_figure(tmp_path, capsys):
     assert "idd_pred_err_pct" in capsys.readouterr().err
 
 
-# --- thalamsize predict -----------------------------------------------------------------------------
+# thalamsize predict
 
 def test_predict_command_at_tt(tmp_path, capsys):
-    """The whole command at one corner: its JSON names the generator and holds each group of figures,
-    and the tables print; an unknown corner is refused with exit 2."""
+    """The whole command at tt, and an unknown corner refused."""
     import json
 
     from thalamsize.equations import report
     js = tmp_path / "p.json"
-    assert report.main(["--corner", "tt", "--json", str(js), "--jobs", "1"]) == 0
+    assert report.main(["--corner", "tt", "--json", str(js), "--jobs", "1", "--bias-sizes", str(BIAS_CELL)]) == 0
     data = json.loads(js.read_text())
     assert data["generated_by"] == "thalamsize predict"
     (c,) = data["corners"]
     assert c["corner"] == "tt" and len(c["photo"]["slope_mv"]) == 4
     assert set(c["edge"]) == {f"{n}_{k}" for n in ("10pa", "100pa", "1ua") for k in ("drawn", "fault")}
     assert c["mc"]["step"] == 1e-10 and c["mc"]["dark_over_edge"] > 0
+    assert c["res"] == "typ" and 15e-9 < c["bias"]["i_mb1"] < 120e-9
+    assert c["tile_bias"] == c["bias"]["i_ref"], "the tile is predicted at the bias the cell gives"
     out = capsys.readouterr().out
-    assert "| tt | 74." in out and "edge ratio 100pa" in out
+    assert "| tt | 74." in out and "edge ratio 100pa" in out and "I_ref (nA)" in out
     assert report.main(["--corner", "tt_warm", "--json", str(js)]) == 2
     assert "tt_warm" in capsys.readouterr().err

@@ -34,9 +34,12 @@ def read_config(path=CONFIG) -> dict:
     return data
 
 
+CELLS = ("col_tile", "col_bias")                    # the drawn cells a fault may patch
+
+
 def tile_rows(data: dict) -> set[str]:
-    """Binding rows of the specification that col_tile's benches measure."""
-    return {r["name"] for r in data.get("spec", []) if r.get("cell") == "col_tile" and not r.get("stretch")}
+    """Binding rows that the benches of the drawn cells measure."""
+    return {r["name"] for r in data.get("spec", []) if r.get("cell") in CELLS and not r.get("stretch")}
 
 
 def form_problem(entry: dict, rows: set[str]) -> str | None:
@@ -64,7 +67,7 @@ def form_problem(entry: dict, rows: set[str]) -> str | None:
     check, _, row = fails.partition(":")
     if check == "spec" and row in rows:
         return None
-    return f"fails = {fails!r} is none of {', '.join(OWN_CHECKS)} or spec:ROW of a binding col_tile row"
+    return f"fails = {fails!r} is none of {', '.join(OWN_CHECKS)} or spec:ROW of a binding row of {' or '.join(CELLS)}"
 
 
 def says_deliberate(patch: Path) -> bool:
@@ -92,7 +95,7 @@ def build(copy: Path) -> list[subprocess.CompletedProcess]:
     tmp.mkdir()
     env = {**os.environ, "PYTHONPATH": str(copy), "TMPDIR": str(tmp)}
     done = []
-    for argv in (["netlist"], ["layout"],
+    for argv in (["netlist"], ["layout"], ["layout", "--cell", "col_bias", "--sizes", "design/bias.sizes.toml"],
                  ["-c", "import thalamsize; print(thalamsize.__file__)"]):
         cmd = [sys.executable] + (argv if argv[0] == "-c" else ["-m", "thalamsize"] + argv)
         done.append(subprocess.run(cmd, cwd=copy, env=env, capture_output=True, text=True, timeout=120))
@@ -174,10 +177,11 @@ def test_patched_copy_has_legal_sizes_and_builds(planted, name):
     assert files
     for f in files:
         sizes.load(f)       # raises SizesError, naming the file and the device, if the fault breaks a bound
-    assert [d.returncode for d in done] == [0, 0, 0], "\n".join(d.stderr for d in done)
-    assert Path(done[2].stdout.strip()).resolve() == (copy / "thalamsize" / "__init__.py").resolve()
-    assert (copy / "build" / "cells" / "col_tile.spice").is_file()
-    assert (copy / "build" / "layout" / "col_tile.json").is_file()
+    assert [d.returncode for d in done] == [0, 0, 0, 0], "\n".join(d.stderr for d in done)
+    assert Path(done[3].stdout.strip()).resolve() == (copy / "thalamsize" / "__init__.py").resolve()
+    for cell in CELLS:
+        assert (copy / "build" / "cells" / f"{cell}.spice").is_file()
+        assert (copy / "build" / "layout" / f"{cell}.json").is_file()
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -186,8 +190,8 @@ def test_a_fault_changes_what_is_built(planted, name):
     clean copy's (a fault in the layout generator alone changes the layout alone)."""
     clean, _, ok = planted["clean"]
     copy, _, done = planted[name]
-    assert [d.returncode for d in ok] == [0, 0, 0] and [d.returncode for d in done] == [0, 0, 0]
-    parts = ("cells/col_tile.spice", "layout/col_tile.json")
+    assert [d.returncode for d in ok] == [0, 0, 0, 0] and [d.returncode for d in done] == [0, 0, 0, 0]
+    parts = [f"{kind}/{cell}.{ext}" for cell in CELLS for kind, ext in (("cells", "spice"), ("layout", "json"))]
     changed = [p for p in parts if (copy / "build" / p).read_bytes() != (clean / "build" / p).read_bytes()]
     assert changed, f"{name}: the patched copy built the same netlist and layout as the clean one"
 

@@ -1,8 +1,4 @@
-"""The eleven garbled inputs that the tool once accepted, each a copy of the specification table,
-the limits file or the sizes file with one change, run through the commands a designer types:
-`thalamsize netlist` and `thalamsize layout` (and, for the limits file, every command that reads the
-specification). Each must exit 2 with a message naming the file, the key and the bound, and write
-nothing; none may hang."""
+"""The eleven garbled inputs the tool once accepted, each refused by the commands a designer types."""
 import re
 
 import pytest
@@ -23,7 +19,8 @@ SPEC_CASES = [
     ("edge_step_negative", ("edge_steps = [1e-11, 1e-10, 1e-6]", "edge_steps = [-1e-11, 1e-10, 1e-6]"),
      r"spec\.toml: conditions\.edge_steps: -1e-11 A is not a current above edge_background"),
     ("slot_zero", ("slot_us = 2", "slot_us = 0"), r"spec\.toml: conditions\.slot_us = 0 us is not above 0 us"),
-    ("ibias_zero", ("ibias_ph = 50e-9", "ibias_ph = 0"), r"spec\.toml: conditions\.ibias_ph = 0 A is not above 0 A"),
+    ("ibias_ph_left", ("vref = 1.0", "vref = 1.0\nibias_ph = 50e-9"),
+     r"spec\.toml: unknown key\(s\) ibias_ph in \[conditions\]"),
 ]
 # (name, device, key, value, message)
 SIZES_CASES = [
@@ -44,8 +41,8 @@ def test_spec_case_refused_by_netlist(tmp_path, capsys, name, edit, message):
 
 @pytest.fixture
 def rendered_tree(tmp_path, monkeypatch):
-    """A folder holding build/cells/col_tile.spice of the committed sizes, as the working folder, so
-    that `thalamsize layout` reaches the sizes loader."""
+    """A working folder with build/cells/col_tile.spice rendered, so that `thalamsize layout` reaches
+    the sizes loader."""
     netlist.render_all(SIZES, SPEC, tmp_path / "build")
     monkeypatch.chdir(tmp_path)
     return tmp_path

@@ -1,10 +1,4 @@
-"""Hand sums of the design notes (section "Hand sizing") against ngspice on the rendered schematic.
-
-Typical process at 27 C, gmin 1e-15 S, the kit's .spiceinit beside each deck (thalamsize.spice).
-Each comparison allows 25 %: wide enough for a hand sum (the slope's n reads about 3 % low, the
-square law about 1 %), tight enough that a factor of 2 (a mirror, a finger count, a lost W) or a
-swapped sense fails. ngspice missing fails the test (thalamsize.spice raises); nothing is skipped.
-"""
+"""Hand sums of the design notes (section "Hand sizing") against ngspice on the rendered schematic."""
 import numpy as np
 import pytest
 
@@ -12,12 +6,15 @@ from thalamsize import handcalc, netlist, sizes, specification, spice
 
 from conftest import ROOT, HAND, SPEC, col_tile_op
 
-TOL = 0.25
+BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
+
+TOL = 0.25   # a factor of 2 or a swapped sense fails
 VDD_TT = 3.3
 TEMP = 27.0
-# What signoff puts before a bench at the tt corner, for the parts these benches use.
+# signoff's header at tt
 HEADER = f""".lib cornerMOShv.lib mos_tt
 .lib cornerDIO.lib dio_tt
+.lib cornerRES.lib res_typ
 .option gmin=1e-15
 .temp {TEMP:g}
 .param vdd={VDD_TT}
@@ -27,14 +24,14 @@ HEADER = f""".lib cornerMOShv.lib mos_tt
 @pytest.fixture(scope="module")
 def design(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    netlist.render_all(HAND, SPEC, out)
+    netlist.render_all(HAND, SPEC, out, bias_sizes=BIAS_SIZES)
     cond = specification.load(SPEC).conditions
     return {
         "out": out,
         "dev": sizes.load(HAND),
         "cond": cond,
         "sweep": specification.iph_sweep(cond),
-        "cell": (out / "cells" / "col_tile.spice").read_text(),
+        "cell": (out / "cells" / "col_tile.spice").read_text() + (out / "cells" / "col_bias.spice").read_text(),
     }
 
 
@@ -65,17 +62,26 @@ def decade_vc(design, photo):
     return found
 
 
-def op_at(design, iph, folder):
-    return col_tile_op(design["cell"], design["dev"], design["cond"], iph, folder, VDD_TT)
+@pytest.fixture(scope="module")
+def cell_bias():
+    """The current (A) through col_bias's diode MBP2 at tt, which the operating-point deck copies."""
+    from thalamsize.equations import bias, read_corners
+
+    cell = bias.BiasCell.load(read_corners(SPEC)["tt"], BIAS_SIZES, ROOT / "build" / "tables")
+    return bias.operating_point(cell)["i_ref"]
+
+
+def op_at(design, iph, folder, ibias):
+    return col_tile_op(design["cell"], design["dev"], design["cond"], iph, folder, VDD_TT, ibias=ibias)
 
 
 def within(sim, hand):
     return abs(sim - hand) <= TOL * abs(hand)
 
 
-def test_vc_slope_sense_and_size(design, photo):
+def test_vc_slope_sense_and_size(design, photo, cell_bias):
     """Every judged decade: V_C rises (the sense of the hand sum, + n kT/q ln 10) by the hand slope."""
-    vpd = handcalc.photoreceptor_vpd(design["cond"]["ibias_ph"], handcalc.w_over_l(design["dev"]["MA1"]), TEMP)
+    vpd = handcalc.photoreceptor_vpd(cell_bias, handcalc.w_over_l(design["dev"]["MA1"]), TEMP)
     hand = handcalc.vc_slope_mv_per_decade(vpd, TEMP)
     assert hand > 0
     sw = design["sweep"]
@@ -91,12 +97,12 @@ def test_vc_slope_sense_and_size(design, photo):
     assert photo["vc_monotonic"] == 1
 
 
-def test_mn3_current_at_highest_vc(design, photo, tmp_path):
+def test_mn3_current_at_highest_vc(design, photo, cell_bias, tmp_path):
     """The highest V_C is at the bright end (the sense), and MN3 there carries its square-law current."""
     vc = decade_vc(design, photo)
     k_max, vc_max = max(vc, key=lambda kv: kv[1])
     assert k_max == design["sweep"]["points"] - 1, "the highest V_C is not at the brightest I_PH"
-    op = op_at(design, design["cond"]["iph_max"], tmp_path / "op")
+    op = op_at(design, design["cond"]["iph_max"], tmp_path / "op", cell_bias)
     assert abs(op["vc"] - vc_max) < 1e-3
     assert abs(op["vgmn3"] - op["vc"]) < 5e-3
     hand = handcalc.mn3_current(op["vgmn3"], design["dev"])
@@ -104,10 +110,10 @@ def test_mn3_current_at_highest_vc(design, photo, tmp_path):
     assert within(op["i_mn3"], hand), f"MN3: {op['i_mn3']:.3e} A in ngspice, {hand:.3e} A by the square law"
 
 
-def test_supply_current_on(design, photo, switch, tmp_path):
+def test_supply_current_on(design, photo, switch, cell_bias, tmp_path):
     """Current into VDD with the switch on = (1 + 2 mirror copies) x MN3's current, at the highest V_C."""
     assert handcalc.mirror_copies(design["dev"]) == pytest.approx(3.0)
-    op = op_at(design, design["cond"]["iph_max"], tmp_path / "op")
+    op = op_at(design, design["cond"]["iph_max"], tmp_path / "op", cell_bias)
     hand = handcalc.supply_current_on(op["vgmn3"], design["dev"])
     assert within(op["idd"], hand), f"I_VDD: {op['idd']:.3e} A in ngspice, {hand:.3e} A by hand"
     assert "idd_on_ua" in switch, "the switch bench printed no idd_on_ua"

@@ -2,7 +2,8 @@
 
 Rule cases on small drawn regions and device lists (a case just past each limit, both orders where
 the check picks one), then the drawn col_tile: clean, with its ring or a dummy taken out of the GDS,
-and unreadable inputs, which must fail."""
+and unreadable inputs, which must fail; then the drawn col_bias, clean and with its ring or a dummy
+taken out."""
 import json
 
 import klayout.db as db
@@ -360,3 +361,79 @@ def test_command_line_exit_status(tile, tmp_path, capsys):
     printed = capsys.readouterr().out.splitlines()
     assert printed[0].startswith("check-layout: guard ring: no closed ptap ring")
     assert check.main([str(tmp_path / "none.gds"), "--schematic", str(spice)]) == 2
+
+
+# ----------------------------------------------------------------------------------------------
+# The drawn col_bias
+
+BIAS_SIZES = SIZES.parent / "bias.sizes.toml"
+
+
+def test_a_degenerated_copy_is_one_of_its_mirror():
+    """The diode A on VSS and its copy B whose source sits on a resistor (NR): one mirror on VSS."""
+    devs = [Mos("nmos", 0, 0, W, L, "VSS", "VSS", "VSS"), Mos("nmos", STEP, 0, W, L, "G", "NR", "OUT"),
+            Mos("nmos", 2 * STEP, 0, W, L, "G", "VSS", "G"), Mos("nmos", 3 * STEP, 0, W, L, "G", "NR", "OUT"),
+            Mos("nmos", 4 * STEP, 0, W, L, "VSS", "VSS", "VSS")]
+    assert {k: len(v) for k, v in check.mirrors(devs).items()} == {("nmos", "G", "VSS"): 3}
+    f, rows = check.dummy_findings(devs)
+    assert f == [] and rows == 1
+    f, _ = check.dummy_findings(devs[:-1])
+    assert f == ["dummies: nmos mirror (gate G, rail VSS), row at y = 0 um has no dummy at its right end"]
+
+
+@pytest.fixture(scope="module")
+def bias_cell(tmp_path_factory):
+    from thalamsize.layout import draw_klayout
+    d = tmp_path_factory.mktemp("check_bias")
+    netlist.render_all(SIZES, SPEC, d / "build", bias_sizes=BIAS_SIZES)
+    spice = d / "build" / "cells" / "col_bias.spice"
+    js = generate.main(BIAS_SIZES, d / "layout", netlist_path=spice, cell="col_bias")[0]
+    gds = d / "col_bias.gds"
+    assert draw_klayout.draw(str(js), str(gds)) == "col_bias"
+    return gds, spice
+
+
+def _edited_cell(gds, out, cell, drop):
+    ly = db.Layout()
+    ly.read(str(gds))
+    gone = [i for i in ly.cell(cell).each_inst() if drop(i.cell.name, i.bbox())]
+    for i in gone:
+        i.delete()
+    ly.write(str(out))
+    return len(gone)
+
+
+def test_drawn_bias_is_clean(bias_cell):
+    """From design/bias.sizes.toml: MBN1 (4 fingers) and MBN2 (16) on the gate NX, MBN2's source on RB;
+    MBP2 the diode on VBP with MBP1 and MBS1 (one finger each) on VDDPH."""
+    gds, spice = bias_cell
+    dev = sizes.load(BIAS_SIZES, schematic=netlist.COL_BIAS_DEVICES)
+    n = dev["MBN1"].nf + dev["MBN2"].nf
+    assert check.schematic_mirrors(spice, "col_bias") == {("nmos", "VSS"): [n], ("pmos", "VDDPH"): [3]}
+    findings, summary = check.check(gds, "col_bias", spice)
+    assert findings == [], findings
+    assert "2 mirrors in 6 rows" in summary
+
+
+def test_bias_without_its_guard_ring(bias_cell, tmp_path):
+    gds, spice = bias_cell
+    out = tmp_path / "noring.gds"
+    assert _edited_cell(gds, out, "col_bias", lambda name, box: name.startswith("ptap1")) == 4
+    findings, _ = check.check(out, "col_bias", spice)
+    assert findings[0] == "guard ring: no closed ptap ring (Activ under pSD, outside the n-wells) in col_bias"
+
+
+def test_bias_without_one_end_dummy(bias_cell, tmp_path):
+    """The nMOS pair's lowest row loses its left dummy, a PCell of its own beside an MBN2 finger."""
+    gds, spice = bias_cell
+    ex = check.Extraction(*check.read(gds, "col_bias"))
+    (_, gate, _), pair = next((k, v) for k, v in check.mirrors(ex.devices).items() if k[0] == "nmos")
+    low = min(m.y for m in pair)
+    first = min((m for m in pair if m.y == low), key=lambda m: m.x)
+    dummy = max((m for m in ex.devices if m.dummy and m.y == low and m.x < first.x), key=lambda m: m.x)
+    out = tmp_path / "nodummy.gds"
+    assert _edited_cell(gds, out, "col_bias", lambda name, box: name.startswith("nmosHV")
+                        and box.contains(db.Point(dummy.x, dummy.y)) and box.width() < dummy.l + 2000) == 1
+    findings, _ = check.check(out, "col_bias", spice)
+    assert findings == [f"dummies: nmos mirror (gate {gate}, rail VSS), row at y = {low / 1000:g} um "
+                        f"has no dummy at its left end"]

@@ -14,7 +14,7 @@ import pytest
 import pya  # KLayout's Python module: a missing one fails the tests, never skips them
 
 from thalamsize.layout import draw_klayout, export, pcells, tech  # noqa: E402
-from thalamsize.layout.cellgen import CellBuilder  # noqa: E402
+from thalamsize.layout.builder import CellBuilder  # noqa: E402
 
 DRAW = Path(draw_klayout.__file__)
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"

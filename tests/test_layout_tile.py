@@ -7,7 +7,10 @@ from pathlib import Path
 import pytest
 
 from thalamsize import netlist, sizes, specification
-from thalamsize.layout import cellgen, export, generate
+from thalamsize.layout import col_tile, export, generate
+from thalamsize.layout.assembly import assemble
+from thalamsize.layout.builder import LayoutError
+from thalamsize.layout.rows import Finger, MosGroup, common_centroid, orient
 
 from conftest import set_device
 
@@ -43,7 +46,7 @@ def test_port_labels_equal_the_schematic_ports(tile):
     ports, _ = netlist.read_subckt(spice, "col_tile")
     labels = [t["text"] for t in data["labels"]]
     assert [t for t in labels if t in ports] == ports          # every port, in the .subckt order
-    assert labels == ports + [n for n in generate.PROBED if n not in ports]
+    assert labels == ports + [n for n in col_tile.PROBED if n not in ports]
     assert len(set(labels)) == len(labels)
 
 
@@ -63,10 +66,10 @@ def test_drawn_top_cell_labels_every_port_on_metal(tile, tmp_path):
         for sh in top.shapes(li).each(pya.Shapes.STexts):
             texts.setdefault(sh.text.string, set()).add((info.layer, info.datatype))
     ports, _ = netlist.read_subckt(spice, "col_tile")
-    for port in ports + list(generate.PROBED):
+    for port in ports + list(col_tile.PROBED):
         assert port in texts, port
         assert texts[port] <= {(8, 25), (10, 25), (30, 25)}, (port, texts[port])
-    assert set(texts) == set(ports) | set(generate.PROBED)
+    assert set(texts) == set(ports) | set(col_tile.PROBED)
 
 
 def test_every_label_sits_on_a_shape_of_its_net(tile):
@@ -112,7 +115,7 @@ def _centroid(rows, dev):
 @pytest.mark.parametrize("counts", [{"MN1": 2, "MN2": 2}, {"MPD": 2, "MP2": 2, "MP3": 2}, {"A": 4, "B": 2}, {"A": 6, "B": 2}])
 @pytest.mark.parametrize("rows", [1, 2])
 def test_matched_groups_share_one_centroid(counts, rows):
-    out = cellgen.common_centroid(counts, rows)
+    out = common_centroid(counts, rows)
     assert len(out) == rows and all(len(r) == len(out[0]) for r in out)
     assert sorted(d for r in out for d in r) == sorted(d for d, n in counts.items() for _ in range(n))
     centres = {_centroid(out, d) for d in counts}
@@ -122,14 +125,14 @@ def test_matched_groups_share_one_centroid(counts, rows):
 
 
 def test_matched_groups_with_odd_counts_fall_back_to_one_row():
-    out = cellgen.common_centroid({"A": 3, "B": 3}, 2)
+    out = common_centroid({"A": 3, "B": 3}, 2)
     assert out[1] == [] and sorted(out[0]) == ["A"] * 3 + ["B"] * 3
 
 
 def test_a_mirror_row_begins_and_ends_with_tied_dummies(tmp_path):
     s, spice = _render(tmp_path)
-    fp = generate.floorplan(sizes.load(s), generate.Netlist(spice))
-    rows = [g for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) and g.name.startswith(("MPD_MP2_MP3", "MN1_MN2"))]
+    fp = generate.floorplan(col_tile, sizes.load(s), generate.Netlist(spice, "col_tile"))
+    rows = [g for b in fp.bands for g in b.groups if isinstance(g, MosGroup) and g.name.startswith(("MPD_MP2_MP3", "MN1_MN2"))]
     assert len(rows) == 4      # two rows each
     for g in rows:
         first, last = g.fingers[0], g.fingers[-1]
@@ -138,15 +141,15 @@ def test_a_mirror_row_begins_and_ends_with_tied_dummies(tmp_path):
 
 
 def test_orientation_shares_strips_and_breaks_only_where_nets_differ():
-    f = lambda dev, g, s, d: cellgen.Finger(dev, "nmosHV", 1000, 500, g, s, d)
-    sides, breaks = cellgen.orient([f("A", "G", "S", "DA")] * 2 + [f("B", "G", "S", "DB")] * 2)
+    f = lambda dev, g, s, d: Finger(dev, "nmosHV", 1000, 500, g, s, d)
+    sides, breaks = orient([f("A", "G", "S", "DA")] * 2 + [f("B", "G", "S", "DB")] * 2)
     assert breaks == [True, False, False, False]
     assert all(a[1] == b[0] for a, b in zip(sides, sides[1:]))
     # Two devices that share no net break into two instances.
-    _, breaks = cellgen.orient([f("A", "G", "S1", "DA"), f("B", "G", "S2", "DB")])
+    _, breaks = orient([f("A", "G", "S1", "DA"), f("B", "G", "S2", "DB")])
     assert breaks == [True, True]
     # A B B A with private drains: one instance, drains at the ends.
-    sides, breaks = cellgen.orient([f("A", "G", "S", "DA"), f("B", "G", "S", "DB"), f("B", "G", "S", "DB"), f("A", "G", "S", "DA")])
+    sides, breaks = orient([f("A", "G", "S", "DA"), f("B", "G", "S", "DB"), f("B", "G", "S", "DB"), f("A", "G", "S", "DA")])
     assert breaks == [True, False, False, False]
     assert sides[0][0] == "DA" and sides[-1][1] == "DA"
 
@@ -171,11 +174,11 @@ def test_generator_follows_sizes(tmp_path, change):
             dev[d] = dataclasses.replace(dev[d], nf=3)
     else:                             # as the planted fault link_w_div10: MP4 keeps one finger
         dev["MP4A"] = dataclasses.replace(dev["MP4A"], nf=1)
-    fp = generate.floorplan(dev, generate.Netlist(_netlist_from(dev, tmp_path)))
-    res = cellgen.assemble(fp)
+    fp = generate.floorplan(col_tile, dev, generate.Netlist(_netlist_from(dev, tmp_path), "col_tile"))
+    res = assemble(fp)
     data = export.to_dict(res.cell.dsn, res.boundary)
     drawn = sum(int(i["params"]["ng"]) for i in data["instances"] if i["cell"] in ("nmosHV", "pmosHV"))
-    mirror_rows = [g for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) and g.fingers[0].dummy]
+    mirror_rows = [g for b in fp.bands for g in b.groups if isinstance(g, MosGroup) and g.fingers[0].dummy]
     assert all(g.fingers[-1].dummy for g in mirror_rows) and len(mirror_rows) >= 2
     assert drawn == sum(d.nf for d in dev.values() if d.kind != "dpantenna") + 2 * len(mirror_rows)
     for i in data["instances"]:
@@ -187,21 +190,27 @@ def test_a_device_the_floorplan_lacks_is_refused(tmp_path):
     s, spice = _render(tmp_path)
     text = spice.read_text().replace(".ends col_tile", "XMNEW VSS VSS VSS VSS sg13_hv_nmos w=1u l=1u ng=1 m=1\n.ends col_tile")
     spice.write_text(text)
-    with pytest.raises(cellgen.LayoutError, match="MNEW"):
-        generate.floorplan(sizes.load(s), generate.Netlist(spice))
+    with pytest.raises(LayoutError, match="MNEW"):
+        generate.floorplan(col_tile, sizes.load(s), generate.Netlist(spice, "col_tile"))
 
 
 def test_a_device_left_out_of_the_netlist_is_left_out_of_the_layout(tmp_path):
     s, spice = _render(tmp_path)
     text = "\n".join(line for line in spice.read_text().splitlines() if not line.startswith("XMN6 "))
     spice.write_text(text + "\n")
-    fp = generate.floorplan(sizes.load(s), generate.Netlist(spice))
-    devs = {f.dev for b in fp.bands for g in b.groups if isinstance(g, cellgen.MosGroup) for f in g.fingers}
+    fp = generate.floorplan(col_tile, sizes.load(s), generate.Netlist(spice, "col_tile"))
+    devs = {f.dev for b in fp.bands for g in b.groups if isinstance(g, MosGroup) for f in g.fingers}
     assert "MN6" not in devs and "MN7" in devs
 
 
+def test_a_cell_without_a_floorplan_is_refused(tmp_path):
+    for cell in ("nocell", "tech", "../col_tile"):
+        with pytest.raises(LayoutError, match="no floorplan for cell"):
+            generate.main(SIZES, tmp_path, cell=cell)
+
+
 def test_a_missing_netlist_is_named(tmp_path):
-    with pytest.raises(cellgen.LayoutError, match="run `python -m thalamsize netlist` first"):
+    with pytest.raises(LayoutError, match="run `python -m thalamsize netlist` first"):
         generate.main(SIZES, tmp_path, netlist_path=tmp_path / "nothing.spice")
 
 
@@ -300,7 +309,7 @@ def _largest(text, keep=()):
 # two) stops the generator with "PD: the row route ... misses the Metal1", in under a second; MA1 at
 # 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at 2 um beside MF1 at 4 um (probed with the generator
 # alone, 2026-12-22). Every device at its largest but MA1 is drawn. Kept as it is.
-PD_ROUTE_MISS = pytest.mark.xfail(strict=True, raises=cellgen.LayoutError,
+PD_ROUTE_MISS = pytest.mark.xfail(strict=True, raises=LayoutError,
                                   reason="listed miss: miss:layout:pd_route_wide_ma1 (signoff/pending)")
 
 

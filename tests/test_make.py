@@ -1,9 +1,4 @@
-"""`make` (the README's main job) on a tree without build/ or .venv: `make -n` lists its commands in
-order, and every file that signoff's benches and their post scripts read is made by a command before
-`signoff run`. The files are read from signoff/column.toml (each cell's schematic and layout, each
-bench's deck and its post command's interpreter, each [[rebuilt]] pair) and from the post script's own
-defaults (the device tables, the sizes and the specification table with its limits file). The main
-job runs the tables, the solver, the build and signoff in that order."""
+"""`make -n` on a fresh tree: each input of signoff is made before `signoff run`, in the main job's order."""
 import re
 import shlex
 import shutil
@@ -46,6 +41,8 @@ def writes(line: str, netlist_parts: tuple[str, ...]) -> list[str]:
             out += [f"{after('--out')}/{p}/" for p in netlist_parts]
         elif cmd in ("layout", "size"):
             out.append(after("--out") + ("/" if cmd == "layout" else ""))
+        if cmd == "size" and "--bias-out" in w:
+            out.append(after("--bias-out"))
     for word in w:
         if word.startswith("gds="):
             out.append(word[4:])
@@ -111,12 +108,13 @@ def test_writes_reads_each_command():
     assert writes("klayout -zz -r thalamsize/layout/draw_klayout.py -rd json=x.json -rd gds=build/gds/t.gds", parts) == ["build/gds/t.gds"]
     assert writes(".venv/bin/python thalamsize/layout/draw_klayout.py build/layout/t.json build/gds/t.gds", parts) == ["build/gds/t.gds"]
     assert writes(".venv/bin/python -m thalamsize size --spec s --held h --out build/sizes/c.toml --jobs 2", parts) == ["build/sizes/c.toml"]
+    assert writes(".venv/bin/python -m thalamsize size --spec s --held h --out build/sizes/c.toml --bias-held b "
+                  "--bias-out build/sizes/b.toml --jobs 2", parts) == ["build/sizes/c.toml", "build/sizes/b.toml"]
     assert writes("signoff run signoff/column.toml", parts) == []
 
 
 def test_the_main_job_runs_tables_solver_build_signoff_in_order(fresh):
-    """`make` on a fresh tree: the tables, then the solver, then the netlists from the committed
-    sizes, then signoff; the build reads design/column.sizes.toml, never the solver's copy (DR-6)."""
+    """Tables, solver, netlists from the committed sizes, then signoff (DR-6)."""
     lines = dry_run(fresh)
     def first(pattern):
         hits = [i for i, line in enumerate(lines) if re.search(pattern, line)]
@@ -129,6 +127,23 @@ def test_the_main_job_runs_tables_solver_build_signoff_in_order(fresh):
 
 def test_make_build_never_runs_the_solver(fresh):
     assert not [line for line in dry_run(fresh, "build") if "thalamsize size" in line]
+
+
+def test_make_netlist_renders_both_cells_from_the_committed_sizes(fresh):
+    lines = [line for line in dry_run(fresh, "netlist") if "thalamsize netlist " in line]
+    assert len(lines) == 1
+    w = shlex.split(lines[0])
+    assert w[w.index("--sizes") + 1] == "design/column.sizes.toml"
+    assert w[w.index("--bias-sizes") + 1] == "design/bias.sizes.toml"
+
+
+def test_make_size_writes_both_sizes_files(fresh):
+    """`make size` writes the two files that signoff's [[rebuilt]] pairs hold equal to the committed ones."""
+    lines = [line for line in dry_run(fresh, "size") if "thalamsize size " in line]
+    assert len(lines) == 1
+    built = {r["built"] for r in tomllib.loads(CONFIG.read_text())["rebuilt"]}
+    assert built == {"build/sizes/column.sizes.toml", "build/sizes/bias.sizes.toml"}
+    assert set(writes(lines[0], ())) == built
 
 
 def test_a_makefile_that_runs_signoff_before_the_tables_is_caught(fresh, netlist_parts, tmp_path):

@@ -1,4 +1,4 @@
-"""Templates: the rendered col_tile and its benches."""
+"""Templates: the rendered col_tile, col_bias and their benches."""
 import re
 
 import pytest
@@ -9,12 +9,13 @@ from thalamsize.specification import SpecError
 from conftest import SIZES, SPEC, spec_copy
 
 PORTS = "VDD VDDPH VSS PD VBP VTRNS VGATE XL XR SEL SELB BUS VREF".split()
+BIAS = SIZES.parent / "bias.sizes.toml"
 
 
 @pytest.fixture(scope="module")
 def rendered(tmp_path_factory):
     out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out)
+    netlist.render_all(SIZES, SPEC, out, bias_sizes=BIAS)
     return out
 
 
@@ -29,7 +30,7 @@ def test_col_tile_ports_and_devices(rendered):
 
 def test_sizes_reach_the_netlist(rendered):
     text = (rendered / "cells" / "col_tile.spice").read_text()
-    # every MOS line carries w = wf * nf, l and ng from the sizes file
+    # w = wf * nf, l and ng on every MOS line
     from thalamsize import sizes
     dev = sizes.load(SIZES)
     for name, d in dev.items():
@@ -40,8 +41,7 @@ def test_sizes_reach_the_netlist(rendered):
 
 
 def test_switch_has_no_header(rendered):
-    """DR-3: nothing but MN6 stands between the column path and off; no device in series with VDD
-    gated by VTRNS."""
+    """DR-3: no device gated by VTRNS in series with VDD."""
     _, inst = netlist.read_subckt(rendered / "cells" / "col_tile.spice", "col_tile")
     gated = [n for n, nodes in inst.items() if len(nodes) == 5 and nodes[1] == "VTRNS"]
     assert sorted(gated) == ["XMN6", "XMN7", "XMP5", "XMP6"]
@@ -79,8 +79,7 @@ def test_read_subckt_unclosed(tmp_path):
 
 
 def test_device_not_in_the_schematic_is_refused(tmp_path):
-    """A sizes entry that the col_tile template has no device for (MN33 for MN3) is refused, naming
-    the file and the device, and nothing is written."""
+    """A sized device the template lacks (MN33 for MN3) is refused, and nothing is written."""
     from thalamsize.sizes import SizesError
     p = tmp_path / "typo.sizes.toml"
     p.write_text(SIZES.read_text() + '\n[device.MN33]\nkind = "nmos"\nwf = 0.5\nl = 2.0\nnf = 1\n')
@@ -91,8 +90,7 @@ def test_device_not_in_the_schematic_is_refused(tmp_path):
 
 
 def test_device_check_reads_the_template(tmp_path, monkeypatch):
-    """The devices compared against are the rendered template's, not a typed list: a template
-    without MN6 refuses the committed sizes file, which has it."""
+    """The devices compared are the rendered template's: one without MN6 refuses the sizes file."""
     import shutil
     from thalamsize.sizes import SizesError
     templates = tmp_path / "templates"
@@ -107,3 +105,88 @@ def test_device_check_reads_the_template(tmp_path, monkeypatch):
     with pytest.raises(SizesError, match=r"column\.sizes\.toml: device\(s\) MN6 not in the col_tile schematic"):
         netlist.render_all(SIZES, SPEC, out)
     assert not out.exists()
+
+
+def test_col_bias_ports_and_devices(rendered):
+    ports, inst = netlist.read_subckt(rendered / "cells" / "col_bias.spice", "col_bias")
+    assert ports == ["VDDPH", "VSS", "VBP"]
+    assert sorted(inst) == sorted("X" + d for d in netlist.COL_BIAS_DEVICES)
+    want = {
+        "XMBN1": ["NX", "NX", "VSS", "VSS", "sg13_hv_nmos"],
+        "XMBN2": ["VBP", "NX", "NR", "VSS", "sg13_hv_nmos"],
+        "XMBP1": ["NX", "VBP", "VDDPH", "VDDPH", "sg13_hv_pmos"],
+        "XMBP2": ["VBP", "VBP", "VDDPH", "VDDPH", "sg13_hv_pmos"],
+        "XRB": ["NR", "VSS", "VSS", "rhigh"],
+        "XMBS1": ["NC", "VBP", "VDDPH", "VDDPH", "sg13_hv_pmos"],
+        "XMBS2": ["NX", "NC", "VDDPH", "VDDPH", "sg13_hv_pmos"],
+        "XCBS": ["VSS", "NC", "VSS", "VSS", "sg13_hv_nmos"],
+    }
+    assert inst == want
+
+
+def test_col_bias_sizes_reach_the_netlist(rendered):
+    from thalamsize import sizes
+    text = (rendered / "cells" / "col_bias.spice").read_text()
+    dev = sizes.load(BIAS, schematic=netlist.COL_BIAS_DEVICES)
+    for name, d in dev.items():
+        line = next(l for l in text.splitlines() if l.startswith(f"X{name} "))
+        if d.kind == "rhigh":
+            assert line.endswith(f" rhigh w={netlist.um(d.w)} l={netlist.um(d.l)} b={d.b} ps={netlist.um(d.ps)} m=1")
+        else:
+            assert f" w={netlist.um(d.wf * d.nf)} l={netlist.um(d.l)} ng={d.nf} " in line + " "
+
+
+def test_col_bias_file_opens_with_its_title(rendered):
+    lines = (rendered / "cells" / "col_bias.spice").read_text().splitlines()
+    assert lines[0].startswith("* col_bias: ")
+    head = lines[:lines.index(".subckt col_bias VDDPH VSS VBP")]
+    assert len(head) <= 3 and not any("VDDPH" in l for l in head)
+
+
+def test_col_bias_only_with_its_sizes(tmp_path):
+    out = tmp_path / "build"
+    written = netlist.render_all(SIZES, SPEC, out)
+    assert out / "cells" / "col_bias.spice" not in written and not (out / "cells" / "col_bias.spice").exists()
+
+
+@pytest.mark.parametrize("device", ["MBP1", "MBP2"])
+def test_col_bias_mirror_not_the_tile_is_refused(tmp_path, device):
+    from conftest import set_device
+    from thalamsize.sizes import SizesError
+    p = tmp_path / "bias.sizes.toml"
+    p.write_text(set_device(BIAS.read_text(), device, wf=0.6))
+    out = tmp_path / "build"
+    with pytest.raises(SizesError, match=rf"bias\.sizes\.toml: device {device} \(.*\) differs from MB1 of "
+                                         rf".*column\.sizes\.toml"):
+        netlist.render_all(SIZES, SPEC, out, bias_sizes=p)
+    assert not out.exists()
+
+
+def test_col_bias_device_not_in_the_schematic_is_refused(tmp_path):
+    from thalamsize.sizes import SizesError
+    p = tmp_path / "typo.bias.toml"
+    p.write_text(BIAS.read_text() + '\n[device.MBS3]\nkind = "pmos"\nwf = 0.5\nl = 1.0\nnf = 1\n')
+    out = tmp_path / "build"
+    with pytest.raises(SizesError, match=r"typo\.bias\.toml: device\(s\) MBS3 not in the col_bias schematic"):
+        netlist.render_all(SIZES, SPEC, out, bias_sizes=p)
+    assert not out.exists()
+
+
+def test_netlist_command_renders_col_bias(tmp_path, capsys):
+    from thalamsize.__main__ import main
+    out = tmp_path / "build"
+    assert main(["netlist", "--sizes", str(SIZES), "--bias-sizes", str(BIAS), "--spec", str(SPEC), "--out", str(out)]) == 0
+    assert (out / "cells" / "col_bias.spice").is_file() and (out / "benches" / "bias.sp").is_file()
+    missing = tmp_path / "none.toml"
+    assert main(["netlist", "--sizes", str(SIZES), "--bias-sizes", str(missing), "--spec", str(SPEC),
+                 "--out", str(tmp_path / "other")]) == 2
+    assert re.search(r"none\.toml: no such sizes file", capsys.readouterr().err)
+    assert not (tmp_path / "other").exists()
+
+
+def test_netlist_command_reads_the_committed_bias_by_default(monkeypatch):
+    from thalamsize.__main__ import main
+    seen = {}
+    monkeypatch.setattr(netlist, "render_all", lambda *a, **kw: seen.update(kw) or [])
+    assert main(["netlist"]) == 0
+    assert seen == {"bias_sizes": "design/bias.sizes.toml"}

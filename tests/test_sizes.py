@@ -6,10 +6,10 @@ import pytest
 from thalamsize import netlist, sizes
 from thalamsize.sizes import SizesError
 
-from conftest import SIZES, SPEC, sizes_copy
+from conftest import SIZES, SPEC, set_device, sizes_copy
 
 
-edit = sizes_copy  # a copy of the committed sizes file with one key of one device changed
+edit = sizes_copy  # one key of one device changed
 
 
 def test_committed_sizes_load():
@@ -142,8 +142,7 @@ def test_just_inside_and_past_each_upper_bound(tmp_path, device, key, good, bad,
 
 
 def test_upper_bounds_are_the_tables_and_the_tile():
-    """The longest gate is the device tables' longest L; the diode's side is the smaller of the
-    specification's tile_width and tile_height rows."""
+    """The longest gate is the tables' longest L, the diode's side the smaller tile row."""
     import tomllib
 
     from thalamsize import tablegen
@@ -165,8 +164,7 @@ def test_kind_differs_from_the_schematic(tmp_path, device, kind, schematic):
 
 
 def test_schematic_kinds_are_the_rendered_models():
-    """Each device of the schematic table renders with its kind's model (the template reads the
-    table), and the table names every instance of the rendered col_tile."""
+    """Each device renders with its kind's model, and the table names every instance."""
     text = netlist.environment().get_template("col_tile.spice.j2").render(
         dev=sizes.load(SIZES, schematic=netlist.COL_TILE_DEVICES), cond={})
     _, inst = netlist.parse_subckt(text, "col_tile", "the rendered col_tile")
@@ -174,3 +172,121 @@ def test_schematic_kinds_are_the_rendered_models():
     for name, kind in netlist.COL_TILE_DEVICES.items():
         model = inst["X" + name][-1]
         assert model == (netlist.MODEL[kind] if kind != "dpantenna" else "dpantenna"), name
+
+
+# col_bias
+
+BIAS_HELD = SIZES.parent / "bias.held.toml"
+TILE_HELD = SIZES.parent / "column.held.toml"
+
+
+def bias_copy(folder, device, **keys):
+    """A copy of design/bias.held.toml in `folder` with keys of one device set (TOML text)."""
+    p = folder / "bias.toml"
+    p.write_text(set_device(BIAS_HELD.read_text(), device, **keys))
+    return p
+
+
+def test_bias_held_loads_with_its_schematic():
+    dev = sizes.load(BIAS_HELD, schematic=netlist.COL_BIAS_DEVICES)
+    assert sorted(dev) == sorted(netlist.COL_BIAS_DEVICES)
+    rb = dev["RB"]
+    assert (rb.kind, rb.w, rb.l, rb.b, rb.ps) == ("rhigh", 0.5, 19.05, 15, 0.18)
+    sizes.check_bias_mirror(BIAS_HELD, TILE_HELD)
+    sizes.check_bias_mirror(BIAS_HELD, SIZES)
+
+
+def test_bias_device_missing(tmp_path):
+    text = re.sub(r"\[device\.MBS2\]\n(.*?)(?=\n\[|\Z)", "", BIAS_HELD.read_text(), flags=re.S)
+    p = tmp_path / "bias.toml"
+    p.write_text(text)
+    sizes.load(p)
+    with pytest.raises(SizesError, match=r"bias\.toml: device\(s\) MBS2 missing"):
+        sizes.load(p, schematic=netlist.COL_BIAS_DEVICES)
+
+
+@pytest.mark.parametrize("device,kind,schematic", [("RB", "nmos", "rhigh"), ("MBN1", "rhigh", "nmos")])
+def test_bias_kind_differs_from_the_schematic(tmp_path, device, kind, schematic):
+    keys = {"w": 0.5, "l": 1.0, "b": 0, "ps": 0.18} if kind == "rhigh" else {"wf": 0.5, "l": 1.0, "nf": 1}
+    text = BIAS_HELD.read_text()
+    block = re.search(rf"\[device\.{device}\]\n(.*?)(?=\n\n|\Z)", text, re.S)
+    body = f'kind = "{kind}"\n' + "\n".join(f"{k} = {v}" for k, v in keys.items())
+    p = tmp_path / "bias.toml"
+    p.write_text(text[:block.start(1)] + body + text[block.end(1):])
+    sizes.load(p)
+    with pytest.raises(SizesError, match=rf"device {device}: kind = '{kind}' differs from the schematic's '{schematic}'"):
+        sizes.load(p, schematic=netlist.COL_BIAS_DEVICES)
+
+
+@pytest.mark.parametrize("key", ["w", "l", "b", "ps"])
+def test_rhigh_missing_key(tmp_path, key):
+    text = re.sub(rf"(\[device\.RB\]\n(?:.*\n)*?){key} = .*\n", r"\1", BIAS_HELD.read_text())
+    p = tmp_path / "bias.toml"
+    p.write_text(text)
+    with pytest.raises(SizesError, match=rf"device RB: missing key\(s\) {key}$"):
+        sizes.load(p)
+
+
+def test_rhigh_unknown_key_and_whole_bends(tmp_path):
+    with pytest.raises(SizesError, match=r"device RB: unknown key\(s\) nf"):
+        sizes.load(bias_copy(tmp_path, "RB", nf=1))
+    with pytest.raises(SizesError, match=r"device RB: b = 1\.5 is not a whole number"):
+        sizes.load(bias_copy(tmp_path, "RB", b=1.5))
+
+
+@pytest.mark.parametrize("key,good,bad,message", [
+    ("w", 0.5, 0.49, r"w = 0\.49 um is below the kit's minimum 0\.5 um"),
+    ("w", 1000.0, 1000.01, r"w = 1000\.01 um is above 1000\.0 um, the kit PCell's largest"),
+    ("l", 0.96, 0.95, r"l = 0\.95 um is below the kit's minimum 0\.96 um"),
+    ("l", 1000.0, 1000.01, r"l = 1000\.01 um is above 1000\.0 um"),
+    ("l", 19.06, 19.055, r"l = 19\.055 um is off the 0\.01 um grid"),
+    ("ps", 0.18, 0.17, r"ps = 0\.17 um is below the kit's minimum 0\.18 um"),
+    ("ps", 0.39, 0.4, r"ps = 0\.4 um is above 0\.39 um; from 0\.4 um on the kit's PCell draws broken meanders"),
+    ("ps", 0.2, 0.205, r"ps = 0\.205 um is off the 0\.01 um grid"),
+    ("w", 0.51, 0.515, r"w = 0\.515 um is off the 0\.01 um grid"),
+    ("b", 0, -1, r"b = -1 is below 0"),
+    ("b", 32, 33, r"b = 33 is above 32, the most bends whose stripes fit across a column"),
+])
+def test_rhigh_just_inside_and_past_each_bound(tmp_path, key, good, bad, message):
+    assert getattr(sizes.load(bias_copy(tmp_path, "RB", **{key: good}), schematic=netlist.COL_BIAS_DEVICES)["RB"], key) == good
+    with pytest.raises(SizesError, match=rf"bias\.toml: device RB: {message}"):
+        sizes.load(bias_copy(tmp_path, "RB", **{key: bad}))
+
+
+def test_rhigh_bounds_are_the_kits():
+    """The minimums are the kit PCell's own (sg13g2_tech.json of the kit's KLayout library)."""
+    import json
+    import os
+    from pathlib import Path
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    params = json.loads(tech.read_text())["techParams"]
+
+    def um_of(text):
+        scale = {"u": 1, "m": 1e3}[text[-1]]
+        return float(text[:-1]) * scale
+    assert sizes.RHIGH_MIN_W == um_of(params["rhigh_minW"])
+    assert sizes.RHIGH_MIN_L == um_of(params["rhigh_minL"])
+    assert sizes.RHIGH_MIN_PS == um_of(params["rhigh_minPS"])
+    assert sizes.RHIGH_MAX_W == um_of(params["rhigh_maxW"]) and sizes.RHIGH_MAX_L == um_of(params["rhigh_maxL"])
+    assert sizes.RHIGH_MAX_B <= int(params["rhigh_maxB"])
+
+
+@pytest.mark.parametrize("device,key,value", [("MBP1", "wf", 0.6), ("MBP2", "l", 4.01), ("MBP2", "nf", 2)])
+def test_bias_mirror_differs_from_the_tile(tmp_path, device, key, value):
+    p = bias_copy(tmp_path, device, **{key: value})
+    sizes.load(p, schematic=netlist.COL_BIAS_DEVICES)    # legal on its own
+    with pytest.raises(SizesError, match=rf"bias\.toml: device {device} \(.*\) differs from MB1 of "
+                                         rf".*column\.held\.toml \(pmos wf 0\.5, l 4, nf 1\)"):
+        sizes.check_bias_mirror(p, TILE_HELD)
+
+
+def test_bias_mirror_follows_the_tile(tmp_path):
+    """A tile whose MB1 changes refuses the held bias cell; the bias cell changed with it is accepted."""
+    tile = tmp_path / "tile.toml"
+    tile.write_text(set_device(TILE_HELD.read_text(), "MB1", l=5.0))
+    with pytest.raises(SizesError, match=r"device MBP1 .* differs from MB1 of .*tile\.toml"):
+        sizes.check_bias_mirror(BIAS_HELD, tile)
+    text = set_device(set_device(BIAS_HELD.read_text(), "MBP1", l=5.0), "MBP2", l=5.0)
+    p = tmp_path / "bias.toml"
+    p.write_text(text)
+    sizes.check_bias_mirror(p, tile)

@@ -1,6 +1,4 @@
-"""The specification reader (thalamsize.specification): the committed table and limits load; each
-bound refuses a value just past it and takes one just inside, with a message that names the file,
-the key and the bound; a missing or garbled table or limits file fails."""
+"""The specification reader: each bound just past and just inside, and missing or garbled files."""
 import pytest
 
 from thalamsize import specification
@@ -10,8 +8,7 @@ from conftest import CONFIG, LIMITS, SPEC, spec_copy
 
 
 def limits_copy(folder, *edits):
-    """A specification table in `folder` naming a copy of the committed limits file with each
-    (old, new) text edit made; each old text must be there."""
+    """A specification table in `folder` naming a copy of the limits file with (old, new) edits made."""
     text = LIMITS.read_text()
     for old, new in edits:
         assert old in text, old
@@ -21,14 +18,68 @@ def limits_copy(folder, *edits):
     return spec_copy(folder, (f'limits = "{LIMITS}"', f'limits = "{lim}"'))
 
 
+def config_copy(folder, *edits):
+    """A specification table in `folder` naming a copy of the sign-off configuration with (old, new)
+    edits made."""
+    text = CONFIG.read_text().replace('include = "signoff/column.limits.toml"', f'include = "{LIMITS}"')
+    for old, new in edits:
+        assert old in text, old
+        text = text.replace(old, new)
+    cfg = folder / "signoff.toml"
+    cfg.write_text(text)
+    return spec_copy(folder, (f'signoff = "{CONFIG}"', f'signoff = "{cfg}"'))
+
+
 def test_committed_specification_loads():
     s = specification.load(SPEC)
     assert s.kit == "ihp-sg13g2" and s.limits == LIMITS
     assert len(s.corners) == 11 and min(c.vdd for c in s.corners.values()) == 2.97
     assert s.conditions["vref"] == 1.0 and s.conditions["mc_step"] in s.conditions["edge_steps"]
+    assert s.bias_window == (pytest.approx(15e-9), pytest.approx(120e-9))
+    assert {c.name: c.res for c in s.corners.values() if c.res != "typ"} == {
+        "ss_cold": "wcs", "ss_hot": "wcs", "ff_cold": "bcs", "ff_hot": "bcs"}
 
 
-# (old text, new text, a value just past the bound: the message it must give)
+# bias window
+MIN_ROW = 'figure = "bias.ibias_na"\ncell = "col_bias"\nmin = 15\nunit = "nA"'
+MAX_ROW = 'figure = "bias.ibias_na"\ncell = "col_bias"\nmax = 120\nunit = "nA"'
+
+WINDOW_PAST = [
+    ((MIN_ROW, MIN_ROW.replace("min = 15", "min = 0")), r"the bias window 0 to 120 nA is not 0 < bias_min < bias_max"),
+    ((MIN_ROW, MIN_ROW.replace("min = 15", "min = 120")), r"the bias window 120 to 120 nA is not"),
+    ((MAX_ROW, MAX_ROW.replace("max = 120", "max = 20001")), r"bias_max <= 20000 nA \(the specification's column supply"),
+    ((MIN_ROW, MIN_ROW.replace('unit = "nA"', 'unit = "uA"')), r"row bias_min is not a min of bias\.ibias_na in nA"),
+    ((MAX_ROW, MAX_ROW.replace("max = 120", "min = 120")), r"row bias_max is not a max of bias\.ibias_na in nA"),
+    ((MIN_ROW, MIN_ROW.replace("bias.ibias_na", "bias.iref_na")), r"row bias_min is not a min of bias\.ibias_na"),
+    ((MIN_ROW, MIN_ROW.replace("min = 15", 'min = "15"')), r"min = '15' is missing or not a number"),
+    (('name = "bias_min"', 'name = "bias_low"'), r"no row bias_min \(figure bias\.ibias_na, nA\)"),
+]
+WINDOW_INSIDE = [
+    (MIN_ROW, MIN_ROW.replace("min = 15", "min = 119.9")),
+    (MIN_ROW, MIN_ROW.replace("min = 15", "min = 0.001")),
+    (MAX_ROW, MAX_ROW.replace("max = 120", "max = 20000")),
+]
+
+
+@pytest.mark.parametrize("edit,message", WINDOW_PAST)
+def test_bias_window_just_past_or_garbled(tmp_path, edit, message):
+    with pytest.raises(SpecError, match=message):
+        specification.load(config_copy(tmp_path, edit))
+
+
+@pytest.mark.parametrize("edit", WINDOW_INSIDE)
+def test_bias_window_just_inside(tmp_path, edit):
+    s = specification.load(config_copy(tmp_path, edit))
+    assert s.bias_window[0] < s.bias_window[1]
+
+
+def test_resistor_corner_garbled(tmp_path):
+    old = 'name = "ss_cold"\nprocess = "ss"\nvdd = 2.97\ntemp = -40\nres = "wcs"'
+    with pytest.raises(SpecError, match=r"corner ss_cold: res = 'worst' is not one of the kit's resistor corners typ, bcs, wcs"):
+        specification.load(limits_copy(tmp_path, (old, old.replace('"wcs"', '"worst"'))))
+
+
+# (old, new just past a bound, message)
 PAST = [
     ("vref = 1.0", "vref = 5.0", r"spec\.toml: conditions\.vref = 5\.0 V is not above 0 V and below 2\.97 V, the lowest supply"),
     ("vref = 1.0", "vref = 2.97", r"conditions\.vref = 2\.97 V is not above 0 V and below 2\.97 V, .*\(ss_cold\)"),
@@ -51,8 +102,7 @@ PAST = [
     ("slot_us = 2", "slot_us = 0", r"spec\.toml: conditions\.slot_us = 0 us is not above 0 us"),
     ("slot_us = 2", "slot_us = 16.26", r"conditions\.slot_us = 16\.26 us: 16 slots .* take longer than row_time_us = 260"),
     ("row_time_us = 260", "row_time_us = 0", r"conditions\.row_time_us = 0 us is not above 0 us"),
-    ("ibias_ph = 50e-9", "ibias_ph = 0", r"spec\.toml: conditions\.ibias_ph = 0 A is not above 0 A and at most 2e-05 A"),
-    ("ibias_ph = 50e-9", "ibias_ph = 2.01e-5", r"conditions\.ibias_ph = 2\.01e-05 A is not above 0 A and at most 2e-05 A"),
+    ("vref = 1.0", "vref = 1.0\nibias_ph = 50e-9", r"unknown key\(s\) ibias_ph in \[conditions\]"),  # the window replaced it
     ("iph_points_per_decade = 10", "iph_points_per_decade = 21", r"iph_points_per_decade = 21 is not a whole number from 1 to 20"),
     ("iph_points_per_decade = 10", "iph_points_per_decade = 0", r"iph_points_per_decade = 0 is not a whole number from 1 to 20"),
     ("iph_min = 1e-13", "iph_min = 1e-16", r"conditions\.iph_min = 1e-16 A is below 1 fA"),
@@ -63,7 +113,7 @@ PAST = [
     ("mc_step = 1e-10", "", r"conditions\.mc_step = None is missing"),
 ]
 
-# (old text, new text): a value just inside the bound that PAST's neighbour breaks.
+# (old, new just inside a bound)
 INSIDE = [
     ("vref = 1.0", "vref = 2.96"),
     ("vref = 1.0", "vref = 0.01"),
@@ -71,8 +121,6 @@ INSIDE = [
     ("edge_background = 1e-12", "edge_background = 1e-13"),
     ("slot_us = 2", "slot_us = 16.25"),
     ("slot_us = 2", "slot_us = 0.001"),
-    ("ibias_ph = 50e-9", "ibias_ph = 2e-5"),
-    ("ibias_ph = 50e-9", "ibias_ph = 1e-15"),
     ("iph_points_per_decade = 10", "iph_points_per_decade = 20"),
     ("iph_points_per_decade = 10", "iph_points_per_decade = 1"),
     ("iph_min = 1e-13", "iph_min = 1e-15"),
@@ -125,9 +173,7 @@ def test_limits_corner_refusals(tmp_path, old, new, message):
 
 
 def test_vref_bound_follows_the_lowest_supply(tmp_path):
-    """The lowest supply is the least of unequal corners, whichever comes first: with ss_cold at 2.5 V
-    a vref of 2.6 V is refused naming ss_cold, and with ff_cold at 2.5 V (later in the file) naming
-    ff_cold."""
+    """The lowest supply is found wherever its corner stands in the file."""
     spec = limits_copy(tmp_path, ('name = "ss_cold"\nprocess = "ss"\nvdd = 2.97', 'name = "ss_cold"\nprocess = "ss"\nvdd = 2.5'))
     text = spec.read_text().replace("vref = 1.0", "vref = 2.6")
     spec.write_text(text)
@@ -139,7 +185,7 @@ def test_vref_bound_follows_the_lowest_supply(tmp_path):
         specification.load(spec)
 
 
-# --- the rows of the limits file and of the sign-off configuration ---------------------------------
+# rows of both files
 
 def test_rows_of_both_files_are_read():
     s = specification.load(SPEC)

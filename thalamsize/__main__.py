@@ -12,11 +12,13 @@ def main(argv=None) -> int:
     sub = ap.add_subparsers(dest="cmd", required=True)
     n = sub.add_parser("netlist", help="render build/cells and build/benches from the sizes and the specification")
     n.add_argument("--sizes", default="design/column.sizes.toml")
+    n.add_argument("--bias-sizes", default="design/bias.sizes.toml")
     n.add_argument("--spec", default="spec/column.toml")
     n.add_argument("--out", default="build")
-    lay = sub.add_parser("layout", help="place col_tile with laygo2 and write its JSON placement")
+    lay = sub.add_parser("layout", help="place a cell (col_tile) with laygo2 and write its JSON placement")
     lay.add_argument("--sizes", default="design/column.sizes.toml")
     lay.add_argument("--out", default="build/layout")
+    lay.add_argument("--cell", default="col_tile", help="a floorplan in thalamsize/layout/CELL.py; reads build/cells/CELL.spice")
     tab = sub.add_parser("tables", help="sweep sg13_hv_nmos and sg13_hv_pmos in ngspice and write build/tables")
     tab.add_argument("--out", default="build/tables")
     tab.add_argument("--jobs", type=int, default=None, help="decks at once (at most the core count)")
@@ -70,14 +72,14 @@ def main(argv=None) -> int:
         return 0
     try:
         if args.cmd == "netlist":
-            for p in netlist.render_all(args.sizes, args.spec, args.out):
+            for p in netlist.render_all(args.sizes, args.spec, args.out, bias_sizes=args.bias_sizes):
                 print(f"wrote {p}")
         elif args.cmd == "layout":
-            from .layout import cellgen, export, generate, pcells
+            from .layout import builder, export, generate, pcells
             try:
-                for p in generate.main(args.sizes, args.out):
+                for p in generate.main(args.sizes, args.out, cell=args.cell):
                     print(f"wrote {p}")
-            except (cellgen.LayoutError, export.ExportError, pcells.KitError) as e:
+            except (builder.LayoutError, export.ExportError, pcells.KitError) as e:
                 print(f"thalamsize layout: {e}", file=sys.stderr)
                 return 2
     except (sizes.SizesError, specification.SpecError) as e:

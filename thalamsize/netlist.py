@@ -12,9 +12,7 @@ from .specification import iph_sweep, level_name
 
 TEMPLATES = Path(__file__).parent / "templates"
 MODEL = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
-CELLS = ("col_tile",)
-# The devices of the col_tile schematic (templates/col_tile.spice.j2) and the kind of each, which the
-# template renders: a sizes file must give each of them, of this kind (thalamsize.sizes.load).
+# col_tile devices and their kinds
 COL_TILE_DEVICES = {
     "MF1": "nmos",
     "MA1": "nmos",
@@ -36,6 +34,17 @@ COL_TILE_DEVICES = {
     "MSEL": "nmos",
     "MPRK": "nmos",
 }
+# col_bias devices and their kinds
+COL_BIAS_DEVICES = {
+    "MBN1": "nmos",
+    "MBN2": "nmos",
+    "MBP1": "pmos",
+    "MBP2": "pmos",
+    "RB": "rhigh",
+    "MBS1": "pmos",
+    "MBS2": "pmos",
+    "CBS": "nmos",
+}
 
 
 def um(x: float) -> str:
@@ -54,28 +63,30 @@ def environment() -> jinja2.Environment:
     return env
 
 
-def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path) -> list[Path]:
-    """Render build/cells/*.spice and build/benches/*.sp; return the files written.
-
-    Everything is rendered in memory first, so a bad input writes nothing. A device of the sizes file
-    that no rendered cell has (a misspelt name) is refused: the template would leave it out without a
-    word, and the design would not be the one sized."""
-    dev = sizes_mod.load(sizes_path, schematic=COL_TILE_DEVICES)
+def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path,
+               bias_sizes: str | Path | None = None) -> list[Path]:
+    """Render the cells and benches under `out` and return the files written, col_bias only with
+    `bias_sizes`. A refused input, such as a sized device that its cell lacks, writes nothing."""
+    cells = [("col_tile", sizes_path, COL_TILE_DEVICES)]
+    if bias_sizes is not None:
+        cells.append(("col_bias", bias_sizes, COL_BIAS_DEVICES))
+    devices = {cell: sizes_mod.load(path, schematic=schematic) for cell, path, schematic in cells}
+    if bias_sizes is not None:
+        sizes_mod.check_bias_mirror(bias_sizes, sizes_path)
     cond = specification.load(spec_path).conditions
     env = environment()
-    ctx = {"dev": dev, "cond": cond, "sweep": iph_sweep(cond)}
+    ctx = {"dev": devices["col_tile"], "cond": cond, "sweep": iph_sweep(cond)}
     out = Path(out)
     rendered: dict[Path, str] = {}
-    drawn: set[str] = set()
-    for cell in CELLS:
-        text = env.get_template(f"{cell}.spice.j2").render(**ctx)
+    for cell, path, schematic in cells:
+        text = env.get_template(f"{cell}.spice.j2").render(**dict(ctx, dev=devices[cell], schematic=schematic))
         rendered[out / "cells" / f"{cell}.spice"] = text
         _, inst = parse_subckt(text, cell, f"the rendered {cell}")
-        drawn |= {n[1:] if n[:1].upper() == "X" else n for n in inst}
-    unused = sorted(set(dev) - drawn)
-    if unused:
-        raise sizes_mod.SizesError(f"{sizes_path}: device(s) {', '.join(unused)} not in the {' or '.join(CELLS)} "
-                                   f"schematic (a misspelt name?); nothing written")
+        drawn = {n[1:] if n[:1].upper() == "X" else n for n in inst}
+        unused = sorted(set(devices[cell]) - drawn)
+        if unused:
+            raise sizes_mod.SizesError(f"{path}: device(s) {', '.join(unused)} not in the {cell} schematic "
+                                       f"(a misspelt name?); nothing written")
     for t in sorted((TEMPLATES / "benches").glob("*.sp.j2")):
         rendered[out / "benches" / t.name[:-3]] = env.get_template(f"benches/{t.name}").render(**ctx)
     for p, text in rendered.items():

@@ -1,7 +1,4 @@
-"""Load and check design/column.sizes.toml.
-
-Every error names the file and the device. Nothing is written by this module.
-"""
+"""Load and check the sizes files (design/column.sizes.toml, design/bias.sizes.toml)."""
 from __future__ import annotations
 
 import math
@@ -12,36 +9,39 @@ from pathlib import Path
 
 from .tablegen import L_UM, W_UM
 
-# Kit minimums (SG13_dev PCells nmosHV / pmosHV: Wmin 0.30 um; Lmin 0.45 um nMOS, 0.40 um pMOS;
-# dpantenna 0.78 um square minimum as drawn by its PCell) and the project's layout grid.
+# kit minimums (SG13_dev PCells) and layout grid
 MIN_WF = {"nmos": 0.30, "pmos": 0.30}
 MIN_L = {"nmos": 0.45, "pmos": 0.40}
 MIN_DIODE = 0.78
 GRID = 0.01
-# Upper bounds. Widest finger and longest gate: the device tables of build step 1 sweep the finger
-# width from the kit's minimum to 5 um and L to 10 um (thalamsize.tablegen.W_UM and L_UM), and the
-# equation layer reads only those tables, never beyond their range, so a wider finger or a longer
-# gate would have no table behind it and is refused; a wider device takes more fingers.
+# widest finger and longest gate of the device tables
 MAX_WF = max(W_UM)
 MAX_L = {"nmos": max(L_UM["sg13_hv_nmos"]), "pmos": max(L_UM["sg13_hv_pmos"])}
-# Most fingers of one device: twice the link's ten. At the kit's shortest gate a finger adds 0.83 um
-# to its row as drawn (MN5 to MN7's row of the tile, `make build` at 92058ce), so 20 fingers take
-# about 17 um of the about 23 um inside the guard ring of a tile at the specification's tile_width
-# of 26 um. The bound also keeps the layout generator's work (it places and routes every finger)
-# within a count.
+# fingers of one device, twice the link's ten
 MAX_NF = 20
-# Largest side of the photodiode stand-in: the smaller side of the tile outline of the
-# specification's stretch rows (tile_width 26 um, tile_height 25 um).
+# photodiode side, the smaller side of the tile outline
 MAX_DIODE = 25.0
-# Mirror devices (DR-6): W per finger >= 0.9 um, L >= 1.35 um (nMOS) / 1.20 um (pMOS), 30 nm grid,
-# so that W/3 and L/3 stay legal and on the grid.
+# mirror devices (DR-6), on a 30 nm grid so that W/3 and L/3 stay on the 10 nm grid
 MIRRORS = ("MPD", "MP2", "MP3", "MN1", "MN2")
 MIRROR_GRID = 0.03
 MIRROR_MIN_WF = 0.9
 MIRROR_MIN_L = {"nmos": 1.35, "pmos": 1.20}
 LINK = ("MP4A", "MP4B")
 LINK_FINGERS = 10
-KINDS = ("nmos", "pmos", "dpantenna")
+# rhigh bounds of the kit's PCell (sg13g2_tech.json)
+RHIGH_MIN_W = 0.50
+RHIGH_MIN_L = 0.96
+RHIGH_MAX_W = 1000.0
+RHIGH_MAX_L = 1000.0
+RHIGH_MIN_PS = 0.18
+# keep ps under 0.4 um, where the PCell starts drawing broken meanders with an even b
+RHIGH_MAX_PS = 0.39
+# 33 stripes fit inside a column's guard ring
+RHIGH_MAX_B = 32
+# each tile's MB1 copies the bias 1:1
+BIAS_MIRROR = {"MBP1": "MB1", "MBP2": "MB1"}
+KINDS = ("nmos", "pmos", "dpantenna", "rhigh")
+KEYS = {"nmos": ("wf", "l", "nf"), "pmos": ("wf", "l", "nf"), "dpantenna": ("w", "l"), "rhigh": ("w", "l", "b", "ps")}
 
 
 class SizesError(ValueError):
@@ -55,7 +55,9 @@ class Device:
     wf: float = 0.0
     l: float = 0.0
     nf: int = 1
-    w: float = 0.0  # diodes only
+    w: float = 0.0  # diodes and resistors
+    b: int = 0      # resistors: bends
+    ps: float = 0.0  # resistors: poly space between stripes
 
     @property
     def w_total(self) -> float:
@@ -76,6 +78,9 @@ def _num(path, name, key, value) -> float:
 def check_device(path, d: Device) -> None:
     """Raise SizesError when a device breaks a kit minimum, an upper bound, the grid or a DR-6 bound."""
     p = f"{path}: device {d.name}"
+    if d.kind == "rhigh":
+        _check_rhigh(p, d)
+        return
     if d.kind == "dpantenna":
         for key, v in (("w", d.w), ("l", d.l)):
             if v < MIN_DIODE - 1e-9:
@@ -116,6 +121,24 @@ def check_device(path, d: Device) -> None:
         raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
 
 
+def _check_rhigh(p: str, d: Device) -> None:
+    for key, v, low, high in (("w", d.w, RHIGH_MIN_W, RHIGH_MAX_W), ("l", d.l, RHIGH_MIN_L, RHIGH_MAX_L),
+                              ("ps", d.ps, RHIGH_MIN_PS, RHIGH_MAX_PS)):
+        if v < low - 1e-9:
+            raise SizesError(f"{p}: {key} = {v} um is below the kit's minimum {low} um")
+        if v > high + 1e-9 and key == "ps":
+            raise SizesError(f"{p}: ps = {v} um is above {high} um; from 0.4 um on the kit's PCell draws broken "
+                             f"meanders with an even b")
+        if v > high + 1e-9:
+            raise SizesError(f"{p}: {key} = {v} um is above {high} um, the kit PCell's largest")
+        if not _on_grid(v, GRID):
+            raise SizesError(f"{p}: {key} = {v} um is off the {GRID} um grid")
+    if d.b < 0:
+        raise SizesError(f"{p}: b = {d.b} is below 0")
+    if d.b > RHIGH_MAX_B:
+        raise SizesError(f"{p}: b = {d.b} is above {RHIGH_MAX_B}, the most bends whose stripes fit across a column")
+
+
 def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
     """A TOML file's tables; a missing file or bad TOML raises `error` naming the file."""
     if not path.is_file():
@@ -127,8 +150,7 @@ def read_toml(path: Path, what: str, error: type[Exception]) -> dict:
 
 
 def load(path: str | Path, schematic: Mapping[str, str] | None = None) -> dict[str, Device]:
-    """Read a sizes file; every device is checked. `schematic` (device name -> kind, such as
-    thalamsize.netlist.COL_TILE_DEVICES) names the devices that must be present, each of its kind."""
+    """Read and check a sizes file; `schematic` (name -> kind) names the devices it must hold."""
     path = Path(path)
     data = read_toml(path, "sizes", SizesError)
     table = data.get("device")
@@ -141,23 +163,18 @@ def load(path: str | Path, schematic: Mapping[str, str] | None = None) -> dict[s
         kind = row.get("kind")
         if kind not in KINDS:
             raise SizesError(f"{path}: device {name}: kind = {kind!r} is not one of {', '.join(KINDS)}")
-        if kind == "dpantenna":
-            allowed = {"kind", "w", "l"}
-        else:
-            allowed = {"kind", "wf", "l", "nf"}
+        allowed = {"kind", *KEYS[kind]}
         extra = set(row) - allowed
         missing = allowed - set(row)
         if extra:
             raise SizesError(f"{path}: device {name}: unknown key(s) {', '.join(sorted(extra))}")
         if missing:
             raise SizesError(f"{path}: device {name}: missing key(s) {', '.join(sorted(missing))}")
-        if kind == "dpantenna":
-            d = Device(name, kind, w=_num(path, name, "w", row["w"]), l=_num(path, name, "l", row["l"]))
-        else:
-            nf = row["nf"]
-            if isinstance(nf, bool) or not isinstance(nf, int):
-                raise SizesError(f"{path}: device {name}: nf = {nf!r} is not a whole number")
-            d = Device(name, kind, wf=_num(path, name, "wf", row["wf"]), l=_num(path, name, "l", row["l"]), nf=nf)
+        for key in ("nf", "b"):
+            if key in row and (isinstance(row[key], bool) or not isinstance(row[key], int)):
+                raise SizesError(f"{path}: device {name}: {key} = {row[key]!r} is not a whole number")
+        values = {k: (row[k] if k in ("nf", "b") else _num(path, name, k, row[k])) for k in KEYS[kind]}
+        d = Device(name, kind, **values)
         check_device(path, d)
         out[name] = d
     schematic = schematic or {}
@@ -169,3 +186,19 @@ def load(path: str | Path, schematic: Mapping[str, str] | None = None) -> dict[s
             raise SizesError(f"{path}: device {name}: kind = {out[name].kind!r} differs from the schematic's "
                              f"{kind!r}")
     return out
+
+
+def check_bias_mirror(bias_path: str | Path, tile_path: str | Path) -> None:
+    """Refuse a bias sizes file whose MBP1 or MBP2 is not the tile's MB1, naming both files."""
+    bias = load(bias_path)
+    tile = load(tile_path)
+    for name, twin in BIAS_MIRROR.items():
+        if name not in bias:
+            raise SizesError(f"{bias_path}: device {name} missing")
+        if twin not in tile:
+            raise SizesError(f"{tile_path}: device {twin} missing")
+        a, t = bias[name], tile[twin]
+        if (a.kind, a.wf, a.l, a.nf) != (t.kind, t.wf, t.l, t.nf):
+            raise SizesError(f"{bias_path}: device {name} ({a.kind} wf {a.wf:g}, l {a.l:g}, nf {a.nf}) differs from "
+                             f"{twin} of {tile_path} ({t.kind} wf {t.wf:g}, l {t.l:g}, nf {t.nf}); each tile's {twin} "
+                             f"copies the bias 1:1 only at the same size")

@@ -1,48 +1,4 @@
-"""`thalamsize size`: the column's sizes from the specification table, the locked limits and the
-equation layer (build step 2, second half).
-
-What it sizes. The devices whose rows the equation layer predicts and that no unpredicted row rests
-on, in four groups, each group one size (a mirror's devices must match):
-
-    mirror_p   MPD, MP2, MP3    total width W and length L (fingers: FINGER_RULE)
-    mirror_n   MN1, MN2         W and L
-    link       MP4A, MP4B       finger width and L; ten fingers each (DR-5, DR-6)
-    mn3        MN3              W and L
-
-The photoreceptor (MF1, MA1, MB1), the photodiode stand-in, the switch (MP5, MN5, MP6, MN7, MN6) and
-the select and park devices (MSEL, MPRK) are held at the sizes of the held-devices file
-(design/column.held.toml): t_on, which no equation predicts, rests on the photoreceptor's loop and
-on the switch, and settle_1us on the select devices; the solver still predicts and holds every row
-that rests on them (the V_C slope window, gate_pass_err, idd_off) at every corner.
-
-The rows. Each row of the locked limits and of the sign-off configuration's own rows whose figure the
-equation layer predicts (PREDICTED) and that is not a stretch row, at every corner of the
-specification; a Monte Carlo row (samples) at the corners of the typical process (tt), where signoff
-runs its samples. A row's predicted figure must lie inside its limit by the specification table's
-margin for it ([margins]): at most max x (1 - margin), at least min x (1 + margin). A row the
-equations do not predict (settle_1us, t_on, the agreement rows, the tile's size) is listed as not
-sized for.
-
-The objective: the tile's active area, the sum of W x L over all its devices (held ones included,
-as constants).
-
-The method. scipy.optimize.minimize (SLSQP) over the logarithms of the eight sizes, from the hand
-sizes (each group's start_w, start_l), with forward differences of EPS on each; no random draw is
-made, so the result does not depend on a seed. A round holds each row at the corners within WINDOW
-of its worst slack (its worst corner alone if that slack is above FAR) and solves twice, each at
-most MAXITER iterations: first the least slack over those constraints is raised until each is 2 x
-SLACK inside its margin (_phase1), then the area is lowered with each held SLACK inside (_phase2),
-so that putting the sizes on the grid (10 nm, the mirrors' 30 nm) does not push a row out. After the
-round every row is predicted at every corner on the grid; a corner where a row misses joins the next
-round, at most ROUNDS.
-
-Refusals (SizeError, naming the file, the row or the bound): a specification or limits file the
-specification module refuses (another kit among them), a held-devices file that is missing, garbled
-or does not hold exactly the devices the solver does not size, a row sized for without a margin, a
-row that rests on held devices only and misses its margin at the held sizes (no size the solver
-chooses can move it: the slope window narrower than the corners' spread is one), and sizes that after
-every round still miss a row: the message names the row that binds, its corner and its best figure.
-"""
+"""`thalamsize size`: the column's sizes from the specification and the equation layer."""
 from __future__ import annotations
 
 import json
@@ -50,36 +6,38 @@ import math
 import os
 import re
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 
 from . import netlist, sizes, specification, tables
-from .equations import EquationError, Tile, link, mismatch, photo, supply, switch
+from .equations import EquationError, Tile, bias, link, mismatch, photo, supply, switch
 
 SPEC = "spec/column.toml"
 HELD = "design/column.held.toml"
+BIAS_HELD = "design/bias.held.toml"
 OUT = "build/sizes/column.sizes.toml"
+BIAS_OUT = "bias.sizes.toml"   # beside OUT
 REPORT = "build/sizes/solve.json"
 TABLES = "build/tables"
 
-MAXITER = 40          # SLSQP iterations a solve (a count)
-ROUNDS = 3            # solves, each with the corners found missing after the last one added
-SLACK = 0.02          # each row is solved this much (relative) inside its margin, for the grid
-EPS = 1e-3            # the finite-difference step on ln(size)
-FTOL = 1e-4           # the area solve stops when an iteration gains less than this fraction of the area
-WINDOW = 0.1          # a round solves each row at the corners within this slack of its worst one ...
-FAR = 0.5             # ... unless even its worst slack is above this (checked at every corner after each round)
-FINGER_MAX = 2.0      # um, the widest finger the solver draws (FINGER_RULE)
-FINGER_RULE = ("the fewest fingers that keep each at most FINGER_MAX wide, at least two and even for a "
-               "mirror (a pair of fingers each side of a shared drain), one for MN3; ten for the link")
-TYPICAL = "tt"        # the process of the corners where a Monte Carlo row is judged
+MAXITER = 40          # SLSQP iterations a solve
+ROUNDS = 3            # solves a run
+SLACK = 0.02          # room inside each margin for the grid
+EPS = 1e-3            # step on ln(size)
+FTOL = 1e-4           # area gain that stops a solve
+WINDOW = 0.1          # corners this near a row's worst slack
+FAR = 0.5             # worst corner alone above this slack
+FINGER_MAX = 2.0      # um
+TYPICAL = "tt"        # Monte Carlo process
+ENDS = specification.WINDOW_ROWS
+BISECTIONS = 40       # probes of RB's length
 
 
 class SizeError(ValueError):
-    """Sizes that cannot be chosen; the message names the file, the row or the bound."""
+    """Sizes that cannot be chosen; the message names the file, row or bound."""
 
 
 @dataclass(frozen=True)
@@ -123,7 +81,7 @@ GROUPS = (
           sizes.MAX_L["nmos"], sizes.GRID, 0.5, 8.0),
 )
 FREE = tuple(d for g in GROUPS for d in g.devices)
-# Rows whose figures the equation layer predicts here (figure -> what it is); edge ratios by step.
+# predicted figures (edge ratios by step)
 PREDICTED = {
     "photo.vc_slope_min_mv": "least V_C slope over the judged decades (photo)",
     "photo.vc_slope_max_mv": "greatest V_C slope over the judged decades (photo)",
@@ -136,7 +94,7 @@ PREDICTED = {
 }
 EDGE_FIGURE = re.compile(r"^edge\.edge_ratio_(\d+)([fpnu])$")
 PHOTO_ONLY = ("photo.vc_slope_min_mv", "photo.vc_slope_max_mv", "photo.vc_monotonic")
-YES_NO = ("photo.vc_monotonic",)   # 1 = yes: met or not, no distance to its limit
+YES_NO = ("photo.vc_monotonic",)   # 1 = yes
 
 
 def edge_step(figure: str) -> float | None:
@@ -151,11 +109,11 @@ def predicts(row: specification.Row) -> bool:
     return row.figure in PREDICTED or edge_step(row.figure) is not None
 
 
-# --- the rows and their margins -------------------------------------------------------------------
+# rows and margins
 
 @dataclass(frozen=True)
 class Held:
-    """A row as the solver holds it: the limit moved inward by the margin."""
+    """A row with its limit moved inward by the margin."""
     row: specification.Row
     margin: float
 
@@ -167,9 +125,8 @@ class Held:
         return "min", r.min * (1 + self.margin)
 
     def slack(self, value: float) -> float:
-        """How far inside its held bound a predicted figure lies, relative to the bound: >= 0 met,
-        < 0 missed. A figure that is not a finite number misses by 1; a yes/no figure (YES_NO) is 1
-        met and -1 missed."""
+        """Relative distance inside the held bound, >= 0 met and < 0 missed; a figure that is not a
+        number gives -1, a yes/no figure 1 or -1."""
         if not (isinstance(value, (int, float)) and math.isfinite(value)):
             return -1.0
         side, b = self.bound
@@ -207,8 +164,7 @@ def held_rows(spec: specification.Spec) -> tuple[list[Held], list[specification.
 
 
 def near_worst(sl: dict[tuple[str, str], float], rows: list[Held]) -> list[str]:
-    """The corners where some row's slack lies within WINDOW of that row's least slack, for the rows
-    whose least slack is under FAR; at least each row's worst corner."""
+    """Each row's worst corner, and for rows under FAR the corners within WINDOW of it."""
     out = set()
     for h in rows:
         mine = {c: s for (r, c), s in sl.items() if r == h.row.name}
@@ -228,16 +184,14 @@ def worst(slacks: dict[str, float]) -> tuple[str, float]:
     return key, slacks[key]
 
 
-# --- the sizes --------------------------------------------------------------------------------------
+# sizes
 
 def snap(x: float, grid: float) -> float:
     return round(round(x / grid) * grid, 6)
 
 
 def group_devices(g: Group, w_total: float, l: float) -> dict[str, sizes.Device]:
-    """The group's devices at total width w_total and length l, put on the grid: the finger count by
-    FINGER_RULE, the finger width w_total / nf and l each rounded to the group's grid and held to
-    its bounds."""
+    """The group's devices at total width w_total and length l (um), on its grid and within its bounds."""
     nf = g.fingers(w_total)
     wf = min(max(snap(w_total / nf, g.grid), math.ceil(g.wf_min / g.grid - 1e-9) * g.grid),
              math.floor(FINGER_MAX / g.grid + 1e-9) * g.grid)
@@ -248,7 +202,7 @@ def group_devices(g: Group, w_total: float, l: float) -> dict[str, sizes.Device]
 
 
 def continuous_devices(g: Group, w_total: float, l: float) -> dict[str, sizes.Device]:
-    """The same off the grid (during a solve), the finger count by the same rule."""
+    """The same off the grid."""
     nf = g.fingers(w_total)
     return {d: sizes.Device(d, g.kind, wf=w_total / nf, l=l, nf=nf) for d in g.devices}
 
@@ -278,7 +232,7 @@ def area(dev: dict[str, sizes.Device]) -> float:
     return sum((d.w * d.l) if d.kind == "dpantenna" else d.wf * d.nf * d.l for d in dev.values())
 
 
-# --- the figures at one corner ------------------------------------------------------------------------
+# figures at one corner
 
 def corner_figures(tile: Tile, figures: set[str]) -> dict[str, float | str]:
     """Each asked figure predicted at the tile's corner, in the row's unit, or the reason it is
@@ -314,7 +268,7 @@ def corner_figures(tile: Tile, figures: set[str]) -> dict[str, float | str]:
             steps = {f: edge_step(f) for f in edge_f}
             if mc_f:
                 steps["mc"] = cond["mc_step"]
-            solved: dict[str, dict] = {}       # one ladder a step (the mc rows' step is an edge row's too)
+            solved: dict[str, dict] = {}       # one ladder a step
             for f, s in steps.items():
                 k = f"{s:.6e}"
                 if k not in solved:
@@ -333,9 +287,7 @@ def corner_figures(tile: Tile, figures: set[str]) -> dict[str, float | str]:
 
 
 class Problem:
-    """The tiles at every corner with the held devices, and the rows. figures() predicts the held rows'
-    figures at (sizes, corner) points, in a pool of `jobs` processes, each loading the tables of a
-    corner when first asked for it; every corner evaluation is counted."""
+    """The held rows at every corner, predicted in `jobs` processes; corner evaluations are counted."""
 
     def __init__(self, spec: specification.Spec, held_dev: dict[str, sizes.Device], tables_dir: str | Path,
                  jobs: int = 1):
@@ -362,7 +314,8 @@ class Problem:
         return tuple(sorted({h.row.figure for h in self.rows if corner in h.corners(self.spec)}))
 
     def figures(self, points: list[tuple[np.ndarray, bool]], corners: list[str]) -> list[dict[str, dict]]:
-        """For each point (x, on_grid): {row name: {corner: figure or refusal}} at the given corners."""
+        """For each point (x, on_grid): {row name: {corner: figure or refusal}} at the given corners,
+        each row's figure at the worse end of the bias window."""
         tasks, keys = [], []
         for x, grid in points:
             for c in corners:
@@ -388,8 +341,22 @@ class Problem:
                     continue
                 for h in self.rows:
                     if c in h.corners(self.spec):
-                        fig[h.row.name][c] = self.memo[key][h.row.figure]
+                        fig[h.row.name][c] = self.memo[key][_worse(h, self.memo[key])][h.row.figure]
             out.append(fig)
+        return out
+
+    def ends(self, x: np.ndarray, on_grid: bool = True) -> dict[str, dict[str, str]]:
+        """Which end of the bias window each row's figure was held at, by corner ("both" where the two
+        ends predict the same figure), at a point already predicted at every corner."""
+        out: dict[str, dict[str, str]] = {h.row.name: {} for h in self.rows}
+        for c in self.spec.corners:
+            key = (tuple(np.round(np.asarray(x, dtype=float), 12)), on_grid, c)
+            if key not in self.memo:
+                continue
+            for h in self.rows:
+                if c in h.corners(self.spec):
+                    pair = [self.memo[key][e][h.row.figure] for e in ENDS]
+                    out[h.row.name][c] = "both" if pair[0] == pair[1] else _worse(h, self.memo[key])
         return out
 
     def table(self, x: np.ndarray, on_grid: bool = True, corners: list[str] | None = None) -> dict[str, dict]:
@@ -405,6 +372,15 @@ class Problem:
     def g(self, fig: dict[str, dict], cons: list[tuple["Held", str]]) -> np.ndarray:
         return np.array([h.slack(v if not isinstance(v := fig[h.row.name][c], str) else float("nan"))
                          for h, c in cons])
+
+
+def _number(v) -> float:
+    return v if not isinstance(v, str) else float("nan")
+
+
+def _worse(h: Held, by_end: dict[str, dict]) -> str:
+    """The end of the bias window where row h's figure has the least slack (the first of equal ones)."""
+    return min(ENDS, key=lambda e: h.slack(_number(by_end[e][h.row.figure])))
 
 
 _WORKER: dict = {}
@@ -424,18 +400,21 @@ def _worker_figures(args) -> dict:
         tiles[corner] = Tile(c, dict(_WORKER["held"]), spec.conditions, tab["nmos"], tab["pmos"], spec.path)
     t = tiles[corner]
     t.dev.update(devices_at(x, on_grid))
-    return corner_figures(t, set(want))
+    out = {}
+    for end, current in zip(ENDS, spec.bias_window):
+        t.bias = current
+        out[end] = corner_figures(t, set(want))
+    return out
 
 
-# --- the solve ------------------------------------------------------------------------------------------
+# solve
 
 def _fmt(v) -> str:
     return v if isinstance(v, str) else f"{v:.4g}"
 
 
 def precheck(p: Problem) -> None:
-    """Rows that rest on held devices only (the V_C slope window): predicted at every corner at the
-    held sizes; a miss is refused at once, since no size the solver chooses moves it."""
+    """Refuse at once a row that rests on held devices only and misses at the held sizes."""
     rows = [h for h in p.rows if h.row.figure in PHOTO_ONLY]
     fig = p.table(x_start())
     for h in rows:
@@ -453,12 +432,12 @@ def precheck(p: Problem) -> None:
 
 
 def _g(p: Problem, x: np.ndarray, cons, corners) -> np.ndarray:
-    """The constraints (each row's slack at each corner of `cons`) at x, off the grid."""
+    """Each row's slack at each corner of `cons`, off the grid."""
     return p.g(p.figures([(x, False)], corners)[0], cons)
 
 
 def _jac(p: Problem, x: np.ndarray, cons, corners) -> np.ndarray:
-    """Their forward differences, EPS on each ln size, the points predicted in one batch."""
+    """Forward differences of _g, predicted in one batch."""
     pts = [(x, False)] + [(x + EPS * np.eye(len(x))[i], False) for i in range(len(x))]
     figs = p.figures(pts, corners)
     g0 = p.g(figs[0], cons)
@@ -466,8 +445,7 @@ def _jac(p: Problem, x: np.ndarray, cons, corners) -> np.ndarray:
 
 
 def _phase1(p: Problem, x: np.ndarray, cons, corners, bounds, maxiter: int) -> tuple[np.ndarray, float, int]:
-    """Largest least slack: maximise t with every constraint >= t, from x; stops once t reaches
-    2 SLACK (feasible with room for the area solve). Returns x, t and the iterations."""
+    """Raise the least slack t until every constraint is 2 SLACK inside; returns x, t and the iterations."""
     n = len(x)
     g0 = p.g(p.figures([(x, False)], corners)[0], cons)
     z0 = np.append(x, min(float(np.min(g0)), 1.0))
@@ -513,8 +491,7 @@ def _phase2(p: Problem, x: np.ndarray, cons, corners, bounds, maxiter: int, a0: 
 
 def solve(spec_path: str | Path = SPEC, held_path: str | Path = HELD, tables_dir: str | Path = TABLES,
           maxiter: int = MAXITER, rounds: int = ROUNDS, jobs: int = 1, log=print) -> dict:
-    """The sizes (every device of the schematic), the predicted figures at every corner, and a record
-    of the solve. Raises SizeError (see the module's text)."""
+    """Every device's size, the figures at every corner and a record of the solve; raises SizeError."""
     t0 = time.monotonic()
     try:
         spec = specification.load(spec_path)
@@ -539,7 +516,7 @@ def _solve(p: Problem, spec, held_dev, maxiter, rounds, log, t0) -> dict:
     bounds = x_bounds()
     history = []
     for rnd in range(1, rounds + 1):
-        # The rows that rest on held devices alone were held by precheck and do not move.
+        # slope rows held by precheck
         cons = [(h, c) for h in p.rows for c in active if c in h.corners(spec) and h.row.figure not in PHOTO_ONLY]
         x, t, it1 = _phase1(p, x, cons, active, bounds, maxiter)
         if t < SLACK:
@@ -547,11 +524,12 @@ def _solve(p: Problem, spec, held_dev, maxiter, rounds, log, t0) -> dict:
             (row, corner), s = worst(p.slacks(fig))
             h = next(h for h in p.rows if h.row.name == row)
             side, b = h.bound
+            end = p.ends(x, False)[row][corner]
             raise SizeError(
                 f"{spec.path}: no size found meets row {row} ({h.row.figure}): the sizes that keep the rows "
                 f"furthest inside their margins predict {_fmt(fig[row][corner])} {h.row.unit} at {corner} "
-                f"against {side} {b:.4g} (the limit {h.row.max if side == 'max' else h.row.min:g} with a margin "
-                f"of {h.margin:g})")
+                f"with the bias at {end} against {side} {b:.4g} (the limit "
+                f"{h.row.max if side == 'max' else h.row.min:g} with a margin of {h.margin:g})")
         x, res = _phase2(p, x, cons, active, bounds, maxiter, a0)
         dev = devices_at(x, True)
         fig = p.table(x)
@@ -568,22 +546,23 @@ def _solve(p: Problem, spec, held_dev, maxiter, rounds, log, t0) -> dict:
             break
         active = sorted(set(active) | set(missed) | set(near_worst(sl, [h for h in p.rows if h.row.figure not in PHOTO_ONLY])))
     (row, corner), s = worst(sl)
+    ends = p.ends(x)
     if s < 0:
         h = next(h for h in p.rows if h.row.name == row)
         side, b = h.bound
         raise SizeError(
             f"{spec.path}: no size found meets row {row} ({h.row.figure}) after {len(history)} solves: the best "
-            f"sizes predict {_fmt(fig[row][corner])} {h.row.unit} at {corner} against {side} {b:.4g} (the "
-            f"limit {h.row.max if side == 'max' else h.row.min:g} with a margin of {h.margin:g})")
+            f"sizes predict {_fmt(fig[row][corner])} {h.row.unit} at {corner} with the bias at {ends[row][corner]} "
+            f"against {side} {b:.4g} (the limit {h.row.max if side == 'max' else h.row.min:g} with a margin of "
+            f"{h.margin:g})")
     all_dev = {**held_dev, **dev}
-    return {"devices": all_dev, "figures": fig, "slacks": sl, "rows": p.rows, "other": p.other,
+    return {"devices": all_dev, "figures": fig, "slacks": sl, "ends": ends, "rows": p.rows, "other": p.other,
             "spec": spec, "history": history, "evaluations": p.evaluations,
             "seconds": time.monotonic() - t0, "area_um2": area(all_dev), "start_area_um2": a0}
 
 
 def load_held(path: str | Path) -> dict[str, sizes.Device]:
-    """The held-devices file: a sizes file that holds every device of the col_tile schematic that the
-    solver does not size, each of its schematic kind, and no other."""
+    """The held-devices file; refuses one that lacks a held device or holds a sized one."""
     path = Path(path)
     want = {n: k for n, k in netlist.COL_TILE_DEVICES.items() if n not in FREE}
     try:
@@ -597,7 +576,129 @@ def load_held(path: str | Path) -> dict[str, sizes.Device]:
     return dev
 
 
-# --- output ---------------------------------------------------------------------------------------------
+# bias cell
+
+def load_bias_held(path: str | Path, tile_held: str | Path) -> dict[str, sizes.Device]:
+    """The bias cell's held devices; refuses MBP1 or MBP2 other than the MB1 of `tile_held`."""
+    try:
+        dev = sizes.load(path, schematic=netlist.COL_BIAS_DEVICES)
+        sizes.check_bias_mirror(path, tile_held)
+    except sizes.SizesError as e:
+        raise SizeError(str(e)) from None
+    extra = sorted(set(dev) - set(netlist.COL_BIAS_DEVICES))
+    if extra:
+        raise SizeError(f"{path}: {', '.join(extra)} {'is' if len(extra) == 1 else 'are'} not in the col_bias schematic")
+    return dev
+
+
+def window_rows(spec: specification.Spec) -> list[Held]:
+    """bias_min and bias_max, each with its margin."""
+    out = []
+    for name in ENDS:
+        if name not in spec.margins:
+            raise SizeError(f"{spec.path}: [margins] has no {name}: the bias cell is sized inside the window by it")
+        out.append(Held(spec.rows[name], spec.margins[name]))
+    return out
+
+
+_BIAS_CELLS: dict = {}
+
+
+def _bias_worker(args) -> dict:
+    corner, spec_path, tile_dev, bias_dev, tables_dir, lengths = args
+    key = (corner, spec_path, tables_dir, tuple(sorted(tile_dev.items())), tuple(sorted(bias_dev.items())))
+    if key not in _BIAS_CELLS:
+        spec = specification.load(spec_path)
+        c = spec.corners[corner]
+        cell = bias.BiasCell.at(c, bias_dev, tables_dir)
+        _BIAS_CELLS[key] = (cell, Tile(c, dict(tile_dev), spec.conditions, cell.nmos, cell.pmos, spec.path))
+    cell, tile = _BIAS_CELLS[key]
+    out = {}
+    for l in lengths:
+        cell.dev["RB"] = replace(bias_dev["RB"], l=l)
+        try:
+            r = bias.tile_bias(cell, tile)
+            out[l] = {"ibias_na": 1e9 * r["i_mb1"], "i_ref_na": 1e9 * r["i_ref"], "vbp": r["vbp"], "r_ohm": r["r"]}
+        except (EquationError, tables.TableError) as e:
+            out[l] = {"refused": str(e)}
+    return out
+
+
+def solve_bias(spec: specification.Spec, tile_dev: dict[str, sizes.Device], bias_dev: dict[str, sizes.Device],
+               tables_dir: str | Path = TABLES, jobs: int = 1, log=print) -> dict:
+    """The shortest RB segment (10 nm grid) that puts the predicted bias inside the held window at
+    every corner, and the cell's figures; raises SizeError when no length does."""
+    lo_row, hi_row = window_rows(spec)
+    lo, hi = lo_row.bound[1], hi_row.bound[1]
+    corners = list(spec.corners)
+    probes: list[dict] = []
+    pool = None
+    if jobs > 1:
+        from concurrent.futures import ProcessPoolExecutor
+        pool = ProcessPoolExecutor(min(jobs, len(corners)))
+
+    def at(n: int) -> dict:
+        l = round(n * sizes.GRID, 6)
+        args = [(c, str(spec.path), tile_dev, bias_dev, str(tables_dir), [l]) for c in corners]
+        res = list(pool.map(_bias_worker, args)) if pool else [_bias_worker(a) for a in args]
+        figs = {c: r[l] for c, r in zip(corners, res)}
+        values = [f["ibias_na"] for f in figs.values() if "refused" not in f]
+        probes.append({"l": l, "highest_na": max(values) if values else None, "lowest_na": min(values) if values else None})
+        return {"l": l, "figures": figs}
+
+    def under_top(p: dict) -> bool:
+        # a refused corner counts as too short, since the cell is refused only far above the window
+        return all("refused" not in f and f["ibias_na"] <= hi for f in p["figures"].values())
+
+    # the bias falls as RB grows, so bisect for the top of the window
+    try:
+        n_lo = math.ceil(sizes.RHIGH_MIN_L / sizes.GRID - 1e-9)
+        n_hi = math.floor(sizes.RHIGH_MAX_L / sizes.GRID + 1e-9)
+        top = at(n_hi)
+        bad = {c: f["refused"] for c, f in top["figures"].items() if "refused" in f}
+        if bad:
+            raise SizeError(f"{spec.path}: the bias cell is not predicted at the longest RB ({top['l']:g} um): "
+                            + "; ".join(f"{c}: {m}" for c, m in bad.items()))
+        if not under_top(top):
+            c = max(top["figures"], key=lambda k: top["figures"][k]["ibias_na"])
+            raise SizeError(f"{spec.path}: even the longest RB ({top['l']:g} um) gives {top['figures'][c]['ibias_na']:.4g} "
+                            f"nA at {c}, above bias_max held to {hi:.4g} nA")
+        best = at(n_lo)
+        if not under_top(best):
+            count = 0
+            while n_hi - n_lo > 1:
+                count += 1
+                if count > BISECTIONS:
+                    raise SizeError(f"{spec.path}: RB's length did not settle within {BISECTIONS} bisections")
+                mid = (n_lo + n_hi) // 2
+                probe = at(mid)
+                if under_top(probe):
+                    n_hi, top = mid, probe
+                else:
+                    n_lo = mid
+            best = top
+    finally:
+        if pool is not None:
+            pool.shutdown()
+    figs = {c: f["ibias_na"] for c, f in best["figures"].items()}
+    c_hi, c_lo = max(figs, key=figs.get), min(figs, key=figs.get)
+    low = [c for c, v in figs.items() if v < lo]
+    if low:
+        raise SizeError(
+            f"{spec.path}: no length of RB puts the bias inside the window held to {lo:.4g} to {hi:.4g} nA at every "
+            f"corner: at the shortest RB that keeps {c_hi} under {hi:.4g} nA (l {best['l']:g} um), "
+            f"{', '.join(f'{c} ({figs[c]:.4g} nA)' for c in low)} fall under {lo:.4g} nA; the cell's spread across "
+            f"the corners, {figs[c_hi] / figs[c_lo]:.3g} ({c_hi} over {c_lo}), is wider than the window's "
+            f"{hi / lo:.3g}")
+    dev = {**bias_dev, "RB": replace(bias_dev["RB"], l=best["l"])}
+    log(f"size: bias cell: RB l {best['l']:g} um after {len(probes)} probes; ibias {figs[c_lo]:.4g} nA ({c_lo}) "
+        f"to {figs[c_hi]:.4g} nA ({c_hi}), held to {lo:.4g} to {hi:.4g} nA")
+    slacks = {(h.row.name, c): h.slack(v) for h in (lo_row, hi_row) for c, v in figs.items()}
+    return {"devices": dev, "l": best["l"], "corners": best["figures"], "rows": [lo_row, hi_row],
+            "figures": {h.row.name: dict(figs) for h in (lo_row, hi_row)}, "slacks": slacks, "probes": probes}
+
+
+# output
 
 HEADER = """\
 # Generated by `make size` (thalamsize size, thalamsize/solver.py); do not edit. The committed copy,
@@ -617,57 +718,140 @@ HEADER = """\
 """
 
 
+BIAS_HEADER = """\
+# Generated by `make size` (thalamsize size, thalamsize/solver.py); do not edit. The committed copy,
+# design/bias.sizes.toml, is held equal to the one `make size` writes under build/sizes/ (signoff's
+# [[rebuilt]] in signoff/column.toml).
+# Inputs:
+#   {spec} (the [margins] of bias_min and bias_max)
+#   {limits} (the corners){signoff}
+#   {bias_held} (the devices the solver holds)
+#   {held} (MF1, MA1 and MB1, which set the current a tile's MB1 carries)
+#   the device tables of `make tables` and the kit's rhigh files (cornerRES.lib, resistors_mod.lib)
+# Sized by the solver: RB's segment length l.
+# Held: {held_names}; RB's w, b and ps.
+# Units: um. wf is the width of one finger, nf the number of fingers, l the gate length. RB is the
+# kit's rhigh: w its width, l the length of one segment, b its bends, ps the poly space between
+# segments. MBP1 and MBP2 are the tile's MB1.
+"""
+
+
+def _rel(spec: specification.Spec, p: Path) -> str:
+    root = spec.path.resolve().parent.parent
+    try:
+        return str(p.resolve().relative_to(root))
+    except ValueError:
+        return str(p)
+
+
+def _device_text(d: sizes.Device) -> str:
+    text = f"\n[device.{d.name}]\nkind = \"{d.kind}\"\n"
+    if d.kind == "dpantenna":
+        return text + f"w = {d.w:g}\nl = {d.l:g}\n"
+    if d.kind == "rhigh":
+        return text + f"w = {d.w:g}\nl = {d.l:g}\nb = {d.b}\nps = {d.ps:g}\n"
+    return text + f"wf = {d.wf:g}\nl = {d.l:g}\nnf = {d.nf}\n"
+
+
 def render(result: dict, spec_arg: str, held_arg: str) -> str:
     spec = result["spec"]
-    root = spec.path.resolve().parent.parent
-
-    def rel(p: Path) -> str:
-        try:
-            return str(p.resolve().relative_to(root))
-        except ValueError:
-            return str(p)
     held_names = [n for n in netlist.COL_TILE_DEVICES if n not in FREE]
-    text = HEADER.format(spec=spec_arg, limits=rel(spec.limits),
-                         signoff=f"\n#   {rel(spec.signoff)} (the project's own binding rows)" if spec.signoff else "",
+    text = HEADER.format(spec=spec_arg, limits=_rel(spec, spec.limits),
+                         signoff=f"\n#   {_rel(spec, spec.signoff)} (the project's own binding rows)" if spec.signoff else "",
                          held=held_arg,
                          free=", ".join(FREE), held_names=", ".join(held_names))
     for name in netlist.COL_TILE_DEVICES:
-        d = result["devices"][name]
-        text += f"\n[device.{name}]\nkind = \"{d.kind}\"\n"
-        if d.kind == "dpantenna":
-            text += f"w = {d.w:g}\nl = {d.l:g}\n"
-        else:
-            text += f"wf = {d.wf:g}\nl = {d.l:g}\nnf = {d.nf}\n"
+        text += _device_text(result["devices"][name])
     return text
 
 
-def report(result: dict) -> dict:
-    rows = []
-    for h in result["rows"]:
-        sl = {c: s for (r, c), s in result["slacks"].items() if r == h.row.name}
-        c, s = worst(sl)
-        side, b = h.bound
-        rows.append({"row": h.row.name, "figure": h.row.figure, "unit": h.row.unit, "limit": [side, h.row.max if side == "max" else h.row.min],
-                     "margin": h.margin, "held_to": b, "worst_corner": c, "worst": result["figures"][h.row.name][c],
-                     "slack": s, "by_corner": result["figures"][h.row.name]})
-    return {"generated_by": "thalamsize size", "rows": rows,
-            "not_sized_for": [{"row": r.name, "figure": r.figure, "why": "stretch row" if r.stretch else "no equation"}
-                              for r in result["other"]],
-            "area_um2": result["area_um2"], "start_area_um2": result["start_area_um2"],
-            "evaluations": result["evaluations"], "seconds": result["seconds"], "history": result["history"],
-            "devices": {n: {"wf": d.wf, "l": d.l, "nf": d.nf} for n, d in result["devices"].items() if n in FREE}}
+def render_bias(result: dict, spec: specification.Spec, spec_arg: str, bias_held_arg: str, held_arg: str) -> str:
+    held_names = [n for n in netlist.COL_BIAS_DEVICES if n != "RB"]
+    text = BIAS_HEADER.format(spec=spec_arg, limits=_rel(spec, spec.limits),
+                              signoff=(f"\n#   {_rel(spec, spec.signoff)} (the bias window: rows bias_min and bias_max)"
+                                       if spec.signoff else ""),
+                              bias_held=bias_held_arg, held=held_arg, held_names=", ".join(held_names))
+    for name in netlist.COL_BIAS_DEVICES:
+        text += _device_text(result["devices"][name])
+    return text
+
+
+def _row_report(h: Held, figures: dict, slacks: dict, ends: dict | None) -> dict:
+    sl = {c: s for (r, c), s in slacks.items() if r == h.row.name}
+    c, s = worst(sl)
+    side, b = h.bound
+    out = {"row": h.row.name, "figure": h.row.figure, "unit": h.row.unit,
+           "limit": [side, h.row.max if side == "max" else h.row.min], "margin": h.margin, "held_to": b,
+           "worst_corner": c, "worst": figures[h.row.name][c], "slack": s, "by_corner": figures[h.row.name]}
+    if ends is not None:
+        out.update(worst_end=ends[h.row.name][c], end_by_corner=ends[h.row.name])
+    return out
+
+
+def report(result: dict, bias_result: dict | None = None) -> dict:
+    rows = [_row_report(h, result["figures"], result["slacks"], result.get("ends")) for h in result["rows"]]
+    window = set(ENDS) if bias_result is not None else set()
+    out = {"generated_by": "thalamsize size", "rows": rows,
+           "bias_window_na": [1e9 * v for v in result["spec"].bias_window],
+           "not_sized_for": [{"row": r.name, "figure": r.figure, "why": "stretch row" if r.stretch else "no equation"}
+                             for r in result["other"] if r.name not in window],
+           "area_um2": result["area_um2"], "start_area_um2": result["start_area_um2"],
+           "evaluations": result["evaluations"], "seconds": result["seconds"], "history": result["history"],
+           "devices": {n: {"wf": d.wf, "l": d.l, "nf": d.nf} for n, d in result["devices"].items() if n in FREE}}
+    if bias_result is not None:
+        rb = bias_result["devices"]["RB"]
+        out["bias"] = {"rows": [_row_report(h, bias_result["figures"], bias_result["slacks"], None)
+                                for h in bias_result["rows"]],
+                       "rb": {"w": rb.w, "l": rb.l, "b": rb.b, "ps": rb.ps}, "corners": bias_result["corners"],
+                       "probes": bias_result["probes"]}
+    return out
 
 
 def markdown(rep: dict) -> str:
-    lines = ["| row | limit | margin | held to | worst corner | predicted | slack |", "|---|---|---|---|---|---|---|"]
-    for r in rep["rows"]:
+    lo, hi = rep["bias_window_na"]
+    lines = [f"| row | limit | margin | held to | worst corner | bias there | predicted | slack |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in rep["rows"] + (rep["bias"]["rows"] if "bias" in rep else []):
+        end = r.get("worst_end", "cell")
+        end = {"bias_min": f"{lo:g} nA", "bias_max": f"{hi:g} nA", "both": "either"}.get(end, end)
         lines.append(f"| {r['row']} | {r['limit'][0]} {r['limit'][1]:g} {r['unit']} | {r['margin']:g} | "
-                     f"{r['held_to']:.4g} | {r['worst_corner']} | {_fmt(r['worst'])} | {r['slack']:+.3f} |")
+                     f"{r['held_to']:.4g} | {r['worst_corner']} | {end} | {_fmt(r['worst'])} | {r['slack']:+.3f} |")
     lines.append("")
+    lines.append(f"The tile's rows are predicted with the bias at {lo:g} nA and at {hi:g} nA (the window of bias_min "
+                 "and bias_max) and held at the worse; \"bias there\" names that end at the worst corner, \"cell\" "
+                 "the bias cell's own prediction.")
     lines.append("Not sized for: " + ", ".join(f"{r['row']} ({r['why']})" for r in rep["not_sized_for"]))
     lines.append(f"Area {rep['area_um2']:.1f} um^2 (start {rep['start_area_um2']:.1f}); {rep['evaluations']} corner "
-                 f"evaluations in {len(rep['history'])} solve(s); {rep['seconds']:.0f} s.")
+                 f"evaluations, each at both ends of the window, in {len(rep['history'])} solve(s); "
+                 f"{rep['seconds']:.0f} s.")
+    if "bias" in rep:
+        b = rep["bias"]
+        rb = b["rb"]
+        lines += ["", f"RB: w {rb['w']:g} um, b {rb['b']}, ps {rb['ps']:g} um, segment l {rb['l']:g} um "
+                      f"({len(b['probes'])} probes).", "",
+                  "| corner | R (Mohm) | I_ref (nA) | VBP (V) | ibias, a tile's MB1 (nA) |", "|---|---|---|---|---|"]
+        for c, f in b["corners"].items():
+            lines.append(f"| {c} | {f['r_ohm'] / 1e6:.4f} | {f['i_ref_na']:.2f} | {f['vbp']:.3f} | {f['ibias_na']:.2f} |")
     return "\n".join(lines)
+
+
+def _write_checked(files: list[tuple[Path, str, dict]]) -> None:
+    """Write each (path, text, schematic) through a temporary file that the sizes loader must take; a
+    refused one leaves every path as it was."""
+    tmps = []
+    try:
+        for path, text, schematic in files:
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_name(path.name + ".tmp")
+            tmp.write_text(text)
+            tmps.append(tmp)
+            sizes.load(tmp, schematic=schematic)   # the file as the build will read it
+    except sizes.SizesError:
+        for tmp in tmps:
+            tmp.unlink()
+        raise
+    for tmp, (path, _, _) in zip(tmps, files):
+        tmp.replace(path)
 
 
 def main(argv=None) -> int:
@@ -677,32 +861,34 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="thalamsize size", description=__doc__.splitlines()[0])
     ap.add_argument("--spec", default=SPEC)
     ap.add_argument("--held", default=HELD)
+    ap.add_argument("--bias-held", default=BIAS_HELD, help="the bias cell's held devices (default %(default)s)")
     ap.add_argument("--tables", default=TABLES)
     ap.add_argument("--out", default=OUT)
+    ap.add_argument("--bias-out", default=None, help=f"the bias cell's sizes (default: {BIAS_OUT} beside --out)")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
                     help="processes that predict corners at once (the figures do not depend on it)")
     args = ap.parse_args(argv)
+    out = Path(args.out)
+    bias_out = Path(args.bias_out) if args.bias_out else out.with_name(BIAS_OUT)
     try:
+        bias_dev = load_bias_held(args.bias_held, args.held)
         result = solve(args.spec, args.held, args.tables, jobs=max(1, args.jobs))
+        bias_result = solve_bias(result["spec"], result["devices"], bias_dev, args.tables, jobs=max(1, args.jobs))
     except SizeError as e:
         print(f"thalamsize size: {e}", file=sys.stderr)
         return 2
-    text = render(result, args.spec, args.held)
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.name + ".tmp")
-    tmp.write_text(text)
+    texts = [(out, render(result, args.spec, args.held), netlist.COL_TILE_DEVICES),
+             (bias_out, render_bias(bias_result, result["spec"], args.spec, args.bias_held, args.held),
+              netlist.COL_BIAS_DEVICES)]
     try:
-        sizes.load(tmp, schematic=netlist.COL_TILE_DEVICES)   # the file as the build will read it
+        _write_checked(texts)
     except sizes.SizesError as e:
-        tmp.unlink()
         print(f"thalamsize size: the sizes would be refused: {e}", file=sys.stderr)
         return 2
-    tmp.replace(out)
-    rep = report(result)
+    rep = report(result, bias_result)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(json.dumps(rep, indent=1, default=float) + "\n")
     print(markdown(rep))
-    print(f"wrote {out}\nwrote {args.report}")
+    print(f"wrote {out}\nwrote {bias_out}\nwrote {args.report}")
     return 0

@@ -1,34 +1,4 @@
-"""Load and check the specification table (spec/column.toml) and the locked limits file it names.
-
-This is the one reader of both: every command that reads the specification table (netlist, predict,
-agree, the benches' post script, the equation layer) calls load(), so the limits file is read and
-its kit checked wherever the specification is. Nothing is written here.
-
-Every refusal is a SpecError whose message names the file, the key and the bound. The bounds:
-
-- the table holds `limits` and `[conditions]` and no other key; [conditions] holds the keys of
-  CONDITIONS and no other (a misspelt key is refused, never ignored);
-- `limits` names a file that exists, whose kit is KIT and whose [[corner]] rows each have a name
-  (once), a process of the device tables (thalamsize.tablegen.CORNERS), a supply above 0 V and a
-  temperature;
-- vref lies above 0 V and below the lowest supply of the corners (the I/V converter holds its
-  input there and the idle tiles park at it);
-- the I_PH sweep runs from iph_min (at least 1 fA) to iph_max (below 1 A) in whole decades, with
-  slope_from and slope_to between them, at 1 to MAX_POINTS_PER_DECADE points a decade;
-- ibias_ph lies above 0 and at most MAX_IBIAS;
-- row_time_us and slot_us lie above 0, and the PIXELS slots of one column's readout fit in a row
-  time;
-- ton_levels are one to six rising currents within the sweep; edge_background and edge_steps are
-  currents within the sweep, the steps rising, above the background and each a whole number of fA,
-  pA, nA or uA (a step names its figures, edge_ratio_100p); mc_step is one of the steps;
-- the rows: each [[spec]] row of the limits file, and of the sign-off configuration that `signoff`
-  names (the project's own binding rows, gate_pass_err and t_on), has a name (once over both files)
-  and a figure, and its min and max are numbers (at least one of them); that configuration must
-  include the same limits file;
-- [margins] gives a fraction from 0 to below 1 for rows of those files, and no other key: the design
-  margin the solver holds each row's predicted figure to (thalamsize.solver). A row the solver sizes
-  for must have one; it is the solver that asks.
-"""
+"""Load and check the specification table, the limits file and the sign-off configuration it names."""
 from __future__ import annotations
 
 import math
@@ -40,16 +10,18 @@ from .tablegen import CORNERS as TABLE_PROCESSES
 
 KIT = "ihp-sg13g2"
 TOP_KEYS = ("limits", "signoff", "conditions", "margins")
-CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ibias_ph",
-              "ton_levels", "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us")
-# Points a decade of the I_PH sweep: the photo and switch benches solve one operating point a point
-# (71 at 10 a decade over 0.1 pA to 1 uA), and the plan's budget gives each run 15 s on one core
-# (the architecture, section "Tests and CI"); 20 a decade doubles the count, and more is refused.
+CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ton_levels",
+              "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us")
+# I_PH sweep points a decade
 MAX_POINTS_PER_DECADE = 20
-# The photoreceptor bias: a pixel's bias above the specification's whole column supply limit
-# (idd_on, 20 uA) is no pixel bias but a slip of unit (50 for 50e-9, say).
+# a bias above idd_on's 20 uA is a unit slip
 MAX_IBIAS = 20e-6
-# Pixels of one column's readout (col_array16); their slots must fit in one row time.
+# bias window rows
+WINDOW_ROWS = ("bias_min", "bias_max")
+WINDOW_FIGURE = "bias.ibias_na"
+# resistor corners of cornerRES.lib, typ when a corner names none
+RES = ("typ", "bcs", "wcs")
+# pixels of one column's readout
 PIXELS = 16
 _PREFIX = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: ""}
 
@@ -65,13 +37,12 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "typ"
 
 
 @dataclass(frozen=True)
 class Row:
-    """A row of the specification: its figure (BENCH.NAME) held at least `min` and/or at most `max`
-    at every corner; `samples` and `statistic` for a Monte Carlo row, `stretch` for one that gates
-    nothing; `source` the file it came from."""
+    """A row of the limits file or the sign-off configuration; a `stretch` row gates nothing."""
     name: str
     figure: str
     min: float | None
@@ -94,6 +65,7 @@ class Spec:
     rows: dict[str, Row] = field(default_factory=dict)
     margins: dict[str, float] = field(default_factory=dict)
     signoff: Path | None = None
+    bias_window: tuple[float, float] | None = None   # A, from the rows WINDOW_ROWS
 
 
 def current_name(amps: float) -> str:
@@ -118,10 +90,8 @@ def level_name(amps: float) -> str:
 
 
 def iph_sweep(cond: dict) -> dict:
-    """The I_PH sweep of the photo and switch benches, as sweep indices k (I_PH = iph_min * 10^(k/ppd)).
-
-    points: how many; ppd: points a decade; first / last: the indices of slope_from and slope_to;
-    decades: (index, name part) of each whole decade from iph_min to iph_max."""
+    """The I_PH sweep by index k (I_PH = iph_min 10^(k/ppd)): points, ppd, first and last (slope_from
+    and slope_to), and decades, (k, name part) of each whole decade."""
     ppd = cond["iph_points_per_decade"]
 
     def index(x: float) -> int:
@@ -150,9 +120,7 @@ def _unknown(where: str, table: dict, known: tuple[str, ...], what: str) -> None
 
 
 def limits_path(spec_path: Path, value, key: str = "limits") -> Path:
-    """The limits file (or, with key "signoff", the sign-off configuration) a specification table
-    names: relative to the project's root (the folder above the table's own folder, spec/), or
-    absolute."""
+    """The file a table's `limits` or `signoff` names, relative to the folder above spec/ or absolute."""
     if not isinstance(value, str) or not value:
         what = "the locked specification" if key == "limits" else "the sign-off configuration"
         raise SpecError(f"{spec_path}: no {key} = \"FILE\" naming {what}")
@@ -184,9 +152,12 @@ def read_limits(path: Path) -> tuple[str, dict[str, Corner]]:
                             f"{', '.join(TABLE_PROCESSES)}")
         if vdd <= 0:
             raise SpecError(f"{where}: vdd = {vdd:g} V is not above 0 V")
+        res = r.get("res", "typ")
+        if res not in RES:
+            raise SpecError(f"{where}: res = {res!r} is not one of the kit's resistor corners {', '.join(RES)}")
         if r["name"] in out:
             raise SpecError(f"{where}: the name is given twice")
-        out[r["name"]] = Corner(r["name"], r["process"], vdd, temp)
+        out[r["name"]] = Corner(r["name"], r["process"], vdd, temp, res)
     return kit, out
 
 
@@ -201,11 +172,10 @@ def _within(where: str, key: str, v, lo: float, hi: float) -> float:
 
 
 def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None:
-    """Raise SpecError at the first condition that breaks a bound (see the module's text); `where`
-    names the file."""
+    """Raise SpecError at the first condition that breaks a bound; `where` names the file."""
     c = f"{where}: conditions"
     _unknown(where, cond, CONDITIONS, "[conditions]")
-    for key in ("vref", "iph_min", "iph_max", "slope_from", "slope_to", "ibias_ph", "row_time_us", "slot_us",
+    for key in ("vref", "iph_min", "iph_max", "slope_from", "slope_to", "row_time_us", "slot_us",
                 "edge_background", "mc_step"):
         _number(where, f"conditions.{key}", cond.get(key))
     ppd = cond.get("iph_points_per_decade")
@@ -227,9 +197,6 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
         if abs(decades - round(decades)) > 1e-6:
             raise SpecError(f"{c}.{key} = {cond[key]!r} is not a whole number of decades above iph_min")
     lo, hi = cond["iph_min"], cond["iph_max"]
-    if not 0 < cond["ibias_ph"] <= MAX_IBIAS:
-        raise SpecError(f"{c}.ibias_ph = {cond['ibias_ph']!r} A is not above 0 A and at most {MAX_IBIAS:g} A "
-                        f"(the specification's column supply limit idd_on)")
     if cond["row_time_us"] <= 0:
         raise SpecError(f"{c}.row_time_us = {cond['row_time_us']!r} us is not above 0 us")
     if cond["slot_us"] <= 0:
@@ -241,7 +208,7 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
     if not isinstance(levels, list) or not 1 <= len(levels) <= 6:
         raise SpecError(f"{c}.ton_levels = {levels!r} is not a list of one to six currents")
     for v in levels:
-        name = level_name(v)  # refuses a non-number or an odd value
+        name = level_name(v)
         if not lo <= v <= hi:
             raise SpecError(f"{c}.ton_levels: {name} is outside iph_min .. iph_max")
     if sorted(set(levels)) != levels:
@@ -255,7 +222,7 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
         if x <= bg:
             raise SpecError(f"{c}.edge_steps: {s!r} A is not a current above edge_background = {bg!r} A")
         _within(where, "conditions.edge_steps", x, lo, hi)
-        level_name(x)  # a step names its figures (edge_ratio_100p): a whole number of fA, pA, nA or uA
+        level_name(x)  # a step names its figures
     if sorted(steps) != steps or len(set(steps)) != len(steps):
         raise SpecError(f"{c}.edge_steps must rise, each step once")
     if cond["mc_step"] not in steps:
@@ -301,6 +268,26 @@ def read_signoff(path: Path, limits: Path) -> dict[str, Row]:
     return read_rows(path, data)
 
 
+def bias_window(rows: dict[str, Row], where: str) -> tuple[float, float]:
+    """The bias window (A) from the rows WINDOW_ROWS; `where` names the files in a refusal."""
+    found = []
+    for name, side in zip(WINDOW_ROWS, ("min", "max")):
+        r = rows.get(name)
+        if r is None:
+            raise SpecError(f"{where}: no row {name} (figure {WINDOW_FIGURE}, nA): the tile is sized over the "
+                            "bias window of the rows bias_min and bias_max")
+        bound = r.min if side == "min" else r.max
+        other = r.max if side == "min" else r.min
+        if r.figure != WINDOW_FIGURE or r.unit != "nA" or bound is None or other is not None:
+            raise SpecError(f"{r.source}: row {name} is not a {side} of {WINDOW_FIGURE} in nA")
+        found.append(bound)
+    lo, hi = found
+    if not 0 < lo < hi <= MAX_IBIAS * 1e9:
+        raise SpecError(f"{rows[WINDOW_ROWS[0]].source}: the bias window {lo:g} to {hi:g} nA is not 0 < bias_min < "
+                        f"bias_max <= {MAX_IBIAS * 1e9:g} nA (the specification's column supply limit idd_on)")
+    return lo * 1e-9, hi * 1e-9
+
+
 def load(path: str | Path) -> Spec:
     """Read and check a specification table, the limits file it names and the sign-off
     configuration it names (if any)."""
@@ -321,6 +308,7 @@ def load(path: str | Path) -> Spec:
             if name in rows:
                 raise SpecError(f"{sign}: row {name} is also a row of {lim}")
             rows[name] = row
+    window = bias_window(rows, f"{lim}" + (f" or {sign}" if sign else ""))
     margins = data.get("margins", {})
     if not isinstance(margins, dict):
         raise SpecError(f"{path}: margins is not a table")
@@ -331,4 +319,4 @@ def load(path: str | Path) -> Spec:
         x = _number(str(path), f"margins.{key}", v)
         if not 0 <= x < 1:
             raise SpecError(f"{path}: margins.{key} = {v!r} is not a fraction from 0 to below 1")
-    return Spec(path, lim, kit, corners, cond, rows, {k: float(v) for k, v in margins.items()}, sign)
+    return Spec(path, lim, kit, corners, cond, rows, {k: float(v) for k, v in margins.items()}, sign, window)

@@ -1,21 +1,5 @@
-"""The equation layer (build step 2, first half): each predicted figure of col_tile from the device
-tables, the committed sizes, the specification table and the kit's own files, and nothing else.
-
-A prediction is made for one corner of the specification (its process, supply and temperature):
-
-    tile = Tile.load(corner)                 # the corner's two tables, the sizes, the conditions
-    tile.op("MN3", vgs=1.3, vds=2.0, vbs=0)  # a device of the sizes file at a bias: I_D, gm, gds, ...
-    tile.vgs("MF1", 1e-9, vds=2.6, vbs=0.6)  # |V_GS| at which it carries a current
-
-Voltages are source-referred magnitudes, as in the tables (thalamsize.tables): for a pMOS, V_SG, V_SD
-and V_BS the well's reverse bias above the source. A device's current is the table's ID/W at its
-finger width, times the finger width and the finger count. Nothing is extrapolated: a bias outside
-the tables' sweep is refused (thalamsize.tables.TableError).
-
-Modules: photo (the log law), supply (MN3, the mirrors, the supply current), mismatch (the Pelgrom
-sigma from the kit's mismatch file), link (the horizontal link and the 16-pixel ladder), post (the
-benches' post script that prints each prediction beside its simulated figure).
-"""
+"""The equation layer: col_tile's and col_bias's figures from the device tables, the sizes, the
+specification and the kit's own files."""
 from __future__ import annotations
 
 import math
@@ -34,13 +18,11 @@ MODEL = netlist.MODEL  # kind -> device name of the tables
 
 
 class EquationError(ValueError):
-    """A prediction that cannot be made: a missing input, a corner that cannot be placed, a solve
-    that does not close. The message names the cause; nothing is printed in place of a figure."""
+    """A prediction that cannot be made; the message names the cause."""
 
 
 def read_corners(spec_path: str | Path = SPEC) -> dict[str, Corner]:
-    """The corners of the locked specification that the specification table names (its `limits`),
-    read and checked with the table itself (thalamsize.specification)."""
+    """The corners of the limits file that the specification table names."""
     return specification.load(spec_path).corners
 
 
@@ -72,25 +54,25 @@ def corner_from_env(env=None, spec_path: str | Path = SPEC) -> Corner:
 
 @dataclass
 class Tile:
-    """col_tile's devices at one corner: the sizes, the specification's conditions and the corner's
-    two device tables."""
+    """col_tile's devices at one corner; `bias` is the current (A) through the bias cell's diode MBP2,
+    None until given."""
     corner: Corner
     dev: dict[str, sizes.Device]
     cond: dict
     nmos: tables.Table
     pmos: tables.Table
     spec_path: Path = field(default=Path(SPEC))
-    # Results that depend only on the devices named in their key (photo.state keys its V_C by the
-    # photoreceptor's three devices): the solver changes other devices between evaluations.
+    bias: float | None = None
+    # results are keyed by the devices they rest on, since the solver changes others between evaluations
     cache: dict = field(default_factory=dict, repr=False)
 
     @classmethod
     def load(cls, corner: Corner, sizes_path: str | Path = SIZES, spec_path: str | Path = SPEC,
-             tables_dir: str | Path = TABLES) -> "Tile":
+             tables_dir: str | Path = TABLES, bias: float | None = None) -> "Tile":
         dev = sizes.load(sizes_path, schematic=netlist.COL_TILE_DEVICES)
         cond = specification.load(spec_path).conditions
         tab = {k: tables.find(tables_dir, MODEL[k], corner.process, corner.temp) for k in MODEL}
-        return cls(corner, dev, cond, tab["nmos"], tab["pmos"], Path(spec_path))
+        return cls(corner, dev, cond, tab["nmos"], tab["pmos"], Path(spec_path), bias)
 
     @property
     def vdd(self) -> float:
@@ -110,8 +92,8 @@ class Tile:
 
     def op(self, name: str, vgs: float, vds: float, vbs: float = 0.0, l: float | None = None,
            wf: float | None = None, nf: int | None = None) -> dict[str, float]:
-        """Device `name` (or its L, finger width, finger count replaced) at a bias: id (A), gm, gds,
-        gmb (S), cgg (F), vt (V)."""
+        """Device `name` (L, finger width or count replaced if given) at a bias in source-referred
+        magnitudes (V_SG, V_SD for a pMOS): id (A), gm, gds, gmb (S), cgg (F), vt (V)."""
         d = self.device(name)
         L, W, n = (d.l if l is None else l), (d.wf if wf is None else wf), (d.nf if nf is None else nf)
         r = self.table(name).at(L, W, vgs, vds, vbs)
@@ -128,8 +110,8 @@ class Tile:
         return self.table(name).vgs_for(current / (d.wf * d.nf), d.l, d.wf, vds, vbs)
 
     def diode_vgs(self, name: str, current: float, tol: float = 1e-7, limit: int = 60) -> float:
-        """|V_GS| = |V_DS| of a diode-connected device (source at its bulk) carrying `current`: a
-        fixed-point iteration on V_DS, at most `limit` steps (a count, not a time)."""
+        """|V_GS| = |V_DS| of a diode-connected device carrying `current` (A), within `limit` fixed-point
+        steps."""
         v = 1.0
         for _ in range(limit):
             nxt = self.vgs(name, current, vds=v, vbs=0.0)

@@ -1,21 +1,4 @@
-"""The feedback photoreceptor's log law from the device tables: V_C against I_PH.
-
-The loop (col_tile: MF1 VDDPH-VC-PD, MA1 VC-PD-VSS, MB1 VC-VBP-VDDPH) holds PD where MA1 carries
-MB1's bias current, and MF1 (gate V_C, source PD, bulk VSS) carries the photocurrent, so
-
-    V_C = V_PD + V_GS,MF1(I_PH)        with  V_PD = V_GS,MA1(I_MB1) at V_DS,MA1 = V_C
-                                             V_GS,MF1 at V_DS = VDD - V_PD and V_SB = V_PD.
-
-Each decade's slope comes out of the tables: in weak inversion it is n U_T ln 10 with n at MF1's
-V_SB; where MF1 nears moderate inversion at the top of the range the slope grows, and the tables
-show it. The sense is +: V_C rises with I_PH (the opposite of equation (1) of "A Low Power Analog
-CMOS Vision Chip for Edge Detection Using Electronic Switches", Section II; design notes, section
-"Photoreceptor"). No slope of the reference paper is used.
-
-The bias: the benches feed VBP from a diode-connected pMOS of MB1's size carrying the specification
-table's ibias_ph (the stand-in for the array's bias cell), so MB1 carries that current changed by its
-own V_SD = VDD - V_C against the diode's. The photo and switch benches run at VDDPH = VDD.
-"""
+"""The feedback photoreceptor's log law from the device tables: V_C against I_PH."""
 from __future__ import annotations
 
 import math
@@ -25,18 +8,20 @@ from scipy.optimize import brentq
 
 from . import EquationError, Tile
 
-# The solve of V_C brackets its root between these gate voltages and stops after this many
-# iterations (a count); xtol is the voltage it resolves.
+# V_C root bracket (V), iterations and tolerance
 VC_LO, VC_HI = 0.2, 3.0
 MAXITER = 100
 XTOL = 1e-7
 
 
 def bias_vsg(tile: Tile) -> float:
-    """|V_GS| of the bench's bias diode (MB1's size) at the specification table's ibias_ph."""
-    key = ("photo.bias_vsg", tile.dev.get("MB1"), tile.cond["ibias_ph"])
+    """|V_GS| of the bias diode (MB1's size) at the tile's bias current; a tile without one is refused."""
+    b = tile.bias
+    if isinstance(b, bool) or not isinstance(b, (int, float)) or not (math.isfinite(b) and b > 0):
+        raise EquationError(f"{tile.corner.name}: the tile's bias current {b!r} is not a positive current")
+    key = ("photo.bias_vsg", tile.dev.get("MB1"), float(b))
     if key not in tile.cache:
-        tile.cache[key] = tile.diode_vgs("MB1", tile.cond["ibias_ph"])
+        tile.cache[key] = tile.diode_vgs("MB1", float(b))
     return tile.cache[key]
 
 
@@ -45,7 +30,7 @@ def state(tile: Tile, iph: float, vsg_bias: float | None = None) -> dict[str, fl
     if not (isinstance(iph, (int, float)) and math.isfinite(iph) and iph > 0):
         raise EquationError(f"I_PH = {iph!r} is not a positive current")
     vb = bias_vsg(tile) if vsg_bias is None else vsg_bias
-    # The result depends on these devices and the bias only (kept in the tile's cache by them).
+    # cached by the photoreceptor's devices and the bias
     key = ("photo.state", float(iph), float(vb), tile.dev.get("MF1"), tile.dev.get("MA1"), tile.dev.get("MB1"))
     if key in tile.cache:
         return dict(tile.cache[key])
@@ -94,9 +79,8 @@ def decades(cond: dict) -> list[float]:
 
 
 def slopes(tile: Tile) -> dict:
-    """V_C at each decade from slope_from to slope_to and the signed slope of each decade, mV/decade
-    (positive: V_C rises with I_PH); also the weak-inversion figure n U_T ln 10 with n = 1 over
-    (U_T gm/ID) of MF1 at the decade's lower end, for reading beside it."""
+    """V_C at each decade from slope_from to slope_to, each decade's signed slope in mV/decade (positive
+    when V_C rises with I_PH) and MF1's gm/ID at each decade."""
     vb = bias_vsg(tile)
     pts = decades(tile.cond)
     st = [state(tile, i, vb) for i in pts]

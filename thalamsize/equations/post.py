@@ -1,24 +1,4 @@
-"""The post script of the photo and switch benches: each prediction beside the run's simulated figure.
-
-signoff runs it after each run of a bench, from the project's root, with SIGNOFF_DIR (the run's
-folder, whose run.log is the deck's ngspice output) and SIGNOFF_CORNER, _PROCESS, _VDD and _TEMP
-set (signoff/column.toml, [[bench]] post):
-
-    python -m thalamsize.equations.post photo     prints slope_pred_err_pct and the predicted slopes
-    python -m thalamsize.equations.post switch    prints idd_pred_err_pct and the predicted supply current
-
-The prediction comes from the device tables, the committed sizes and the specification table alone
-(thalamsize.equations); the simulated figure enters only the error, 100 |predicted - simulated| /
-|simulated| (the architecture, section "Figures"). slope_pred_err_pct is the largest such error over
-the judged decades (slope_from to slope_to), each decade's predicted signed slope against its
-simulated signed slope, so a wrong sense reads as an error of about 200 %.
-
-Nothing stands in for a figure it cannot form: a corner the specification does not list (or lists
-with another process, supply or temperature), a missing table, sizes or specification file, a
-missing run folder or run.log, a simulated figure that is absent or not a number, or a simulated
-slope of zero prints no error figure, writes the reason to standard error and exits 2, so the row
-has no value and fails.
-"""
+"""The benches' post script: each prediction of the equation layer beside the run's simulated figure."""
 from __future__ import annotations
 
 import argparse
@@ -28,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .. import sizes, specification, spice, tables
-from . import SIZES, SPEC, TABLES, EquationError, Tile, corner_from_env, photo, supply
+from . import SIZES, SPEC, TABLES, EquationError, Tile, bias, corner_from_env, photo, supply
 
 
 class PostError(EquationError):
@@ -105,14 +85,48 @@ def switch_lines(tile: Tile, sim: dict[str, float], pred: dict | None = None) ->
             ("idd_pred_err_pct", err_pct(pred_ua, sim_idd, "idd_on"))]
 
 
-BENCHES = {"photo": photo_lines, "switch": switch_lines}
+# the bias bench's own line when it withholds ibias_na: its powered-up transient did not end at the
+# operating point, so the run stands with that figure missing and the rows on it fail
+WITHHELD = "no ibias_na"
+
+
+def bias_lines(op: dict, sim: dict[str, float], withheld: bool = False) -> list[tuple[str, float]]:
+    """The bias bench's lines; `op` is bias.tile_bias at the run's corner. With `withheld` (the bench
+    said it withheld ibias_na) the predictions alone, with no error figure."""
+    pred = 1e9 * op["i_mb1"]
+    lines = [("ibias_pred_na", pred), ("iref_pred_na", 1e9 * op["i_ref"]), ("vbp_pred_v", op["vbp"]),
+             ("rb_pred_mohm", op["r"] / 1e6)]
+    if withheld and "ibias_na" not in sim:
+        return lines
+    return lines + [("ibias_pred_err_pct", err_pct(pred, need(sim, "ibias_na"), "ibias"))]
+
+
+def predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes) -> tuple[Tile, dict]:
+    """The tile at the corner with the bias the bias cell is predicted to give there (Tile.bias, the
+    current through MBP2), and that prediction (bias.tile_bias)."""
+    sizes.check_bias_mirror(bias_sizes, sizes_path)
+    tile = Tile.load(corner, sizes_path, spec_path, tables_dir)
+    op = bias.tile_bias(bias.BiasCell.load(corner, bias_sizes, tables_dir), tile)
+    tile.bias = op["i_ref"]
+    return tile, op
+
+
+def lines_for(bench: str, tile: Tile, op: dict, sim: dict[str, float],
+              withheld: bool = False) -> list[tuple[str, float]]:
+    if bench == "bias":
+        return bias_lines(op, sim, withheld)
+    return {"photo": photo_lines, "switch": switch_lines}[bench](tile, sim)
+
+
+BENCHES = ("bias", "photo", "switch")
 
 
 def main(argv=None, env=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m thalamsize.equations.post",
                                  description="print the equation layer's predictions beside a bench run's figures")
-    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("bench", choices=BENCHES)
     ap.add_argument("--sizes", default=SIZES)
+    ap.add_argument("--bias-sizes", default=bias.SIZES)
     ap.add_argument("--spec", default=SPEC)
     ap.add_argument("--tables", default=TABLES)
     args = ap.parse_args(argv)
@@ -120,13 +134,16 @@ def main(argv=None, env=None) -> int:
     try:
         corner = corner_from_env(env, args.spec)
         sim = simulated(env.get("SIGNOFF_DIR"))
-        tile = Tile.load(corner, args.sizes, args.spec, args.tables)
-        lines = BENCHES[args.bench](tile, sim)
+        withheld = WITHHELD in (Path(env["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
+        tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
+        lines = lines_for(args.bench, tile, op, sim, withheld)
     except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"post {args.bench}: no prediction figures: {e}", file=sys.stderr)
         return 2
     for name, v in lines:
         print(f"{name} = {v:.6g}")
+    if args.bench == "bias" and not any(name == "ibias_pred_err_pct" for name, _ in lines):
+        print("post bias: the bench withheld ibias_na, so no ibias_pred_err_pct", file=sys.stderr)
     return 0
 
 

@@ -1,24 +1,4 @@
-"""`thalamsize predict`: every figure of the equation layer at every corner, as tables and JSON.
-
-For each corner of the specification (or those named), from the device tables, the committed sizes,
-the specification table and the kit's mismatch files only:
-
-- the V_C slope of each judged decade (photo), and the supply current with the switch on at the
-  highest V_C with its parts (supply);
-- the mirrors' systematic flat-field output current at the edge workload's background (supply), and
-  the Pelgrom sigma of the MN1/MN2 and MPD/MP3 current ratios there (mismatch);
-- the link's conductance and MN1's diode conductance at the background, the linear ladder's space
-  constant, and the 16-pixel ladder's edge ratio for each step of the edge workload, with the link
-  as drawn (MP4A and MP4B at their finger count) and with one finger of each (the planted fault
-  link_w_div10 of DR-5: the link's W cut by 10) (link).
-
-A figure that the equations refuse (a link step beyond what the linearised link was measured to, say)
-is reported as refused with the reason, never as a number. JSON goes to build/sizes/predicted.json
-unless --json names another file; the markdown tables go to standard output.
-
-The edge workload (the architecture, section "Netlists and benches": 8 pixels at the background, 8
-at the step) is the specification table's conditions edge_background and edge_steps.
-"""
+"""`thalamsize predict`: every figure of the equation layer at every corner, as tables and JSON."""
 from __future__ import annotations
 
 import argparse
@@ -30,10 +10,11 @@ from pathlib import Path
 
 from .. import sizes, specification, tables
 from . import SIZES, SPEC, TABLES, Corner, EquationError, Tile, read_corners
-from . import link, mismatch, photo, supply
+from . import bias, link, mismatch, photo, supply
+from .post import predicted_tile
 
 JSON = "build/sizes/predicted.json"
-FAULT_NF = 1  # link_w_div10 keeps one finger of MP4A's and MP4B's ten
+FAULT_NF = 1  # link_w_div10 keeps one finger of ten
 
 
 def _refused(fn, *args, **kw):
@@ -43,11 +24,15 @@ def _refused(fn, *args, **kw):
         return {"refused": str(e)}
 
 
-def predict_corner(tile: Tile) -> dict:
-    """Every prediction at the tile's corner (see the module's text)."""
+def predict_corner(tile: Tile, cell: dict | None = None) -> dict:
+    """Every prediction at the tile's corner; `cell` is bias.tile_bias there, whose I_ref the tile's
+    bias must be."""
     c = tile.corner
-    bg, steps = tile.cond["edge_background"], tile.cond["edge_steps"]  # checked by thalamsize.specification
-    out: dict = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp}
+    bg, steps = tile.cond["edge_background"], tile.cond["edge_steps"]
+    out: dict = {"corner": c.name, "process": c.process, "vdd": c.vdd, "temp": c.temp, "res": c.res,
+                 "tile_bias": tile.bias}
+    if cell is not None:
+        out["bias"] = cell
     out["photo"] = photo.slopes(tile)
     out["supply"] = supply.idd_on(tile)
     flat = supply.flat_error(tile, bg)
@@ -68,10 +53,8 @@ def predict_corner(tile: Tile) -> dict:
             r = _refused(link.edge_prediction, tile, flat["i_mn3"], flat["v_sg"], m_b["i"], m_b["v_sg"], nf=n)
             edges[f"{name}_{label}"] = r
     out["edge"] = edges
-    # The Monte Carlo rows' figure (mc_flat_dark, mc_flat_bright: the sigma of the flat output over
-    # the edge peak, at the step the rows name), from the flat pixel's sigma without the link's
-    # sharing (mismatch.flat_sigma) over the predicted edge peak of the drawn link.
-    mc_step = tile.cond["mc_step"]   # one of edge_steps (thalamsize.specification)
+    # Monte Carlo rows, flat sigma over the edge peak
+    mc_step = tile.cond["mc_step"]
     bright = supply.flat_error(tile, mc_step)
     sd, sb = mismatch.flat_sigma(tile, flat), mismatch.flat_sigma(tile, bright)
     e = edges[f"{specification.level_name(mc_step)}_drawn"]
@@ -86,13 +69,15 @@ def predict_corner(tile: Tile) -> dict:
 
 
 def _one(args) -> dict:
-    corner, sizes_path, spec_path, tables_dir = args
-    return predict_corner(Tile.load(corner, sizes_path, spec_path, tables_dir))
+    corner, sizes_path, spec_path, tables_dir, bias_sizes = args
+    tile, cell = predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes)
+    return predict_corner(tile, cell)
 
 
-def predict(corners: list[Corner], sizes_path=SIZES, spec_path=SPEC, tables_dir=TABLES, jobs: int = 1) -> list[dict]:
+def predict(corners: list[Corner], sizes_path=SIZES, spec_path=SPEC, tables_dir=TABLES, jobs: int = 1,
+            bias_sizes=bias.SIZES) -> list[dict]:
     """predict_corner at each corner, in the given order, `jobs` corners at once."""
-    work = [(c, sizes_path, spec_path, tables_dir) for c in corners]
+    work = [(c, sizes_path, spec_path, tables_dir, bias_sizes) for c in corners]
     if jobs <= 1:
         return [_one(w) for w in work]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
@@ -106,7 +91,14 @@ def _fmt(r: dict, key: str = "edge_ratio", digits: int = 2) -> str:
 
 
 def markdown(results: list[dict], steps: list[float]) -> str:
-    """Two tables: the photoreceptor, supply and mirrors; the link and the edge ratios."""
+    """Three tables: the bias cell; the photoreceptor, supply and mirrors; the link and the edge ratios."""
+    z = ["| corner | RB (Mohm) | I_ref (nA) | VBP (V) | V_NX (V) | V_NR (mV) | ibias, a tile's MB1 at the background (nA) |",
+         "|---|---|---|---|---|---|---|"]
+    for r in results:
+        b = r.get("bias")
+        if b is not None:
+            z.append(f"| {r['corner']} | {b['r'] / 1e6:.4f} | {1e9 * b['i_ref']:.2f} | {b['vbp']:.3f} | {b['v_nx']:.3f} | "
+                     f"{1e3 * b['v_nr']:.1f} | {1e9 * b['i_mb1']:.2f} |")
     a = ["| corner | slope per decade (mV) | V_C max (V) | idd_on (uA) | copies | flat I_out dark (nA) | "
          "flat / I_MN3 | sigma MN1/MN2 dark (%) | sigma MPD/MP3 dark (%) | sigma flat dark (nA) | "
          "mc_flat_dark | mc_flat_bright |",
@@ -131,7 +123,7 @@ def markdown(results: list[dict], steps: list[float]) -> str:
                  f"{sc:.2f} | " + " | ".join(_fmt(r["edge"][f"{n}_drawn"]) for n in names) + " | "
                  + " | ".join(_fmt(r["edge"][f"{n}_fault"]) for n in names) + " |")
     refusals = [f"- {r['corner']}, {k}: {e['refused']}" for r in results for k, e in r["edge"].items() if "refused" in e]
-    text = "\n".join(a) + "\n\n" + "\n".join(b)
+    text = "\n".join(z) + "\n\n" + "\n".join(a) + "\n\n" + "\n".join(b)
     if refusals:
         text += "\n\nRefused:\n" + "\n".join(refusals)
     return text
@@ -152,6 +144,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="thalamsize predict", description=__doc__.splitlines()[0])
     ap.add_argument("--corner", action="append", help="a corner of the specification (default: all), repeatable")
     ap.add_argument("--sizes", default=SIZES)
+    ap.add_argument("--bias-sizes", default=bias.SIZES)
     ap.add_argument("--spec", default=SPEC)
     ap.add_argument("--tables", default=TABLES)
     ap.add_argument("--json", default=JSON)
@@ -164,13 +157,15 @@ def main(argv=None) -> int:
         if bad:
             raise EquationError(f"corner(s) {', '.join(bad)} not in the specification: {', '.join(known)}")
         steps = specification.load(args.spec).conditions["edge_steps"]
-        results = predict([known[n] for n in names], args.sizes, args.spec, args.tables, max(1, args.jobs))
+        results = predict([known[n] for n in names], args.sizes, args.spec, args.tables, max(1, args.jobs),
+                          args.bias_sizes)
     except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"thalamsize predict: {e}", file=sys.stderr)
         return 2
     out = Path(args.json)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps({"generated_by": "thalamsize predict", "sizes": str(args.sizes), "spec": str(args.spec),
+    out.write_text(json.dumps({"generated_by": "thalamsize predict", "sizes": str(args.sizes),
+                               "bias_sizes": str(args.bias_sizes), "spec": str(args.spec),
                                "tables": str(args.tables), "corners": _plain(results)}, indent=1) + "\n")
     print(markdown(results, steps))
     print(f"\nwrote {out}")

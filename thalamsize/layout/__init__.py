@@ -1,3 +1,2 @@
-"""Layout of the column on IHP SG13G2: a laygo2 technology (tech), the kit's PCells' geometry
-(pcells), rows, rings and a channel router (cellgen), the col_tile generator (generate), the JSON
-export (export) and the KLayout drawing script (draw_klayout)."""
+"""Layout of the column on IHP SG13G2 with laygo2 and the kit's SG13_dev PCells: one floorplan file a
+cell (col_tile.py, col_bias.py), drawn by generate.py."""

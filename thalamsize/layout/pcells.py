@@ -17,8 +17,9 @@ from pathlib import Path
 LIBRARY = "SG13_dev"
 # (layer, datatype) of the layers the generators need to know about.
 GDS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-    "NWell": (31, 0), "nBuLay": (32, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "SalBlock": (28, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0),
+    "EXTBlock": (111, 0), "PolyRes": (128, 0),
 }
 
 
@@ -127,3 +128,36 @@ def mos(cell: str, wf_nm: int, l_nm: int, ng: int) -> MosGeometry:
         raise KitError(f"{cell} {mos_params(wf_nm, l_nm, ng)}: expected {ng + 1} Metal1 strips and {ng} gates, "
                        f"found {len(strips)} and {len(gates)}")
     return MosGeometry(s.extent("Activ"), strips, gates, s.bbox)
+
+
+def rhigh_params(w_nm: int, l_nm: int, b: int, ps_nm: int) -> dict[str, str]:
+    """rhigh parameters: w and l of one segment, b bends (a plain integer), ps the poly space."""
+    return {"w": um(w_nm), "l": um(l_nm), "b": str(b), "ps": um(ps_nm)}
+
+
+@dataclass(frozen=True)
+class ResistorGeometry:
+    """A kit poly resistor in its own coordinates (the PCell's origin)."""
+    body: Box                 # PolyRes, the resistive part
+    heads: tuple[Box, ...]    # Metal1 of its two terminals, left to right
+    bbox: Box
+    layers: dict = field(hash=False, compare=False)   # name -> extent, for the spacing rules
+
+
+def resistor_shape(cell: str, params: dict[str, str]) -> ResistorGeometry:
+    """The body, heads and spacing layers of one resistor variant; refuses any other count of heads."""
+    s = read(cell, params)
+    heads = tuple(sorted(s.boxes("Metal1")))
+    body = s.extent("PolyRes")
+    if len(heads) != 2 or body is None:
+        raise KitError(f"{cell} {params}: expected a PolyRes body and 2 Metal1 heads, found "
+                       f"{'none' if body is None else 'a body'} and {len(heads)} heads")
+    layers = {name: s.extent(name) for name in ("pSD", "nSD", "SalBlock", "EXTBlock")}
+    missing = [name for name, box in layers.items() if box is None]
+    if missing:
+        raise KitError(f"{cell} {params}: no {', '.join(missing)}, which its spacing rules are measured from")
+    return ResistorGeometry(body, heads, s.bbox, layers)
+
+
+def resistor(cell: str, w_nm: int, l_nm: int, b: int, ps_nm: int) -> ResistorGeometry:
+    return resistor_shape(cell, rhigh_params(w_nm, l_nm, b, ps_nm))

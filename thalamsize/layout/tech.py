@@ -48,7 +48,11 @@ RULE = {
     "NW.b1": 1800,     # NWell to NWell, different nets
     "NW.d1": 620,      # NWell to N+Activ outside it, thick oxide
     "NW.f1": 620,      # NWell to substrate tie, thick oxide
+    "pSD.b": 310,      # pSD space
+    "pSD.d": 180,      # pSD to unrelated N+Activ in PWell
     "pSD.j1": 400,     # pSD to an NFET gate in thick oxide
+    "Sal.d": 200,      # SalBlock to unrelated Activ or GatPoly
+    "EXTB.c": 310,     # EXTBlock to pSD
     "TGO.a": 270,      # ThickGateOx over Activ
 }
 
@@ -89,6 +93,15 @@ def _two_terminal_pins(cellname, names):
     return pins
 
 
+def _head_pins(cellname, names):
+    """A resistor's two heads (Metal1), left to right."""
+    def pins(params):
+        heads = pcells.resistor_shape(cellname, params).heads
+        return {n: Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=["Metal1", "pin"], netname=n)
+                for n, b in zip(names, heads)}
+    return pins
+
+
 def _via_template(name, cut, bottom, top, bottom_pad, top_pad):
     """A via as a group of rects: the cut and its two metal pads (sizes in nm, centred on the origin)."""
     def box(w, h, layer):
@@ -114,6 +127,8 @@ def load_templates():
     for cell, names in (("ptap1", ["TIE"]), ("dpantenna", ["ANODE"])):
         tlib.append(ParameterizedInstanceTemplate(LIBNAME, cell, bbox_func=_mos_bbox(cell),
                                                   pins_func=_two_terminal_pins(cell, names)))
+    tlib.append(ParameterizedInstanceTemplate(LIBNAME, "rhigh", bbox_func=_mos_bbox("rhigh"),
+                                              pins_func=_head_pins("rhigh", ["PLUS", "MINUS"])))
     v = RULE["V1.a"]
     # Via1: Metal1 pad for a vertical Metal1 wire (0.01 sides, 0.05 ends), Metal2 pad for a horizontal track.
     tlib.append(_via_template("via1", "Via1", "Metal1", "Metal2",

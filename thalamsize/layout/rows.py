@@ -1,0 +1,447 @@
+"""Rows of a cell: fingers and their orientation, matched orders, and the groups a row holds."""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass, field
+
+from . import pcells
+from .builder import CellBuilder, LayoutError
+from .tech import RULE
+
+NMOS, PMOS, RHIGH = "nmosHV", "pmosHV", "rhigh"
+PCELL = {"nmos": NMOS, "pmos": PMOS, "rhigh": RHIGH}
+# model -> its terminals in netlist order, the body last
+TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"),
+             "dpantenna": ("anode", "cathode"), "rhigh": ("plus", "minus", "b")}
+
+# clearances (nm) beyond the bare rules
+CHUNK_GAP = 250          # Activ to Activ between two instances in a row (Act.b 210)
+GATE_POLY_BOTTOM = 380   # poly under a finger for its contact (Cnt.d 70 under the contact)
+GATE_CONT = (150, 310)   # contact between these depths under Activ (Cnt.e 140)
+STUB_TOP_SD = 100        # a strip's stub overlaps the strip up to here
+TOP_CONT = 230           # a gate contacted above its finger: the contact's centre over the Activ (GATE_CONT mirrored)
+TGO_HOLE = 300           # thick oxide kept this far off a diode's Activ (TGO.b 270): Magic reads no pdiode in it
+# The kit's rhigh PCell draws an even b at this poly space or more broken, and at any b notches
+# its heads' pSD and EXTBlock (pSD.b, EXTB.b).
+RHIGH_BROKEN_PS = 400
+
+
+def nm(um: float) -> int:
+    return int(round(um * 1000))
+
+
+@dataclass(frozen=True)
+class Finger:
+    dev: str      # device name; a dummy is named after its group, e.g. 'dummy_MN1_MN2'
+    cell: str
+    wf: int
+    l: int
+    gate: str
+    s: str
+    d: str
+
+    @property
+    def dummy(self) -> bool:
+        return self.gate == self.s == self.d
+
+    def options(self):
+        return [(self.s, self.d)] if self.s == self.d else [(self.s, self.d), (self.d, self.s)]
+
+
+def _joins(a: Finger, b: Finger, a_right: str, b_left: str) -> bool:
+    """Two neighbouring fingers share a strip: one PCell (same device type and sizes), one net."""
+    return (a.cell, a.wf, a.l) == (b.cell, b.wf, b.l) and a_right == b_left
+
+
+def orient(fingers: list[Finger]) -> tuple[list[tuple[str, str]], list[bool]]:
+    """(left, right) nets of each finger, and whether a new instance starts at it; fewest breaks.
+
+    Dynamic programming over each finger's two orientations; ties go to the first orientation
+    (source left), so the result is deterministic."""
+    if not fingers:
+        return [], []
+    best = [[(0, None) for _ in fingers[0].options()]]     # per option: (breaks so far, back pointer)
+    for i in range(1, len(fingers)):
+        a, b = fingers[i - 1], fingers[i]
+        best.append([min((best[i - 1][j][0] + (not _joins(a, b, p[1], o[0])), j) for j, p in enumerate(a.options()))
+                     for o in b.options()])
+    k = min(range(len(best[-1])), key=lambda j: (best[-1][j][0], j))
+    picks = [0] * len(fingers)
+    for i in range(len(fingers) - 1, -1, -1):
+        picks[i] = k
+        k = best[i][k][1]
+    sides = [f.options()[k] for f, k in zip(fingers, picks)]
+    breaks = [True] + [not _joins(fingers[i - 1], fingers[i], sides[i - 1][1], sides[i][0]) for i in range(1, len(fingers))]
+    return sides, breaks
+
+
+def _row_breaks(order: list[str]) -> int:
+    """Instances a matched row costs, dummies at both ends included: drains are private, the
+    source (and every terminal of a dummy) is the common rail."""
+    fingers = [Finger("dummy", "x", 1, 1, "S", "S", "S")]
+    fingers += [Finger(d, "x", 1, 1, "g", "S", "D" + d) for d in order]
+    fingers += [Finger("dummy", "x", 1, 1, "S", "S", "S")]
+    return sum(orient(fingers)[1])
+
+
+def _orders(counts: dict[str, int]):
+    """Candidate finger orders of a multiset: every arrangement when small, else device blocks."""
+    items = [d for d in sorted(counts) for _ in range(counts[d])]
+    if len(items) <= 7:
+        return sorted(set(itertools.permutations(items)))
+    return [tuple(d for d in perm for _ in range(counts[d])) for perm in itertools.permutations(sorted(counts))]
+
+
+def common_centroid(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
+    """Finger orders (device names) of a matched group, one list a row, with a common centroid.
+
+    One row: a palindrome (ABBA-like); odd fingers go to the middle. Two rows: the second row is the
+    first reversed, so every device's centroid is the array's centre in x and in y; each device puts
+    half its fingers in each row (with an odd count anywhere, the group falls back to one row and the
+    second row is empty). Among the candidates the fewest instance breaks win, then the first in
+    sorted order, so the result is deterministic."""
+    if rows not in (1, 2):
+        raise LayoutError(f"a matched group is drawn in one or two rows, not {rows}")
+    odd = sorted(d for d, n in counts.items() if n % 2)
+    if rows == 2 and not odd:
+        half = {d: n // 2 for d, n in counts.items()}
+        best = min(_orders(half), key=lambda o: (_row_breaks(list(o)), o))
+        return [list(best), list(best[::-1])]
+    half = {d: n // 2 for d, n in counts.items() if n // 2}
+    cands = _orders(half) if half else [()]
+    best = min(cands, key=lambda o: (_row_breaks(list(o) + odd + list(o[::-1])), o))
+    order = list(best) + odd + list(best[::-1])
+    return [order] + [[] for _ in range(rows - 1)]
+
+
+def _spread(counts: dict[str, int]) -> list[str]:
+    """A sequence of the multiset with each device's fingers as evenly spaced as they go."""
+    n = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    out = []
+    for i in range(n):
+        d = max(sorted(counts), key=lambda d: (i + 1) * counts[d] / n - placed[d])
+        placed[d] += 1
+        out.append(d)
+    return out
+
+
+def interdigitated(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
+    """Finger orders of a matched group whose devices share no strip, each device's fingers spread
+    along its rows. Every row holds an equal share of each device as a palindrome (odd fingers in the
+    middle, every second row reversed), so each device's centroid is the array's centre; a count that
+    does not divide puts the group in one row and leaves the others empty."""
+    if rows < 1:
+        raise LayoutError(f"a matched group is drawn in one row or more, not {rows}")
+    if any(n % rows for n in counts.values()):
+        return interdigitated(counts, 1) + [[] for _ in range(rows - 1)]
+    per_row = {d: n // rows for d, n in counts.items()}
+    half = _spread({d: n // 2 for d, n in per_row.items() if n // 2})
+    order = half + sorted(d for d, n in per_row.items() if n % 2) + half[::-1]
+    return [list(order) if r % 2 == 0 else order[::-1] for r in range(rows)]
+
+
+def wrap(fingers: list, rows: int) -> list[list]:
+    """Split a finger sequence into `rows` consecutive rows of (nearly) equal finger counts."""
+    n = len(fingers)
+    size = -(-n // rows)
+    return [fingers[k * size:(k + 1) * size] for k in range(rows)]
+
+
+@dataclass
+class Term:
+    net: str
+    x: int
+    y_top: int
+    what: str     # for messages: 'MN1 gate', 'MN1/MN2 strip 3', ...
+
+
+@dataclass
+class Chunk:
+    """One PCell instance of a row: ng fingers sharing their strips."""
+    fingers: list[Finger]
+    strips: list[str]            # ng + 1 nets, left to right
+    x: int = 0                   # Activ's left edge, relative to the row
+
+    @property
+    def cell(self):
+        return self.fingers[0].cell
+
+    @property
+    def geom(self) -> pcells.MosGeometry:
+        f = self.fingers[0]
+        return pcells.mos(f.cell, f.wf, f.l, len(self.fingers))
+
+    @property
+    def width(self) -> int:
+        return self.geom.activ[2]
+
+    @property
+    def height(self) -> int:
+        return self.geom.activ[3]
+
+
+class Group:
+    """Something placed in a row: a sequence of fingers, or a diode."""
+    width = 0
+    height = 0
+    island = None   # name of the well island it sits in, if any
+    nmos = False    # n+ Activ, kept off the wells and the ptap ring
+    rise = False    # drawn up beside the bands above, as far as what is above it allows
+
+    def terms(self, x0: int, yb: int) -> list[Term]:
+        raise NotImplementedError
+
+    def emit(self, cell: CellBuilder, x0: int, yb: int) -> None:
+        raise NotImplementedError
+
+    def tgo_holes(self, x0: int, yb: int) -> list:
+        return []
+
+    def taps(self, x0: int, yb: int, net: str) -> list:
+        return []
+
+    def devices(self) -> set:
+        return set()
+
+
+class MosGroup(Group):
+    """Fingers side by side. flip mirrors the row (its first finger on the right); gates on a net in
+    top_nets are contacted above their fingers (set by assemble for row-routed nets)."""
+
+    def __init__(self, name: str, fingers: list[Finger], island: str | None = None, flip: bool = False):
+        if not fingers:
+            raise LayoutError(f"row group {name} has no fingers")
+        self.name, self.fingers, self.island = name, fingers, island
+        self.top_nets = frozenset()
+        sides, breaks = orient(fingers)
+        if flip:
+            fingers = self.fingers = fingers[::-1]
+            sides = [(r, l) for l, r in sides[::-1]]
+            breaks = [True] + [not _joins(fingers[i - 1], fingers[i], sides[i - 1][1], sides[i][0])
+                               for i in range(1, len(fingers))]
+        self.chunks: list[Chunk] = []
+        for f, (left, right), brk in zip(fingers, sides, breaks):
+            if brk:
+                self.chunks.append(Chunk([f], [left, right]))
+            else:
+                self.chunks[-1].fingers.append(f)
+                self.chunks[-1].strips.append(right)
+        x = 0
+        for c in self.chunks:
+            c.x = x
+            x += c.width + CHUNK_GAP
+        self.width = x - CHUNK_GAP
+        self.height = max(c.height for c in self.chunks)
+        self.nmos = any(c.cell == NMOS for c in self.chunks)
+
+    def terms(self, x0, yb):
+        out = []
+        for c in self.chunks:
+            g = c.geom
+            for i, (net, b) in enumerate(zip(c.strips, g.strips)):
+                out.append(Term(net, x0 + c.x + (b[0] + b[2]) // 2, yb + STUB_TOP_SD, f"{self.name} strip"))
+            for f, b in zip(c.fingers, g.gates):
+                out.append(Term(f.gate, x0 + c.x + (b[0] + b[2]) // 2, yb - 100, f"{f.dev} gate"))
+        return out
+
+    def taps(self, x0, yb, net):
+        """Where a row route picks up `net`: (x, lowest y, highest y) of Metal1 it may put a Via1 on."""
+        out = []
+        for c in self.chunks:
+            g = c.geom
+            for n, b in zip(c.strips, g.strips):
+                if n == net:
+                    out.append((x0 + c.x + (b[0] + b[2]) // 2, yb + b[1], yb + b[3]))
+            for f, b in zip(c.fingers, g.gates):
+                if f.gate == net:
+                    y = yb + c.height + TOP_CONT
+                    out.append(((x0 + c.x + (b[0] + b[2]) // 2), y, y))
+        return out
+
+    def emit(self, cell, x0, yb):
+        for c in self.chunks:
+            f = c.fingers[0]
+            params = pcells.mos_params(f.wf, f.l, len(c.fingers))
+            cell.instance(f.cell, params, x0 + c.x, yb, f"{self.name}_{c.x}")
+            for fg, b in zip(c.fingers, c.geom.gates):
+                gx0, gx1 = x0 + c.x + b[0], x0 + c.x + b[2]
+                cx = (gx0 + gx1) // 2
+                if fg.gate in self.top_nets:
+                    top = yb + c.height
+                    cell.rect("GatPoly", (gx0, top + 100, gx1, top + GATE_POLY_BOTTOM))
+                    cell.rect("Cont", (cx - 80, top + GATE_CONT[0], cx + 80, top + GATE_CONT[1]))
+                    continue
+                cell.rect("GatPoly", (gx0, yb - GATE_POLY_BOTTOM, gx1, yb - 100))
+                cell.rect("Cont", (cx - 80, yb - GATE_CONT[1], cx + 80, yb - GATE_CONT[0]))
+
+    def devices(self):
+        return {f.dev for f in self.fingers if not f.dummy}
+
+
+class DiodeGroup(Group):
+    """The kit's dpantenna: p+ anode (Metal1) in an n-well (the island's)."""
+
+    def __init__(self, name: str, w: int, l: int, anode: str, island: str):
+        self.name, self.w, self.l, self.anode, self.island = name, w, l, anode, island
+        self.shape = pcells.read("dpantenna", {"w": pcells.um(w), "l": pcells.um(l)})
+        a = self.shape.extent("Activ")
+        self.activ = a
+        # a halo of thin oxide: the thick oxide is cut away over a diode
+        self.width, self.height = a[2] - a[0] + 2 * TGO_HOLE, a[3] - a[1] + TGO_HOLE
+        self.m1 = self.shape.extent("Metal1")
+        self.nmos = False
+
+    def terms(self, x0, yb):
+        x0 += TGO_HOLE
+        return [Term(self.anode, x0 + (self.m1[0] + self.m1[2]) // 2, yb + self.m1[1] + 100, f"{self.name} anode")]
+
+    def emit(self, cell, x0, yb):
+        x0 += TGO_HOLE
+        cell.instance("dpantenna", {"w": pcells.um(self.w), "l": pcells.um(self.l)}, x0, yb, self.name)
+        e = RULE["M1.c1"]   # Metal1 end cap around the PCell's contacts (M1.c1)
+        m = self.m1
+        cell.rect("Metal1", (x0 + m[0] - e, yb + m[1] - e, x0 + m[2] + e, yb + m[3] + e), self.anode)
+
+    def taps(self, x0, yb, net):
+        if net != self.anode:
+            return []
+        e, m = RULE["M1.c1"], self.m1
+        return [(x0 + TGO_HOLE + (m[0] + m[2]) // 2, yb + m[1] - e, yb + m[3] + e)]
+
+    def tgo_holes(self, x0, yb):
+        a = self.activ
+        x0 += TGO_HOLE
+        return [(x0 + a[0] - TGO_HOLE, yb + a[1] - TGO_HOLE, x0 + a[2] + TGO_HOLE, yb + a[3] + TGO_HOLE)]
+
+    def devices(self):
+        return {self.name}
+
+
+class ResistorGroup(Group):
+    """The kit's rhigh with an odd b, both heads at the bottom, over the substrate. Its box is where
+    no Activ may come: the PCell's layers grown by the rules that bind them, so that anything placed
+    outside it is clear of the resistor."""
+    nmos = True     # kept off the wells and the ring as n+ Activ is: an n-well under it floats its body
+
+    def __init__(self, name: str, w: int, l: int, b: int, ps: int, plus: str, minus: str):
+        if b % 2 == 0 and ps >= RHIGH_BROKEN_PS:
+            raise LayoutError(f"{name}: rhigh with an even b ({b}) at ps {ps / 1000:g} um: the kit's PCell "
+                              f"draws it broken at ps {RHIGH_BROKEN_PS / 1000:g} um or more")
+        if ps >= RHIGH_BROKEN_PS:
+            raise LayoutError(f"{name}: rhigh at ps {ps / 1000:g} um: the kit's PCell notches its heads' pSD "
+                              f"and EXTBlock (pSD.b, EXTB.b) at {RHIGH_BROKEN_PS / 1000:g} um or more")
+        if b % 2 == 0:
+            raise LayoutError(f"{name}: rhigh with an even b ({b}) has a head at each end; "
+                              f"drawn with both heads at the bottom, its b must be odd")
+        self.name, self.nets = name, (plus, minus)
+        self.params = pcells.rhigh_params(w, l, b, ps)
+        self.geom = g = pcells.resistor(RHIGH, w, l, b, ps)
+        if max(h[3] for h in g.heads) > g.body[1]:
+            raise LayoutError(f"{name}: the kit's rhigh {self.params} has a head above its body's bottom")
+        ptap = pcells.read("ptap1", {"w": "1u", "l": "1u"})
+        over = ptap.extent("pSD")[2] - ptap.extent("Activ")[2]    # a tie's pSD beyond its Activ
+        grown = [(g.layers["SalBlock"], RULE["Sal.d"]),           # any Activ or GatPoly
+                 (g.layers["pSD"], RULE["pSD.d"]),                # n+ Activ
+                 (g.layers["pSD"], RULE["pSD.j1"]),               # an nMOS gate in thick oxide
+                 (g.layers["EXTBlock"], RULE["EXTB.c"] + over),   # a tie's Activ
+                 (g.layers["pSD"], RULE["pSD.b"] + over)]
+        self.keep = (min(b[0] - r for b, r in grown), min(b[1] - r for b, r in grown),
+                     max(b[2] + r for b, r in grown), max(b[3] + r for b, r in grown))
+        self.width = self.keep[2] - self.keep[0]
+        self.height = self.keep[3] - self.keep[1]
+
+    def _origin(self, x0, yb):
+        """The PCell's origin for the box's lower left at (x0, yb)."""
+        return x0 - self.keep[0], yb - self.keep[1]
+
+    def terms(self, x0, yb):
+        ox, oy = self._origin(x0, yb)
+        return [Term(net, ox + (h[0] + h[2]) // 2, oy + h[3], f"{self.name} head")
+                for net, h in zip(self.nets, self.geom.heads)]
+
+    def taps(self, x0, yb, net):
+        ox, oy = self._origin(x0, yb)
+        return [(ox + (h[0] + h[2]) // 2, oy + h[1], oy + h[3]) for n, h in zip(self.nets, self.geom.heads) if n == net]
+
+    def emit(self, cell, x0, yb):
+        ox, oy = self._origin(x0, yb)
+        cell.instance(RHIGH, self.params, ox, oy, self.name)
+
+    def devices(self):
+        return {self.name}
+
+
+@dataclass
+class Band:
+    groups: list[Group]
+    yb: int = 0              # Activ bottom of the row
+    tracks: list[int] = field(default_factory=list)   # y of each track
+    xs: list[int] = field(default_factory=list)       # x of each group
+
+    @property
+    def height(self):
+        """The row's height; a rising group reaches above it."""
+        return max((g.height for g in self.groups if not g.rise), default=0)
+
+
+# a floorplan entry's groups, by kind: (devices, sizes, nets, island, row, rows, flip) -> [Group]
+def _fingers(dev, size, net) -> list[Finger]:
+    cell = PCELL[size.kind]
+    return [Finger(dev, cell, nm(size.wf), nm(size.l), net["g"], net["s"], net["d"]) for _ in range(size.nf)]
+
+
+def mirror(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
+    """A matched group with a common centroid and a dummy at each end of each row."""
+    units = {(sizes[d].kind, nm(sizes[d].wf), nm(sizes[d].l)) for d in devs}
+    if len(units) != 1:
+        raise LayoutError(f"mirror {'/'.join(devs)}: devices differ in kind, finger width or length "
+                          f"({sorted(units)}); a matched group is drawn from equal unit fingers")
+    rails = sorted({nets[d]["s"] for d in devs})
+    diodes = sorted({nets[d]["s"] for d in devs if nets[d]["d"] == nets[d]["g"]})
+    if len(rails) > 1 and len(diodes) != 1:
+        raise LayoutError(f"mirror {'/'.join(devs)}: sources on {rails}, and no one diode among them "
+                          f"names the rail")
+    rail = rails[0] if len(rails) == 1 else diodes[0]
+    kind, wf, l = units.pop()
+    counts = {d: sizes[d].nf for d in devs}
+    # a copy degenerated by a resistor shares no strip with the diode: its fingers go among the diode's
+    order = (common_centroid(counts, rows) if len(rails) == 1 else interdigitated(counts, rows))[row]
+    if not order:
+        return []
+    fingers = [Finger(d, PCELL[kind], wf, l, nets[d]["g"], nets[d]["s"], nets[d]["d"]) for d in order]
+    dummy = Finger("dummy_" + "_".join(devs), PCELL[kind], wf, l, rail, rail, rail)
+    return [MosGroup("_".join(devs) + f"_r{row}", [dummy] + fingers + [dummy], island)]
+
+
+def fingers_in_row(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
+    """The devices' fingers side by side, wrapped into `rows` rows."""
+    fingers = []
+    for d in devs:
+        fingers += _fingers(d, sizes[d], nets[d])
+    part = wrap(fingers, rows)[row]
+    if not part:
+        return []
+    return [MosGroup("_".join(devs) + (f"_r{row}" if rows > 1 else ""), part, island, flip=flip)]
+
+
+def diodes(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
+    return [DiodeGroup(d, nm(sizes[d].w), nm(sizes[d].l), nets[d]["anode"], island) for d in devs]
+
+
+def resistors(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
+    """Each resistor a group of its own; flip puts its first terminal on the right head."""
+    if island is not None:
+        raise LayoutError(f"{'/'.join(devs)}: a resistor in well island {island}; it is drawn over the "
+                          f"substrate, where its body terminal is tied")
+    out = []
+    for d in devs:
+        if sizes[d].kind != "rhigh":
+            raise LayoutError(f"{d} is a {sizes[d].kind}, not a resistor")
+        ends = (nets[d]["plus"], nets[d]["minus"])
+        out.append(ResistorGroup(d, nm(sizes[d].w), nm(sizes[d].l), sizes[d].b, nm(sizes[d].ps),
+                                 *(ends[::-1] if flip else ends)))
+    return out
+
+
+KINDS = {"mirror": mirror, "row": fingers_in_row, "diode": diodes, "resistor": resistors}

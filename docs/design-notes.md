@@ -1,4 +1,4 @@
-# col_tile design notes
+# Retina column design notes
 
 ## Hand sizing
 
@@ -67,11 +67,12 @@ at MF1's V_SB = V_PD.
   (W/L = 2) gave a top decade 3.6 % steeper than the others at tt and vc_slope_max 93.4 mV/decade
   (ss_hot); at W/L = 4 (P1) it is 1.6 % steeper and vc_slope_max is 91.5 (ss_hot): 17 % under the
   110 limit. The 10-100 pA decade now sets the maximum at 85 C.
-- MB1, 0.5/4 um (W/L = 1/8): a long pMOS load for output resistance; the benches bias it from a
-  diode-connected pMOS of the same size (a stand-in for the array's bias cell, bench only). V_SG at
+- MB1, 0.5/4 um (W/L = 1/8): a long pMOS load for output resistance. The hand sizing biased it from
+  a diode-connected pMOS of the same size with an ideal sink; the benches now take VBP from col_bias,
+  whose diode MBP2 has MB1's size (section "Photoreceptor bias: col_bias"). V_SG at
   50 nA is about 0.81 V by the square law (overdrive 0.17 V); at the highest V_C (1.56 V, ss_cold,
   2.97 V) MB1 still has 1.4 V across it.
-- I_bias = 50 nA (spec/column.toml ibias_ph, unchanged). It sets the pull-up that restores V_C
+- I_bias = 50 nA in the hand sizing. It sets the pull-up that restores V_C
   after the switch closes (the t_on sum below); t_on holds with a tenfold margin, and idd_ph
   (printed, not a row) is I_bias plus I_PH, 1.05 uA at 1 uA of light.
 - D_PH, dpantenna 3 x 3 um (unchanged): the photodiode's capacitance stand-in; its leakage is
@@ -242,7 +243,7 @@ models, gmin 1e-15) gave t_on = 36.5 us at 10 pA with all wiring capacitance, 5.
 1.1 us at 1 pA with only the PD-V_GMN3 and PD-VTRNS capacitors deleted: the coupling is the whole
 effect.
 
-Fix in the layout (thalamsize/layout/generate.py, the photocircuit row): MF1, MA1 and the photodiode
+Fix in the layout (thalamsize/layout/col_tile.py, the photocircuit row): MF1, MA1 and the photodiode
 stand-in share one row with no switch device; PD runs on one Metal2 line over that row with a VDDPH
 shield line above it and the VBP bus below it, and no wire of a switching net passes over those
 devices. tests/test_layout_tile.py holds every switching net 2.4 um or more from PD's metal on the
@@ -299,16 +300,20 @@ slope_agree and idd_agree were not measured in run X2; section "Equation layer" 
 
 ## Layout
 
-col_tile is drawn by thalamsize/layout/generate.py on the laygo2 grids of thalamsize/layout/tech.py
-and instantiated with the kit's SG13_dev PCells by thalamsize/layout/draw_klayout.py (top to bottom):
-the pMOS mirror MPD/MP2/MP3 in two rows (the second the first reversed, one centroid for all three,
-a dummy at each row's ends) with MP5 and MP6, in an n-well at VDD; the nMOS mirror MN1/MN2 likewise
-with MN3 and the switch devices MN5, MN6, MN7, MSEL, MPRK; the photocircuit row (MF1, MA1, and in an
-n-well at VDDPH, MB1 and the photodiode stand-in DPH); MP4A and MP4B (ten fingers each) in an n-well
-at XM. Each n-well sits in its own n+ tie ring (drawn by the generator, 0.36 um wide, without the
-ntap1 PCell's buried layer, which would force 3.2 um between wells on different nets), and the tile in
-a ptap guard ring at VSS. XL leaves on the left edge and XR on the right on one Metal2 track;
-VDD, VDDPH, VBP, VTRNS, VGATE, BUS and VREF cross the tile on Metal2.
+col_tile's floorplan is thalamsize/layout/col_tile.py. thalamsize/layout/generate.py draws a
+floorplan on the laygo2 grids of thalamsize/layout/tech.py with the modules beside it (rows.py,
+rings.py, router.py, assembly.py), and thalamsize/layout/draw_klayout.py instantiates the kit's
+SG13_dev PCells. Nets come from the rendered netlist and sizes from the sizes file, so a change in
+either is drawn without a change to the floorplan. Top to bottom, the tile holds the pMOS mirror
+MPD/MP2/MP3 in two rows (the second the first reversed, one centroid for all three, a dummy at each
+row's ends) with MP5 and MP6, in an n-well at VDD; the nMOS mirror MN1/MN2 likewise with MN3 and the
+switch devices MN5, MN6, MN7, MSEL, MPRK; the photocircuit row (MF1, MA1, and in an n-well at VDDPH,
+MB1 and the photodiode stand-in DPH, MB1 drawn mirrored so that its VDDPH source and not its drain
+faces DPH); MP4A and MP4B (ten fingers each, one finger sequence in three rows) in an n-well at XM.
+Each n-well sits in its own n+ tie ring (drawn by the generator, 0.36 um wide, without the ntap1
+PCell's buried layer, which would force 3.2 um between wells on different nets), and the tile in a
+ptap guard ring at VSS. XL leaves on the left edge and XR on the right on one Metal2 track; VDD,
+VDDPH, VBP, VTRNS, VGATE, BUS and VREF cross the tile on Metal2.
 
 Size (run X2): 25.7 x 42.7 um between the guard ring's centre lines (the abutment box); the
 bounding box that signoff measures is 27.05 x 43.25 um, against the stretch rows' 26 x 25 um (they
@@ -387,6 +392,53 @@ link MP4A/MP4B has none, by the floorplan); the n-wells' own n-tap rings (lvs se
 - Select and park are single nMOS (MSEL, gate SEL; MPRK, gate SELB): OUT sits near VREF = 1 V, where
   an nMOS with VDD on its gate conducts at every corner.
 - The mirror's input diode is named MPD.
+
+## Benches
+
+`thalamsize netlist` renders each bench from its template under thalamsize/templates/benches/, the
+sizes files and the [conditions] of the specification table. signoff supplies the models, the
+temperature, the options (gmin 1e-15 S, DR-10) and the cells, and it replaces {vdd} with the
+corner's supply. In the photo and switch benches col_bias gives VBP from a supply source of its own
+(Vddb), so the current of the tile's VDDPH pin is the tile's alone. I_PH runs from iph_min to
+iph_max at iph_points_per_decade (71 points at 10 a decade), drawn from PD to ground by the bench's
+current source. The photodiode's capacitance is the dpantenna inside the cell. XR is tied to XL, as
+at the end of an array, and VGATE is at 0 V (link on).
+
+### Photo bench
+
+The switch is on (VTRNS at 0 V) and the tile is parked (SEL at 0 V, SELB at VDD, so OUT goes to
+VREF). BUS is held at VREF. One operating point is solved at each sweep point.
+
+| figure | unit | how it is formed |
+|---|---|---|
+| vc_slope_min_mv | mV/decade | least abs(V_C(10 I) - V_C(I)) over the whole decades from slope_from to slope_to |
+| vc_slope_max_mv | mV/decade | greatest of the same |
+| vc_monotonic | 1 = yes | 1 when every sweep step from slope_from to slope_to moves V_C the same way (a step of zero counts as neither way), else 0 |
+| vc_<I>_v | V | V_C at each whole decade of I_PH (vc_100fa_v to vc_1ua_v) |
+| idd_ph_na | nA | largest current from the VDDPH pin over the sweep (I_PH, MB1's bias current and leakage) |
+
+### Switch bench
+
+The tile is selected (SEL at VDD, SELB at 0 V). The source Vbus holds BUS at VREF, as the I/V
+converter's virtual ground does, and VREF is a source of its own. At each sweep point one operating
+point is solved with the switch on (VTRNS at 0 V) and one with it off (VTRNS at VDD). idd_on is read
+where V_C is highest, so the bench does not assume the sense (the first such point when two are
+equal). At each level of ton_levels one transient follows. VTRNS falls at 2 us over 10 ns, and the
+run goes on 80 us past the edge (three times the t_on limit) with a largest step of 100 ns, about
+850 time points and at least 820. The final value is the switch-on operating point at that I_PH.
+V_GMN3 counts as settled only when it stays inside the band for the last 20 us of the run, so it
+gives no figure when it leaves the band later than 60 us after the edge (still settling, or ringing
+with its last point inside by chance).
+
+| figure | unit | how it is formed |
+|---|---|---|
+| idd_on_ua | uA | current into the VDD pin with the switch on, at the sweep point of the highest V_C |
+| idd_off_na | nA | current into the VDD pin plus abs(I(VREF)) plus abs(I(BUS)) with the switch off, largest over the sweep |
+| gate_pass_err_mv | mV | largest abs(V_GMN3 - V_C) with the switch on over the sweep |
+| t_on_<I>_us | us | at each level of ton_levels (t_on_1pa_us to t_on_50pa_us), the time from the start of the VTRNS fall until V_GMN3 stays within 5 mV (the gate_pass_err limit) of its final value, interpolated at the last crossing |
+| t_on_us | us | greatest of the levels' figures, printed only when every level gave one |
+
+The bias bench is in section "Photoreceptor bias: col_bias".
 
 ## Device tables (build step 1)
 
@@ -563,8 +615,8 @@ reference paper is used. Runs named here:
 
 ### The equations
 
-- Log law (photo.py). V_C = V_PD + V_GS,MF1(I_PH): V_PD is MA1's V_GS at MB1's current (the bench's
-  bias diode of MB1's size at ibias_ph, copied by MB1 at its own V_SD = VDD - V_C), V_GS,MF1 is read
+- Log law (photo.py). V_C = V_PD + V_GS,MF1(I_PH): V_PD is MA1's V_GS at MB1's current (col_bias's
+  diode MBP2, of MB1's size, at the tile's bias, copied by MB1 at its own V_SD = VDD - V_C), V_GS,MF1 is read
   from the tables at I_PH, MF1's L and finger width, V_DS = VDD - V_PD and V_SB = V_PD; a bracketed
   root solve closes the loop (MB1's current and MA1's V_DS depend on V_C). Each decade's slope is the
   difference of two such V_C. The top decade (10 to 100 nA) comes out steeper than the others at every
@@ -590,14 +642,22 @@ reference paper is used. Runs named here:
   device's source against the well, which the tables do not hold); a step above 0.1 V across a link
   is refused, because against ngspice the linearised pair read 7.3 % off at 100 mV and up to 2.3
   times off at 200 mV. The edge ratio follows the architecture's figure (section "Figures").
-- `post` (post.py), after each photo and switch run: slope_pred_err_pct (the largest of the four
+- Bias cell (bias.py). Section "Photoreceptor bias: col_bias".
+- `post` (post.py), after each photo, switch and bias run: slope_pred_err_pct (the largest of the four
   judged decades' errors, each decade's predicted signed slope against the run's) and
   idd_pred_err_pct, with the predicted figures; the corner is held to the specification's (name,
   process, supply, temperature) and a missing table, run.log or figure prints no figure and exits 2.
   It computes the prediction for the run's corner itself instead of reading build/sizes/predicted.json
   (the architecture, section "Figures"), so the figure always follows the sizes and the tables of
   the tree that signoff runs in, a planted fault's copy included; `thalamsize predict` writes that
-  file for reading.
+  file for reading. The photo and switch runs are predicted at the bias that col_bias is predicted to
+  give at the run's corner. The figures each mode prints:
+
+| mode | figures printed |
+|---|---|
+| photo | slope_pred_<I>_mv and slope_err_<I>_pct of each judged decade, vc_pred_<I>_v, slope_pred_err_pct |
+| switch | idd_on_pred_ua, vc_max_pred_v, i_mn3_pred_ua, mirror_copies_pred, idd_pred_err_pct |
+| bias | ibias_pred_na, iref_pred_na, vbp_pred_v, rb_pred_mohm, ibias_pred_err_pct |
 
 ### Two changes to the tables' interpolation
 
@@ -781,6 +841,11 @@ corner; the Monte Carlo rows (samples = 40) at the corners of the typical proces
 tt_hot), where signoff's help places a row's samples. A predicted figure must lie inside its limit by
 the specification table's margin ([margins]): at most max x (1 - m), at least min x (1 + m).
 
+Each tile row is predicted at both ends of the bias window, with the bias diode of MB1's size at
+bias_min (15 nA) and at bias_max (120 nA), and held at the worse end, so the tile meets its rows at
+any bias that col_bias may give. build/sizes/solve.json names that end for each row and corner
+("both" where the two ends predict the same figure).
+
 | row | margin | why |
 |---|---|---|
 | vc_slope_min, vc_slope_max | 0.05 | slope_agree read at most 0.41 % on the extracted tile (run CI11) |
@@ -790,6 +855,7 @@ the specification table's margin ([margins]): at most max x (1 - m), at least mi
 | gate_pass_err | 0.5 | microvolts against 5 mV; the prediction within 1 % (below) |
 | edge_ratio_100p | 0.25 | the ladder's edge ratio read 5.8 % high against ngspice at tt (run EQ1); the link module's text gives 1 % to 7 % high at 10 and 100 pA over the 11 corners, from a comparison that was not recorded as a run |
 | mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma read within 3 % of a 300-sample Monte Carlo (run EQ1) |
+| bias_min, bias_max | 0.15 | about three sigma of a tile's MB1 against MBP2 at the top of the window (section "Photoreceptor bias: col_bias", run BM1) |
 
 Rows not sized for, each printed by the command: settle_1us and t_on (no equation), slope_agree and
 idd_agree (agreement rows), and the stretch rows tile_width, tile_height and edge_ratio_10p.
@@ -895,6 +961,216 @@ each device size contracted along L and W once, and the inverse solved along V_G
 `thalamsize predict` at one corner from 39 s to 1.2 s and left every figure within 5e-12 of the
 old (run PR1's three corners compared).
 
+## Photoreceptor bias: col_bias (build step 3)
+
+col_bias makes the VBP line that every tile's MB1 mirrors. It is a beta multiplier in weak inversion.
+MBN1 and MBN2 share their gates at NX, MBN2 has four times MBN1's width and its source sits on the
+kit's rhigh resistor RB, and the pMOS pair MBP1 and MBP2 forces equal currents into both. The loop
+settles where the nMOS pair's gate-source difference, n U_T ln 4, drops across RB, so the current is
+n U_T ln(K) / R. MBP2 is diode-connected and its gate is VBP. It has MB1's size (0.5/4 um, one
+finger), so a tile copies it 1:1 at its own V_SD. The loader refuses a bias sizes file whose MBP1 or
+MBP2 differs from the tile's MB1, naming both files.
+
+| device | size (um) | terminals (d g s b) | job |
+|---|---|---|---|
+| MBN1 | 4 x 2/1 | NX NX VSS VSS | the nMOS pair's diode |
+| MBN2 | 16 x 2/1 | VBP NX NR VSS | K = 4, source on RB |
+| MBP1 | 0.5/4 | NX VBP VDDPH VDDPH | mirrors MBP2 into MBN1 |
+| MBP2 | 0.5/4 | VBP VBP VDDPH VDDPH | the diode that is VBP |
+| RB | rhigh, w 0.5, 16 segments of l (15 bends), ps 0.18 | NR, VSS, body VSS | sets the current; l is solved |
+| MBS1 | 0.5/4 | NC VBP VDDPH VDDPH | start-up: charges NC once the loop runs |
+| MBS2 | 0.5/1 | NX NC VDDPH VDDPH | start-up: injects into NX while NC is low |
+| CBS | 2 x 2/4, nMOS capacitor | VSS NC VSS VSS | holds NC at 0 V through the supply ramp |
+
+Ports: VDDPH, VSS, VBP. The cell runs from the photocircuit's supply, since VBP is referred to it.
+
+Runs named in this section:
+
+| run | command or deck | what | date |
+|---|---|---|---|
+| BS0 | a scratch deck: one sg13_hv_pmos of 0.3/10 um, gate at VSS, source at the corner's supply, drain at 0.1 V, at the 11 corners | the current of the weakest always-on pull-up: 1.8 uA (ss_hot) to 5.0 uA (ff_cold) | 2026-12-22 |
+| BS1 | a scratch schematic deck of the cell with RB as one straight 315 um stripe, 16 loads of MB1's size on VBP, `op` and a 100 us transient from 0 V with a 10 us supply ramp, at the 11 corners, with the start-up branch and without it | the operating point found, and whether the cell starts | 2026-12-22 |
+| RP1 | a scratch project of one cell (an rhigh meander beside an nMOS in a ptap ring) through `signoff run --only drc,lvs,pex` and `signoff extract`, 31 rhigh and 25 rppd parameter sets | which PCell parameters draw clean devices, the extracted line against the schematic's, footprints and spacings | 2026-12-22 |
+| BW1 | the switch bench decks of the signoff run on commit 3681b07 (extracted col_tile), their bias sink set to 15, 20, 30, 80 and 120 nA, ngspice at the 11 corners | t_on and idd_on against the bias | 2026-12-22 |
+| BW2 | a scratch script: the solver's corner figures (thalamsize.solver.corner_figures) with the solved sizes, the tile's bias at 10 to 200 nA, at the 11 corners | the tile's predicted rows against the bias | 2026-12-22 |
+| BM1 | a scratch script: thalamsize.equations.mismatch.mirror_sigma of MB1 against MBP2 at the cell's predicted bias, at the 11 corners | the sigma of the bias a tile copies | 2026-12-22 |
+| PR3 | `python -m thalamsize predict --jobs 4` on the working tree of this change | the bias cell and the tile at the cell's predicted bias | 2026-12-22 |
+
+### Choice of topology
+
+A resistor-set mirror, (VDD - V_GS) / R into MB1's diode, needs about 50 Mohm for 50 nA from 2.5 V,
+which is 37,000 squares of rhigh. Setting 1 uA and mirroring it down 20:1 still needs 2.5 Mohm and
+draws twenty times the bias. The beta multiplier needs only the 35 to 55 mV of n U_T ln 4 across RB (run PR3),
+about 0.8 Mohm at tt (16 segments of 15.24 um, 11 x 17 um of rhigh). Its current rises with
+temperature, since U_T grows and rhigh's sheet resistance falls (tc1 = -2300 ppm/K), and with the
+resistor's corner. The predicted spread over the 11 corners is 29 to 102 nA. The tile accepts that
+spread because it is sized for any bias in the window below.
+
+The start-up draws no current once the cell runs. An always-on pull-up would have to be beaten by a
+sink mirrored from the running cell, and the smallest one available is far too strong: an
+sg13_hv_pmos of 0.3/10 um with its gate at VSS carries 1.8 to 5.0 uA over the corners (run BS0),
+forty to a hundred times the bias. So CBS holds NC at 0 V while the supply ramps, MBS2 (gate NC)
+injects current into NX, and the loop starts. MBS1, a copy of the bias, then charges NC to VDDPH
+and MBS2 turns off. In the running state MBS1 has no voltage across it and carries nothing.
+
+Such a start-up relies on the supply's ramp. In a DC solution the state with no current still exists,
+although ngspice's operating point found the running state at every corner with and without the
+start-up (run BS1). The bias bench therefore counts its operating point only when a ramped
+transient from 0 V ends at it. Without the start-up branch, the 10 us ramp leaves the current under
+0.1 nA after 100 us at tt_cold, ss_cold, sf_cold and fs_cold (run BS1). There the only seed is MBN2's
+off current (50 to 60 fA by the tables at -40 C), and growing from it through VBP's capacitance of
+about 85 fF takes far longer than the run (C n U_T / I is tens of milliseconds). At 27 C and 85 C the
+cell started within the run all the same, seeded by more leakage and by the ramp's coupling onto VBP.
+
+### The window
+
+The tile must meet every row at every corner for any bias the cell can give. The window is a pair
+of the project's own rows on the bias bench's ibias_na: bias_min 15 nA and bias_max 120 nA. The
+solver sizes the tile with its rows evaluated at both ends of the window at every corner and holds
+the worse end; it sizes RB so that the cell's predicted bias lies inside the window by the margin of
+bias_min and bias_max (0.15) at every corner.
+
+The tile's predicted rows against the bias (the equation layer with the solved sizes, worst corner of
+each row, run BW2):
+
+| row (held to) | 10 nA | 15 nA | 30 nA | 60 nA | 120 nA | 150 nA | 200 nA |
+|---|---|---|---|---|---|---|---|
+| idd_on, ss_cold (16 uA) | 12.1 | 12.6 | 13.4 | 14.4 | 15.6 | 16.0 | 16.7 |
+| edge_ratio_100p, sf_cold (5) | 5.17 | 5.17 | 5.15 | 5.13 | 5.11 | 5.09 | 5.07 |
+| vc_slope_min, ff_cold (52.5 mV/decade) | 56.4 | 56.4 | 56.3 | 56.4 | 56.2 | 56.2 | 56.1 |
+| vc_slope_max, ff_hot (104.5 mV/decade) | 92.4 | 92.2 | 91.7 | 91.3 | 90.8 | 90.7 | 90.5 |
+| mc_flat_bright, tt_cold (0.15) | 0.147 | 0.147 | 0.147 | 0.147 | 0.147 | 0.147 | 0.147 |
+| mc_flat_dark, tt_cold (0.15) | 0.108 | 0.109 | 0.111 | 0.112 | 0.114 | 0.115 | 0.116 |
+
+idd_on sets the top. The rising bias lifts V_PD and with it the highest V_C, and at ss_cold the
+current reaches its held 16 uA at 150 nA, so the window stops at 120 nA. No predicted row sets a
+bottom above 10 nA. t_on has no equation, so it was simulated against the bias with the switch bench
+on the extracted tile of commit 3681b07, its VBP from the old bench diode with an ideal sink at each
+current (run BW1; t_on_us, with idd_on_ua in brackets):
+
+| corner | 15 nA | 20 nA | 30 nA | 80 nA | 120 nA |
+|---|---|---|---|---|---|
+| tt | 12.1 (7.7) | 10.1 (8.0) | 7.2 (8.5) | 14.2 (9.8) | 18.1 (10.5) |
+| tt_cold | 10.1 (12.6) | 8.4 (12.9) | 8.3 (13.5) | 18.7 (15.0) | 15.3 (15.9) |
+| tt_hot | 13.7 (4.9) | 11.5 (5.1) | 8.3 (5.5) | 6.9 (6.6) | 9.1 (7.2) |
+| ss_cold | 9.6 (14.0) | 12.4 (14.3) | 15.2 (14.9) | 19.3 (16.5) | 20.6 (17.3) |
+| ss_hot | 12.3 (5.6) | 9.9 (5.9) | 6.6 (6.3) | 11.2 (7.4) | 16.8 (8.0) |
+| ff_cold | 9.6 (11.1) | 7.9 (11.4) | 5.5 (12.0) | 4.9 (13.5) | 4.5 (14.2) |
+| ff_hot | 12.5 (4.1) | 10.3 (4.4) | 7.1 (4.8) | 13.6 (5.8) | 2.4 (6.3) |
+| sf_cold | 8.2 (13.3) | 6.5 (13.6) | 8.6 (14.2) | 14.0 (15.8) | 15.4 (16.6) |
+| sf_hot | 13.9 (5.2) | 11.7 (5.5) | 8.5 (5.9) | 3.7 (7.0) | 8.3 (7.6) |
+| fs_cold | 7.9 (11.8) | 6.1 (12.2) | 8.2 (12.7) | 13.6 (14.3) | 15.0 (15.1) |
+| fs_hot | 13.1 (4.5) | 10.9 (4.8) | 7.5 (5.1) | 3.3 (6.2) | 5.6 (6.8) |
+
+t_on stays under 21 us over 15 to 120 nA, against its 26 us row, and moves with the bias in both
+directions because the photoreceptor's loop rings at some biases and not at others. The bottom of
+the window is the lowest bias simulated there, 15 nA.
+
+### Equation layer and solver
+
+The resistor is read from the kit's files at run time: the sheet resistance of each corner library
+(res_typ 1360, res_bcs 1020, res_wcs 1700 ohm per square, in the kit's resistor corner library), and
+from the rhigh subcircuit and its model rmod_rhigh (the kit's resistor models) the effective length
+(b + 1) l + (2 w_eff / kappa + ps) b, the width reduction, the temperature coefficients and the head
+resistance. The width is reduced twice, by the subcircuit (w - 0.04 um) and by the model's xw
+(-0.04 um), so a 0.5 um stripe conducts as 0.42 um. The model's reference temperature is 27 C (the
+r3_cmc default; ngspice's tnom does not move it). A one-resistor deck in ngspice agrees with the
+module to seven digits at -40, 27 and 85 C (tests/test_bias_equations.py).
+
+The cell is solved from the device tables on one unknown. A trial current through MBP2 and MBN2
+fixes V_SG, the drop across RB and V_NX, and brentq closes the loop where MBP1's copy equals MBN1's
+diode current. The search starts from a grid of currents from 10 pA upward, so the state with no
+current is never taken. tests/test_bias_equations.py compares the solve at tt with the held sizes
+(RB of 19.05 um segments), where a tile's MB1 is predicted at 44.66 nA. The hand sum n U_T ln(K) / R,
+with n from MBN1's gm/ID in the tables, gives 47.33 nA, 6 % more (it leaves out MBN2's body effect
+and the mirrors' V_DS; the test allows 15 %). A schematic deck of the cell alone with 16 loads of
+MB1's size (tests/cases/col_bias_op.sp) gives 44.68 nA (the test allows 5 %).
+
+The solver bisects RB's segment length (10 nm grid; w, b, ps and every MOS held in
+design/bias.held.toml) for the shortest resistor that keeps the bias under 120 x (1 - 0.15) = 102 nA
+at ff_hot, and refuses, naming the corners, a spread that no length fits into the window. The
+margin of 0.15 is about three times the sigma of a tile's MB1 against MBP2 at the top of the window,
+3.3 % at ff_hot (6.8 % at ss_cold, where the bias is far from either end; run BM1). The mismatch of
+the beta multiplier itself (MBN1 against MBN2 over the 35 to 55 mV across RB, and MBP1 against
+MBP2) is not in that margin. By hand it is about 7 % (one sigma) at tt, and no Monte Carlo run of
+the cell was made.
+
+Predicted at each corner with the solved sizes (run PR3):
+
+| corner | RB (Mohm) | I_ref (nA) | VBP (V) | ibias, a tile's MB1 at 1 pA (nA) | idd_on at that bias (uA) |
+|---|---|---|---|---|---|
+| tt | 0.823 | 55.12 | 2.507 | 55.33 | 8.22 |
+| tt_cold | 0.957 | 38.45 | 2.486 | 38.59 | 12.46 |
+| tt_hot | 0.719 | 73.33 | 2.525 | 73.61 | 5.76 |
+| ss_cold | 1.197 | 29.22 | 2.122 | 29.30 | 13.37 |
+| ss_hot | 0.899 | 56.50 | 2.173 | 56.69 | 6.16 |
+| ff_cold | 0.718 | 54.11 | 2.844 | 54.34 | 11.54 |
+| ff_hot | 0.539 | 101.56 | 2.866 | 101.99 | 5.39 |
+| sf_cold | 0.957 | 38.45 | 2.513 | 38.59 | 13.11 |
+| sf_hot | 0.719 | 73.31 | 2.552 | 73.59 | 6.10 |
+| fs_cold | 0.957 | 38.55 | 2.459 | 38.69 | 11.78 |
+| fs_hot | 0.719 | 73.31 | 2.498 | 73.59 | 5.40 |
+
+### The bias bench
+
+The bench loads VBP with 16 col_tile, each parked with the switch and the link on and its photodiode
+at the edge background (1 pA). The cell, tile 0's VDDPH, the other tiles' VDDPH and VDD each have a
+source of their own. The operating point gives the figures. A transient of 100 us from 0 V, with every
+supply ramped to its value in 10 us (40 ns largest step, at least 2500 time points), gives the
+start-up. Its figures:
+
+| figure | unit | how it is formed |
+|---|---|---|
+| ibias_na | nA | tile 0's VDDPH current at the operating point less its 1 pA photocurrent: the current its MB1 carries. Not printed when the transient ends more than 10 % from it |
+| idd_bias_na | nA | the cell's own supply current at the operating point |
+| vbp_v | V | VBP at the operating point |
+| t_start_us | us | from the start of the ramp until tile 0's VDDPH current stays within 10 % of its operating-point value. Not printed when it is outside the band at the end of the run |
+| ibias_pred_na, iref_pred_na, vbp_pred_v, rb_pred_mohm | nA, nA, V, Mohm | the post script's predictions at the run's corner: the tile's MB1 current, MBP2's current, VBP and RB |
+| ibias_pred_err_pct | % | 100 x abs(predicted - simulated) / simulated ibias_na |
+
+Rows of signoff/column.toml on the extracted cell: bias_min (ibias_na at least 15 nA), bias_max (at
+most 120 nA), bias_start (t_start_us at most 26 us, a tenth of the 260 us row time, as t_on) and
+bias_agree (ibias_pred_err_pct at most 20 %).
+
+Simulated on the extracted cell and tiles beside the prediction, with the tile's rows that now run on
+col_bias (run CI14):
+
+| corner | ibias_na | predicted (nA) | ibias_pred_err_pct | idd_bias_na | vbp_v | t_start_us | idd_on_ua | t_on_us | vc_slope_min_mv | vc_slope_max_mv |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 55.34 | 55.33 | 0.03 | 110.5 | 2.507 | 11.51 | 8.10 | 12.55 | 74.12 | 75.26 |
+| tt_cold | 38.70 | 38.59 | 0.28 | 77.3 | 2.486 | 11.79 | 12.20 | 7.14 | 56.75 | 57.79 |
+| tt_hot | 73.66 | 73.61 | 0.07 | 147.0 | 2.525 | 11.26 | 5.69 | 18.55 | 89.86 | 91.02 |
+| ss_cold | 29.24 | 29.30 | 0.20 | 58.4 | 2.122 | 12.35 | 13.09 | 9.54 | 56.97 | 58.15 |
+| ss_hot | 56.67 | 56.69 | 0.04 | 113.2 | 2.173 | 11.68 | 6.08 | 5.82 | 90.14 | 91.43 |
+| ff_cold | 54.75 | 54.34 | 0.73 | 109.3 | 2.843 | 11.27 | 11.31 | 3.32 | 56.53 | 57.44 |
+| ff_hot | 102.52 | 101.99 | 0.51 | 204.6 | 2.865 | 10.85 | 5.33 | 2.63 | 89.56 | 90.79 |
+| sf_cold | 38.71 | 38.59 | 0.31 | 77.3 | 2.513 | 11.79 | 12.84 | 6.23 | 56.84 | 57.91 |
+| sf_hot | 73.69 | 73.59 | 0.14 | 147.1 | 2.552 | 11.26 | 6.03 | 4.05 | 89.93 | 91.12 |
+| fs_cold | 38.69 | 38.69 | 0.01 | 77.3 | 2.459 | 11.80 | 11.54 | 4.17 | 56.67 | 57.67 |
+| fs_hot | 73.63 | 73.59 | 0.06 | 147.0 | 2.498 | 11.27 | 5.33 | 3.68 | 89.81 | 91.03 |
+
+Every bias row is met at every corner: the bias lies 29.2 to 102.5 nA inside its 15 to 120 nA window,
+within 0.73 % of its prediction, and settles 10.9 to 12.4 us after the ramp starts (0.9 to 2.4 us
+after the supply reaches its value), against 26 us. The tile's rows stay met with VBP from the
+extracted cell: idd_on at most 13.09 uA (ss_cold), t_on at most 18.55 us (tt_hot), the slopes 56.53
+to 91.43 mV/decade. idd_agree read 1.06 to 2.13 %, against at most 0.27 % with the bench's ideal bias
+(run CI11); the cause was not looked into. The cell draws 58 to 205 nA from VDDPH, twice its bias, for
+16 tiles that draw 0.47 to 1.64 uA of bias between them.
+
+### Layout
+
+col_bias is drawn by thalamsize/layout/col_bias.py on the shared generator, 28.02 x 32.53 um
+(col_bias.area_um2 911.49, wiring 90.88 fF, run CI14). Top to bottom: an n-well at VDDPH in its own
+n+ tie ring holding MBP1 and MBP2 between dummies, and below them MBS1 between dummies and MBS2; CBS;
+the nMOS pair in four equal rows of MBN2 MBN2 MBN1 MBN2 MBN2, a dummy at each end of each row, so
+MBN1's four fingers are spread among MBN2's sixteen about one centroid; RB at the right of the bottom
+row, rising beside the four nMOS rows over the substrate. All sit in a ptap guard ring at VSS. VDDPH
+and VBP run on Metal2 and VBP leaves at the left edge for the array. RB's extracted line carries the
+schematic's w, l, b and ps (RB is never drawn over an n-well: there the kit's extraction takes its
+body terminal from the well, run RP1). `make check-layout` checks both cells; a mirror there is every
+finger of one kind on a diode's gate, so MBN2, whose source is NR, counts with MBN1, and MBS1 counts
+with MBP2 and has dummies of its own.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -949,6 +1225,33 @@ current at the cold corners, not four) and would have missed tt. The bound in se
 column supply: idd_on" (idd_on passes 20 uA at ss_cold below L = 3.06 um, by the same square law) is
 therefore on the unsafe side: by the same table sum idd_on reaches 20 uA at ss_cold at L = 3.71 um
 (26.3 uA at 3.06 um).
+
+With the solver's sizes and col_bias (this change), MN3 is 0.43/4.49 um and the patch cuts its L to
+2.0 um. The tables' sum at the bias col_bias is predicted to give at each corner (the equation
+layer's idd_on on the patched sizes file, run F2P, written before the fault's run), idd_on in uA:
+
+| | tt | tt_cold | tt_hot | ss_cold | ss_hot | ff_cold | ff_hot | sf_cold | sf_hot | fs_cold | fs_hot |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clean sizes | 8.22 | 12.46 | 5.76 | 13.37 | 6.16 | 11.54 | 5.39 | 13.11 | 6.10 | 11.78 | 5.40 |
+| patched, predicted | 21.36 | 35.62 | 14.28 | 37.66 | 15.08 | 33.64 | 13.49 | 37.23 | 15.09 | 33.87 | 13.42 |
+
+The five cold corners and tt are predicted over 20 uA, so the fault should still be caught.
+F2_MN3
+
+### no_startup: col_bias's start-up branch left out; fails = "spec:bias_start"
+
+The patch takes MBS1, MBS2 and CBS out of col_bias's schematic and sizes file; the generator draws only
+the schematic's devices, so layout and schematic still agree. The sum before the run: without the
+start-up the only seed out of the state with no current is leakage, mostly MBN2's off current
+pulling VBP down (the tables at V_GS = 0: 48 to 60 fA at the four -40 C corners, 0.41 pA at tt and
+22 to 62 pA at 85 C). Growing from a current I through VBP's capacitance C (about 85 fF with 16 tiles)
+takes of the order of C n U_T / I, tens of milliseconds at -40 C against the bench's 100 us. So
+t_start_us should be missing, and bias_start fail, at the five -40 C corners. At 27 C and 85 C the
+sum gives 0.1 to 7 ms, yet the schematic deck of run BS1 (RB as one straight stripe) started within
+the run at every warm corner, and at ff_cold too, while it stayed off at tt_cold, ss_cold, sf_cold
+and fs_cold. The supply ramp couples VBP down through MBP2's capacitance, which the sum leaves out.
+The fault is expected to be caught at those four corners at least.
+F2_NOSTART
 
 ### no_pulldown: MN6 left out; fails = "spec:idd_off"
 
@@ -1053,8 +1356,9 @@ mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'):
   build/tables' 1.2 GB included; about 14 s from the start of the run to the first patch). signoff sets PYTHONPATH to the copy's root and rewrites the copied
   virtual environment's editable-install finder to point at the copy; `python -m thalamsize` from the
   copy's root also puts the copy first on sys.path. Two faults that change only the layout generator
-  (vc_short_vdd, thalamsize/layout/generate.py; mirror_spacing, thalamsize/layout/cellgen.py) were
-  caught by lvs and drc at the place each patch draws, so the copies drew with their patched sources.
+  (vc_short_vdd, thalamsize/layout/generate.py; mirror_spacing, then thalamsize/layout/cellgen.py and
+  now rows.py) were caught by lvs and drc at the place each patch draws, so the copies drew with their
+  patched sources.
   tests/test_faults.py holds the same for the project's own copies (the imported package is the
   copy's, and each patched copy builds a netlist or layout other than the clean copy's).
 - The virtual environment is not rebuilt: signoff copies .venv with hard links, keeping .venv/.done
@@ -1086,7 +1390,10 @@ Specification table (bounds beyond "a finite number"):
 | vref | above 0 V and below the lowest corner supply (2.97 V, ss_cold and ss_hot) | the I/V converter holds the bus there and idle tiles park there; it cannot sit at or over a rail |
 | iph_min, iph_max | at least 1 fA; below 1 A; whole decades apart, with slope_from and slope_to between | the figure names (vc_100fa_v, ...) are decade currents from 1 fA up |
 | iph_points_per_decade | a whole number from 1 to 20 | the photo and switch benches solve one operating point a sweep point: 71 at 10 a decade, and the plan's budget gives a run 15 s of one core; 20 a decade doubles that |
-| ibias_ph | above 0 A, at most 20 uA | a photoreceptor bias over the specification's whole column supply limit (idd_on, 20 uA) is a slip of unit, such as 50 for 50e-9 |
+| ibias_ph | refused as an unknown key | the bias window of the sign-off configuration (rows bias_min and bias_max) replaces it |
+| signoff | a sign-off configuration that exists and includes the same limits file, each row named once over both files | its own rows (gate_pass_err, t_on and the bias cell's) bind the solver too |
+| res (each corner) | typ, bcs or wcs of the kit's resistor corner library, typ where a corner names none | the resistor library that RB is predicted and run with |
+| bias_min, bias_max (rows) | a min and a max of bias.ibias_na in nA, 0 < bias_min < bias_max <= 20 uA | a bias over the column's whole supply limit (idd_on, 20 uA) is a slip of unit |
 | row_time_us, slot_us | above 0 us; 16 slots (col_array16's readout) within a row time | the reference paper reads its column in 2 us slots within a 260 us row |
 | ton_levels | one to six rising currents within the sweep, each a whole number of fA, pA, nA or uA | each names a figure (t_on_1pa_us) |
 | edge_background, edge_steps | within the sweep; the steps rising, above the background, each a whole number of fA, pA, nA or uA | the photoreceptor is predicted and benched over the sweep only; a step names its figures (edge_ratio_100p) |
@@ -1112,6 +1419,17 @@ Metal1" in under a second: PD's row route runs at one height over the photocircu
 gate, contacted from above, does not reach it. MA1 at 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at
 2 um beside MF1 at 4 um (the generator alone, 2026-12-22). It stays a listed miss
 (miss:layout:pd_route_wide_ma1) until the generator joins each terminal to the row route.
+
+The bias sizes file (col_bias's resistor RB, the kit's rhigh PCell bounds from its technology file
+sg13g2_tech.json):
+
+| key | bound | why |
+|---|---|---|
+| w | 0.5 um to 1 mm | rhigh_minW (the DRC deck's Rhi.a, GatPoly width 0.50 um) and rhigh_maxW |
+| l | 0.96 um to 1 mm | rhigh_minL and rhigh_maxL |
+| ps | 0.18 um to 0.39 um | rhigh_minPS (Gat.b, GatPoly space 0.18 um). From 0.4 um the PCell draws broken meanders (section "Photoreceptor bias: col_bias", run RP1) |
+| b | 0 to 32 | 33 stripes at the kit's least width and space (0.68 um a stripe, 22.6 um with the pSD enclosure) fit within the about 23 um inside a column's guard ring at tile_width 26 um (a sum, not a run) |
+| MBP1, MBP2 | the tile's MB1 (kind, wf, l, nf) | each tile's MB1 copies the bias 1:1 only at the same size; `thalamsize netlist`, `size` and the post script refuse other sizes, naming both files |
 
 The eleven inputs that were accepted before these bounds, and their tests, are listed in the review
 table, section "Garbled inputs".

@@ -42,7 +42,7 @@ corners of the specification.
 |---|---|---|---|
 | 1 | MP4's n-well tied to its left XS makes the link depend on the edge's direction, and with VGATE at VDD a 0.6 V XS difference forward-biases the right p+/n-well junction | yes: the deck tests/cases/link_well.sp (ngspice 45, tt, 85 C, the link's sizes from design/column.sizes.toml, 2026-12-21), which tests/test_link_well.py runs, puts the first link beside the drawn one; the first link passes 46.6 uA one way and 25.8 uA the other at 0.6 V (4.8 and 4.2 uA at 0.1 V), and 200 nA with its gate at VDD and XR 0.6 V above XL | fixed in the cell: two equal series pMOS in one n-well tied to their middle node; the same test holds the drawn link symmetric within 1 % and under 1 nA when off. The edge benches in both directions and with VGATE at VDD come with the array benches (listed under todo:step:benches) |
 | 2 | settle_err_pct judges only the largest step, so a slow transition in the other direction passes | not simulated (no readout bench or I/V converter yet) | not built yet: the readout bench will run both edge directions and take the worst error over every slot that enters or leaves an edge pixel, each against its own step (listed under todo:step:benches) |
-| 3 | the tile's rows are measured without the real bias cell, so its corner spread is not counted | the mechanism holds: the switch bench on the schematic with the bias at 75 nA instead of 50 nA (spec/column.toml ibias_ph, `signoff sim signoff/column.toml switch --schematic`, 2026-12-21) raises idd_on by 4.7 % at ss_cold (7.66 to 8.02 uA), 6.4 % at tt and 8.9 % at ff_hot; with idd_on at 8.0 uA against 20 uA it does not fail this design. The photo and switch benches bias VBP from a diode-connected pMOS with an ideal 50 nA sink (said in each bench) | not built yet: the bias cell comes with col_array16; then each corner's bench bias is set to the current the extracted bias cell delivers and a binding col_array16 row holds the cell to it (listed under todo:cell:col_array16) |
+| 3 | the tile's rows are measured without the real bias cell, so its corner spread is not counted | the mechanism holds: the switch bench on the schematic with the bias at 75 nA instead of 50 nA (spec/column.toml ibias_ph, `signoff sim signoff/column.toml switch --schematic`, 2026-12-21) raises idd_on by 4.7 % at ss_cold (7.66 to 8.02 uA), 6.4 % at tt and 8.9 % at ff_hot; with idd_on at 8.0 uA against 20 uA it does not fail this design. The photo and switch benches bias VBP from a diode-connected pMOS with an ideal 50 nA sink (said in each bench) | closed: the photo and switch benches take VBP from the extracted col_bias at every corner (signoff run; every tile row met at the 11 corners in run CI14 of the design notes, section "Photoreceptor bias: col_bias"). The cell's spread (29.2 to 102.5 nA over the corners, run CI14) is held by the rows bias_min and bias_max (15 and 120 nA) on the bias bench, and the solver holds every tile row at both ends of that window: tests/test_solver.py::test_tile_rows_are_predicted_at_both_ends_and_held_at_the_worse, ::test_the_worse_end_of_the_window_is_held (both orders) |
 
 ## The project's own layout check (the plan, section "Layout")
 
@@ -67,7 +67,7 @@ written). The bounds and their reasons are in the design notes, section "Inputs 
 | limits | kit = "nokit" | kit must be ihp-sg13g2 | tests/test_garbled_inputs.py::test_limits_of_another_kit_refused_by_every_command (netlist, predict, agree, the post script) |
 | specification | edge_steps holds a negative current | each step above the background and within the sweep | [edge_step_negative]; just past iph_max and iph_min, equal to the background: tests/test_specification.py |
 | specification | slot_us = 0 | above 0 us; 16 slots within the row time | [slot_zero]; 16.25 us taken, 16.26 us refused |
-| specification | ibias_ph = 0 | above 0 A, at most 20 uA | [ibias_zero]; 20 uA taken, 20.1 uA refused |
+| specification | ibias_ph = 0 | above 0 A, at most 20 uA; since col_bias, ibias_ph is refused as an unknown key (the bias window rows replace it) | [ibias_ph_left] |
 | sizes | MA1 kind = "pmos" | the schematic's kind (thalamsize/netlist.py, COL_TILE_DEVICES) | tests/test_garbled_inputs.py::test_sizes_case_refused_by_netlist_and_layout[ma1_pmos]; an nMOS and a pMOS each given as the other: tests/test_sizes.py::test_kind_differs_from_the_schematic |
 | sizes | DPH w = 3000 um | 25 um, the smaller side of the tile outline | [dph_3000]; 25 um taken, 25.01 um refused, both sides: tests/test_sizes.py::test_just_inside_and_past_each_upper_bound |
 | sizes | MF1 l = 500 um | 10 um, the longest gate of the tables | [mf1_l_500]; 10 um taken, 10.01 um refused, nMOS, pMOS and a mirror |
@@ -108,3 +108,21 @@ method, the margins and the runs SV1 and SV2.
 | the switch equations that the solver holds (gate_pass_err, idd_off) against a second simulation | tests/test_switch_equations.py (gate_pass_err within 1 %, each leakage term within 3 %, the idd_off sum at 0.33 of the tile, held between 0.2 and 1) |
 | the faster tables give the same figures | tests/test_tables.py::test_fast_weights_are_the_rule, ::test_device_view_is_the_whole_rule (1e-12), ::test_device_views_are_bounded_and_range_checked |
 | the solved tile signed off; met rows that lost margin | run SV2 and run CI13: every row the photo and switch benches judge met at all 11 corners; idd_on (7.66 to 15.68 uA) and t_on (6.45 to 17.72 us) lost margin, each with its cause in the design notes, section "Solver" |
+
+## col_bias, the photoreceptor bias (build step 3)
+
+The design notes, section "Photoreceptor bias: col_bias", give the cell, the window and the runs.
+
+| what | covered by |
+|---|---|
+| the cell's current, VBP, start-up and prediction at the 11 corners on the extracted cell with 16 extracted tiles | the bias bench in signoff run: rows bias_min, bias_max, bias_start, bias_agree (run CI14: 29.2 to 102.5 nA, start 10.9 to 12.4 us, prediction within 0.73 %) |
+| the kit's rhigh read at run time, against ngspice | tests/test_bias_equations.py::test_resistor_against_a_one_resistor_deck (typical, best and worst case corners), ::test_reference_temperature_is_the_models, ::test_kit_file_missing_or_garbled_is_refused, ::test_tnom_from_the_r3_source_and_its_absence |
+| the beta multiplier's solve against a hand sum and a second simulation | ::test_against_the_hand_sum (15 %), ::test_against_a_second_simulation (5 %), ::test_bias_falls_as_rb_grows, ::test_a_solve_that_cannot_close |
+| the post script's bias mode | ::test_bias_error_just_inside_and_just_past_20_percent, ::test_bias_error_refuses_missing_or_garbled, ::test_post_bias_command, ::test_post_bias_when_the_bench_withholds_ibias_na |
+| the bias cell's solve: the shortest RB inside the window, a spread wider than the window, missing margins | tests/test_solver.py::test_bias_cell_takes_the_shortest_rb_inside_the_window, ::test_bias_cell_spread_wider_than_the_window_is_refused, ::test_bias_cell_without_its_margins_is_refused |
+| MBP1 and MBP2 equal to the tile's MB1 | tests/test_solver.py::test_a_bias_held_file_whose_mirror_is_not_mb1_is_refused, tests/test_bias_equations.py::test_post_refuses_a_bias_cell_whose_mirror_is_not_mb1, tests/test_sizes.py |
+| the resistor's bounds (w, l, b, ps) just inside and just past each | tests/test_sizes.py |
+| the layout: drawn from the committed sizes, the resistor group against the kit's PCell, refusals of meanders the PCell draws broken | tests/test_layout_bias.py; drc, lvs and pex of col_bias in signoff run |
+| the project's layout check on col_bias | tests/test_layout_check.py (col_bias clean, without its guard ring, without one end dummy); `make check-layout` before signoff run |
+| the start-up branch | planted fault no_startup (fails = "spec:bias_start"), the design notes, section "Planted faults" |
+
