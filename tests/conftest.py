@@ -15,6 +15,34 @@ CONFIG = ROOT / "signoff" / "column.toml"
 BIAS = 50e-9
 
 
+def drawn_texts(layout_json, cell: str, folder) -> dict:
+    """Draw a generator's JSON into GDS under `folder` and return each text of the top cell with the
+    set of (layer, datatype) it sits on."""
+    import pya  # a missing KLayout module fails, never skips
+    from thalamsize.layout import draw_klayout
+
+    gds = Path(folder) / f"{cell}.gds"
+    assert draw_klayout.draw(str(layout_json), str(gds)) == cell
+    ly = pya.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    texts = {}
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        for sh in top.shapes(li).each(pya.Shapes.STexts):
+            texts.setdefault(sh.text.string, set()).add((info.layer, info.datatype))
+    return texts
+
+
+def fill(deck: str, values: dict) -> str:
+    """A deck with its {name} placeholders filled; one left unfilled fails."""
+    for k, v in values.items():
+        deck = deck.replace("{" + k + "}", str(v))
+    if "{" in deck:
+        raise AssertionError(f"unfilled placeholder in the deck: {deck[deck.index('{'):][:30]}")
+    return deck
+
+
 def set_device(text: str, device: str, **keys) -> str:
     """Sizes-file text with keys of one device's table set (each value as TOML text); a key the
     table lacks is added."""

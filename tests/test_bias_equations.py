@@ -8,7 +8,7 @@ import pytest
 from thalamsize import netlist, sizes, spice
 from thalamsize.equations import EquationError, Tile, bias, post, read_corners
 
-from conftest import HAND, ROOT, SPEC
+from conftest import HAND, ROOT, SPEC, fill
 
 HELD = ROOT / "design" / "bias.held.toml"
 TABLES = ROOT / "build" / "tables"
@@ -19,14 +19,6 @@ MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mo
 TOL_HAND = 0.15
 TOL_SIM = 0.05
 TOL_R = 0.01
-
-
-def fill(deck: str, values: dict) -> str:
-    for k, v in values.items():
-        deck = deck.replace("{" + k + "}", str(v))
-    if "{" in deck:
-        raise AssertionError(f"unfilled placeholder in the deck: {deck[deck.index('{'):][:30]}")
-    return deck
 
 
 @pytest.fixture(scope="module")

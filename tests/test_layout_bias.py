@@ -1,5 +1,4 @@
-"""col_bias's layout generator: the floorplan from the committed sizes, the resistor group, and the
-interdigitated degenerated pair."""
+"""col_bias's layout generator."""
 import dataclasses
 import json
 
@@ -11,7 +10,7 @@ from thalamsize.layout.builder import LayoutError
 from thalamsize.layout.rows import MosGroup, ResistorGroup, interdigitated
 from thalamsize.layout.tech import RULE
 
-from conftest import ROOT, SIZES, SPEC, set_device
+from conftest import ROOT, SIZES, SPEC, drawn_texts, set_device
 
 BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
 
@@ -34,8 +33,7 @@ def _floorplan(spice):
     return generate.floorplan(col_bias, dev, generate.Netlist(spice, "col_bias"))
 
 
-# ----------------------------------------------------------------------------------------------
-# The floorplan from the committed sizes
+# floorplan from the committed sizes
 
 
 def test_every_device_is_drawn_at_its_committed_size(bias):
@@ -121,25 +119,13 @@ def test_the_pairs_are_matched_groups_with_tied_dummies(bias):
 
 
 def test_the_drawn_cell_labels_every_port_on_metal(bias, tmp_path):
-    import pya  # a missing KLayout module fails, never skips
-    from thalamsize.layout import draw_klayout
     spice, _, path = bias
-    gds = tmp_path / "col_bias.gds"
-    assert draw_klayout.draw(str(path), str(gds)) == "col_bias"
-    ly = pya.Layout()
-    ly.read(str(gds))
-    top = ly.cell("col_bias")
-    texts = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        for sh in top.shapes(li).each(pya.Shapes.STexts):
-            texts.setdefault(sh.text.string, set()).add((info.layer, info.datatype))
+    texts = drawn_texts(path, "col_bias", tmp_path)
     assert set(texts) == {"VDDPH", "VSS", "VBP"}
     assert all(v <= {(8, 25), (10, 25), (30, 25)} for v in texts.values()), texts
 
 
-# ----------------------------------------------------------------------------------------------
-# The resistor group
+# resistor group
 
 
 def _rb(**change):
@@ -223,8 +209,7 @@ def test_the_resistors_box_holds_the_spacing_the_rules_ask():
     assert g.width == keep[2] - keep[0] and g.height == keep[3] - keep[1]
 
 
-# ----------------------------------------------------------------------------------------------
-# The degenerated pair
+# degenerated pair
 
 
 def _centroid(order):

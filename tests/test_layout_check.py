@@ -1,9 +1,4 @@
-"""The project's own layout check (thalamsize.layout.check): guard ring and mirror dummies.
-
-Rule cases on small drawn regions and device lists (a case just past each limit, both orders where
-the check picks one), then the drawn col_tile: clean, with its ring or a dummy taken out of the GDS,
-and unreadable inputs, which must fail; then the drawn col_bias, clean and with its ring or a dummy
-taken out."""
+"""The project's own layout check (thalamsize.layout.check): guard ring and mirror dummies."""
 import json
 
 import klayout.db as db
@@ -15,8 +10,7 @@ from thalamsize.layout.check import Mos
 
 from conftest import SIZES, SPEC
 
-# ----------------------------------------------------------------------------------------------
-# The guard-ring rule on drawn regions (nm)
+# guard-ring rule on drawn regions (nm)
 
 OUT, T = 20000, 780          # a 20 um ring, 0.78 um wide (the ptap1 width of the tile)
 C, PITCH = 160, 340          # contacts 0.16 um at 0.34 um
@@ -81,8 +75,7 @@ def test_gap_in_metal1_only():
 
 
 def test_contact_gap_at_the_limit_passes_and_just_past_fails():
-    # Contacts along the bottom side are removed between two that stay; the gap between them is
-    # the distance from one's right edge to the next one's left edge.
+    # bottom-side contacts taken out between two that stay, gap edge to edge
     base = _contacts()
     bottom = sorted(b.bbox().left for b in base.each() if b.bbox().bottom == T // 2 - C // 2 and 2000 < b.bbox().left < 6000)
     left_edge = bottom[0] + C
@@ -133,8 +126,7 @@ def test_of_two_rings_the_one_around_everything_is_judged(inner_first):
     assert f == []
 
 
-# ----------------------------------------------------------------------------------------------
-# The dummy rule on device lists (nm)
+# dummy rule on device lists (nm)
 
 W, L, STEP = 1500, 3000, 3380     # the tile's mirror finger and its pitch across a shared strip
 
@@ -211,15 +203,14 @@ def test_devices_of_another_row_are_not_neighbours():
 
 
 def test_what_counts_as_a_mirror():
-    # A series link (no diode) and a lone diode are not mirrors; a pMOS diode with one copy is.
+    # a series link and a lone diode are not mirrors, a pMOS diode with one copy is
     link = [Mos("pmos", 0, 0, 500, 2000, "VG", "XL", "XM"), Mos("pmos", 2380, 0, 500, 2000, "VG", "XM", "XR")]
     diode = [Mos("nmos", 0, 9000, 1000, 1000, "A", "VSS", "A")]
     pair = [Mos("pmos", 0, 20000, W, L, "GP", "VDD", "GP"), Mos("pmos", STEP, 20000, W, L, "GP", "XL", "VDD")]
     assert list(check.mirrors(link + diode + pair)) == [("pmos", "GP", "VDD")]
 
 
-# ----------------------------------------------------------------------------------------------
-# The drawn col_tile
+# drawn col_tile
 
 
 @pytest.fixture(scope="module")
@@ -265,7 +256,7 @@ def test_drawn_tile_mirrors_and_sizes_against_the_schematic(tile):
     found = check.mirrors(ex.devices)
     assert sorted((k[0], k[2], len(v)) for k, v in found.items()) == [("nmos", "VSS", 4), ("pmos", "VDD", 6)]
     assert {(m.w, m.l) for v in found.values() for m in v} == want
-    assert len(ex.devices) == 50     # 19 devices' fingers (MP4A/B 10 each, 2 for each mirror device, MF1 2) + 8 dummies
+    assert len(ex.devices) == 50     # 42 fingers and 8 dummies
 
 
 def test_device_centres_are_on_their_gates(tile):
@@ -312,7 +303,7 @@ def test_tile_without_one_end_dummy(tile, tmp_path):
                   and box.width() < round(mpd.l * 1000) + 2000)   # one finger: its gate and two strips
     assert hit == 1
     findings, _ = check.check(out, "col_tile", spice)
-    # MP6 stands further right in the same row: it is named as the device beside the row's end.
+    # MP6, further right in the row, is named as the device beside its end
     assert len(findings) == 1
     assert findings[0].startswith(f"dummies: pmos mirror (gate {_gate(ex)}, rail VDD), "
                                   f"row at y = {top_row / 1000:g} um has no dummy at its right end: the MOS beside it")
@@ -338,8 +329,8 @@ def test_unreadable_inputs_fail(tile, tmp_path):
     garbled.write_text(spice.read_text().replace("ng=2", "ng=two", 1))
     with pytest.raises(check.CheckError, match="ng=two is not a finger count"):
         check.check(gds, "col_tile", garbled)
-    # A drawing without thick oxide: a layer that the extraction needs. (Written without the PCells'
-    # context, which would rebuild them, thick oxide and all, where the kit's library is loaded.)
+    # no thick oxide; written without the PCells' context, which would rebuild them, thick oxide and
+    # all, where the kit's library is loaded
     ly = db.Layout()
     ly.read(str(gds))
     ly.clear_layer(ly.find_layer(44, 0))
@@ -363,8 +354,7 @@ def test_command_line_exit_status(tile, tmp_path, capsys):
     assert check.main([str(tmp_path / "none.gds"), "--schematic", str(spice)]) == 2
 
 
-# ----------------------------------------------------------------------------------------------
-# The drawn col_bias
+# drawn col_bias
 
 BIAS_SIZES = SIZES.parent / "bias.sizes.toml"
 

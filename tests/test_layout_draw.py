@@ -1,8 +1,4 @@
-"""The laygo2 technology, the JSON export and the KLayout drawing script, on a two-device case.
-
-The same JSON is drawn by the klayout binary (`klayout -zz -r draw_klayout.py`) and by KLayout's
-Python module; the two GDS must hold the same shapes on every layer (XOR empty).
-"""
+"""The laygo2 technology, the JSON export and the KLayout drawing script, on a two-device case."""
 import json
 import os
 import shutil
@@ -39,7 +35,7 @@ def two_devices():
         c.rect("Metal1", (x - 80, y - tech.VIA_EXT, x + 80, 100), "OUT")
         c.via("via1", x, y, "OUT")
     c.rect("Metal2", (dn - tech.VIA_EXT, y - 100, dp + tech.VIA_EXT, y + 100), "OUT")
-    # A Metal3 column drawn by laygo2's own router on the routing_23 grid, with Via2 at its ends.
+    # Metal3 column by laygo2's own router, Via2 at its ends
     wires = c.dsn.route(grid=rg, mn=[[5, -4], [5, -1]], via_tag=[True, True])
     assert len(wires) == 3
     c.label("OUT", "Metal2", dn, y)
@@ -109,7 +105,7 @@ def test_drawn_json_matches_export(exported):
         assert (box - shapes[tuple(r["gds"])]).is_empty(), r
     assert {(t["gds"][0], t["gds"][1], t["text"], *t["xy"]) for t in data["labels"]} <= texts
     gates = shapes[(5, 0)]
-    # Three fingers (2 + 1), each 0.5 um long: poly over Activ.
+    # three fingers, 0.5 um long
     channel = (gates & shapes[(1, 0)]).merged()
     assert channel.count() == 3
     assert all(p.bbox().width() == 500 for p in channel.each())

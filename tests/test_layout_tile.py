@@ -12,7 +12,7 @@ from thalamsize.layout.assembly import assemble
 from thalamsize.layout.builder import LayoutError
 from thalamsize.layout.rows import Finger, MosGroup, common_centroid, orient
 
-from conftest import set_device
+from conftest import drawn_texts, set_device
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "column.sizes.toml"
@@ -52,19 +52,8 @@ def test_port_labels_equal_the_schematic_ports(tile):
 
 def test_drawn_top_cell_labels_every_port_on_metal(tile, tmp_path):
     """The GDS that signoff reads: one text a port, in the top cell, on a metal's text purpose."""
-    import pya  # a missing KLayout module fails, never skips
-    from thalamsize.layout import draw_klayout
     spice, _, path = tile
-    gds = tmp_path / "col_tile.gds"
-    assert draw_klayout.draw(str(path), str(gds)) == "col_tile"
-    ly = pya.Layout()
-    ly.read(str(gds))
-    top = ly.cell("col_tile")
-    texts = {}
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        for sh in top.shapes(li).each(pya.Shapes.STexts):
-            texts.setdefault(sh.text.string, set()).add((info.layer, info.datatype))
+    texts = drawn_texts(path, "col_tile", tmp_path)
     ports, _ = netlist.read_subckt(spice, "col_tile")
     for port in ports + list(col_tile.PROBED):
         assert port in texts, port
@@ -91,7 +80,7 @@ def test_abutment_ports_on_opposite_edges_at_one_height(tile):
     edge = {r["net"]: r["box"] for r in data["rects"] if r["layer"] == "Metal2" and r["net"] in ("XL", "XR")
             and (r["box"][0] == x0 or r["box"][2] == x1)}
     assert edge["XL"][0] == x0 and edge["XR"][2] == x1
-    # Buses run edge to edge on Metal2.
+    # buses edge to edge on Metal2
     for net in ("VDD", "VDDPH", "VBP", "VTRNS", "VGATE", "BUS", "VREF"):
         assert any(r["net"] == net and r["layer"] == "Metal2" and r["box"][0] == x0 and r["box"][2] == x1
                    for r in data["rects"]), net
@@ -102,7 +91,7 @@ def test_pcell_parameters_are_strings_and_sizes_come_from_the_file(tile):
     dev = sizes.load(SIZES)
     params = [i["params"] for i in data["instances"] if i["cell"] in ("nmosHV", "pmosHV")]
     assert all(isinstance(v, str) for p in params for v in p.values())
-    # Every finger length drawn is a device's L from the sizes file.
+    # every finger length is a device's L from the sizes file
     ls = {p["l"] for p in params}
     assert ls <= {netlist.um(d.l) for d in dev.values() if d.kind != "dpantenna"}
 
@@ -145,10 +134,10 @@ def test_orientation_shares_strips_and_breaks_only_where_nets_differ():
     sides, breaks = orient([f("A", "G", "S", "DA")] * 2 + [f("B", "G", "S", "DB")] * 2)
     assert breaks == [True, False, False, False]
     assert all(a[1] == b[0] for a, b in zip(sides, sides[1:]))
-    # Two devices that share no net break into two instances.
+    # two devices that share no net break into two instances
     _, breaks = orient([f("A", "G", "S1", "DA"), f("B", "G", "S2", "DB")])
     assert breaks == [True, True]
-    # A B B A with private drains: one instance, drains at the ends.
+    # A B B A with private drains: one instance, drains at the ends
     sides, breaks = orient([f("A", "G", "S", "DA"), f("B", "G", "S", "DB"), f("B", "G", "S", "DB"), f("A", "G", "S", "DA")])
     assert breaks == [True, False, False, False]
     assert sides[0][0] == "DA" and sides[-1][1] == "DA"
@@ -214,11 +203,7 @@ def test_a_missing_netlist_is_named(tmp_path):
         generate.main(SIZES, tmp_path, netlist_path=tmp_path / "nothing.spice")
 
 
-# PD carries picoamperes: charge that a switching net couples onto it at switch-on leaves only
-# through the photocurrent (t_on). The floorplan keeps PD's metal in the photocircuit's row, between a
-# quiet shield and a quiet bus, and every switching net's metal at least PD_CLEAR from it on the same
-# or a neighbouring metal layer (as drawn 2.48 um, OUT's via over DPH with the n-well ring between;
-# V_GMN3 3.2 um, VTRNSB 3.6 um).
+# PD's clearance to switching metal on the same or a neighbouring layer
 SWITCHING = ("VGMN3", "VTRNSB", "VTRNS", "GP", "XL", "OUT", "SEL", "SELB")
 QUIET = ("VSS", "VDD", "VDDPH", "VBP", "VREF")
 PD_CLEAR = 2400
@@ -265,7 +250,7 @@ def test_pd_keeps_clear_of_the_switching_nets(tile):
     _, data, _ = tile
     gap, net = _pd_clearance(data["rects"], SWITCHING)
     assert gap >= PD_CLEAR, f"{net} is {gap:.0f} nm from PD"
-    # PD stays in one band: no Metal3 of its own, and its route is one Metal2 line over its row.
+    # PD in one band: no Metal3, one Metal2 line over its row
     assert not [r for r in data["rects"] if r["net"] == "PD" and r["layer"] == "Metal3"]
     assert _neighbours_of_route(data["rects"]) <= set(QUIET)
 
@@ -274,14 +259,14 @@ def test_pd_clearance_check_finds_a_switching_wire_just_inside(tile):
     _, data, _ = tile
     lo, y0, hi, y1 = _pd_route(data["rects"])
     for net, layer in (("VGMN3", "Metal2"), ("VTRNSB", "Metal3"), ("OUT", "Metal1")):
-        # Over the highest PD shape on this or a neighbouring layer, across all of them.
+        # over the highest PD shape on this or a neighbouring layer, across all of them
         pd = [r["box"] for r in data["rects"] if r["net"] == "PD" and r["layer"] in METAL
               and abs(METAL[r["layer"]] - METAL[layer]) <= 1]
         x0, x1, top = min(b[0] for b in pd), max(b[2] for b in pd), max(b[3] for b in pd)
         for gap, ok in ((PD_CLEAR - 10, False), (PD_CLEAR, True)):
             wire = {"layer": layer, "net": net, "box": [x0, top + gap, x1, top + gap + 200]}
             assert (_pd_clearance(data["rects"] + [wire], SWITCHING)[0] >= PD_CLEAR) is ok, (net, layer, gap)
-    # A switching wire slipped between the route and its shield is the route's neighbour.
+    # a switching wire between the route and its shield is its neighbour
     wire = {"layer": "Metal2", "net": "VGMN3", "box": [lo, y1 + 5, hi, y1 + 6]}
     assert "VGMN3" in _neighbours_of_route(data["rects"] + [wire])
 
@@ -304,11 +289,7 @@ def _largest(text, keep=()):
     return text
 
 
-# Listed miss (signoff/pending, miss:layout:pd_route_wide_ma1): sizes that the loader accepts but the
-# generator cannot route. With MF1's fingers at 2 um, an MA1 finger of 1.9 or 2 um (one finger or
-# two) stops the generator with "PD: the row route ... misses the Metal1", in under a second; MA1 at
-# 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at 2 um beside MF1 at 4 um (probed with the generator
-# alone, 2026-12-22). Every device at its largest but MA1 is drawn. Kept as it is.
+# listed miss: sizes the loader accepts and the generator cannot route
 PD_ROUTE_MISS = pytest.mark.xfail(strict=True, raises=LayoutError,
                                   reason="listed miss: miss:layout:pd_route_wide_ma1 (signoff/pending)")
 

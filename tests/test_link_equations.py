@@ -1,9 +1,4 @@
-"""The horizontal link's conductance and the 16-pixel ladder (thalamsize.equations.link).
-
-Against ngspice: the link pair alone (tests/cases/link_pair.sp) at tt 27 C and ss -40 C, and the
-16-pixel ladder without its photoreceptors (tests/cases/ladder16.sp) at tt 27 C. Against hand sums:
-the linear ladder's closed form, and DR-5 of "Design review of the plan" (edge peak 0.28 and 0.077 of
-the contrast current, ratio 6.9 and 142, at node-to-link conductance ratios 1 and 10)."""
+"""The horizontal link's conductance and the 16-pixel ladder against ngspice and hand sums."""
 import math
 
 import numpy as np
@@ -13,7 +8,7 @@ from thalamsize import spice, tables
 from thalamsize.equations import EquationError, Tile, read_corners
 from thalamsize.equations import link, supply
 
-from conftest import HAND, ROOT
+from conftest import HAND, ROOT, fill
 
 PAIR = (ROOT / "tests" / "cases" / "link_pair.sp").read_text()
 LADDER = (ROOT / "tests" / "cases" / "ladder16.sp").read_text()
@@ -28,14 +23,6 @@ def tile(name="tt") -> Tile:
     if name not in _tiles:
         _tiles[name] = Tile.load(read_corners()[name], HAND)
     return _tiles[name]
-
-
-def fill(deck: str, values: dict) -> str:
-    for k, v in values.items():
-        deck = deck.replace("{" + k + "}", str(v))
-    if "{" in deck:
-        raise AssertionError(f"unfilled placeholder in the deck: {deck[deck.index('{'):][:30]}")
-    return deck
 
 
 # --- the pair against ngspice ------------------------------------------------------------------------

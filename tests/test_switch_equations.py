@@ -1,13 +1,5 @@
-"""The switch's equations (thalamsize.equations.switch): gate_pass_err and idd_off, which the solver
-holds, against second simulations at tt, 27 C on the committed sizes.
-
-signoff's switch bench re-simulates both at every corner; these hold the equations themselves:
-gate_pass_err against the col_tile operating-point deck (tests/cases/col_tile_op.sp) at the top of
-the sweep, and each leakage term of idd_off against the device alone (tests/cases/single_device_op.sp,
-through tests/test_tables.py's single_op). The whole idd_off sum leaves out the drains' junction
-leakage, which the tables do not hold: against the deck with the switch off it reads low, and the
-test holds how low (the design notes, section "Solver").
-"""
+"""The switch's equations (thalamsize.equations.switch), gate_pass_err and idd_off, against second
+simulations at tt, 27 C on the committed sizes."""
 import pytest
 
 from thalamsize import equations as eq
@@ -16,6 +8,7 @@ from thalamsize.equations import photo, switch
 
 from conftest import SIZES, col_tile_op, rendered_cell, tt_tile
 from test_tables import single_op
+
 
 @pytest.fixture(scope="module")
 def tt():
@@ -28,9 +21,8 @@ def cell(tmp_path_factory):
 
 
 def test_gate_pass_err_against_the_operating_point(tt, cell, tmp_path):
-    """At 1 uA (the sweep's top, where V_C is highest and the error largest): the predicted
-    |V_GMN3 - V_C| within 20 % of the deck's. It is MN6's off current over the gate's conductance,
-    so a factor of 2 in either fails."""
+    """At 1 uA, the sweep's top, where the error is largest: the predicted |V_GMN3 - V_C| within
+    20 % of the deck's."""
     dev = sizes.load(SIZES)
     op = col_tile_op(cell, dev, tt.cond, tt.cond["iph_max"], tmp_path / "op")
     pred = switch.gate_pass_err(tt, [photo.vc(tt, tt.cond["iph_max"])])
@@ -66,11 +58,8 @@ def test_each_leakage_term_against_the_device_alone(tt, name, tmp_path):
 
 
 def test_idd_off_against_the_tile_with_the_switch_off(tt, cell, tmp_path):
-    """The sum against the deck's idd_off figure (the current into VDD plus the magnitudes into VREF
-    and BUS) with the switch off at 1 pA: the equation reads low, since the pMOS drains' junction
-    leakage from their n-well at VDD is not in the tables; at tt, 27 C it read 0.33 of the deck
-    with the solver's sizes when written (the design notes, section "Solver"). Held between 0.2
-    and 1: never above the simulation, and not five times below it."""
+    """The sum against the deck's idd_off with the switch off at 1 pA, held between 0.2 and 1 of it:
+    the tables lack the pMOS drains' junction leakage, so the sum reads low."""
     dev = sizes.load(SIZES)
     op = col_tile_op(cell, dev, tt.cond, 1e-12, tmp_path / "op", switch_on=False)
     pred = switch.idd_off(tt)

@@ -1,5 +1,4 @@
-"""A cell from its floorplan: groups placed in x, bands and rings in y, then devices, wells, rings,
-routes and labels drawn."""
+"""Placement and drawing of a cell from its floorplan."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -144,7 +143,7 @@ def assemble(fp: Floorplan) -> Result:
         router.plan(net).bus = b
     for net, e in fp.edges.items():
         router.plan(net).edge = e
-    # a sensitive net stays out of the channels: one Metal2 line over its row, switching nets kept off
+    # sensitive nets: a Metal2 line over their row, switching nets kept off it
     for net, quiet in fp.sensitive.items():
         boxes = [(bi, x, x + g.width, g.taps(x, 0, net)) for bi, band in enumerate(fp.bands)
                  for g, x in zip(band.groups, band.xs) if any(t.net == net for t in g.terms(x, 0))]
@@ -251,10 +250,7 @@ def _row_route(cell: CellBuilder, fp: Floorplan, k: KeepOut, rings: dict) -> tup
     b = next(iter(k.bands))
     band = fp.bands[b]
     taps = [t for g, x in zip(band.groups, band.xs) for t in g.taps(x, band.yb, k.net)]
-    # the line runs at the top gate contacts' height, or mid-way up the strips if it has no gate, and
-    # every strip and diode it picks up must reach that height. A line over the tallest transistor's
-    # Activ instead, its strips brought up on Metal1 between the gates' end caps, couples more to
-    # those gates (measured).
+    # at the top gate contacts' height, else mid-way up the strips
     gates = [y for _, y, y1 in taps if y == y1]
     y = max(gates) if gates else snap_down(max(y0 for _, y0, _ in taps) + min(y1 for _, _, y1 in taps), 2 * tech.PLACE_PITCH) // 2
     for x, y0, y1 in taps:

@@ -1,32 +1,4 @@
-"""The project's own layout check of a drawn cell, on its GDS: the guard ring and the mirror dummies.
-
-    python -m thalamsize check-layout build/gds/col_tile.gds      # make check-layout, for each cell
-    python -m thalamsize check-layout build/gds/col_bias.gds --cell col_bias --schematic build/cells/col_bias.spice
-
-signoff's drc and lvs do not see either rule: the kit's rule deck asks for no guard ring, and LVS
-drops a device whose gate, source and drain are on one net, so a missing dummy leaves the netlist
-unchanged. This check reads what signoff signs, the GDS, never the generator's JSON:
-
-- Guard ring: one closed ring of substrate tie (Activ under pSD, outside every n-well, no gate poly)
-  around every Activ shape of the cell, with no Activ outside it; its Metal1 closed over it; contacts
-  along its whole length, no two neighbours more than MAX_CONTACT_GAP apart; and its Metal1 on the
-  net labelled VSS (the ring net).
-- Dummies: every current mirror that the drawing holds (a diode-connected MOS, whose source is the
-  mirror's rail, and every MOS of its kind on its gate: a degenerated copy's source sits on its
-  resistor, not on the rail), in every row it is drawn in, has at its left and at its right end a
-  dummy: the nearest MOS in that row beyond the row's outermost mirror finger, of the mirror's kind
-  and of that finger's width and length, with gate, source and drain on the mirror's rail, at most
-  MAX_DUMMY_GAP from that finger (gate edge to gate edge). The mirrors found are held
-  to the schematic's (the same rule read from the rendered netlist), so that a drawing the check
-  cannot read as the schematic fails instead of passing with nothing checked.
-
-Devices and nets come from klayout.db's LayoutToNetlist, with the layer derivations and the MOS
-extraction of the kit's KLayout LVS rule deck (IHP SG13G2 LVS rule deck: general derivations, MOS
-derivations and MOS extraction) for sg13_hv_nmos and sg13_hv_pmos, and net names from the labels
-on the metals' text purpose. One line is printed a finding; the exit status is 1 with any finding
-and 2 when the input cannot be read (a missing or garbled GDS, a missing layer or cell, a missing
-schematic). Lengths inside are in nm (the GDS database unit of the kit is 1 nm).
-"""
+"""The project's own layout check of a drawn cell, on its GDS: the guard ring and the mirror dummies."""
 from __future__ import annotations
 
 import sys
@@ -38,23 +10,15 @@ import klayout.db as db
 from .. import netlist as netlist_mod
 from . import tech
 
-# GDS (layer, datatype) of the layers that the extraction reads: the ones the generator draws come
-# from its technology (thalamsize.layout.tech); it draws neither of the two recognition layers that
-# the kit's LVS deck also reads (IHP SG13G2 layer table), which may be absent.
+# layers the extraction reads; the optional ones may be absent from a drawing
 LAYERS = {name: tech.LAYERS[(name, "drawing")] for name in
           ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "pSD", "NWell", "ThickGateOx")}
 OPTIONAL = {"Substrate": tech.LAYERS[("Substrate", "drawing")], "nSD_block": (7, 21), "Recog_diode": (99, 31)}
 TEXTS = {name: tech.LAYERS[(name, "text")] for name in ("Metal1", "Metal2", "Metal3")}
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
-# The ring is tied along its length when no two neighbouring contacts on it are more than this
-# apart (edge to edge). The kit's ptap1 PCell sets them 0.18 um apart; at the corners, where the
-# generator joins four PCells, the drawn tile leaves under 0.3 um.
-MAX_CONTACT_GAP = 1000
-# A dummy beside the end finger: gate edge to gate edge at most this. In the drawn rows a shared
-# source/drain strip puts 0.38 um between gates and an Activ break with two strips 0.93 um; a
-# finger farther off no longer gives the end finger the inner fingers' neighbourhood.
-MAX_DUMMY_GAP = 1000
+MAX_CONTACT_GAP = 1000      # between neighbouring ring contacts, edge to edge
+MAX_DUMMY_GAP = 1000        # dummy gate to end finger gate, edge to edge
 
 
 class CheckError(RuntimeError):
@@ -63,7 +27,7 @@ class CheckError(RuntimeError):
 
 @dataclass(frozen=True)
 class Mos:
-    """One extracted MOS finger: kind 'nmos' or 'pmos', gate centre (x, y), w and l, all in nm."""
+    """An extracted MOS finger: kind 'nmos' or 'pmos', gate centre and sizes in nm."""
     kind: str
     x: int
     y: int
@@ -87,9 +51,7 @@ class Mos:
         return f"W {self.w / 1000:g} um, L {self.l / 1000:g} um"
 
 
-# ----------------------------------------------------------------------------------------------
-# Reading and extraction
-
+# reading and extraction
 
 def read(gds: str | Path, cell: str) -> tuple[db.Layout, db.Cell]:
     gds = Path(gds)
@@ -120,13 +82,13 @@ class Extraction:
         def layer(name, spec, text=False):
             li = ly.find_layer(*spec)
             if li is None:
-                li = ly.layer(*spec)      # an optional layer that is absent: an empty layer
+                li = ly.layer(*spec)      # absent optional layer, left empty
             return l2n.make_text_layer(li, name) if text else l2n.make_polygon_layer(li, name)
 
         g = {n: layer(n, s) for n, s in {**LAYERS, **OPTIONAL}.items()}
         texts = {n: layer(n + "_text", s, text=True) for n, s in TEXTS.items()}
         chip = db.Region(top.bbox())
-        # The kit's derivations (general and MOS): n/p Activ, gates, source/drain, taps.
+        # the kit's lvs derivations
         nactiv = g["Activ"] - (g["pSD"] + g["nSD_block"])
         pactiv = g["Activ"] & g["pSD"]
         tgate = g["GatPoly"] & g["Activ"]
@@ -188,9 +150,7 @@ class Extraction:
         return net.expanded_name() if net is not None else None
 
 
-# ----------------------------------------------------------------------------------------------
-# Guard ring
-
+# guard ring
 
 def _holes(poly: db.Polygon) -> db.Region:
     out = db.Region()
@@ -209,8 +169,7 @@ def _encloser(region: db.Region, things: db.Region) -> db.Polygon | None:
 
 def ring_findings(r: dict[str, db.Region], net_at, ring_net: str, cell: str,
                   max_gap: int = MAX_CONTACT_GAP) -> list[str]:
-    """Findings of the guard-ring rule on merged regions (nm): Activ, pSD, NWell, GatPoly, Cont,
-    Metal1; net_at(x, y) names the Metal1 net at a point."""
+    """Guard-ring findings on merged regions in nm; net_at(x, y) names the Metal1 net at a point."""
     activ = r["Activ"]
     ptap = ((activ & r["pSD"]) - r["NWell"] - r["GatPoly"]).merged()
     rings = [p for p in ptap.each_merged() if p.holes()]
@@ -225,8 +184,7 @@ def ring_findings(r: dict[str, db.Region], net_at, ring_net: str, cell: str,
     def outside(p):
         return (activ - db.Region(p)) - _holes(p)
 
-    # The ring that leaves the fewest Activ shapes outside; on a tie the larger one (sorted, so the
-    # input order does not decide).
+    # fewest Activ shapes outside, then the larger, whatever the input order
     ring = min(rings, key=lambda p: (outside(p).count(), -p.area(), str(p)))
     band = db.Region(ring)
     things = activ - band
@@ -255,16 +213,10 @@ def ring_findings(r: dict[str, db.Region], net_at, ring_net: str, cell: str,
     return out
 
 
-# ----------------------------------------------------------------------------------------------
-# Mirrors and their dummies
-
+# mirrors and their dummies
 
 def mirrors(devices: list[Mos]) -> dict[tuple[str, str, str], list[Mos]]:
-    """Current mirrors: (kind, gate net, rail net) -> their fingers, dummies excluded.
-
-    A diode-connected finger (one of source and drain on its gate, the other X) makes X a rail; the
-    mirror is every finger of that kind whose gate is that gate, with at least two fingers in all.
-    A copy degenerated by a resistor has its source off the rail and is one of them all the same."""
+    """Current mirrors: (kind, gate net, rail net) -> their fingers, dummies left out."""
     live = [m for m in devices if not m.dummy]
     keys = set()
     for m in live:
@@ -329,7 +281,7 @@ def schematic_mirrors(path: str | Path, cell: str) -> dict[tuple[str, str], list
         _, inst = netlist_mod.read_subckt(path, cell)
     except ValueError as e:
         raise CheckError(str(e)) from None
-    fingers = {}                  # instance name -> ng (1 where the line has none)
+    fingers = {}                  # instance -> ng, 1 where none is given
     for line in path.read_text().splitlines():
         words = line.split()
         if words and words[0] in inst:
@@ -351,9 +303,6 @@ def _by_rail(found: dict) -> dict[tuple[str, str], list[int]]:
     for (kind, _gate, rail), fingers in found.items():
         out.setdefault((kind, rail), []).append(len(fingers))
     return {k: sorted(v) for k, v in out.items()}
-
-
-# ----------------------------------------------------------------------------------------------
 
 
 def check(gds: str | Path, cell: str, schematic: str | Path, ring_net: str = "VSS") -> tuple[list[str], str]:

@@ -1,19 +1,5 @@
 """Draw a layout exported by thalamsize.layout.export (JSON) into GDS with the kit's SG13_dev PCells.
-
-Inside the klayout binary (the kit's PCells are registered when KLAYOUT_PATH names the kit's
-klayout folder):
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
-        klayout -zz -r thalamsize/layout/draw_klayout.py -rd input=build/layout/col_tile.json -rd output=build/gds/col_tile.gds
-
-(-rd json=... -rd gds=... name the same two paths.)
-
-With KLayout's Python module where the binary is missing (same PCells, loaded the same way):
-
-    python thalamsize/layout/draw_klayout.py build/layout/col_tile.json build/gds/col_tile.gds
-
-This file imports nothing from thalamsize, so that KLayout's own interpreter can run it.
-"""
+It imports nothing from thalamsize, so that the klayout binary's own interpreter can run it."""
 import json as jsonlib
 import os
 import sys

@@ -1,14 +1,4 @@
-"""Export a laygo2 Design as JSON for the KLayout drawing script (draw_klayout.py).
-
-The file holds, in nm:
-  cell        the top cell's name
-  instances   [{name, library, cell, params (strings, as the PCell takes them), xy, transform}]
-  rects       [{layer, purpose, gds: [layer, datatype], box: [x0, y0, x1, y1], net}]
-              (virtual instances such as vias are flattened into their rects)
-  labels      [{text, layer, purpose, gds, xy}]   port and net names on a metal's text purpose
-  pins        [{name, net, layer, purpose, gds, box}]
-  boundary    [x0, y0, x1, y1]   the abutment box (optional)
-"""
+"""Export of a laygo2 design as JSON (nm) for the drawing script, draw_klayout.py."""
 from __future__ import annotations
 
 import json

@@ -1,5 +1,4 @@
-"""The layout generator: a cell's floorplan file (thalamsize/layout/CELL.py) and its rendered netlist
-into rows, rings and routes, exported as JSON."""
+"""The layout generator: a cell's floorplan (thalamsize/layout/CELL.py) and netlist into JSON."""
 from __future__ import annotations
 
 import importlib

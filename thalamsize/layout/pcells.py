@@ -1,11 +1,4 @@
-"""Geometry of the kit's SG13_dev PCells, read from the PCells themselves.
-
-Each PCell is instantiated once per parameter set in a scratch layout (KLayout's Python module, the
-kit's PCell library loaded as the kit's own KLayout start-up does), and its shapes are recorded in
-nm. The generators place and route against these records, so a change in the kit's PCells shows up
-here and not as a mismatch in the drawing. Results are cached per parameter set; the PCells are
-deterministic, so the records are too.
-"""
+"""Geometry of the kit's SG13_dev PCells, read from the PCells themselves, in nm."""
 from __future__ import annotations
 
 import functools
@@ -15,7 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 LIBRARY = "SG13_dev"
-# (layer, datatype) of the layers the generators need to know about.
+# gds layer and datatype
 GDS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "SalBlock": (28, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0),
@@ -40,14 +33,14 @@ def kit_klayout() -> Path:
 
 def load_library():
     """Register the kit's SG13_dev PCell library in this process (once) and return pya."""
-    import pya  # KLayout's own module inside the klayout binary; the klayout package's outside it
+    import pya  # the klayout binary's own module inside it, the klayout package's outside
 
     if pya.Library.library_by_name(LIBRARY) is None:
         kit = kit_klayout()
         for p in (kit / "python", kit / "python" / "pycell4klayout-api" / "source" / "python"):
             if str(p) not in sys.path:
                 sys.path.append(str(p))
-        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev, as the kit's autorun macro does)
+        import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
         if pya.Library.library_by_name(LIBRARY) is None:
             raise KitError(f"the kit's PCell library {LIBRARY} did not register")
     return pya
@@ -87,7 +80,7 @@ def _read(cell: str, params: tuple[tuple[str, str], ...]) -> PCellShape:
         if li is None:
             continue
         region = pya.Region(c.begin_shapes_rec(li))
-        # Metal1 and GatPoly strips are separate polygons: keep them apart; others merged.
+        # a box per merged polygon, so strips and gate fingers stay apart
         boxes = sorted((p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top) for p in region.merged().each())
         if boxes:
             layers[name] = boxes

@@ -1,5 +1,4 @@
-"""A channel router: each net on one Metal2 track in a row's channel, packed left edge first, and a
-Metal3 column where it joins several channels, a ring or an abutment edge."""
+"""The channel router: Metal2 tracks in the rows' channels, Metal3 columns between them."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -12,10 +11,7 @@ from .tech import RULE, VIA_EXT, M3_PITCH, M2_WIDTH, M3_WIDTH
 MIN_TRACK = 800          # shortest Metal2 piece (M2.d: 0.144 um2 at 0.2 um wide is 0.72 um)
 STACK_M2 = (480, 340)    # Metal2 pad of a Via2/Via1 stack (0.163 um2, M2.d)
 KEEP_OUT = 1500          # a sensitive net's wires to a switching net's track or spine, sideways
-# a column's Via1 stack stays this far inside a ring's horizontal Metal1: the side's Metal1 (260),
-# M1.b (180) and half the stack's pad (105). At 300 a pad stopped 45 nm short of the side's Metal1,
-# a notch that M1.b refuses.
-SPINE_IN_RING = 545
+SPINE_IN_RING = 545      # a column's via stack inside a ring's Metal1: side 260 + M1.b 180 + half pad 105
 
 
 @dataclass
@@ -93,8 +89,8 @@ class Router:
             p.spine_x = x
 
     def pack(self):
-        """Left-edge track assignment in every channel. Items are (band, net, role): role 'main' joins a
-        net's stubs and its column, 'bus' runs edge to edge, 'edge' runs from an abutment side to the column."""
+        """Left-edge track assignment in every channel, keyed (band, net, role): 'main' joins a net's
+        stubs and its column, 'bus' runs edge to edge, 'edge' from an abutment side to the column."""
         for b in range(len(self.bands)):
             items = []
             for net, p in self.plans.items():
@@ -123,8 +119,7 @@ class Router:
                 lo, hi = snap_down(lo, tech.PLACE_PITCH), snap_up(hi, tech.PLACE_PITCH)
                 self.intervals[(b, net, role)] = (lo, hi)
                 fixed.append((lo, hi, net, role))
-            # under a row route, a quiet bus first (the route's shield below), then abutment pieces
-            # together on track 0, then buses, then by left end
+            # order: the quiet bus under a row route, abutment pieces, buses, then by left end
             guards = [k for k in self.keep_outs if b in k.bands]
             quiet = frozenset.intersection(*[k.quiet for k in guards]) if guards else frozenset()
             shield = next((it for it in sorted(fixed, key=lambda it: it[2]) if it[3] == "bus" and it[2] in quiet), None)

@@ -21,8 +21,8 @@ GATE_CONT = (150, 310)   # contact between these depths under Activ (Cnt.e 140)
 STUB_TOP_SD = 100        # a strip's stub overlaps the strip up to here
 TOP_CONT = 230           # a gate contacted above its finger: the contact's centre over the Activ (GATE_CONT mirrored)
 TGO_HOLE = 300           # thick oxide kept this far off a diode's Activ (TGO.b 270): Magic reads no pdiode in it
-# The kit's rhigh PCell draws an even b at this poly space or more broken, and at any b notches
-# its heads' pSD and EXTBlock (pSD.b, EXTB.b).
+# from this poly space up, the kit's rhigh PCell draws an even b broken and notches its heads' pSD
+# and EXTBlock at any b
 RHIGH_BROKEN_PS = 400
 
 
@@ -54,10 +54,8 @@ def _joins(a: Finger, b: Finger, a_right: str, b_left: str) -> bool:
 
 
 def orient(fingers: list[Finger]) -> tuple[list[tuple[str, str]], list[bool]]:
-    """(left, right) nets of each finger, and whether a new instance starts at it; fewest breaks.
-
-    Dynamic programming over each finger's two orientations; ties go to the first orientation
-    (source left), so the result is deterministic."""
+    """(left, right) nets of each finger, and whether a new instance starts at it, for the fewest
+    instances; ties go to source left."""
     if not fingers:
         return [], []
     best = [[(0, None) for _ in fingers[0].options()]]     # per option: (breaks so far, back pointer)
@@ -76,8 +74,7 @@ def orient(fingers: list[Finger]) -> tuple[list[tuple[str, str]], list[bool]]:
 
 
 def _row_breaks(order: list[str]) -> int:
-    """Instances a matched row costs, dummies at both ends included: drains are private, the
-    source (and every terminal of a dummy) is the common rail."""
+    """Instances a matched row costs with its end dummies, drains private and sources on one rail."""
     fingers = [Finger("dummy", "x", 1, 1, "S", "S", "S")]
     fingers += [Finger(d, "x", 1, 1, "g", "S", "D" + d) for d in order]
     fingers += [Finger("dummy", "x", 1, 1, "S", "S", "S")]
@@ -93,13 +90,8 @@ def _orders(counts: dict[str, int]):
 
 
 def common_centroid(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
-    """Finger orders (device names) of a matched group, one list a row, with a common centroid.
-
-    One row: a palindrome (ABBA-like); odd fingers go to the middle. Two rows: the second row is the
-    first reversed, so every device's centroid is the array's centre in x and in y; each device puts
-    half its fingers in each row (with an odd count anywhere, the group falls back to one row and the
-    second row is empty). Among the candidates the fewest instance breaks win, then the first in
-    sorted order, so the result is deterministic."""
+    """Finger orders (device names) of a matched group about one centroid, one list a row; with an
+    odd count anywhere the group takes one row and the second is empty."""
     if rows not in (1, 2):
         raise LayoutError(f"a matched group is drawn in one or two rows, not {rows}")
     odd = sorted(d for d, n in counts.items() if n % 2)
@@ -127,10 +119,8 @@ def _spread(counts: dict[str, int]) -> list[str]:
 
 
 def interdigitated(counts: dict[str, int], rows: int = 1) -> list[list[str]]:
-    """Finger orders of a matched group whose devices share no strip, each device's fingers spread
-    along its rows. Every row holds an equal share of each device as a palindrome (odd fingers in the
-    middle, every second row reversed), so each device's centroid is the array's centre; a count that
-    does not divide puts the group in one row and leaves the others empty."""
+    """Finger orders of a matched group whose devices share no strip, each device spread along its
+    rows about one centroid; a count that does not divide puts the group in one row."""
     if rows < 1:
         raise LayoutError(f"a matched group is drawn in one row or more, not {rows}")
     if any(n % rows for n in counts.values()):
@@ -319,9 +309,8 @@ class DiodeGroup(Group):
 
 
 class ResistorGroup(Group):
-    """The kit's rhigh with an odd b, both heads at the bottom, over the substrate. Its box is where
-    no Activ may come: the PCell's layers grown by the rules that bind them, so that anything placed
-    outside it is clear of the resistor."""
+    """The kit's rhigh with an odd b, both heads at the bottom, over the substrate. Its box is the
+    PCell's layers grown by the rules that bind them, so nothing placed outside it comes too near."""
     nmos = True     # kept off the wells and the ring as n+ Activ is: an n-well under it floats its body
 
     def __init__(self, name: str, w: int, l: int, b: int, ps: int, plus: str, minus: str):

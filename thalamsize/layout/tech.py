@@ -1,12 +1,4 @@
-"""laygo2 technology for IHP SG13G2: layers, rule values, templates and grids.
-
-Units are nm (KLayout's database unit for sg13g2 is 1 nm). The templates wrap the kit's SG13_dev
-PCells: their bounding boxes and pins come from the PCells themselves (thalamsize.layout.pcells),
-read once per parameter set. Instance parameters are kept as the PCells take them, strings such as
-'2u', so that the drawing script passes them on unchanged.
-
-Rule values are the kit's layout rules (IHP SG13G2 layout rules, sections 5.1 to 5.20), in nm.
-"""
+"""laygo2 technology for IHP SG13G2: layers, rule values, templates and grids, in nm."""
 from __future__ import annotations
 
 import numpy as np
@@ -20,8 +12,7 @@ from laygo2.object.template import ParameterizedInstanceTemplate, UserDefinedTem
 from . import pcells
 
 LIBNAME = pcells.LIBRARY
-# laygo2 layer [name, purpose] -> GDS (layer, datatype). Labels that Magic reads as ports sit on
-# purpose 'text' (datatype 25) of the metal they name.
+# laygo2 [name, purpose] -> gds layer and datatype; Magic reads port labels on purpose text
 LAYERS = {
     ("Activ", "drawing"): (1, 0), ("GatPoly", "drawing"): (5, 0), ("Cont", "drawing"): (6, 0),
     ("Metal1", "drawing"): (8, 0), ("Metal1", "pin"): (8, 2), ("Metal1", "text"): (8, 25),
@@ -33,7 +24,7 @@ LAYERS = {
     ("Substrate", "drawing"): (40, 0), ("ThickGateOx", "drawing"): (44, 0),
 }
 
-# Rule values in nm (kit layout rules; the section names the rule).
+# kit layout rules, nm
 RULE = {
     "Act.b": 210,      # Activ space
     "Gat.c": 180,      # GatPoly end cap over Activ
@@ -56,7 +47,7 @@ RULE = {
     "TGO.a": 270,      # ThickGateOx over Activ
 }
 
-# Routing pitches: width + space, with room for the via pads on the tracks.
+# routing pitches, width + space
 M1_WIDTH, M1_PITCH = 160, 340            # 0.16 + 0.18
 M2_WIDTH, M2_PITCH = 200, 410            # 0.20 + 0.21
 M3_WIDTH, M3_PITCH = 200, 410
@@ -130,10 +121,10 @@ def load_templates():
     tlib.append(ParameterizedInstanceTemplate(LIBNAME, "rhigh", bbox_func=_mos_bbox("rhigh"),
                                               pins_func=_head_pins("rhigh", ["PLUS", "MINUS"])))
     v = RULE["V1.a"]
-    # Via1: Metal1 pad for a vertical Metal1 wire (0.01 sides, 0.05 ends), Metal2 pad for a horizontal track.
+    # via1: Metal1 pad for a vertical wire (0.01 sides, 0.05 ends), Metal2 pad for a track
     tlib.append(_via_template("via1", "Via1", "Metal1", "Metal2",
                               (v + 2 * RULE["V1.c"], v + 2 * RULE["V1.c1"]), (v + 2 * RULE["M2.c1"], M2_WIDTH)))
-    # Via2: Metal2 pad along a horizontal track, Metal3 pad along a vertical spine.
+    # via2: Metal2 pad along a track, Metal3 pad along a column
     tlib.append(_via_template("via2", "Via2", "Metal2", "Metal3",
                               (v + 2 * RULE["V2.c1"], M2_WIDTH), (M3_WIDTH, v + 2 * RULE["M3.c1"])))
     return tlib
@@ -157,9 +148,9 @@ def load_grids(templates):
     g = OneDimGrid(name="placement_v", scope=[0, PLACE_PITCH], elements=[0])
     glib.append(PlacementGrid(name="placement", vgrid=g,
                               hgrid=OneDimGrid(name="placement_h", scope=[0, PLACE_PITCH], elements=[0])))
-    # Metal1 vertical at 0.34 (0.16 + 0.18) and Metal2 horizontal at 0.41 (0.20 + 0.21), Via1 between.
+    # Metal1 columns, Metal2 tracks
     glib.append(_routing_grid("routing_12", "Metal1", "Metal2", M1_PITCH, M2_PITCH, M1_WIDTH, M2_WIDTH, templates["via1"]))
-    # Metal3 vertical and Metal2 horizontal, both at 0.41, Via2 between.
+    # Metal3 columns, Metal2 tracks
     glib.append(_routing_grid("routing_23", "Metal3", "Metal2", M3_PITCH, M2_PITCH, M3_WIDTH, M2_WIDTH, templates["via2"]))
     return glib
 

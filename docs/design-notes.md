@@ -321,6 +321,48 @@ gate nothing and are printed as missed). The height goes to three n-wells on thr
 spacing, two rows each of 3 um-long mirror fingers, the link's twenty fingers in three rows, and a
 routing channel per row.
 
+The generator reads each PCell's shapes from the kit's SG13_dev library itself (pcells.py), one
+scratch instance for each parameter set, so a change in the kit's PCells changes the placement and
+never shows as a mismatch in the drawing. Parameters stay in the form the PCells take, strings such as
+'2u' on the 10 nm grid. The rule values in tech.py are the kit's layout rules in nm. Port labels sit on
+the text purpose (datatype 25) of the metal they name, where Magic reads them as ports.
+
+The fingers of a row are oriented for the fewest PCell instances (a dynamic program over each
+finger's two orientations, ties to source left), and among the common-centroid orders the one with
+the fewest breaks is drawn, the first in sorted order on a tie, so the drawing is deterministic. A
+matched group whose fingers cannot be shared evenly over its rows is drawn in one row. assembly.py
+places the groups in x, the router gives each net one Metal2 track in a row's channel (left edge
+first) and a Metal3 column to a net that joins several channels, a ring or an abutment edge, and
+only then are the bands and rings placed in y, top down from the guard ring. A column's Via1 stack
+ties into a ring's horizontal Metal1 at least 0.545 um inside the ring's ends (the side's Metal1
+0.26 um, M1.b 0.18 um and half the stack's pad).
+
+The placement goes to JSON (format thalamsize-layout-1, in nm: the top cell, the PCell instances with
+their parameters, positions and transforms, every rectangle with its layer and net, the labels, pins
+and the abutment box). draw_klayout.py imports nothing from thalamsize, so the klayout binary's own
+interpreter runs it; where the binary is missing the same script runs under KLayout's Python module,
+and tests/test_layout_draw.py draws one JSON both ways and requires an empty XOR on every layer.
+
+Ports (labelled on metal in each top cell):
+
+| cell | port | what it is |
+|---|---|---|
+| col_tile | VDD | column path supply |
+| col_tile | VDDPH | photocircuit supply |
+| col_tile | VSS | ground |
+| col_tile | PD | photodiode node, where a bench's current source draws I_PH |
+| col_tile | VBP | photoreceptor bias, from col_bias |
+| col_tile | VTRNS | switch, on when low |
+| col_tile | VGATE | link gate, on at 0 V |
+| col_tile | XL, XR | this tile's XS node, joined to the left neighbour's link; the right neighbour's XS node |
+| col_tile | SEL, SELB | output select, active high and active low |
+| col_tile | BUS | column bus |
+| col_tile | VREF | park level |
+| col_bias | VDDPH, VSS | photocircuit supply, ground |
+| col_bias | VBP | gate of the diode MBP2, to the VBP of 16 tiles |
+
+col_tile's inner nets VC and VGMN3 are labelled too, for the benches' probes.
+
 ## Layout check (`make check-layout`)
 
 signoff's drc and lvs see neither the guard ring nor the mirror dummies: the kit's rule deck asks for
@@ -345,7 +387,15 @@ and sg13_hv_pmos, with net names from the labels. It then holds two rules:
   schematic fails, and a check that has found no mirror cannot pass.
 
 It prints one line per finding and exits 1 on any finding. It exits 2 on a missing or unreadable GDS,
-a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic.
+a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic. Each
+cell is checked against its own rendered schematic, build/cells/CELL.spice: `make check-layout` runs
+it on col_tile and on col_bias (`--cell col_bias`). The Substrate layer and the two recognition layers
+of the kit's LVS deck that the generator never draws (nSD_block 7/21, Recog_diode 99/31) are taken
+as empty where a drawing lacks them. Where several closed ptap rings are found, the one that leaves the
+fewest Activ shapes outside is judged, the larger on a tie, whatever the drawing's order. The 1 um
+dummy limit keeps the end finger in the neighbourhood the inner fingers have. tests/test_layout_check.py
+also holds col_bias clean (2 mirrors in 6 rows), without its four ptap1 PCells, and without the left
+dummy of its lowest nMOS row, and a copy whose source sits on a resistor as part of its mirror.
 `make test` (and so CI) runs it after `make build` and before `signoff run`.
 
 Run C1: `make check-layout` on the tile of `make build`, 2026-12-22, at commit 2235e34 with this
@@ -439,6 +489,16 @@ with its last point inside by chance).
 | t_on_us | us | greatest of the levels' figures, printed only when every level gave one |
 
 The bias bench is in section "Photoreceptor bias: col_bias".
+
+tests/test_bench_measures.py runs each rendered bench in ngspice as signoff does ({vdd} at 3.3 V, gmin
+1e-15 S) on behavioural stand-ins of col_tile and col_bias (tests/cases/standin_photo.spice,
+standin_switch.spice and stand-ins in the test itself). They hold only controlled sources, one R and
+one C, and no device of the kit, with the inner nets the benches probe, so each case knows by hand
+what the bench must print. The cases put a figure just past each limit, give unequal values in both
+orders wherever a bench picks a worst, least or greatest, and remove an input so that the run must
+fail. A bench whose probed net is missing still echoes figures made from vector()'s initial ramp
+(vc_monotonic = 1, slopes of 10000 mV/decade); only ngspice's error line voids such a run, in
+thalamsize.spice as under signoff.
 
 ## Device tables (build step 1)
 
@@ -939,6 +999,11 @@ area, not the tile.
 
 ### The switch equations against second simulations (run SW1)
 
+signoff's switch bench re-simulates gate_pass_err and idd_off at every corner, and
+tests/test_switch_equations.py holds the equations themselves at tt, 27 C: gate_pass_err at the top
+of the sweep against tests/cases/col_tile_op.sp, and each leakage term of idd_off against the device
+alone in tests/cases/single_device_op.sp.
+
 | figure | prediction | second simulation | ratio | test |
 |---|---|---|---|---|
 | gate_pass_err at 1 uA, tt | 6.38e-11 V | col_tile operating point: 6.33e-11 V | 1.008 | tests/test_switch_equations.py (20 %) |
@@ -1167,7 +1232,10 @@ MBN1's four fingers are spread among MBN2's sixteen about one centroid; RB at th
 row, rising beside the four nMOS rows over the substrate. All sit in a ptap guard ring at VSS. VDDPH
 and VBP run on Metal2 and VBP leaves at the left edge for the array. RB's extracted line carries the
 schematic's w, l, b and ps (RB is never drawn over an n-well: there the kit's extraction takes its
-body terminal from the well, run RP1). `make check-layout` checks both cells; a mirror there is every
+body terminal from the well, run RP1). At a poly space of 0.4 um or more the rhigh PCell notches its
+heads' pSD and EXTBlock (pSD.b, EXTB.b) at any b and draws an even b broken, and with an even b it puts
+a head at each end (run RP1), so the generator draws only an odd b, both heads at the bottom, and
+refuses a ps of 0.4 um or more. `make check-layout` checks both cells; a mirror there is every
 finger of one kind on a diode's gate, so MBN2, whose source is NR, counts with MBN1, and MBS1 counts
 with MBP2 and has dummies of its own.
 
@@ -1236,7 +1304,9 @@ layer's idd_on on the patched sizes file, run F2P, written before the fault's ru
 | patched, predicted | 21.36 | 35.62 | 14.28 | 37.66 | 15.08 | 33.64 | 13.49 | 37.23 | 15.09 | 33.87 | 13.42 |
 
 The five cold corners and tt are predicted over 20 uA, so the fault should still be caught.
-F2_MN3
+Measured (run CI15), idd_on in uA: tt 21.17, tt_cold 35.31, tt_hot 14.15, ss_cold 36.58, ss_hot 14.94,
+ff_cold 33.37, ff_hot 13.39, sf_cold 36.88, sf_hot 14.96, fs_cold 33.59, fs_hot 13.29. Caught at the
+same six corners, each within 2.1 % of the table sum.
 
 ### no_startup: col_bias's start-up branch left out; fails = "spec:bias_start"
 
@@ -1251,7 +1321,14 @@ sum gives 0.1 to 7 ms, yet the schematic deck of run BS1 (RB as one straight str
 the run at every warm corner, and at ff_cold too, while it stayed off at tt_cold, ss_cold, sf_cold
 and fs_cold. The supply ramp couples VBP down through MBP2's capacitance, which the sum leaves out.
 The fault is expected to be caught at those four corners at least.
-F2_NOSTART
+Measured (run CI15), t_start_us: ss_cold none (the bench withheld ibias_na and t_start_us, the cell
+still off after 100 us), fs_cold 47.66, tt_cold 39.10 and sf_cold 31.50, all over 26; ff_cold 13.39,
+tt 15.55, ss_hot 17.52, and 10.48 to 12.18 at the other hot corners, all under. Caught, at four of the
+five -40 C corners that the sum named; ff_cold started in time, as in run BS1. In the first faults
+check (run CI14) the post script exited 2 at ss_cold, where the bench had withheld ibias_na, which
+voided that run, and signoff counted no catch. The post script now prints the predictions alone when
+the bench says it withheld ibias_na, so bias_start and bias_agree fail there by the missing figures
+(tests/test_bias_equations.py::test_post_bias_when_the_bench_withholds_ibias_na).
 
 ### no_pulldown: MN6 left out; fails = "spec:idd_off"
 
@@ -1435,6 +1512,19 @@ The eleven inputs that were accepted before these bounds, and their tests, are l
 table, section "Garbled inputs".
 
 ## Run times
+
+With col_bias (run CI15: `.ci/run` on a clean clone of commit 3540813 with an empty HOME and the
+locked specification beside it, held to two cores by `taskset -c 0,1`, so nproc read 2, 2026-12-22):
+1597 s wall, at most 53 core-minutes. `make tables` 302 s, pytest 139 s (773 passed, 3 listed misses),
+and in `signoff run` the spec check 318 s and the faults check 691 s (seven faults, two at a time). The
+bias bench is the slow run: 16 extracted tiles and a 100 us transient of at least 2500 time points
+took about 30 s of one core (31 s at tt in the no_startup fault), where the plan's budget gives a
+bench run 15 s; each
+spec fault's 11 runs go one after another, so no_startup alone took about 6.5 minutes. The change adds
+33 bench runs to a whole run (11 bias runs in the spec check, 11 in no_startup, and col_bias's
+instance in every photo and switch run). The whole run on 8 cores in the working tree before the
+commit (run CI14: `make test` with the tables already built, 2026-12-22) took 857 s wall and
+42.3 core-minutes of user time: pytest 140 s, the spec check 138 s and the faults check 500 s.
 
 With the solver (run CI13: `.ci/run` on a clean clone of commit c2d4d57 with an empty HOME and the
 locked specification beside it, 2026-12-22, 8 cores): 340 s wall; `make tables` 86 s, pytest 72 s
