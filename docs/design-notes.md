@@ -1065,8 +1065,8 @@ Runs named in this section:
 
 A resistor-set mirror, (VDD - V_GS) / R into MB1's diode, needs about 50 Mohm for 50 nA from 2.5 V,
 which is 37,000 squares of rhigh. Setting 1 uA and mirroring it down 20:1 still needs 2.5 Mohm and
-draws twenty times the bias. The beta multiplier needs only the 35 to 55 mV of n U_T ln 4 across RB (run PR3),
-about 0.8 Mohm at tt (16 segments of 15.24 um, 11 x 17 um of rhigh). Its current rises with
+draws twenty times the bias. The beta multiplier needs only the 35 to 55 mV of n U_T ln 4 across
+RB (run PR3), about 0.8 Mohm at tt (16 segments of 15.24 um, 11 x 17 um of rhigh). Its current rises with
 temperature, since U_T grows and rhigh's sheet resistance falls (tc1 = -2300 ppm/K), and with the
 resistor's corner. The predicted spread over the 11 corners is 29 to 102 nA. The tile accepts that
 spread because it is sized for any bias in the window below.
@@ -1074,7 +1074,7 @@ spread because it is sized for any bias in the window below.
 The start-up draws no current once the cell runs. An always-on pull-up would have to be beaten by a
 sink mirrored from the running cell, and the smallest one available is far too strong: an
 sg13_hv_pmos of 0.3/10 um with its gate at VSS carries 1.8 to 5.0 uA over the corners (run BS0),
-forty to a hundred times the bias. So CBS holds NC at 0 V while the supply ramps, MBS2 (gate NC)
+18 to 170 times the bias (29 to 102 nA). So CBS holds NC at 0 V while the supply ramps, MBS2 (gate NC)
 injects current into NX, and the loop starts. MBS1, a copy of the bias, then charges NC to VDDPH
 and MBS2 turns off. In the running state MBS1 has no voltage across it and carries nothing.
 
@@ -1083,7 +1083,7 @@ although ngspice's operating point found the running state at every corner with 
 start-up (run BS1). The bias bench therefore counts its operating point only when a ramped
 transient from 0 V ends at it. Without the start-up branch, the 10 us ramp leaves the current under
 0.1 nA after 100 us at tt_cold, ss_cold, sf_cold and fs_cold (run BS1). There the only seed is MBN2's
-off current (50 to 60 fA by the tables at -40 C), and growing from it through VBP's capacitance of
+off current (48 to 60 fA by the tables at -40 C), and growing from it through VBP's capacitance of
 about 85 fF takes far longer than the run (C n U_T / I is tens of milliseconds). At 27 C and 85 C the
 cell started within the run all the same, seeded by more leakage and by the ramp's coupling onto VBP.
 
@@ -1139,8 +1139,9 @@ from the rhigh subcircuit and its model rmod_rhigh (the kit's resistor models) t
 (b + 1) l + (2 w_eff / kappa + ps) b, the width reduction, the temperature coefficients and the head
 resistance. The width is reduced twice, by the subcircuit (w - 0.04 um) and by the model's xw
 (-0.04 um), so a 0.5 um stripe conducts as 0.42 um. The model's reference temperature is 27 C (the
-r3_cmc default; ngspice's tnom does not move it). A one-resistor deck in ngspice agrees with the
-module to seven digits at -40, 27 and 85 C (tests/test_bias_equations.py).
+r3_cmc default; ngspice's tnom does not move it). A one-resistor deck in ngspice holds the module
+within 1 % at the typical, best and worst case corners
+(tests/test_bias_equations.py::test_resistor_against_a_one_resistor_deck).
 
 The cell is solved from the device tables on one unknown. A trial current through MBP2 and MBN2
 fixes V_SG, the drop across RB and V_NX, and brentq closes the loop where MBP1's copy equals MBN1's
@@ -1157,8 +1158,10 @@ at ff_hot, and refuses, naming the corners, a spread that no length fits into th
 margin of 0.15 is about three times the sigma of a tile's MB1 against MBP2 at the top of the window,
 3.3 % at ff_hot (6.8 % at ss_cold, where the bias is far from either end; run BM1). The mismatch of
 the beta multiplier itself (MBN1 against MBN2 over the 35 to 55 mV across RB, and MBP1 against
-MBP2) is not in that margin. By hand it is about 7 % (one sigma) at tt, and no Monte Carlo run of
-the cell was made.
+MBP2) is not in that margin, and no Monte Carlo run of the cell was made. By hand at tt: MBN1 (8 um^2)
+and MBN2 (32 um^2) differ by 2.8 mV of V_T (sigma, the kit's 7 mV um), 6 % of the 45 mV across RB;
+MBP1 and MBP2 (2 um^2 each) by 4.5 mV, about 4.5 % of current at gm/ID = 10 /V, which moves the
+bias by that over ln 4, 3.2 %; together about 7 %.
 
 Predicted at each corner with the solved sizes (run PR3):
 
