@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from thalamsize import netlist, sizes, spice
-from thalamsize.equations import EquationError, Tile, bias, post, read_corners
+from thalamsize.equations import EquationError, Tile, bias, kit_folder, post, read_corners
 
 from conftest import HAND, ROOT, SPEC, fill
 
@@ -76,7 +76,7 @@ def test_resistor_reads_the_kit():
 
 def kit_copy(tmp_path, edit=None, drop=None):
     """A PDK root in tmp_path with the kit's rhigh files, one edit (file, old, new) made or one file left out."""
-    src = bias._root(None)
+    src = kit_folder()
     root = tmp_path / "pdk"
     for rel in (bias.CORNER_LIB, bias.MODEL_LIB, bias.R3_SOURCE):
         if rel == drop:

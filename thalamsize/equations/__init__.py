@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -15,6 +16,16 @@ SPEC = "spec/column.toml"
 SIZES = "design/column.sizes.toml"
 TABLES = "build/tables"
 MODEL = netlist.MODEL  # kind -> device name of the tables
+
+
+# a number as the kit's model files write one, no expression
+PLAIN_NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
+def kit_folder(pdk_root: str | Path | None = None) -> Path:
+    """The kit's folder under `pdk_root`, or under $PDK_ROOT (default /opt/pdk)."""
+    base = Path(pdk_root) if pdk_root is not None else Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return base / tables.KIT
 
 
 class EquationError(ValueError):

@@ -3,7 +3,6 @@ running state and the bias current that a tile's MB1 copies."""
 from __future__ import annotations
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,7 +11,7 @@ from scipy.optimize import brentq
 
 from .. import netlist, sizes, tables
 from ..specification import Corner
-from . import EquationError, Tile
+from . import PLAIN_NUMBER, EquationError, Tile, kit_folder
 from . import photo
 
 MODELS_DIR = Path("libs.tech") / "ngspice" / "models"
@@ -73,11 +72,6 @@ def library(res: str) -> str:
     return f"res_{res}"
 
 
-def _root(pdk_root: str | Path | None) -> Path:
-    base = Path(pdk_root) if pdk_root is not None else Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return base / tables.KIT
-
-
 def _read(path: Path) -> str:
     try:
         return path.read_text(errors="replace")
@@ -86,7 +80,7 @@ def _read(path: Path) -> str:
 
 
 def _number(path: Path, name: str, raw: str) -> float:
-    if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?", raw):
+    if not PLAIN_NUMBER.fullmatch(raw):
         raise KitResistorError(f"{path}: {name} = {raw!r} is not a plain number")
     value = float(raw)
     if not math.isfinite(value):
@@ -144,7 +138,7 @@ def kit_rhigh(res: str, pdk_root: str | Path | None = None) -> Rhigh:
     """The kit's rhigh at library res_<res> of cornerRES.lib, with the subcircuit rhigh and its model
     rmod_rhigh of resistors_mod.lib; refuses a missing file or parameter, a value that is not a plain
     number and an expression other than the ones this module reads (KitResistorError)."""
-    root = _root(pdk_root)
+    root = kit_folder(pdk_root)
     lib_path, mod_path = root / CORNER_LIB, root / MODEL_LIB
     rsh = _library_rsh(lib_path, _read(lib_path), library(res))
     text = _read(mod_path)

@@ -34,13 +34,11 @@ area here is the total width times L.
 from __future__ import annotations
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import tables
-from . import EquationError, Tile
+from . import PLAIN_NUMBER, EquationError, Tile, kit_folder
 
 MODELS_DIR = Path("libs.tech") / "ngspice" / "models"
 MISMATCH_LIB = MODELS_DIR / "sg13g2_moshv_mismatch.lib"
@@ -82,11 +80,6 @@ class KitMismatch:
     source: Path
 
 
-def _root(pdk_root: str | Path | None) -> Path:
-    base = Path(pdk_root) if pdk_root is not None else Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    return base / tables.KIT
-
-
 def _read(path: Path, what: str) -> str:
     try:
         return path.read_text(errors="replace")
@@ -102,7 +95,7 @@ def _param(path: Path, text: str, name: str) -> float:
         raise MismatchError(f"{path}: .param {name} is set {len(hits)} times")
     # An inline comment (ngspice: " $ ..." or " ; ...") is dropped; anything else must be the number.
     raw = re.split(r"\s[$;]|^[$;]", hits[0].strip(), maxsplit=1)[0].strip()
-    if not re.fullmatch(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?", raw):
+    if not PLAIN_NUMBER.fullmatch(raw):
         raise MismatchError(f"{path}: .param {name} = {raw!r} is not a plain number")
     value = float(raw)
     if not math.isfinite(value) or value < 0:
@@ -146,7 +139,7 @@ def kit_mismatch(kind: str, pdk_root: str | Path | None = None) -> KitMismatch:
     PDK_ROOT/ihp-sg13g2 (or pdk_root/ihp-sg13g2), after check_formulas on MODEL_LIB."""
     if kind not in KINDS:
         raise MismatchError(f"no mismatch data for a {kind!r}: the kinds are {', '.join(KINDS)}")
-    root = _root(pdk_root)
+    root = kit_folder(pdk_root)
     par_path, mod_path = root / MISMATCH_LIB, root / MODEL_LIB
     par_text = _read(par_path, ", ".join(param_name(kind, w) for w in PARAMS))
     values = {w: _param(par_path, par_text, param_name(kind, w)) for w in PARAMS}

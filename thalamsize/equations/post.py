@@ -15,18 +15,23 @@ class PostError(EquationError):
     pass
 
 
-def figures(path: Path) -> dict[str, float]:
-    """The `name = number` lines of a log (a run's run.log or post.log)."""
+def log_text(path: Path) -> str:
     if not path.is_file():
         raise PostError(f"{path}: no such file")
-    return spice.values(path.read_text(errors="replace"))
+    return path.read_text(errors="replace")
 
 
-def simulated(run_dir: str | Path | None) -> dict[str, float]:
-    """The `name = number` lines of the run's ngspice output (run.log in the run's folder)."""
+def figures(path: Path) -> dict[str, float]:
+    """The `name = number` lines of a log (a run's run.log or post.log)."""
+    return spice.values(log_text(path))
+
+
+def simulated(run_dir: str | Path | None) -> tuple[dict[str, float], str]:
+    """The `name = number` lines of the run's ngspice output (run.log in the run's folder), and its text."""
     if not run_dir:
         raise PostError("SIGNOFF_DIR is not set: no run to read")
-    return figures(Path(run_dir) / "run.log")
+    text = log_text(Path(run_dir) / "run.log")
+    return spice.values(text), text
 
 
 def need(sim: dict[str, float], name: str, where: str | Path = "the run") -> float:
@@ -133,8 +138,8 @@ def main(argv=None, env=None) -> int:
     env = os.environ if env is None else env
     try:
         corner = corner_from_env(env, args.spec)
-        sim = simulated(env.get("SIGNOFF_DIR"))
-        withheld = WITHHELD in (Path(env["SIGNOFF_DIR"]) / "run.log").read_text(errors="replace")
+        sim, log = simulated(env.get("SIGNOFF_DIR"))
+        withheld = WITHHELD in log
         tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
         lines = lines_for(args.bench, tile, op, sim, withheld)
     except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
