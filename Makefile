@@ -13,6 +13,9 @@ SOLVED    := build/sizes/column.sizes.toml
 BIAS_SIZES ?= design/bias.sizes.toml
 BIAS_HELD  ?= design/bias.held.toml
 BIAS_SOLVED := build/sizes/bias.sizes.toml
+IV_SIZES  ?= design/iv.sizes.toml
+IV_HELD   ?= design/iv.held.toml
+IV_SOLVED := build/sizes/iv.sizes.toml
 CONFIG    := signoff/column.toml
 TABLES    := build/tables/.done
 export PDK_ROOT ?= /opt/pdk
@@ -50,7 +53,8 @@ $(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/
 SIZE_JOBS ?= $(shell nproc)
 size: $(TABLES)
 	$(PY) -m thalamsize size --spec $(SPEC) --held $(HELD) --out $(SOLVED) \
-	  --bias-held $(BIAS_HELD) --bias-out $(BIAS_SOLVED) --jobs $(SIZE_JOBS)
+	  --bias-held $(BIAS_HELD) --bias-out $(BIAS_SOLVED) --iv-held $(IV_HELD) --iv-out $(IV_SOLVED) \
+	  --jobs $(SIZE_JOBS)
 
 # The small copy of the tables' plot that docs/design-notes.md shows (committed; its PNG metadata
 # names this target).
@@ -59,10 +63,10 @@ figures: $(TABLES)
 
 # Netlists and benches from the committed sizes (never the solver: DR-6).
 netlist: venv
-	$(PY) -m thalamsize netlist --sizes $(SIZES) --bias-sizes $(BIAS_SIZES) --spec $(SPEC) --out build
+	$(PY) -m thalamsize netlist --sizes $(SIZES) --bias-sizes $(BIAS_SIZES) --iv-sizes $(IV_SIZES) --spec $(SPEC) --out build
 
-# Placement with laygo2 (JSON), then the SG13_dev PCells drawn by KLayout, for col_tile and col_bias
-# each from its own sizes. Where the klayout binary is missing, the same script runs under the klayout
+# Placement with laygo2 (JSON), then the SG13_dev PCells drawn by KLayout, for col_tile, col_bias and
+# col_iv, each from its own sizes. Where the klayout binary is missing, the same script runs under the klayout
 # Python module. The kit's PCell library writes a module of its own under a fixed name in the
 # temporary folder while it loads, so each build gives it a folder inside its own build/ (signoff
 # builds its planted faults at the same time, each in a copy of the project).
@@ -77,8 +81,10 @@ layout: netlist
 	mkdir -p build/gds $(LAYOUT_TMP)
 	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --sizes $(SIZES) --out build/layout
 	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --cell col_bias --sizes $(BIAS_SIZES) --out build/layout
+	TMPDIR=$(LAYOUT_TMP) $(PY) -m thalamsize layout --cell col_iv --sizes $(IV_SIZES) --out build/layout
 	$(call DRAW,col_tile)
 	$(call DRAW,col_bias)
+	$(call DRAW,col_iv)
 
 build: netlist layout
 
@@ -88,6 +94,7 @@ build: netlist layout
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
 	$(PY) -m thalamsize check-layout build/gds/col_bias.gds --cell col_bias --schematic build/cells/col_bias.spice
+	$(PY) -m thalamsize check-layout build/gds/col_iv.gds --cell col_iv --schematic build/cells/col_iv.spice
 
 # signoff runs the benches and their post script, which reads the device tables, and compares the
 # committed sizes with the solver's ([[rebuilt]]).

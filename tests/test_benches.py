@@ -15,6 +15,9 @@ FIGURES = {
     "switch": ["idd_on_ua", "idd_off_na", "gate_pass_err_mv", "t_on_1pa_us", "t_on_10pa_us", "t_on_20pa_us",
                "t_on_50pa_us", "t_on_us"],
     "bias": ["ibias_na", "idd_bias_na", "vbp_v", "t_start_us"],
+    "iv": ["offset_uv", "offset_signed_uv", "idd_iv_ua", "zt_kohm", "zt_droop_pct", "vout_low_v", "vout_high_v",
+           "lin_err_pct", "pm_deg", "fc_mhz", "pm_closed_deg", "fc_closed_mhz", "dc_gain_db", "t_fall_ns", "t_rise_ns"],
+    "iv_mc": ["offset_mc_uv"],
 }
 TILE_BENCHES = ["photo", "switch"]
 RAMP = "dc {vdd} pwl(0 0 10u {vdd})"

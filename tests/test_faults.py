@@ -34,7 +34,7 @@ def read_config(path=CONFIG) -> dict:
     return data
 
 
-CELLS = ("col_tile", "col_bias")                    # the drawn cells a fault may patch
+CELLS = ("col_tile", "col_bias", "col_iv")          # the drawn cells a fault may patch
 
 
 def tile_rows(data: dict) -> set[str]:
@@ -96,6 +96,7 @@ def build(copy: Path) -> list[subprocess.CompletedProcess]:
     env = {**os.environ, "PYTHONPATH": str(copy), "TMPDIR": str(tmp)}
     done = []
     for argv in (["netlist"], ["layout"], ["layout", "--cell", "col_bias", "--sizes", "design/bias.sizes.toml"],
+                 ["layout", "--cell", "col_iv", "--sizes", "design/iv.sizes.toml"],
                  ["-c", "import thalamsize; print(thalamsize.__file__)"]):
         cmd = [sys.executable] + (argv if argv[0] == "-c" else ["-m", "thalamsize"] + argv)
         done.append(subprocess.run(cmd, cwd=copy, env=env, capture_output=True, text=True, timeout=120))
@@ -177,8 +178,8 @@ def test_patched_copy_has_legal_sizes_and_builds(planted, name):
     assert files
     for f in files:
         sizes.load(f)       # raises SizesError, naming the file and the device, if the fault breaks a bound
-    assert [d.returncode for d in done] == [0, 0, 0, 0], "\n".join(d.stderr for d in done)
-    assert Path(done[3].stdout.strip()).resolve() == (copy / "thalamsize" / "__init__.py").resolve()
+    assert [d.returncode for d in done] == [0, 0, 0, 0, 0], "\n".join(d.stderr for d in done)
+    assert Path(done[4].stdout.strip()).resolve() == (copy / "thalamsize" / "__init__.py").resolve()
     for cell in CELLS:
         assert (copy / "build" / "cells" / f"{cell}.spice").is_file()
         assert (copy / "build" / "layout" / f"{cell}.json").is_file()
@@ -190,7 +191,7 @@ def test_a_fault_changes_what_is_built(planted, name):
     clean copy's (a fault in the layout generator alone changes the layout alone)."""
     clean, _, ok = planted["clean"]
     copy, _, done = planted[name]
-    assert [d.returncode for d in ok] == [0, 0, 0, 0] and [d.returncode for d in done] == [0, 0, 0, 0]
+    assert [d.returncode for d in ok] == [0, 0, 0, 0, 0] and [d.returncode for d in done] == [0, 0, 0, 0, 0]
     parts = [f"{kind}/{cell}.{ext}" for cell in CELLS for kind, ext in (("cells", "spice"), ("layout", "json"))]
     changed = [p for p in parts if (copy / "build" / p).read_bytes() != (clean / "build" / p).read_bytes()]
     assert changed, f"{name}: the patched copy built the same netlist and layout as the clean one"

@@ -41,8 +41,8 @@ def writes(line: str, netlist_parts: tuple[str, ...]) -> list[str]:
             out += [f"{after('--out')}/{p}/" for p in netlist_parts]
         elif cmd in ("layout", "size"):
             out.append(after("--out") + ("/" if cmd == "layout" else ""))
-        if cmd == "size" and "--bias-out" in w:
-            out.append(after("--bias-out"))
+        if cmd == "size":
+            out += [after(flag) for flag in ("--bias-out", "--iv-out") if flag in w]
     for word in w:
         if word.startswith("gds="):
             out.append(word[4:])
@@ -129,20 +129,21 @@ def test_make_build_never_runs_the_solver(fresh):
     assert not [line for line in dry_run(fresh, "build") if "thalamsize size" in line]
 
 
-def test_make_netlist_renders_both_cells_from_the_committed_sizes(fresh):
+def test_make_netlist_renders_every_cell_from_the_committed_sizes(fresh):
     lines = [line for line in dry_run(fresh, "netlist") if "thalamsize netlist " in line]
     assert len(lines) == 1
     w = shlex.split(lines[0])
     assert w[w.index("--sizes") + 1] == "design/column.sizes.toml"
     assert w[w.index("--bias-sizes") + 1] == "design/bias.sizes.toml"
+    assert w[w.index("--iv-sizes") + 1] == "design/iv.sizes.toml"
 
 
-def test_make_size_writes_both_sizes_files(fresh):
-    """`make size` writes the two files that signoff's [[rebuilt]] pairs hold equal to the committed ones."""
+def test_make_size_writes_every_sizes_file(fresh):
+    """`make size` writes the files that signoff's [[rebuilt]] pairs hold equal to the committed ones."""
     lines = [line for line in dry_run(fresh, "size") if "thalamsize size " in line]
     assert len(lines) == 1
     built = {r["built"] for r in tomllib.loads(CONFIG.read_text())["rebuilt"]}
-    assert built == {"build/sizes/column.sizes.toml", "build/sizes/bias.sizes.toml"}
+    assert built == {"build/sizes/column.sizes.toml", "build/sizes/bias.sizes.toml", "build/sizes/iv.sizes.toml"}
     assert set(writes(lines[0], ())) == built
 
 

@@ -184,9 +184,9 @@ def test_netlist_command_renders_col_bias(tmp_path, capsys):
     assert not (tmp_path / "other").exists()
 
 
-def test_netlist_command_reads_the_committed_bias_by_default(monkeypatch):
+def test_netlist_command_reads_the_committed_bias_and_converter_by_default(monkeypatch):
     from thalamsize.__main__ import main
     seen = {}
     monkeypatch.setattr(netlist, "render_all", lambda *a, **kw: seen.update(kw) or [])
     assert main(["netlist"]) == 0
-    assert seen == {"bias_sizes": "design/bias.sizes.toml"}
+    assert seen == {"bias_sizes": "design/bias.sizes.toml", "iv_sizes": "design/iv.sizes.toml"}

@@ -290,3 +290,76 @@ def test_bias_mirror_follows_the_tile(tmp_path):
     p = tmp_path / "bias.toml"
     p.write_text(text)
     sizes.check_bias_mirror(p, tile)
+
+
+# col_iv
+
+IV_HELD = SIZES.parent / "iv.held.toml"
+
+
+def iv_copy(folder, device, **keys):
+    """A copy of design/iv.held.toml in `folder` with keys of one device set (TOML text)."""
+    p = folder / "iv.toml"
+    p.write_text(set_device(IV_HELD.read_text(), device, **keys))
+    return p
+
+
+def test_iv_files_load_with_their_schematic():
+    for path in (IV_HELD, SIZES.parent / "iv.sizes.toml"):
+        dev = sizes.load(path, schematic=netlist.COL_IV_DEVICES)
+        assert sorted(dev) == sorted(netlist.COL_IV_DEVICES)
+        assert {dev[n].kind for n in ("RF", "RZ")} == {"rppd"} and {dev[n].kind for n in ("CC", "CF")} == {"cap_cmim"}
+
+
+@pytest.mark.parametrize("device,key,good,bad,message", [
+    ("RF", "w", 0.5, 0.49, r"w = 0\.49 um is below the kit's minimum 0\.5 um"),
+    ("RF", "l", 0.5, 0.49, r"l = 0\.49 um is below the kit's minimum 0\.5 um"),
+    ("RF", "l", 1000.0, 1000.01, r"l = 1000\.01 um is above 1000\.0 um"),
+    ("RZ", "ps", 0.18, 0.17, r"ps = 0\.17 um is below the kit's minimum 0\.18 um"),
+    ("RZ", "b", 32, 33, r"b = 33 is above 32"),
+    ("RZ", "l", 19.51, 19.515, r"l = 19\.515 um is off the 0\.01 um grid"),
+    ("CC", "w", 1.14, 1.13, r"w = 1\.13 um is below the kit's minimum 1\.14 um"),
+    ("CF", "l", 75.0, 75.01, r"l = 75\.01 um is above 75\.0 um, the kit's largest square"),
+    ("CF", "w", 18.26, 18.255, r"w = 18\.255 um is off the 0\.01 um grid"),
+])
+def test_iv_passives_just_inside_and_past_each_bound(tmp_path, device, key, good, bad, message):
+    assert getattr(sizes.load(iv_copy(tmp_path, device, **{key: good}), schematic=netlist.COL_IV_DEVICES)[device], key) == good
+    with pytest.raises(SizesError, match=rf"iv\.toml: device {device}: {message}"):
+        sizes.load(iv_copy(tmp_path, device, **{key: bad}))
+
+
+def test_iv_passive_keys(tmp_path):
+    with pytest.raises(SizesError, match=r"device CC: unknown key\(s\) b"):
+        sizes.load(iv_copy(tmp_path, "CC", b=1))
+    text = re.sub(r"(\[device\.RF\]\n(?:.*\n)*?)ps = .*\n", r"\1", IV_HELD.read_text())
+    p = tmp_path / "iv.toml"
+    p.write_text(text)
+    with pytest.raises(SizesError, match=r"device RF: missing key\(s\) ps$"):
+        sizes.load(p)
+
+
+def test_iv_passive_bounds_are_the_kits():
+    import json
+    import os
+    from pathlib import Path
+    tech = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
+    params = json.loads(tech.read_text())["techParams"]
+    assert sizes.RPPD_MIN_W == float(params["rppd_minW"][:-1])
+    assert sizes.RPPD_MIN_L == float(params["rppd_minL"][:-1])
+    assert sizes.CMIM_MIN_SIDE == float(params["cmim_minLW"][:-1])
+    assert sizes.CMIM_MAX_SIDE ** 2 == params["Mim_g"]
+
+
+def test_iv_schematic_kinds_are_the_rendered_models():
+    text = netlist.environment().get_template("col_iv.spice.j2").render(
+        dev=sizes.load(IV_HELD, schematic=netlist.COL_IV_DEVICES), schematic=netlist.COL_IV_DEVICES)
+    ports, inst = netlist.parse_subckt(text, "col_iv", "the rendered col_iv")
+    assert ports == "VDD VDDPH VSS VBP VREF INN BUS OUT".split()
+    assert sorted(n[1:] for n in inst) == sorted(netlist.COL_IV_DEVICES)
+    for name, kind in netlist.COL_IV_DEVICES.items():
+        assert inst["X" + name][-1] == netlist.MODEL.get(kind, kind), name
+    # the feedback and the Miller pair: RF and CF from OUT to BUS, CC's top plate at OUT
+    assert inst["XRF"][:2] == ["OUT", "BUS"] and inst["XCF"][:2] == ["OUT", "BUS"]
+    # the inverting input on a pin of its own, which the array joins to BUS
+    assert inst["XMINN"][1] == "INN" and not [n for n, nodes in inst.items() if n != "XMINN" and "INN" in nodes]
+    assert inst["XCC"][:2] == ["OUT", "Z"] and inst["XRZ"][:2] == ["Z", "X"]

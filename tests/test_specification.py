@@ -111,6 +111,15 @@ PAST = [
     ("vref = 1.0", "vref = nan", r"conditions\.vref = nan is missing or not a number"),
     ("slot_us = 2", "", r"conditions\.slot_us = None is missing or not a number"),
     ("mc_step = 1e-10", "", r"conditions\.mc_step = None is missing"),
+    ("iv_bus_peak = 4.5e-6", "iv_bus_peak = 0", r"conditions\.iv_bus_peak = 0 A is not above 0 A and at most 1 mA"),
+    ("iv_bus_peak = 4.5e-6", "iv_bus_peak = 1.01e-3", r"conditions\.iv_bus_peak = 0\.00101 A is not above 0 A"),
+    ("iv_bus_peak = 4.5e-6", 'iv_bus_peak = "4.5u"', r"conditions\.iv_bus_peak = '4\.5u' is missing or not a number"),
+    ("iv_headroom = 0.25", "iv_headroom = -0.01", r"conditions\.iv_headroom = -0\.01 is not a fraction from 0 to 1"),
+    ("iv_headroom = 0.25", "iv_headroom = 1.01", r"conditions\.iv_headroom = 1\.01 is not a fraction from 0 to 1"),
+    ("iv_headroom = 0.25", "", r"conditions\.iv_headroom = None is missing"),
+    ("bus_cap = 0.25e-12", "bus_cap = 0", r"conditions\.bus_cap = 0 F is not above 0 F and at most 1 nF"),
+    ("bus_cap = 0.25e-12", "bus_cap = 1.01e-9", r"conditions\.bus_cap = 1\.01e-09 F is not above 0 F"),
+    ("bus_cap = 0.25e-12", "", r"conditions\.bus_cap = None is missing"),
 ]
 
 # (old, new just inside a bound)
@@ -126,6 +135,11 @@ INSIDE = [
     ("iph_min = 1e-13", "iph_min = 1e-15"),
     ("iph_max = 1e-6 ", "iph_max = 1e-1 "),
     ("mc_step = 1e-10", "mc_step = 1e-11"),
+    ("iv_bus_peak = 4.5e-6", "iv_bus_peak = 1e-3"),
+    ("iv_bus_peak = 4.5e-6", "iv_bus_peak = 1e-12"),
+    ("iv_headroom = 0.25", "iv_headroom = 0"),
+    ("iv_headroom = 0.25", "iv_headroom = 1"),
+    ("bus_cap = 0.25e-12", "bus_cap = 1e-9"),
 ]
 
 

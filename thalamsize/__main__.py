@@ -13,6 +13,7 @@ def main(argv=None) -> int:
     n = sub.add_parser("netlist", help="render build/cells and build/benches from the sizes and the specification")
     n.add_argument("--sizes", default="design/column.sizes.toml")
     n.add_argument("--bias-sizes", default="design/bias.sizes.toml")
+    n.add_argument("--iv-sizes", default="design/iv.sizes.toml")
     n.add_argument("--spec", default="spec/column.toml")
     n.add_argument("--out", default="build")
     lay = sub.add_parser("layout", help="place a cell (col_tile) with laygo2 and write its JSON placement")
@@ -72,7 +73,8 @@ def main(argv=None) -> int:
         return 0
     try:
         if args.cmd == "netlist":
-            for p in netlist.render_all(args.sizes, args.spec, args.out, bias_sizes=args.bias_sizes):
+            for p in netlist.render_all(args.sizes, args.spec, args.out, bias_sizes=args.bias_sizes,
+                                          iv_sizes=args.iv_sizes):
                 print(f"wrote {p}")
         elif args.cmd == "layout":
             from .layout import builder, export, generate, pcells

@@ -45,6 +45,24 @@ COL_BIAS_DEVICES = {
     "MBS2": "pmos",
     "CBS": "nmos",
 }
+# col_iv devices and their kinds
+COL_IV_DEVICES = {
+    "MI1": "pmos",
+    "MBD": "nmos",
+    "MBM": "nmos",
+    "MBPD": "pmos",
+    "MTAIL": "pmos",
+    "MINN": "pmos",
+    "MINP": "pmos",
+    "MLD": "nmos",
+    "MLM": "nmos",
+    "MCS": "nmos",
+    "MSRC": "pmos",
+    "CC": "cap_cmim",
+    "RZ": "rppd",
+    "RF": "rppd",
+    "CF": "cap_cmim",
+}
 
 
 def um(x: float) -> str:
@@ -64,12 +82,15 @@ def environment() -> jinja2.Environment:
 
 
 def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path,
-               bias_sizes: str | Path | None = None) -> list[Path]:
+               bias_sizes: str | Path | None = None, iv_sizes: str | Path | None = None) -> list[Path]:
     """Render the cells and benches under `out` and return the files written, col_bias only with
-    `bias_sizes`. A refused input, such as a sized device that its cell lacks, writes nothing."""
+    `bias_sizes` and col_iv only with `iv_sizes`. A refused input, such as a sized device that its cell
+    lacks, writes nothing."""
     cells = [("col_tile", sizes_path, COL_TILE_DEVICES)]
     if bias_sizes is not None:
         cells.append(("col_bias", bias_sizes, COL_BIAS_DEVICES))
+    if iv_sizes is not None:
+        cells.append(("col_iv", iv_sizes, COL_IV_DEVICES))
     devices = {cell: sizes_mod.load(path, schematic=schematic) for cell, path, schematic in cells}
     if bias_sizes is not None:
         sizes_mod.check_bias_mirror(bias_sizes, sizes_path)

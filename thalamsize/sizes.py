@@ -38,10 +38,18 @@ RHIGH_MIN_PS = 0.18
 RHIGH_MAX_PS = 0.39
 # 33 stripes fit inside a column's guard ring
 RHIGH_MAX_B = 32
+# rppd bounds of the kit's PCell; ps and b held as for rhigh
+RPPD_MIN_W = 0.50
+RPPD_MIN_L = 0.50
+# cap_cmim sides of the kit's PCell (Mim.a; at most 5625 um2, Mim.g)
+CMIM_MIN_SIDE = 1.14
+CMIM_MAX_SIDE = 75.0
 # each tile's MB1 copies the bias 1:1
 BIAS_MIRROR = {"MBP1": "MB1", "MBP2": "MB1"}
-KINDS = ("nmos", "pmos", "dpantenna", "rhigh")
-KEYS = {"nmos": ("wf", "l", "nf"), "pmos": ("wf", "l", "nf"), "dpantenna": ("w", "l"), "rhigh": ("w", "l", "b", "ps")}
+KINDS = ("nmos", "pmos", "dpantenna", "rhigh", "rppd", "cap_cmim")
+KEYS = {"nmos": ("wf", "l", "nf"), "pmos": ("wf", "l", "nf"), "dpantenna": ("w", "l"), "rhigh": ("w", "l", "b", "ps"),
+        "rppd": ("w", "l", "b", "ps"), "cap_cmim": ("w", "l")}
+RESISTORS = {"rhigh": (RHIGH_MIN_W, RHIGH_MIN_L), "rppd": (RPPD_MIN_W, RPPD_MIN_L)}
 
 
 class SizesError(ValueError):
@@ -78,8 +86,17 @@ def _num(path, name, key, value) -> float:
 def check_device(path, d: Device) -> None:
     """Raise SizesError when a device breaks a kit minimum, an upper bound, the grid or a DR-6 bound."""
     p = f"{path}: device {d.name}"
-    if d.kind == "rhigh":
-        _check_rhigh(p, d)
+    if d.kind in RESISTORS:
+        _check_resistor(p, d)
+        return
+    if d.kind == "cap_cmim":
+        for key, v in (("w", d.w), ("l", d.l)):
+            if v < CMIM_MIN_SIDE - 1e-9:
+                raise SizesError(f"{p}: {key} = {v} um is below the kit's minimum {CMIM_MIN_SIDE} um")
+            if v > CMIM_MAX_SIDE + 1e-9:
+                raise SizesError(f"{p}: {key} = {v} um is above {CMIM_MAX_SIDE} um, the kit's largest square")
+            if not _on_grid(v, GRID):
+                raise SizesError(f"{p}: {key} = {v} um is off the {GRID} um grid")
         return
     if d.kind == "dpantenna":
         for key, v in (("w", d.w), ("l", d.l)):
@@ -121,8 +138,9 @@ def check_device(path, d: Device) -> None:
         raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
 
 
-def _check_rhigh(p: str, d: Device) -> None:
-    for key, v, low, high in (("w", d.w, RHIGH_MIN_W, RHIGH_MAX_W), ("l", d.l, RHIGH_MIN_L, RHIGH_MAX_L),
+def _check_resistor(p: str, d: Device) -> None:
+    min_w, min_l = RESISTORS[d.kind]
+    for key, v, low, high in (("w", d.w, min_w, RHIGH_MAX_W), ("l", d.l, min_l, RHIGH_MAX_L),
                               ("ps", d.ps, RHIGH_MIN_PS, RHIGH_MAX_PS)):
         if v < low - 1e-9:
             raise SizesError(f"{p}: {key} = {v} um is below the kit's minimum {low} um")

@@ -13,13 +13,15 @@ import numpy as np
 from scipy.optimize import minimize
 
 from . import netlist, sizes, specification, tables
-from .equations import EquationError, Tile, bias, link, mismatch, photo, supply, switch
+from .equations import EquationError, Tile, bias, iv, link, mismatch, photo, supply, switch
 
 SPEC = "spec/column.toml"
 HELD = "design/column.held.toml"
 BIAS_HELD = "design/bias.held.toml"
 OUT = "build/sizes/column.sizes.toml"
 BIAS_OUT = "bias.sizes.toml"   # beside OUT
+IV_HELD = "design/iv.held.toml"
+IV_OUT = "iv.sizes.toml"       # beside OUT
 REPORT = "build/sizes/solve.json"
 TABLES = "build/tables"
 
@@ -33,7 +35,18 @@ FAR = 0.5             # worst corner alone above this slack
 FINGER_MAX = 2.0      # um
 TYPICAL = "tt"        # Monte Carlo process
 ENDS = specification.WINDOW_ROWS
-BISECTIONS = 40       # probes of RB's length
+BISECTIONS = 40       # probes of RB's length, and of RF's
+# the I/V converter's rows and the figure of iv.figures each is held on (range: iv.swing's share)
+IV_ROWS = {"iv_pm": "pm_deg", "iv_settle_fall": "t_fall_ns", "iv_settle_rise": "t_rise_ns",
+           "iv_range": "range_use", "iv_offset": "offset_uv", "iv_offset_sigma": "offset_sigma_uv"}
+IV_SIZED = ("RF", "CC", "CF", "MSRC")
+# CC's and CF's sides (um): a coarse scan, then a fine one around its choice
+CAP_LOW, CAP_HIGH = 4.0, 40.0
+CAP_COARSE = 1.0
+CAP_FINE = 0.25
+FINE_SPAN = 1.0
+CHUNK = 64            # candidates a settling batch
+IV_ROUNDS = 4         # passes over MSRC, RF and the caps
 
 
 class SizeError(ValueError):
@@ -698,6 +711,284 @@ def solve_bias(spec: specification.Spec, tile_dev: dict[str, sizes.Device], bias
             "figures": {h.row.name: dict(figs) for h in (lo_row, hi_row)}, "slacks": slacks, "probes": probes}
 
 
+# I/V converter
+
+def load_iv_held(path: str | Path) -> dict[str, sizes.Device]:
+    """The converter's held devices, every device of its schematic, the sized ones at their start."""
+    try:
+        dev = sizes.load(path, schematic=netlist.COL_IV_DEVICES)
+    except sizes.SizesError as e:
+        raise SizeError(str(e)) from None
+    extra = sorted(set(dev) - set(netlist.COL_IV_DEVICES))
+    if extra:
+        raise SizeError(f"{path}: {', '.join(extra)} {'is' if len(extra) == 1 else 'are'} not in the col_iv schematic")
+    for name in ("CC", "CF"):
+        if dev[name].w != dev[name].l:
+            raise SizeError(f"{path}: {name} is {dev[name].w:g} by {dev[name].l:g} um; the solver sizes a square")
+    return dev
+
+
+def iv_rows(spec: specification.Spec) -> list[Held]:
+    """The converter's rows (IV_ROWS), each with its margin."""
+    out = []
+    for name in IV_ROWS:
+        if name not in spec.rows:
+            raise SizeError(f"{spec.path}: no row {name}: the converter is sized for it")
+        if name not in spec.margins:
+            raise SizeError(f"{spec.path}: [margins] has no {name}: every row the solver sizes for needs its design margin")
+        out.append(Held(spec.rows[name], spec.margins[name]))
+    return out
+
+
+def iv_slack(h: Held, value: float) -> float:
+    """Row h's slack for its figure: iv_range's need within (1 - margin) of the swing's room (value,
+    range_use, at most 1 met), the other rows by Held.slack in the row's unit."""
+    if h.row.name != "iv_range":
+        return h.slack(value)
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
+        return -1.0
+    return (1 - h.margin) - value
+
+
+_IV_CELLS: dict = {}
+
+
+def _iv_cell(corner: str, spec_path: str, tables_dir: str, tile_dev: dict, bias_dev: dict, iv_dev: dict) -> "iv.IVCell":
+    key = (corner, spec_path, tables_dir, tuple(sorted(tile_dev.items())), tuple(sorted(bias_dev.items())))
+    if key not in _IV_CELLS:
+        spec = specification.load(spec_path)
+        c = spec.corners[corner]
+        cell = bias.BiasCell.at(c, bias_dev, tables_dir)
+        tile = Tile(c, dict(tile_dev), spec.conditions, cell.nmos, cell.pmos, spec.path)
+        _IV_CELLS[key] = iv.IVCell.at(c, iv_dev, tile, cell, spec_path)
+    cell = _IV_CELLS[key]
+    cell.dev.update(iv_dev)
+    return cell
+
+
+def _iv_worker(args) -> dict:
+    """One corner's figures for the converter: "state" (bias, swing, offsets), "pm" or "settle" of
+    each pair of CC and CF sides, or "figures" (iv.figures). A refusal comes back as its text."""
+    task, corner, spec_path, tables_dir, tile_dev, bias_dev, iv_dev, sides = args
+    try:
+        cell = _iv_cell(corner, spec_path, tables_dir, tile_dev, bias_dev, iv_dev)
+        if task == "figures":
+            return iv.figures(cell)
+        zero = iv.operating_point(cell, 0.0)
+        if task == "state":
+            sw = iv.swing(cell, zero)
+            msrc = cell.device("MSRC")
+            return {"i_msrc": zero["i_msrc"], "i_finger": zero["i_msrc"] / msrc.nf, "need": iv.source_need(cell, zero),
+                    "bound": cell.i_bus_bound, "room": min(cell.cond["vref"] - sw["vout_low_v"],
+                                                           sw["vout_high_v"] - cell.cond["vref"]),
+                    "range_use": sw["range_use"], "r_f": zero["r_f"]}
+        cc_side, cf_side = (np.asarray(x, dtype=float) for x in sides)
+        temp = cell.corner.temp
+        cc, cf = cell.cmim.capacitance(cc_side, cc_side, temp), cell.cmim.capacitance(cf_side, cf_side, temp)
+        if task == "pm":
+            return {"pm_deg": np.atleast_1d(iv.crossover(iv.loop(cell, zero, cc, cf))["pm_deg"]).tolist()}
+        t = iv.settles(cell, cc, cf)
+        return {"t_fall_ns": (1e9 * t["fall"]).tolist(), "t_rise_ns": (1e9 * t["rise"]).tolist()}
+    except (EquationError, tables.TableError) as e:
+        return {"refused": str(e)}
+
+
+class IVProblem:
+    """The converter at every corner, predicted in `jobs` processes; corner evaluations are counted."""
+
+    def __init__(self, spec: specification.Spec, tile_dev: dict, bias_dev: dict, tables_dir, jobs: int = 1):
+        self.spec, self.tile_dev, self.bias_dev, self.tables_dir = spec, tile_dev, bias_dev, str(tables_dir)
+        self.rows = {h.row.name: h for h in iv_rows(spec)}
+        self.corners = list(spec.corners)
+        self.evaluations = 0
+        self.pool = None
+        if jobs > 1:
+            from concurrent.futures import ProcessPoolExecutor
+            self.pool = ProcessPoolExecutor(min(jobs, len(self.corners)))
+
+    def close(self) -> None:
+        if self.pool is not None:
+            self.pool.shutdown()
+
+    def run(self, task: str, dev: dict, sides=None, corners=None) -> dict[str, dict]:
+        """The task at each corner; a refused corner raises SizeError naming it."""
+        corners = corners or self.corners
+        args = [(task, c, str(self.spec.path), self.tables_dir, self.tile_dev, self.bias_dev, dev, sides) for c in corners]
+        self.evaluations += len(args)
+        res = list(self.pool.map(_iv_worker, args)) if self.pool else [_iv_worker(a) for a in args]
+        bad = {c: r["refused"] for c, r in zip(corners, res) if "refused" in r}
+        if bad:
+            raise SizeError(f"{self.spec.path}: the converter is not predicted ({task}): "
+                            + "; ".join(f"{c}: {m}" for c, m in bad.items()))
+        return dict(zip(corners, res))
+
+
+def iv_fingers(states: dict[str, dict]) -> int:
+    """The fewest MSRC fingers whose current meets the rising output's need at every corner
+    (iv.source_need: iv_bus_peak and the slewing currents of CC and CF); SizeError past MAX_NF."""
+    nf = max(math.ceil(s["need"] / s["i_finger"] - 1e-9) for s in states.values())
+    if nf > sizes.MAX_NF:
+        c = max(states, key=lambda k: states[k]["need"] / states[k]["i_finger"])
+        raise SizeError(f"MSRC would need {nf} fingers to source {1e6 * states[c]['need']:.3g} uA at {c}, more "
+                        f"than the {sizes.MAX_NF} a device may have")
+    return max(1, nf)
+
+
+def iv_length(spec: specification.Spec, rf: sizes.Device, states: dict[str, dict], h: Held) -> tuple[float, int]:
+    """RF's longest segment (10 nm grid) whose need, i_bus_bound x RF x (1 + iv_headroom), stays within
+    (1 - margin) of the swing's room at every corner, by bisection; and the probes made."""
+    headroom = spec.conditions["iv_headroom"]
+    kits = {c: bias.kit_rppd(spec.corners[c].res) for c in states}
+
+    def use(n: int) -> dict[str, float]:
+        l = round(n * sizes.GRID, 6)
+        return {c: s["bound"] * kits[c].resistance(rf.w, l, rf.b, rf.ps, spec.corners[c].temp) * (1 + headroom) / s["room"]
+                for c, s in states.items()}
+
+    def fits(n: int) -> bool:
+        return all(iv_slack(h, u) >= 0 for u in use(n).values())
+
+    n_lo = math.ceil(sizes.RPPD_MIN_L / sizes.GRID - 1e-9)
+    n_hi = math.floor(sizes.RHIGH_MAX_L / sizes.GRID + 1e-9)
+    if not fits(n_lo):
+        c, u = max(use(n_lo).items(), key=lambda kv: kv[1])
+        raise SizeError(f"{spec.path}: no length of RF meets row iv_range: the shortest ({n_lo * sizes.GRID:g} um) "
+                        f"needs {u:.3g} of the swing's room at {c}, held to {1 - h.margin:.3g}")
+    probes = 1
+    if fits(n_hi):
+        return round(n_hi * sizes.GRID, 6), probes + 1
+    while n_hi - n_lo > 1:
+        probes += 1
+        if probes > BISECTIONS + 1:
+            raise SizeError(f"{spec.path}: RF's length did not settle within {BISECTIONS} bisections")
+        mid = (n_lo + n_hi) // 2
+        if fits(mid):
+            n_lo = mid
+        else:
+            n_hi = mid
+    return round(n_lo * sizes.GRID, 6), probes
+
+
+def _sides(low: float, high: float, step: float) -> np.ndarray:
+    n = int(math.floor((high - low) / step + 1e-9))
+    return np.round(low + step * np.arange(n + 1), 6)
+
+
+def iv_caps(p: IVProblem, dev: dict, cc_sides: np.ndarray, cf_sides: np.ndarray) -> dict:
+    """The least CC and CF area among the pairs of sides (each pair's squares) that keep the phase
+    margin and both settling times inside their held bounds at every corner: the phase margin of
+    every pair first, then the settling of those that pass, CHUNK at a time in order of area
+    (then CC's side, then CF's), stopping at the first batch with a pair that passes."""
+    rows = p.rows
+    cc, cf = (a.ravel() for a in np.meshgrid(cc_sides, cf_sides, indexing="ij"))
+    pm = p.run("pm", dev, (cc.tolist(), cf.tolist()))
+    least_pm = np.min([r["pm_deg"] for r in pm.values()], axis=0)
+    keep = np.array([iv_slack(rows["iv_pm"], v) >= 0 for v in least_pm])
+    if not keep.any():
+        k = int(np.argmax(least_pm))
+        side, b = rows["iv_pm"].bound
+        raise SizeError(f"{p.spec.path}: no CC and CF sides from {cc_sides[0]:g} to {cc_sides[-1]:g} um meet row iv_pm: "
+                        f"the best pair ({cc[k]:g} and {cf[k]:g} um) keeps {least_pm[k]:.4g} deg at its worst corner "
+                        f"against {side} {b:.4g}")
+    order = sorted(np.nonzero(keep)[0], key=lambda k: (cc[k] ** 2 + cf[k] ** 2, cc[k], cf[k]))
+    fastest = None
+    for start in range(0, len(order), CHUNK):
+        batch = order[start:start + CHUNK]
+        st = p.run("settle", dev, (cc[batch].tolist(), cf[batch].tolist()))
+        fall = np.max([r["t_fall_ns"] for r in st.values()], axis=0)
+        rise = np.max([r["t_rise_ns"] for r in st.values()], axis=0)
+        ok = [iv_slack(rows["iv_settle_fall"], f) >= 0 and iv_slack(rows["iv_settle_rise"], r) >= 0
+              for f, r in zip(fall, rise)]
+        if any(ok):
+            i = ok.index(True)
+            k = batch[i]
+            return {"cc": float(cc[k]), "cf": float(cf[k]), "pm_deg": float(least_pm[k]), "t_fall_ns": float(fall[i]),
+                    "t_rise_ns": float(rise[i]), "pairs": len(cc), "settled": start + len(batch)}
+        i = int(np.argmin(np.maximum(fall, rise)))
+        if fastest is None or max(fall[i], rise[i]) < max(fastest[1], fastest[2]):
+            fastest = (batch[i], fall[i], rise[i])
+    k, f, r = fastest
+    raise SizeError(f"{p.spec.path}: no CC and CF sides meet rows iv_settle_fall and iv_settle_rise with iv_pm: the "
+                    f"fastest pair that keeps the phase margin ({cc[k]:g} and {cf[k]:g} um) settles in {f:.4g} ns "
+                    f"falling and {r:.4g} ns rising at its worst corner, held to {rows['iv_settle_fall'].bound[1]:.4g} "
+                    f"and {rows['iv_settle_rise'].bound[1]:.4g} ns")
+
+
+def _square(d: sizes.Device, side: float) -> sizes.Device:
+    return replace(d, w=side, l=side)
+
+
+def iv_figure(name: str, f: dict) -> float:
+    """Row `name`'s figure from iv.figures in the row's unit."""
+    key = IV_ROWS[name]
+    if key == "offset_uv":
+        return 1e6 * abs(f["offset_sys_v"])
+    if key == "offset_sigma_uv":
+        return 1e6 * f["offset_sigma_v"]
+    if f[key] is None:
+        raise SizeError(f"{f['corner']}: no {key}: {f.get('settle_refused', 'not predicted')}")
+    return f[key]
+
+
+def solve_iv(spec: specification.Spec, tile_dev: dict[str, sizes.Device], bias_dev: dict[str, sizes.Device],
+             iv_dev: dict[str, sizes.Device], tables_dir: str | Path = TABLES, jobs: int = 1, log=print) -> dict:
+    """MSRC's fingers, RF's segment length and CC's and CF's sides from the converter's rows, in
+    passes until they repeat (at most IV_ROUNDS): MSRC by iv_fingers, RF by iv_length, the caps by
+    iv_caps on a coarse grid and then a fine one; the held devices as given. Every row checked at
+    the result (SizeError naming the row, corner and figure where one misses)."""
+    t0 = time.monotonic()
+    p = IVProblem(spec, tile_dev, bias_dev, tables_dir, jobs)
+    dev = dict(iv_dev)
+    history = []
+    scans: dict = {}
+    try:
+        cond = spec.conditions
+        for rnd in range(1, IV_ROUNDS + 1):
+            before = tuple(dev[n] for n in IV_SIZED)
+            states = p.run("state", dev)
+            over = {c: s["bound"] for c, s in states.items() if s["bound"] > cond["iv_bus_peak"] * (1 + 1e-9)}
+            if over:
+                raise SizeError(f"{spec.path}: iv_bus_peak = {cond['iv_bus_peak']:g} A does not bound the bus current "
+                                "of the edge workload: " + ", ".join(f"{c} {v:.4g} A" for c, v in over.items()))
+            dev["MSRC"] = replace(dev["MSRC"], nf=iv_fingers(states))
+            states = p.run("state", dev)
+            l, probes = iv_length(spec, dev["RF"], states, p.rows["iv_range"])
+            dev["RF"] = replace(dev["RF"], l=l)
+            # the caps rest on MSRC and RF alone among the sized devices
+            key = (dev["MSRC"], dev["RF"])
+            if key not in scans:
+                coarse = iv_caps(p, dev, _sides(CAP_LOW, CAP_HIGH, CAP_COARSE), _sides(CAP_LOW, CAP_HIGH, CAP_COARSE))
+                fine = iv_caps(p, dev, *(_sides(max(CAP_LOW, coarse[k] - FINE_SPAN), coarse[k] + FINE_SPAN, CAP_FINE)
+                                        for k in ("cc", "cf")))
+                scans[key] = (coarse, fine)
+            coarse, fine = scans[key]
+            dev["CC"], dev["CF"] = _square(dev["CC"], fine["cc"]), _square(dev["CF"], fine["cf"])
+            history.append({"round": rnd, "msrc_nf": dev["MSRC"].nf, "rf_l": l, "rf_probes": probes,
+                            "cc": fine["cc"], "cf": fine["cf"], "coarse": coarse, "fine": fine})
+            log(f"size: converter: round {rnd}: MSRC nf {dev['MSRC'].nf}, RF l {l:g} um, CC {fine['cc']:g} um, "
+                f"CF {fine['cf']:g} um (least phase margin {fine['pm_deg']:.3g} deg, settling {fine['t_fall_ns']:.4g} "
+                f"and {fine['t_rise_ns']:.4g} ns)")
+            if tuple(dev[n] for n in IV_SIZED) == before:
+                break
+        figs = p.run("figures", dev)
+    finally:
+        p.close()
+    figures, slacks = {}, {}
+    for name, h in p.rows.items():
+        figures[name] = {c: iv_figure(name, f) for c, f in figs.items() if c in h.corners(spec)}
+        for c, v in figures[name].items():
+            slacks[(name, c)] = iv_slack(h, v)
+    (row, corner), s = worst(slacks)
+    if s < 0:
+        h = p.rows[row]
+        raise SizeError(f"{spec.path}: the converter misses row {row} ({h.row.figure}) at {corner}: "
+                        f"{figures[row][corner]:.4g} against the bound held by a margin of {h.margin:g}"
+                        + (" (the share of the swing's room the range needs, held to 1 - margin)" if row == "iv_range" else
+                           f" ({h.bound[0]} {h.bound[1]:.4g} {h.row.unit})"))
+    return {"devices": dev, "rows": list(p.rows.values()), "figures": figures, "slacks": slacks, "corners": figs,
+            "history": history, "evaluations": p.evaluations, "seconds": time.monotonic() - t0}
+
+
 # output
 
 HEADER = """\
@@ -736,6 +1027,24 @@ BIAS_HEADER = """\
 """
 
 
+IV_HEADER = """\
+# Generated by `make size` (thalamsize size, thalamsize/solver.py); do not edit. The committed copy,
+# design/iv.sizes.toml, is held equal to the one `make size` writes under build/sizes/ (signoff's
+# [[rebuilt]] in signoff/column.toml).
+# Inputs:
+#   {spec} (the conditions and the [margins] of the iv rows)
+#   {limits} (the corners){signoff}
+#   {iv_held} (the devices the solver holds, and the start of those it sizes)
+#   the tile's and the bias cell's sizes as this run solves them (the bias and the bus current)
+#   the device tables of `make tables` and the kit's rppd, cap_cmim and mismatch files
+# Sized by the solver: MSRC's fingers, RF's segment length l, CC's and CF's sides.
+# Held: {held_names}; MSRC's wf and l; RF's w, b and ps.
+# Units: um. wf is the width of one finger, nf the number of fingers, l the gate length. RZ and RF
+# are the kit's rppd: w their width, l the length of one segment, b their bends, ps the poly space
+# between segments. CC and CF are the kit's cap_cmim, w by l.
+"""
+
+
 def _rel(spec: specification.Spec, p: Path) -> str:
     root = spec.path.resolve().parent.parent
     try:
@@ -748,8 +1057,10 @@ def _device_text(d: sizes.Device) -> str:
     text = f"\n[device.{d.name}]\nkind = \"{d.kind}\"\n"
     if d.kind == "dpantenna":
         return text + f"w = {d.w:g}\nl = {d.l:g}\n"
-    if d.kind == "rhigh":
+    if d.kind in ("rhigh", "rppd"):
         return text + f"w = {d.w:g}\nl = {d.l:g}\nb = {d.b}\nps = {d.ps:g}\n"
+    if d.kind == "cap_cmim":
+        return text + f"w = {d.w:g}\nl = {d.l:g}\n"
     return text + f"wf = {d.wf:g}\nl = {d.l:g}\nnf = {d.nf}\n"
 
 
@@ -776,6 +1087,16 @@ def render_bias(result: dict, spec: specification.Spec, spec_arg: str, bias_held
     return text
 
 
+def render_iv(result: dict, spec: specification.Spec, spec_arg: str, iv_held_arg: str) -> str:
+    held_names = [n for n in netlist.COL_IV_DEVICES if n not in IV_SIZED]
+    text = IV_HEADER.format(spec=spec_arg, limits=_rel(spec, spec.limits),
+                            signoff=(f"\n#   {_rel(spec, spec.signoff)} (the rows of col_iv)" if spec.signoff else ""),
+                            iv_held=iv_held_arg, held_names=", ".join(held_names))
+    for name in netlist.COL_IV_DEVICES:
+        text += _device_text(result["devices"][name])
+    return text
+
+
 def _row_report(h: Held, figures: dict, slacks: dict, ends: dict | None) -> dict:
     sl = {c: s for (r, c), s in slacks.items() if r == h.row.name}
     c, s = worst(sl)
@@ -788,9 +1109,10 @@ def _row_report(h: Held, figures: dict, slacks: dict, ends: dict | None) -> dict
     return out
 
 
-def report(result: dict, bias_result: dict | None = None) -> dict:
+def report(result: dict, bias_result: dict | None = None, iv_result: dict | None = None) -> dict:
     rows = [_row_report(h, result["figures"], result["slacks"], result.get("ends")) for h in result["rows"]]
     window = set(ENDS) if bias_result is not None else set()
+    window |= set(IV_ROWS) if iv_result is not None else set()
     out = {"generated_by": "thalamsize size", "rows": rows,
            "bias_window_na": [1e9 * v for v in result["spec"].bias_window],
            "not_sized_for": [{"row": r.name, "figure": r.figure, "why": "stretch row" if r.stretch else "no equation"}
@@ -804,6 +1126,18 @@ def report(result: dict, bias_result: dict | None = None) -> dict:
                                 for h in bias_result["rows"]],
                        "rb": {"w": rb.w, "l": rb.l, "b": rb.b, "ps": rb.ps}, "corners": bias_result["corners"],
                        "probes": bias_result["probes"]}
+    if iv_result is not None:
+        d = iv_result["devices"]
+        keys = ("r_f", "zt", "a0_db", "fc_hz", "pm_deg", "t_fall_ns", "t_rise_ns", "t_fall_linear_ns", "t_rise_linear_ns",
+                "slew_v_per_us", "vout_low_v", "vout_high_v", "range_use", "i_bus_bound", "offset_sys_v",
+                "offset_sigma_v", "idd_a", "i_tail", "i_msrc", "i_source_need", "c_c", "c_f")
+        out["iv"] = {"rows": [_row_report(h, iv_result["figures"], iv_result["slacks"], None) for h in iv_result["rows"]],
+                     "devices": {"MSRC": {"wf": d["MSRC"].wf, "l": d["MSRC"].l, "nf": d["MSRC"].nf},
+                                 "RF": {"w": d["RF"].w, "l": d["RF"].l, "b": d["RF"].b, "ps": d["RF"].ps},
+                                 "CC": {"w": d["CC"].w, "l": d["CC"].l}, "CF": {"w": d["CF"].w, "l": d["CF"].l}},
+                     "corners": {c: {k: f[k] for k in keys} for c, f in iv_result["corners"].items()},
+                     "history": iv_result["history"], "evaluations": iv_result["evaluations"],
+                     "seconds": iv_result["seconds"]}
     return out
 
 
@@ -811,7 +1145,7 @@ def markdown(rep: dict) -> str:
     lo, hi = rep["bias_window_na"]
     lines = [f"| row | limit | margin | held to | worst corner | bias there | predicted | slack |",
              "|---|---|---|---|---|---|---|---|"]
-    for r in rep["rows"] + (rep["bias"]["rows"] if "bias" in rep else []):
+    for r in rep["rows"] + (rep["bias"]["rows"] if "bias" in rep else []) + (rep["iv"]["rows"] if "iv" in rep else []):
         end = r.get("worst_end", "cell")
         end = {"bias_min": f"{lo:g} nA", "bias_max": f"{hi:g} nA", "both": "either"}.get(end, end)
         lines.append(f"| {r['row']} | {r['limit'][0]} {r['limit'][1]:g} {r['unit']} | {r['margin']:g} | "
@@ -832,6 +1166,20 @@ def markdown(rep: dict) -> str:
                   "| corner | R (Mohm) | I_ref (nA) | VBP (V) | ibias, a tile's MB1 (nA) |", "|---|---|---|---|---|"]
         for c, f in b["corners"].items():
             lines.append(f"| {c} | {f['r_ohm'] / 1e6:.4f} | {f['i_ref_na']:.2f} | {f['vbp']:.3f} | {f['ibias_na']:.2f} |")
+    if "iv" in rep:
+        v = rep["iv"]
+        d = v["devices"]
+        lines += ["", "iv_range's figure is the share of the swing's room that i_bus_bound x RF x (1 + iv_headroom) "
+                      "needs, held to 1 - margin.",
+                  f"Converter: MSRC nf {d['MSRC']['nf']}, RF l {d['RF']['l']:g} um (b {d['RF']['b']}), CC "
+                  f"{d['CC']['w']:g} um, CF {d['CF']['w']:g} um square; {v['evaluations']} corner evaluations in "
+                  f"{len(v['history'])} pass(es); {v['seconds']:.0f} s.", "",
+                  "| corner | RF (kohm) | PM (deg) | fc (MHz) | t_fall (ns) | t_rise (ns) | swing (V) | range use | "
+                  "offset (uV) | sigma (uV) | I_DD (uA) |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for c, f in v["corners"].items():
+            lines.append(f"| {c} | {f['r_f'] / 1e3:.1f} | {f['pm_deg']:.1f} | {f['fc_hz'] / 1e6:.2f} | {f['t_fall_ns']:.0f} | "
+                         f"{f['t_rise_ns']:.0f} | {f['vout_low_v']:.2f} to {f['vout_high_v']:.2f} | {f['range_use']:.3f} | "
+                         f"{1e6 * f['offset_sys_v']:.1f} | {1e6 * f['offset_sigma_v']:.0f} | {1e6 * f['idd_a']:.1f} |")
     return "\n".join(lines)
 
 
@@ -865,30 +1213,37 @@ def main(argv=None) -> int:
     ap.add_argument("--tables", default=TABLES)
     ap.add_argument("--out", default=OUT)
     ap.add_argument("--bias-out", default=None, help=f"the bias cell's sizes (default: {BIAS_OUT} beside --out)")
+    ap.add_argument("--iv-held", default=IV_HELD, help="the converter's held devices (default %(default)s)")
+    ap.add_argument("--iv-out", default=None, help=f"the converter's sizes (default: {IV_OUT} beside --out)")
     ap.add_argument("--report", default=REPORT)
     ap.add_argument("--jobs", type=int, default=min(8, os.cpu_count() or 1),
                     help="processes that predict corners at once (the figures do not depend on it)")
     args = ap.parse_args(argv)
     out = Path(args.out)
     bias_out = Path(args.bias_out) if args.bias_out else out.with_name(BIAS_OUT)
+    iv_out = Path(args.iv_out) if args.iv_out else out.with_name(IV_OUT)
     try:
         bias_dev = load_bias_held(args.bias_held, args.held)
+        iv_dev = load_iv_held(args.iv_held)
         result = solve(args.spec, args.held, args.tables, jobs=max(1, args.jobs))
         bias_result = solve_bias(result["spec"], result["devices"], bias_dev, args.tables, jobs=max(1, args.jobs))
+        iv_result = solve_iv(result["spec"], result["devices"], bias_result["devices"], iv_dev, args.tables,
+                             jobs=max(1, args.jobs))
     except SizeError as e:
         print(f"thalamsize size: {e}", file=sys.stderr)
         return 2
     texts = [(out, render(result, args.spec, args.held), netlist.COL_TILE_DEVICES),
              (bias_out, render_bias(bias_result, result["spec"], args.spec, args.bias_held, args.held),
-              netlist.COL_BIAS_DEVICES)]
+              netlist.COL_BIAS_DEVICES),
+             (iv_out, render_iv(iv_result, result["spec"], args.spec, args.iv_held), netlist.COL_IV_DEVICES)]
     try:
         _write_checked(texts)
     except sizes.SizesError as e:
         print(f"thalamsize size: the sizes would be refused: {e}", file=sys.stderr)
         return 2
-    rep = report(result, bias_result)
+    rep = report(result, bias_result, iv_result)
     Path(args.report).parent.mkdir(parents=True, exist_ok=True)
     Path(args.report).write_text(json.dumps(rep, indent=1, default=float) + "\n")
     print(markdown(rep))
-    print(f"wrote {out}\nwrote {bias_out}\nwrote {args.report}")
+    print(f"wrote {out}\nwrote {bias_out}\nwrote {iv_out}\nwrote {args.report}")
     return 0

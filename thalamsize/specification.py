@@ -11,7 +11,8 @@ from .tablegen import CORNERS as TABLE_PROCESSES
 KIT = "ihp-sg13g2"
 TOP_KEYS = ("limits", "signoff", "conditions", "margins")
 CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ton_levels",
-              "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us")
+              "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us", "iv_bus_peak", "iv_headroom",
+              "bus_cap")
 # I_PH sweep points a decade
 MAX_POINTS_PER_DECADE = 20
 # a bias above idd_on's 20 uA is a unit slip
@@ -176,7 +177,7 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
     c = f"{where}: conditions"
     _unknown(where, cond, CONDITIONS, "[conditions]")
     for key in ("vref", "iph_min", "iph_max", "slope_from", "slope_to", "row_time_us", "slot_us",
-                "edge_background", "mc_step"):
+                "edge_background", "mc_step", "iv_bus_peak", "iv_headroom", "bus_cap"):
         _number(where, f"conditions.{key}", cond.get(key))
     ppd = cond.get("iph_points_per_decade")
     if isinstance(ppd, bool) or not isinstance(ppd, int) or not 1 <= ppd <= MAX_POINTS_PER_DECADE:
@@ -227,6 +228,12 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
         raise SpecError(f"{c}.edge_steps must rise, each step once")
     if cond["mc_step"] not in steps:
         raise SpecError(f"{c}.mc_step = {cond['mc_step']!r} is not one of edge_steps {steps}")
+    if not 0 < cond["iv_bus_peak"] <= 1e-3:
+        raise SpecError(f"{c}.iv_bus_peak = {cond['iv_bus_peak']!r} A is not above 0 A and at most 1 mA")
+    if not 0 <= cond["iv_headroom"] <= 1:
+        raise SpecError(f"{c}.iv_headroom = {cond['iv_headroom']!r} is not a fraction from 0 to 1")
+    if not 0 < cond["bus_cap"] <= 1e-9:
+        raise SpecError(f"{c}.bus_cap = {cond['bus_cap']!r} F is not above 0 F and at most 1 nF")
 
 
 def read_rows(path: Path, data: dict) -> dict[str, Row]:

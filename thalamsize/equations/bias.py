@@ -1,5 +1,5 @@
-"""col_bias from the device tables and the kit's rhigh files: the resistor RB, the beta multiplier's
-running state and the bias current that a tile's MB1 copies."""
+"""col_bias from the device tables and the kit's resistor files: the resistor RB, the beta multiplier's
+running state and the bias current that a tile's MB1 copies; the kit's rhigh and rppd."""
 from __future__ import annotations
 
 import math
@@ -26,6 +26,10 @@ LEFF = "(b+1)*l+(2/kappa*weff+ps)*b"
 RZ = "rzspec/w-(postsim>0)*rqrc/w"
 # card parameters not read, refused if set
 UNREAD = ("xl", "xlw", "nwxw", "wexw", "fdxwinf", "rcw", "tc1l", "tc1w", "tc1wl", "tc2l", "tc2w", "tc2wl")
+# the kit's resistors read here: model card and sheet-resistance parameter of each subcircuit
+KINDS = {"rhigh": ("rmod_rhigh", "rsh_rhigh"), "rppd": ("res_rppd", "rsh_rppd")}
+# card parameters that take r3_cmc's own default where the card sets none (rppd's card has no tc2rc)
+DEFAULTED = ("tnom", "tc2rc")
 
 # running-state search
 I_LOW, I_HIGH = 1e-11, 1e-5
@@ -35,15 +39,16 @@ XTOL = 1e-9        # in ln I
 
 
 class KitResistorError(EquationError):
-    """The kit's rhigh files cannot be read or no longer have the form this module reads; the message
-    names the file and the parameter."""
+    """The kit's resistor files cannot be read or no longer have the form this module reads; the
+    message names the file and the parameter."""
 
 
 @dataclass(frozen=True)
-class Rhigh:
-    """The kit's rhigh at one resistor library: rsh in ohm/sq, dw (subcircuit, weff = w - dw) and xw
-    (model card, added to weff) in um, rzspec in ohm m, tc1 and tc1rc per K, tc2 and tc2rc per K^2,
-    tnom the model's reference temperature in C."""
+class KitResistor:
+    """One of the kit's r3_cmc resistors (rhigh, rppd) at one resistor library: rsh in ohm/sq, dw
+    (subcircuit, weff = w - dw, negative where the kit adds) and xw (model card, added to weff) in
+    um, rzspec in ohm m, tc1 and tc1rc per K, tc2 and tc2rc per K^2, tnom the model's reference
+    temperature in C."""
     library: str
     rsh: float
     kappa: float
@@ -56,6 +61,7 @@ class Rhigh:
     tc2rc: float
     tnom: float
     source: Path
+    kind: str = "rhigh"
 
     def resistance(self, w: float, l: float, b: int, ps: float, temp: float) -> float:
         """Ohm between the two ends at a low bias, w, l and ps in um, temp in C."""
@@ -72,19 +78,19 @@ def library(res: str) -> str:
     return f"res_{res}"
 
 
-def _read(path: Path) -> str:
+def _read(path: Path, error: type[EquationError] = KitResistorError) -> str:
     try:
         return path.read_text(errors="replace")
     except OSError as e:
-        raise KitResistorError(f"{path}: cannot read the kit's file ({e.strerror})") from None
+        raise error(f"{path}: cannot read the kit's file ({e.strerror})") from None
 
 
-def _number(path: Path, name: str, raw: str) -> float:
+def _number(path: Path, name: str, raw: str, error: type[EquationError] = KitResistorError) -> float:
     if not PLAIN_NUMBER.fullmatch(raw):
-        raise KitResistorError(f"{path}: {name} = {raw!r} is not a plain number")
+        raise error(f"{path}: {name} = {raw!r} is not a plain number")
     value = float(raw)
     if not math.isfinite(value):
-        raise KitResistorError(f"{path}: {name} = {raw!r} is not a finite number")
+        raise error(f"{path}: {name} = {raw!r} is not a finite number")
     return value
 
 
@@ -97,84 +103,105 @@ def _statement(text: str, head: str) -> str:
     return " ".join(ln.strip().lstrip("+") for ln in lines)
 
 
-def _assignments(path: Path, statement: str) -> dict[str, str]:
+def _assignments(path: Path, statement: str, error: type[EquationError] = KitResistorError) -> dict[str, str]:
     out: dict[str, str] = {}
     for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", statement):
         key = key.lower()
         if key in out:
-            raise KitResistorError(f"{path}: {key} is set twice in '{statement[:40]}...'")
+            raise error(f"{path}: {key} is set twice in '{statement[:40]}...'")
         out[key] = value
     return out
 
 
-def _need(path: Path, found: dict[str, str], name: str, where: str) -> str:
+def _need(path: Path, found: dict[str, str], name: str, where: str,
+          error: type[EquationError] = KitResistorError) -> str:
     if name not in found:
-        raise KitResistorError(f"{path}: no {name} in {where}")
+        raise error(f"{path}: no {name} in {where}")
     return found[name]
 
 
-def _library_rsh(path: Path, text: str, lib: str) -> float:
+def _library_rsh(path: Path, text: str, lib: str, param: str = "rsh_rhigh") -> float:
     m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(lib)}[ \t]*$(.*?)^[ \t]*\.endl\b", text, re.M | re.S | re.I)
     if m is None:
         raise KitResistorError(f"{path}: no library {lib}")
-    hits = re.findall(r"^[ \t]*\.param[ \t]+rsh_rhigh[ \t]*=[ \t]*(\S+)", m.group(1), re.M | re.I)
+    hits = re.findall(rf"^[ \t]*\.param[ \t]+{param}[ \t]*=[ \t]*(\S+)", m.group(1), re.M | re.I)
     if len(hits) != 1:
-        raise KitResistorError(f"{path}: library {lib} sets rsh_rhigh {len(hits)} times")
-    value = _number(path, f"{lib} rsh_rhigh", hits[0])
+        raise KitResistorError(f"{path}: library {lib} sets {param} {len(hits)} times")
+    value = _number(path, f"{lib} {param}", hits[0])
     if value <= 0:
-        raise KitResistorError(f"{path}: {lib} rsh_rhigh = {hits[0]} is not above 0")
+        raise KitResistorError(f"{path}: {lib} {param} = {hits[0]} is not above 0")
     return value
 
 
-def _r3_tnom(path: Path) -> float:
-    """The default tnom of the kit's r3_cmc source (the model card sets none)."""
-    m = re.search(r"`MPR\w\w\(\s*tnom\s*,\s*([^,\s]+)\s*,", _read(path))
+def _r3_default(path: Path, name: str) -> float:
+    """The default of parameter `name` in the kit's r3_cmc source (where the model card sets none)."""
+    m = re.search(rf"`MPR\w\w\(\s*{name}\s*,\s*([^,\s]+)\s*,", _read(path))
     if m is None:
-        raise KitResistorError(f"{path}: no tnom parameter")
-    return _number(path, "tnom", m.group(1))
+        raise KitResistorError(f"{path}: no {name} parameter")
+    return _number(path, name, m.group(1))
 
 
-def kit_rhigh(res: str, pdk_root: str | Path | None = None) -> Rhigh:
-    """The kit's rhigh at library res_<res> of cornerRES.lib, with the subcircuit rhigh and its model
-    rmod_rhigh of resistors_mod.lib; refuses a missing file or parameter, a value that is not a plain
-    number and an expression other than the ones this module reads (KitResistorError)."""
+def kit_resistor(kind: str, res: str, pdk_root: str | Path | None = None) -> KitResistor:
+    """The kit's resistor `kind` (rhigh or rppd) at library res_<res> of cornerRES.lib, with its
+    subcircuit and model card of resistors_mod.lib; refuses a missing file or parameter, a value
+    that is not a plain number and an expression other than the ones this module reads
+    (KitResistorError)."""
+    if kind not in KINDS:
+        raise KitResistorError(f"no kit resistor {kind!r}: this module reads {', '.join(KINDS)}")
+    card, sheet = KINDS[kind]
     root = kit_folder(pdk_root)
     lib_path, mod_path = root / CORNER_LIB, root / MODEL_LIB
-    rsh = _library_rsh(lib_path, _read(lib_path), library(res))
+    rsh = _library_rsh(lib_path, _read(lib_path), library(res), sheet)
     text = _read(mod_path)
-    m = re.search(r"^[ \t]*\.subckt[ \t]+rhigh\b(.*?)^[ \t]*\.ends\b", text, re.M | re.S | re.I)
+    m = re.search(rf"^[ \t]*\.subckt[ \t]+{kind}\b(.*?)^[ \t]*\.ends\b", text, re.M | re.S | re.I)
     if m is None:
-        raise KitResistorError(f"{mod_path}: no subcircuit rhigh")
+        raise KitResistorError(f"{mod_path}: no subcircuit {kind}")
     body = m.group(1)
     par = _assignments(mod_path, _statement(body, r"\.param"))
-    where = "the .param line of subcircuit rhigh"
+    where = f"the .param line of subcircuit {kind}"
     kappa = _number(mod_path, "kappa", _need(mod_path, par, "kappa", where))
     rzspec = _number(mod_path, "rzspec", _need(mod_path, par, "rzspec", where))
     if _number(mod_path, "postsim", _need(mod_path, par, "postsim", where)) != 0:
-        raise KitResistorError(f"{mod_path}: rhigh's postsim is not 0")
-    weff = re.fullmatch(r"w-(\S+)", _need(mod_path, par, "weff", where))
+        raise KitResistorError(f"{mod_path}: {kind}'s postsim is not 0")
+    weff = re.fullmatch(r"w([+-])(\S+)", _need(mod_path, par, "weff", where))
     if weff is None:
-        raise KitResistorError(f"{mod_path}: rhigh's weff = {par['weff']} is not w minus a number")
-    dw = 1e6 * _number(mod_path, "weff offset", weff.group(1))
+        raise KitResistorError(f"{mod_path}: {kind}'s weff = {par['weff']} is not w plus or minus a number")
+    dw = (1 if weff.group(1) == "-" else -1) * 1e6 * _number(mod_path, "weff offset", weff.group(2))
     for key, want in (("leff", LEFF), ("rz", RZ)):
         if _need(mod_path, par, key, where) != want:
-            raise KitResistorError(f"{mod_path}: rhigh's {key} = {par[key]} is not {want} (the kit's formula changed)")
+            raise KitResistorError(f"{mod_path}: {kind}'s {key} = {par[key]} is not {want} (the kit's formula changed)")
     inst = _assignments(mod_path, _statement(body, r"N\w+[ \t]"))
     if inst.get("l") != "leff" or inst.get("w") != "weff":
-        raise KitResistorError(f"{mod_path}: rhigh's device is not drawn with L=leff W=weff")
-    model = _assignments(mod_path, _statement(body, r"\.model[ \t]+rmod_rhigh[ \t]+r3_cmc"))
+        raise KitResistorError(f"{mod_path}: {kind}'s device is not drawn with L=leff W=weff")
+    model = _assignments(mod_path, _statement(body, rf"\.model[ \t]+{card}[ \t]+r3_cmc"))
     if not model:
-        raise KitResistorError(f"{mod_path}: no model rmod_rhigh of type r3_cmc in subcircuit rhigh")
-    where = "model rmod_rhigh"
-    if _need(mod_path, model, "rsh", where) != "rsh_rhigh" or _need(mod_path, model, "rc", where) != "rz":
-        raise KitResistorError(f"{mod_path}: rmod_rhigh's rsh or rc is not rsh_rhigh and rz")
+        raise KitResistorError(f"{mod_path}: no model {card} of type r3_cmc in subcircuit {kind}")
+    where = f"model {card}"
+    if _need(mod_path, model, "rsh", where) != sheet or _need(mod_path, model, "rc", where) != "rz":
+        raise KitResistorError(f"{mod_path}: {card}'s rsh or rc is not {sheet} and rz")
     unread = [k for k in UNREAD if k in model]
     if unread:
-        raise KitResistorError(f"{mod_path}: rmod_rhigh sets {', '.join(unread)}, which this module does not read")
-    coeff = {k: _number(mod_path, k, _need(mod_path, model, k, where)) for k in ("xw", "tc1", "tc2", "tc1rc", "tc2rc")}
-    tnom = _number(mod_path, "tnom", model["tnom"]) if "tnom" in model else _r3_tnom(root / R3_SOURCE)
-    return Rhigh(library(res), rsh, kappa, dw, coeff["xw"], rzspec, coeff["tc1"], coeff["tc2"], coeff["tc1rc"],
-                 coeff["tc2rc"], tnom, lib_path)
+        raise KitResistorError(f"{mod_path}: {card} sets {', '.join(unread)}, which this module does not read")
+    coeff = {}
+    for k in ("xw", "tc1", "tc2", "tc1rc", "tc2rc", "tnom"):
+        if k in model:
+            coeff[k] = _number(mod_path, k, model[k])
+        elif k in DEFAULTED:
+            coeff[k] = _r3_default(root / R3_SOURCE, k)
+        else:
+            _need(mod_path, model, k, where)
+    return KitResistor(library(res), rsh, kappa, dw, coeff["xw"], rzspec, coeff["tc1"], coeff["tc2"], coeff["tc1rc"],
+                       coeff["tc2rc"], coeff["tnom"], lib_path, kind)
+
+
+def kit_rhigh(res: str, pdk_root: str | Path | None = None) -> KitResistor:
+    """The kit's rhigh at library res_<res> (kit_resistor)."""
+    return kit_resistor("rhigh", res, pdk_root)
+
+
+def kit_rppd(res: str, pdk_root: str | Path | None = None) -> KitResistor:
+    """The kit's rppd at library res_<res> (kit_resistor)."""
+    return kit_resistor("rppd", res, pdk_root)
 
 
 # beta multiplier
@@ -182,7 +209,7 @@ def kit_rhigh(res: str, pdk_root: str | Path | None = None) -> Rhigh:
 @dataclass
 class BiasCell(Tile):
     """col_bias's devices at one corner: the sizes, the corner's two device tables and its rhigh."""
-    kit: Rhigh | None = None
+    kit: KitResistor | None = None
 
     @classmethod
     def load(cls, corner: Corner, sizes_path: str | Path = SIZES, tables_dir: str | Path = "build/tables",

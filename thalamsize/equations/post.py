@@ -11,6 +11,9 @@ from .. import sizes, specification, spice, tables
 from . import SIZES, SPEC, TABLES, EquationError, Tile, bias, corner_from_env, photo, supply
 
 
+IV_SIZES = "design/iv.sizes.toml"
+
+
 class PostError(EquationError):
     pass
 
@@ -106,6 +109,69 @@ def bias_lines(op: dict, sim: dict[str, float], withheld: bool = False) -> list[
     return lines + [("ibias_pred_err_pct", err_pct(pred, need(sim, "ibias_na"), "ibias"))]
 
 
+# the iv bench's own lines for the figures it withholds, by the simulated figure each voids; pm_deg
+# and fc_mhz are the Tian probe's, and the closed-loop reading's line ("no closed-loop pm or fc")
+# voids neither
+IV_WITHHELD = {"zt_kohm": "no zt,", "pm_deg": "no pm or fc", "fc_mhz": "no pm or fc", "t_fall_ns": "no t_fall",
+               "t_rise_ns": "no t_rise"}
+# the prediction keys the iv lines read
+IV_KEYS = ("zt", "pm_deg", "fc_hz", "t_settle_ns", "idd_a", "vout_low_v")
+
+
+def iv_optional(sim: dict[str, float], log: str, name: str) -> float | None:
+    """A figure of the iv bench, or None where the bench said it withheld it; missing without that
+    line, or not a finite number, is refused."""
+    if name not in sim and name in IV_WITHHELD and IV_WITHHELD[name] in log:
+        return None
+    return need(sim, name)
+
+
+def iv_lines(pred: dict, sim: dict[str, float], log: str = "") -> list[tuple[str, float]]:
+    """The iv bench's lines; `pred` is iv.predict at the run's corner (SI units) and `log` the run's
+    text, which says which figures the bench withheld."""
+    for key in IV_KEYS:
+        if key not in pred:
+            raise PostError(f"the prediction has no '{key}'")
+        if key == "t_settle_ns" and pred[key] is None and pred.get("settle_refused"):
+            continue
+        if not math.isfinite(pred[key]):
+            raise PostError(f"the prediction's {key} = {pred[key]} is not a finite number")
+    if pred["zt"] <= 0:
+        raise PostError(f"the predicted transimpedance {pred['zt']} ohm is not above zero")
+    idd = need(sim, "idd_iv_ua")
+    zt = iv_optional(sim, log, "zt_kohm")
+    pm = iv_optional(sim, log, "pm_deg")
+    fc = iv_optional(sim, log, "fc_mhz")
+    fall = iv_optional(sim, log, "t_fall_ns")
+    rise = iv_optional(sim, log, "t_rise_ns")
+    settle = pred["t_settle_ns"]
+    lines = [("zt_pred_kohm", pred["zt"] / 1e3), ("pm_pred_deg", pred["pm_deg"]), ("fc_pred_mhz", pred["fc_hz"] / 1e6)]
+    if settle is not None:
+        lines.append(("t_settle_pred_ns", settle))
+    lines += [("idd_pred_ua", 1e6 * pred["idd_a"]), ("vout_low_pred_v", pred["vout_low_v"])]
+    if zt is not None:
+        lines.append(("zt_pred_err_pct", 100 * abs(zt * 1e3 - pred["zt"]) / pred["zt"]))
+    if pm is not None:
+        lines.append(("pm_pred_err_pct", err_pct(pred["pm_deg"], pm, "pm")))
+    if fc is not None:
+        lines.append(("fc_pred_err_pct", err_pct(pred["fc_hz"] / 1e6, fc, "fc")))
+    # the slower step against the one prediction
+    if fall is not None and rise is not None and settle is not None:
+        lines.append(("t_settle_pred_err_pct", err_pct(pred["t_settle_ns"], max(fall, rise), "t_settle")))
+    lines.append(("idd_pred_err_pct", err_pct(1e6 * pred["idd_a"], idd, "idd_iv")))
+    return lines
+
+
+def iv_prediction(corner, args) -> dict:
+    """iv.predict at the corner from the converter's, the tile's and the bias cell's sizes."""
+    try:
+        from . import iv
+    except ImportError as e:
+        raise PostError(f"the equation layer has no I/V converter ({e})") from None
+    return iv.predict(corner, sizes_path=args.iv_sizes, spec_path=args.spec, tables_dir=args.tables,
+                      bias_sizes=args.bias_sizes, tile_sizes=args.sizes)
+
+
 def predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes) -> tuple[Tile, dict]:
     """The tile at the corner with the bias the bias cell is predicted to give there (Tile.bias, the
     current through MBP2), and that prediction (bias.tile_bias)."""
@@ -123,7 +189,7 @@ def lines_for(bench: str, tile: Tile, op: dict, sim: dict[str, float],
     return {"photo": photo_lines, "switch": switch_lines}[bench](tile, sim)
 
 
-BENCHES = ("bias", "photo", "switch")
+BENCHES = ("bias", "iv", "photo", "switch")
 
 
 def main(argv=None, env=None) -> int:
@@ -132,6 +198,7 @@ def main(argv=None, env=None) -> int:
     ap.add_argument("bench", choices=BENCHES)
     ap.add_argument("--sizes", default=SIZES)
     ap.add_argument("--bias-sizes", default=bias.SIZES)
+    ap.add_argument("--iv-sizes", default=IV_SIZES)
     ap.add_argument("--spec", default=SPEC)
     ap.add_argument("--tables", default=TABLES)
     args = ap.parse_args(argv)
@@ -139,9 +206,14 @@ def main(argv=None, env=None) -> int:
     try:
         corner = corner_from_env(env, args.spec)
         sim, log = simulated(env.get("SIGNOFF_DIR"))
-        withheld = WITHHELD in log
-        tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
-        lines = lines_for(args.bench, tile, op, sim, withheld)
+        if args.bench == "iv":
+            pred = iv_prediction(corner, args)
+            lines = iv_lines(pred, sim, log)
+            if pred.get("settle_refused"):
+                print(f"post iv: no settling prediction: {pred['settle_refused']}", file=sys.stderr)
+        else:
+            tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
+            lines = lines_for(args.bench, tile, op, sim, WITHHELD in log)
     except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"post {args.bench}: no prediction figures: {e}", file=sys.stderr)
         return 2
@@ -149,6 +221,8 @@ def main(argv=None, env=None) -> int:
         print(f"{name} = {v:.6g}")
     if args.bench == "bias" and not any(name == "ibias_pred_err_pct" for name, _ in lines):
         print("post bias: the bench withheld ibias_na, so no ibias_pred_err_pct", file=sys.stderr)
+    if args.bench == "iv" and not any(name == "zt_pred_err_pct" for name, _ in lines):
+        print("post iv: the bench withheld zt_kohm, so no zt_pred_err_pct", file=sys.stderr)
     return 0
 
 

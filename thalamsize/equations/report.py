@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import sizes, specification, tables
 from . import SIZES, SPEC, TABLES, Corner, EquationError, Tile, read_corners
-from . import bias, link, mismatch, photo, supply
+from . import bias, iv, link, mismatch, photo, supply
 from .post import predicted_tile
 
 JSON = "build/sizes/predicted.json"
@@ -69,15 +69,19 @@ def predict_corner(tile: Tile, cell: dict | None = None) -> dict:
 
 
 def _one(args) -> dict:
-    corner, sizes_path, spec_path, tables_dir, bias_sizes = args
+    corner, sizes_path, spec_path, tables_dir, bias_sizes, iv_sizes = args
     tile, cell = predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes)
-    return predict_corner(tile, cell)
+    out = predict_corner(tile, cell)
+    if iv_sizes is not None:
+        out["iv"] = _refused(iv.predict, corner, iv_sizes, spec_path, tables_dir, bias_sizes, sizes_path)
+    return out
 
 
 def predict(corners: list[Corner], sizes_path=SIZES, spec_path=SPEC, tables_dir=TABLES, jobs: int = 1,
-            bias_sizes=bias.SIZES) -> list[dict]:
-    """predict_corner at each corner, in the given order, `jobs` corners at once."""
-    work = [(c, sizes_path, spec_path, tables_dir, bias_sizes) for c in corners]
+            bias_sizes=bias.SIZES, iv_sizes=iv.SIZES) -> list[dict]:
+    """predict_corner at each corner, with col_iv's figures (iv.predict) unless iv_sizes is None, in
+    the given order, `jobs` corners at once."""
+    work = [(c, sizes_path, spec_path, tables_dir, bias_sizes, iv_sizes) for c in corners]
     if jobs <= 1:
         return [_one(w) for w in work]
     with ProcessPoolExecutor(max_workers=jobs) as ex:
@@ -123,7 +127,19 @@ def markdown(results: list[dict], steps: list[float]) -> str:
                  f"{sc:.2f} | " + " | ".join(_fmt(r["edge"][f"{n}_drawn"]) for n in names) + " | "
                  + " | ".join(_fmt(r["edge"][f"{n}_fault"]) for n in names) + " |")
     refusals = [f"- {r['corner']}, {k}: {e['refused']}" for r in results for k, e in r["edge"].items() if "refused" in e]
+    refusals += [f"- {r['corner']}, iv: {r['iv']['refused']}" for r in results if "refused" in r.get("iv", {})]
     text = "\n".join(z) + "\n\n" + "\n".join(a) + "\n\n" + "\n".join(b)
+    v = ["| corner | RF (kohm) | zt (kohm) | A0 (dB) | fc (MHz) | PM (deg) | t_fall (ns) | t_rise (ns) | slew (V/us) | "
+         "swing (V) | bound (uA) | offset (uV) | sigma (uV) | I_DD (uA) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        f = r.get("iv")
+        if f is not None and "refused" not in f:
+            v.append(f"| {r['corner']} | {f['r_f'] / 1e3:.2f} | {f['zt'] / 1e3:.2f} | {f['a0_db']:.1f} | {f['fc_hz'] / 1e6:.2f} | "
+                     f"{f['pm_deg']:.1f} | {f['t_fall_ns']:.0f} | {f['t_rise_ns']:.0f} | {f['slew_v_per_us']:.1f} | "
+                     f"{f['vout_low_v']:.2f} to {f['vout_high_v']:.2f} | {1e6 * f['i_bus_bound']:.2f} | "
+                     f"{1e6 * f['offset_sys_v']:.1f} | {1e6 * f['offset_sigma_v']:.0f} | {1e6 * f['idd_a']:.1f} |")
+    if len(v) > 2:
+        text += "\n\n" + "\n".join(v)
     if refusals:
         text += "\n\nRefused:\n" + "\n".join(refusals)
     return text
@@ -145,6 +161,7 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", action="append", help="a corner of the specification (default: all), repeatable")
     ap.add_argument("--sizes", default=SIZES)
     ap.add_argument("--bias-sizes", default=bias.SIZES)
+    ap.add_argument("--iv-sizes", default=iv.SIZES)
     ap.add_argument("--spec", default=SPEC)
     ap.add_argument("--tables", default=TABLES)
     ap.add_argument("--json", default=JSON)
@@ -158,14 +175,14 @@ def main(argv=None) -> int:
             raise EquationError(f"corner(s) {', '.join(bad)} not in the specification: {', '.join(known)}")
         steps = specification.load(args.spec).conditions["edge_steps"]
         results = predict([known[n] for n in names], args.sizes, args.spec, args.tables, max(1, args.jobs),
-                          args.bias_sizes)
+                          args.bias_sizes, args.iv_sizes)
     except (EquationError, tables.TableError, sizes.SizesError, specification.SpecError) as e:
         print(f"thalamsize predict: {e}", file=sys.stderr)
         return 2
     out = Path(args.json)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps({"generated_by": "thalamsize predict", "sizes": str(args.sizes),
-                               "bias_sizes": str(args.bias_sizes), "spec": str(args.spec),
+                               "bias_sizes": str(args.bias_sizes), "iv_sizes": str(args.iv_sizes), "spec": str(args.spec),
                                "tables": str(args.tables), "corners": _plain(results)}, indent=1) + "\n")
     print(markdown(results, steps))
     print(f"\nwrote {out}")

@@ -9,7 +9,7 @@ from . import tech
 from .builder import CellBuilder, LayoutError, snap_down, snap_up
 from .rings import NTAP_T, NWELL_OVER, PTAP_T, Island, Ring
 from .router import KEEP_OUT, MIN_TRACK, SPINE_IN_RING, KeepOut, Router
-from .rows import GATE_POLY_BOTTOM, Band, MosGroup
+from .rows import GATE_POLY_BOTTOM, NMOS, Band, MosGroup, TieGroup
 from .tech import RULE, VIA_EXT, M2_PITCH, M2_WIDTH
 
 # clearances (nm) beyond the bare rules
@@ -25,6 +25,7 @@ RING_TO_RING = 2 * NWELL_OVER + RULE["NW.b1"] + 100
 RING_TO_PTAP = NWELL_OVER + RULE["NW.f1"] + 100
 NACTIV_TO_PTAP = 550     # nMOS Activ to the substrate ring (pSD.j1 400 + pSD 30)
 TOP_PAD = (330, 290)     # Metal1 over a gate contacted above its finger, centred (0.096 um2, M1.d 0.09)
+LU_B = 20000             # n+ Activ to the nearest substrate tie, at most (LU.b)
 
 
 @dataclass
@@ -38,6 +39,7 @@ class Floorplan:
     labels: list[str] = field(default_factory=list)          # ports and probed nets, in order
     ports: list[str] = field(default_factory=list)           # the subcircuit's ports
     sensitive: dict = field(default_factory=dict)            # net -> nets allowed beside it (see KeepOut)
+    latch_up: bool = False                                   # refuse n+ Activ beyond LU.b of every tie
 
 
 @dataclass
@@ -137,6 +139,7 @@ def assemble(fp: Floorplan) -> Result:
     for bi, band in enumerate(fp.bands):
         for g, x in zip(band.groups, band.xs):
             router.add_terms(bi, [t for t in g.terms(x, 0) if t.net not in fp.sensitive])
+            router.kept_columns += g.columns_kept(x)
             if isinstance(g, MosGroup):
                 g.top_nets = frozenset(fp.sensitive)
     for net, b in fp.buses.items():
@@ -215,6 +218,8 @@ def assemble(fp: Floorplan) -> Result:
                        + [y - RING_TO_PTAP for y, net in rings_above])
     bottom_inner = snap_down(bottom_inner, tech.PLACE_PITCH)
     bbox = (ring_out[0], bottom_inner - PTAP_T, ring_out[1], PTAP_T)
+    if fp.latch_up:
+        _latch_up(fp, inner_w, bottom_inner)
 
     # draw devices, wells, rings, thick oxide, routes
     for band in fp.bands:
@@ -243,6 +248,31 @@ def assemble(fp: Floorplan) -> Result:
             cell.dsn.append(Pin(xy=[[x - 100, y - 100], [x + 100, y + 100]], layer=[layer, "pin"], netname=text, name=text))
     boundary = (x_left, bbox[1], x_right, bbox[3])
     return Result(cell, boundary, bbox, labels, router)
+
+
+def _gap(a, b) -> float:
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _latch_up(fp: Floorplan, inner_w: int, bottom: int) -> None:
+    """Refuse n+ Activ farther than LU.b from the guard ring (inside 0..inner_w, bottom..0) and every tie."""
+    ties = [(x + g.activ[0], band.yb + g.activ[1], x + g.activ[2], band.yb + g.activ[3])
+            for band in fp.bands for g, x in zip(band.groups, band.xs) if isinstance(g, TieGroup)]
+    for band in fp.bands:
+        for g, x in zip(band.groups, band.xs):
+            if not isinstance(g, MosGroup) or g.island is not None:
+                continue
+            for c in g.chunks:
+                if c.cell != NMOS:
+                    continue
+                a = (x + c.x, band.yb, x + c.x + c.width, band.yb + c.height)
+                d = min([a[0], inner_w - a[2], -a[3], a[1] - bottom] + [_gap(a, t) for t in ties])
+                if d > LU_B:
+                    raise LayoutError(f"{g.name}: its n+ Activ at ({a[0] / 1000:g}, {a[1] / 1000:g}) um lies "
+                                      f"{d / 1000:.2f} um from the guard ring and every tie, over LU.b's "
+                                      f"{LU_B / 1000:g} um; a tie in its band brings it nearer")
 
 
 def _row_route(cell: CellBuilder, fp: Floorplan, k: KeepOut, rings: dict) -> tuple:

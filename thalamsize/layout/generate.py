@@ -60,6 +60,11 @@ def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     for spec in plan.FLOORPLAN:
         groups = []
         for kind, devs, island, row, row_count in spec:
+            if kind == "tie":     # of no device: a ptap at the substrate's net
+                if island is not None:
+                    raise LayoutError(f"{plan.CELL}: a substrate tie in well island {island}")
+                groups.append(rows.TieGroup(f"tie_{len(bands)}_{len(groups)}", plan.SUBSTRATE))
+                continue
             devs = tuple(d for d in devs if d in nl.devices)
             if not devs:
                 continue
@@ -88,7 +93,7 @@ def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     for spec in plan.FLOORPLAN:
         for kind, devs, island, row, row_count in spec:
             for d in devs:
-                if d not in nl.devices:
+                if d not in nl.devices or nl.devices[d]["model"] in rows.BODILESS:
                     continue
                 well = islands[island].net if island else plan.SUBSTRATE
                 body = nl.body(d)
@@ -109,7 +114,8 @@ def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     labels = list(nl.ports) + [n for n in getattr(plan, "PROBED", ()) if n not in nl.ports]
     sensitive = {n: q for n, q in getattr(plan, "SENSITIVE", {}).items()
                  if any(n in nl.devices[d].values() for d in placed)}
-    return Floorplan(plan.CELL, bands, islands, plan.SUBSTRATE, buses, edges, labels, list(nl.ports), sensitive)
+    return Floorplan(plan.CELL, bands, islands, plan.SUBSTRATE, buses, edges, labels, list(nl.ports), sensitive,
+                     getattr(plan, "LATCH_UP", False))
 
 
 def build(plan, sizes_path, netlist_path):

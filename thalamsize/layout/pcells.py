@@ -13,6 +13,8 @@ GDS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "SalBlock": (28, 0), "NWell": (31, 0), "nBuLay": (32, 0), "Substrate": (40, 0), "ThickGateOx": (44, 0),
     "EXTBlock": (111, 0), "PolyRes": (128, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
 
 
@@ -145,8 +147,9 @@ def resistor_shape(cell: str, params: dict[str, str]) -> ResistorGeometry:
     if len(heads) != 2 or body is None:
         raise KitError(f"{cell} {params}: expected a PolyRes body and 2 Metal1 heads, found "
                        f"{'none' if body is None else 'a body'} and {len(heads)} heads")
+    # rppd draws no nSD
     layers = {name: s.extent(name) for name in ("pSD", "nSD", "SalBlock", "EXTBlock")}
-    missing = [name for name, box in layers.items() if box is None]
+    missing = [name for name, box in layers.items() if box is None and not (name == "nSD" and cell == "rppd")]
     if missing:
         raise KitError(f"{cell} {params}: no {', '.join(missing)}, which its spacing rules are measured from")
     return ResistorGeometry(body, heads, s.bbox, layers)
@@ -154,3 +157,54 @@ def resistor_shape(cell: str, params: dict[str, str]) -> ResistorGeometry:
 
 def resistor(cell: str, w_nm: int, l_nm: int, b: int, ps_nm: int) -> ResistorGeometry:
     return resistor_shape(cell, rhigh_params(w_nm, l_nm, b, ps_nm))
+
+
+def cmim_params(w_nm: int, l_nm: int) -> dict[str, str]:
+    return {"w": um(w_nm), "l": um(l_nm)}
+
+
+@dataclass(frozen=True)
+class CapGeometry:
+    """A kit MIM capacitor in its own coordinates (the MIM's lower left at 0, 0)."""
+    mim: Box
+    bottom: Box               # Metal5 plate, the PCell's MINUS
+    top: Box                  # TopMetal1 plate, the PCell's PLUS
+    bbox: Box
+
+
+@functools.lru_cache(maxsize=None)
+def capacitor(w_nm: int, l_nm: int) -> CapGeometry:
+    params = cmim_params(w_nm, l_nm)
+    s = read("cmim", params)
+    plates = {name: s.boxes(name) for name in ("MIM", "Metal5", "TopMetal1")}
+    if any(len(b) != 1 for b in plates.values()):
+        raise KitError(f"cmim {params}: expected one MIM, one Metal5 and one TopMetal1 shape, found "
+                       + ", ".join(f"{len(b)} {n}" for n, b in plates.items()))
+    return CapGeometry(plates["MIM"][0], plates["Metal5"][0], plates["TopMetal1"][0], s.bbox)
+
+
+@functools.lru_cache(maxsize=None)
+def via_stack(bottom: str, top: str, cuts: int = 2) -> dict:
+    """The kit's via_stack from `bottom` to `top` about its origin, cuts x cuts below TopVia1 and one
+    TopVia1: layer -> boxes. Its counts are integers, which a drawn PCell instance cannot carry, so
+    its shapes are drawn as rects."""
+    pya = load_library()
+    ly = pya.Layout()
+    ly.technology_name = "sg13g2"
+    params = {"b_layer": bottom, "t_layer": top, "vn_columns": cuts, "vn_rows": cuts,
+              "vt1_columns": 1, "vt1_rows": 1}
+    c = ly.create_cell("via_stack", LIBRARY, params)
+    if c is None:
+        raise KitError(f"{LIBRARY} has no PCell via_stack")
+    out = {}
+    for name, (num, dt) in GDS.items():
+        li = ly.find_layer(num, dt)
+        if li is None:
+            continue
+        boxes = sorted((p.bbox().left, p.bbox().bottom, p.bbox().right, p.bbox().top)
+                       for p in pya.Region(c.begin_shapes_rec(li)).each())
+        if boxes:
+            out[name] = boxes
+    if bottom not in out or top not in out:
+        raise KitError(f"via_stack {bottom} to {top}: the kit drew no {bottom} or {top}")
+    return out

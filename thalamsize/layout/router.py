@@ -43,6 +43,7 @@ class Router:
         self.assign: dict[tuple[int, str], int] = {}    # (band, net) -> track index
         self.intervals: dict[tuple[int, str], tuple[int, int]] = {}
         self.keep_outs: list[KeepOut] = []
+        self.kept_columns: list[tuple[int, int]] = []   # x ranges on Metal3 that no column may take
 
     def spans(self, p: NetPlan) -> set:
         """Bands a net's spine may pass: from its first to its last band, rings' bands included."""
@@ -78,7 +79,7 @@ class Router:
             if p.edge:
                 target = lo if p.edge[0] == "left" else hi
             span = self.spans(p)
-            blocked = [k.x for k in self.keep_outs if net not in k.quiet and span & k.bands]
+            blocked = [k.x for k in self.keep_outs if net not in k.quiet and span & k.bands] + self.kept_columns
             cands = [x for x in range(lo, hi + 1, M3_PITCH) if x not in used
                      and (p.x_range is None or p.x_range[0] <= x <= p.x_range[1])
                      and not any(a - M3_WIDTH // 2 < x < b + M3_WIDTH // 2 for a, b in blocked)]

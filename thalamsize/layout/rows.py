@@ -5,14 +5,16 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import pcells
-from .builder import CellBuilder, LayoutError
-from .tech import RULE
+from .builder import CellBuilder, LayoutError, snap_down
+from .tech import PLACE_PITCH, RULE
 
-NMOS, PMOS, RHIGH = "nmosHV", "pmosHV", "rhigh"
-PCELL = {"nmos": NMOS, "pmos": PMOS, "rhigh": RHIGH}
+NMOS, PMOS, RHIGH, RPPD, CMIM = "nmosHV", "pmosHV", "rhigh", "rppd", "cmim"
+PCELL = {"nmos": NMOS, "pmos": PMOS, "rhigh": RHIGH, "rppd": RPPD, "cap_cmim": CMIM}
 # model -> its terminals in netlist order, the body last
 TERMINALS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b"),
-             "dpantenna": ("anode", "cathode"), "rhigh": ("plus", "minus", "b")}
+             "dpantenna": ("anode", "cathode"), "rhigh": ("plus", "minus", "b"), "rppd": ("plus", "minus", "b"),
+             "cap_cmim": ("plus", "minus")}
+BODILESS = {"cap_cmim"}     # no body terminal, so in no well
 
 # clearances (nm) beyond the bare rules
 CHUNK_GAP = 250          # Activ to Activ between two instances in a row (Act.b 210)
@@ -24,6 +26,13 @@ TGO_HOLE = 300           # thick oxide kept this far off a diode's Activ (TGO.b 
 # from this poly space up, the kit's rhigh PCell draws an even b broken and notches its heads' pSD
 # and EXTBlock at any b
 RHIGH_BROKEN_PS = 400
+# over this poly space the kit's rppd PCell stops, at b of 2 or more, before it fills the pSD notch
+# between its stripes (pSD.b, EXTB.b and EXTB.c in a probe at 0.37 and 0.39 um; clean at 0.36 um)
+RPPD_NOTCH_PS = 360
+# a MIM capacitor's terminals, drawn below its plates
+PLATE_GAP = 600          # the landing's Metal5 to the bottom plate (M5.f's 0.6 beside a wide plate)
+STACK_IN = 250           # the bottom plate's via stack in from the plate's left edge
+TIE_SIZE = (780, 2000)   # a substrate tie in a row: the guard ring's width, an nMOS row's height
 
 
 def nm(um: float) -> int:
@@ -194,6 +203,9 @@ class Group:
     def devices(self) -> set:
         return set()
 
+    def columns_kept(self, x0: int) -> list:
+        return []
+
 
 class MosGroup(Group):
     """Fingers side by side. flip mirrors the row (its first finger on the right); gates on a net in
@@ -309,25 +321,29 @@ class DiodeGroup(Group):
 
 
 class ResistorGroup(Group):
-    """The kit's rhigh with an odd b, both heads at the bottom, over the substrate. Its box is the
-    PCell's layers grown by the rules that bind them, so nothing placed outside it comes too near."""
+    """The kit's rhigh or rppd with an odd b, both heads at the bottom, over the substrate. Its box is
+    the PCell's layers grown by the rules that bind them, so nothing placed outside it comes too near."""
     nmos = True     # kept off the wells and the ring as n+ Activ is: an n-well under it floats its body
 
-    def __init__(self, name: str, w: int, l: int, b: int, ps: int, plus: str, minus: str):
-        if b % 2 == 0 and ps >= RHIGH_BROKEN_PS:
+    def __init__(self, name: str, w: int, l: int, b: int, ps: int, plus: str, minus: str, cell: str = RHIGH):
+        if cell == RHIGH and b % 2 == 0 and ps >= RHIGH_BROKEN_PS:
             raise LayoutError(f"{name}: rhigh with an even b ({b}) at ps {ps / 1000:g} um: the kit's PCell "
                               f"draws it broken at ps {RHIGH_BROKEN_PS / 1000:g} um or more")
-        if ps >= RHIGH_BROKEN_PS:
+        if cell == RHIGH and ps >= RHIGH_BROKEN_PS:
             raise LayoutError(f"{name}: rhigh at ps {ps / 1000:g} um: the kit's PCell notches its heads' pSD "
                               f"and EXTBlock (pSD.b, EXTB.b) at {RHIGH_BROKEN_PS / 1000:g} um or more")
+        if cell == RPPD and b >= 2 and ps > RPPD_NOTCH_PS:
+            raise LayoutError(f"{name}: rppd with b {b} at ps {ps / 1000:g} um: the kit's PCell leaves a notch in "
+                              f"its pSD and EXTBlock (pSD.b, EXTB.b) at b of 2 or more and ps over "
+                              f"{RPPD_NOTCH_PS / 1000:g} um")
         if b % 2 == 0:
-            raise LayoutError(f"{name}: rhigh with an even b ({b}) has a head at each end; "
+            raise LayoutError(f"{name}: {cell} with an even b ({b}) has a head at each end; "
                               f"drawn with both heads at the bottom, its b must be odd")
-        self.name, self.nets = name, (plus, minus)
+        self.name, self.nets, self.cell = name, (plus, minus), cell
         self.params = pcells.rhigh_params(w, l, b, ps)
-        self.geom = g = pcells.resistor(RHIGH, w, l, b, ps)
+        self.geom = g = pcells.resistor(cell, w, l, b, ps)
         if max(h[3] for h in g.heads) > g.body[1]:
-            raise LayoutError(f"{name}: the kit's rhigh {self.params} has a head above its body's bottom")
+            raise LayoutError(f"{name}: the kit's {cell} {self.params} has a head above its body's bottom")
         ptap = pcells.read("ptap1", {"w": "1u", "l": "1u"})
         over = ptap.extent("pSD")[2] - ptap.extent("Activ")[2]    # a tie's pSD beyond its Activ
         grown = [(g.layers["SalBlock"], RULE["Sal.d"]),           # any Activ or GatPoly
@@ -355,10 +371,88 @@ class ResistorGroup(Group):
 
     def emit(self, cell, x0, yb):
         ox, oy = self._origin(x0, yb)
-        cell.instance(RHIGH, self.params, ox, oy, self.name)
+        cell.instance(self.cell, self.params, ox, oy, self.name)
 
     def devices(self):
         return {self.name}
+
+
+class CapGroup(Group):
+    """The kit's cmim over the substrate, its terminals brought down to Metal1 under its plates by
+    the kit's via stacks: the bottom plate's at its left edge, the top plate's through a TopMetal1
+    strap to a landing under the plate's middle."""
+
+    def __init__(self, name: str, w: int, l: int, top: str, bottom: str):
+        self.name, self.nets = name, (top, bottom)
+        self.params = pcells.cmim_params(w, l)
+        self.geom = g = pcells.capacitor(w, l)
+        side = min(g.top[2] - g.top[0], g.top[3] - g.top[1])
+        if side < RULE["TM1.a"]:
+            raise LayoutError(f"{name}: cap_cmim {w / 1000:g} x {l / 1000:g} um: the kit's PCell draws its top "
+                              f"plate {side / 1000:g} um wide, under TopMetal1's {RULE['TM1.a'] / 1000:g} um (TM1.a)")
+        self.landing = pcells.via_stack("Metal1", "TopMetal1")
+        self.stack = pcells.via_stack("Metal1", "Metal5")
+        tm, m5 = self.landing["TopMetal1"][0], self.landing["Metal5"][0]
+        # landing at the bottom, the plate PLATE_GAP above its Metal5, the stack on the plate's edge
+        land_y = -tm[1]
+        plate_y = land_y + m5[3] + PLATE_GAP
+        self.origin = ox, oy = (-g.bottom[0], plate_y - g.bottom[1])
+        self.land = (snap_down(ox + (g.top[0] + g.top[2]) // 2, PLACE_PITCH), land_y)
+        self.foot = (STACK_IN - self.stack["Metal5"][0][0], plate_y)
+        # the stack's Metal1 stub passes the landing's Metal1
+        if self.land[0] + self.landing["Metal1"][0][0] - self.foot[0] - 80 < RULE["M1.b"]:
+            raise LayoutError(f"{name}: the top plate's landing comes within M1.b of the bottom plate's stub")
+        self.width = g.bottom[2] - g.bottom[0]
+        self.height = oy + g.bottom[3]
+
+    def terms(self, x0, yb):
+        return [Term(net, x0 + x, yb + y, f"{self.name} {side} plate")
+                for net, (x, y), side in zip(self.nets, (self.land, self.foot), ("top", "bottom"))]
+
+    def columns_kept(self, x0):
+        """x ranges no Metal3 column may take: the stacks' Metal3 and its space (M3.b)."""
+        out = []
+        for stack, (x, _) in ((self.landing, self.land), (self.stack, self.foot)):
+            m3 = stack["Metal3"][0]
+            out.append((x0 + x + m3[0] - RULE["M3.b"], x0 + x + m3[2] + RULE["M3.b"]))
+        return out
+
+    def emit(self, cell, x0, yb):
+        ox, oy = self.origin
+        cell.instance(CMIM, self.params, x0 + ox, yb + oy, self.name)
+        for stack, (x, y), net in ((self.landing, self.land, self.nets[0]), (self.stack, self.foot, self.nets[1])):
+            for layer, boxes in stack.items():
+                for b in boxes:
+                    cell.rect(layer, (x0 + x + b[0], yb + y + b[1], x0 + x + b[2], yb + y + b[3]),
+                              None if layer.startswith(("Via", "TopVia")) else net)
+        # strap from the landing into the top plate, as wide as the landing
+        tm = self.landing["TopMetal1"][0]
+        x, y = self.land
+        top = yb + oy + self.geom.top[1] + (tm[2] - tm[0])
+        cell.rect("TopMetal1", (x0 + x + tm[0], yb + y, x0 + x + tm[2], top), self.nets[0])
+
+    def devices(self):
+        return {self.name}
+
+
+class TieGroup(Group):
+    """A kit ptap1 to the substrate's net inside the guard ring, for n+ Activ the ring leaves too far
+    (LU.b)."""
+    nmos = True     # p+ Activ outside the wells: kept off them as n+ Activ is (NW.f1)
+
+    def __init__(self, name: str, net: str):
+        self.name, self.net = name, net
+        self.params = {"w": pcells.um(TIE_SIZE[0]), "l": pcells.um(TIE_SIZE[1])}
+        s = pcells.read("ptap1", self.params)
+        self.activ, self.m1 = s.extent("Activ"), s.extent("Metal1")
+        self.width, self.height = self.activ[2], self.activ[3]
+
+    def terms(self, x0, yb):
+        m = self.m1
+        return [Term(self.net, x0 + (m[0] + m[2]) // 2, yb + m[1] + 100, f"{self.name} tie")]
+
+    def emit(self, cell, x0, yb):
+        cell.instance("ptap1", self.params, x0, yb, self.name)
 
 
 @dataclass
@@ -425,12 +519,24 @@ def resistors(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
                           f"substrate, where its body terminal is tied")
     out = []
     for d in devs:
-        if sizes[d].kind != "rhigh":
+        if sizes[d].kind not in ("rhigh", "rppd"):
             raise LayoutError(f"{d} is a {sizes[d].kind}, not a resistor")
         ends = (nets[d]["plus"], nets[d]["minus"])
         out.append(ResistorGroup(d, nm(sizes[d].w), nm(sizes[d].l), sizes[d].b, nm(sizes[d].ps),
-                                 *(ends[::-1] if flip else ends)))
+                                 *(ends[::-1] if flip else ends), cell=PCELL[sizes[d].kind]))
     return out
 
 
-KINDS = {"mirror": mirror, "row": fingers_in_row, "diode": diodes, "resistor": resistors}
+def capacitors(devs, sizes, nets, island, row, rows, flip=False) -> list[Group]:
+    """Each MIM capacitor a group of its own, over the substrate."""
+    if island is not None:
+        raise LayoutError(f"{'/'.join(devs)}: a capacitor in well island {island}; it is drawn over the substrate")
+    out = []
+    for d in devs:
+        if sizes[d].kind != "cap_cmim":
+            raise LayoutError(f"{d} is a {sizes[d].kind}, not a MIM capacitor")
+        out.append(CapGroup(d, nm(sizes[d].w), nm(sizes[d].l), nets[d]["plus"], nets[d]["minus"]))
+    return out
+
+
+KINDS = {"mirror": mirror, "row": fingers_in_row, "diode": diodes, "resistor": resistors, "capacitor": capacitors}

@@ -20,6 +20,8 @@ LAYERS = {
     ("Metal2", "drawing"): (10, 0), ("Metal2", "pin"): (10, 2), ("Metal2", "text"): (10, 25),
     ("Via2", "drawing"): (29, 0),
     ("Metal3", "drawing"): (30, 0), ("Metal3", "pin"): (30, 2), ("Metal3", "text"): (30, 25),
+    ("Via3", "drawing"): (49, 0), ("Metal4", "drawing"): (50, 0), ("Via4", "drawing"): (66, 0),
+    ("Metal5", "drawing"): (67, 0), ("TopVia1", "drawing"): (125, 0), ("TopMetal1", "drawing"): (126, 0),
     ("pSD", "drawing"): (14, 0), ("NWell", "drawing"): (31, 0), ("nBuLay", "drawing"): (32, 0),
     ("Substrate", "drawing"): (40, 0), ("ThickGateOx", "drawing"): (44, 0),
 }
@@ -45,6 +47,7 @@ RULE = {
     "Sal.d": 200,      # SalBlock to unrelated Activ or GatPoly
     "EXTB.c": 310,     # EXTBlock to pSD
     "TGO.a": 270,      # ThickGateOx over Activ
+    "TM1.a": 1640,     # TopMetal1 width
 }
 
 # routing pitches, width + space
@@ -93,6 +96,16 @@ def _head_pins(cellname, names):
     return pins
 
 
+def _plate_pins(params):
+    """A MIM capacitor's plates: PLUS the TopMetal1 top plate, MINUS the Metal5 bottom plate."""
+    s = pcells.read("cmim", params)
+    out = {}
+    for name, layer in (("PLUS", "TopMetal1"), ("MINUS", "Metal5")):
+        b = s.extent(layer)
+        out[name] = Pin(xy=[[b[0], b[1]], [b[2], b[3]]], layer=[layer, "drawing"], netname=name)
+    return out
+
+
 def _via_template(name, cut, bottom, top, bottom_pad, top_pad):
     """A via as a group of rects: the cut and its two metal pads (sizes in nm, centred on the origin)."""
     def box(w, h, layer):
@@ -118,8 +131,10 @@ def load_templates():
     for cell, names in (("ptap1", ["TIE"]), ("dpantenna", ["ANODE"])):
         tlib.append(ParameterizedInstanceTemplate(LIBNAME, cell, bbox_func=_mos_bbox(cell),
                                                   pins_func=_two_terminal_pins(cell, names)))
-    tlib.append(ParameterizedInstanceTemplate(LIBNAME, "rhigh", bbox_func=_mos_bbox("rhigh"),
-                                              pins_func=_head_pins("rhigh", ["PLUS", "MINUS"])))
+    for cell in ("rhigh", "rppd"):
+        tlib.append(ParameterizedInstanceTemplate(LIBNAME, cell, bbox_func=_mos_bbox(cell),
+                                                  pins_func=_head_pins(cell, ["PLUS", "MINUS"])))
+    tlib.append(ParameterizedInstanceTemplate(LIBNAME, "cmim", bbox_func=_mos_bbox("cmim"), pins_func=_plate_pins))
     v = RULE["V1.a"]
     # via1: Metal1 pad for a vertical wire (0.01 sides, 0.05 ends), Metal2 pad for a track
     tlib.append(_via_template("via1", "Via1", "Metal1", "Metal2",

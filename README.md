@@ -5,8 +5,10 @@ A Python 3.11 tool that turns a specification table into sizes for IHP SG13G2 3.
 with the kit's SG13_dev PCells in KLayout, and signs the block off. Its first block is the retina
 edge-detection column of "A Low Power Analog CMOS Vision Chip for Edge Detection Using Electronic
 Switches" (logarithmic photocircuit, electronic switch, horizontal pMOS link, current mirrors into
-an I/V converter). Two cells are drawn and signed off so far: the column tile col_tile and its
-photoreceptor bias col_bias, a beta multiplier with a kit rhigh resistor whose VBP line 16 tiles mirror.
+an I/V converter). Three cells are drawn and signed off so far: the column tile col_tile, its
+photoreceptor bias col_bias, a beta multiplier with a kit rhigh resistor whose VBP line 16 tiles mirror,
+and the column's I/V converter col_iv, a two-stage Miller OTA with a kit rppd feedback resistor that
+holds the column bus at VREF.
 
 ## The two commands
 
@@ -25,8 +27,9 @@ temperatures, into build/tables/, about 10 core-minutes of ngspice and conversio
 `make size` (the solver: scipy SLSQP sizes the mirrors, the link and MN3 so that the equation layer's
 predictions meet each row it predicts at every corner, at both ends of the bias window, with the
 specification table's margin, at least active area, then the length of col_bias's resistor so that
-its bias lies inside the window at every corner; build/sizes/column.sizes.toml, bias.sizes.toml and solve.json; about a minute on 2 cores; a table
-no size can meet is refused, naming the row that binds), `make build` (netlists and layout of col_tile and col_bias from the
+its bias lies inside the window at every corner, then col_iv's feedback resistor, capacitors and output
+current source; build/sizes/column.sizes.toml, bias.sizes.toml, iv.sizes.toml and solve.json; a table
+no size can meet is refused, naming the row that binds), `make build` (netlists and layout of every cell from the
 committed sizes, never the solver), `make check-layout`
 (the project's own check of each drawn GDS: a closed ptap guard ring at VSS around every device, and a
 dummy at both ends of every mirror row; signoff checks neither), `make signoff`,
@@ -37,9 +40,9 @@ and the 16-pixel edge ratio; tables on the terminal and build/sizes/predicted.js
 on 8 cores), `make agree` (after a signoff run: each corner's predicted slope and supply current
 beside the simulated ones), `make check-op` (after a signoff run: every bench run found its
 operating point by ngspice's DC solver, not its transient-op fallback, which signoff's runner
-accepts). The photo, switch and bias benches' post script (thalamsize/equations/post.py) prints the
-predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree and
-bias_agree.
+accepts). The photo, switch, bias and iv benches' post script (thalamsize/equations/post.py) prints the
+predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree,
+bias_agree and iv_agree.
 
 ## Tools the project needs
 
@@ -61,6 +64,9 @@ listed misses of the project's own tests (miss: rows).
     design/bias.sizes.toml      col_bias's sizes: written by `make size` (RB's length solved), committed,
                                 held equal to build/sizes/bias.sizes.toml by a second [[rebuilt]]
     design/bias.held.toml       col_bias's devices the solver holds (every MOS, RB's width, bends and space)
+    design/iv.sizes.toml        col_iv's sizes: written by `make size`, committed, held equal to
+                                build/sizes/iv.sizes.toml by a third [[rebuilt]]
+    design/iv.held.toml         col_iv's devices the solver holds
     thalamsize/                 sizes loader, specification reader (specification.py: the table
                                 and its limits file), device tables (tablegen.py sweeps, tables.py reads),
                                 the equation layer (equations/: log law, supply and mirrors, Pelgrom
