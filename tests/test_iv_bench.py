@@ -413,6 +413,18 @@ def test_post_iv_refuses_a_prediction_without_a_key(tmp_path, monkeypatch, capsy
     assert code == 2 and not figs and "'fc_hz'" in err
 
 
+
+def test_post_iv_without_a_settling_prediction(tmp_path, monkeypatch, capsys):
+    """An unstable loop has no settling prediction: the rest is printed and the reason said; a
+    missing settling figure without a reason is refused."""
+    pred = dict(PRED, t_settle_ns=None, settle_refused="tt: the closed loop has a pole in the right half plane")
+    code, figs, err = post_run(tmp_path, monkeypatch, capsys, LOG.format(zt=100), pred)
+    assert code == 0 and "zt_pred_err_pct" in figs and "pm_pred_deg" in figs
+    assert "t_settle_pred_ns" not in figs and "t_settle_pred_err_pct" not in figs
+    assert "no settling prediction: tt: the closed loop has a pole" in err
+    code, figs, err = post_run(tmp_path, monkeypatch, capsys, LOG.format(zt=100), dict(PRED, t_settle_ns=None))
+    assert code == 2 and not figs
+
 # loop gain of the rendered cell three ways (runs IV-LG3 at tt and IV-LG4 at ss_cold)
 
 # The bench's Tian probe from BUS to INN reads 52.47 and 50.08 deg at 9.08 and 6.67 MHz, 101.16 and

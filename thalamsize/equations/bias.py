@@ -120,16 +120,19 @@ def _need(path: Path, found: dict[str, str], name: str, where: str,
     return found[name]
 
 
-def _library_rsh(path: Path, text: str, lib: str, param: str = "rsh_rhigh") -> float:
+def library_param(path: Path, text: str, lib: str, param: str, error: type[EquationError] = KitResistorError,
+                  number=None) -> float:
+    """The one value of `param` inside the corner library `lib` of a kit file, read by `number`
+    (path, name, raw) and above 0; refused with `error`."""
     m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(lib)}[ \t]*$(.*?)^[ \t]*\.endl\b", text, re.M | re.S | re.I)
     if m is None:
-        raise KitResistorError(f"{path}: no library {lib}")
+        raise error(f"{path}: no library {lib}")
     hits = re.findall(rf"^[ \t]*\.param[ \t]+{param}[ \t]*=[ \t]*(\S+)", m.group(1), re.M | re.I)
     if len(hits) != 1:
-        raise KitResistorError(f"{path}: library {lib} sets {param} {len(hits)} times")
-    value = _number(path, f"{lib} {param}", hits[0])
-    if value <= 0:
-        raise KitResistorError(f"{path}: {lib} {param} = {hits[0]} is not above 0")
+        raise error(f"{path}: library {lib} sets {param} {len(hits)} times")
+    value = number(path, f"{lib} {param}", hits[0]) if number else _number(path, f"{lib} {param}", hits[0], error)
+    if not value > 0:
+        raise error(f"{path}: {lib} {param} = {hits[0]} is not above 0")
     return value
 
 
@@ -151,7 +154,7 @@ def kit_resistor(kind: str, res: str, pdk_root: str | Path | None = None) -> Kit
     card, sheet = KINDS[kind]
     root = kit_folder(pdk_root)
     lib_path, mod_path = root / CORNER_LIB, root / MODEL_LIB
-    rsh = _library_rsh(lib_path, _read(lib_path), library(res), sheet)
+    rsh = library_param(lib_path, _read(lib_path), library(res), sheet)
     text = _read(mod_path)
     m = re.search(rf"^[ \t]*\.subckt[ \t]+{kind}\b(.*?)^[ \t]*\.ends\b", text, re.M | re.S | re.I)
     if m is None:

@@ -100,15 +100,7 @@ def kit_cmim(cap: str, pdk_root: str | Path | None = None) -> KitCmim:
     lib_path, mod_path = root / CAP_LIB, root / CAP_MODEL_LIB
     text = bias._read(lib_path, err)
     lib = cap_library(cap)
-    m = re.search(rf"^[ \t]*\.lib[ \t]+{re.escape(lib)}[ \t]*$(.*?)^[ \t]*\.endl\b", text, re.M | re.S | re.I)
-    if m is None:
-        raise err(f"{lib_path}: no library {lib}")
-    hits = re.findall(r"^[ \t]*\.param[ \t]+cap_carea[ \t]*=[ \t]*(\S+)", m.group(1), re.M | re.I)
-    if len(hits) != 1:
-        raise err(f"{lib_path}: library {lib} sets cap_carea {len(hits)} times")
-    carea = _product(lib_path, f"{lib} cap_carea", hits[0])
-    if not carea > 0:
-        raise err(f"{lib_path}: {lib} cap_carea = {hits[0]} is not above 0")
+    carea = bias.library_param(lib_path, text, lib, "cap_carea", err, _product)
     text = bias._read(mod_path, err)
     card = bias._statement(text, r"\.model[ \t]+cmim_core[ \t]+C\b")
     if not card:

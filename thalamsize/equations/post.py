@@ -134,7 +134,7 @@ def iv_lines(pred: dict, sim: dict[str, float], log: str = "") -> list[tuple[str
             raise PostError(f"the prediction has no '{key}'")
         if key == "t_settle_ns" and pred[key] is None and pred.get("settle_refused"):
             continue
-        if not math.isfinite(pred[key]):
+        if isinstance(pred[key], bool) or not isinstance(pred[key], (int, float)) or not math.isfinite(pred[key]):
             raise PostError(f"the prediction's {key} = {pred[key]} is not a finite number")
     if pred["zt"] <= 0:
         raise PostError(f"the predicted transimpedance {pred['zt']} ohm is not above zero")
