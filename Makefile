@@ -26,7 +26,7 @@ KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 .PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
 
 # The main job on the default specification: the device tables, the solver's sizes (build/sizes/,
-# which signoff holds equal to the committed design/column.sizes.toml and design/bias.sizes.toml),
+# which signoff holds equal to the committed sizes files of design/),
 # the netlists and layout from the committed sizes, the project's layout check, then signoff.
 all: $(TABLES) size build check-layout signoff
 
@@ -45,10 +45,11 @@ tables: $(TABLES)
 $(TABLES): $(VENV)/.done thalamsize/tablegen.py thalamsize/tables.py thalamsize/tableplot.py
 	$(PY) -m thalamsize tables --out build/tables
 
-# The solver (build step 2): the sizes of col_tile and col_bias from the specification table, its
-# limits, rows and margins, the held devices and the tables, into build/sizes/ (with solve.json, each
-# row's predicted figure at each corner). design/column.sizes.toml and design/bias.sizes.toml are these
-# files, committed; `make build` renders from the committed files and never runs the solver (DR-6).
+# The solver (build step 2): the sizes of col_tile, col_bias and col_iv from the specification table,
+# its limits, rows and margins, the held devices and the tables, into build/sizes/ (with solve.json,
+# each row's predicted figure at each corner). design/column.sizes.toml, bias.sizes.toml and
+# iv.sizes.toml are these files, committed; `make build` renders from the committed files and never
+# runs the solver (DR-6).
 # SIZE_JOBS processes predict corners at once.
 SIZE_JOBS ?= $(shell nproc)
 size: $(TABLES)

@@ -454,6 +454,13 @@ iph_max at iph_points_per_decade (71 points at 10 a decade), drawn from PD to gr
 current source. The photodiode's capacitance is the dpantenna inside the cell. XR is tied to XL, as
 at the end of an array, and VGATE is at 0 V (link on).
 
+The bias, iv and iv_mc benches are described with their cells (sections "Photoreceptor bias:
+col_bias" and "I/V converter: col_iv"). The busload bench measures the tile's side of the iv bench's
+bus capacitor: one extracted tile parked and two selected (at 1 pA and at 1 uA), each on a bus of
+its own driven by an AC source at VREF, read at 10 MHz. It prints c_parked_ff, c_selected_dark_ff,
+c_selected_bright_ff and c_bus_ff, 15 parked tiles plus the larger selected one, which the row
+bus_load holds under the specification table's bus_cap.
+
 ### Photo bench
 
 The switch is on (VTRNS at 0 V) and the tile is parked (SEL at 0 V, SELB at VDD, so OUT goes to
@@ -1242,6 +1249,264 @@ refuses a ps of 0.4 um or more. `make check-layout` checks both cells; a mirror 
 finger of one kind on a diode's gate, so MBN2, whose source is NR, counts with MBN1, and MBS1 counts
 with MBP2 and has dummies of its own.
 
+## I/V converter: col_iv (build step 3)
+
+col_iv turns the current of the selected pixel on the column's BUS into V_OUT around VREF. It is a
+transimpedance stage: a two-stage Miller OTA with its non-inverting input at VREF and the kit's
+rppd RF from OUT back to BUS, with the kit's cap_cmim CF across it. The loop holds BUS at VREF, so
+V_OUT = VREF - I_BUS x RF, where I_BUS is the current a tile drives into the bus. The parked tiles
+and the selected tile's output node stay at VREF.
+
+| device | size (um) | terminals (d g s b) | job |
+|---|---|---|---|
+| MI1 | 8 x 0.5/4 | NB VBP VDDPH VDDPH | eight copies of a tile's MB1: the converter's bias from VBP |
+| MBD | 2/4 | NB NB VSS VSS | takes MI1's current to a VSS-referred gate |
+| MBM | 4 x 2/4 | PB NB VSS VSS | four times MBD, into MBPD |
+| MBPD | 5/2 | PB PB VDD VDD | the pMOS diode that biases MTAIL and MSRC |
+| MTAIL | 4 x 5/2 | TAIL PB VDD VDD | the pair's tail, four times MBPD |
+| MINN, MINP | 12 x 5/2 each | ND INN TAIL VDD, X VREF TAIL VDD | the input pair, gates at INN and VREF |
+| MLD, MLM | 2 x 2/10 each | ND ND VSS VSS, X ND VSS VSS | the nMOS mirror load |
+| MCS | 2 x 2/2 | OUT X VSS VSS | the output stage |
+| MSRC | 13 x 5/2 | OUT PB VDD VDD | the output stage's current source; its fingers are solved |
+| CC | cap_cmim, 18 x 18 | OUT Z | Miller capacitor; its side is solved |
+| RZ | rppd, w 0.5, l 19.5, b 1, ps 0.18 | Z X | sets the Miller loop's zero |
+| RF | rppd, w 0.5, 10 segments of 18.45 (b 9), ps 0.18 | OUT BUS | feedback; its segment length is solved |
+| CF | cap_cmim, 18.25 x 18.25 | OUT BUS | feedback capacitor; its side is solved |
+
+Ports: VDD, VDDPH, VSS, VBP, VREF, INN, BUS, OUT. INN is MINN's gate alone; the array joins it to
+BUS at the converter. It is a port so that the iv bench can open the loop there (see "The iv bench").
+MI1 takes VBP against VDDPH, the supply VBP is referred to, so the converter's bias does not depend
+on VDD and VDDPH being one supply. Every other device runs from VDD.
+
+### Choice of topology
+
+The feedback resistor is the OTA's load. A single-stage OTA (a folded cascode, say) drives it from a
+high-impedance node, so its gain drops to about gm RF, 40 uS x 100 kohm = 4, and it would need a
+buffer. The two-stage Miller OTA drives RF from a common-source stage. RF carries no DC current, since
+the bus has no other DC path, so the loop gain at DC is the two stages' full gain, 95.9 to 103.9 dB
+by the bench's probe (run CI16), and the transimpedance is RF within 0.012 %.
+
+The input pair is pMOS because of the input level. At VREF = 1 V an nMOS pair's sources would sit at
+1 V less its V_GS, 0.80 V at ss_cold by the tables (25 nA/um, L 10 um, V_BS 0.3 V), which leaves
+0.2 V for its tail. The pMOS pair's sources sit near 1.8 V and leave its tail about 1 V at 2.97 V.
+
+Two choices come from the kit's mismatch data (threshold sigma 7 mV um for sg13_hv_nmos, 4.5 mV um
+for sg13_hv_pmos). The load's contribution to the input offset is its own threshold sigma times
+gm_load / gm_in. For a square-law device at a given current this falls as 1 / L and does not depend
+on W, so the load runs at the tables' longest L, 10 um. The pair's contribution falls as
+1 / sqrt(W L), but its gate capacitance adds to the bus capacitance that the loop must drive. At
+L = 10 um a pMOS's cgg is 28.7 fF per um of width (tables, tt 27 C), so a 40/10 um pair device would
+add 1.15 pF, five times the bus. At L = 2 um it is 4.7 fF/um, and 12 fingers of 5/2 um give
+0.28 pF for 0.58 mV of threshold sigma between the two.
+
+RF is rppd, not rhigh. One segment length of rhigh reads 80 to 178 kohm over the corners (its
+sheet resistance moves with the resistor corner and its tc1 is -2300 ppm/K), rppd 46.7 to
+58.3 kohm (run RT1). The range is set by the largest resistance and the resolution by the smallest,
+so rhigh would cost more than half the signal at the corners where its resistance is least.
+
+### Requirements
+
+Each row of signoff/column.toml below is held at every corner on the extracted cell, its bus loaded
+with the bench capacitor bus_cap.
+
+**Bus capacitance.** The busload bench measures, on the extracted tile, the bus capacitance of one
+parked tile and of a selected one at 10 MHz, near the loop's crossover. 15 parked tiles and the larger
+of a selected tile at 1 pA and at 1 uA read 235.8 to 239.0 fF over the 11 corners (run CB1; a parked
+tile 13.2 fF, a selected one 33 to 40.5 fF). The extracted tile's coupling capacitors on BUS sum to
+12.7 fF by hand (10.1 fF of it to VREF, which runs beside it), the rest being the select device's
+junction. bus_cap, the iv bench's capacitor, is 0.25 pF, and the row bus_load holds the busload
+figure under it, so a change of the tile that adds bus capacitance fails there first.
+
+**Range (iv_range).** The 1 uA edge workload cannot be solved by the ladder equations, which
+refuse an XS step of more than 100 mV across the boundary's link (103 to 165 mV there, run PR3). Its
+largest bus current is bounded instead. A pixel's output current is minus the net lateral current
+into its XS node, and every XS level lies between the darkest and the brightest pixels' own levels,
+so that current is at most the bright pixels' MP2 current less the dark pixels'. The bound used is a
+bright pixel's MP3 current, 1.80 uA (ff_hot) to 4.46 uA (ss_cold) (run PR3, the supply equations at
+1 uA). iv_bus_peak, 4.5 uA, is held above it at every corner by the solver. The iv bench sweeps the
+bus current over 1.25 times that, +-5.625 uA, and the row iv_range holds the incremental
+transimpedance within 1 % of its value at zero over the whole sweep. The low side binds, since V_OUT
+falls below VREF = 1 V for a current into the bus and MCS must stay in saturation there.
+
+**Resolution.** RF is made as large as the range allows, because the OTA's offset adds to every
+pixel's output alike. With an offset V_os, the edge ratio becomes (V_pk + V_os) / (V_flat + V_os),
+where V_pk and V_flat are the edge peak and the largest flat deviation times RF. At the 100 pA
+workload V_pk is 7.3 to 23.2 mV and V_flat 0.6 to 4.5 mV for RF = 100 kohm (run PR3).
+
+**Systematic offset (iv_offset).** abs(V_BUS - VREF) at zero bus current is held under 500 uV.
+With that offset the predicted edge ratio (run PR3, at the transimpedance the iv bench reads in run
+CI16) stays at 4.43 or more at every corner (least at sf_hot, from 5.29), against the locked limit
+of 4. The extracted cell's offset is 26 to 102 uV (run CI16).
+
+**Random offset (iv_offset_sigma).** The iv_mc bench's V_BUS - VREF over 40 mismatch samples at tt
+has its sigma held under 1 mV. The Monte Carlo rows are judged at tt, where the edge peak at 100 pA is
+13.9 mV, so 1 mV adds 0.07 in quadrature to the predicted flat sigmas (0.078 dark and 0.125 bright,
+run PR3), giving 0.105 and 0.143 against the limit of 0.2. The extracted cell's 819 uV (run CI16)
+gives 0.098 and 0.138. The offset is the same at every pixel of one sample, so the array's mc bench
+will count it as it is.
+
+**Speed (iv_settle_fall, iv_settle_rise, iv_pm).** settle_1us allows 1 us after select. The
+converter's own 1 % settling, for a step of the bus current from -4.5 to +4.5 uA and back, is held
+under 500 ns in each sense, half of that, so that the select switch and the tile's output node have
+the rest. The phase margin with bus_cap is held at 50 degrees or more.
+
+**Supply current.** The iv bench prints the converter's current from VDD and VDDPH. It follows
+col_bias's bias (29 to 102 nA over the corners, rising with temperature), multiplied 8 times in MI1,
+4 times in MBM and then 4 times into the tail and 13 times into MSRC. MSRC is sized for the least
+bias (ss_cold), so the converter draws 18.0 uA there and 62.8 uA at ff_hot (run CI16). Against 16
+tiles with their switches on (idd_on of run CI14: 209 uA at ss_cold, 85 uA at ff_hot) that is 9 %
+and 74 %. The excess at the hot corners is the price of taking the bias from col_bias as it is. A
+bias held at the ss_cold level would draw 3.5 times less at ff_hot, the ratio of the two biases.
+
+### Equation layer and solver
+
+thalamsize/equations/iv.py predicts the converter from the device tables, the sizes, col_bias's
+predicted V_SG (MI1 is read from the tables at it) and the kit's files. rppd is read like rhigh, from
+its corner library (rsh_rppd) and its subcircuit and model card (its width grows by 0.006 um, where
+rhigh's shrinks). cap_cmim is 1.5 fF/um^2 times the corner library's cap_carea scaling, plus 40 aF per
+um of perimeter, with the model's temperature coefficients. Each branch current and each device's
+operating point come from the tables at the device's own V_DS, and from them:
+
+| figure | equation |
+|---|---|
+| DC gain | a1 = gm_MINN / (gds_MINP + gds_MLM), a2 = gm_MCS / (gds_MCS + gds_MSRC); RF carries no DC current, since the bus has no other DC path |
+| loop gain | T(s) = A(s) beta(s): the OTA's dominant pole at gm_MINN / (CC a0), the second pole gm_MCS CC / (C1 C2 + CC (C1 + C2)) with C1 MCS's gate and C2 CF in series with bus_cap plus MINN's gate, RZ's pole and zero, the mirror's pole and its zero at twice it; beta(s) = (1 + s RF CF) / (1 + s RF (CF + C_B)) |
+| phase margin, crossover | where abs(T) falls through 1, on a log grid then by bisection |
+| settling | a large-signal model of the two steps: the tail's current into CC and MSRC's current less the bus current into CC and CF bound the slew, then the closed loop's poles; the linear figure alone read 35 % fast at ss_cold |
+| swing | vout_low is MCS's 2 I_D / gm while it sinks MSRC's current plus iv_bus_peak; the range check is the bound times RF times 1.25 within VREF - vout_low and the high side |
+| systematic offset | (V_X - V_ND) / a1, MCS's gate voltage at its current against MLD's diode voltage |
+| random offset | Pelgrom from the kit's mismatch parameters: the pair's threshold and current factor, and the load's referred through gm_MLD / gm_MINN |
+| supply | the sum of the branch currents from VDD and VDDPH |
+
+Runs named in this section:
+
+| run | command or deck | what | date |
+|---|---|---|---|
+| IVX1 | a scratch schematic deck of the converter with col_bias's extracted netlist, bench capacitor 0.24 pF, at the 11 corners | the hand design: offset, supply, transimpedance, loop gain (closed-loop method), steps | 2026-12-22 |
+| RT1 | a scratch deck of one rhigh (w 0.5, l 7, b 4) and one rppd (w 0.5, l 20, b 4) at 1 V, res_typ, res_wcs and res_bcs at -40, 27 and 85 C | each resistor's spread over the corners | 2026-12-22 |
+| CB1 | `signoff sim signoff/column.toml busload` on the extracted col_tile of this change, 11 corners | the bus capacitance of 16 tiles | 2026-12-22 |
+| IV-EQ1 | tests/cases/rppd_one.sp and col_iv_cmim_one.sp, typ 27 C, wcs -40 C, bcs 85 C, three geometries each | rppd and cap_cmim against the equations: within 4e-6 and 1.4e-6 | 2026-12-22 |
+| IV-EQ2 | tests/cases/col_iv_loop.sp with the hand sizes, VBP at col_bias's predicted value, 11 corners | phase margin 1.6 deg under to 0.6 deg over ngspice's 60.6 to 68.5; crossover within 5.4 %; transimpedance within 0.01 %; supply within 0.5 %; systematic offset within 6 uV; settling 17 % fast to 26 % slow | 2026-12-22 |
+| IV-EQ3 | tests/cases/col_iv_mc.sp, 1000 mismatch samples at each typical corner | offset sigma 773, 761 and 777 uV simulated against 750, 733 and 756 uV predicted | 2026-12-22 |
+| IV-EQ4 | a trial solve with tighter margins (CC 13.25 um, CF 16 um), col_iv_loop.sp at 11 corners | the phase margin read 5.2 to 5.9 deg high, 49.3 deg in ngspice: MINP's drain adds about 70 % to MCS's gate capacitance at X, and the tables carry no drain capacitance | 2026-12-22 |
+| IV-EQ5 | col_iv_loop.sp with the solved sizes, 11 corners | phase margin 1.5 to 3.1 deg high (ngspice 54.5 to 60.1); settling 34.5 % fast to 7.5 % slow (at most 295 ns); offset within 15 uV; supply within 0.5 % | 2026-12-22 |
+| FM1 | scratch scripts: the loop of the equations at the 11 corners with CC left out (two poles), and thalamsize.equations.iv with CC at 2.4 um sides, on the final sizes | the hand sums of the planted fault miller_cut | 2026-12-22 |
+| IV-LG1, IV-LG2 | the iv bench's closed-loop reading against tests/cases/col_iv_tian.sp (a Tian probe between OUT and RF/CF in a copy of the schematic), hand sizes, tt and ss_cold | the closed loop reads 5.7 and 4.5 deg high | 2026-12-22 |
+| IV-LG3, IV-LG4 | tests/test_iv_bench.py's three-way loop gain (the bench's probe at INN, the probe at OUT, the LC break of tests/cases/col_iv_lc_break.sp) on the schematic with the first solve's sizes (CC 15.75 um, CF 16.5 um), tt and ss_cold | the two probes agree to 0.05 deg; the LC break and the closed loop read high | 2026-12-22 |
+| IVS1 | `signoff sim signoff/column.toml iv` on the extracted cell with the final sizes, 11 corners | the same figures as CI16 | 2026-12-22 |
+| FMS1 | `signoff sim signoff/column.toml iv` on a copy of the tree with tests/faults/miller_cut.patch applied and built, 11 corners | the planted fault measured before the faults check | 2026-12-22 |
+| CI16 | `.ci/run` on a clean clone of commit 1b071ea with an empty HOME and the locked specification beside it, 8 cores | signoff run whole: every figure of col_iv's benches and the faults check | 2026-12-22 |
+
+The solver holds design/iv.held.toml and sizes four things. It takes MSRC's fewest
+fingers that source iv_bus_peak plus the slewing currents of CC and CF at the least-bias corner (13,
+12.7 uA needed at ss_cold), bisects RF's segment length for the range check, and scans CC's and
+CF's sides (1 um, then 0.25 um steps from 4 to 40 um) for the least capacitor area that keeps the
+phase margin and both settling times inside their rows by their margins at every corner. It repeats
+until nothing changes, at most four passes. The margins, in spec/column.toml, come from the errors
+measured against ngspice. On iv_pm it is 0.25, since the equations read 10.6 to 11.7 deg above the
+bench's Tian probe on the extracted cell (run IVS1). They leave out the drains' and the wiring's
+capacitance, which the tables do not carry (MINP's drain alone adds about 70 % to MCS's gate at X,
+IV-EQ4). A first solve with 0.15, from the schematic's closed-loop reading, gave CC 15.75 um and CF
+16.5 um, which kept only 45.3 to 50.0 deg on the extracted cell. The settling rows take 0.35, since
+the large-signal model read up to 35 % fast (ff_cold, run IVS1; 34.5 % in IV-EQ5). iv_range takes
+0.05, iv_offset 0.5, and iv_offset_sigma 0.2 (the Pelgrom sum 4 % low, and a 40-sample sigma's
+standard error of 11 %). The pair is held, so the predicted sigma, 756 uV at most, sits only 5 %
+inside its held 800 uV.
+
+### The iv bench
+
+The bench feeds col_iv from {vdd}, takes VBP from col_bias, holds VREF at 1 V and loads BUS with
+bus_cap and a current source. Its Tian probe sits between BUS and INN: a 0 V source carrying an AC
+voltage injection, and a current injection into the node, each in an AC run of its own. In the DC
+runs and the transient the probe is a plain short, so INN is BUS. Figures:
+
+| figure | unit | how it is formed |
+|---|---|---|
+| offset_uv, offset_signed_uv | uV | V(BUS) - VREF at zero bus current, its magnitude and its sign |
+| idd_iv_ua | uA | the converter's current from VDD and VDDPH at zero bus current (col_bias's own apart) |
+| zt_kohm | kohm | -dV_OUT/dI_BUS at zero, by a central difference of the DC sweep |
+| zt_droop_pct | % | the largest change of the incremental transimpedance from zt_kohm over the sweep to 1.25 x iv_bus_peak of both signs |
+| vout_low_v, vout_high_v, lin_err_pct | V, V, % | V_OUT at the sweep's ends, and the largest deviation from the straight line over +-iv_bus_peak |
+| pm_deg, fc_mhz, dc_gain_db | deg, MHz, dB | the loop gain by the Tian probe: 180 deg plus its phase where its magnitude falls through 1, that frequency, and its magnitude at 1 Hz |
+| pm_closed_deg, fc_closed_mhz | deg, MHz | the same from the closed loop, T = H / (1 - H) with H = V(BUS) / V(VREF), printed beside only |
+| t_fall_ns, t_rise_ns | ns | the bus current stepped from -iv_bus_peak to +iv_bus_peak in 1 ns (V_OUT falls) and back 2 us later: the time from each step until V_OUT stays within 1 % of the step of its value at the end of its hold. Not printed when V_OUT leaves that band in the last 1 us of the hold |
+| *_pred_*, *_pred_err_pct | | the post script's predictions at the run's corner (transimpedance, phase margin, crossover, settling, supply, swing) and each one's error against the simulated figure |
+
+The DC sweep runs from zero out to each end and is joined in the control block. A sweep started at
+-5.6 uA followed a false solution at ff_cold (V_OUT of -40 V), and an operating point solved at
+-iv_bus_peak from nothing took one at tt_cold (V_BUS near 2.5e16 V) with no error from ngspice, after
+which the transient stopped with "timestep too small". So the transient starts at zero bus current,
+ramps to -iv_bus_peak in 10 ns and holds it for 1 us before the first step. At every schematic corner
+V_OUT just before that step equals the DC sweep's value at -iv_bus_peak within 0.01 uV.
+
+The iv_mc bench is the same circuit at zero bus current, INN tied to BUS, with `op` only. It prints
+offset_mc_uv, V(BUS) - VREF with its sign, and signoff takes its sigma over 40 mismatch samples at
+tt.
+
+**Why a probe and a pin.** The first form of the bench read the loop gain from the closed loop alone,
+T = H / (1 - H). That is exact only where the OTA's two inputs see equal and opposite gain. Near the
+crossover they do not, since BUS's path runs through the MLD/MLM mirror's pole and VREF's does not,
+and the closed loop read 4.5 to 5.7 deg above a Tian probe on a split copy of the schematic (runs
+IV-LG1 at tt and IV-LG2 at ss_cold, with the hand sizes). The loop is wholly inside the cell (RF runs
+from OUT to BUS inside it), so a bench can open it only at a port, hence INN. On the schematic with
+the sizes of the first solve, the bench's probe and a Tian probe that splits OUT from RF and CF in a
+copy of the cell agree to 0.05 deg and 0.2 % (runs IV-LG3 at tt and IV-LG4 at ss_cold;
+tests/test_iv_bench.py::test_probe_at_bus_against_a_probe_at_out). An LC break at INN, the second
+method asked for, reads 3 to 7 deg higher, because it moves MINN's gate capacitance (0.30 pF at tt,
+more than bus_cap) off BUS and onto the injection. The closed-loop reading stays printed
+as pm_closed_deg, 3 to 8 deg above the probe (::test_closed_loop_reads_above_the_probe,
+::test_lc_break_at_inn_reads_above_the_probe). The probe's DC gain agrees with the equations' a0
+within 0.2 dB at tt and ss_cold.
+
+Simulated on the extracted cell beside the prediction (run CI16; offset in uV, supply in uA,
+transimpedance in kohm, droop in %, phase in deg, crossover in MHz, times in ns):
+
+| corner | offset | idd | zt | zt_pred_err_pct | droop | vout_low_v | pm | predicted | closed loop | fc | dc gain (dB) | t_fall | t_rise | predicted |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 53.9 | 33.94 | 97.14 | 0.010 | 0.005 | 0.454 | 54.48 | 65.52 | 61.05 | 7.64 | 101.2 | 203.8 | 193.5 | 148.8 |
+| tt_cold | 29.6 | 24.00 | 96.22 | 0.010 | 0.003 | 0.459 | 51.84 | 63.04 | 58.13 | 7.10 | 103.2 | 191.1 | 198.1 | 204.0 |
+| tt_hot | 84.6 | 44.85 | 98.22 | 0.011 | 0.024 | 0.448 | 55.67 | 66.71 | 62.48 | 8.05 | 98.2 | 204.4 | 200.3 | 183.7 |
+| ss_cold | 26.1 | 17.96 | 105.8 | 0.010 | 0.004 | 0.405 | 51.79 | 62.52 | 57.16 | 5.57 | 103.9 | 293.9 | 358.0 | 307.5 |
+| ss_hot | 74.2 | 34.28 | 108.0 | 0.011 | 0.029 | 0.392 | 56.24 | 66.81 | 62.16 | 6.41 | 99.5 | 244.2 | 235.0 | 202.1 |
+| ff_cold | 35.0 | 34.25 | 86.62 | 0.009 | 0.001 | 0.513 | 52.52 | 64.20 | 60.00 | 9.37 | 102.3 | 169.8 | 163.2 | 110.4 |
+| ff_hot | 102.4 | 62.77 | 88.41 | 0.010 | 0.025 | 0.503 | 55.62 | 67.09 | 63.55 | 10.45 | 95.9 | 165.1 | 163.5 | 152.0 |
+| sf_cold | 29.2 | 24.00 | 96.22 | 0.010 | 0.003 | 0.459 | 51.46 | 62.67 | 57.79 | 7.11 | 103.3 | 191.3 | 198.2 | 205.1 |
+| sf_hot | 85.1 | 44.85 | 98.22 | 0.011 | 0.026 | 0.448 | 55.24 | 66.32 | 62.10 | 8.07 | 98.0 | 204.8 | 200.8 | 183.6 |
+| fs_cold | 30.2 | 24.01 | 96.22 | 0.010 | 0.003 | 0.459 | 52.23 | 63.43 | 58.48 | 7.08 | 103.2 | 191.0 | 197.9 | 202.9 |
+| fs_hot | 84.5 | 44.85 | 98.22 | 0.011 | 0.022 | 0.448 | 56.11 | 67.08 | 62.87 | 8.03 | 98.3 | 203.9 | 199.6 | 183.6 |
+
+Every row of col_iv is met at every corner. The phase margin is the closest: 51.5 deg at sf_cold
+against 50, with the equations 10.6 to 11.7 deg high, which the solver's margin of 0.25 covers. The
+slowest step is the rising one at ss_cold, 358 ns against 500 ns, where MSRC's current less the bus
+current charges CC and CF. The transimpedance agrees with the resistor's prediction within 0.012 %,
+and it moves over the corners with rppd's sheet resistance and temperature (86.6 to 108.0 kohm). The
+random offset's sigma over 40 samples at tt is 819 uV against 1000 uV (row iv_offset_sigma; the
+Pelgrom sum gives 750 uV). The busload bench reads 235.8 to 239.0 fF for 16 tiles (row bus_load,
+under bus_cap's 250 fF). The schematic reads about 4.3 deg more phase margin at every corner, most of
+it lost to wiring between OUT and PB (12.5 fF, 1.7 deg) and on ND and X (2.2 and 2 deg; a scratch
+check with those capacitors removed from the extracted netlist, first solve's sizes).
+
+### Layout
+
+col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator. Top to bottom: MI1 in two
+rows in an n-well at VDDPH in its own n-tap ring, beside the MBD/MBM mirror with dummies; one n-well
+at VDD in its n-tap ring holding the MBPD/MTAIL/MSRC mirror in one row (symmetric about MBPD,
+dummies at both ends) and the input pair common-centroid in two rows (MINN six, MINP six, then MINP
+six, MINN six), a dummy at each end of each row; the MLD/MLM load in two cross-coupled rows with
+dummies, MCS and a ptap tie in each band; and at the bottom CC, RZ and RF (the kit's rppd), and CF.
+All sit in one ptap guard ring at VSS. Each capacitor's bottom plate (Metal5) comes down to Metal1
+through the kit's via stack at its left edge, and each top plate (TopMetal1) by a 1.64 um strap to
+a landing stack below the plate, 0.6 um clear of the bottom plate. The generator refuses a capacitor
+side under 2.4 um (there the kit's PCell draws a top plate 1.26 um wide, under TopMetal1's 1.64 um
+minimum), an rppd with an even b (a head at each end), and an rppd with b of 2 or more and ps over
+0.36 um (the kit's PCell fails with a NameError in its own code and leaves a pSD notch that the DRC
+deck flags at 0.37 and 0.39 um). Wide capacitors widen the cell, and n+ Activ farther than 20 um
+from the ring and every tie broke LU.b in a DRC probe at 75 x 40 um capacitors, so the generator adds
+the ties in the load's bands and refuses n+ Activ farther than 20 um from any tie (LATCH_UP in the
+floorplan, on for col_iv alone; on for col_tile it would refuse the tile test case with every device
+at its largest, whose MN5/MN6/MN7 group sits 25.8 um away). The extraction carries both kit devices,
+the top plate first as the kit's PCell and model have it. `make check-layout` checks the three cells.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -1332,6 +1597,27 @@ check (run CI14) the post script exited 2 at ss_cold, where the bench had withhe
 voided that run, and signoff counted no catch. The post script now prints the predictions alone when
 the bench says it withheld ibias_na, so bias_start and bias_agree fail there by the missing figures
 (tests/test_bias_equations.py::test_post_bias_when_the_bench_withholds_ibias_na).
+
+### miller_cut: col_iv's CC at 2.4 um sides; fails = "spec:iv_pm"
+
+The patch cuts the Miller capacitor CC from 18 um to 2.4 um sides, the smallest the generator draws:
+9 fF instead of 0.49 pF, so the compensation is in effect left out while schematic, sizes and layout
+still agree. The sums before the run (run FM1): with CC left out, each stage has its own pole, the
+first stage's at gm_MINN / (a1 C_X) and the output's at (gds_MCS + gds_MSRC) / C_out, between 0.22
+and 0.56 MHz and between 0.37 and 1.16 MHz over the 11 corners. The loop's gain of about 100 dB
+carries it through unity near 55 to 85 MHz, where both have turned 90 deg each and the mirror and the
+feedback network add the rest, so the phase margin is about -9 deg at every corner. The equation
+layer with CC at 9 fF gives -4.7 (ss_cold) to -10.0 deg (ff_hot). Since the equations read about
+11 deg high on the extracted cell, the bench should read lower still, and iv_pm (at least 50 deg)
+fail at all 11 corners. The loop oscillates, so the settling figures should be withheld too.
+Measured with `signoff sim signoff/column.toml iv` on the patched copy (run FMS1, extracted, 11
+corners): pm_deg -19.8 (ss_cold) to -21.7 deg (ff_hot), t_fall_ns and t_rise_ns withheld at every
+corner, and the DC figures unchanged (the operating point still exists). In the first such run the
+post script exited 2 because the settling prediction refused an unstable closed loop, which voided
+the run's figures; the equation layer now leaves the settling prediction out with its reason
+(tests/test_iv_equations.py::test_a_step_that_does_not_settle_has_no_settling_figure) and the post
+script says so and prints the rest. In the faults check of run CI16 it was caught by spec:iv_pm at
+all 11 corners, -19.8 to -21.7 deg, as in run FMS1.
 
 ### no_pulldown: MN6 left out; fails = "spec:idd_off"
 
@@ -1515,6 +1801,17 @@ The eleven inputs that were accepted before these bounds, and their tests, are l
 table, section "Garbled inputs".
 
 ## Run times
+
+With col_iv (run CI17: `.ci/run` on a clean clone of commit 1b071ea with an empty HOME and the
+locked specification beside it, held to two cores by `taskset -c 0,1`, 2026-12-22): 1698 s wall, at
+most 57 core-minutes. `make tables` 268 s, pytest 183 s (929 passed, 3 listed misses), and in `signoff
+run` the spec check 351 s and the faults check 680 s (eight faults, two at a time). The change adds 73
+bench runs to a whole run: 11 iv, 40 iv_mc and 11 busload runs in the spec check and 11 iv runs in
+miller_cut. They are short (the 11 iv runs of run IVS1 took 14 s wall on 8 cores, with their post
+script), and the spec and faults checks grew by 33 s and -11 s
+against run CI15's; the faults check varies with which faults share the two cores. `make size` solves the converter after the tile and the bias cell, in three passes here. On
+8 cores the same run took 786 s wall (run CI16): pytest 149 s, the spec check 90 s and the faults
+check 346 s.
 
 With col_bias (run CI15: `.ci/run` on a clean clone of commit 3540813 with an empty HOME and the
 locked specification beside it, held to two cores by `taskset -c 0,1`, so nproc read 2, 2026-12-22):

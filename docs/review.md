@@ -126,3 +126,24 @@ The design notes, section "Photoreceptor bias: col_bias", give the cell, the win
 | the project's layout check on col_bias | tests/test_layout_check.py (col_bias clean, without its guard ring, without one end dummy); `make check-layout` before signoff run |
 | the start-up branch | planted fault no_startup (fails = "spec:bias_start"), the design notes, section "Planted faults" |
 
+
+## col_iv, the I/V converter (build step 3)
+
+The design notes, section "I/V converter: col_iv", give the cell, the requirements and the runs.
+
+| what | covered by |
+|---|---|
+| the converter's range, transimpedance, phase margin, settling in both senses and systematic offset at the 11 corners on the extracted cell, its bus loaded with bus_cap | the iv bench in signoff run: rows iv_range, iv_agree, iv_pm, iv_settle_fall, iv_settle_rise, iv_offset |
+| the random offset | the iv_mc bench, 40 mismatch samples at tt in signoff run: row iv_offset_sigma; the Pelgrom sum against 1000 samples at each typical corner: tests/test_iv_equations.py::test_offset_sigma_against_monte_carlo, ::test_offset_sigma_by_hand |
+| the bench capacitor against the tiles it stands for | the busload bench on the extracted tile in signoff run: row bus_load (16 tiles under bus_cap); tests/test_busload.py (the row equal to bus_cap, the larger selected tile in both orders) |
+| the phase margin's method: a Tian probe at the pin INN, checked against a second probe that splits OUT in a copy of the cell, an LC break and the closed loop | tests/test_iv_bench.py::test_probe_at_bus_against_a_probe_at_out, ::test_lc_break_at_inn_reads_above_the_probe, ::test_closed_loop_reads_above_the_probe, ::test_loop_gain_by_the_probe_and_from_the_closed_loop |
+| the bench's measures: settling of each step, the largest droop in both orders, linearity, a waveform that never settles, the post script's iv mode (just past 5 %, missing or garbled lines, withheld figures, a prediction without a key, an unstable loop with no settling prediction) | tests/test_iv_bench.py; tests/test_iv_equations.py::test_a_step_that_does_not_settle_has_no_settling_figure |
+| the kit's rppd and cap_cmim read at run time, against ngspice | tests/test_iv_equations.py::test_rppd_against_a_one_resistor_deck, ::test_cmim_against_a_one_capacitor_deck, ::test_cmim_by_hand, ::test_kit_capacitor_missing_or_garbled_is_refused, ::test_kit_rppd_garbled_is_refused |
+| the loop equations against a second simulation and by hand | tests/test_iv_equations.py::test_loop_gain_against_the_converter_alone, ::test_steps_and_offset_against_the_converter_alone, ::test_gm_in_weak_inversion_is_id_over_n_ut, ::test_gains_by_hand, ::test_crossover_of_a_single_pole_by_hand, ::test_linear_settling_of_an_ideal_amplifier_is_rf_cf, ::test_slew_rates_and_the_source_need_by_hand, ::test_swing_and_range_by_hand |
+| the solver's choices: MSRC's fingers and RF's length at the neediest corner in both orders, the least capacitor area in both orders, refusals | tests/test_solver.py::test_msrc_fingers_meet_the_neediest_corner_in_either_order, ::test_rf_takes_the_longest_segment_the_tightest_corner_allows, ::test_caps_take_the_least_area_that_meets_the_rows_in_either_order, ::test_caps_refused_when_no_pair_keeps_the_phase_margin, ::test_caps_refused_when_no_pair_settles, ::test_rf_that_cannot_fit_the_swing_is_refused |
+| the committed sizes are the solver's | the third [[rebuilt]] in signoff run; tests/test_solver.py::test_the_committed_converter_sizes_say_they_are_generated |
+| the passives' bounds (rppd, cap_cmim) just inside and just past each, and the kit's own | tests/test_sizes.py::test_iv_passives_just_inside_and_past_each_bound, ::test_iv_passive_bounds_are_the_kits |
+| the new conditions (iv_bus_peak, iv_headroom, bus_cap) just inside and just past each bound, missing or garbled | tests/test_specification.py |
+| the layout: every device at its committed size, INN apart from BUS, each capacitor plate on its net, refusals of what the kit's PCells draw broken, LU.b | tests/test_layout_iv.py; drc, lvs and pex of col_iv in signoff run |
+| the project's layout check on col_iv | tests/test_layout_iv.py::test_drawn_iv_is_clean, ::test_iv_without_its_guard_ring, ::test_iv_without_one_end_dummy; `make check-layout` before signoff run |
+| the compensation | planted fault miller_cut (fails = "spec:iv_pm"), the design notes, section "Planted faults" |
