@@ -1488,7 +1488,8 @@ check with those capacitors removed from the extracted netlist, first solve's si
 
 ### Layout
 
-col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator. Top to bottom: MI1 in two
+col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator, 56.18 x 69.02 um
+(col_iv.area_um2 3877.5, run CI16). Top to bottom: MI1 in two
 rows in an n-well at VDDPH in its own n-tap ring, beside the MBD/MBM mirror with dummies; one n-well
 at VDD in its n-tap ring holding the MBPD/MTAIL/MSRC mirror in one row (symmetric about MBPD,
 dummies at both ends) and the input pair common-centroid in two rows (MINN six, MINP six, then MINP
