@@ -121,3 +121,27 @@ def root():
 def _kit_env(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
     monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+@pytest.fixture(scope="module")
+def corners():
+    from thalamsize.equations import read_corners
+    return read_corners(SPEC)
+
+
+def laid_out(folder, cell: str, sizes_path, draw: bool = False):
+    """Render every cell's netlist under folder/build and lay out `cell` from `sizes_path`: its
+    rendered netlist, its JSON placement and, with `draw`, its GDS (None without)."""
+    from thalamsize import netlist
+    from thalamsize.layout import draw_klayout, generate
+    folder = Path(folder)
+    netlist.render_all(SIZES, SPEC, folder / "build", bias_sizes=SIZES.parent / "bias.sizes.toml",
+                       iv_sizes=SIZES.parent / "iv.sizes.toml")
+    spice = folder / "build" / "cells" / f"{cell}.spice"
+    js = generate.main(sizes_path, folder / "layout", netlist_path=spice, cell=cell)[0]
+    gds = None
+    if draw:
+        gds = folder / f"{cell}.gds"
+        assert draw_klayout.draw(str(js), str(gds)) == cell
+    return spice, js, gds
+

@@ -6,7 +6,7 @@ import shutil
 import pytest
 
 from thalamsize import netlist, sizes, spice
-from thalamsize.equations import EquationError, Tile, bias, kit_folder, post, read_corners
+from thalamsize.equations import EquationError, Tile, bias, kit_folder, post
 
 from conftest import HAND, ROOT, SPEC, fill
 
@@ -19,11 +19,6 @@ MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mo
 TOL_HAND = 0.15
 TOL_SIM = 0.05
 TOL_R = 0.01
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return read_corners(SPEC)
 
 
 @pytest.fixture(scope="module")

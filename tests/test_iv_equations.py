@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from thalamsize import netlist, sizes, spice, specification
-from thalamsize.equations import EquationError, bias, iv, kit_folder, mismatch, read_corners
+from thalamsize.equations import EquationError, bias, iv, kit_folder, mismatch
 
 from conftest import ROOT, SPEC, fill
 
@@ -30,11 +30,6 @@ TOL_IDD = 0.02
 # 100 samples: a sigma's standard error is 7 %
 MC_SAMPLES = 100
 TOL_MC = 0.25
-
-
-@pytest.fixture(scope="module")
-def corners():
-    return read_corners(SPEC)
 
 
 @pytest.fixture(scope="module")

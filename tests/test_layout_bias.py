@@ -10,7 +10,7 @@ from thalamsize.layout.builder import LayoutError
 from thalamsize.layout.rows import MosGroup, ResistorGroup, interdigitated
 from thalamsize.layout.tech import RULE
 
-from conftest import ROOT, SIZES, SPEC, drawn_texts, set_device
+from conftest import ROOT, SIZES, SPEC, drawn_texts, laid_out, set_device
 
 BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
 
@@ -21,11 +21,8 @@ def _nm(um):
 
 @pytest.fixture(scope="module")
 def bias(tmp_path_factory):
-    d = tmp_path_factory.mktemp("bias")
-    netlist.render_all(SIZES, SPEC, d / "build", bias_sizes=BIAS_SIZES)
-    spice = d / "build" / "cells" / "col_bias.spice"
-    out = generate.main(BIAS_SIZES, d / "layout", netlist_path=spice, cell="col_bias")
-    return spice, json.loads(out[0].read_text()), out[0]
+    spice, js, _ = laid_out(tmp_path_factory.mktemp("bias"), "col_bias", BIAS_SIZES)
+    return spice, json.loads(js.read_text()), js
 
 
 def _floorplan(spice):

@@ -8,7 +8,7 @@ from thalamsize import netlist, sizes
 from thalamsize.layout import check, generate
 from thalamsize.layout.check import Mos
 
-from conftest import SIZES, SPEC
+from conftest import SIZES, SPEC, laid_out
 
 # guard-ring rule on drawn regions (nm)
 
@@ -373,13 +373,7 @@ def test_a_degenerated_copy_is_one_of_its_mirror():
 
 @pytest.fixture(scope="module")
 def bias_cell(tmp_path_factory):
-    from thalamsize.layout import draw_klayout
-    d = tmp_path_factory.mktemp("check_bias")
-    netlist.render_all(SIZES, SPEC, d / "build", bias_sizes=BIAS_SIZES)
-    spice = d / "build" / "cells" / "col_bias.spice"
-    js = generate.main(BIAS_SIZES, d / "layout", netlist_path=spice, cell="col_bias")[0]
-    gds = d / "col_bias.gds"
-    assert draw_klayout.draw(str(js), str(gds)) == "col_bias"
+    spice, _, gds = laid_out(tmp_path_factory.mktemp("check_bias"), "col_bias", BIAS_SIZES, draw=True)
     return gds, spice
 
 

@@ -8,12 +8,12 @@ import klayout.db as db
 import pytest
 
 from thalamsize import netlist, sizes
-from thalamsize.layout import check, col_iv, draw_klayout, generate
+from thalamsize.layout import check, col_iv, generate
 from thalamsize.layout.assembly import NACTIV_TO_PTAP
 from thalamsize.layout.builder import LayoutError
 from thalamsize.layout.rows import MosGroup, TieGroup
 
-from conftest import ROOT, SIZES, SPEC, drawn_texts, set_device
+from conftest import ROOT, drawn_texts, laid_out, set_device
 
 IV_SIZES = ROOT / "design" / "iv.sizes.toml"
 
@@ -24,12 +24,7 @@ def _nm(um):
 
 @pytest.fixture(scope="module")
 def iv(tmp_path_factory):
-    d = tmp_path_factory.mktemp("iv")
-    netlist.render_all(SIZES, SPEC, d / "build", iv_sizes=IV_SIZES)
-    spice = d / "build" / "cells" / "col_iv.spice"
-    js = generate.main(IV_SIZES, d / "layout", netlist_path=spice, cell="col_iv")[0]
-    gds = d / "col_iv.gds"
-    assert draw_klayout.draw(str(js), str(gds)) == "col_iv"
+    spice, js, gds = laid_out(tmp_path_factory.mktemp("iv"), "col_iv", IV_SIZES, draw=True)
     return spice, json.loads(js.read_text()), js, gds
 
 

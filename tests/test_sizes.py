@@ -180,11 +180,15 @@ BIAS_HELD = SIZES.parent / "bias.held.toml"
 TILE_HELD = SIZES.parent / "column.held.toml"
 
 
-def bias_copy(folder, device, **keys):
-    """A copy of design/bias.held.toml in `folder` with keys of one device set (TOML text)."""
-    p = folder / "bias.toml"
-    p.write_text(set_device(BIAS_HELD.read_text(), device, **keys))
+def held_copy(held, name, folder, device, **keys):
+    """A copy of a held file as folder/name with keys of one device set (TOML text)."""
+    p = folder / name
+    p.write_text(set_device(held.read_text(), device, **keys))
     return p
+
+
+def bias_copy(folder, device, **keys):
+    return held_copy(BIAS_HELD, "bias.toml", folder, device, **keys)
 
 
 def test_bias_held_loads_with_its_schematic():
@@ -298,10 +302,7 @@ IV_HELD = SIZES.parent / "iv.held.toml"
 
 
 def iv_copy(folder, device, **keys):
-    """A copy of design/iv.held.toml in `folder` with keys of one device set (TOML text)."""
-    p = folder / "iv.toml"
-    p.write_text(set_device(IV_HELD.read_text(), device, **keys))
-    return p
+    return held_copy(IV_HELD, "iv.toml", folder, device, **keys)
 
 
 def test_iv_files_load_with_their_schematic():
