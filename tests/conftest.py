@@ -43,6 +43,30 @@ def fill(deck: str, values: dict) -> str:
     return deck
 
 
+def sim_ladder(folder, t, vsg_dark, vsg_bright, nf=None):
+    """The 16-pixel ladder (tests/cases/ladder16.sp) at the tile's corner and sizes, GP at VDD less
+    MPD's V_SG (V) of each half, nf replacing the link's fingers, run under `folder`: each pixel's
+    output current I_MP3 - I_MN2 (A) and XS level (V), each required."""
+    import numpy as np
+    from thalamsize import spice
+    from thalamsize.equations import link
+
+    vals = dict(corner=t.corner.process, temp=f"{t.corner.temp:g}", vdd=f"{t.vdd:g}",
+                vref=f"{t.cond['vref']:g}", vgp_dark=f"{t.vdd - vsg_dark:.9f}",
+                vgp_bright=f"{t.vdd - vsg_bright:.9f}")
+    for name in ("MP2", "MN1", "MP3", "MN2", "MP4A", "MP4B"):
+        d = t.dev[name]
+        ng = nf if (nf is not None and name in link.LINK) else d.nf
+        vals.update({f"w_{name}": f"{d.wf * ng:g}", f"l_{name}": f"{d.l:g}", f"ng_{name}": ng})
+    deck = (ROOT / "tests" / "cases" / "ladder16.sp").read_text()
+    out = spice.values(spice.run(fill(deck, vals), Path(folder) / f"ladder_{nf}"))
+    keys = [f"io{k}" for k in range(16)] + [f"vxs{k}" for k in range(16)]
+    missing = [k for k in keys if k not in out]
+    if missing:
+        raise AssertionError(f"the ladder deck printed no {', '.join(missing)}")
+    return np.array([out[f"io{k}"] for k in range(16)]), np.array([out[f"vxs{k}"] for k in range(16)])
+
+
 def set_device(text: str, device: str, **keys) -> str:
     """Sizes-file text with keys of one device's table set (each value as TOML text); a key the
     table lacks is added."""
@@ -145,3 +169,11 @@ def laid_out(folder, cell: str, sizes_path, draw: bool = False):
         assert draw_klayout.draw(str(js), str(gds)) == cell
     return spice, js, gds
 
+
+def kit_header(corner) -> str:
+    """The kit's libraries as signoff loads them at a tt, ss or ff corner: MOS and diode by the process,
+    res and cap by the corner's res."""
+    assert corner.process in ("tt", "ss", "ff"), f"{corner.name}: no diode corner for {corner.process}"
+    return (f".lib cornerMOShv.lib mos_{corner.process}\n.lib cornerRES.lib res_{corner.res}\n"
+            f".lib cornerCAP.lib cap_{corner.res}\n.lib cornerDIO.lib dio_{corner.process}\n"
+            f".option gmin=1e-15\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")

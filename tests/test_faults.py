@@ -38,14 +38,20 @@ CELLS = ("col_tile", "col_bias", "col_iv")          # the drawn cells a fault ma
 
 
 def tile_rows(data: dict) -> set[str]:
-    """Binding rows that the benches of the drawn cells measure."""
-    return {r["name"] for r in data.get("spec", []) if r.get("cell") in CELLS and not r.get("stretch")}
+    """Binding rows that the benches of the drawn cells measure, and ROW/schematic for each binding row
+    of a cell with no layout yet: signoff fails such a row itself with or without a fault, and holds
+    its schematic by that item."""
+    undrawn = {c["name"] for c in data.get("cell", []) if not c.get("layout")}
+    binding = [r for r in data.get("spec", []) if not r.get("stretch")]
+    return ({r["name"] for r in binding if r.get("cell") in CELLS}
+            | {f"{r['name']}/schematic" for r in binding if r.get("cell") in undrawn})
 
 
 def form_problem(entry: dict, rows: set[str]) -> str | None:
     """What is wrong with a [[fault]] entry's form, or None. The forms: a patch
     tests/faults/NAME.patch built with `make build`, and either fails = "drc", "lvs" or
-    "spec:ROW" (a binding col_tile row), or command = "make check-layout" with says."""
+    "spec:ROW" (a binding row of a drawn cell) or "spec:ROW/schematic" (one of a cell not drawn yet),
+    or command = "make check-layout" with says."""
     name = entry.get("name")
     if not name:
         return "no name"
@@ -67,7 +73,8 @@ def form_problem(entry: dict, rows: set[str]) -> str | None:
     check, _, row = fails.partition(":")
     if check == "spec" and row in rows:
         return None
-    return f"fails = {fails!r} is none of {', '.join(OWN_CHECKS)} or spec:ROW of a binding row of {' or '.join(CELLS)}"
+    return (f"fails = {fails!r} is none of {', '.join(OWN_CHECKS)}, spec:ROW of a binding row of "
+            f"{' or '.join(CELLS)}, or spec:ROW/schematic of a binding row of a cell not drawn yet")
 
 
 def says_deliberate(patch: Path) -> bool:
@@ -146,6 +153,10 @@ def test_every_fault_has_a_project_form():
     ({"command": OWN_COMMAND, "says": "has no dummy"}, None),
     ({"fails": "spec:tile_width"}, "spec:ROW"),              # a stretch row gates nothing
     ({"fails": "spec:settle_1us"}, "spec:ROW"),              # col_array16's, no bench yet
+    ({"fails": "spec:edge_ratio_100p"}, "spec:ROW"),         # col_array16 is not drawn: fails clean too
+    ({"fails": "spec:edge_ratio_100p/schematic"}, None),
+    ({"fails": "spec:idd_on/schematic"}, "spec:ROW"),        # col_tile is drawn
+    ({"fails": "spec:edge_ratio_10p/schematic"}, "spec:ROW"),  # a stretch row
     ({"fails": "spec:nokit_row"}, "spec:ROW"),
     ({"fails": "timing"}, "none of"),
     ({"fails": "drc", "command": OWN_COMMAND, "says": "x"}, "exactly one"),

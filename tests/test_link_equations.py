@@ -8,10 +8,9 @@ from thalamsize import spice, tables
 from thalamsize.equations import EquationError, Tile, read_corners
 from thalamsize.equations import link, supply
 
-from conftest import HAND, ROOT, fill
+from conftest import HAND, ROOT, fill, sim_ladder
 
 PAIR = (ROOT / "tests" / "cases" / "link_pair.sp").read_text()
-LADDER = (ROOT / "tests" / "cases" / "ladder16.sp").read_text()
 # V_C at 1 pA and 100 pA of I_PH, tt 27 C (the design notes, table "V_C at each decade of I_PH",
 # run P1): the dark background and the bright half of the edge_ratio_100p workload.
 VC_TT = {"1p": 0.878, "100p": 1.028}
@@ -253,22 +252,6 @@ def mirror_input(t: Tile, vc: float):
     """MN3's current at V_GS = vc with V_DS = VDD - V_SG of MPD, and that V_SG (supply.mn3)."""
     m = supply.mn3(t, vc)
     return m["i"], m["v_sg"]
-
-
-def sim_ladder(tmp_path, t: Tile, vsg_dark, vsg_bright, nf=None):
-    vals = dict(corner=t.corner.process, temp=f"{t.corner.temp:g}", vdd=f"{t.vdd:g}",
-                vref=f"{t.cond['vref']:g}", vgp_dark=f"{t.vdd - vsg_dark:.9f}",
-                vgp_bright=f"{t.vdd - vsg_bright:.9f}")
-    for name in ("MP2", "MN1", "MP3", "MN2", "MP4A", "MP4B"):
-        d = t.dev[name]
-        ng = nf if (nf is not None and name in link.LINK) else d.nf
-        vals.update({f"w_{name}": f"{d.wf * ng:g}", f"l_{name}": f"{d.l:g}", f"ng_{name}": ng})
-    out = spice.values(spice.run(fill(LADDER, vals), tmp_path / f"ladder_{nf}"))
-    keys = [f"io{k}" for k in range(16)] + [f"vxs{k}" for k in range(16)]
-    missing = [k for k in keys if k not in out]
-    if missing:
-        raise AssertionError(f"the ladder deck printed no {', '.join(missing)}")
-    return np.array([out[f"io{k}"] for k in range(16)]), np.array([out[f"vxs{k}"] for k in range(16)])
 
 
 @pytest.mark.parametrize("nf", [None, 1])

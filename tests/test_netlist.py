@@ -190,3 +190,115 @@ def test_netlist_command_reads_the_committed_bias_and_converter_by_default(monke
     monkeypatch.setattr(netlist, "render_all", lambda *a, **kw: seen.update(kw) or [])
     assert main(["netlist"]) == 0
     assert seen == {"bias_sizes": "design/bias.sizes.toml", "iv_sizes": "design/iv.sizes.toml"}
+
+
+# col_array16
+
+IV = SIZES.parent / "iv.sizes.toml"
+N = 16
+
+
+@pytest.fixture(scope="module")
+def array(tmp_path_factory):
+    """(ports, instances by name, each instance's nodes by its cell's port) of the rendered array."""
+    out = tmp_path_factory.mktemp("array")
+    written = netlist.render_all(SIZES, SPEC, out, bias_sizes=BIAS, iv_sizes=IV)
+    path = out / "cells" / "col_array16.spice"
+    assert path in written
+    ports, inst = netlist.read_subckt(path, "col_array16")
+    cell_ports = {c: netlist.read_subckt(out / "cells" / f"{c}.spice", c)[0] for c in ("col_tile", "col_bias", "col_iv")}
+    nodes = {}
+    for name, words in inst.items():
+        assert words[-1] in cell_ports, f"{name} is a {words[-1]}"
+        assert len(words) - 1 == len(cell_ports[words[-1]]), name
+        nodes[name] = dict(zip(cell_ports[words[-1]], words[:-1]))
+    return ports, inst, nodes, path.read_text()
+
+
+def tiles(array):
+    _, inst, nodes, _ = array
+    found = [n for n, w in inst.items() if w[-1] == "col_tile"]
+    assert sorted(found) == sorted(f"Xt{k}" for k in range(N))
+    return [nodes[f"Xt{k}"] for k in range(N)]
+
+
+def one(array, cell):
+    _, inst, nodes, _ = array
+    found = [n for n, w in inst.items() if w[-1] == cell]
+    assert len(found) == 1, (cell, found)
+    return nodes[found[0]]
+
+
+def test_col_array16_ports_are_the_cells_ports(array):
+    import tomllib
+    from conftest import CONFIG
+    cells = [c for c in tomllib.loads(CONFIG.read_text())["cell"] if c["name"] == "col_array16"]
+    assert len(cells) == 1
+    assert array[0] == cells[0]["ports"].split()
+    assert array[0] == ("VDD VDDPH VSS VTRNS VGATE VREF OUT".split() + [f"PD{k}" for k in range(N)]
+                        + [f"SEL{k}" for k in range(N)] + [f"SELB{k}" for k in range(N)])
+
+
+def test_col_array16_tiles_chain_their_links(array):
+    """Tile k's XR is tile k+1's XL, tile 15's XR its own XL, and the 16 XL nets are distinct."""
+    t = tiles(array)
+    for k in range(N - 1):
+        assert t[k]["XR"] == t[k + 1]["XL"], k
+    assert t[N - 1]["XR"] == t[N - 1]["XL"]
+    assert len({x["XL"] for x in t}) == N
+    assert not {x["XL"] for x in t} & set(array[0])
+
+
+def test_col_array16_tiles_share_bus_and_bias(array):
+    """Every tile on the one BUS, VBP and the array's VREF, VTRNS, VGATE and supplies."""
+    ports = set(array[0])
+    t = tiles(array)
+    for pin in ("VDD", "VDDPH", "VSS", "VREF", "VTRNS", "VGATE"):
+        assert {x[pin] for x in t} == {pin}, pin
+    for pin in ("BUS", "VBP"):
+        nets = {x[pin] for x in t}
+        assert len(nets) == 1 and not nets & ports, pin
+    assert t[0]["BUS"] != t[0]["VBP"]
+
+
+def test_col_array16_one_bias_feeds_every_tile(array):
+    bias = one(array, "col_bias")
+    assert bias == {"VDDPH": "VDDPH", "VSS": "VSS", "VBP": tiles(array)[0]["VBP"]}
+    assert one(array, "col_iv")["VBP"] == bias["VBP"]
+
+
+def test_col_array16_converter_on_the_bus(array):
+    """col_iv's INN and BUS both on the tiles' bus, OUT the array's OUT."""
+    iv = one(array, "col_iv")
+    bus = tiles(array)[0]["BUS"]
+    assert iv["INN"] == iv["BUS"] == bus
+    assert iv["OUT"] == "OUT" and iv["VREF"] == "VREF"
+    assert (iv["VDD"], iv["VDDPH"], iv["VSS"]) == ("VDD", "VDDPH", "VSS")
+
+
+def test_col_array16_pixel_pins_on_their_tile_alone(array):
+    """PDk, SELk and SELBk reach tile k's PD, SEL and SELB and no other pin of any instance."""
+    _, _, nodes, _ = array
+    for k in range(N):
+        for port, pin in ((f"PD{k}", "PD"), (f"SEL{k}", "SEL"), (f"SELB{k}", "SELB")):
+            users = [(name, p) for name, n in nodes.items() for p, net in n.items() if net == port]
+            assert users == [(f"Xt{k}", pin)], (port, users)
+
+
+def test_col_array16_has_no_ideal_element(array):
+    """Only instances of the three cells: no source, controlled source, plain R or C."""
+    _, inst, _, text = array
+    assert len(inst) == N + 2
+    assert all(name[0] in "Xx" for name in inst), sorted(inst)
+    body = text[text.index(".subckt col_array16"):text.index(".ends col_array16")]
+    cards = [l for l in body.splitlines()[1:] if l.strip() and not l.lstrip().startswith(("*", "+"))]
+    assert not [l for l in cards if l.lstrip()[0].upper() in "VIEGFHBRCLK."], cards
+
+
+@pytest.mark.parametrize("with_bias,with_iv", [(True, False), (False, True), (False, False)])
+def test_col_array16_only_with_bias_and_converter_sizes(tmp_path, with_bias, with_iv):
+    out = tmp_path / "build"
+    written = netlist.render_all(SIZES, SPEC, out, bias_sizes=BIAS if with_bias else None,
+                                 iv_sizes=IV if with_iv else None)
+    path = out / "cells" / "col_array16.spice"
+    assert path not in written and not path.exists()

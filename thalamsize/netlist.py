@@ -84,8 +84,8 @@ def environment() -> jinja2.Environment:
 def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path,
                bias_sizes: str | Path | None = None, iv_sizes: str | Path | None = None) -> list[Path]:
     """Render the cells and benches under `out` and return the files written, col_bias only with
-    `bias_sizes` and col_iv only with `iv_sizes`. A refused input, such as a sized device that its cell
-    lacks, writes nothing."""
+    `bias_sizes`, col_iv only with `iv_sizes` and col_array16 only with both. A refused input, such
+    as a sized device that its cell lacks, writes nothing."""
     cells = [("col_tile", sizes_path, COL_TILE_DEVICES)]
     if bias_sizes is not None:
         cells.append(("col_bias", bias_sizes, COL_BIAS_DEVICES))
@@ -108,6 +108,8 @@ def render_all(sizes_path: str | Path, spec_path: str | Path, out: str | Path,
         if unused:
             raise sizes_mod.SizesError(f"{path}: device(s) {', '.join(unused)} not in the {cell} schematic "
                                        f"(a misspelt name?); nothing written")
+    if bias_sizes is not None and iv_sizes is not None:
+        rendered[out / "cells" / "col_array16.spice"] = env.get_template("col_array16.spice.j2").render(**ctx)
     for t in sorted((TEMPLATES / "benches").glob("*.sp.j2")):
         rendered[out / "benches" / t.name[:-3]] = env.get_template(f"benches/{t.name}").render(**ctx)
     for p, text in rendered.items():

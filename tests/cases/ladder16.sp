@@ -3,7 +3,7 @@
 * pixel's output current I_MP3 - I_MN2; pixels 0-7 have their mirror gate GP at {vgp_dark}, pixels 8-15
 * at {vgp_bright} (ideal sources standing in for MN3 and the diode MPD: a study deck, not a cell). Link i
 * is MP4A from XS_i to XM_i and MP4B from XM_i to XS_(i+1), gate at 0 V, well at XM_i; pixel 15 has no
-* link to its right. Filled in by tests/test_link_equations.py: {corner}, {temp} (C), {vdd}, {vref}, each
+* link to its right. Filled in by sim_ladder in tests/conftest.py: {corner}, {temp} (C), {vdd}, {vref}, each
 * device's total width w_*, length l_* and fingers ng_* (um) from the sizes file.
 * gmin 1e-15 S: the flat pixels' output currents reach nanoamperes and their differences less (DR-10 of
 * "Design review of the plan").

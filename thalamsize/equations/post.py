@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from .. import sizes, specification, spice, tables
-from . import SIZES, SPEC, TABLES, EquationError, Tile, bias, corner_from_env, photo, supply
+from . import SIZES, SPEC, TABLES, EquationError, Tile, bias, corner_from_env, link, photo, supply
 
 
 IV_SIZES = "design/iv.sizes.toml"
@@ -172,6 +172,69 @@ def iv_prediction(corner, args) -> dict:
                       bias_sizes=args.bias_sizes, tile_sizes=args.sizes)
 
 
+def edge_name(step: float) -> str:
+    """The edge bench's name of a step: 1e-10 -> '100p'."""
+    return specification.level_name(step)[:-1]
+
+
+def edge_predictions(tile: Tile) -> dict[str, dict]:
+    """link.edge_prediction of each edge step on the background, by edge_name; a step whose
+    prediction the link model refuses holds {"refused": reason}."""
+    flat = supply.flat_error(tile, tile.cond["edge_background"])
+    out = {}
+    for s in tile.cond["edge_steps"]:
+        m_b = supply.mn3(tile, photo.vc(tile, s))
+        try:
+            out[edge_name(s)] = link.edge_prediction(tile, flat["i_mn3"], flat["v_sg"], m_b["i"], m_b["v_sg"])
+        except EquationError as e:
+            out[edge_name(s)] = {"refused": str(e)}
+    return out
+
+
+def edge_vout(i_out, vref: float, zt: float, offset: float) -> list[float]:
+    """Each pixel's V_OUT (V) from the current it sends into the bus (A), through the converter's
+    transimpedance zt (ohm) from VREF plus its offset (V_BUS - VREF, V)."""
+    return [vref + offset - zt * i for i in i_out]
+
+
+def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
+               pred: dict | None = None) -> list[tuple[str, float]]:
+    """The edge bench's lines; `iv_pred` is iv.predict at the run's corner (zt and offset_sys_v read),
+    `pred` edge_predictions(tile), made here unless given. A refused step prints nothing. The error is
+    against the run's edge ratio of the step, which must be the lower of its two directions."""
+    pred = edge_predictions(tile) if pred is None else pred
+    for key in ("zt", "offset_sys_v"):
+        v = iv_pred.get(key)
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise PostError(f"the converter's prediction has no finite '{key}' ({v!r})")
+    if iv_pred["zt"] <= 0:
+        raise PostError(f"the predicted transimpedance {iv_pred['zt']} ohm is not above zero")
+    vref = tile.cond["vref"]
+    lines: list[tuple[str, float]] = []
+    for s in tile.cond["edge_steps"]:
+        base = edge_name(s)
+        if base not in pred:
+            raise PostError(f"no edge prediction for {base}")
+        p = pred[base]
+        if "refused" in p:
+            continue
+        right = edge_vout(p["i_out"], vref, iv_pred["zt"], iv_pred["offset_sys_v"])
+        ratio = link.edge_ratio([v - vref for v in right])
+        # the bench's figure is the lower of its two directions
+        sim_r = need(sim, f"edge_ratio_{base}_right")
+        sim_l = need(sim, f"edge_ratio_{base}_left")
+        worse = need(sim, f"edge_ratio_{base}")
+        if not math.isclose(worse, min(sim_r, sim_l), rel_tol=1e-6):
+            raise PostError(f"the run's edge_ratio_{base} = {worse:g} is not the lower of edge_ratio_{base}_right "
+                            f"= {sim_r:g} and edge_ratio_{base}_left = {sim_l:g}")
+        lines.append((f"edge_ratio_{base}_pred", ratio))
+        lines.append((f"edge_ratio_{base}_pred_err_pct", err_pct(ratio, worse, f"edge_ratio_{base}")))
+        # left is the mirror image
+        for side, vout in (("right", right), ("left", right[::-1])):
+            lines += [(f"dev_pred_{base}_{side}_{k}_mv", 1000 * (v - vref)) for k, v in enumerate(vout)]
+    return lines
+
+
 def predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes) -> tuple[Tile, dict]:
     """The tile at the corner with the bias the bias cell is predicted to give there (Tile.bias, the
     current through MBP2), and that prediction (bias.tile_bias)."""
@@ -189,7 +252,7 @@ def lines_for(bench: str, tile: Tile, op: dict, sim: dict[str, float],
     return {"photo": photo_lines, "switch": switch_lines}[bench](tile, sim)
 
 
-BENCHES = ("bias", "iv", "photo", "switch")
+BENCHES = ("bias", "edge", "iv", "photo", "switch")
 
 
 def main(argv=None, env=None) -> int:
@@ -211,6 +274,14 @@ def main(argv=None, env=None) -> int:
             lines = iv_lines(pred, sim, log)
             if pred.get("settle_refused"):
                 print(f"post iv: no settling prediction: {pred['settle_refused']}", file=sys.stderr)
+        elif args.bench == "edge":
+            tile, _ = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
+            iv_pred = iv_prediction(corner, args)
+            pred = edge_predictions(tile)
+            lines = edge_lines(tile, iv_pred, sim, pred)
+            for base, p in pred.items():
+                if "refused" in p:
+                    print(f"post edge: no prediction for {base}: {p['refused']}", file=sys.stderr)
         else:
             tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
             lines = lines_for(args.bench, tile, op, sim, WITHHELD in log)
