@@ -8,7 +8,8 @@ Switches" (logarithmic photocircuit, electronic switch, horizontal pMOS link, cu
 an I/V converter). Three cells are drawn and signed off so far: the column tile col_tile, its
 photoreceptor bias col_bias, a beta multiplier with a kit rhigh resistor whose VBP line 16 tiles mirror,
 and the column's I/V converter col_iv, a two-stage Miller OTA with a kit rppd feedback resistor that
-holds the column bus at VREF.
+holds the column bus at VREF. The column array col_array16 (16 tiles, col_bias and col_iv on one bus)
+is rendered and held on its schematic by the edge bench until it is drawn.
 
 ## The two commands
 
@@ -40,9 +41,9 @@ and the 16-pixel edge ratio; tables on the terminal and build/sizes/predicted.js
 on 8 cores), `make agree` (after a signoff run: each corner's predicted slope and supply current
 beside the simulated ones), `make check-op` (after a signoff run: every bench run found its
 operating point by ngspice's DC solver, not its transient-op fallback, which signoff's runner
-accepts). The photo, switch, bias and iv benches' post script (thalamsize/equations/post.py) prints the
+accepts). The photo, switch, bias, iv and edge benches' post script (thalamsize/equations/post.py) prints the
 predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree,
-bias_agree and iv_agree.
+bias_agree and iv_agree, and prints the edge bench's beside its edge ratios.
 
 ## Tools the project needs
 

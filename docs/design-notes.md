@@ -455,7 +455,8 @@ current source. The photodiode's capacitance is the dpantenna inside the cell. X
 at the end of an array, and VGATE is at 0 V (link on).
 
 The bias, iv and iv_mc benches are described with their cells (sections "Photoreceptor bias:
-col_bias" and "I/V converter: col_iv"). The busload bench measures the tile's side of the iv bench's
+col_bias" and "I/V converter: col_iv"), the edge and link benches with the array (section "Column
+array: col_array16"). The busload bench measures the tile's side of the iv bench's
 bus capacitor: one extracted tile parked and two selected (at 1 pA and at 1 uA), each on a bus of
 its own driven by an AC source at VREF, read at 10 MHz. It prints c_parked_ff, c_selected_dark_ff,
 c_selected_bright_ff and c_bus_ff, 15 parked tiles plus the larger selected one, which the row
@@ -1508,6 +1509,162 @@ floorplan, on for col_iv alone; on for col_tile it would refuse the tile test ca
 at its largest, whose MN5/MN6/MN7 group sits 25.8 um away). The extraction carries both kit devices,
 the top plate first as the kit's PCell and model have it. `make check-layout` checks the three cells.
 
+## Column array: col_array16 (build step 3)
+
+col_array16 is the column: sixteen col_tile on one bus, the photoreceptor bias col_bias and the I/V
+converter col_iv. It has no devices of its own. Its schematic is rendered by `thalamsize netlist`
+from thalamsize/templates/col_array16.spice.j2, with every cell as its own schematic. The array is
+not drawn yet, so signoff holds each of its rows on the schematic (the item ROW/schematic, for
+example edge_ratio_100p/schematic) and fails the row itself, which stays in signoff/pending until
+the layout exists.
+
+| port | connects |
+|---|---|
+| VDD, VDDPH, VSS | every tile; col_bias takes VDDPH and VSS; col_iv takes all three |
+| VTRNS, VGATE | every tile's switch and link gate |
+| VREF | every tile's park level and col_iv's non-inverting input |
+| OUT | col_iv's output |
+| PD0 to PD15 | tile k's photodiode node, where a bench draws I_PH |
+| SEL0 to SEL15, SELB0 to SELB15 | tile k's select pair |
+
+Inside, col_bias's VBP biases every tile and col_iv, and every tile's BUS is col_iv's BUS and INN,
+so the converter's loop closes at the array. Tile k's XR is tile k+1's XL, the net XSk+1, so the
+link between pixels k and k+1 is tile k's MP4A and MP4B. An unselected tile parks its output node at
+VREF through MPRK, and the selected one drives BUS through MSEL.
+
+### Terminations
+
+Pixel 0 has its own XS0 and no link to its left. Tile 15's XR is tied to its own XL, so its link
+has both ends at XS15 and carries nothing, and pixel 15 also sees one neighbour. Both ends are then
+free, as in the reference paper's network and in the equation layer's ladder (16 pixels, 15 links).
+A fixed level at an end (VREF, say) would feed a current into the end pixel that no light makes and
+show a false edge there, and a ring (pixel 15's XR on XS0) would couple the two halves of the
+workload. Left open, tile 15's XR and the n-well of its link (XM15) would float whenever VGATE is
+high. The end pixels are outside the edge figures (neither a boundary pixel nor flat).
+
+### The edge bench
+
+The bench (thalamsize/templates/benches/edge.sp.j2) feeds the array from {vdd}, holds VREF at 1 V
+and VTRNS at 0 V (switch on), and draws I_PH from each PD pin by a current source. It runs eight
+workloads: 10 pA, 100 pA and 1 uA on the 1 pA background with the bright half on the right (pixels
+8 to 15) and then on the left, and 1 uA on 1 pA with VGATE at VDD (link off) in both directions.
+Each workload is one DC sweep of a source idx from 0 to 15, and B-sources drive SELk high and SELBk
+low at idx = k, so each sweep point is the operating point with pixel k selected, continued from the
+one before. That is 128 operating points a run and one before them to read VDD, with no transient.
+On the array at tt the sweep agrees with 16 separate operating points within 12.6 nV of V_OUT
+(tests/test_edge_bench.py::test_sweep_agrees_with_separate_operating_points), and it is about seven
+times faster. A run takes 8 to 10 s of one core.
+
+| figure | unit | how it is formed |
+|---|---|---|
+| dev_NAME_k_mv | mV | V_OUT - VREF with pixel k selected, each pixel of each workload |
+| xs_step_NAME_mv | mV | V(XS8) - V(XS7), across the boundary link, with pixel 0 selected |
+| edge_peak_NAME_mv | mV | the larger magnitude of pixels 7 and 8 |
+| edge_ratio_NAME | | edge_peak over the largest magnitude among pixels 1 to 5 and 10 to 14; not printed when that is zero |
+| edge_ratio_10p, edge_ratio_100p, edge_ratio_1u | | the lower of the two directions, printed only when both are |
+| *_pred, *_pred_err_pct, dev_pred_* | | the post script's predictions (below) |
+
+NAME is the workload: 10p_right, 10p_left, 100p_right, 100p_left, 1u_right, 1u_left, 1u_off_right and
+1u_off_left. The locked row edge_ratio_100p and the stretch row edge_ratio_10p read the worse
+direction. The deviation from VREF holds col_iv's offset, as every pixel's output does.
+
+After each run the post script (`python -m thalamsize.equations.post edge`) predicts each step's
+outputs. The ladder of the equation layer (link.solve_array at the bias col_bias is predicted to
+give) gives each pixel's output current, and the converter's predicted transimpedance and signed
+systematic offset turn it into V_OUT = VREF + V_os - zt x I_out. The predicted edge ratio is formed
+from these 16 outputs as the bench forms its own, offset included, and its error is taken against
+the worse direction. The left workload is the right one mirrored, which holds for the ladder within
+1e-6 (tests/test_edge_post.py::test_ladder_with_its_halves_swapped_is_the_mirror_image). A step the
+ladder refuses gets no prediction, and the post script names the refusal on its standard error.
+
+### Edge figures at every corner (run ED1)
+
+| corner | 10p | predicted | 100p | predicted | error (%) | 1u | link off, right and left | XS step at 1u, on and off (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.72 | 5.98 | 6.29 | 6.43 | 2.3 | 6.52 | 1.0001, 1.0000 | 137 / 338 |
+| tt_cold | 5.94 | 6.00 | 6.04 | 6.05 | 0.1 | 6.02 | 1.0001, 1.0000 | 109 / 264 |
+| tt_hot | 5.66 | 5.78 | 6.54 | 6.60 | 0.9 | 6.85 | 1.0000, 1.0001 | 155 / 413 |
+| ss_cold | 5.63 | 5.61 | 5.75 | 5.75 | 0.1 | 5.88 | 1.0002, 1.0000 | 110 / 263 |
+| ss_hot | 5.91 | 6.05 | 6.66 | 6.74 | 1.2 | 6.69 | 1.0003, 1.0000 | 158 / 411 |
+| ff_cold | 5.51 | 5.76 | 5.88 | 6.02 | 2.5 | 6.22 | 1.0001, 1.0000 | 109 / 265 |
+| ff_hot | 5.40 | 5.43 | 6.49 | 6.51 | 0.4 | 6.90 | 1.0000, 1.0005 | 152 / 416 |
+| sf_cold | 5.10 | 5.11 | 5.16 | 5.17 | 0.1 | 5.39 | 1.0001, 1.0000 | 103 / 264 |
+| sf_hot | 4.56 | 4.62 | 5.05 | 5.09 | 0.7 | 5.60 | 1.0000, 1.0002 | 146 / 411 |
+| fs_cold | 6.97 | 7.21 | 7.39 | 7.53 | 1.8 | 6.94 | 1.0001, 1.0000 | 117 / 265 |
+| fs_hot | 7.65 | 7.93 | 10.22 | 10.40 | 1.8 | 8.66 | 1.0000, 1.0001 | 166 / 416 |
+
+Run ED1 is `signoff sim signoff/column.toml edge --schematic` at all 11 corners on the working tree
+of this change (2026-12-23, signoff 1.6c, ngspice 45). The whole signoff run of the change gives the
+same figures on the same schematic.
+
+edge_ratio_100p is met on the schematic at every corner, least at sf_hot (5.05 against 4). The two
+directions agree within 1e-5 of the ratio at every corner, since the drawn link is symmetric and
+the ends, where the array is not, are outside the figures. The prediction with the converter's
+offset reads 0.1 % to 2.5 % high at 100 pA and 0.1 % to 4.6 % at 10 pA. The stretch row
+edge_ratio_10p is met too (4.56 at sf_hot). At tt the prediction, the 16-pixel ladder deck of the
+equation layer's tests (tests/cases/ladder16.sp, with the MPD V_SG of the prediction) and the array
+read 6.43, 6.42 and 6.29 (tests/test_edge_post.py::test_edge_100p_three_ways_at_tt, which holds them
+within 15 % of each other and the sense of pixels 7 and 8).
+
+The 1 uA edge reads 5.39 to 8.66 and has no prediction. The ladder refuses an XS step over 100 mV
+across a link, the range over which its linearised link was measured against ngspice, and the
+boundary step at 1 uA is 103 to 166 mV. A large-signal link needs the tables at a forward-biased
+source-to-well junction, which they do not sweep. The refusal is a listed miss,
+miss:equations:edge_large_step, held by tests/test_edge_post.py::test_every_edge_step_is_predicted.
+
+### Link off
+
+With VGATE at VDD the array's outputs show no edge at 1 uA: the edge ratio is 1.0000 to 1.0005 in
+both directions, every pixel's output being its own mirror error. Each XS level is then its pixel's
+own, and the step across the boundary link is 263 to 416 mV.
+
+The own row link_off holds the current that the off link passes. The second review's case 1 is why.
+The first link (one pMOS with its n-well at XL) passes 200 nA with its gate at VDD when XR sits
+0.6 V above XL at tt, 85 C (tests/test_link_well.py), through the forward-biased junction of its p+
+drain at XR. The drawn link has one n-well for both devices at their middle node XM, so with the
+link off XM floats to the higher side and the lower side's junction is reverse-biased.
+
+The link bench (thalamsize/templates/benches/link.sp.j2) chains 16 extracted col_tile as the array
+does, with VBP from the extracted col_bias and every tile selected onto a bus source of its own at
+VREF, and puts a 0 V source in series with the boundary link (between tile 7's XR and tile 8's XL).
+At the brightest step on the background it reads that link's current with VGATE at 0 V and at VDD,
+in both directions (four operating points), and prints link_off_pct, 100 x off over on, the larger
+of the two directions, only when both are formed.
+
+The limit, 0.01 %, is derived from the junction of case 1. At the 85 C corners the step across the
+off boundary link is 0.41 V (run ED1). A junction passes exp(-0.19 V / U_T) of its 0.6 V current at
+0.41 V, U_T being 30.9 mV at 85 C (ideality 1), which is 1/470, or 0.43 nA. The on link carries 647
+to 923 nA at the hot corners, so a forward-biased junction of that kind passes about 0.05 % of it.
+The row's limit is a fifth of that. At the array's output, 0.01 % of the on current is 65 to 92 pA,
+6.5 to 9 uV through RF.
+
+| corner | on, right and left (nA) | off, right and left (pA) | link_off_pct | first link off, right and left (pA) | first link's link_off_pct |
+|---|---|---|---|---|---|
+| tt | 1030 / 1030 | 0.00286 / 0.00286 | 2.8e-07 | 0.103 / 0.00459 | 9.4e-06 |
+| tt_cold | 1361 / 1361 | 0.00133 / 0.00133 | 9.8e-08 | 0.000173 / 0.000235 | 1.8e-08 |
+| tt_hot | 789 / 789 | 0.156 / 0.156 | 2e-05 | 481 / 0.238 | 0.056 |
+| ss_cold | 1399 / 1399 | 0.00131 / 0.00131 | 9.4e-08 | 0.000137 / 0.000132 | 9.7e-09 |
+| ss_hot | 826 / 826 | 0.13 / 0.13 | 1.6e-05 | 446 / 0.152 | 0.05 |
+| ff_cold | 1306 / 1306 | 0.00706 / 0.00706 | 5.4e-07 | 0.0269 / 0.0571 | 4.5e-06 |
+| ff_hot | 748 / 748 | 0.494 / 0.494 | 6.6e-05 | 515 / 1.91 | 0.063 |
+| sf_cold | 1526 / 1526 | 0.00141 / 0.00141 | 9.3e-08 | 0.00049 / 0.00122 | 8.2e-08 |
+| sf_hot | 923 / 923 | 0.195 / 0.195 | 2.1e-05 | 453 / 0.406 | 0.046 |
+| fs_cold | 1180 / 1180 | 0.00132 / 0.00132 | 1.1e-07 | 0.000139 / 0.000135 | 1.2e-08 |
+| fs_hot | 647 / 647 | 0.139 / 0.139 | 2.1e-05 | 520 / 0.172 | 0.072 |
+
+The drawn link (run LK1: `signoff sim signoff/column.toml link`, the extracted tile, 2026-12-23)
+passes 0.0013 to 0.49 pA off, at most 6.6e-5 % of its on current (ff_hot), the same in both
+directions. The first link (run LK2: the same bench on the schematic, with both link devices' n-well
+moved from XM to XL in the rendered col_tile) passes 446 to 520 pA at the 85 C corners in the
+direction that forward-biases its junction (0.046 % to 0.072 %) and fails the row there, by the
+mechanism the derivation assumed (0.43 nA by hand against 0.45 to 0.52 nA simulated). At -40 C both
+links pass femtoamperes. tests/test_link_bench.py runs both at tt_hot against the row's limit as
+signoff/column.toml gives it (::test_drawn_link_off_under_the_row, ::test_first_link_off_past_the_row).
+
+The row is on col_tile, which is drawn, and the bench holds col_tile alone. On the array (cell
+col_array16, not drawn) signoff would fail the row for the missing layout, and the locked pending
+list admits no new row of that kind.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -1619,6 +1776,46 @@ the run's figures; the equation layer now leaves the settling prediction out wit
 (tests/test_iv_equations.py::test_a_step_that_does_not_settle_has_no_settling_figure) and the post
 script says so and prints the rest. In the faults check of run CI16 it was caught by spec:iv_pm at
 all 11 corners, -19.8 to -21.7 deg, as in run FMS1.
+
+### link_w_div10: MP4A and MP4B at one finger of ten; fails = "spec:edge_ratio_100p/schematic"
+
+The patch gives each link device one finger (0.3/3.49 um) instead of ten in the col_tile template.
+The sizes file keeps ten, since the loader holds the link at ten equal fingers (DR-6), and the layout
+is unchanged, since the row this fault must fail is held on col_array16's schematic, which uses the
+col_tile schematic. When the array is drawn the patch must cut the drawn fingers as well. The
+fault names the item edge_ratio_100p/schematic, because signoff fails the row edge_ratio_100p itself
+while col_array16 has no layout, with or without the fault; against that row it answered
+"spec:edge_ratio_100p fails without the fault too, so it can catch nothing" (run FS1, below).
+
+The prediction before the run (`thalamsize predict` on the working tree, run PR4, 2026-12-23; the
+ladder with one finger of each link device, at the bias col_bias is predicted to give, without the
+converter's offset) and the result on the array's schematic with col_iv (run FW1: `signoff sim
+signoff/column.toml edge --schematic` on a patched copy, 11 corners; both directions agree):
+
+| corner | predicted | FW1 | drawn link, ED1 | 10 pA, FW1 | 1 uA, FW1 |
+|---|---|---|---|---|---|
+| tt | 26.45 | 15.78 | 6.29 | 8.00 | 35.77 |
+| tt_cold | 28.27 | 34.87 | 6.04 | 26.90 | 19.68 |
+| tt_hot | refused | 8.95 | 6.54 | 4.58 | 47.14 |
+| ss_cold | 14.29 | 15.60 | 5.75 | 13.30 | 15.01 |
+| ss_hot | refused | 12.79 | 6.66 | 5.97 | 46.68 |
+| ff_cold | 34.48 | 20.65 | 5.88 | 11.07 | 28.24 |
+| ff_hot | refused | 6.39 | 6.49 | 3.47 | 42.30 |
+| sf_cold | 19.63 | 22.15 | 5.16 | 22.97 | 18.32 |
+| sf_hot | refused | 13.18 | 5.05 | 6.47 | 42.03 |
+| fs_cold | 43.52 | 25.67 | 7.39 | 13.29 | 21.37 |
+| fs_hot | refused | 5.41 | 10.22 | 2.87 | 47.75 |
+
+The fault escapes at every corner, as predicted: the 100 pA edge ratio stays at 5.41 (fs_hot) or
+more against the limit of 4, and at all but ff_hot and fs_hot it rises above the drawn link's. A
+link at a tenth lowers the edge peak, but the edge's tail across the flat pixels falls faster, and
+with the solver's long mirrors the flat error that does not follow the link is small (DR-5). The
+prediction and FW1 differ by up to 1.7 times where the step across the weaker link nears the 100 mV
+to which the linearised link was measured (69 to 126 mV in FW1), and the ladder refuses the five hot
+corners, where it passes 100 mV. The stretch row edge_ratio_10p does fail at ff_hot and fs_hot
+(3.47 and 2.87), but a stretch row gates nothing. The fault stays planted and listed
+(column:faults:link_w_div10 in signoff/pending), and the catch the plan gives for this case is
+link_w_div10_mc on mc_flat_dark, with the Monte Carlo bench.
 
 ### no_pulldown: MN6 left out; fails = "spec:idd_off"
 

@@ -13,7 +13,7 @@ corners of the specification.
 | DR-2 | a pMOS-only pass cannot bring V_C (0.6-1.7 V) to MN3's gate | transmission gate MP5/MN5 with the in-cell inverter MP6/MN7; rows gate_pass_err (5 mV) and t_on (26 us) of signoff/column.toml, switch bench, signoff run ; MN3's current at V_GS = V_C with its real V_DS (thalamsize/equations/supply.py), the supply current beside every switch run (idd_agree, within 0.27 % at all 11 corners after extraction, run CI11) and against the col_tile operating point (tests/test_equations.py::test_idd_on_against_a_second_simulation) | - |
 | DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run; the planted fault no_pulldown (MN6 left out) fails idd_off at all 11 corners, 5.2 to 54.9 uA against 50 nA (the design notes, section "Planted faults", run F1) | - |
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
-| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py; the design notes, section "Equation layer", run PR1): with one finger of each of MP4A and MP4B the edge ratio of the 100 pA step is 0.73 to 2.88, under 4 at all 11 corners, because the flat floor is the mirrors' systematic offset (MN1 at V_XS, MN2 at VREF), which does not follow the link. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder (tt, the drawn link and one finger: 6.18 and 1.56 predicted, 5.84 and 1.48 simulated); the linear ladder against its closed form and DR-5's own figures (0.28 and 0.077 of the contrast current, ratios 6.9 and 142): ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | the planted fault link_w_div10 with the array benches; link_w_div10_mc only if the edge bench shows the fault escaping, which the prediction does not |
+| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py): with the solver's sizes and col_bias's bias the 100 pA edge ratio with one finger of each of MP4A and MP4B is 14.3 to 43.5 at the six corners the ladder solves (run PR4; the ladder refuses the five hot corners, where the XS step passes 100 mV), so the fault was expected to escape. Planted as link_w_div10 (fails = "spec:edge_ratio_100p/schematic", signoff/column.toml) and run on the array's schematic with col_iv at all 11 corners: 5.41 (fs_hot) to 34.9 (tt_cold), it escapes everywhere (run FW1; the faults check, run FS1) and is listed, column:faults:link_w_div10 in signoff/pending. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder; the prediction, the ladder deck and the edge bench on the array at tt (6.43, 6.42 and 6.29): tests/test_edge_post.py::test_edge_100p_three_ways_at_tt; the linear ladder against its closed form and DR-5's own figures: ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | link_w_div10_mc (fails = "spec:mc_flat_dark") with the mc bench |
 | DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py | - |
 | DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times" | edge and mc as operating points, readout by slots (array step) |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
@@ -40,7 +40,7 @@ corners of the specification.
 
 | case | what it says | held for the plan? | now |
 |---|---|---|---|
-| 1 | MP4's n-well tied to its left XS makes the link depend on the edge's direction, and with VGATE at VDD a 0.6 V XS difference forward-biases the right p+/n-well junction | yes: the deck tests/cases/link_well.sp (ngspice 45, tt, 85 C, the link's sizes from design/column.sizes.toml, 2026-12-21), which tests/test_link_well.py runs, puts the first link beside the drawn one; the first link passes 46.6 uA one way and 25.8 uA the other at 0.6 V (4.8 and 4.2 uA at 0.1 V), and 200 nA with its gate at VDD and XR 0.6 V above XL | fixed in the cell: two equal series pMOS in one n-well tied to their middle node; the same test holds the drawn link symmetric within 1 % and under 1 nA when off. The edge benches in both directions and with VGATE at VDD come with the array benches (listed under todo:step:benches) |
+| 1 | MP4's n-well tied to its left XS makes the link depend on the edge's direction, and with VGATE at VDD a 0.6 V XS difference forward-biases the right p+/n-well junction | yes: the deck tests/cases/link_well.sp (ngspice 45, tt, 85 C, the link's sizes from design/column.sizes.toml, 2026-12-21), which tests/test_link_well.py runs, puts the first link beside the drawn one; the first link passes 46.6 uA one way and 25.8 uA the other at 0.6 V (4.8 and 4.2 uA at 0.1 V), and 200 nA with its gate at VDD and XR 0.6 V above XL | fixed in the cell: two equal series pMOS in one n-well tied to their middle node; the same test holds the drawn link symmetric within 1 % and under 1 nA when off. The edge bench runs the array in both directions: the two agree within 1e-5 of the ratio at every corner (run ED1). With VGATE at VDD the 1 uA edge leaves an edge ratio of 1.0000 to 1.0005, and the link bench holds the off link's current under 0.01 % of the on link's by the own row link_off (at most 6.6e-5 %, 0.49 pA at ff_hot, on the extracted tile, run LK1). The first link, its well at XL, passes 446 to 520 pA at the 85 C corners in one direction (0.046 to 0.072 %, run LK2) and fails that row: tests/test_link_bench.py::test_first_link_off_past_the_row, ::test_drawn_link_off_under_the_row |
 | 2 | settle_err_pct judges only the largest step, so a slow transition in the other direction passes | not simulated (no readout bench or I/V converter yet) | not built yet: the readout bench will run both edge directions and take the worst error over every slot that enters or leaves an edge pixel, each against its own step (listed under todo:step:benches) |
 | 3 | the tile's rows are measured without the real bias cell, so its corner spread is not counted | the mechanism holds: the switch bench on the schematic with the bias at 75 nA instead of 50 nA (spec/column.toml ibias_ph, `signoff sim signoff/column.toml switch --schematic`, 2026-12-21) raises idd_on by 4.7 % at ss_cold (7.66 to 8.02 uA), 6.4 % at tt and 8.9 % at ff_hot; with idd_on at 8.0 uA against 20 uA it does not fail this design. The photo and switch benches bias VBP from a diode-connected pMOS with an ideal 50 nA sink (said in each bench) | closed: the photo and switch benches take VBP from the extracted col_bias at every corner (signoff run; every tile row met at the 11 corners in run CI14 of the design notes, section "Photoreceptor bias: col_bias"). The cell's spread (29.2 to 102.5 nA over the corners, run CI14) is held by the rows bias_min and bias_max (15 and 120 nA) on the bias bench, and the solver holds every tile row at both ends of that window: tests/test_solver.py::test_tile_rows_are_predicted_at_both_ends_and_held_at_the_worse, ::test_the_worse_end_of_the_window_is_held (both orders) |
 
@@ -147,3 +147,19 @@ The design notes, section "I/V converter: col_iv", give the cell, the requiremen
 | the layout: every device at its committed size, INN apart from BUS, each capacitor plate on its net, refusals of what the kit's PCells draw broken, LU.b | tests/test_layout_iv.py; drc, lvs and pex of col_iv in signoff run |
 | the project's layout check on col_iv | tests/test_layout_iv.py::test_drawn_iv_is_clean, ::test_iv_without_its_guard_ring, ::test_iv_without_one_end_dummy; `make check-layout` before signoff run |
 | the compensation | planted fault miller_cut (fails = "spec:iv_pm"), the design notes, section "Planted faults" |
+
+## col_array16, the column array on the schematic (build step 3)
+
+The design notes, section "Column array: col_array16", give the array, its terminations, the benches
+and the runs. The array is not drawn, so signoff holds its rows on the schematic (items
+ROW/schematic) and the rows themselves stay in signoff/pending.
+
+| what | covered by |
+|---|---|
+| the array's netlist: 16 tiles, each XR on the next XL, tile 15's XR on its own XL, one col_bias on every VBP, col_iv with INN and BUS on the one bus, the ports of signoff's [[cell]], no ideal element | tests/test_netlist.py::test_col_array16_ports_are_the_cells_ports, ::test_col_array16_tiles_chain_their_links, ::test_col_array16_tiles_share_bus_and_bias, ::test_col_array16_one_bias_feeds_every_tile, ::test_col_array16_converter_on_the_bus, ::test_col_array16_pixel_pins_on_their_tile_alone, ::test_col_array16_has_no_ideal_element, ::test_col_array16_only_with_bias_and_converter_sizes |
+| edge_ratio_100p in both directions at the 11 corners, with col_iv's offset | the edge bench in signoff run, item edge_ratio_100p/schematic: 5.05 (sf_hot) to 10.22, run ED1; edge_ratio_10p (stretch) 4.56 to 7.65 |
+| the edge bench's measures: each pixel in its place, the peak and the largest flat deviation in both orders and at each end of the flat set, the pixels outside the figures, the worse direction in both orders, a zero flat set, the count of operating points, the DC sweep against separate operating points | tests/test_edge_bench.py |
+| the predicted edge ratio beside each run, and against a second simulation | the post script's edge mode in signoff run (0.1 % to 2.5 % at 100 pA, run ED1); tests/test_edge_post.py (a hand sum of V_OUT with the offset, the worse direction just past and inside 20 % in both orders, a refused step, missing, garbled and infinite figures); the prediction, the ladder deck and the array at tt: ::test_edge_100p_three_ways_at_tt |
+| the 1 uA edge and the link at a tenth at the hot corners have no prediction | listed miss miss:equations:edge_large_step, tests/test_edge_post.py::test_every_edge_step_is_predicted |
+| the link off (second review, case 1) | the edge bench's link-off workloads (edge ratio 1.0000 to 1.0005, run ED1); the link bench on the extracted tile, own row link_off at 0.01 % (at most 6.6e-5 %, run LK1); tests/test_link_bench.py (both directions in both orders, a zero on current, the drawn link under the limit and the first link past it at tt_hot) |
+| link_w_div10 (DR-5) | planted, fails = "spec:edge_ratio_100p/schematic"; escapes at all 11 corners (5.41 to 34.9, run FW1) and is listed as column:faults:link_w_div10; tests/test_faults.py::test_form_check_refuses_other_forms (the plain row of an undrawn cell refused as a fault's target) |
