@@ -177,3 +177,22 @@ def kit_header(corner) -> str:
     return (f".lib cornerMOShv.lib mos_{corner.process}\n.lib cornerRES.lib res_{corner.res}\n"
             f".lib cornerCAP.lib cap_{corner.res}\n.lib cornerDIO.lib dio_{corner.process}\n"
             f".option gmin=1e-15\n.temp {corner.temp:g}\n.param vdd={corner.vdd:g}\n")
+
+# signoff's gmin, and a tight reltol for a behavioural stand-in's steps
+STANDIN_OPTIONS = ".option gmin=1e-15 reltol=1e-6\n"
+BIAS_STANDIN = """* behavioural stand-in for col_bias (a test fixture, never a cell)
+.subckt col_bias VDDPH VSS VBP
+Vsg VDDPH VBP 0.8
+Rdd VDDPH VSS 33meg
+.ends col_bias
+"""
+
+
+@pytest.fixture(scope="session")
+def rendered(tmp_path_factory):
+    """Every cell and bench rendered from the committed sizes into a folder of the session."""
+    from thalamsize import netlist
+    out = tmp_path_factory.mktemp("rendered")
+    netlist.render_all(SIZES, SPEC, out, bias_sizes=ROOT / "design" / "bias.sizes.toml",
+                       iv_sizes=ROOT / "design" / "iv.sizes.toml")
+    return out

@@ -4,19 +4,14 @@ import re
 
 import pytest
 
-from thalamsize import netlist, specification, spice
+from thalamsize import specification, spice
 from thalamsize.equations import read_corners
 
-from conftest import ROOT, SIZES, SPEC, kit_header
+from conftest import ROOT, SIZES, SPEC, STANDIN_OPTIONS, kit_header
 
-BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
-IV_SIZES = ROOT / "design" / "iv.sizes.toml"
 N = 16
 VDD = 3.3
 VREF = 1.0
-# signoff's gmin. The stand-in's table is flat between pixels, so at the default reltol the sweep's
-# Newton loop stops one step early, on the previous pixel's output.
-HEADER = ".option gmin=1e-15 reltol=1e-6\n"
 # the workloads in the bench's order: (name, step, bright side, link off)
 LOADS = [("10p_right", 1e-11, "right", 0), ("10p_left", 1e-11, "left", 0),
          ("100p_right", 1e-10, "right", 0), ("100p_left", 1e-10, "left", 0),
@@ -30,19 +25,12 @@ XS_STEP_MV = {name: 10.0 * (w + 1) * (1 if side == "right" else -1) for w, (name
 # helpers
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out, bias_sizes=BIAS_SIZES, iv_sizes=IV_SIZES)
-    return out
-
-
-@pytest.fixture(scope="module")
-def deck(build):
+def deck(rendered):
     """The rendered edge bench, after a check that the workloads are the ones the stand-in tells apart."""
     cond = specification.load(SPEC).conditions
     assert cond["edge_background"] == 1e-12 and sorted(cond["edge_steps"]) == [1e-11, 1e-10, 1e-6]
     assert cond["vref"] == VREF
-    return (build / "benches" / "edge.sp").read_text()
+    return (rendered / "benches" / "edge.sp").read_text()
 
 
 def pwl(points):
@@ -95,7 +83,7 @@ def run_bench(deck, cell, folder):
     body = body.replace("{vdd}", f"{VDD:g}")
     # ngspice's own {$&k} stays
     assert "{" not in re.sub(r"\{\$&\w+\}", "", body)
-    out = spice.run(f"{title}\n{HEADER}.include {folder / 'standin.spice'}\n{body}", folder)
+    out = spice.run(f"{title}\n{STANDIN_OPTIONS}.include {folder / 'standin.spice'}\n{body}", folder)
     return spice.values(out), out
 
 
@@ -267,11 +255,11 @@ def sweep_and_points_deck(deck, cells, load):
             f".endc\n.end\n")
 
 
-def test_sweep_agrees_with_separate_operating_points(build, deck, tmp_path):
+def test_sweep_agrees_with_separate_operating_points(rendered, deck, tmp_path):
     """Each point of the DC sweep continues from the one before; separate operating points on the
     rendered array at tt give the same outputs within SWEEP_AGREE."""
     cells = tmp_path / "cells.spice"
-    cells.write_text("\n".join((build / "cells" / f"{c}.spice").read_text()
+    cells.write_text("\n".join((rendered / "cells" / f"{c}.spice").read_text()
                                for c in ("col_tile", "col_bias", "col_iv", "col_array16")))
     body = sweep_and_points_deck(deck, cells, SWEEP_LOAD)
     figs = spice.values(spice.run(body, tmp_path / "run"))

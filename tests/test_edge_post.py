@@ -5,13 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from thalamsize import netlist, spice
+from thalamsize import spice
 from thalamsize.equations import EquationError, link, photo, post, read_corners, supply
 
-from conftest import ROOT, SIZES, SPEC, sim_ladder
+from conftest import ROOT, SIZES, SPEC, kit_header, sim_ladder
 
 BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
-IV_SIZES = ROOT / "design" / "iv.sizes.toml"
 TABLES = ROOT / "build" / "tables"
 VREF = 1.0
 # a made-up converter: 100 kohm, V_BUS 0.2 mV above VREF
@@ -201,27 +200,22 @@ def test_no_run_no_tables_no_converter(fast, tmp_path, capsys, monkeypatch):
 
 # the 100 pA edge at tt three ways
 
-# the kit's libraries at tt as signoff loads them, with its gmin
-TT_HEADER = (".lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
-             ".lib cornerDIO.lib dio_tt\n.option gmin=1e-15\n.temp 27\n.param vdd=3.3\n")
-
-
-def array_run(folder) -> str:
+def array_run(rendered, folder) -> str:
     """The rendered edge bench on the rendered col_array16 and its cells at tt; returns ngspice's output."""
-    netlist.render_all(SIZES, SPEC, folder, bias_sizes=BIAS_SIZES, iv_sizes=IV_SIZES)
+    folder.mkdir(parents=True, exist_ok=True)
     cells = folder / "cells.spice"
-    cells.write_text("\n".join((folder / "cells" / f"{c}.spice").read_text()
+    cells.write_text("\n".join((rendered / "cells" / f"{c}.spice").read_text()
                                for c in ("col_array16", "col_tile", "col_bias", "col_iv")))
-    title, body = (folder / "benches" / "edge.sp").read_text().split("\n", 1)
-    return spice.run(f"{title}\n{TT_HEADER}.include {cells}\n{body}", folder / "array")
+    title, body = (rendered / "benches" / "edge.sp").read_text().split("\n", 1)
+    return spice.run(f"{title}\n{kit_header(read_corners(SPEC)['tt'])}.include {cells}\n{body}", folder / "array")
 
 
-def test_edge_100p_three_ways_at_tt(tt, tmp_path, capsys, monkeypatch):
+def test_edge_100p_three_ways_at_tt(tt, rendered, tmp_path, capsys, monkeypatch):
     assert (tt.corner.process, tt.corner.vdd, tt.corner.temp, tt.corner.res) == ("tt", 3.3, 27.0, "typ")
     flat = supply.flat_error(tt, tt.cond["edge_background"])
     m_b = supply.mn3(tt, photo.vc(tt, 1e-10))
     with ThreadPoolExecutor(2) as pool:
-        array = pool.submit(array_run, tmp_path)
+        array = pool.submit(array_run, rendered, tmp_path)
         ladder = pool.submit(sim_ladder, tmp_path, tt, flat["v_sg"], m_b["v_sg"])
         out, (io, _) = array.result(), ladder.result()
     sim = spice.values(out)

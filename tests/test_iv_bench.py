@@ -7,23 +7,13 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
-from thalamsize import netlist, specification, spice
+from thalamsize import specification, spice
 from thalamsize.equations import post, read_corners
 
-from conftest import ROOT, SIZES, SPEC
+from conftest import BIAS_STANDIN, ROOT, SIZES, SPEC, STANDIN_OPTIONS
 
 CASES = ROOT / "tests" / "cases"
-BIAS_SIZES = ROOT / "design" / "bias.sizes.toml"
-IV_SIZES = ROOT / "design" / "iv.sizes.toml"
 VDD = 3.3
-# signoff's gmin
-HEADER = ".option gmin=1e-15 reltol=1e-6\n"
-BIAS_CELL = """* behavioural stand-in for col_bias (a test fixture, never a cell)
-.subckt col_bias VDDPH VSS VBP
-Vsg VDDPH VBP 0.8
-Rdd VDDPH VSS 33meg
-.ends col_bias
-"""
 # the stand-in's transimpedance (ohm) and supply resistor
 R0 = 1e5
 RDD = 1e5
@@ -38,16 +28,9 @@ NO_RISE = "no t_rise"
 # helpers
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out, bias_sizes=BIAS_SIZES, iv_sizes=IV_SIZES)
-    return out
-
-
-@pytest.fixture(scope="module")
-def bench(build):
+def bench(rendered):
     """The rendered deck and the sweep and step times the measures below are written for."""
-    text = (build / "benches" / "iv.sp").read_text()
+    text = (rendered / "benches" / "iv.sp").read_text()
     cond = specification.load(SPEC).conditions
     sweeps = re.findall(r"^dc ibus 0 (\S+) (\S+)$", text, re.M)
     steps = re.search(r"^Ibus 0 bus dc 0 pwl\(0 0 (\S+)n (\S+) (\S+)n \2 (\S+)n (\S+) (\S+)n \5 (\S+)n \2\)$",
@@ -125,13 +108,13 @@ Rddph VDDPH VSS {RDD:g}
 
 
 def run_bench(bench, cell, folder):
-    """(figures, output) of the rendered iv bench on the stand-in text `cell` and BIAS_CELL."""
+    """(figures, output) of the rendered iv bench on the stand-in text `cell` and BIAS_STANDIN."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standin.spice").write_text(cell + "\n" + BIAS_CELL)
+    (folder / "standin.spice").write_text(cell + "\n" + BIAS_STANDIN)
     title, body = bench["text"].split("\n", 1)
     body = body.replace("{vdd}", f"{VDD:g}")
     assert "{" not in body
-    out = spice.run(f"{title}\n{HEADER}.include {folder / 'standin.spice'}\n{body}", folder)
+    out = spice.run(f"{title}\n{STANDIN_OPTIONS}.include {folder / 'standin.spice'}\n{body}", folder)
     return spice.values(out), out
 
 
@@ -166,12 +149,12 @@ def cards(text):
 
 
 @pytest.mark.parametrize("name", ["iv", "iv_mc"])
-def test_bench_circuit(build, name):
+def test_bench_circuit(rendered, name):
     """col_iv by name, VBP from one col_bias on its own supply, VREF, the bus capacitor and (iv) the
     bus current source into BUS at zero for the operating point and the Tian probe from BUS to INN,
     (iv_mc) INN joined to BUS."""
     cond = specification.load(SPEC).conditions
-    lines = cards((build / "benches" / f"{name}.sp").read_text())
+    lines = cards((rendered / "benches" / f"{name}.sp").read_text())
     inst = [w for w in lines if w[0][0] in "Xx"]
     dut = [w for w in inst if w[-1] == "col_iv"]
     bias = [w for w in inst if w[-1] == "col_bias"]
@@ -471,13 +454,13 @@ def case_deck(name: str, corner, cells, cond) -> str:
 
 
 @pytest.fixture(scope="module")
-def loop_runs(build, bench, tmp_path_factory):
+def loop_runs(rendered, bench, tmp_path_factory):
     """corner -> (the bench's figures, the probe at OUT's, the LC break's) at tt and ss_cold."""
     cond = specification.load(SPEC).conditions
     folder = tmp_path_factory.mktemp("loop")
     cells = folder / "cells.spice"
-    iv = (build / "cells" / "col_iv.spice").read_text()
-    bias = (build / "cells" / "col_bias.spice").read_text()
+    iv = (rendered / "cells" / "col_iv.spice").read_text()
+    bias = (rendered / "cells" / "col_bias.spice").read_text()
     cells.write_text(iv + "\n" + tian_cell(iv) + "\n" + bias)
     title, body = bench["text"].split("\n", 1)
     jobs = []

@@ -6,20 +6,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from thalamsize import netlist, specification, spice
+from thalamsize import specification, spice
 from thalamsize.equations import read_corners
 
-from conftest import CONFIG, ROOT, SIZES, SPEC, kit_header
+from conftest import BIAS_STANDIN, CONFIG, ROOT, SIZES, SPEC, STANDIN_OPTIONS, kit_header
 
 VDD = 3.3
-# signoff's gmin, and a tight reltol for the stand-in's steps
-HEADER = ".option gmin=1e-15 reltol=1e-6\n"
-BIAS_CELL = """* behavioural stand-in for col_bias (a test fixture, never a cell)
-.subckt col_bias VDDPH VSS VBP
-Vsg VDDPH VBP 0.8
-Rdd VDDPH VSS 33meg
-.ends col_bias
-"""
 # the stand-in's XL above 1 V (V): a bright tile, and a bright tile with the link off
 XL_BRIGHT = 0.1
 XL_BRIGHT_OFF = 0.3
@@ -29,18 +21,11 @@ NO_PCT = "link_off_pct"
 # helpers
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    netlist.render_all(SIZES, SPEC, out, bias_sizes=ROOT / "design" / "bias.sizes.toml")
-    return out
-
-
-@pytest.fixture(scope="module")
-def deck(build):
+def deck(rendered):
     """The rendered link bench, after a check that the bright level is the one the stand-in tells apart."""
     cond = specification.load(SPEC).conditions
     assert cond["edge_background"] == 1e-12 and max(cond["edge_steps"]) == 1e-6
-    return (build / "benches" / "link.sp").read_text()
+    return (rendered / "benches" / "link.sp").read_text()
 
 
 def tile_cell(currents):
@@ -63,14 +48,14 @@ Blink XR XL I = v(bright) > 0.5 ? (v(off) > 0.5 ? {off_l} : {on_l}) : (v(off) > 
 
 
 def run_bench(deck, cell, folder):
-    """(figures, output) of the rendered link bench on the stand-in text `cell` and BIAS_CELL."""
+    """(figures, output) of the rendered link bench on the stand-in text `cell` and BIAS_STANDIN."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standin.spice").write_text(cell + "\n" + BIAS_CELL)
+    (folder / "standin.spice").write_text(cell + "\n" + BIAS_STANDIN)
     title, body = deck.split("\n", 1)
     assert "{vdd}" in body
     body = body.replace("{vdd}", f"{VDD:g}")
     assert "{" not in body
-    out = spice.run(f"{title}\n{HEADER}.include {folder / 'standin.spice'}\n{body}", folder)
+    out = spice.run(f"{title}\n{STANDIN_OPTIONS}.include {folder / 'standin.spice'}\n{body}", folder)
     return spice.values(out), out
 
 
@@ -189,12 +174,12 @@ def first_link(cell: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def hot_runs(build, deck, tmp_path_factory):
+def hot_runs(rendered, deck, tmp_path_factory):
     """(drawn, first link) figures of the link bench at tt_hot with gmin 1e-15."""
     corner = read_corners(SPEC)["tt_hot"]
     assert (corner.process, corner.temp, corner.vdd) == ("tt", 85.0, 3.3)
-    tile = (build / "cells" / "col_tile.spice").read_text()
-    bias = (build / "cells" / "col_bias.spice").read_text()
+    tile = (rendered / "cells" / "col_tile.spice").read_text()
+    bias = (rendered / "cells" / "col_bias.spice").read_text()
     title, body = deck.split("\n", 1)
     jobs = []
     for name, cell in (("drawn", tile), ("first", first_link(tile))):

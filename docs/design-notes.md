@@ -1785,7 +1785,10 @@ is unchanged, since the row this fault must fail is held on col_array16's schema
 col_tile schematic. When the array is drawn the patch must cut the drawn fingers as well. The
 fault names the item edge_ratio_100p/schematic, because signoff fails the row edge_ratio_100p itself
 while col_array16 has no layout, with or without the fault; against that row it answered
-"spec:edge_ratio_100p fails without the fault too, so it can catch nothing" (run FS1, below).
+"spec:edge_ratio_100p fails without the fault too, so it can catch nothing" (run FS1: `signoff run
+signoff/column.toml --only faults -j 4` on a copy of the working tree whose configuration held this
+fault alone, 2026-12-23, 258 s; with the item, the same run answered "no item of
+spec:edge_ratio_100p/schematic went from pass to fail" in 266 s).
 
 The prediction before the run (`thalamsize predict` on the working tree, run PR4, 2026-12-23; the
 ladder with one finger of each link device, at the bias col_bias is predicted to give, without the
