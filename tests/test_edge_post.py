@@ -42,8 +42,14 @@ HAND_VOUT = {7: 1.0102, 8: 0.9882, 3: 0.9992, 12: 1.0022, 0: 0.9502}
 HAND_RATIO = 0.0118 / 0.0022
 
 
+# XS levels (V): 0.8 V dark, 1.1 V bright, 50 mV apart across the boundary with the link on
+HAND_XS = [0.8] * 7 + [0.9, 0.95] + [1.1] * 7
+
+
 def hand_pred():
-    return {"10p": {"i_out": hand_currents()}, "100p": {"i_out": hand_currents()}, "1u": {"refused": "made up"}}
+    off = {"i_out": [1e-8] * 8 + [-2e-8] * 8, "v_xs": [0.8] * 8 + [1.1] * 8}
+    return {"10p": {"i_out": hand_currents(), "v_xs": HAND_XS}, "100p": {"i_out": hand_currents(), "v_xs": HAND_XS},
+            "1u": {"refused": "made up"}, "1u_off": off}
 
 
 def sim_ratios(right, left, base="100p"):
@@ -89,7 +95,21 @@ def test_vout_against_a_hand_sum(tt):
     # the offset is in the ratio: 6 without it
     assert figure(lines, "edge_ratio_100p_pred") == pytest.approx(HAND_RATIO, rel=1e-12)
     assert figure(lines, "edge_ratio_100p_pred_err_pct") == pytest.approx(100 * (HAND_RATIO / 5 - 1), rel=1e-9)
-    assert not [n for n, _ in lines if "1u" in n]
+    assert not [n for n, _ in lines if "1u" in n and "1u_off" not in n]
+
+
+def test_link_off_prediction(tt):
+    """With the link off each half sits at its own flat output: no edge (a ratio of 1 by construction),
+    the full step between the halves' XS levels, and no error figure, since the bench forms no worse
+    direction there."""
+    lines = post.edge_lines(tt, IV, hand_sim(), hand_pred())
+    assert figure(lines, "edge_ratio_1u_off_pred") == pytest.approx(1.0, rel=1e-12)
+    assert figure(lines, "xs_step_pred_1u_off_mv") == pytest.approx(300.0, rel=1e-12)
+    assert figure(lines, "xs_step_pred_100p_mv") == pytest.approx(50.0, rel=1e-12)
+    # dark 10 nA: 0.2 - 1.0 mV; bright -20 nA: 0.2 + 2.0 mV
+    assert figure(lines, "dev_pred_1u_off_right_3_mv") == pytest.approx(-0.8, abs=1e-9)
+    assert figure(lines, "dev_pred_1u_off_left_3_mv") == pytest.approx(2.2, abs=1e-9)
+    assert not [n for n, _ in lines if n.startswith("edge_ratio_1u_off_pred_err")]
 
 
 def test_left_is_the_mirror_image(tt):
@@ -164,8 +184,8 @@ def test_refused_step_prints_the_others(tt, fast, tmp_path, capsys, monkeypatch)
     for base in ("10p", "100p"):
         assert f"edge_ratio_{base}_pred" in figs and f"edge_ratio_{base}_pred_err_pct" in figs
         assert all(f"dev_pred_{base}_{s}_{k}_mv" in figs for s in ("right", "left") for k in range(16))
-    assert not [n for n in figs if "1u" in n]
-    assert len(figs) == 2 * (2 + 32)
+    assert not [n for n in figs if "1u" in n and "1u_off" not in n]
+    assert len(figs) == 2 * (3 + 32) + (2 + 32)
 
 
 @pytest.mark.parametrize("edit,msg", [
@@ -244,6 +264,15 @@ def test_edge_100p_three_ways_at_tt(tt, rendered, tmp_path, capsys, monkeypatch)
             assert np.sign(got) == np.sign(want) == sign
             assert want == pytest.approx(got, rel=AGREE), (side, k, want, got)
     assert np.sign(io[7]) == -1 and np.sign(io[8]) == 1
+    # the XS step across the boundary link, on at 100 pA and off at the brightest step, with its sense
+    for pred_name, sim_name in (("xs_step_pred_100p_mv", "xs_step_100p_right_mv"),
+                                ("xs_step_pred_1u_off_mv", "xs_step_1u_off_right_mv")):
+        print(f"{pred_name} {figs[pred_name]:.2f} against {sim_name} {sim[sim_name]:.2f}")
+        assert figs[pred_name] > 0 and figs[pred_name] == pytest.approx(sim[sim_name], rel=AGREE)
+    # with the link off there is no edge: a ratio of 1 in both, as the prediction has it by construction
+    assert figs["edge_ratio_1u_off_pred"] == pytest.approx(1.0, rel=1e-9)
+    for side in ("right", "left"):
+        assert sim[f"edge_ratio_1u_off_{side}"] == pytest.approx(1.0, abs=1e-3)
 
 
 # the edge steps the equation layer cannot solve yet (miss:equations:edge_large_step in signoff/pending)

@@ -178,16 +178,22 @@ def edge_name(step: float) -> str:
 
 
 def edge_predictions(tile: Tile) -> dict[str, dict]:
-    """link.edge_prediction of each edge step on the background, by edge_name; a step whose
-    prediction the link model refuses holds {"refused": reason}."""
-    flat = supply.flat_error(tile, tile.cond["edge_background"])
+    """link.edge_prediction of each edge step on the background, by edge_name, and under
+    edge_name + "_off" the brightest step with the link off (each half at its own flat-field
+    output); a step whose prediction the link model refuses holds {"refused": reason}."""
+    background, steps = tile.cond["edge_background"], tile.cond["edge_steps"]
+    flat = supply.flat_error(tile, background)
     out = {}
-    for s in tile.cond["edge_steps"]:
+    for s in steps:
         m_b = supply.mn3(tile, photo.vc(tile, s))
         try:
             out[edge_name(s)] = link.edge_prediction(tile, flat["i_mn3"], flat["v_sg"], m_b["i"], m_b["v_sg"])
         except EquationError as e:
             out[edge_name(s)] = {"refused": str(e)}
+    bright = supply.flat_error(tile, max(steps))
+    half = link.N_PIXELS // 2
+    out[edge_name(max(steps)) + "_off"] = {"i_out": [flat["i_out"]] * half + [bright["i_out"]] * half,
+                                           "v_xs": [flat["v_xs"]] * half + [bright["v_xs"]] * half}
     return out
 
 
@@ -210,9 +216,10 @@ def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
     if iv_pred["zt"] <= 0:
         raise PostError(f"the predicted transimpedance {iv_pred['zt']} ohm is not above zero")
     vref = tile.cond["vref"]
+    half = link.N_PIXELS // 2
     lines: list[tuple[str, float]] = []
-    for s in tile.cond["edge_steps"]:
-        base = edge_name(s)
+    bases = [edge_name(s) for s in tile.cond["edge_steps"]]
+    for base in bases + [edge_name(max(tile.cond["edge_steps"])) + "_off"]:
         if base not in pred:
             raise PostError(f"no edge prediction for {base}")
         p = pred[base]
@@ -220,15 +227,17 @@ def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
             continue
         right = edge_vout(p["i_out"], vref, iv_pred["zt"], iv_pred["offset_sys_v"])
         ratio = link.edge_ratio([v - vref for v in right])
-        # the bench's figure is the lower of its two directions
-        sim_r = need(sim, f"edge_ratio_{base}_right")
-        sim_l = need(sim, f"edge_ratio_{base}_left")
-        worse = need(sim, f"edge_ratio_{base}")
-        if not math.isclose(worse, min(sim_r, sim_l), rel_tol=1e-6):
-            raise PostError(f"the run's edge_ratio_{base} = {worse:g} is not the lower of edge_ratio_{base}_right "
-                            f"= {sim_r:g} and edge_ratio_{base}_left = {sim_l:g}")
         lines.append((f"edge_ratio_{base}_pred", ratio))
-        lines.append((f"edge_ratio_{base}_pred_err_pct", err_pct(ratio, worse, f"edge_ratio_{base}")))
+        # the bench's figure is the lower of its two directions; with the link off it prints none
+        if base in bases:
+            sim_r = need(sim, f"edge_ratio_{base}_right")
+            sim_l = need(sim, f"edge_ratio_{base}_left")
+            worse = need(sim, f"edge_ratio_{base}")
+            if not math.isclose(worse, min(sim_r, sim_l), rel_tol=1e-6):
+                raise PostError(f"the run's edge_ratio_{base} = {worse:g} is not the lower of edge_ratio_{base}_right "
+                                f"= {sim_r:g} and edge_ratio_{base}_left = {sim_l:g}")
+            lines.append((f"edge_ratio_{base}_pred_err_pct", err_pct(ratio, worse, f"edge_ratio_{base}")))
+        lines.append((f"xs_step_pred_{base}_mv", 1000 * (p["v_xs"][half] - p["v_xs"][half - 1])))
         # left is the mirror image
         for side, vout in (("right", right), ("left", right[::-1])):
             lines += [(f"dev_pred_{base}_{side}_{k}_mv", 1000 * (v - vref)) for k, v in enumerate(vout)]

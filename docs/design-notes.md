@@ -1574,8 +1574,11 @@ give) gives each pixel's output current, and the converter's predicted transimpe
 systematic offset turn it into V_OUT = VREF + V_os - zt x I_out. The predicted edge ratio is formed
 from these 16 outputs as the bench forms its own, offset included, and its error is taken against
 the worse direction. The left workload is the right one mirrored, which holds for the ladder within
-1e-6 (tests/test_edge_post.py::test_ladder_with_its_halves_swapped_is_the_mirror_image). A step the
-ladder refuses gets no prediction, and the post script names the refusal on its standard error.
+1e-6 (tests/test_edge_post.py::test_ladder_with_its_halves_swapped_is_the_mirror_image). The XS step
+across the boundary link is predicted from the ladder's levels. With the link off each half sits at
+its own flat-field output and XS level (supply.flat_error), so the predicted edge ratio is 1 by
+construction and the step is the two levels' difference. A step the ladder refuses gets no
+prediction, and the post script names the refusal on its standard error.
 
 ### Edge figures at every corner (run ED1)
 
@@ -1604,7 +1607,9 @@ offset reads 0.1 % to 2.5 % high at 100 pA and 0.1 % to 4.6 % at 10 pA. The stre
 edge_ratio_10p is met too (4.56 at sf_hot). At tt the prediction, the 16-pixel ladder deck of the
 equation layer's tests (tests/cases/ladder16.sp, with the MPD V_SG of the prediction) and the array
 read 6.43, 6.42 and 6.29 (tests/test_edge_post.py::test_edge_100p_three_ways_at_tt, which holds them
-within 15 % of each other and the sense of pixels 7 and 8).
+within 15 % of each other and the sense of pixels 7 and 8). In the same test the predicted XS step
+across the boundary link reads 49.36 mV against the array's 49.24 mV at 100 pA, and 339.2 mV against
+338.4 mV with the link off at 1 uA.
 
 The 1 uA edge reads 5.39 to 8.66 and has no prediction. The ladder refuses an XS step over 100 mV
 across a link, the range over which its linearised link was measured against ngspice, and the
