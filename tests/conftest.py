@@ -190,9 +190,31 @@ Rdd VDDPH VSS 33meg
 
 @pytest.fixture(scope="session")
 def rendered(tmp_path_factory):
-    """Every cell and bench rendered from the committed sizes into a folder of the session."""
+    """Every cell and bench rendered from the committed sizes into one temporary folder for all tests."""
     from thalamsize import netlist
     out = tmp_path_factory.mktemp("rendered")
     netlist.render_all(SIZES, SPEC, out, bias_sizes=ROOT / "design" / "bias.sizes.toml",
                        iv_sizes=ROOT / "design" / "iv.sizes.toml")
     return out
+
+
+def kit_copy(tmp_path, edit=None, drop=None):
+    """A PDK root in tmp_path with the kit's rhigh, rppd and cap_cmim files, one edit (file, old, new)
+    made or one file left out."""
+    import shutil
+    from thalamsize.equations import bias, iv, kit_folder
+    src = kit_folder()
+    root = tmp_path / "pdk"
+    for rel in (bias.CORNER_LIB, bias.MODEL_LIB, bias.R3_SOURCE, iv.CAP_LIB, iv.CAP_MODEL_LIB):
+        if rel == drop:
+            continue
+        dst = root / "ihp-sg13g2" / rel
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(src / rel, dst)
+    if edit:
+        rel, old, new = edit
+        p = root / "ihp-sg13g2" / rel
+        text = p.read_text()
+        assert old in text, old
+        p.write_text(text.replace(old, new, 1))
+    return root

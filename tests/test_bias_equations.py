@@ -1,14 +1,13 @@
 """col_bias's equations against a resistor deck, a hand sum and the cell alone, and their refusals."""
 import dataclasses
 import math
-import shutil
 
 import pytest
 
 from thalamsize import netlist, sizes, spice
-from thalamsize.equations import EquationError, Tile, bias, kit_folder, post
+from thalamsize.equations import EquationError, Tile, bias, post
 
-from conftest import HAND, ROOT, SPEC, fill
+from conftest import HAND, ROOT, SPEC, fill, kit_copy
 
 HELD = ROOT / "design" / "bias.held.toml"
 TABLES = ROOT / "build" / "tables"
@@ -67,25 +66,6 @@ def test_resistor_reads_the_kit():
     assert bias.kit_rhigh("wcs").rsh == 1700 and bias.kit_rhigh("bcs").rsh == 1020
     # by hand, 10 um, no bends, 27 C
     assert k.resistance(0.5, 10.0, 0, 0.18, 27.0) == pytest.approx(1360 * 10 / 0.42 + 2 * 80e-6 / 0.5e-6)
-
-
-def kit_copy(tmp_path, edit=None, drop=None):
-    """A PDK root in tmp_path with the kit's rhigh files, one edit (file, old, new) made or one file left out."""
-    src = kit_folder()
-    root = tmp_path / "pdk"
-    for rel in (bias.CORNER_LIB, bias.MODEL_LIB, bias.R3_SOURCE):
-        if rel == drop:
-            continue
-        dst = root / "ihp-sg13g2" / rel
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(src / rel, dst)
-    if edit:
-        rel, old, new = edit
-        p = root / "ihp-sg13g2" / rel
-        text = p.read_text()
-        assert old in text, old
-        p.write_text(text.replace(old, new, 1))
-    return root
 
 
 def test_kit_copy_reads_as_the_kit(tmp_path):

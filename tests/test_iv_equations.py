@@ -8,9 +8,9 @@ import numpy as np
 import pytest
 
 from thalamsize import netlist, sizes, spice, specification
-from thalamsize.equations import EquationError, bias, iv, kit_folder, mismatch
+from thalamsize.equations import EquationError, bias, iv, mismatch
 
-from conftest import ROOT, SPEC, fill
+from conftest import ROOT, SPEC, fill, kit_copy
 
 IV = ROOT / "design" / "iv.sizes.toml"
 TILE = ROOT / "design" / "column.sizes.toml"
@@ -89,26 +89,6 @@ def test_cmim_by_hand():
     """1.5 fF/um2 times 1.1 at wcs, 40 aF/um of perimeter, at the model's 27 C."""
     assert iv.kit_cmim("wcs").capacitance(20, 10, 27) == pytest.approx(1.1 * 1.5e-15 * 200 + 40e-18 * 60)
     assert iv.kit_cmim("bcs").carea == pytest.approx(0.9 * 1.5e-15)
-
-
-def kit_copy(tmp_path, edit=None, drop=None):
-    """A PDK root in tmp_path with the kit's resistor and capacitor files, one edit (file, old, new)
-    made or one file left out."""
-    src = kit_folder()
-    root = tmp_path / "pdk"
-    for rel in (bias.CORNER_LIB, bias.MODEL_LIB, bias.R3_SOURCE, iv.CAP_LIB, iv.CAP_MODEL_LIB):
-        if rel == drop:
-            continue
-        dst = root / "ihp-sg13g2" / rel
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy(src / rel, dst)
-    if edit:
-        rel, old, new = edit
-        p = root / "ihp-sg13g2" / rel
-        text = p.read_text()
-        assert old in text, old
-        p.write_text(text.replace(old, new, 1))
-    return root
 
 
 @pytest.mark.parametrize("edit,drop,message", [

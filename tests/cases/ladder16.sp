@@ -1,12 +1,6 @@
-* The 16-pixel ladder of col_array16 without its photoreceptors: in each pixel MP2 feeds XS, MN1 is
-* the diode at XS, MP3 and MN2 drive OUT, held at VREF by a source of its own whose current is the
-* pixel's output current I_MP3 - I_MN2; pixels 0-7 have their mirror gate GP at {vgp_dark}, pixels 8-15
-* at {vgp_bright} (ideal sources standing in for MN3 and the diode MPD: a study deck, not a cell). Link i
-* is MP4A from XS_i to XM_i and MP4B from XM_i to XS_(i+1), gate at 0 V, well at XM_i; pixel 15 has no
-* link to its right. Filled in by sim_ladder in tests/conftest.py: {corner}, {temp} (C), {vdd}, {vref}, each
-* device's total width w_*, length l_* and fingers ng_* (um) from the sizes file.
-* gmin 1e-15 S: the flat pixels' output currents reach nanoamperes and their differences less (DR-10 of
-* "Design review of the plan").
+* 16-pixel ladder of col_array16 without photoreceptors, a study deck filled in by tests/conftest.py
+* ideal gate sources stand in for MN3 and MPD; each OUT is held at VREF by its own source
+* gmin 1e-15 S: the flat pixels' output currents are nanoamperes and their differences smaller (DR-10)
 .lib cornerMOShv.lib mos_{corner}
 .option gmin=1e-15
 .temp {temp}
