@@ -38,7 +38,6 @@ xdut vdd vddph 0 vtrns vgate vref out{% for k in range(n) %} pd{{ k }}{% endfor 
 
 .control
 set num_threads=1
-set numdgt=10
 * scalars in the constant plot
 let vsup = 0
 let flat = vector({{ n }})*0
