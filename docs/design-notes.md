@@ -2008,6 +2008,18 @@ table, section "Garbled inputs".
 
 ## Run times
 
+With col_array16 on the schematic (run CI19: `.ci/run` on a clean clone of commit 4008286 with an
+empty HOME and the locked specification beside it, held to two cores by `taskset -c 0,1`,
+2026-12-23): 3300 s wall and 102 core-minutes of CPU time, with SIGNOFF OPEN on the pending rows
+alone and `make check-op` clean. Other runs of this work kept the machine's six other cores busy
+throughout, and the two cores ran at about half their speed: `make tables` took 503 s against 268 s
+in run CI17 and pytest 321 s against 183 s (1005 passed, 5 listed misses). These figures are upper
+bounds, and the next whole run on a quiet machine is the measure. In `signoff run` the spec check
+took 874 s and the faults check 1239 s (nine faults, two at a time). The change adds 44 bench runs
+to a whole run: 11 edge and 11 link runs in the spec check, 11 edge runs in link_w_div10 and 11 in
+the faults check's clean run of that row. An edge run takes 8 to 10 s of one core (run ED1: 11 runs
+in 18.5 s wall on 8 cores, 111 s of CPU time) and a link run about 5 s, about 5 core-minutes in all.
+
 With col_iv (run CI17: `.ci/run` on a clean clone of commit 1b071ea with an empty HOME and the
 locked specification beside it, held to two cores by `taskset -c 0,1`, 2026-12-22): 1698 s wall, at
 most 57 core-minutes. `make tables` 268 s, pytest 183 s (929 passed, 3 listed misses), and in `signoff
