@@ -188,6 +188,18 @@ Rdd VDDPH VSS 33meg
 """
 
 
+def standin_deck(deck, cell, folder, vdd=3.3):
+    """A rendered bench's text on a behavioural stand-in: `cell` written to folder/standin.spice and
+    included, {vdd} replaced; ngspice's own {$&name} stays."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "standin.spice").write_text(cell)
+    title, body = deck.split("\n", 1)
+    assert "{vdd}" in body
+    body = body.replace("{vdd}", f"{vdd:g}")
+    assert "{" not in re.sub(r"\{\$&\w+\}", "", body)
+    return f"{title}\n{STANDIN_OPTIONS}.include {folder / 'standin.spice'}\n{body}"
+
+
 @pytest.fixture(scope="session")
 def rendered(tmp_path_factory):
     """Every cell and bench rendered from the committed sizes into one temporary folder for all tests."""

@@ -7,7 +7,7 @@ import pytest
 from thalamsize import specification, spice
 from thalamsize.equations import read_corners
 
-from conftest import ROOT, SIZES, SPEC, STANDIN_OPTIONS, kit_header
+from conftest import ROOT, SIZES, SPEC, kit_header, standin_deck
 
 N = 16
 VDD = 3.3
@@ -76,14 +76,7 @@ def array_cell(table, light=0.0, xs=True):
 
 def run_bench(deck, cell, folder):
     """(figures, output) of the rendered edge bench on the stand-in text `cell`."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "standin.spice").write_text(cell)
-    title, body = deck.split("\n", 1)
-    assert "{vdd}" in body
-    body = body.replace("{vdd}", f"{VDD:g}")
-    # ngspice's own {$&k} stays
-    assert "{" not in re.sub(r"\{\$&\w+\}", "", body)
-    out = spice.run(f"{title}\n{STANDIN_OPTIONS}.include {folder / 'standin.spice'}\n{body}", folder)
+    out = spice.run(standin_deck(deck, cell, folder, VDD), folder)
     return spice.values(out), out
 
 

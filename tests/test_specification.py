@@ -120,6 +120,16 @@ PAST = [
     ("bus_cap = 0.25e-12", "bus_cap = 0", r"conditions\.bus_cap = 0 F is not above 0 F and at most 1 nF"),
     ("bus_cap = 0.25e-12", "bus_cap = 1.01e-9", r"conditions\.bus_cap = 1\.01e-09 F is not above 0 F"),
     ("bus_cap = 0.25e-12", "", r"conditions\.bus_cap = None is missing"),
+    ("readout_steps = [1e-10, 1e-6]", "readout_steps = [1e-10, 2e-10]",
+     r"conditions\.readout_steps = \[1e-10, 2e-10\] is not a list of edge_steps"),
+    ("readout_steps = [1e-10, 1e-6]", "readout_steps = [1e-6, 1e-10]", r"conditions\.readout_steps must rise"),
+    ("readout_steps = [1e-10, 1e-6]", "readout_steps = [1e-10, 1e-10]", r"conditions\.readout_steps must rise"),
+    ("readout_steps = [1e-10, 1e-6]", "readout_steps = []", r"conditions\.readout_steps = \[\] is not a list"),
+    ("readout_steps = [1e-10, 1e-6]", "", r"conditions\.readout_steps = None is not a list"),
+    ("settle_floor_mv = 1.0", "settle_floor_mv = 0", r"conditions\.settle_floor_mv = 0 mV is not above 0 mV"),
+    ("settle_floor_mv = 1.0", "settle_floor_mv = 100", r"conditions\.settle_floor_mv = 100 mV is not above 0 mV and below 100 mV"),
+    ("settle_floor_mv = 1.0", 'settle_floor_mv = "1 mV"', r"conditions\.settle_floor_mv = '1 mV' is missing or not a number"),
+    ("settle_floor_mv = 1.0", "", r"conditions\.settle_floor_mv = None is missing"),
 ]
 
 # (old, new just inside a bound)
@@ -140,6 +150,9 @@ INSIDE = [
     ("iv_headroom = 0.25", "iv_headroom = 0"),
     ("iv_headroom = 0.25", "iv_headroom = 1"),
     ("bus_cap = 0.25e-12", "bus_cap = 1e-9"),
+    ("readout_steps = [1e-10, 1e-6]", "readout_steps = [1e-11]"),
+    ("settle_floor_mv = 1.0", "settle_floor_mv = 99.99"),
+    ("settle_floor_mv = 1.0", "settle_floor_mv = 0.001"),
 ]
 
 

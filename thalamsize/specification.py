@@ -11,8 +11,8 @@ from .tablegen import CORNERS as TABLE_PROCESSES
 KIT = "ihp-sg13g2"
 TOP_KEYS = ("limits", "signoff", "conditions", "margins")
 CONDITIONS = ("vref", "iph_min", "iph_max", "iph_points_per_decade", "slope_from", "slope_to", "ton_levels",
-              "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us", "iv_bus_peak", "iv_headroom",
-              "bus_cap")
+              "edge_background", "edge_steps", "mc_step", "row_time_us", "slot_us", "readout_steps",
+              "settle_floor_mv", "iv_bus_peak", "iv_headroom", "bus_cap")
 # I_PH sweep points a decade
 MAX_POINTS_PER_DECADE = 20
 # a bias above idd_on's 20 uA is a unit slip
@@ -177,7 +177,7 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
     c = f"{where}: conditions"
     _unknown(where, cond, CONDITIONS, "[conditions]")
     for key in ("vref", "iph_min", "iph_max", "slope_from", "slope_to", "row_time_us", "slot_us",
-                "edge_background", "mc_step", "iv_bus_peak", "iv_headroom", "bus_cap"):
+                "settle_floor_mv", "edge_background", "mc_step", "iv_bus_peak", "iv_headroom", "bus_cap"):
         _number(where, f"conditions.{key}", cond.get(key))
     ppd = cond.get("iph_points_per_decade")
     if isinstance(ppd, bool) or not isinstance(ppd, int) or not 1 <= ppd <= MAX_POINTS_PER_DECADE:
@@ -228,6 +228,13 @@ def check_conditions(where: str, cond: dict, corners: dict[str, Corner]) -> None
         raise SpecError(f"{c}.edge_steps must rise, each step once")
     if cond["mc_step"] not in steps:
         raise SpecError(f"{c}.mc_step = {cond['mc_step']!r} is not one of edge_steps {steps}")
+    readout = cond.get("readout_steps")
+    if not isinstance(readout, list) or not readout or any(s not in steps for s in readout):
+        raise SpecError(f"{c}.readout_steps = {readout!r} is not a list of edge_steps {steps}")
+    if sorted(set(readout)) != readout:
+        raise SpecError(f"{c}.readout_steps must rise, each step once")
+    if not 0 < cond["settle_floor_mv"] < 100:
+        raise SpecError(f"{c}.settle_floor_mv = {cond['settle_floor_mv']!r} mV is not above 0 mV and below 100 mV")
     if not 0 < cond["iv_bus_peak"] <= 1e-3:
         raise SpecError(f"{c}.iv_bus_peak = {cond['iv_bus_peak']!r} A is not above 0 A and at most 1 mA")
     if not 0 <= cond["iv_headroom"] <= 1:

@@ -640,15 +640,20 @@ def offset_sigma(cell: IVCell, op: dict) -> dict[str, float]:
 
 # figures
 
+def large_signal(cell: IVCell) -> Macro:
+    """The cell's large-signal model (macro at zero bus current), made once for a set of sizes."""
+    key = ("iv.macro", tuple(sorted(cell.dev.items())), cell.v_sg_bias)
+    if key not in cell.cache:
+        cell.cache[key] = macro(cell, operating_point(cell, 0.0))
+    return cell.cache[key]
+
+
 def settles(cell: IVCell, cc=None, cf=None) -> dict:
     """1 % settling times (s) of the bench's two steps, falling (the bus current from -iv_bus_peak
     to +iv_bus_peak) and rising, by the large-signal model (step_settle), so slewing is counted; cc
     and cf (F, numbers or arrays) replace the sizes' CC and CF."""
     peak = cell.cond["iv_bus_peak"]
-    key = ("iv.macro", tuple(sorted(cell.dev.items())), cell.v_sg_bias)
-    if key not in cell.cache:
-        cell.cache[key] = macro(cell, operating_point(cell, 0.0))
-    m = cell.cache[key]
+    m = large_signal(cell)
     cc = cell.capacitance("CC") if cc is None else cc
     cf = cell.capacitance("CF") if cf is None else cf
     return {"fall": step_settle(m, cc, cf, -peak, peak), "rise": step_settle(m, cc, cf, peak, -peak)}

@@ -4,8 +4,11 @@ from __future__ import annotations
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from .. import sizes, specification, spice, tables
 from . import SIZES, SPEC, TABLES, EquationError, Tile, bias, corner_from_env, link, photo, supply
@@ -203,18 +206,24 @@ def edge_vout(i_out, vref: float, zt: float, offset: float) -> list[float]:
     return [vref + offset - zt * i for i in i_out]
 
 
-def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
-               pred: dict | None = None) -> list[tuple[str, float]]:
-    """The edge bench's lines; `iv_pred` is iv.predict at the run's corner (zt and offset_sys_v read),
-    `pred` edge_predictions(tile), made here unless given. A refused step prints nothing. The error is
-    against the run's edge ratio of the step, which must be the lower of its two directions."""
-    pred = edge_predictions(tile) if pred is None else pred
+def converter_gain(iv_pred: dict) -> tuple[float, float]:
+    """The converter's predicted zt (ohm, above zero) and offset_sys_v (V), each a finite number."""
     for key in ("zt", "offset_sys_v"):
         v = iv_pred.get(key)
         if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
             raise PostError(f"the converter's prediction has no finite '{key}' ({v!r})")
     if iv_pred["zt"] <= 0:
         raise PostError(f"the predicted transimpedance {iv_pred['zt']} ohm is not above zero")
+    return iv_pred["zt"], iv_pred["offset_sys_v"]
+
+
+def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
+               pred: dict | None = None) -> list[tuple[str, float]]:
+    """The edge bench's lines; `iv_pred` is iv.predict at the run's corner (zt and offset_sys_v read),
+    `pred` edge_predictions(tile), made here unless given. A refused step prints nothing. The error is
+    against the run's edge ratio of the step, which must be the lower of its two directions."""
+    pred = edge_predictions(tile) if pred is None else pred
+    converter_gain(iv_pred)
     vref = tile.cond["vref"]
     half = link.N_PIXELS // 2
     lines: list[tuple[str, float]] = []
@@ -244,6 +253,107 @@ def edge_lines(tile: Tile, iv_pred: dict, sim: dict[str, float],
     return lines
 
 
+# a slew under this share of the linear settling time leaves the step linear
+SLEW_SHARE = 0.25
+
+
+def readout_loads(cond: dict) -> list[str]:
+    """The readout bench's workloads: each readout step bright on the right half, then on the left."""
+    return [f"{edge_name(s)}_{side}" for s in cond["readout_steps"] for side in ("right", "left")]
+
+
+def readout_slots(log: str, load: str) -> list[int]:
+    """The slots of a workload that the run named in a step line, read from the text so that a
+    garbled line still counts; a workload with none is refused."""
+    found = sorted({int(p) for p in re.findall(rf"^\s*step_{load}_(\d+)_mv\s*=", log, re.M | re.I)})
+    if not found:
+        raise PostError(f"the run printed no step_{load}_N_mv line")
+    return found
+
+
+def bus_current(dev_mv: float, zt: float, offset: float) -> float:
+    """The bus current (A) that holds V_OUT dev_mv (mV) from VREF, edge_vout turned round."""
+    return (offset - 1e-3 * dev_mv) / zt
+
+
+def slowest_tau(poles) -> float:
+    """The time constant (s) of the pole nearest the imaginary axis, 1 / the least |real part|."""
+    return float(1 / np.min(np.abs(np.real(poles))))
+
+
+def readout_converter(corner, args):
+    """col_iv at the corner (iv.IVCell) and its transimpedance and systematic offset at zero bus
+    current, as iv.figures gives them. Only these are read, so that a converter whose output stage
+    cannot carry the iv bench's peak current still has its readout steps predicted."""
+    from . import iv
+    cell = iv.IVCell.load(corner, args.iv_sizes, args.spec, args.tables, args.bias_sizes, args.sizes)
+    zero = iv.operating_point(cell, 0.0)
+    return cell, {"zt": zero["r_f"] / (1 + 1 / zero["a0"]), "offset_sys_v": zero["offset_sys"]}
+
+
+def readout_step(cell, i_from: float, i_to: float) -> tuple[float, float]:
+    """The 1 % settling time (s) of V_OUT after the bus current steps from i_from to i_to (A), and the
+    closed loop's slowest time constant (s) at i_to. The closed loop's poles give both where the
+    step's swing at the converter's slew rate takes under SLEW_SHARE of that time; a longer slew, or
+    a stage that cannot slew at all, takes col_iv's large-signal model. EquationError where the model
+    refuses the step or does not settle in its hold.
+
+    The model's bus is the spec's bus_cap and the pair's gate with no select switch, so the charge
+    the switch kicks onto the bus at each select is left out."""
+    from . import iv
+    gain = iv.loop(cell, iv.operating_point(cell, i_to))
+    tau = slowest_tau(iv.closed_loop(gain)["poles"])
+    t = iv.linear_settle(gain)
+    key = ("readout.slew", tuple(sorted(cell.dev.items())), cell.v_sg_bias)
+    if key not in cell.cache:
+        rates = iv.slew_rates(cell, iv.operating_point(cell, 0.0))
+        cell.cache[key] = float(min(rates["rise"], rates["fall"]))
+    slew = cell.cache[key]
+    if slew <= 0 or abs(i_to - i_from) * gain["rf"] / slew > SLEW_SHARE * t:
+        t = float(iv.step_settle(iv.large_signal(cell), cell.capacitance("CC"), cell.capacitance("CF"), i_from, i_to)[0])
+        if not math.isfinite(t):
+            raise EquationError(f"V_OUT does not settle within the model's hold of {1e6 * iv.HOLD_S:g} us")
+    return t, tau
+
+
+def readout_lines(cell, iv_pred: dict, sim: dict[str, float], log: str) -> tuple[list[tuple[str, float]], list[str]]:
+    """The readout bench's lines and the slots the model refused, each with its reason. A slot is
+    predicted where the run printed its t_settle, from the previous slot's level to its own; a slot
+    the bench called under the floor is passed over, and one with neither is refused."""
+    zt, offset = converter_gain(iv_pred)
+    lines: list[tuple[str, float]] = []
+    errors: dict[str, float] = {}
+    refused: list[str] = []
+    for load in readout_loads(cell.cond):
+        for p in readout_slots(log, load):
+            name = f"{load}_{p}"
+            need(sim, f"step_{name}_mv")
+            printed = re.search(rf"^\s*t_settle_{name}_ns\s*=", log, re.M | re.I) is not None
+            floor = re.search(rf"^\s*readout bench: slot {p} of {load}, .* under the floor", log, re.M) is not None
+            if printed and floor:
+                raise PostError(f"the run printed t_settle_{name}_ns and also called slot {p} of {load} "
+                                "under the floor")
+            if floor:
+                continue
+            if not printed:
+                raise PostError(f"the run printed neither t_settle_{name}_ns nor that slot {p} of {load} "
+                                "is under the floor")
+            sim_t = need(sim, f"t_settle_{name}_ns")
+            before = need(sim, f"dev_{load}_{(p - 1) % link.N_PIXELS}_mv")
+            after = need(sim, f"dev_{name}_mv")
+            try:
+                t, tau = readout_step(cell, bus_current(before, zt, offset), bus_current(after, zt, offset))
+            except EquationError as e:
+                refused.append(f"slot {p} of {load}: {e}")
+                continue
+            errors[name] = err_pct(1e9 * t, sim_t, f"t_settle_{name}")
+            lines += [(f"t_settle_pred_{name}_ns", 1e9 * t), (f"tau_pred_{name}_ns", 1e9 * tau),
+                      (f"t_settle_pred_err_{name}_pct", errors[name])]
+    if errors:
+        lines.append(("t_settle_pred_err_pct", worst(errors)[1]))
+    return lines, refused
+
+
 def predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes) -> tuple[Tile, dict]:
     """The tile at the corner with the bias the bias cell is predicted to give there (Tile.bias, the
     current through MBP2), and that prediction (bias.tile_bias)."""
@@ -261,7 +371,7 @@ def lines_for(bench: str, tile: Tile, op: dict, sim: dict[str, float],
     return {"photo": photo_lines, "switch": switch_lines}[bench](tile, sim)
 
 
-BENCHES = ("bias", "edge", "iv", "photo", "switch")
+BENCHES = ("bias", "edge", "iv", "photo", "readout", "switch")
 
 
 def main(argv=None, env=None) -> int:
@@ -291,6 +401,11 @@ def main(argv=None, env=None) -> int:
             for base, p in pred.items():
                 if "refused" in p:
                     print(f"post edge: no prediction for {base}: {p['refused']}", file=sys.stderr)
+        elif args.bench == "readout":
+            cell, iv_pred = readout_converter(corner, args)
+            lines, refused = readout_lines(cell, iv_pred, sim, log)
+            for reason in refused:
+                print(f"post readout: no prediction for {reason}", file=sys.stderr)
         else:
             tile, op = predicted_tile(corner, args.sizes, args.spec, args.tables, args.bias_sizes)
             lines = lines_for(args.bench, tile, op, sim, WITHHELD in log)
@@ -303,6 +418,8 @@ def main(argv=None, env=None) -> int:
         print("post bias: the bench withheld ibias_na, so no ibias_pred_err_pct", file=sys.stderr)
     if args.bench == "iv" and not any(name == "zt_pred_err_pct" for name, _ in lines):
         print("post iv: the bench withheld zt_kohm, so no zt_pred_err_pct", file=sys.stderr)
+    if args.bench == "readout" and not any(name == "t_settle_pred_err_pct" for name, _ in lines):
+        print("post readout: no slot was predicted, so no t_settle_pred_err_pct", file=sys.stderr)
     return 0
 
 
