@@ -9,7 +9,7 @@ an I/V converter). Three cells are drawn and signed off so far: the column tile 
 photoreceptor bias col_bias, a beta multiplier with a kit rhigh resistor whose VBP line 16 tiles mirror,
 and the column's I/V converter col_iv, a two-stage Miller OTA with a kit rppd feedback resistor that
 holds the column bus at VREF. The column array col_array16 (16 tiles, col_bias and col_iv on one bus)
-is rendered and held on its schematic by the edge bench until it is drawn.
+is rendered and held on its schematic by the edge and readout benches until it is drawn.
 
 ## The two commands
 
@@ -41,9 +41,10 @@ and the 16-pixel edge ratio; tables on the terminal and build/sizes/predicted.js
 on 8 cores), `make agree` (after a signoff run: each corner's predicted slope and supply current
 beside the simulated ones), `make check-op` (after a signoff run: every bench run found its
 operating point by ngspice's DC solver, not its transient-op fallback, which signoff's runner
-accepts). The photo, switch, bias, iv and edge benches' post script (thalamsize/equations/post.py) prints the
-predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree,
-bias_agree and iv_agree, and prints the edge bench's beside its edge ratios.
+accepts). The photo, switch, bias, iv, edge and readout benches' post script (thalamsize/equations/post.py)
+prints the predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree,
+bias_agree and iv_agree, and prints the edge bench's beside its edge ratios and the readout bench's
+beside its settling times.
 
 ## Tools the project needs
 

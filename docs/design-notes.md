@@ -455,8 +455,8 @@ current source. The photodiode's capacitance is the dpantenna inside the cell. X
 at the end of an array, and VGATE is at 0 V (link on).
 
 The bias, iv and iv_mc benches are described with their cells (sections "Photoreceptor bias:
-col_bias" and "I/V converter: col_iv"), the edge and link benches with the array (section "Column
-array: col_array16"). The busload bench measures the tile's side of the iv bench's
+col_bias" and "I/V converter: col_iv"), the edge, link and readout benches with the array (section
+"Column array: col_array16"). The busload bench measures the tile's side of the iv bench's
 bus capacitor: one extracted tile parked and two selected (at 1 pA and at 1 uA), each on a bus of
 its own driven by an AC source at VREF, read at 10 MHz. It prints c_parked_ff, c_selected_dark_ff,
 c_selected_bright_ff and c_bus_ff, 15 parked tiles plus the larger selected one, which the row
@@ -1670,6 +1670,112 @@ The row is on col_tile, which is drawn, and the bench holds col_tile alone. On t
 col_array16, not drawn) signoff would fail the row for the missing layout, and the locked pending
 list admits no new row of that kind.
 
+### The readout bench
+
+The decoder selects one pixel a 2 us slot (slot_us), and V_OUT must be within 1 % of its final
+value 1 us after select (the row settle_1us). The readout bench (thalamsize/templates/benches/readout.sp.j2)
+feeds the array as the edge bench does, with the switch and the link on, and drives each SEL and
+SELB pair from a PWL source with 1 ns edges, one pixel high at a time. It simulates only the slots
+around the edge. Pixel 6 is selected at the operating point, and slots 7, 8, 9 and 10 follow, the
+first 100 ns after the start, for 8.1 us in all. Slots 7 to 9 enter or leave an edge pixel (7 or 8)
+and slot 10 is the nearest of the others. Four workloads each run one transient: the 100 pA and the
+1 uA step on the 1 pA background (readout_steps), bright on the right (pixels 8 to 15) and then on
+the left.
+
+Each slot is judged against its own step, the change of V_OUT from the end of the slot before to
+the end of its own. The worst over every slot of every workload is settle_err_pct, and the bench
+names the slot and workload it came from. The figure of the slots that neither enter nor leave an
+edge pixel is printed beside it as settle_err_others_pct.
+
+| figure | unit | how it is formed |
+|---|---|---|
+| dev_NAME_k_mv | mV | V_OUT - VREF at the end of pixel k's slot; for pixel 6, at the end of the 100 ns lead |
+| step_NAME_k_mv | mV | dev_NAME_k_mv less the slot before's |
+| settle_err_NAME_k_pct | % | 100 x abs(V_OUT(select + 1 us) - V_OUT(end of slot)) / abs(step), only for a step of settle_floor_mv or more |
+| t_settle_NAME_k_ns | ns | from select to the last time V_OUT lies outside 1 % of the step around its end value, interpolated between points; 0 when it never does |
+| settle_err_pct, settle_worst_slot | %, | the largest settle_err over all slots and workloads, and its slot |
+| settle_err_others_pct | % | the largest over slot 10, which leaves pixel 9 and enters pixel 10 |
+| lead_drift_NAME_uv, points_NAME | uV, | V_OUT's change over the lead, and the transient's time points |
+| t_settle_pred_*, tau_pred_*, t_settle_pred_err_* | ns, ns, % | the post script's predictions (below) |
+
+NAME is the workload: 100p_right, 100p_left, 1u_right and 1u_left. A step under settle_floor_mv is
+not divided; the bench prints its step and a line naming the slot and workload. A workload whose
+transient takes more than four times tstop over the 20 ns maximum step (1620 points), or stops
+before its end, withholds settle_err_pct, and the slots of one that stopped early print nothing.
+The transient takes about 470 to 480 points a workload, so a run takes about 25 s of one core on the
+schematic, and the post script about 7 s.
+
+The transient uses Gear integration. With the trapezoidal rule at a 20 ns maximum step the settled
+V_OUT wobbled by up to 11 uV at ss_hot, which is 1 % of a 1 mV step. With Gear at 20 ns it settles
+within 1e-9 V. A trapezoidal run at a 2 ns maximum step (about 4100 points a workload) at tt and
+ss_hot was taken as the reference. Against it the bench's dev_ and step_ agree within 0.1 uV, its
+settle_err within 0.002 % of the step, and its 1 % times read 5 % to 7 % short (200 against 214 ns
+at tt, 250 against 263 ns at ss_hot; run RO-REF1).
+
+**The floor.** The output's rms noise is 0.53 mV at tt and 0.52 mV at ss_hot (run NS1, ngspice's
+noise analysis of the array from 1 kHz to 1 GHz, pixel 7 selected, the 100 pA workload), so
+settle_floor_mv is 1 mV, about twice the noise. A smaller step cannot be told from noise at the
+output. The bench's own resolution, 0.002 % of the step, is far below. In run RO3 every slot's step
+is over the floor, the least being 1.38 mV (slot 10 of 100p_right at fs_hot).
+
+**The start from an operating point.** Slot 7 starts from the operating point with pixel 6
+selected, where the whole readout would reach it after six slots. One comparison run (RO-SEQ1)
+rendered the same template with the whole sequence (pixel 15 selected at the operating point, then
+slots 0 to 15, 32 us) at tt and ran all four workloads. Over slots 7 to 10 it gave V_OUT at every
+slot's end within 20 nV of the window's, every step within 0.1 uV and every 1 % time the same to
+0.01 ns, since each slot before settles far inside its 2 us. The lead drift, V_OUT's change over
+the first 100 ns, is under 2 pV at every corner (run RO3).
+
+**Prediction beside.** After each run the post script (`python -m thalamsize.equations.post
+readout`) predicts each judged slot's 1 % settling time and the closed loop's slowest time constant.
+The bus currents come from the bench's levels through the converter's predicted transimpedance and
+systematic offset (I = (V_os - dev) / zt). The closed loop's poles at the slot's final current
+(iv.closed_loop with the specification table's bus_cap) give both, and col_iv's large-signal model
+takes over where the step's swing at the converter's slew rate would take more than a quarter of
+the linear 1 % time. No clean step needs it. The model leaves out the select switch's charge on the
+bus. At one slot it is held against a single-pole hand calculation, tests/test_readout_post.py::test_slot_8_of_100p_right_by_hand.
+A transimpedance stage whose loop is far faster than its feedback settles with tau = RF CF, and
+reaches 1 % in RF CF ln(100). At tt, RF CF is 48.8 ns, and the model gives tau 37.3 ns and a 1 %
+time of 186.8 ns for an 18 mV fall, 0.76 and 0.83 of the hand values. The loop's crossover (8 MHz)
+is not far above the feedback pole (3.3 MHz), so the slowest pole is faster than 1 / (RF CF). The
+test holds both within 35 %, which a factor of 2 breaks.
+
+### Readout figures at every corner (run RO3)
+
+| corner | settle_err_pct | from | steps over the floor (mV) | under the floor | t_settle (ns) | predicted (ns) | tau predicted (ns) | worst error (%) | points |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 4.8e-06 | slot 7 of 100p_right | 3.2 to 123.3 | 0 | 199 to 201 | 187 to 187 | 37.3 to 37.4 | 7.1 | 478 to 480 |
+| tt_cold | 8.8e-06 | slot 7 of 100p_right | 4.8 to 158.3 | 0 | 200 to 203 | 181 to 183 | 37.1 to 37.3 | 10.8 | 478 to 480 |
+| tt_hot | 3.5e-06 | slot 7 of 100p_left | 2.0 to 96.0 | 0 | 200 to 205 | 193 to 193 | 38.3 to 38.4 | 5.8 | 469 to 470 |
+| ss_cold | 9.5e-06 | slot 7 of 100p_right | 5.5 to 179.3 | 0 | 248 to 250 | 217 to 220 | 44.4 to 44.9 | 13.0 | 477 to 478 |
+| ss_hot | 4.5e-06 | slot 7 of 100p_right | 2.4 to 110.6 | 0 | 249 to 252 | 234 to 234 | 46.1 to 46.1 | 7.3 | 469 to 469 |
+| ff_cold | 5.2e-06 | slot 7 of 100p_left | 4.0 to 137.0 | 0 | 146 to 160 | 147 to 148 | 30.1 to 30.2 | 8.0 | 470 to 472 |
+| ff_hot | 6.2e-06 | slot 10 of 100p_right | 1.6 to 82.2 | 0 | 154 to 156 | 156 to 156 | 31.2 to 31.2 | 1.4 | 480 to 481 |
+| sf_cold | 8.5e-06 | slot 9 of 100p_left | 5.3 to 169.8 | 0 | 200 to 203 | 180 to 182 | 37.0 to 37.2 | 11.1 | 477 to 480 |
+| sf_hot | 2.5e-06 | slot 7 of 100p_left | 2.5 to 106.0 | 0 | 200 to 204 | 193 to 193 | 38.4 to 38.4 | 5.6 | 469 to 483 |
+| fs_cold | 5.2e-06 | slot 9 of 100p_left | 4.0 to 144.7 | 0 | 199 to 203 | 181 to 183 | 37.1 to 37.3 | 10.8 | 478 to 479 |
+| fs_hot | 2.8e-06 | slot 10 of 100p_left | 1.4 to 84.6 | 0 | 199 to 206 | 192 to 193 | 38.2 to 38.3 | 6.4 | 469 to 470 |
+
+Run RO3 is `signoff sim signoff/column.toml readout --schematic` at all 11 corners on the working tree
+of this change (2026-12-23). settle_1us is met on the schematic at every corner by a wide margin.
+Every slot settles to 1 % in 146 to 252 ns, the same for steps of 1.4 to 179 mV, so the steps stay
+linear, and at 1 us the error is under 1e-5 % of the step. The predicted 1 % times lie within 1.4 %
+(ff_hot) to 13 % (ss_cold) of the bench's, short at every corner but ff_hot and two slots at
+ff_cold. The model leaves out the select switch's charge and the drains' capacitance, as col_iv's
+own predictions do, and the bench's own times read 5 % to 7 % short of the trapezoidal reference.
+
+Runs named in this section and with the planted fault iv_source_div4:
+
+| run | command or deck | what | date |
+|---|---|---|---|
+| RO1 | `signoff sim signoff/column.toml readout --schematic`, 11 corners, before the post script | the bench's levels and steps, the need of the 1 uA edge | 2026-12-23 |
+| RO-SEQ1 | the readout template rendered with slots 0 to 15 (pixel 15 at the operating point), run in ngspice at tt | the whole sequence against the window | 2026-12-23 |
+| RO-REF1 | the bench deck at tt and ss_hot with the trapezoidal rule at a 2 ns maximum step | the reference for Gear at 20 ns | 2026-12-23 |
+| NS1 | the array at tt and ss_hot, pixel 7 selected, the 100 pA workload, `noise v(out) vref dec 20 1k 1g` | the output's rms noise, for the floor | 2026-12-23 |
+| RO3 | `signoff sim signoff/column.toml readout --schematic`, 11 corners, with the post script | the figures above | 2026-12-23 |
+| IVF1, IVF2 | thalamsize.equations.iv with MSRC at 3 fingers: iv.predict, then the loop at zero current | the sums of iv_source_div4 | 2026-12-23 |
+| FR1 | RO3's command on a copy of the tree with tests/faults/iv_source_div4.patch applied and built | the planted fault measured before the faults check | 2026-12-23 |
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -1824,6 +1930,34 @@ corners, where it passes 100 mV. The stretch row edge_ratio_10p does fail at ff_
 (3.47 and 2.87), but a stretch row gates nothing. The fault stays planted and listed
 (column:faults:link_w_div10 in signoff/pending), and the catch the plan gives for this case is
 link_w_div10_mc on mc_flat_dark, with the Monte Carlo bench.
+
+### iv_source_div4: col_iv's MSRC at 3 of its 13 fingers; fails = "spec:settle_1us/schematic"
+
+The patch gives MSRC, the current source of col_iv's output stage, 3 of its 13 fingers in
+design/iv.sizes.toml, about a quarter of its bias current rounded down to whole fingers. `make build`
+renders and draws from the sizes, so schematic and layout agree. The row it must fail, settle_1us,
+is held on col_array16's schematic, hence the item settle_1us/schematic.
+
+The sums before the run (run IVF1: thalamsize.equations.iv with the patched sizes, 11 corners) put
+MSRC's current at 2.96 (ss_cold) to 10.2 uA (ff_hot), against 12.8 to 44.3 uA with 13 fingers. That
+is under the iv bench's 5.6 uA peak at seven corners, where the equation layer refuses the
+converter's figures, and at the four hot corners where it solves them, the phase margin falls from
+66.3 to 67.1 deg to 37.9 to 40.7 deg. The expectation was a failure at the cold corners, where the
+stage has least current. The readout's own need was summed after the run: the output sources at
+most 0.87 uA in it (the 1 uA edge's highest V_OUT, 72 to 89 mV above VREF at the cold corners, over
+RF, run RO1), so no slot is short of current at DC.
+
+The result (run FR1: `signoff sim signoff/column.toml readout --schematic` on a patched copy, 11
+corners) fails at tt_cold (589 %), ss_cold (122 %) and sf_cold (60 %), each in slot 8 of 1u_left,
+the rising step of 158 to 179 mV from the bright pixel 7 to the dark pixel 8. The mechanism is not
+slewing but a large-signal oscillation. At tt_cold V_OUT swings between about 0.82 and 1.62 V for
+the whole slot and ends it 159 mV below VREF instead of 78 mV above (an ngspice run of that workload
+alone with the converter's nodes written out). fs_cold settles (0.0014 %), and at the seven other
+corners every error stays under 1e-4 %. The loop at zero current with the patch (run IVF2) has a
+phase margin of 30.6 to 40.7 deg against 62.5 to 67.1 deg, lowest at the three corners that fail
+(30.6, 31.8 and 32.4 deg), and fs_cold, at 33.1 deg, is the next. The post script's model predicts
+these slots to settle in 205 to 319 ns and refuses ss_cold's, so the catch is beyond the equation
+layer, which has no large-signal instability.
 
 ### no_pulldown: MN6 left out; fails = "spec:idd_off"
 

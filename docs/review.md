@@ -15,7 +15,7 @@ corners of the specification.
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
 | DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py): with the solver's sizes and col_bias's bias the 100 pA edge ratio with one finger of each of MP4A and MP4B is 14.3 to 43.5 at the six corners the ladder solves (run PR4; the ladder refuses the five hot corners, where the XS step passes 100 mV), so the fault was expected to escape. Planted as link_w_div10 (fails = "spec:edge_ratio_100p/schematic", signoff/column.toml) and run on the array's schematic with col_iv at all 11 corners: 5.41 (fs_hot) to 34.9 (tt_cold), it escapes everywhere (run FW1; the faults check, run FS1) and is listed, column:faults:link_w_div10 in signoff/pending. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder; the prediction, the ladder deck and the edge bench on the array at tt (6.43, 6.42 and 6.29): tests/test_edge_post.py::test_edge_100p_three_ways_at_tt; the linear ladder against its closed form and DR-5's own figures: ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | link_w_div10_mc (fails = "spec:mc_flat_dark") with the mc bench |
 | DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py | - |
-| DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times" | edge and mc as operating points, readout by slots (array step) |
+| DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times"; the edge bench is 129 operating points a run, 8 to 10 s of one core (run ED1); the readout bench simulates four slots around the edge from an operating point, at most 1620 time points a workload, about 25 s of one core (run RO3) | the mc bench as operating points (array step) |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
 | DR-9 | tables at one width misjudge ID/W by 11-16 % | tables at five finger widths (0.3, 0.5, 1, 2, 5 um), interpolated in 1/W: tests/test_tables.py::test_interpolation_weights (W, both orders) and ::test_off_grid_points_against_single_device_op (W 0.7, 1.5 and 3 um against ngspice, within 3 %) and ::test_weak_inversion_off_grid_points_against_single_device_op (eight weak-inversion points within 3 %; the pMOS 0.4/0.5 um point reads 3.9 % and is a listed miss, miss:tables:weak_inversion_narrow_short); the width effect measured in the tables is in docs/design-notes.md, section "Device tables" | - |
 | DR-10 | ngspice's default gmin reads as picoamperes of diode leakage | gmin 1e-15 in [spice] options of signoff/column.toml (with its reason) and in every project deck that works at pA (tests/cases/link_well.sp, the hand-sum decks under tests/cases) | - |
@@ -41,7 +41,7 @@ corners of the specification.
 | case | what it says | held for the plan? | now |
 |---|---|---|---|
 | 1 | MP4's n-well tied to its left XS makes the link depend on the edge's direction, and with VGATE at VDD a 0.6 V XS difference forward-biases the right p+/n-well junction | yes: the deck tests/cases/link_well.sp (ngspice 45, tt, 85 C, the link's sizes from design/column.sizes.toml, 2026-12-21), which tests/test_link_well.py runs, puts the first link beside the drawn one; the first link passes 46.6 uA one way and 25.8 uA the other at 0.6 V (4.8 and 4.2 uA at 0.1 V), and 200 nA with its gate at VDD and XR 0.6 V above XL | fixed in the cell: two equal series pMOS in one n-well tied to their middle node; the same test holds the drawn link symmetric within 1 % and under 1 nA when off. The edge bench runs the array in both directions: the two agree within 1e-5 of the ratio at every corner (run ED1). With VGATE at VDD the 1 uA edge leaves an edge ratio of 1.0000 to 1.0005, and the link bench holds the off link's current under 0.01 % of the on link's by the own row link_off (at most 6.6e-5 %, 0.49 pA at ff_hot, on the extracted tile, run LK1). The first link, its well at XL, passes 446 to 520 pA at the 85 C corners in one direction (0.046 to 0.072 %, run LK2) and fails that row: tests/test_link_bench.py::test_first_link_off_past_the_row, ::test_drawn_link_off_under_the_row |
-| 2 | settle_err_pct judges only the largest step, so a slow transition in the other direction passes | not simulated (no readout bench or I/V converter yet) | not built yet: the readout bench will run both edge directions and take the worst error over every slot that enters or leaves an edge pixel, each against its own step (listed under todo:step:benches) |
+| 2 | settle_err_pct judges only the largest step, so a slow transition in the other direction passes | not simulated (no readout bench or I/V converter yet) | held by the readout bench on col_array16's schematic: both edge directions of the 100 pA and the 1 uA workloads, every slot that enters or leaves an edge pixel (7, 8, 9) and the nearest other (10), each against its own step, the worst named with its slot and workload; settle_1us/schematic at most 1e-5 % of the step at the 11 corners (run RO3). tests/test_readout_bench.py::test_worst_slot, ::test_rising_and_falling_steps_alike, ::test_error_either_side_of_the_limit |
 | 3 | the tile's rows are measured without the real bias cell, so its corner spread is not counted | the mechanism holds: the switch bench on the schematic with the bias at 75 nA instead of 50 nA (spec/column.toml ibias_ph, `signoff sim signoff/column.toml switch --schematic`, 2026-12-21) raises idd_on by 4.7 % at ss_cold (7.66 to 8.02 uA), 6.4 % at tt and 8.9 % at ff_hot; with idd_on at 8.0 uA against 20 uA it does not fail this design. The photo and switch benches bias VBP from a diode-connected pMOS with an ideal 50 nA sink (said in each bench) | closed: the photo and switch benches take VBP from the extracted col_bias at every corner (signoff run; every tile row met at the 11 corners in run CI14 of the design notes, section "Photoreceptor bias: col_bias"). The cell's spread (29.2 to 102.5 nA over the corners, run CI14) is held by the rows bias_min and bias_max (15 and 120 nA) on the bias bench, and the solver holds every tile row at both ends of that window: tests/test_solver.py::test_tile_rows_are_predicted_at_both_ends_and_held_at_the_worse, ::test_the_worse_end_of_the_window_is_held (both orders) |
 
 ## The project's own layout check (the plan, section "Layout")
@@ -163,3 +163,8 @@ ROW/schematic) and the rows themselves stay in signoff/pending.
 | the 1 uA edge and the link at a tenth at the hot corners have no prediction | listed miss miss:equations:edge_large_step, tests/test_edge_post.py::test_every_edge_step_is_predicted |
 | the link off (second review, case 1) | the edge bench's link-off workloads (edge ratio 1.0000 to 1.0005, run ED1); the link bench on the extracted tile, own row link_off at 0.01 % (at most 6.6e-5 %, run LK1); tests/test_link_bench.py (both directions in both orders, a zero on current, the drawn link under the limit and the first link past it at tt_hot) |
 | link_w_div10 (DR-5) | planted, fails = "spec:edge_ratio_100p/schematic"; escapes at all 11 corners (5.41 to 34.9, run FW1) and is listed as column:faults:link_w_div10; tests/test_faults.py::test_form_check_refuses_other_forms (the plain row of an undrawn cell refused as a fault's target) |
+| settle_1us over every slot that enters or leaves an edge pixel, both edge directions, 100 pA and 1 uA (second review, case 2) | the readout bench in signoff run, item settle_1us/schematic: at most 1e-5 % of the step at the 11 corners, 1 % times 146 to 252 ns (run RO3); the start from an operating point against the whole sequence at tt (run RO-SEQ1 of the design notes) |
+| the readout bench's measures: the error just inside and just past 1 %, a known time constant, the worst slot and the others' in both orders, rising and falling steps, a step just under and just over the floor, every step under it, an undriven output, the time-point bound at and just past it, a run that stops early or ends a rounding short of its stop | tests/test_readout_bench.py |
+| a workload whose every step is under the floor, and the settling times printed with no output | listed misses miss:readout:floor_hides_slow_workload and miss:readout:undriven_output_times, tests/test_readout_bench.py::test_slow_workload_fails, ::test_undriven_output_prints_no_settling_time |
+| the predicted settling beside each slot, and against a hand calculation | the post script's readout mode in signoff run (1.4 % to 13 % from the bench, run RO3); tests/test_readout_post.py::test_slot_8_of_100p_right_by_hand (single pole, RF CF and RF CF ln(100), within 35 %), the worst error in both orders, a slot under the floor, missing and garbled figures, a refused step, the large-signal model only for a slewing step |
+| iv_source_div4 | planted, fails = "spec:settle_1us/schematic": caught at tt_cold, ss_cold and sf_cold (589 %, 122 % and 60 % in slot 8 of 1u_left, run FR1) |
