@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pending clean
+.PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pytest-first pytest-rest pending clean
 
 # The main job on the default specification: the device tables, the solver's sizes (build/sizes/,
 # which signoff holds equal to the committed sizes files of design/),
@@ -103,9 +103,18 @@ signoff: build $(TABLES) size
 	signoff run $(CONFIG)
 	$(MAKE) --no-print-directory check-op
 
-# The tests read build/tables, so the tables are built from source first.
+# The tests read build/tables, so the tables are built from source first. They run as two pytest
+# processes at once, the longest files in the first, because one process leaves a core of the CI
+# machine idle for six minutes.
+PYTEST_FIRST := tests/test_faults.py tests/test_solver.py tests/test_tables.py tests/test_mismatch.py \
+                tests/test_equations.py tests/test_edge_post.py
+PYTEST_REST  := $(filter-out $(PYTEST_FIRST),$(sort $(wildcard tests/test_*.py)))
+
 pytest: venv tables
-	$(PY) -m pytest -q
+	$(MAKE) --no-print-directory -j2 -Otarget pytest-first pytest-rest
+
+pytest-first pytest-rest: venv tables
+	$(PY) -m pytest -q $(if $(filter pytest-first,$@),$(PYTEST_FIRST),$(PYTEST_REST))
 
 pending:
 	@echo "== signoff/pending (what stands open) =="

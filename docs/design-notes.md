@@ -1742,7 +1742,7 @@ test holds both within 35 %, which a factor of 2 breaks.
 
 ### Readout figures at every corner (run RO3)
 
-| corner | settle_err_pct | from | steps over the floor (mV) | under the floor | t_settle (ns) | predicted (ns) | tau predicted (ns) | worst error (%) | points |
+| corner | settle_err_pct | from | steps over the floor (mV) | under the floor | t_settle (ns) | predicted (ns) | tau predicted (ns) | worst prediction error (%) | points |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 4.8e-06 | slot 7 of 100p_right | 3.2 to 123.3 | 0 | 199 to 201 | 187 to 187 | 37.3 to 37.4 | 7.1 | 478 to 480 |
 | tt_cold | 8.8e-06 | slot 7 of 100p_right | 4.8 to 158.3 | 0 | 200 to 203 | 181 to 183 | 37.1 to 37.3 | 10.8 | 478 to 480 |
@@ -1758,8 +1758,8 @@ test holds both within 35 %, which a factor of 2 breaks.
 
 Run RO3 is `signoff sim signoff/column.toml readout --schematic` at all 11 corners on the working tree
 of this change (2026-12-23). settle_1us is met on the schematic at every corner by a wide margin.
-Every slot settles to 1 % in 146 to 252 ns, the same for steps of 1.4 to 179 mV, so the steps stay
-linear, and at 1 us the error is under 1e-5 % of the step. The predicted 1 % times lie within 1.4 %
+Every slot settles to 1 % in 146 to 252 ns, within 14 ns of the other slots at its corner for steps
+of 1.4 to 179 mV, so the steps stay linear, and at 1 us the error is under 1e-5 % of the step. The predicted 1 % times lie within 1.4 %
 (ff_hot) to 13 % (ss_cold) of the bench's, short at every corner but ff_hot and two slots at
 ff_cold. The model leaves out the select switch's charge and the drains' capacitance, as col_iv's
 own predictions do, and the bench's own times read 5 % to 7 % short of the trapezoidal reference.
@@ -2145,11 +2145,11 @@ table, section "Garbled inputs".
 With col_array16 on the schematic (run CI19: `.ci/run` on a clean clone of commit 4008286 with an
 empty HOME and the locked specification beside it, held to two cores by `taskset -c 0,1`,
 2026-12-23): 3300 s wall and 102 core-minutes of CPU time, with SIGNOFF OPEN on the pending rows
-alone and `make check-op` clean. Other runs of this work kept the machine's six other cores busy
-throughout, and the two cores ran at about half their speed: `make tables` took 503 s against 268 s
-in run CI17 and pytest 321 s against 183 s (1005 passed, 5 listed misses). These figures are upper
-bounds, and the next whole run on a quiet machine is the measure. In `signoff run` the spec check
-took 874 s and the faults check 1239 s (nine faults, two at a time). The change adds 44 bench runs
+alone and `make check-op` clean. `make tables` took 503 s against 268 s in run CI17 and pytest 321 s
+against 183 s (1005 passed, 5 listed misses). Other runs kept the machine's six other cores busy
+during CI19, but run CI20, with the machine otherwise idle, took 500 s for the tables as well, so the
+machine itself ran slower than on the day of CI17. In `signoff run` the spec check took 874 s and the
+faults check 1239 s (nine faults, two at a time). The change adds 44 bench runs
 to a whole run: 11 edge and 11 link runs in the spec check, 11 edge runs in link_w_div10 and 11 in
 the faults check's clean run of that row. An edge run takes 8 to 10 s of one core (run ED1: 11 runs
 in 18.5 s wall on 8 cores, 111 s of CPU time) and a link run about 5 s, about 5 core-minutes in all.
