@@ -2142,6 +2142,26 @@ table, section "Garbled inputs".
 
 ## Run times
 
+With the readout bench (run CI20: `.ci/run` on a clean clone of commit c192518 with an empty HOME and
+the locked specification beside it, held to two cores by `taskset -c 0,1`, the machine otherwise
+idle but for two ngspice runs of 12 and 17 s on another core, 2026-12-23): 3614 s wall (1:00:14 by `time`) and 106.5 core-minutes, over the CI's 60 minutes,
+with SIGNOFF OPEN on the pending rows alone and `make check-op` clean. `make tables` took 500 s,
+pytest 386 s (1085 passed, 7 listed misses), `make size` about 300 s, the spec check 875 s and the
+faults check 1480 s (ten faults). The change adds 22 bench runs: 11 readout runs in the spec check
+and 11 in iv_source_div4. A readout run takes 16.5 to 23 s of one core and its post script about
+5 s, so iv_source_div4 took 448 s with its build. signoff started the faults in the order of
+signoff/column.toml, two at a time, and iv_source_div4, last in that order, ran alone for its last
+6.7 minutes, while pytest left one core idle for six.
+
+Two changes followed. The faults are now listed longest first, and pytest runs as two processes at
+once (the Makefile's pytest-first and pytest-rest). Run CI21 (the same on commit b6066e9) took 3475 s
+wall (57:54 by `time`) and 112.6 core-minutes: pytest 262 s (1085 passed, 7 listed misses), the
+spec check 1035 s and the faults check 1339 s. The spec check ran 160 s longer than in CI20 on the
+same benches, which is this machine's spread from run to run. The 60 minutes are kept by 2 minutes
+only. Running the solver beside the two pytest processes was tried after CI21 and saved nothing (616 s
+for the three at once on two cores, against 262 s for pytest and then about 300 s for the solver in
+CI21), so it was not kept.
+
 With col_array16 on the schematic (run CI19: `.ci/run` on a clean clone of commit 4008286 with an
 empty HOME and the locked specification beside it, held to two cores by `taskset -c 0,1`,
 2026-12-23): 3300 s wall and 102 core-minutes of CPU time, with SIGNOFF OPEN on the pending rows
