@@ -144,8 +144,7 @@ def test_orientation_shares_strips_and_breaks_only_where_nets_differ():
 
 
 def _netlist_from(dev, folder):
-    """col_tile.spice rendered from a sizes dict as it stands (a planted fault's sizes may be under
-    the loader's bounds, and its build still draws them)."""
+    """col_tile.spice rendered from a sizes dict as it stands."""
     cond = specification.load(SPEC).conditions
     path = folder / "col_tile.spice"
     path.write_text(netlist.environment().get_template("col_tile.spice.j2").render(dev=dev, cond=cond))
@@ -273,18 +272,14 @@ def test_pd_clearance_check_finds_a_switching_wire_just_inside(tile):
 
 def _largest(text, keep=()):
     """The committed sizes with every device but those in `keep` at the largest size the loader
-    accepts: MOS fingers of 5 um (4.98 um for a mirror, on its 30 nm grid), gates of 10 um (9.99 um),
-    20 fingers (the link keeps its ten), the diode 25 um square."""
+    accepts: MOS fingers of 5 um, gates of 10 um, 20 fingers, the diode 25 um square."""
     for name, kind in netlist.COL_TILE_DEVICES.items():
         if name in keep:
             continue
         if kind == "dpantenna":
             new = {"w": sizes.MAX_DIODE, "l": sizes.MAX_DIODE}
         else:
-            mirror = name in sizes.MIRRORS
-            new = {"wf": 4.98 if mirror else sizes.MAX_WF, "l": 9.99 if mirror else sizes.MAX_L[kind]}
-            if name not in sizes.LINK:
-                new["nf"] = sizes.MAX_NF
+            new = {"wf": sizes.MAX_WF, "l": sizes.MAX_L[kind], "nf": sizes.MAX_NF}
         text = set_device(text, name, **new)
     return text
 

@@ -1,5 +1,7 @@
-"""The sizes loader: every refusal names the file and the device; nothing is written on an error."""
+"""The sizes loader and the solver's bounds: every refusal names the file and the device; nothing is written
+on an error."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +18,14 @@ def test_committed_sizes_load():
     dev = sizes.load(SIZES, schematic=netlist.COL_TILE_DEVICES)
     assert set(netlist.COL_TILE_DEVICES) <= set(dev)
     assert dev["MP4A"].nf == dev["MP4B"].nf == 10
+
+
+def test_committed_sizes_hold_the_solvers_bounds():
+    """The committed sizes are the solver's, so they keep DR-6's mirror and link bounds."""
+    dev = sizes.check_solved(SIZES)
+    for name in sizes.MIRRORS:
+        assert dev[name].wf >= sizes.MIRROR_MIN_WF and dev[name].l >= sizes.MIRROR_MIN_L[dev[name].kind]
+    assert {dev[n].nf for n in sizes.LINK} == {sizes.LINK_FINGERS}
 
 
 def test_missing_file(tmp_path):
@@ -61,30 +71,119 @@ def test_unknown_kind(tmp_path):
     ("MN6", "wf", 0.29, 0.30),     # kit minimum width
     ("MN6", "l", 0.44, 0.45),      # nMOS minimum length
     ("MP6", "l", 0.39, 0.40),      # pMOS minimum length
-    ("MN1", "wf", 0.87, 0.90),     # mirror width per finger (DR-6), on the 30 nm grid
-    ("MN1", "l", 1.32, 1.35),      # nMOS mirror length (DR-6)
-    ("MPD", "l", 1.17, 1.20),      # pMOS mirror length (DR-6)
+    ("MN1", "wf", 0.29, 0.30),     # a mirror device, held to the kit's minimums alone
+    ("MN1", "l", 0.44, 0.45),
+    ("MPD", "l", 0.39, 0.40),
 ])
 def test_just_past_each_minimum(tmp_path, device, key, bad, good):
-    with pytest.raises(SizesError, match=rf"device {device}: .*{key} = {bad} um is below"):
+    with pytest.raises(SizesError, match=rf"device {device}: {key} = {bad} um is below the kit's minimum"):
         sizes.load(edit(tmp_path, device, key, bad))
     assert getattr(sizes.load(edit(tmp_path, device, key, good))[device], key) == good
 
 
 @pytest.mark.parametrize("device,key,bad", [
     ("MN3", "l", 8.005),   # off the 10 nm grid
-    ("MN1", "wf", 1.51),   # a mirror off the 30 nm grid
-    ("MPD", "l", 3.01),
+    ("MN1", "wf", 1.505),  # a mirror device on the same grid
+    ("MPD", "l", 3.005),
 ])
 def test_off_grid(tmp_path, device, key, bad):
-    with pytest.raises(SizesError, match=rf"device {device}: .*{key} = {bad} um is off the"):
+    with pytest.raises(SizesError, match=rf"sizes\.toml: device {device}: {key} = {bad} um is off the 0\.01 um grid"):
         sizes.load(edit(tmp_path, device, key, bad))
 
 
-@pytest.mark.parametrize("nf", [9, 11])
-def test_link_has_ten_fingers(tmp_path, nf):
-    with pytest.raises(SizesError, match=f"device MP4A: the link is drawn as 10 equal fingers, not nf = {nf}"):
-        sizes.load(edit(tmp_path, "MP4A", "nf", nf))
+# the solver's bounds (DR-6)
+
+@pytest.mark.parametrize("device,key,bad,good,message", [
+    ("MN1", "wf", 0.87, 0.90, r"mirror wf = 0\.87 um is below 0\.9 um \(DR-6\)"),     # on the 30 nm grid
+    ("MPD", "wf", 0.87, 0.90, r"mirror wf = 0\.87 um is below 0\.9 um \(DR-6\)"),
+    ("MN2", "l", 1.32, 1.35, r"mirror l = 1\.32 um is below 1\.35 um \(DR-6\)"),      # nMOS
+    ("MP3", "l", 1.17, 1.20, r"mirror l = 1\.17 um is below 1\.2 um \(DR-6\)"),       # pMOS
+    ("MN1", "wf", 1.51, 1.50, r"mirror wf = 1\.51 um is off the 0\.03 um grid \(DR-6\)"),
+    ("MP2", "l", 3.01, 3.0, r"mirror l = 3\.01 um is off the 0\.03 um grid \(DR-6\)"),
+    ("MP4A", "nf", 9, 10, r"the link is drawn as 10 equal fingers, not nf = 9 \(DR-6\)"),
+    ("MP4B", "nf", 11, 10, r"the link is drawn as 10 equal fingers, not nf = 11 \(DR-6\)"),
+])
+def test_solver_bounds_just_inside_and_past(tmp_path, device, key, bad, good, message):
+    """Each DR-6 bound refuses a value just past it that the loader takes, and passes one just inside."""
+    assert getattr(sizes.check_solved(edit(tmp_path, device, key, good))[device], key) == good
+    past = edit(tmp_path, device, key, bad)
+    assert getattr(sizes.load(past, schematic=netlist.COL_TILE_DEVICES)[device], key) == bad
+    with pytest.raises(SizesError, match=rf"sizes\.toml: device {device}: {message}"):
+        sizes.check_solved(past)
+
+
+def test_solver_bound_names_the_device_of_each_kind(tmp_path):
+    """An nMOS mirror at the pMOS bound is refused, a pMOS one there passes."""
+    with pytest.raises(SizesError, match=r"device MN1: mirror l = 1\.2 um is below 1\.35 um"):
+        sizes.check_solved(edit(tmp_path, "MN1", "l", 1.20))
+    assert sizes.check_solved(edit(tmp_path, "MPD", "l", 1.20))["MPD"].l == 1.20
+
+
+def test_solver_bounds_refuse_a_missing_device_and_a_garbled_file(tmp_path):
+    text = re.sub(r"\[device\.MP4B\]\n(.*?)(?=\n\[|\Z)", "", SIZES.read_text(), flags=re.S)
+    p = tmp_path / "s.toml"
+    p.write_text(text)
+    sizes.load(p)
+    with pytest.raises(SizesError, match=r"s\.toml: device\(s\) MP4B missing; the solver sizes every mirror"):
+        sizes.check_solved(p)
+    p.write_text("[device.MN1\nkind = nmos\n")
+    with pytest.raises(SizesError, match=r"s\.toml: not valid TOML"):
+        sizes.check_solved(p)
+    with pytest.raises(SizesError, match=r"nope\.toml: no such sizes file"):
+        sizes.check_solved(tmp_path / "nope.toml")
+
+
+def test_solver_bounds_refuse_a_mirror_of_no_mos_kind(tmp_path):
+    text = SIZES.read_text()
+    block = re.search(r"\[device\.MN2\]\n(.*?)(?=\n\n|\Z)", text, re.S)
+    p = tmp_path / "s.toml"
+    p.write_text(text[:block.start(1)] + 'kind = "dpantenna"\nw = 3\nl = 3' + text[block.end(1):])
+    sizes.load(p)
+    with pytest.raises(SizesError, match=r"s\.toml: device MN2: mirror kind = 'dpantenna' is not a MOS kind"):
+        sizes.check_solved(p)
+
+
+def planted_sizes(folder, name):
+    """The committed sizes file as a planted fault leaves it: mirror_area_div9 (every mirror device's
+    wf and l a third) or link_w_div10_mc (MP4A and MP4B at one finger)."""
+    text = SIZES.read_text()
+    dev = sizes.load(SIZES)
+    if name == "mirror_area_div9":
+        for d in sizes.MIRRORS:
+            text = set_device(text, d, wf=round(dev[d].wf / 3, 2), l=round(dev[d].l / 3, 2))
+    else:
+        for d in sizes.LINK:
+            text = set_device(text, d, nf=1)
+    p = Path(folder) / "sizes.toml"
+    p.write_text(text)
+    return p
+
+
+@pytest.mark.parametrize("name", ["mirror_area_div9", "link_w_div10_mc"])
+def test_loader_takes_a_planted_fault_the_solver_refuses(tmp_path, name):
+    p = planted_sizes(tmp_path, name)
+    dev = sizes.load(p, schematic=netlist.COL_TILE_DEVICES)
+    if name == "mirror_area_div9":
+        assert {(dev[d].wf, dev[d].l) for d in sizes.MIRRORS} == {(0.3, 1.56), (0.3, 2.76)}
+    else:
+        assert {dev[d].nf for d in sizes.LINK} == {1}
+    with pytest.raises(SizesError, match=r"\(DR-6\)"):
+        sizes.check_solved(p)
+
+
+def test_solver_writes_nothing_the_solver_bounds_refuse(tmp_path):
+    """The solver's last step holds the tile's sizes to DR-6 and, refused, leaves every path as it was."""
+    from thalamsize import solver
+    tile, bias = tmp_path / "out" / "column.sizes.toml", tmp_path / "out" / "bias.sizes.toml"
+    bias_text = (SIZES.parent / "bias.sizes.toml").read_text()
+    bad = set_device(SIZES.read_text(), "MN2", l=1.32)
+    with pytest.raises(SizesError, match=r"column\.sizes\.toml\.tmp: device MN2: mirror l = 1\.32 um is below"):
+        solver._write_checked([(bias, bias_text, netlist.COL_BIAS_DEVICES),
+                               (tile, bad, netlist.COL_TILE_DEVICES)])
+    assert not tile.exists() and not bias.exists() and not list(tile.parent.glob("*.tmp"))
+    solver._write_checked([(bias, bias_text, netlist.COL_BIAS_DEVICES),
+                           (tile, SIZES.read_text(), netlist.COL_TILE_DEVICES)])
+    assert tile.read_text() == SIZES.read_text() and bias.read_text() == bias_text
 
 
 def test_diode_minimum(tmp_path):
@@ -102,8 +201,8 @@ def test_required_device_missing(tmp_path):
 
 def test_bad_sizes_write_nothing(tmp_path):
     out = tmp_path / "build"
-    with pytest.raises(SizesError):
-        netlist.render_all(edit(tmp_path, "MN1", "wf", 0.6), SPEC, out)
+    with pytest.raises(SizesError, match="device MN1: wf = 0.29 um is below the kit's minimum"):
+        netlist.render_all(edit(tmp_path, "MN1", "wf", 0.29), SPEC, out)
     assert not out.exists()
 
 
@@ -129,7 +228,7 @@ def test_committed_sizes_within_the_widest_finger():
 @pytest.mark.parametrize("device,key,good,bad,message", [
     ("MF1", "l", 10.0, 10.01, r"l = 10\.01 um is above 10\.0 um, the longest gate of the device tables"),   # nMOS
     ("MB1", "l", 10.0, 10.01, r"l = 10\.01 um is above 10\.0 um, the longest gate"),                      # pMOS
-    ("MN1", "l", 9.99, 10.02, r"l = 10\.02 um is above 10\.0 um"),                                       # a mirror, 30 nm grid
+    ("MN1", "l", 10.0, 10.01, r"l = 10\.01 um is above 10\.0 um"),                                       # a mirror device
     ("MF1", "nf", 20, 21, r"nf = 21 is above 20, the most fingers of one device"),
     ("MN2", "nf", 20, 21, r"nf = 21 is above 20"),
     ("DPH", "w", 25.0, 25.01, r"w = 25\.01 um is above 25\.0 um, the smaller side of the tile outline"),

@@ -108,6 +108,7 @@ def test_group_devices_are_on_their_grid_and_legal():
         for w, l in ((g.w_bounds[0], g.l_min), (g.w_bounds[1], g.l_max)):
             for dev in solver.group_devices(g, w, l).values():
                 sizes.check_device("test", dev)      # raises on a broken bound
+                sizes.check_solved_device("test", dev)
 
 
 def test_the_start_and_bounds_are_the_groups():

@@ -21,7 +21,8 @@ MAX_L = {"nmos": max(L_UM["sg13_hv_nmos"]), "pmos": max(L_UM["sg13_hv_pmos"])}
 MAX_NF = 20
 # photodiode side, the smaller side of the tile outline
 MAX_DIODE = 25.0
-# mirror devices (DR-6), on a 30 nm grid so that W/3 and L/3 stay on the 10 nm grid
+# the solver's mirror and link bounds (DR-6). check_solved holds them, not the loader, so that a
+# planted fault's W/3, L/3 or single link finger loads; the 30 nm grid keeps W/3 and L/3 on 10 nm.
 MIRRORS = ("MPD", "MP2", "MP3", "MN1", "MN2")
 MIRROR_GRID = 0.03
 MIRROR_MIN_WF = 0.9
@@ -84,7 +85,7 @@ def _num(path, name, key, value) -> float:
 
 
 def check_device(path, d: Device) -> None:
-    """Raise SizesError when a device breaks a kit minimum, an upper bound, the grid or a DR-6 bound."""
+    """Raise SizesError when a device breaks a kit minimum, an upper bound or the 10 nm grid."""
     p = f"{path}: device {d.name}"
     if d.kind in RESISTORS:
         _check_resistor(p, d)
@@ -126,16 +127,6 @@ def check_device(path, d: Device) -> None:
     for key, v in (("wf", d.wf), ("l", d.l)):
         if not _on_grid(v, GRID):
             raise SizesError(f"{p}: {key} = {v} um is off the {GRID} um grid")
-    if d.name in MIRRORS:
-        if d.wf < MIRROR_MIN_WF - 1e-9:
-            raise SizesError(f"{p}: mirror wf = {d.wf} um is below {MIRROR_MIN_WF} um (DR-6)")
-        if d.l < MIRROR_MIN_L[d.kind] - 1e-9:
-            raise SizesError(f"{p}: mirror l = {d.l} um is below {MIRROR_MIN_L[d.kind]} um (DR-6)")
-        for key, v in (("wf", d.wf), ("l", d.l)):
-            if not _on_grid(v, MIRROR_GRID):
-                raise SizesError(f"{p}: mirror {key} = {v} um is off the {MIRROR_GRID} um grid (DR-6)")
-    if d.name in LINK and d.nf != LINK_FINGERS:
-        raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
 
 
 def _check_resistor(p: str, d: Device) -> None:
@@ -204,6 +195,36 @@ def load(path: str | Path, schematic: Mapping[str, str] | None = None) -> dict[s
             raise SizesError(f"{path}: device {name}: kind = {out[name].kind!r} differs from the schematic's "
                              f"{kind!r}")
     return out
+
+
+def check_solved_device(path, d: Device) -> None:
+    """Raise SizesError when a mirror or link device breaks a bound of the solver's (DR-6)."""
+    p = f"{path}: device {d.name}"
+    if d.name in MIRRORS:
+        if d.kind not in MIRROR_MIN_L:
+            raise SizesError(f"{p}: mirror kind = {d.kind!r} is not a MOS kind (DR-6)")
+        if d.wf < MIRROR_MIN_WF - 1e-9:
+            raise SizesError(f"{p}: mirror wf = {d.wf} um is below {MIRROR_MIN_WF} um (DR-6)")
+        if d.l < MIRROR_MIN_L[d.kind] - 1e-9:
+            raise SizesError(f"{p}: mirror l = {d.l} um is below {MIRROR_MIN_L[d.kind]} um (DR-6)")
+        for key, v in (("wf", d.wf), ("l", d.l)):
+            if not _on_grid(v, MIRROR_GRID):
+                raise SizesError(f"{p}: mirror {key} = {v} um is off the {MIRROR_GRID} um grid (DR-6)")
+    if d.name in LINK and d.nf != LINK_FINGERS:
+        raise SizesError(f"{p}: the link is drawn as {LINK_FINGERS} equal fingers, not nf = {d.nf} (DR-6)")
+
+
+def check_solved(path: str | Path) -> dict[str, Device]:
+    """Load a sizes file the solver wrote and hold its mirrors and link to DR-6; a file without every
+    mirror and link device is refused."""
+    dev = load(path)
+    absent = [n for n in (*MIRRORS, *LINK) if n not in dev]
+    if absent:
+        raise SizesError(f"{path}: device(s) {', '.join(absent)} missing; the solver sizes every mirror "
+                         f"and link device")
+    for name in (*MIRRORS, *LINK):
+        check_solved_device(path, dev[name])
+    return dev
 
 
 def check_bias_mirror(bias_path: str | Path, tile_path: str | Path) -> None:

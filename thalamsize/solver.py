@@ -1184,8 +1184,9 @@ def markdown(rep: dict) -> str:
 
 
 def _write_checked(files: list[tuple[Path, str, dict]]) -> None:
-    """Write each (path, text, schematic) through a temporary file that the sizes loader must take; a
-    refused one leaves every path as it was."""
+    """Write each (path, text, schematic) through a temporary file that the sizes loader must take,
+    and sizes.check_solved too where it holds a mirror or link device; a refused one leaves every path
+    as it was."""
     tmps = []
     try:
         for path, text, schematic in files:
@@ -1194,6 +1195,8 @@ def _write_checked(files: list[tuple[Path, str, dict]]) -> None:
             tmp.write_text(text)
             tmps.append(tmp)
             sizes.load(tmp, schematic=schematic)   # the file as the build will read it
+            if set(schematic) & {*sizes.MIRRORS, *sizes.LINK}:
+                sizes.check_solved(tmp)
     except sizes.SizesError:
         for tmp in tmps:
             tmp.unlink()

@@ -2105,7 +2105,17 @@ Specification table (bounds beyond "a finite number"):
 | edge_background, edge_steps | within the sweep; the steps rising, above the background, each a whole number of fA, pA, nA or uA | the photoreceptor is predicted and benched over the sweep only; a step names its figures (edge_ratio_100p) |
 | mc_step | one of edge_steps | the Monte Carlo rows are judged at an edge that the edge bench has |
 
-Sizes file, upper bounds (the lower ones are the kit's minimums and DR-6's, in the hand sizing):
+The sizes loader holds what the kit can draw and the device tables cover: the kit's minimums, the
+10 nm grid and the upper bounds below. DR-6's bounds on the mirrors (a finger of at least 0.9 um, a
+gate of at least 1.35 um nMOS or 1.20 um pMOS, both on a 30 nm grid) and on the link (ten equal
+fingers) are the solver's. thalamsize/sizes.py's check_solved holds them on every tile sizes file the
+solver writes, before it is written, and tests/test_sizes.py holds the committed
+design/column.sizes.toml to them, which signoff's [[rebuilt]] keeps equal to the solver's. So a
+planted fault's patch of the sizes file (mirror_area_div9 at a third of each mirror's W and L,
+link_w_div10_mc at one link finger) loads, renders, draws and is predicted, and a sizes file the
+solver writes cannot break DR-6.
+
+Sizes file, upper bounds (the lower ones are the kit's minimums, in the hand sizing):
 
 | key | bound | why |
 |---|---|---|
@@ -2115,11 +2125,10 @@ Sizes file, upper bounds (the lower ones are the kit's minimums and DR-6's, in t
 | nf | 20 | twice the link's ten. At the kit's shortest gate a finger adds 0.83 um to its row as drawn (MN5 to MN7's row, `make build` at 92058ce: one finger 1.13 um, two 1.96 um), so 20 fingers take about 17 um of the about 23 um inside the guard ring of a tile at the specification's tile_width of 26 um. It also bounds the layout generator's work: it places and routes each finger, and with MF1 at 100000 fingers it ran over 600 s and was stopped (main at 92058ce, before the bound) |
 | DPH w, l | 25 um | the smaller side of the tile outline of the specification's stretch rows (tile_width 26 um, tile_height 25 um) |
 
-With every device at its largest accepted size but MA1 (5 um fingers, or 4.98 um on a mirror's
-30 nm grid; 10 um gates, or 9.99 um; 20 fingers, the link's ten kept; the diode 25 um square),
-the generator places and routes a tile 1271 um wide and 93 um tall in about 2 s (the sizes of
-tests/test_layout_tile.py::test_accepted_sizes_are_drawn[largest_but_ma1], the generator alone,
-2026-12-22, beside a running CI). With MA1 also at its largest, and with MA1's
+With every device at its largest accepted size but MA1 (5 um fingers, 10 um gates, 20 fingers, the
+diode 25 um square), the generator places and routes a tile 1271 um wide and 92.7 um tall in 2.3 s
+(the sizes of tests/test_layout_tile.py::test_accepted_sizes_are_drawn[largest_but_ma1], the
+generator alone, 2026-12-23, beside other runs). With MA1 also at its largest, and with MA1's
 finger at 1.9 or 2 um beside MF1's 2 um, the generator stops with "PD: the row route ... misses the
 Metal1" in under a second: PD's row route runs at one height over the photocircuit's row, and MA1's
 gate, contacted from above, does not reach it. MA1 at 0.5, 1.1 and 1.5 um is drawn, and so is MA1 at

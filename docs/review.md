@@ -14,7 +14,7 @@ corners of the specification.
 | DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run; the planted fault no_pulldown (MN6 left out) fails idd_off at all 11 corners, 5.2 to 54.9 uA against 50 nA (the design notes, section "Planted faults", run F1) | - |
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
 | DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py): with the solver's sizes and col_bias's bias the 100 pA edge ratio with one finger of each of MP4A and MP4B is 14.3 to 43.5 at the six corners the ladder solves (run PR4; the ladder refuses the five hot corners, where the XS step passes 100 mV), so the fault was expected to escape. Planted as link_w_div10 (fails = "spec:edge_ratio_100p/schematic", signoff/column.toml) and run on the array's schematic with col_iv at all 11 corners: 5.41 (fs_hot) to 34.9 (tt_cold), it escapes everywhere (run FW1; the faults check, run FS1) and is listed, column:faults:link_w_div10 in signoff/pending. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder; the prediction, the ladder deck and the edge bench on the array at tt (6.43, 6.42 and 6.29): tests/test_edge_post.py::test_edge_100p_three_ways_at_tt; the linear ladder against its closed form and DR-5's own figures: ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | link_w_div10_mc (fails = "spec:mc_flat_dark") with the mc bench |
-| DR-6 | planted faults scale sizes below the kit's minimums or off the grid | sizes bounds in thalamsize/sizes.py (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers): tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py | - |
+| DR-6 | planted faults scale sizes below the kit's minimums or off the grid | the solver's bounds (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers) held by thalamsize/sizes.py's check_solved on every tile sizes file the solver writes and on the committed one: tests/test_sizes.py (each bound just inside and just past), tests/test_solver.py; the loader holds the kit's minimums and the 10 nm grid, so a fault's patch of the sizes file loads: tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py, which also holds mirror_area_div9 at exactly a third of each mirror's W and L and link_w_div10_mc at one link finger, each kit-legal and refused by check_solved | - |
 | DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times"; the edge bench is 129 operating points a run, 8 to 10 s of one core (run ED1); the readout bench simulates four slots around the edge from an operating point, at most 1620 time points a workload, about 25 s of one core (run RO3) | the mc bench as operating points (array step) |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
 | DR-9 | tables at one width misjudge ID/W by 11-16 % | tables at five finger widths (0.3, 0.5, 1, 2, 5 um), interpolated in 1/W: tests/test_tables.py::test_interpolation_weights (W, both orders) and ::test_off_grid_points_against_single_device_op (W 0.7, 1.5 and 3 um against ngspice, within 3 %) and ::test_weak_inversion_off_grid_points_against_single_device_op (eight weak-inversion points within 3 %; the pMOS 0.4/0.5 um point reads 3.9 % and is a listed miss, miss:tables:weak_inversion_narrow_short); the width effect measured in the tables is in docs/design-notes.md, section "Device tables" | - |
@@ -102,7 +102,7 @@ method, the margins and the runs SV1 and SV2.
 | `make` runs the tables, the solver, the build and signoff in that order; `make build` never runs the solver (DR-6) | tests/test_make.py::test_the_main_job_runs_tables_solver_build_signoff_in_order, ::test_make_build_never_runs_the_solver, ::test_every_input_of_signoff_is_made_before_it (the [[rebuilt]] pair among the files signoff reads) |
 | a row just met and just missed by the predicted figure, a max row and a min row; a figure that is not a number; a yes/no row | tests/test_solver.py::test_a_max_row_just_met_and_just_missed, ::test_a_min_row_just_met_and_just_missed, ::test_a_figure_that_is_not_a_number_misses, ::test_a_yes_no_row_is_met_or_missed |
 | the worst row with unequal slacks in both orders; the corners a round keeps | ::test_worst_picks_the_least_slack_in_either_order, ::test_near_worst_keeps_each_rows_worst_corner_and_those_close_to_it (both orders) |
-| bounds: kit minimums, the grid, DR-6's mirror bounds, the link's ten fingers, the upper bounds; a case just past the widest finger | ::test_finger_rule_just_inside_and_just_past_the_widest_finger, ::test_group_devices_are_on_their_grid_and_legal (every group at both ends of its box through thalamsize.sizes.check_device) |
+| bounds: kit minimums, the grid, DR-6's mirror bounds, the link's ten fingers, the upper bounds; a case just past the widest finger | ::test_finger_rule_just_inside_and_just_past_the_widest_finger, ::test_group_devices_are_on_their_grid_and_legal (every group at both ends of its box through thalamsize.sizes.check_device and check_solved_device) |
 | missing and garbled inputs: a missing or non-numeric entry, a limits file of kit nokit, the held-devices file, the margins | ::test_a_missing_or_garbled_entry_is_refused, ::test_a_missing_vref_is_refused, ::test_a_limits_file_of_another_kit_is_refused, the held-file cases, the margin cases (just past 0 and 1, garbled, for no row, missing for a row sized for); the rows' own refusals: tests/test_specification.py::test_garbled_rows_are_refused, ::test_a_row_in_both_files_is_refused |
 | an infeasible window names the binding row | ::test_an_infeasible_slope_window_names_the_row_that_binds (a window of 50 to 60 mV/decade) |
 | the switch equations that the solver holds (gate_pass_err, idd_off) against a second simulation | tests/test_switch_equations.py (gate_pass_err within 1 %, each leakage term within 3 %, the idd_off sum at 0.33 of the tile, held between 0.2 and 1) |
