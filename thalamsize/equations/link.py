@@ -154,6 +154,27 @@ def diode_conductance(tile: Tile, name: str, current: float) -> float:
 
 # --- the ladder -------------------------------------------------------------------------------------
 
+def ladder_jacobian(d_src, d_snk, g, dg, d) -> np.ndarray:
+    """d KCL residual / d V of the ladder: d_src and d_snk are each node's source and sink slopes,
+    g and dg each link's conductance and its slope in the mean level, d = V_i - V_(i+1)."""
+    a = g + 0.5 * dg * d                     # d i_link / d V_i
+    b = -g + 0.5 * dg * d                    # d i_link / d V_(i+1)
+    jac = np.diag(np.asarray(d_src, dtype=float) - np.asarray(d_snk, dtype=float))
+    for j in range(len(d)):
+        jac[j, j] -= a[j]
+        jac[j, j + 1] -= b[j]
+        jac[j + 1, j] += a[j]
+        jac[j + 1, j + 1] += b[j]
+    return jac
+
+
+def link_slope(tile: Tile, m, nf: int | None = None) -> tuple[np.ndarray, np.ndarray]:
+    """Each link's pair conductance at its mean level m (S) and its slope in m (S/V)."""
+    m = np.atleast_1d(np.asarray(m, dtype=float))
+    g, hi, lo = np.split(_pair_g(tile, np.concatenate([m, m + DG_STEP, m - DG_STEP]), nf), 3)
+    return g, (hi - lo) / (2 * DG_STEP)
+
+
 def solve_ladder(source, sink, link, v0, lo: float, hi: float, limit: int = LIMIT) -> dict:
     """Node voltages of a chain of nodes, each with a current `source(v)` in and `sink(v)` out and a
     link to the next node carrying g(m) * (V_i - V_(i+1)), m the link's mean level. source and sink
@@ -175,15 +196,7 @@ def solve_ladder(source, sink, link, v0, lo: float, hi: float, limit: int = LIMI
         lateral[:-1] += i_link
         lateral[1:] -= i_link
         f = i_src - i_snk - lateral
-        # d i_link / d V_i and / d V_(i+1)
-        a = g + 0.5 * dg * d
-        b = -g + 0.5 * dg * d
-        jac = np.diag(d_src - d_snk)
-        for j in range(n - 1):
-            jac[j, j] -= a[j]
-            jac[j, j + 1] -= b[j]
-            jac[j + 1, j] += a[j]
-            jac[j + 1, j + 1] += b[j]
+        jac = ladder_jacobian(d_src, d_snk, g, dg, d)
         try:
             step = np.linalg.solve(jac, -f)
         except np.linalg.LinAlgError:
@@ -230,11 +243,7 @@ def solve_array(tile: Tile, i_mpd, v_sg, nf: int | None = None) -> dict:
         o = tile.op("MN1", v, v, 0.0)
         return np.asarray(o["id"], dtype=float), np.asarray(o["gm"] + o["gds"], dtype=float)
 
-    def link(m):
-        g, hi, lo = np.split(_pair_g(tile, np.concatenate([m, m + DG_STEP, m - DG_STEP]), nf), 3)
-        return g, (hi - lo) / (2 * DG_STEP)
-
-    sol = solve_ladder(source, sink, link, v0, lo=VDS_LIN, hi=vdd - VDS_LIN)
+    sol = solve_ladder(source, sink, lambda m: link_slope(tile, m, nf), v0, lo=VDS_LIN, hi=vdd - VDS_LIN)
     v = sol["v"]
     step = v[:-1] - v[1:]
     if np.max(np.abs(step)) > STEP_LIMIT:

@@ -47,6 +47,20 @@ KINDS = ("nmos", "pmos")
 PARAMS = ("delvto", "factuo", "dw", "dl")
 # The sigma argument of every agauss call: 1 for an instance with mm_ok = 1. A bare 1 is taken too.
 SIGMA_ARG = ("(mm_ok!=1?0:1)", "1")
+# device groups of the column's mismatch, as the prediction and the group-by-group runs split it
+TILE_GROUPS = {
+    "photoreceptor": ("MF1", "MA1", "MB1"),
+    "mn3": ("MN3",),
+    "mpd": ("MPD",),
+    "mp2": ("MP2",),
+    "mp3": ("MP3",),
+    "mn1": ("MN1",),
+    "mn2": ("MN2",),
+    "link": ("MP4A", "MP4B"),
+    "switch": ("MP5", "MN5", "MP6", "MN7", "MN6", "MSEL", "MPRK"),
+}
+# whole cells of col_array16 that are one group each
+CELL_GROUPS = {"converter": "col_iv", "bias": "col_bias"}
 
 
 class MismatchError(EquationError):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from .. import sizes, specification, tables
 from . import SIZES, SPEC, TABLES, Corner, EquationError, Tile, read_corners
-from . import bias, iv, link, mismatch, photo, supply
+from . import bias, iv, link, mc, mismatch, photo, supply
 from .post import predicted_tile
 
 JSON = "build/sizes/predicted.json"
@@ -74,6 +74,12 @@ def _one(args) -> dict:
     out = predict_corner(tile, cell)
     if iv_sizes is not None:
         out["iv"] = _refused(iv.predict, corner, iv_sizes, spec_path, tables_dir, bias_sizes, sizes_path)
+        if "refused" in out["iv"]:
+            out["mc_array"] = {"refused": "no converter prediction"}
+        else:
+            vb = _refused(mc.vb_sigma, bias.BiasCell.load(corner, bias_sizes, tables_dir))
+            out["mc_array"] = vb if "refused" in vb else _refused(
+                mc.array_sigma, tile, out["iv"]["zt"], out["iv"]["offset_sys_v"], out["iv"]["offset_sigma_v"], vb["total"])
     return out
 
 
@@ -140,6 +146,24 @@ def markdown(results: list[dict], steps: list[float]) -> str:
                      f"{1e6 * f['offset_sys_v']:.1f} | {1e6 * f['offset_sigma_v']:.0f} | {1e6 * f['idd_a']:.1f} |")
     if len(v) > 2:
         text += "\n\n" + "\n".join(v)
+    groups = list(mismatch.TILE_GROUPS) + list(mismatch.CELL_GROUPS)
+    m = ["| corner | mc_flat_dark / mc_flat_bright through the ladder | " + " | ".join(groups) + " |",
+         "|---|---|" + "---|" * len(groups)]
+    for r in results:
+        f = r.get("mc_array")
+        if f is None:
+            continue
+        if "refused" in f:
+            m.append(f"| {r['corner']} | refused |" + " |" * len(groups))
+            continue
+        parts = [f["groups"].get(g) for g in groups]
+        m.append(f"| {r['corner']} | {f['flat_dark_over_edge']:.3f} / {f['flat_bright_over_edge']:.3f} | "
+                 + " | ".join("not predicted" if p is None else
+                              f"{p['flat_dark_over_edge']:.3f} / {p['flat_bright_over_edge']:.3f}" for p in parts) + " |")
+    if len(m) > 2:
+        text += "\n\n" + "\n".join(m)
+    refusals += [f"- {r['corner']}, mc through the ladder: {r['mc_array']['refused']}" for r in results
+                 if "refused" in r.get("mc_array", {})]
     if refusals:
         text += "\n\nRefused:\n" + "\n".join(refusals)
     return text
