@@ -1,7 +1,6 @@
-"""Planted faults ([[fault]] in signoff/column.toml): each patch says in its first lines that it is a
-deliberate test bug and applies to the tree; applied to a copy of the sources, it leaves sizes files
-that the loader accepts (DR-6: a fault must fail its row, not the loader) and a tree whose netlist
-and layout steps succeed (a crash is no catch). Every entry has one of the project's forms."""
+"""The planted faults: the patches under tests/faults/ and their [[fault]] entries."""
+import dataclasses
+import math
 import os
 import shutil
 import subprocess
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from thalamsize import sizes
+from thalamsize import netlist, sizes
 
 from conftest import ROOT
 
@@ -114,6 +113,9 @@ def build(copy: Path) -> list[subprocess.CompletedProcess]:
 
 CONFIG_DATA = read_config()
 FAULTS = [f for f in CONFIG_DATA.get("fault", []) if "patch" in f]
+# a patch that no entry lists yet is held all the same
+FAULTS += [{"name": p.stem, "patch": f"tests/faults/{p.name}"} for p in sorted((ROOT / "tests" / "faults").glob("*.patch"))
+           if f"tests/faults/{p.name}" not in {f["patch"] for f in FAULTS}]
 NAMES = [f.get("name") or Path(f["patch"]).stem for f in FAULTS]
 
 
@@ -221,3 +223,88 @@ def test_helpers_refuse_missing_and_garbled_patches(tmp_path):
                        "+++ b/design/column.sizes.toml\n@@ -1,2 +1,2 @@\n-no such line\n+nor this\n no context\n")
     assert says_deliberate(garbled)
     assert dry_run(garbled, root).returncode != 0
+
+
+# faults of the sizes file alone: the devices each changes, and each one's (wf, l, nf) from the committed size
+SIZES_FAULTS = {
+    "mirror_area_div9": (sizes.MIRRORS, lambda d: (d.wf / 3, d.l / 3, d.nf)),
+    "link_w_div10_mc": (sizes.LINK, lambda d: (d.wf, d.l, 1)),
+}
+SIZES_FILE = "design/column.sizes.toml"
+
+
+def sizes_fault_problem(name: str, clean: dict, patched: dict) -> str | None:
+    """What differs between a patched sizes file and what the fault `name` says it does to the
+    committed one, or None."""
+    changed, scaled = SIZES_FAULTS[name]
+    if set(clean) != set(patched):
+        return f"devices {', '.join(sorted(set(clean) ^ set(patched)))} are in one file only"
+    for n, d in clean.items():
+        want = dataclasses.replace(d, **dict(zip(("wf", "l", "nf"), scaled(d)))) if n in changed else d
+        got = patched[n]
+        for f in dataclasses.fields(sizes.Device):
+            a, b = getattr(want, f.name), getattr(got, f.name)
+            same = math.isclose(a, b, rel_tol=0, abs_tol=1e-9) if isinstance(a, float) else a == b
+            if not same:
+                return f"{n}: {f.name} = {b!r} where the fault gives {a!r}"
+    return None
+
+
+def patched_sizes(name: str, folder: Path) -> Path:
+    """The committed sizes file with the fault's patch applied, in `folder`; a patch that does not
+    apply fails."""
+    (folder / "design").mkdir(parents=True)
+    shutil.copy(ROOT / SIZES_FILE, folder / SIZES_FILE)
+    done = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(ROOT / "tests" / "faults" / f"{name}.patch")],
+                          cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / SIZES_FILE
+
+
+@pytest.mark.parametrize("name", sorted(SIZES_FAULTS))
+def test_sizes_fault_is_what_it_says(tmp_path, name):
+    """A third of each mirror device's finger width and length, or one link finger, and nothing else;
+    kit-legal and on the 10 nm grid, and outside the solver's bounds."""
+    assert name in NAMES
+    path = patched_sizes(name, tmp_path)
+    clean = sizes.load(ROOT / SIZES_FILE, schematic=netlist.COL_TILE_DEVICES)
+    patched = sizes.load(path, schematic=netlist.COL_TILE_DEVICES)
+    assert sizes_fault_problem(name, clean, patched) is None
+    for d in patched.values():
+        for v in (d.wf, d.l, d.w):
+            assert math.isclose(round(v / sizes.GRID) * sizes.GRID, v, rel_tol=0, abs_tol=1e-9), (d.name, v)
+    with pytest.raises(sizes.SizesError, match=r"\(DR-6\)"):
+        sizes.check_solved(path)
+
+
+def _resized(dev: dict, name: str, **keys) -> dict:
+    return {**dev, name: dataclasses.replace(dev[name], **keys)}
+
+
+def test_sizes_fault_check_finds_each_near_miss():
+    clean = sizes.load(ROOT / SIZES_FILE)
+    third = clean
+    for n in sizes.MIRRORS:
+        third = _resized(third, n, wf=round(clean[n].wf / 3, 2), l=round(clean[n].l / 3, 2))
+    one = _resized(_resized(clean, "MP4A", nf=1), "MP4B", nf=1)
+    assert sizes_fault_problem("mirror_area_div9", clean, third) is None
+    assert sizes_fault_problem("link_w_div10_mc", clean, one) is None
+    # 10 nm past a third, a finger more, another device changed, a device left out
+    assert "MN2: l = 2.77" in sizes_fault_problem("mirror_area_div9", clean, _resized(third, "MN2", l=2.77))
+    assert "MPD: wf = 0.31" in sizes_fault_problem("mirror_area_div9", clean, _resized(third, "MPD", wf=0.31))
+    assert "MP3: nf = 3" in sizes_fault_problem("mirror_area_div9", clean, _resized(third, "MP3", nf=3))
+    assert "MP4B: nf = 2" in sizes_fault_problem("link_w_div10_mc", clean, _resized(one, "MP4B", nf=2))
+    assert "MP4A: wf = 0.31" in sizes_fault_problem("link_w_div10_mc", clean, _resized(one, "MP4A", wf=0.31))
+    assert "MN3: l = 4.5" in sizes_fault_problem("link_w_div10_mc", clean, _resized(one, "MN3", l=4.5))
+    both = {**third, "MP4A": one["MP4A"], "MP4B": one["MP4B"]}
+    assert "MPD: wf = 0.3 " in sizes_fault_problem("link_w_div10_mc", clean, both)
+    assert "MP4A: nf = 1 " in sizes_fault_problem("mirror_area_div9", clean, both)
+    assert "MSEL" in sizes_fault_problem("mirror_area_div9", clean, {n: d for n, d in third.items() if n != "MSEL"})
+    # the committed sizes themselves are no fault
+    assert sizes_fault_problem("mirror_area_div9", clean, clean) is not None
+    assert sizes_fault_problem("link_w_div10_mc", clean, clean) is not None
+
+
+def test_patched_sizes_refuses_a_patch_that_does_not_apply(tmp_path):
+    with pytest.raises(AssertionError):
+        patched_sizes("nokit_fault", tmp_path)

@@ -61,6 +61,8 @@ def needed() -> list[str]:
         paths.append(b["deck"])
         if b.get("post"):
             words = shlex.split(b["post"])
+            if words[0] == "env":
+                words = [w for w in words[1:] if "=" not in w]
             paths.append(words[0])
             assert words[1:3] == ["-m", "thalamsize.equations.post"], b["post"]
     for r in cfg.get("rebuilt", []):

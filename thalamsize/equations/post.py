@@ -354,6 +354,59 @@ def readout_lines(cell, iv_pred: dict, sim: dict[str, float], log: str) -> tuple
     return lines, refused
 
 
+# the mc bench's figures, each formed once a sample
+MC_FIGURES = ("flat_dark_over_edge", "flat_bright_over_edge", "flat_dark_over_edge_left", "flat_bright_over_edge_left")
+# the sample whose run prints the prediction, which is the same at every sample of a corner
+MC_PREDICTED_SEED = "1"
+
+
+def mc_figures(sim: dict[str, float]) -> dict[str, float]:
+    """The four figures of an mc run, each required and finite."""
+    return {name: need(sim, name) for name in MC_FIGURES}
+
+
+def mc_prediction(corner, args) -> dict:
+    """mc.predict at the corner from the tile's, the bias cell's and the converter's sizes."""
+    try:
+        from . import mc
+    except ImportError as e:
+        raise PostError(f"the equation layer has no Monte Carlo prediction ({e})") from None
+    return mc.predict(corner, sizes_path=args.sizes, spec_path=args.spec, tables_dir=args.tables,
+                      bias_sizes=args.bias_sizes, iv_sizes=args.iv_sizes)
+
+
+def finite_sigma(value, what: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+        raise PostError(f"the prediction's {what} = {value!r} is not a finite number at or above zero")
+    return float(value)
+
+
+def mc_lines(pred: dict) -> tuple[list[tuple[str, float]], list[str]]:
+    """The mc bench's prediction lines from mc.predict's result, and the known groups it gives no
+    part for. A figure or part missing, not finite or below zero, or a group of another name, is
+    refused."""
+    from .mismatch import CELL_GROUPS, TILE_GROUPS
+    known = list(TILE_GROUPS) + list(CELL_GROUPS)
+    lines = [(f"{name}_sigma_pred", finite_sigma(pred.get(name), name)) for name in MC_FIGURES]
+    peak = pred.get("edge_peak_mv")
+    if isinstance(peak, bool) or not isinstance(peak, (int, float)) or not math.isfinite(peak) or peak <= 0:
+        raise PostError(f"the prediction's edge_peak_mv = {peak!r} is not a finite number above zero")
+    lines.append(("edge_peak_pred_mv", float(peak)))
+    groups = pred.get("groups")
+    if not isinstance(groups, dict):
+        raise PostError(f"the prediction has no groups ({groups!r})")
+    unknown = sorted(set(groups) - set(known))
+    if unknown:
+        raise PostError(f"the prediction names groups {', '.join(map(str, unknown))}, not among {', '.join(known)}")
+    for name in MC_FIGURES:
+        for group in known:
+            if group in groups:
+                parts = groups[group]
+                part = parts.get(name) if isinstance(parts, dict) else None
+                lines.append((f"{name}_sigma_pred_{group}", finite_sigma(part, f"{group} part of {name}")))
+    return lines, [group for group in known if group not in groups]
+
+
 def predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes) -> tuple[Tile, dict]:
     """The tile at the corner with the bias the bias cell is predicted to give there (Tile.bias, the
     current through MBP2), and that prediction (bias.tile_bias)."""
@@ -371,7 +424,7 @@ def lines_for(bench: str, tile: Tile, op: dict, sim: dict[str, float],
     return {"photo": photo_lines, "switch": switch_lines}[bench](tile, sim)
 
 
-BENCHES = ("bias", "edge", "iv", "photo", "readout", "switch")
+BENCHES = ("bias", "edge", "iv", "mc", "photo", "readout", "switch")
 
 
 def main(argv=None, env=None) -> int:
@@ -386,9 +439,21 @@ def main(argv=None, env=None) -> int:
     args = ap.parse_args(argv)
     env = os.environ if env is None else env
     try:
+        if args.bench == "mc":
+            mc_figures(simulated(env.get("SIGNOFF_DIR"))[0])
+            seed = env.get("SIGNOFF_SEED")
+            if seed != MC_PREDICTED_SEED:
+                which = f"sample {seed}" if seed else "a run with no SIGNOFF_SEED"
+                print(f"post mc: {which}: the prediction is printed at sample {MC_PREDICTED_SEED} only",
+                      file=sys.stderr)
+                return 0
         corner = corner_from_env(env, args.spec)
         sim, log = simulated(env.get("SIGNOFF_DIR"))
-        if args.bench == "iv":
+        if args.bench == "mc":
+            lines, absent = mc_lines(mc_prediction(corner, args))
+            for group in absent:
+                print(f"post mc: the prediction gives no part for group {group}", file=sys.stderr)
+        elif args.bench == "iv":
             pred = iv_prediction(corner, args)
             lines = iv_lines(pred, sim, log)
             if pred.get("settle_refused"):
