@@ -23,7 +23,7 @@ export PDK := ihp-sg13g2
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 KLAYOUT_BIN  := $(shell command -v klayout 2>/dev/null)
 
-.PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree signoff test pytest pytest-first pytest-rest pending clean
+.PHONY: all venv tables size figures netlist layout build check-layout check-op predict agree mc mc-groups signoff test pytest pytest-first pytest-rest pending clean
 
 # The main job on the default specification: the device tables, the solver's sizes (build/sizes/,
 # which signoff holds equal to the committed sizes files of design/),
@@ -127,6 +127,14 @@ predict: $(TABLES)
 
 agree: venv
 	$(PY) -m thalamsize agree --spec $(SPEC)
+
+# monte carlo of col_array16's schematic, outside make test (build/mc, docs/mc_hist.png)
+MC_JOBS ?= $(shell nproc)
+mc: netlist $(TABLES)
+	$(PY) -m thalamsize mc --jobs $(MC_JOBS) --png docs/mc_hist.png
+
+mc-groups: netlist $(TABLES)
+	$(PY) -m thalamsize mc --groups --jobs $(MC_JOBS)
 
 # After a signoff run: every bench run it left found its operating point by ngspice's DC solver,
 # not by the transient-op fallback whose figures signoff's runner judges (signoff/pending, row

@@ -34,6 +34,8 @@ def main(argv=None) -> int:
                    help="the sizes of the column's devices from the specification table (scipy; build/sizes)")
     sub.add_parser("check-layout", add_help=False,
                    help="the project's own layout check of the drawn GDS (guard ring, mirror dummies)")
+    sub.add_parser("mc", add_help=False,
+                   help="Monte Carlo of col_array16's flat outputs over the edge peak (build/mc), or by device group")
     if argv is None:
         argv = sys.argv[1:]
     if argv[:1] == ["predict"]:
@@ -48,6 +50,9 @@ def main(argv=None) -> int:
     if argv[:1] == ["check-layout"]:
         from .layout import check
         return check.main(argv[1:])
+    if argv[:1] == ["mc"]:
+        from . import montecarlo
+        return montecarlo.main(argv[1:])
     args = ap.parse_args(argv)
     if args.cmd == "tables":
         from . import tablegen, tables
