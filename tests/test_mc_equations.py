@@ -160,6 +160,12 @@ def test_groups_add_to_the_total(tt_sigma):
         assert math.isclose(math.sqrt(sum(p * p for p in parts)), tt_sigma[fig], rel_tol=1e-9)
 
 
+def test_every_device_group_has_a_part(tt_sigma):
+    from thalamsize.equations.mismatch import CELL_GROUPS, TILE_GROUPS
+    assert set(tt_sigma["groups"]) == set(TILE_GROUPS) | set(CELL_GROUPS)
+    assert all(tt_sigma["groups"]["switch"][fig] == 0.0 for fig in mc.FIGURES)
+
+
 def test_converter_offset_alone_against_a_hand_sum(tt):
     """With a converter of this offset sigma and nothing else, pixel 3's sigma is sigma_os (1 - dev_3 /
     peak) / peak: the offset moves the flat pixel and the peak alike."""

@@ -14,6 +14,9 @@ FIGURES = ("flat_dark_over_edge", "flat_bright_over_edge", "flat_dark_over_edge_
 DARK_PIXEL, BRIGHT_PIXEL = 3, 12
 FRONT = ("MF1", "MA1", "MB1", "MN3", "MPD")
 BIAS_DEVICES = ("MBN1", "MBN2", "MBP1", "MBP2")
+# on at the operating point, they pass V_C and the output current with no dc current of their own
+# that their mismatch moves, so their part is zero (run MG1: under 5e-5)
+ZERO_GROUPS = ("switch",)
 # relative current step of the central differences through the photoreceptor and the bias cell
 REL_STEP = 0.01
 
@@ -206,6 +209,8 @@ def array_sigma(tile: Tile, zt: float, offset_sys: float, offset_sigma: float, v
             out[fig] = math.sqrt(sum(v * v for v in r[k].values()))
             for grp, v in r[k].items():
                 out["groups"].setdefault(grp, {})[fig] = v
+    for grp in ZERO_GROUPS:
+        out["groups"][grp] = {fig: 0.0 for fig in FIGURES}
     return out
 
 
