@@ -188,6 +188,22 @@ Rdd VDDPH VSS 33meg
 """
 
 
+def array_standin_head(bench: str, n: int = 16) -> list[str]:
+    """A col_array16 stand-in's first cards: its ports, each pixel's photocurrent as the voltage ipdK,
+    the selected pixel's number as v(k) and its photocurrent as v(isel)."""
+    lines = [
+        f"* behavioural stand-in for col_array16 in the {bench} bench (a test fixture, never a cell)",
+        ".subckt col_array16 VDD VDDPH VSS VTRNS VGATE VREF OUT " + " ".join(
+            [f"PD{k}" for k in range(n)] + [f"SEL{k}" for k in range(n)] + [f"SELB{k}" for k in range(n)]),
+    ]
+    for k in range(n):
+        lines += [f"Vpd{k} PD{k} VSS 0", f"Hpd{k} ipd{k} VSS Vpd{k} 1"]
+    return lines + [
+        "Bk k VSS V = (" + " + ".join(f"{k}*v(SEL{k})" for k in range(1, n)) + ") / v(VDD)",
+        "Bisel isel VSS V = (" + " + ".join(f"abs(v(ipd{k}))*v(SEL{k})" for k in range(n)) + ") / v(VDD)",
+    ]
+
+
 def standin_deck(deck, cell, folder, vdd=3.3):
     """A rendered bench's text on a behavioural stand-in: `cell` written to folder/standin.spice and
     included, {vdd} replaced; ngspice's own {$&name} stays."""

@@ -7,7 +7,7 @@ import pytest
 from thalamsize import specification, spice
 from thalamsize.equations import read_corners
 
-from conftest import ROOT, SIZES, SPEC, kit_header, standin_deck
+from conftest import ROOT, SIZES, SPEC, array_standin_head, kit_header, standin_deck
 
 N = 16
 VDD = 3.3
@@ -50,16 +50,7 @@ def array_cell(table, light=0.0, xs=True):
     code = [(-1000.0, 9.0)] + code + [(1000.0, 9.0)]
     step = [(w - 0.25, XS_STEP_MV[name] / 1000) for w, name in enumerate(NAMES)]
     step = [(x + dx, v) for x, v in step for dx in (0, 0.5)]
-    lines = [
-        "* behavioural stand-in for col_array16 in the edge bench (a test fixture, never a cell)",
-        ".subckt col_array16 VDD VDDPH VSS VTRNS VGATE VREF OUT " + " ".join(
-            [f"PD{k}" for k in range(N)] + [f"SEL{k}" for k in range(N)] + [f"SELB{k}" for k in range(N)]),
-    ]
-    for k in range(N):
-        lines += [f"Vpd{k} PD{k} VSS 0", f"Hpd{k} ipd{k} VSS Vpd{k} 1"]
-    lines += [
-        "Bk k VSS V = (" + " + ".join(f"{k}*v(SEL{k})" for k in range(1, N)) + ") / v(VDD)",
-        "Bisel isel VSS V = (" + " + ".join(f"abs(v(ipd{k}))*v(SEL{k})" for k in range(N)) + ") / v(VDD)",
+    lines = array_standin_head("edge", N) + [
         "Blev lev VSS V = log10(abs(v(ipd0)) + abs(v(ipd15)))",
         "Bstep st VSS V = v(lev) > -8 ? 2 : (v(lev) > -10.5 ? 1 : 0)",
         "Bleft left VSS V = abs(v(ipd0)) > abs(v(ipd15)) ? 1 : 0",

@@ -1,5 +1,4 @@
-"""The mc bench's measures against a behavioural stand-in of col_array16, its post script, and one
-nominal run on the rendered array."""
+"""The mc bench against a stand-in of col_array16, and its post script."""
 import math
 import re
 import sys
@@ -11,7 +10,7 @@ from thalamsize import specification, spice
 from thalamsize import equations as eq
 from thalamsize.equations import EquationError, mismatch, post, read_corners
 
-from conftest import SPEC, kit_header, standin_deck
+from conftest import SPEC, array_standin_head, kit_header, standin_deck
 
 N = 16
 VDD = 3.3
@@ -44,16 +43,7 @@ def array_cell(right, left, light=0.0):
         for k in range(N):
             code += [(N * w + k - 0.25, dev[k]), (N * w + k + 0.25, dev[k])]
     code = [(-1000.0, 9.0)] + code + [(1000.0, 9.0)]
-    lines = [
-        "* behavioural stand-in for col_array16 in the mc bench (a test fixture, never a cell)",
-        ".subckt col_array16 VDD VDDPH VSS VTRNS VGATE VREF OUT " + " ".join(
-            [f"PD{k}" for k in range(N)] + [f"SEL{k}" for k in range(N)] + [f"SELB{k}" for k in range(N)]),
-    ]
-    for k in range(N):
-        lines += [f"Vpd{k} PD{k} VSS 0", f"Hpd{k} ipd{k} VSS Vpd{k} 1"]
-    lines += [
-        "Bk k VSS V = (" + " + ".join(f"{k}*v(SEL{k})" for k in range(1, N)) + ") / v(VDD)",
-        "Bisel isel VSS V = (" + " + ".join(f"abs(v(ipd{k}))*v(SEL{k})" for k in range(N)) + ") / v(VDD)",
+    lines = array_standin_head("mc", N) + [
         "Bleft left VSS V = abs(v(ipd0)) > abs(v(ipd15)) ? 1 : 0",
         f"Bout OUT VSS V = v(VREF) + pwl({N}*v(left) + v(k), {pwl(code)})",
         f"+ + {light:g}*log10(max(v(isel), 1e-20) / 1e-12)",

@@ -129,9 +129,8 @@ def test_a_deck_without_a_seed_fails(tmp_path):
 # statistics
 
 def test_sigma_and_its_interval_against_a_hand_calculation():
-    # 1, 2, 3, 4, 5: mean 3, variance 10 / 4 = 2.5, sigma 1.58114. With 4 degrees of freedom the
-    # chi-square table gives 0.48442 (2.5 %) and 11.1433 (97.5 %), so the 95 % interval of sigma is
-    # 1.58114 x sqrt(4 / 11.1433) = 0.94731 to 1.58114 x sqrt(4 / 0.48442) = 4.54349.
+    # mean 3, variance 10 / 4 = 2.5, sigma 1.58114; chi-square at 4 degrees, 0.48442 and 11.1433:
+    # 1.58114 x sqrt(4 / 11.1433) = 0.94731 to 1.58114 x sqrt(4 / 0.48442) = 4.54349
     s = mcm.statistics([1, 2, 3, 4, 5], [1, 2, 3, 4, 5], limit=2.0)
     assert s["n"] == 5
     assert s["mean"] == pytest.approx(3.0)
@@ -326,12 +325,16 @@ def standin_module(monkeypatch, sigma: float | None):
     monkeypatch.setattr(eq, "mc", fake, raising=False)
 
 
+def read_back(folder, samples: int, corners: str = "tt", png: bool = True) -> int:
+    args = ["--no-run", "--samples", str(samples), "--corner", corners, "--out", str(folder)]
+    return mcm.main(args + (["--png", str(folder / "hist.png")] if png else []))
+
+
 def test_the_report_puts_the_prediction_beside_each_sigma(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     standin_module(monkeypatch, 0.04)
     synthetic_runs(tmp_path / "sim", ("tt", "tt_hot"), 6)
-    rc = mcm.main(["--no-run", "--samples", "6", "--corner", "tt,tt_hot", "--out", str(tmp_path),
-                   "--png", str(tmp_path / "hist.png")])
+    rc = read_back(tmp_path, 6, "tt,tt_hot")
     assert rc == 0
     report = json.loads((tmp_path / "report.json").read_text())
     s = report["corners"]["tt_hot"]["figures"]["flat_bright_over_edge_left"]
@@ -347,8 +350,7 @@ def test_a_prediction_that_cannot_be_made_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     standin_module(monkeypatch, math.nan)
     synthetic_runs(tmp_path / "sim", ("tt",), 3)
-    rc = mcm.main(["--no-run", "--samples", "3", "--corner", "tt", "--out", str(tmp_path),
-                   "--png", str(tmp_path / "hist.png")])
+    rc = read_back(tmp_path, 3)
     assert rc == 2
     assert "no prediction at tt" in capsys.readouterr().err
 
@@ -361,8 +363,7 @@ def test_a_sigma_over_the_limit_fails_the_command(tmp_path, monkeypatch, capsys)
         v = figures()
         v["flat_dark_over_edge_left"] = x
         write_sample(folder, "tt", k, v)
-    rc = mcm.main(["--no-run", "--samples", "3", "--corner", "tt", "--out", str(tmp_path),
-                   "--png", str(tmp_path / "hist.png")])
+    rc = read_back(tmp_path, 3)
     assert rc == 1
     assert "over the limit at tt flat_dark_over_edge_left" in capsys.readouterr().err
 
@@ -371,7 +372,7 @@ def test_runs_too_few_for_the_samples_asked_fail(tmp_path, monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     standin_module(monkeypatch, 0.1)
     synthetic_runs(tmp_path / "sim", ("tt",), 3)
-    rc = mcm.main(["--no-run", "--samples", "4", "--corner", "tt", "--out", str(tmp_path)])
+    rc = read_back(tmp_path, 4, png=False)
     assert rc == 2
     assert "tt_sample_4: no run folder" in capsys.readouterr().err
 
