@@ -9,7 +9,7 @@ an I/V converter). Three cells are drawn and signed off so far: the column tile 
 photoreceptor bias col_bias, a beta multiplier with a kit rhigh resistor whose VBP line 16 tiles mirror,
 and the column's I/V converter col_iv, a two-stage Miller OTA with a kit rppd feedback resistor that
 holds the column bus at VREF. The column array col_array16 (16 tiles, col_bias and col_iv on one bus)
-is rendered and held on its schematic by the edge and readout benches until it is drawn.
+is rendered and held on its schematic by the edge, readout and mc benches until it is drawn.
 
 ## The two commands
 
@@ -41,10 +41,14 @@ and the 16-pixel edge ratio; tables on the terminal and build/sizes/predicted.js
 on 8 cores), `make agree` (after a signoff run: each corner's predicted slope and supply current
 beside the simulated ones), `make check-op` (after a signoff run: every bench run found its
 operating point by ngspice's DC solver, not its transient-op fallback, which signoff's runner
-accepts). The photo, switch, bias, iv, edge and readout benches' post script (thalamsize/equations/post.py)
+accepts), `make mc` (500 mismatch samples of the mc bench on col_array16's schematic at tt, tt_cold
+and tt_hot: each flat figure's sigma with its interval and worst sample beside the prediction,
+build/mc/report.json and the histograms of docs/mc_hist.png; about 30 minutes on six cores) and
+`make mc-groups` (the same with one device group's mismatch at a time, 40 samples each). The
+photo, switch, bias, iv, edge, readout and mc benches' post script (thalamsize/equations/post.py)
 prints the predictions beside each run's figures; signoff holds them by the rows slope_agree, idd_agree,
-bias_agree and iv_agree, and prints the edge bench's beside its edge ratios and the readout bench's
-beside its settling times.
+bias_agree and iv_agree, and prints the edge bench's beside its edge ratios, the readout bench's
+beside its settling times and the mc bench's, once a corner, beside its samples.
 
 ## Tools the project needs
 

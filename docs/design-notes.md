@@ -701,7 +701,10 @@ reference paper is used. Runs named here:
   refuses a model file whose formulas differ. A device's current sigma is gm/ID x sigma(V_T) with the
   three other terms in quadrature; a mirror's is the output's and the diode's (scaled by the gm/ID
   ratio) in quadrature. A flat pixel's output sigma is MP2's and MP3's own terms and the MN1/MN2
-  mirror's: MPD's, MN3's and the photoreceptor's errors move both copies alike and cancel.
+  mirror's: MPD's, MN3's and the photoreceptor's errors move both copies alike and cancel. That
+  holds for a pixel alone. In the array the link carries part of each pixel's MP2 current to its
+  neighbours, so those errors no longer cancel, and the Monte Carlo rows are predicted through the
+  ladder instead (section "Monte Carlo of the flat outputs").
 - Link and ladder (link.py). The pair's conductance at V_DS -> 0 is each device's source
   transconductance gm + gmb + gds, read at the tables' V_DS = 0.05 V with the well at XM = V_XS
   (V_BS = 0), the two in series; the method is refused where that sum moves more than 5 % between
@@ -906,7 +909,8 @@ devices alone, so they are checked first and a miss is refused at once.
 
 Each row of the locked limits and of signoff/column.toml that the equation layer predicts, at every
 corner; the Monte Carlo rows (samples = 40) at the corners of the typical process (tt, tt_cold,
-tt_hot), where signoff's help places a row's samples. A predicted figure must lie inside its limit by
+tt_hot), where signoff's help places a row's samples (`signoff run` itself runs them at tt only:
+section "Monte Carlo of the flat outputs"). A predicted figure must lie inside its limit by
 the specification table's margin ([margins]): at most max x (1 - m), at least min x (1 + m).
 
 Each tile row is predicted at both ends of the bias window, with the bias diode of MB1's size at
@@ -922,7 +926,7 @@ any bias that col_bias may give. build/sizes/solve.json names that end for each 
 | idd_off | 0.75 | the leakage sum reads low (below): 0.33 of a simulation at tt, 27 C |
 | gate_pass_err | 0.5 | microvolts against 5 mV; the prediction within 1 % (below) |
 | edge_ratio_100p | 0.25 | the ladder's edge ratio read 5.8 % high against ngspice at tt (run EQ1); the link module's text gives 1 % to 7 % high at 10 and 100 pA over the 11 corners, from a comparison that was not recorded as a run |
-| mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma read within 3 % of a 300-sample Monte Carlo (run EQ1) |
+| mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma of a tile alone read within 3 % of a 300-sample Monte Carlo of the tile (run EQ1); in the array it reads low (section "Monte Carlo of the flat outputs") |
 | bias_min, bias_max | 0.15 | about three sigma of a tile's MB1 against MBP2 at the top of the window (section "Photoreceptor bias: col_bias", run BM1) |
 
 Rows not sized for, each printed by the command: settle_1us and t_on (no equation), slope_agree and
@@ -1776,6 +1780,213 @@ Runs named in this section and with the planted fault iv_source_div4:
 | IVF1, IVF2 | thalamsize.equations.iv with MSRC at 3 fingers: iv.predict, then the loop at zero current | the sums of iv_source_div4 | 2026-12-23 |
 | FR1 | RO3's command on a copy of the tree with tests/faults/iv_source_div4.patch applied and built | the planted fault measured before the faults check | 2026-12-23 |
 
+## Monte Carlo of the flat outputs (build step 4)
+
+The rows mc_flat_dark and mc_flat_bright hold the sigma of a flat pixel's output over the 100 pA
+edge peak to 0.2 at most, on 40 samples (the architecture, section "Figures": pixel 3 in the dark
+half and pixel 12 in the bright half, the edge bright on the right). The array is not drawn, so
+signoff holds them on col_array16's schematic (items mc_flat_dark/schematic and
+mc_flat_bright/schematic) and the rows stay in signoff/pending. signoff runs a row's samples at tt
+only; the other typical corners are run by `make mc` and by hand (runs MC1 and MC500 below).
+
+The solver sized the mirrors against mismatch.flat_sigma, which takes a pixel alone: MPD's, MN3's
+and the photoreceptor's errors move MP2 and MP3 alike and cancel in I_MP3 - I_MN2 (section
+"Equation layer"). In the array the link carries part of each pixel's MP2 current to its
+neighbours, so a pixel whose front is off shows a false edge of its own, filtered by the network as
+light is. At tt flat_sigma reads 0.08 and 0.12 (run FP1: the mc_flat columns of `thalamsize
+predict --corner tt` before this change, 2026-12-23) where 500 samples of the bench read 0.129 and
+0.197 (run MC500).
+
+### The prediction through the ladder
+
+thalamsize/equations/mc.py, printed by `thalamsize predict` (table mc_array, by device group) and by
+the mc bench's post script at the first sample of each corner:
+
+- Front: at each pixel's photocurrent, MB1's V_SG at the bias col_bias is predicted to give, each
+  of MF1, MA1, MB1, MN3 and MPD has its one-sigma current error at its own bias
+  (mismatch.device_sigma), carried to MPD's V_SG by a central difference of 1 % of that device's
+  current through photo.state and supply.mn3.
+- Ladder: link.solve_array at the workload (the 1 pA background, the 100 pA step on one half), and
+  the inverse of its node equations' Jacobian (link.ladder_jacobian), so that a current error at any
+  node moves every XS node and so every pixel's MN2 current. MPD's V_SG enters through MP2's gm at
+  the node and MP3's gm at the output; MP2's and MN1's current errors at the node; MP3's and MN2's
+  at the output; each link's conductance error across its step, MP4A's and MP4B's each weighted by
+  the other's share of the pair's series conductance.
+- Converter and bias: col_iv's offset sigma (iv.predict) on every output, through its predicted
+  transimpedance; the sigma of MBP2's V_SG from col_bias's four MOS devices, common to every pixel
+  (RB's own mismatch is not in it; about 7 mV at tt).
+- The figure: a flat pixel's deviation over the same sample's peak (the larger of pixels 7 and 8),
+  to first order d(dev_k / peak) = (d dev_k - dev_k / peak x d peak) / peak; each cause's part is
+  summed in quadrature within its group, and the groups in quadrature.
+
+tests/test_mc_equations.py holds it against a hand sum of two pixels and one link, the nonlinear
+ladder solved again with one device moved, and the groups' root sum of squares.
+
+Run PR5: `thalamsize predict --corner tt --corner tt_cold --corner tt_hot` on the committed sizes,
+2026-12-23, about 5 s a corner. The sigma of each figure by device group, dark / bright (the edge
+bright on the right):
+
+| group | tt | tt_cold | tt_hot |
+|---|---|---|---|
+| photoreceptor (MF1, MA1, MB1) | 0.084 / 0.131 | 0.125 / 0.160 | 0.055 / 0.119 |
+| mn3 | 0.059 / 0.095 | 0.089 / 0.119 | 0.037 / 0.084 |
+| mpd | 0.019 / 0.031 | 0.029 / 0.037 | 0.012 / 0.028 |
+| mp2 | 0.017 / 0.026 | 0.023 / 0.030 | 0.011 / 0.024 |
+| mp3 | 0.032 / 0.050 | 0.046 / 0.059 | 0.021 / 0.046 |
+| mn1 | 0.023 / 0.037 | 0.032 / 0.043 | 0.015 / 0.033 |
+| mn2 | 0.045 / 0.072 | 0.064 / 0.086 | 0.029 / 0.064 |
+| link (MP4A, MP4B) | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 |
+| converter (col_iv) | 0.052 / 0.055 | 0.037 / 0.035 | 0.080 / 0.083 |
+| bias (col_bias) | 0.000 / 0.001 | 0.000 / 0.000 | 0.000 / 0.000 |
+| all | 0.132 / 0.200 | 0.183 / 0.236 | 0.112 / 0.191 |
+
+The photoreceptor and MN3 give most of it, as the review's run with mismatch on those devices alone
+found; the link's own mismatch and the shared bias move the edge and the flat pixels alike and
+nearly vanish from the ratio. The predicted 100 pA edge peak is 13.95 mV at tt.
+
+### The mc bench
+
+thalamsize/templates/benches/mc.sp.j2 on col_array16's schematic: one operating point a pixel (a DC
+sweep of the select index, 0 to 15, each pixel selected in turn), for the 100 pA step on the 1 pA
+background bright on the right and then bright on the left. One mismatch sample a run.
+
+| figure | unit | how it is formed |
+|---|---|---|
+| dev_right_k_mv, dev_left_k_mv | mV | V_OUT - VREF with pixel k selected, k = 0 to 15, each workload |
+| edge_peak_right_mv, edge_peak_left_mv | mV | the larger magnitude of pixels 7 and 8 |
+| flat_dark_over_edge | ratio | pixel 3's deviation over the peak, bright on the right (row mc_flat_dark) |
+| flat_bright_over_edge | ratio | pixel 12's, bright on the right (row mc_flat_bright) |
+| flat_dark_over_edge_left | ratio | pixel 12's, bright on the left (stretch row mc_flat_dark_left) |
+| flat_bright_over_edge_left | ratio | pixel 3's, bright on the left (stretch row mc_flat_bright_left) |
+| FIGURE_sigma_pred, FIGURE_sigma_pred_GROUP, edge_peak_pred_mv | ratio, mV | the post script's prediction of each figure and each group's part, at sample 1 of a corner only |
+
+One sample takes 3.7 to 4.2 s of ngspice on one core (55 MB) and its post script 0.7 s of CPU; the
+post script at sample 1, which predicts, 12.5 s (run ST1: MC500's tt sample 7 run again three times
+and sample 1's post script once, each held to one idle core by taskset, 2026-12-23, beside a CI run
+on two other cores). With numpy's default of one OpenBLAS thread a core, the same post script of
+sample 7 took 1.9 to 2.0 s of CPU, against 0.7 s with one thread (run ST1, twice each, eight cores
+seen), so every post script of signoff/column.toml runs with OPENBLAS_NUM_THREADS=1. On the nominal
+array the two workloads' outputs are mirror images of each other:
+tests/test_mc_bench.py::test_nominal_run_on_the_array_is_symmetric.
+
+The mirrored workload's figures are held by the stretch rows mc_flat_dark_left and
+mc_flat_bright_left (40 samples, sigma at most 0.2). As binding rows of the project's own, signoff
+failed both ("col_array16 has no layout yet; met on the schematic") and the locked pending list
+takes no new row of the specification, so they are printed only until the array is drawn
+(todo:spec:mc_left in signoff/pending).
+
+### 40 and 500 samples beside the prediction (runs MC1 and MC500)
+
+Run MC1: `signoff sim signoff/column.toml mc --schematic --samples 40 --corner tt,tt_cold,tt_hot -j
+2 --out build/runs/mc1`, 2026-12-23, 3 min 9 s wall, 5 min 57 s of user CPU. Run MC500: `make mc
+MC_JOBS=6` (`thalamsize mc --jobs 6 --png docs/mc_hist.png`, which runs `signoff sim ... --samples
+500` at the three corners into build/mc/sim and writes build/mc/report.json), on the committed sizes
+at commit 11ba802, 2026-12-23, 30 min 20 s wall and 168 core-minutes on six cores while pytest and a
+CI run held the other two. signoff seeds sample k with k, so MC1's samples are MC500's first 40. The
+interval is the chi-square 95 % interval of a normal population's sigma; the worst sample is the
+largest magnitude.
+
+| corner | figure | predicted (PR5) | 40 samples (MC1) | 500 samples (MC500) | 95 % interval | predicted / MC500 | worst sample (seed) |
+|---|---|---|---|---|---|---|---|
+| tt | flat_dark_over_edge | 0.132 | 0.116 | 0.129 | 0.121 to 0.137 | 1.02 | -0.441 (272) |
+| tt | flat_bright_over_edge | 0.200 | 0.165 | 0.197 | 0.186 to 0.210 | 1.01 | -0.630 (188) |
+| tt | flat_dark_over_edge_left | 0.132 | 0.109 | 0.131 | 0.123 to 0.140 | 1.01 | -0.440 (42) |
+| tt | flat_bright_over_edge_left | 0.200 | 0.166 | 0.190 | 0.179 to 0.203 | 1.05 | -0.606 (226) |
+| tt_cold | flat_dark_over_edge | 0.183 | 0.151 | 0.175 | 0.164 to 0.186 | 1.05 | -0.719 (272) |
+| tt_cold | flat_bright_over_edge | 0.236 | 0.198 | 0.229 | 0.216 to 0.244 | 1.03 | -0.735 (188) |
+| tt_cold | flat_dark_over_edge_left | 0.183 | 0.151 | 0.176 | 0.166 to 0.188 | 1.04 | -0.697 (389) |
+| tt_cold | flat_bright_over_edge_left | 0.236 | 0.187 | 0.220 | 0.207 to 0.235 | 1.07 | -0.877 (226) |
+| tt_hot | flat_dark_over_edge | 0.112 | 0.106 | 0.111 | 0.105 to 0.119 | 1.00 | 0.354 (470) |
+| tt_hot | flat_bright_over_edge | 0.191 | 0.156 | 0.193 | 0.182 to 0.206 | 0.99 | -0.604 (423) |
+| tt_hot | flat_dark_over_edge_left | 0.112 | 0.093 | 0.113 | 0.106 to 0.120 | 0.99 | 0.363 (41) |
+| tt_hot | flat_bright_over_edge_left | 0.191 | 0.167 | 0.185 | 0.174 to 0.197 | 1.03 | -0.493 (399) |
+
+The mean 100 pA edge peak, bright on the right, is 14.59 mV at tt (sigma 1.95 mV), 21.62 at
+tt_cold and 9.36 at tt_hot, against 13.95, 20.22 and 9.14 predicted (4 % to 7 % low).
+
+The prediction is within 7 % of 500 samples at every figure and corner, inside a 40-sample sigma's
+standard error of about 11 %. MC1's 40 samples read 4 % to 21 % below both; they are the 40 that
+signoff runs at tt, and they read low by chance. The sigma of flat_bright_over_edge at tt over each
+block of 40 of MC500's samples (seeds 1 to 40, 41 to 80 and so on to 480):
+
+| block | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sigma | 0.165 | 0.200 | 0.205 | 0.233 | 0.228 | 0.184 | 0.193 | 0.226 | 0.163 | 0.183 | 0.210 | 0.165 |
+
+So the item mc_flat_bright/schematic passes at tt on seeds 1 to 40 while the bright row's sigma at
+tt is 0.197, and six of the twelve blocks read over 0.2 (the sixth just, at 0.2002). At tt_cold 500
+samples put flat_bright_over_edge at 0.229 and its mirror at 0.220, past the limit with the whole
+interval, as predicted (0.236); that row is not met at the typical corners, and the next change
+resizes the photoreceptor and MN3 against the prediction through the ladder
+(todo:solver:mc_through_ladder in signoff/pending). The dark rows are met with their intervals
+inside 0.2 at all three corners.
+
+![Monte Carlo histograms](mc_hist.png)
+
+docs/mc_hist.png is written by `make mc` (thalamsize/montecarlo.py, its PNG metadata names the
+command, run MC500): each row a corner, the two flat pixels of both workloads and the two edge
+peaks.
+
+`thalamsize mc` reads every sample it asked for and refuses, with exit 2, a missing run folder,
+deck seed or figure, a figure printed twice, garbled or not finite, a log in which ngspice reported
+an error or its DC solver found no operating point, a corner not in the specification table, and a
+corner the equation layer cannot predict. It exits 1 when a sigma is past its limit, as MC500 did
+for flat_bright_over_edge and its mirror at tt_cold.
+
+### Group by group (run MG1)
+
+Run MG1: `make mc-groups MC_JOBS=6` at commit 11ba802, 2026-12-23, 30 min 43 s wall and 169
+core-minutes on six cores beside a CI run on the other two; its report was written again by
+`thalamsize mc --groups --no-run` from the same runs once the equation layer gave the switch group
+its part (zero). For each device group, `thalamsize mc --groups` writes scratch copies of the four
+cells with mm_ok=0 on every kit device outside the group (thalamsize/montecarlo.py, mismatch_off; a
+line it cannot read is refused) and runs 40 samples of the mc bench at tt, tt_cold and tt_hot with
+signoff. The group none, every device off, is held against a run of the same deck on the kit's
+sections without mismatch: it differed by at most 0.0064 mV on any pixel and no two of its samples
+differed at all. (With mm_ok=0 the kit's mismatch resistors keep nsmm = gauss(1, 1, 0) = 1 with
+sw_mman=1, one sigma off their nominal section, so the check holds them within 0.05 mV, not at
+zero.)
+
+Measured sigma over 40 samples, the prediction through the ladder in brackets, the edge bright on
+the right (dark is pixel 3, bright pixel 12):
+
+| group | tt dark | tt bright | tt_cold dark | tt_cold bright | tt_hot dark | tt_hot bright |
+|---|---|---|---|---|---|---|
+| photoreceptor | 0.083 (0.084) | 0.104 (0.131) | 0.118 (0.125) | 0.123 (0.160) | 0.057 (0.055) | 0.098 (0.119) |
+| mn3 | 0.059 (0.059) | 0.084 (0.095) | 0.086 (0.089) | 0.102 (0.119) | 0.040 (0.037) | 0.076 (0.084) |
+| mpd | 0.022 (0.019) | 0.032 (0.031) | 0.032 (0.029) | 0.038 (0.037) | 0.014 (0.012) | 0.029 (0.028) |
+| mp2 | 0.017 (0.017) | 0.028 (0.026) | 0.023 (0.023) | 0.032 (0.030) | 0.012 (0.011) | 0.026 (0.024) |
+| mp3 | 0.035 (0.032) | 0.054 (0.050) | 0.048 (0.046) | 0.063 (0.059) | 0.023 (0.021) | 0.049 (0.046) |
+| mn1 | 0.024 (0.023) | 0.040 (0.037) | 0.032 (0.032) | 0.046 (0.043) | 0.016 (0.015) | 0.036 (0.033) |
+| mn2 | 0.047 (0.045) | 0.074 (0.072) | 0.066 (0.064) | 0.086 (0.086) | 0.032 (0.029) | 0.068 (0.064) |
+| link | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) |
+| switch | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) |
+| converter | 0.050 (0.052) | 0.051 (0.055) | 0.035 (0.037) | 0.035 (0.035) | 0.075 (0.080) | 0.075 (0.083) |
+| bias | 0.000 (0.000) | 0.000 (0.001) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.000) | 0.000 (0.001) |
+| root sum of squares | 0.132 (0.132) | 0.180 (0.200) | 0.178 (0.183) | 0.207 (0.236) | 0.112 (0.112) | 0.176 (0.191) |
+
+The mirrored workload, the two groups that carry most:
+
+| group | tt dark (pixel 12) | tt bright (pixel 3) | tt_cold dark | tt_cold bright | tt_hot dark | tt_hot bright |
+|---|---|---|---|---|---|---|
+| photoreceptor | 0.067 (0.084) | 0.130 (0.131) | 0.097 (0.125) | 0.156 (0.160) | 0.046 (0.055) | 0.122 (0.119) |
+| mn3 | 0.049 (0.059) | 0.093 (0.095) | 0.072 (0.089) | 0.112 (0.119) | 0.033 (0.037) | 0.085 (0.084) |
+
+Of the 96 figures over 0.005 (four figures, eight groups, three corners), 82 lie within 11 % of the
+prediction and 94 inside their 95 % interval. The 14 past 11 % are the photoreceptor's and MN3's
+parts at pixel 12 (the prediction high by 13 % to 29 %, in both workloads, since they are the same
+samples) and three small parts at tt_hot (MPD and MP3, the prediction 11 % to 14 % low). The two
+outside their interval are the photoreceptor's part at pixel 12 at tt_cold, 0.123 and 0.097 against
+0.160 and 0.125. At pixel 3 both groups agree within 8 % at every corner. Pixel 3 and pixel 12 see
+mirror-image networks, and the prediction is the same for both. Run MG2 (`thalamsize mc --groups
+--group photoreceptor --samples 200 --corner tt_cold --jobs 6 --out build/mc/mg2`, 4 min 20 s wall,
+24 core-minutes, seeds 1 to 200, so MG1's 40 among them) reads the photoreceptor's part at pixel 12
+as 0.163 (95 % interval 0.148 to 0.180) bright on the right and 0.124 (0.113 to 0.138) on the left,
+against 0.160 and 0.125 predicted, and at pixel 3 as 0.122 and 0.157 against 0.125 and 0.160. So
+MG1's 40 samples read pixel 12 low by chance, and the groups agree with the prediction. Every part
+that matters is the front's (photoreceptor and MN3) or the output mirrors' (MP3, MN2) or the
+converter's; the link's own mismatch, the switch's and the shared bias's are under 0.001.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ (its first lines say it is a deliberate test bug) listed as
@@ -1929,7 +2140,7 @@ to which the linearised link was measured (69 to 126 mV in FW1), and the ladder 
 corners, where it passes 100 mV. The stretch row edge_ratio_10p does fail at ff_hot and fs_hot
 (3.47 and 2.87), but a stretch row gates nothing. The fault stays planted and listed
 (column:faults:link_w_div10 in signoff/pending), and the catch the plan gives for this case is
-link_w_div10_mc on mc_flat_dark, with the Monte Carlo bench.
+link_w_div10_mc on mc_flat_dark, with the Monte Carlo bench, planted and caught (below).
 
 ### iv_source_div4: col_iv's MSRC at 3 of its 13 fingers; fails = "spec:settle_1us/schematic"
 
@@ -2055,6 +2266,41 @@ nmos with gate VGMN3, source VSS, drain $23". The no_guard_ring copy printed the
 second one: with the ring gone, the nMOS sources no longer reach the VSS label, which sits on the
 ring's Metal1, so the nMOS mirror's rail is an unnamed net. The check reports that the drawing's
 mirrors ({('nmos', '$14'): [4], ...}) are not the schematic's ({('nmos', 'VSS'): [4], ...}).
+
+### mirror_area_div9: each mirror device at a third of its W and L; fails = "spec:mc_flat_dark/schematic"
+
+The patch is of design/column.sizes.toml: MPD, MP2, MP3, MN1 and MN2 keep their two fingers at a
+third of their width and length, so each gate's area falls by 9. The sizes are legal for the kit
+and on its 10 nm grid, so the loader accepts them, while check_solved refuses them (DR-6's bounds
+are the solver's; section "Inputs and their bounds"); schematic, layout and prediction all read the
+patched file. The fault names the item, not the row, because signoff fails mc_flat_dark itself while
+col_array16 has no layout.
+
+The prediction before the run, through the ladder on the patched sizes (run FP2: `thalamsize predict
+--sizes` the patched file at tt, tt_cold and tt_hot), reads 0.267 / 0.410 at tt, 0.417 / 0.537 at
+tt_cold and 0.181 / 0.361 at tt_hot (dark / bright). A hand sum from run PR5's groups at tt (dark),
+written with these notes after the run: a ninth of the area gives three times each mirror group's
+part, 0.019, 0.017, 0.032, 0.023 and 0.045 becoming 0.057, 0.051, 0.096, 0.069 and 0.135; with the
+photoreceptor's 0.084, MN3's 0.059 and the converter's 0.052 unchanged, the root sum of squares is
+0.23, past 0.2, below FP2's 0.267 because it keeps each device's gm/ID and its share through the
+ladder as they were. Built in a patched copy of the working tree by `make build` (11 to 12 s, run
+FB1), with drc, lvs and `make check-layout` clean there (run FB2, 2026-12-23), and run on 40 samples
+at tt (run FMC1: `signoff sim signoff/column.toml mc --schematic --corner tt -j 2` in the patched
+copy, 2026-12-23, about 64 s wall and 120 s of user CPU): 0.239 dark and 0.354 bright (0.262 and
+0.440 for the mirrored workload) against 0.116 and 0.165 without the fault, so caught.
+
+### link_w_div10_mc: MP4A and MP4B at one finger of ten; fails = "spec:mc_flat_dark/schematic"
+
+The same cut as link_w_div10, made in the sizes file, so the schematic, the layout and the equation
+layer all see a link of a tenth of its width. The prediction before the run through the ladder (run
+FP2) reads 0.324 / 0.471 at tt and 0.401 / 0.518 at tt_cold, and refuses tt_hot, where the step
+across a link reaches 119.6 mV, past the 100 mV to which the linearised link was measured. Built,
+checked and run as mirror_area_div9 (runs FB1 and FB2). A hand sum, written with these notes after
+the run: the link's own mismatch stays small against the rest, but the 100 pA edge peak falls from
+13.81 to 4.00 mV at tt (run FE1, the edge bench at tt on the patched copy), so a flat sigma of the
+clean design's 1.6 mV (0.116 x 13.8 mV) gives about 0.40 over the lower peak. Run FMC1, as above:
+0.295 dark and 0.397 bright (0.277 and 0.537 mirrored), so caught, and the catch the plan gave for
+link_w_div10 (DR-5) is made.
 
 ### The faults check: copies, the virtual environment, time
 

@@ -13,9 +13,9 @@ corners of the specification.
 | DR-2 | a pMOS-only pass cannot bring V_C (0.6-1.7 V) to MN3's gate | transmission gate MP5/MN5 with the in-cell inverter MP6/MN7; rows gate_pass_err (5 mV) and t_on (26 us) of signoff/column.toml, switch bench, signoff run ; MN3's current at V_GS = V_C with its real V_DS (thalamsize/equations/supply.py), the supply current beside every switch run (idd_agree, within 0.27 % at all 11 corners after extraction, run CI11) and against the col_tile operating point (tests/test_equations.py::test_idd_on_against_a_second_simulation) | - |
 | DR-3 | a header MP6 would hide the pull-down fault | no header: tests/test_netlist.py::test_switch_has_no_header; idd_off counts VDD plus abs(VREF) plus abs(BUS): switch bench, signoff run; the planted fault no_pulldown (MN6 left out) fails idd_off at all 11 corners, 5.2 to 54.9 uA against 50 nA (the design notes, section "Planted faults", run F1) | - |
 | DR-4 | tables stopped at VDS 3.3 V and swept VBS only at guessed biases | the tables (`make tables`, thalamsize/tablegen.py) sweep abs(V_DS) at 0.05, 0.3, 1.0, 1.65, 2.0, 2.5, 2.97, 3.3 and 3.63 V and abs(V_BS) from 0 to 3.63 V in steps of at most 0.3 V: tests/test_tablegen.py::test_sweep_covers_the_design_review, tests/test_tables.py::test_table_count_and_headers (every built table); 3.63 V served and 3.64 V refused on the built ff, 85 C table for V_DS, V_BS and V_GS: tests/test_tables.py::test_built_range_vds_363_served_364_refused; just past each end of each axis: tests/test_tables.py::test_range_end_served_just_past_refused | the off-leakage prediction at ff_hot (equation layer) |
-| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py): with the solver's sizes and col_bias's bias the 100 pA edge ratio with one finger of each of MP4A and MP4B is 14.3 to 43.5 at the six corners the ladder solves (run PR4; the ladder refuses the five hot corners, where the XS step passes 100 mV), so the fault was expected to escape. Planted as link_w_div10 (fails = "spec:edge_ratio_100p/schematic", signoff/column.toml) and run on the array's schematic with col_iv at all 11 corners: 5.41 (fs_hot) to 34.9 (tt_cold), it escapes everywhere (run FW1; the faults check, run FS1) and is listed, column:faults:link_w_div10 in signoff/pending. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder; the prediction, the ladder deck and the edge bench on the array at tt (6.43, 6.42 and 6.29): tests/test_edge_post.py::test_edge_100p_three_ways_at_tt; the linear ladder against its closed form and DR-5's own figures: ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form | link_w_div10_mc (fails = "spec:mc_flat_dark") with the mc bench |
+| DR-5 | link_w_div10 can escape edge_ratio_100p in a clean network | predicted before planting, at every corner (`thalamsize predict`, thalamsize/equations/link.py): with the solver's sizes and col_bias's bias the 100 pA edge ratio with one finger of each of MP4A and MP4B is 14.3 to 43.5 at the six corners the ladder solves (run PR4; the ladder refuses the five hot corners, where the XS step passes 100 mV), so the fault was expected to escape. Planted as link_w_div10 (fails = "spec:edge_ratio_100p/schematic", signoff/column.toml) and run on the array's schematic with col_iv at all 11 corners: 5.41 (fs_hot) to 34.9 (tt_cold), it escapes everywhere (run FW1; the faults check, run FS1) and is listed, column:faults:link_w_div10 in signoff/pending. The ladder against ngspice: tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder; the prediction, the ladder deck and the edge bench on the array at tt (6.43, 6.42 and 6.29): tests/test_edge_post.py::test_edge_100p_three_ways_at_tt; the linear ladder against its closed form and DR-5's own figures: ::test_closed_form_against_the_design_review, ::test_ladder_solver_matches_the_closed_form. The catch: link_w_div10_mc, the same cut in the sizes file, fails mc_flat_dark/schematic at 0.295 against 0.2 (40 samples at tt, run FMC1; predicted 0.324, run FP2) | - |
 | DR-6 | planted faults scale sizes below the kit's minimums or off the grid | the solver's bounds (mirror W per finger >= 0.9 um, L >= 1.35 / 1.20 um on 30 nm; MP4A/MP4B exactly 10 fingers) held by thalamsize/sizes.py's check_solved on every tile sizes file the solver writes and on the committed one: tests/test_sizes.py (each bound just inside and just past), tests/test_solver.py; the loader holds the kit's minimums and the 10 nm grid, so a fault's patch of the sizes file loads: tests/test_sizes.py; `make build` renders from the committed sizes and never runs a solver (Makefile); every planted fault's patch leaves sizes files the loader accepts, and the patched tree renders and lays out: tests/test_faults.py, which also holds mirror_area_div9 at exactly a third of each mirror's W and L and link_w_div10_mc at one link finger, each kit-legal and refused by check_solved | - |
-| DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times"; the edge bench is 129 operating points a run, 8 to 10 s of one core (run ED1); the readout bench simulates four slots around the edge from an operating point, at most 1620 time points a workload, about 25 s of one core (run RO3) | the mc bench as operating points (array step) |
+| DR-7 | bench runs at 2 minutes each overrun the 60-minute CI | photo and switch benches are operating-point sweeps plus one bounded transient (about 850 time points); the wall time of a whole signoff run is in docs/design-notes.md, section "Run times"; the edge bench is 129 operating points a run, 8 to 10 s of one core (run ED1); the readout bench simulates four slots around the edge from an operating point, at most 1620 time points a workload, about 25 s of one core (run RO3); the mc bench is 32 operating points a sample, 3.7 to 4.2 s of ngspice on one core (run ST1), and signoff runs 40 samples at tt (section "Monte Carlo of the flat outputs") | - |
 | DR-8 | issues too large; a throw-away layout in step 1 | col_tile drawn in step 1 by the laygo2 generator with the SG13_dev PCells (thalamsize/layout) | - |
 | DR-9 | tables at one width misjudge ID/W by 11-16 % | tables at five finger widths (0.3, 0.5, 1, 2, 5 um), interpolated in 1/W: tests/test_tables.py::test_interpolation_weights (W, both orders) and ::test_off_grid_points_against_single_device_op (W 0.7, 1.5 and 3 um against ngspice, within 3 %) and ::test_weak_inversion_off_grid_points_against_single_device_op (eight weak-inversion points within 3 %; the pMOS 0.4/0.5 um point reads 3.9 % and is a listed miss, miss:tables:weak_inversion_narrow_short); the width effect measured in the tables is in docs/design-notes.md, section "Device tables" | - |
 | DR-10 | ngspice's default gmin reads as picoamperes of diode leakage | gmin 1e-15 in [spice] options of signoff/column.toml (with its reason) and in every project deck that works at pA (tests/cases/link_well.sp, the hand-sum decks under tests/cases) | - |
@@ -168,3 +168,22 @@ ROW/schematic) and the rows themselves stay in signoff/pending.
 | a workload whose every step is under the floor, and the settling times printed with no output | listed misses miss:readout:floor_hides_slow_workload and miss:readout:undriven_output_times, tests/test_readout_bench.py::test_slow_workload_fails, ::test_undriven_output_prints_no_settling_time |
 | the predicted settling beside each slot, and against a hand calculation | the post script's readout mode in signoff run (1.4 % to 13 % from the bench, run RO3); tests/test_readout_post.py::test_slot_8_of_100p_right_by_hand (single pole, RF CF and RF CF ln(100), within 35 %), the worst error in both orders, a slot under the floor, missing and garbled figures, a refused step, the large-signal model only for a slewing step |
 | iv_source_div4 | planted, fails = "spec:settle_1us/schematic": caught at tt_cold, ss_cold and sf_cold (589 %, 122 % and 60 % in slot 8 of 1u_left, run FR1) |
+
+## Monte Carlo of col_array16 (build step 4)
+
+The design notes, section "Monte Carlo of the flat outputs", give the prediction, the bench and the
+runs. The array is not drawn, so signoff holds the Monte Carlo rows on the schematic (items
+mc_flat_dark/schematic and mc_flat_bright/schematic) at tt, and the rows stay in signoff/pending.
+
+| what | covered by |
+|---|---|
+| the flat outputs' sigma through the 16-pixel ladder, by device group, against a hand sum and a second simulation | tests/test_mc_equations.py::test_two_pixels_and_one_link_against_a_hand_sum, ::test_converter_offset_alone_against_a_hand_sum, ::test_front_slopes_against_hand_sums, ::test_loads_against_the_nonlinear_ladder_at_tt; against 500 samples of the mc bench at tt, tt_cold and tt_hot, within 7 % (run MC500); group by group against 40 samples of each (run MG1) |
+| the prediction's picks and refusals: the larger boundary pixel in both orders, a zero peak, garbled inputs, the mirrored workload, the groups' sum | tests/test_mc_equations.py::test_ratio_takes_the_larger_boundary_pixel_in_both_orders, ::test_ratio_refuses_a_zero_peak, ::test_array_sigma_refuses_garbled_inputs, ::test_mirrored_workload_is_the_mirror_image, ::test_groups_add_to_the_total |
+| the mc bench's measures: both workloads, each pixel in its place, the peak the larger of pixels 7 and 8 in both orders, the signed ratios, the nominal array symmetric | tests/test_mc_bench.py::test_workloads_and_operating_points, ::test_each_pixel_printed_in_its_place, ::test_edge_peak_the_larger_of_pixels_7_and_8, ::test_flat_over_edge_signed_each_side, ::test_nominal_run_on_the_array_is_symmetric |
+| the post script's prediction once a corner, a missing or garbled figure or log, a refused or garbled prediction, a group left out | tests/test_mc_bench.py::test_seed_one_prints_the_prediction, ::test_other_seeds_print_no_prediction, ::test_missing_or_garbled_figure_fails, ::test_no_run_folder_fails, ::test_no_run_log_fails, ::test_refused_prediction_fails, ::test_garbled_prediction_fails, ::test_group_left_out_is_named, ::test_sigma_at_zero_and_just_below, ::test_edge_peak_just_above_zero, ::test_the_equation_layer_at_tt |
+| make mc's statistics: sigma and its interval against a hand calculation, a sigma just inside and just past 0.2, the worst sample in both orders, one sample or a nan | tests/test_montecarlo.py::test_sigma_and_its_interval_against_a_hand_calculation, ::test_a_sigma_just_inside_and_just_past_the_limit, ::test_the_worst_sample_is_the_largest_magnitude, ::test_a_sigma_of_one_sample_or_of_a_nan_fails |
+| make mc's reader: a missing, garbled, infinite or doubled figure, an ngspice error, a missing run folder or seed, too few runs | tests/test_montecarlo.py::test_a_missing_log_fails, ::test_a_missing_figure_fails, ::test_a_garbled_number_fails, ::test_a_value_that_is_not_finite_fails, ::test_a_figure_printed_twice_fails, ::test_a_run_ngspice_complained_of_fails, ::test_a_missing_run_folder_fails, ::test_a_deck_without_a_seed_fails, ::test_runs_too_few_for_the_samples_asked_fail |
+| the report and the histogram: the prediction beside each sigma, a missed limit fails the command, an unpredicted corner fails, the PNG small and naming its command | tests/test_montecarlo.py::test_the_report_puts_the_prediction_beside_each_sigma, ::test_a_sigma_over_the_limit_fails_the_command, ::test_a_prediction_that_cannot_be_made_fails, ::test_the_histograms_are_a_small_png_that_names_its_command, ::test_histograms_of_nothing_fail |
+| make mc-groups' mismatch switch: each group keeps its own devices alone, every tile device is in a group, a line it cannot read, the scratch configuration, every device off against the run without the kit's mismatch sections | tests/test_montecarlo.py::test_each_group_keeps_its_own_devices_alone, ::test_every_tile_device_with_mismatch_is_in_a_group, ::test_a_line_the_editor_cannot_read_fails, ::test_a_group_device_the_cell_lacks_fails, ::test_the_scratch_configuration_points_at_the_copies, ::test_the_switch_check_with_every_device_off; the group none of run MG1 |
+| mirror_area_div9 | planted, fails = "spec:mc_flat_dark/schematic": 0.239 against 0.2 at tt, 40 samples (run FMC1); predicted 0.267 (run FP2); tests/test_faults.py::test_sizes_fault_is_what_it_says |
+| link_w_div10_mc (DR-5's catch) | planted, fails = "spec:mc_flat_dark/schematic": 0.295 at tt, 40 samples (run FMC1); predicted 0.324 (run FP2); tests/test_faults.py::test_sizes_fault_is_what_it_says |
