@@ -1823,7 +1823,8 @@ tests/test_mc_equations.py holds it against a hand sum of two pixels and one lin
 ladder solved again with one device moved, and the groups' root sum of squares.
 
 Run PR5: `thalamsize predict --corner tt --corner tt_cold --corner tt_hot` on the committed sizes,
-2026-12-23, about 5 s a corner. The sigma of each figure by device group, dark / bright (the edge
+2026-12-23, run again at commit 22282e0 with the switch group (15 s wall for the three corners,
+51 s of CPU). The sigma of each figure by device group, dark / bright (the edge
 bright on the right):
 
 | group | tt | tt_cold | tt_hot |
@@ -1837,7 +1838,8 @@ bright on the right):
 | mn2 | 0.045 / 0.072 | 0.064 / 0.086 | 0.029 / 0.064 |
 | link (MP4A, MP4B) | 0.000 / 0.000 | 0.000 / 0.000 | 0.000 / 0.000 |
 | converter (col_iv) | 0.052 / 0.055 | 0.037 / 0.035 | 0.080 / 0.083 |
-| bias (col_bias) | 0.000 / 0.001 | 0.000 / 0.000 | 0.000 / 0.000 |
+| switch (MP5, MN5, MP6, MN7, MN6, MSEL, MPRK) | 0 | 0 | 0 |
+| bias (col_bias) | 0.000 / 0.001 | 0.000 / 0.000 | 0.000 / 0.001 |
 | all | 0.132 / 0.200 | 0.183 / 0.236 | 0.112 / 0.191 |
 
 The photoreceptor and MN3 give most of it, as the review's run with mismatch on those devices alone
@@ -1871,9 +1873,9 @@ tests/test_mc_bench.py::test_nominal_run_on_the_array_is_symmetric.
 
 The mirrored workload's figures are held by the stretch rows mc_flat_dark_left and
 mc_flat_bright_left (40 samples, sigma at most 0.2). As binding rows of the project's own, signoff
-failed both ("col_array16 has no layout yet; met on the schematic") and the locked pending list
-takes no new row of the specification, so they are printed only until the array is drawn
-(todo:spec:mc_left in signoff/pending).
+failed both ("col_array16 has no layout yet; met on the schematic"), and the locked pending list
+takes no new row (`signoff lock` refused a row todo:spec:mc_left), so they are printed only until
+the array is drawn; the row todo:cell:col_array16 in signoff/pending says so.
 
 ### 40 and 500 samples beside the prediction (runs MC1 and MC500)
 
@@ -1918,7 +1920,7 @@ tt is 0.197, and six of the twelve blocks read over 0.2 (the sixth just, at 0.20
 samples put flat_bright_over_edge at 0.229 and its mirror at 0.220, past the limit with the whole
 interval, as predicted (0.236); that row is not met at the typical corners, and the next change
 resizes the photoreceptor and MN3 against the prediction through the ladder
-(todo:solver:mc_through_ladder in signoff/pending). The dark rows are met with their intervals
+(the row column:spec:mc_flat_bright in signoff/pending). The dark rows are met with their intervals
 inside 0.2 at all three corners.
 
 ![Monte Carlo histograms](mc_hist.png)
