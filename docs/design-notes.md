@@ -2399,6 +2399,21 @@ table, section "Garbled inputs".
 
 ## Run times
 
+With the mc bench and its two faults (run CI22: `.ci/run` on a clean clone of commit 11ba802 with an
+empty HOME and the locked specification beside it, held to two cores by `taskset -c 0,1`, while
+`make mc` and `make mc-groups` ran on the machine's six other cores, 2026-12-23): 4425 s wall
+(1:13:45 by `time`) and 142.8 core-minutes (8316 s user and 253 s system CPU), under CI's 120
+minutes and the 80 planned for, with SIGNOFF OPEN on the pending rows alone and `make check-op`
+clean (168 bench runs). pytest took 326 s and 356 s as its two processes (1272 passed, 7 listed
+misses), the spec check 1286 s (1035 s in CI21) and the faults check 1746 s (1339 s in CI21), where
+mirror_area_div9 took 339 s and link_w_div10_mc 304 s, each with its build on one core. The change
+adds 160 mc runs to a whole run: 40 samples at tt in the spec check, 40 in each of the two faults
+and 40 in the faults check's clean run of the item they name; a sample takes 3.7 to 4.2 s of
+ngspice and 0.7 s of post script, and sample 1's post script, which predicts, 12.5 s (run ST1),
+about 13 core-minutes in all. The rest of the 30 core-minutes over CI21 was not broken down; CI22
+shared the machine with `make mc`'s six ngspice processes, and CI21 ran on a machine otherwise
+nearly idle.
+
 With the readout bench (run CI20: `.ci/run` on a clean clone of commit c192518 with an empty HOME and
 the locked specification beside it, held to two cores by `taskset -c 0,1`, the machine otherwise
 idle but for two ngspice runs of 12 and 17 s on another core, 2026-12-23): 3614 s wall (1:00:14 by `time`) and 106.5 core-minutes, over the CI's 60 minutes,
