@@ -214,6 +214,17 @@ def array_sigma(tile: Tile, zt: float, offset_sys: float, offset_sigma: float, v
     return out
 
 
+def from_parts(tile: Tile, cell: bias.BiasCell, conv: dict) -> dict:
+    """array_sigma from the tile (its bias set), the bias cell and the converter's prediction."""
+    for key in ("zt", "offset_sys_v", "offset_sigma_v"):
+        if key not in conv:
+            raise EquationError(f"the converter's prediction has no '{key}'")
+    vbs = vb_sigma(cell)
+    out = array_sigma(tile, conv["zt"], conv["offset_sys_v"], conv["offset_sigma_v"], vbs["total"])
+    out["vb_sigma_mv"] = 1000 * vbs["total"]
+    return out
+
+
 def predict(corner, sizes_path, spec_path, tables_dir, bias_sizes, iv_sizes) -> dict:
     """array_sigma at `corner` from the committed sizes of the tile, the bias cell and the converter."""
     from .post import predicted_tile
@@ -221,10 +232,7 @@ def predict(corner, sizes_path, spec_path, tables_dir, bias_sizes, iv_sizes) -> 
     tile, _ = predicted_tile(corner, sizes_path, spec_path, tables_dir, bias_sizes)
     cell = bias.BiasCell.load(corner, bias_sizes, tables_dir)
     conv = iv.predict(corner, iv_sizes, spec_path, tables_dir, bias_sizes, sizes_path)
-    for key in ("zt", "offset_sys_v", "offset_sigma_v"):
-        if key not in conv:
-            raise EquationError(f"{corner.name}: the converter's prediction has no '{key}'")
-    vbs = vb_sigma(cell)
-    out = array_sigma(tile, conv["zt"], conv["offset_sys_v"], conv["offset_sigma_v"], vbs["total"])
-    out["vb_sigma_mv"] = 1000 * vbs["total"]
-    return out
+    try:
+        return from_parts(tile, cell, conv)
+    except EquationError as e:
+        raise EquationError(f"{corner.name}: {e}") from None

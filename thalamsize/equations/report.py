@@ -74,12 +74,9 @@ def _one(args) -> dict:
     out = predict_corner(tile, cell)
     if iv_sizes is not None:
         out["iv"] = _refused(iv.predict, corner, iv_sizes, spec_path, tables_dir, bias_sizes, sizes_path)
-        if "refused" in out["iv"]:
-            out["mc_array"] = {"refused": "no converter prediction"}
-        else:
-            vb = _refused(mc.vb_sigma, bias.BiasCell.load(corner, bias_sizes, tables_dir))
-            out["mc_array"] = vb if "refused" in vb else _refused(
-                mc.array_sigma, tile, out["iv"]["zt"], out["iv"]["offset_sys_v"], out["iv"]["offset_sigma_v"], vb["total"])
+        out["mc_array"] = ({"refused": "no converter prediction"} if "refused" in out["iv"]
+                           else _refused(lambda: mc.from_parts(
+                               tile, bias.BiasCell.load(corner, bias_sizes, tables_dir), out["iv"])))
     return out
 
 
