@@ -1,36 +1,4 @@
-"""The Pelgrom sigma of a device and of a current mirror, from the kit's mismatch files and the device
-tables.
-
-The kit's high-voltage MOS library draws four local variations per instance when a corner's
-`mos_<corner>_mismatch` section of cornerMOShv.lib is used (that section includes the two files
-read here). Its parameter file (MISMATCH_LIB) holds, for each of nMOS and pMOS,
-
-    sg13g2_hv_<kind>_delvto_mm    threshold shift, V um
-    sg13g2_hv_<kind>_factuo_mm    mobility factor, um
-    sg13g2_hv_<kind>_dw_mm        width, m
-    sg13g2_hv_<kind>_dl_mm        length, m
-
-and its model file (MODEL_LIB) applies them in the subcircuit sg13_hv_<kind>, to every instance line:
-
-    delvto = agauss(0, delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))
-    factuo = agauss(1, factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))
-    w      = agauss(w, dw_mm, (mm_ok != 1 ? 0 : 1))
-    l      = agauss(l, dl_mm, (mm_ok != 1 ? 0 : 1))
-
-with w and l the subcircuit's own parameters in metres (the netlist sets w to the total width, finger
-width times ng), so m*l*w*1e12 is the gate area in um^2. ngspice's agauss(nominal, abs_variation, sigma) is
-nominal + abs_variation/sigma * N(0, 1) (as ngspice's example deck "agauss test" defines it: nom + avar/sig * sgauss(0)), so with
-mm_ok = 1 (the subcircuit's default) each abs_variation above is one standard deviation. Draws of
-the kit's tt mismatch section read back from the PSP instances agree: 2000 draws of an nMOS of w 3 um,
-l 3 um gave sigma(delvto) 2.31 mV (the formula: 7 mV / sqrt(9) = 2.33 mV), sigma(factuo) 1.67e-3
-(1.67e-3), sigma(w) and sigma(l) 2.94 nm and 2.97 nm (3 nm), and no correlation with a second
-instance; tests/test_mismatch.py repeats this with 500 draws of an nMOS and a pMOS.
-
-kit_mismatch() reads the four parameters at run time and refuses a model file whose formulas differ
-from the four lines above (MismatchError), so a kit that changed its scaling cannot pass silently.
-The netlist instantiates every device with m = 1 (thalamsize/templates/col_tile.spice.j2), so the
-area here is the total width times L.
-"""
+"""The Pelgrom sigma of a device and of a current mirror, from the kit's mismatch files and the tables."""
 from __future__ import annotations
 
 import math

@@ -730,6 +730,74 @@ reference paper is used. Runs named here:
 | switch | idd_on_pred_ua, vc_max_pred_v, i_mn3_pred_ua, mirror_copies_pred, idd_pred_err_pct |
 | bias | ibias_pred_na, iref_pred_na, vbp_pred_v, rb_pred_mohm, ibias_pred_err_pct |
 
+### The kit's mismatch as mismatch.py reads it
+
+The kit's high-voltage MOS library draws four local variations per instance when a corner's
+`mos_<corner>_mismatch` section of cornerMOShv.lib is used. Its parameter file,
+sg13g2_moshv_mismatch.lib, holds for each of nMOS and pMOS sg13g2_hv_<kind>_delvto_mm (threshold
+shift, V um), _factuo_mm (mobility factor, um), _dw_mm and _dl_mm (width and length, m). Its model
+file, sg13g2_moshv_mod_mismatch.lib, applies them in the subcircuit sg13_hv_<kind> to every
+instance:
+
+    delvto = agauss(0, delvto_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))
+    factuo = agauss(1, factuo_mm/sqrt(m*l*w*1e12), (mm_ok != 1 ? 0 : 1))
+    w      = agauss(w, dw_mm, (mm_ok != 1 ? 0 : 1))
+    l      = agauss(l, dl_mm, (mm_ok != 1 ? 0 : 1))
+
+with w and l in metres (the netlist sets w to the total width, finger width times ng, and every
+device has m = 1), so m*l*w*1e12 is the gate area in um^2. ngspice's agauss(nominal, abs_variation,
+sigma) is nominal + abs_variation/sigma * N(0, 1) (ngspice's example deck "agauss test": nom +
+avar/sig * sgauss(0)), so with mm_ok = 1, the subcircuit's default, each abs_variation is one
+standard deviation. 2000 draws of the kit's tt mismatch section, read back from the PSP instances of
+an nMOS of 3/3 um, gave sigma(delvto) 2.31 mV against the formula's 7 mV / sqrt(9) = 2.33 mV,
+sigma(factuo) 1.67e-3 (1.67e-3), sigma(w) and sigma(l) 2.94 and 2.97 nm (3 nm), and no correlation
+with a second instance; that comparison was not recorded as a run, and
+tests/test_mismatch.py repeats it with 500 draws of an nMOS and a pMOS. kit_mismatch() reads the
+four parameters at run time and refuses a model file whose formulas differ from these four lines,
+so a kit that changed its scaling cannot pass silently.
+
+### Link and ladder: the method and its comparisons
+
+In the cell, pixel i's node XS (pin XL) receives MP2's copy of MN3's current and sinks it into the
+diode MN1; MN2 (gate XS, drain OUT at VREF) copies MN1's current and MP3 (gate GP) MN3's, so the
+pixel's output current is I_MP3 - I_MN2. The link runs from XS_i through MP4A to XM_i and through
+MP4B to XS_(i+1) (pin XR), both pMOS with their gate at VGATE = 0 V in one n-well tied to XM_i; in
+the array 16 pixels have 15 links.
+
+- Pair conductance (pair_conductance). With XL and XR both at v_xs the well sits at v_xs too, so
+  V_SG = v_xs, V_BS = 0 and V_DS -> 0. The tables start at V_DS = 0.05 V, where I_D / V_DS is not
+  the conductance (in weak inversion I(0.05 V) / 0.05 V reads about half of it). I_D depends on
+  voltage differences only, so the source transconductance is gm + gmb + gds of the source-referred
+  tables; in the forward/reverse form I_D = F(V_G, V_S) - F(V_G, V_D) it is F's slope at the source,
+  independent of V_D, and the channel's conductance at V_DS = 0 is the same slope at the drain. So
+  g_channel(V_DS -> 0) = gm + gmb + gds at V_DS = 0.05 V. The assumption that it does not move with
+  V_D is held on the table: the figure at V_DS = 0.3 V must lie within FLAT_LIMIT (5 %) of the one
+  at 0.05 V, or the conductance is refused. The pair is the series sum g_A g_B / (g_A + g_B).
+  Against the pair alone in ngspice (tests/cases/link_pair.sp, XL and XR at v_xs +- 2 mV in both
+  orders) the method read 0.07 % to 0.7 % low at tt 27 C, ss -40 C and ff 85 C at MN1's diode
+  voltage at 0.2 and 1 uA, with 10 fingers and with one; gm + gmb at V_DS = 1 V read 0.5 % to
+  1.1 % low (tests/test_link_equations.py::test_pair_conductance_against_ngspice holds tt and
+  ss_cold).
+- Ladder (solve_array). The tables hold V_BS >= 0 only, and a link across a finite step
+  forward-biases its upper device's source against the well, so each link is linearised: its
+  current is g_pair at the mean of its two XS levels times their difference, g_pair re-evaluated as
+  the levels move, with MP2 and MN1 nonlinear at each node. Against the pair in ngspice at v_xs +-
+  half a step, at the 11 corners and MN1's diode voltage at 0.2, 1 and 2 uA, the current across a
+  step read within 0.4 % of the linearisation at 25 mV, 2 % at 50 mV, 4.1 % at 75 mV and 7.3 % at
+  100 mV, except at fs -40 C at 0.64 V (8.2 % and 20 %, weak inversion), and up to 2.3 times off at
+  200 mV; so a step above STEP_LIMIT (0.1 V) is refused. The nodes are solved together by Newton's
+  method on the tridiagonal Jacobian (ladder_jacobian; the tables' gm and gds and the link
+  conductance's slope by a central difference), at most LIMIT steps, each held to MAX_STEP.
+- Against the 16-pixel ladder alone in ngspice (tests/cases/ladder16.sp: MP2, MN1, MP3, MN2 and the
+  links, each half's GP at the MPD V_SG the tables give for MN3's current at V_C of 1 pA and of
+  10 pA, 100 pA or 1 uA), at the 11 corners with 10 link fingers and with one, where the solver did
+  not refuse: the edge peak within 4.4 % at 10 and 100 pA and 2 % at 1 uA; the largest flat
+  deviation read 1 % to 8 % low at 10 and 100 pA and up to 12 % low at 1 uA, so the edge ratio read
+  1 % to 7 % high at 10 and 100 pA and up to 16 % high at 1 uA.
+
+These comparisons were made when the link module was written and were not recorded as runs, except
+the one at tt that tests/test_link_equations.py::test_edge_100p_against_ngspice_ladder repeats.
+
 ### Two changes to the tables' interpolation
 
 Both were found when the mirrors' flat-field error first came out of the equations twice the
@@ -925,7 +993,7 @@ any bias that col_bias may give. build/sizes/solve.json names that end for each 
 | idd_on | 0.2 | idd_agree read at most 0.27 % (run CI11); the rest for mismatch and wiring |
 | idd_off | 0.75 | the leakage sum reads low (below): 0.33 of a simulation at tt, 27 C |
 | gate_pass_err | 0.5 | microvolts against 5 mV; the prediction within 1 % (below) |
-| edge_ratio_100p | 0.25 | the ladder's edge ratio read 5.8 % high against ngspice at tt (run EQ1); the link module's text gives 1 % to 7 % high at 10 and 100 pA over the 11 corners, from a comparison that was not recorded as a run |
+| edge_ratio_100p | 0.25 | the ladder's edge ratio read 5.8 % high against ngspice at tt (run EQ1); section "Link and ladder: the method and its comparisons" gives 1 % to 7 % high at 10 and 100 pA over the 11 corners, from a comparison that was not recorded as a run |
 | mc_flat_dark, mc_flat_bright | 0.25 | a 40-sample sigma has a standard error of about 11 % (1/sqrt(2 x 39)); the predicted flat sigma of a tile alone read within 3 % of a 300-sample Monte Carlo of the tile (run EQ1); in the array it reads low (section "Monte Carlo of the flat outputs") |
 | bias_min, bias_max | 0.15 | about three sigma of a tile's MB1 against MBP2 at the top of the window (section "Photoreceptor bias: col_bias", run BM1) |
 
