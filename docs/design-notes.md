@@ -1882,7 +1882,7 @@ the mc bench's post script at the first sample of each corner:
   the other's share of the pair's series conductance.
 - Converter and bias: col_iv's offset sigma (iv.predict) on every output, through its predicted
   transimpedance; the sigma of MBP2's V_SG from col_bias's four MOS devices, common to every pixel
-  (RB's own mismatch is not in it; about 7 mV at tt).
+  (RB's own mismatch is not in it; 7.0 mV at tt, 6.7 mV at tt_cold and 7.4 mV at tt_hot in run PR5's build/sizes/predicted.json).
 - The figure: a flat pixel's deviation over the same sample's peak (the larger of pixels 7 and 8),
   to first order d(dev_k / peak) = (d dev_k - dev_k / peak x d peak) / peak; each cause's part is
   summed in quadrature within its group, and the groups in quadrature.
@@ -1912,7 +1912,7 @@ bright on the right):
 
 The photoreceptor and MN3 give most of it, as the review's run with mismatch on those devices alone
 found; the link's own mismatch and the shared bias move the edge and the flat pixels alike and
-nearly vanish from the ratio. The predicted 100 pA edge peak is 13.95 mV at tt.
+nearly vanish from the ratio. The predicted 100 pA edge peak is 13.95 mV at tt (run PR5).
 
 ### The mc bench
 
