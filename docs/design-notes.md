@@ -488,6 +488,11 @@ V_GMN3 counts as settled only when it stays inside the band for the last 20 us o
 gives no figure when it leaves the band later than 60 us after the edge (still settling, or ringing
 with its last point inside by chance).
 
+The first pixel of a row is selected no sooner than t_on after VTRNS falls. t_on is measured from
+the switch's off-state operating point, that is after a long off time. After a row of 260 us on and
+1 ms off, t_on at 1 pA is longer than 26 us at tt_cold and ss_cold. The bench does not run that
+case, and none of its figures is kept here.
+
 | figure | unit | how it is formed |
 |---|---|---|
 | idd_on_ua | uA | current into the VDD pin with the switch on, at the sweep point of the highest V_C |
@@ -1305,6 +1310,11 @@ to 91.43 mV/decade. idd_agree read 1.06 to 2.13 %, against at most 0.27 % with t
 (run CI11); the cause was not looked into. The cell draws 58 to 205 nA from VDDPH, twice its bias, for
 16 tiles that draw 0.47 to 1.64 uA of bias between them.
 
+The photoreceptors are not ready when the bias is. After a supply ramp PD is left near the supply
+with V_C at 0 V, so MF1 is off, and PD falls only through the photocurrent. A dark pixel's output is
+still wrong 100 us after power-up, as a deck of the whole column from a supply ramp showed (not a
+bench of the project). The time until the outputs are valid is not measured.
+
 ### Layout
 
 col_bias is drawn by thalamsize/layout/col_bias.py on the shared generator, 28.02 x 32.53 um
@@ -1750,9 +1760,10 @@ feeds the array as the edge bench does, with the switch and the link on, and dri
 SELB pair from a PWL source with 1 ns edges, one pixel high at a time. It simulates only the slots
 around the edge. Pixel 6 is selected at the operating point, and slots 7, 8, 9 and 10 follow, the
 first 100 ns after the start, for 8.1 us in all. Slots 7 to 9 enter or leave an edge pixel (7 or 8)
-and slot 10 is the nearest of the others. Four workloads each run one transient: the 100 pA and the
-1 uA step on the 1 pA background (readout_steps), bright on the right (pixels 8 to 15) and then on
-the left.
+and slot 10 is the nearest of the others. The bench starts from the switch-on operating point,
+since the first pixel of a row is selected no sooner than t_on after VTRNS falls (section "Switch
+bench"). Four workloads each run one transient: the 100 pA and the 1 uA step on the 1 pA background
+(readout_steps), bright on the right (pixels 8 to 15) and then on the left.
 
 Each slot is judged against its own step, the change of V_OUT from the end of the slot before to
 the end of its own. The worst over every slot of every workload is settle_err_pct, and the bench
@@ -1829,12 +1840,23 @@ test holds both within 35 %, which a factor of 2 breaks.
 | fs_hot | 2.8e-06 | slot 10 of 100p_left | 1.4 to 84.6 | 0 | 199 to 206 | 192 to 193 | 38.2 to 38.3 | 6.4 | 469 to 470 |
 
 Run RO3 is `signoff sim signoff/column.toml readout --schematic` at all 11 corners on the working tree
-of this change (2026-12-23). settle_1us is met on the schematic at every corner by a wide margin.
-Every slot settles to 1 % in 146 to 252 ns, within 14 ns of the other slots at its corner for steps
-of 1.4 to 179 mV, so the steps stay linear, and at 1 us the error is under 1e-5 % of the step. The predicted 1 % times lie within 1.4 %
-(ff_hot) to 13 % (ss_cold) of the bench's, short at every corner but ff_hot and two slots at
-ff_cold. The model leaves out the select switch's charge and the drains' capacitance, as col_iv's
-own predictions do, and the bench's own times read 5 % to 7 % short of the trapezoidal reference.
+of this change (2026-12-23). On the schematic, slots 7 to 10 meet settle_1us at every corner by a
+wide margin. Each of them settles to 1 % in 146 to 252 ns, within 14 ns of the other slots at its
+corner for steps of 1.4 to 179 mV, so the steps stay linear, and at 1 us the error is under 1e-5 %
+of the step. The predicted 1 % times lie within 1.4 % (ff_hot) to 13 % (ss_cold) of the bench's,
+short at every corner but ff_hot and two slots at ff_cold. The model leaves out the select switch's
+charge and the drains' capacitance, as col_iv's own predictions do, and the bench's own times read
+5 % to 7 % short of the trapezoidal reference.
+
+With the extracted col_tile in the array the row fails. SEL's wiring capacitance onto V_GMN3 leaves
+a slow tail on V_OUT after each select, and slot 11 of the 100 pA edge (a small step above the
+floor) is outside 1 % at 1 us at tt and ss_cold. Each select edge steps V_GMN3 of the pixel being
+selected and of the one being released, the photoreceptor's loop at 100 pA removes the step only
+over microseconds, and MN3's current carries it to V_OUT. The tail does not grow with the step, so a
+large step stays inside 1 % and a small one above the floor does not. This was seen in a deck of the
+whole readout (pixels 0 to 15) on the extracted tile, not in a bench of the project, and none of its
+figures is kept here. The readout bench judges slots 7 to 10 on the schematic only, where SEL does
+not couple onto V_GMN3.
 
 Runs named in this section and with the planted fault iv_source_div4:
 

@@ -164,6 +164,7 @@ ROW/schematic) and the rows themselves stay in signoff/pending.
 | the link off (second review, case 1) | the edge bench's link-off workloads (edge ratio 1.0000 to 1.0005, run ED1); the link bench on the extracted tile, own row link_off at 0.01 % (at most 6.6e-5 %, run LK1); tests/test_link_bench.py (both directions in both orders, a zero on current, the drawn link under the limit and the first link past it at tt_hot) |
 | link_w_div10 (DR-5) | planted, fails = "spec:edge_ratio_100p/schematic"; escapes at all 11 corners (5.41 to 34.9, run FW1) and is listed as column:faults:link_w_div10; tests/test_faults.py::test_form_check_refuses_other_forms (the plain row of an undrawn cell refused as a fault's target) |
 | settle_1us over every slot that enters or leaves an edge pixel, both edge directions, 100 pA and 1 uA (second review, case 2) | the readout bench in signoff run, item settle_1us/schematic: at most 1e-5 % of the step at the 11 corners, 1 % times 146 to 252 ns (run RO3); the start from an operating point against the whole sequence at tt (run RO-SEQ1 of the design notes) |
+| settle_1us with the extracted col_tile in the array | fails, held by no bench yet: SEL couples onto V_GMN3, and slot 11 of the 100 pA edge is outside 1 % at tt and ss_cold (section "Readout figures at every corner") |
 | the readout bench's measures: the error just inside and just past 1 %, a known time constant, the worst slot and the others' in both orders, rising and falling steps, a step just under and just over the floor, every step under it, an undriven output, the time-point bound at and just past it, a run that stops early or ends a rounding short of its stop | tests/test_readout_bench.py |
 | a workload whose every step is under the floor, and the settling times printed with no output | listed misses miss:readout:floor_hides_slow_workload and miss:readout:undriven_output_times, tests/test_readout_bench.py::test_slow_workload_fails, ::test_undriven_output_prints_no_settling_time |
 | the predicted settling beside each slot, and against a hand calculation | the post script's readout mode in signoff run (1.4 % to 13 % from the bench, run RO3); tests/test_readout_post.py::test_slot_8_of_100p_right_by_hand (single pole, RF CF and RF CF ln(100), within 35 %), the worst error in both orders, a slot under the floor, missing and garbled figures, a refused step, the large-signal model only for a slewing step |
