@@ -490,8 +490,8 @@ with its last point inside by chance).
 
 The first pixel of a row is selected no sooner than t_on after VTRNS falls. t_on is measured from
 the switch's off-state operating point, that is after a long off time. After a row of 260 us on and
-1 ms off, t_on at 1 pA is longer than 26 us at tt_cold and ss_cold. The bench does not run that
-case, and none of its figures is kept here.
+1 ms off, t_on at 1 pA is longer than 26 us at tt_cold and ss_cold, as a deck of the tile showed
+(not a bench of the project). The bench does not run that case.
 
 | figure | unit | how it is formed |
 |---|---|---|
