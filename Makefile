@@ -89,8 +89,8 @@ layout: netlist
 
 build: netlist layout
 
-# The project's own layout check on the drawn GDS (guard ring, mirror dummies), which signoff does
-# not make. It reads each cell's build/gds/CELL.gds and build/cells/CELL.spice as they are and fails
+# The project's own layout check on the drawn GDS (guard ring, mirror dummies, each part of the n+
+# Activ within LU.b of a tie), which signoff does not make. It reads each cell's build/gds/CELL.gds and build/cells/CELL.spice as they are and fails
 # when either is missing; `make build` makes them.
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice

@@ -1,11 +1,12 @@
-"""The project's own layout check (thalamsize.layout.check): guard ring and mirror dummies."""
+"""The project's own layout check (thalamsize.layout.check): guard ring, latch-up and mirror dummies."""
 import json
+import re
 
 import klayout.db as db
 import pytest
 
 from thalamsize import netlist, sizes
-from thalamsize.layout import check, generate
+from thalamsize.layout import check, generate, latchup
 from thalamsize.layout.check import Mos
 
 from conftest import SIZES, SPEC, laid_out
@@ -124,6 +125,91 @@ def test_of_two_rings_the_one_around_everything_is_judged(inner_first):
     cont = _contacts()
     f = check.ring_findings(_layers(Activ=activ, pSD=psd, Metal1=m1, Cont=cont), _vss, "VSS", "t")
     assert f == []
+
+
+# latch-up rule (LU.b) on drawn regions (nm)
+
+def _latch(nact, ptap, nsd_block=None):
+    """Regions of n+ Activ boxes and ptap boxes (Activ under pSD), nothing in an n-well."""
+    activ = db.Region()
+    for b in nact + ptap:
+        activ.insert(db.Box(*b))
+    psd = db.Region()
+    for b in ptap:
+        psd.insert(db.Box(*b).enlarged(30, 30))
+    r = {"Activ": activ, "pSD": psd, "NWell": db.Region(), "nSD_block": nsd_block or db.Region()}
+    return {k: v.merged() for k, v in r.items()}
+
+
+def _between(gap, h=2000):
+    """Two ptap columns `gap` apart, and an n+ Activ strip across the gap between them, 0.5 um
+    from each: each part of it is within gap / 2 of one, by hand."""
+    ptap = [(-780, 0, 0, h), (gap, 0, gap + 780, h)]
+    return _latch([(500, 0, gap - 500, h)], ptap)
+
+
+def test_farthest_part_by_hand():
+    assert latchup.farthest((500, 0, 43220, 2000), [(-780, 0, 0, 2000), (43720, 0, 44500, 2000)])[:2] == \
+        pytest.approx((21860, 21860), abs=latchup.TOL)
+    # a 3-4-5 triangle to the far corner, either axis
+    assert latchup.farthest((0, 0, 3000, 4000), [(-10, -10, 0, 0)])[0] == pytest.approx(5000, abs=latchup.TOL)
+    assert latchup.farthest((0, 0, 4000, 3000), [(-10, -10, 0, 0)])[2] == (4000, 3000)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_nearest_tie_counts_whatever_the_order(reverse):
+    ties = [(-780, 0, 0, 2000), (30000, 0, 30780, 2000)]
+    lo, _, at = latchup.farthest((500, 0, 29500, 2000), ties[::-1] if reverse else ties)
+    assert lo == pytest.approx(15000, abs=latchup.TOL) and at[0] == pytest.approx(15000, abs=2)
+
+
+def test_latch_up_just_within_passes_and_just_past_fails():
+    assert check.latchup_findings(_between(2 * 19995)) == ([], pytest.approx(19995, abs=latchup.TOL))
+    f, worst = check.latchup_findings(_between(2 * 20005))
+    assert worst == pytest.approx(20005, abs=latchup.TOL)
+    # every part of the line x = 20.005 um is as far: y is any on it
+    assert len(f) == 1 and re.fullmatch(r"latch-up: n\+ Activ at \(20\.005, [012]\.\d{3}\) um lies 20\.005 um from "
+                                        r"every substrate tie, over LU.b's 20 um", f[0]), f
+
+
+def test_latch_up_at_the_limit_is_not_shown_within():
+    f, _ = check.latchup_findings(_between(2 * 20000))
+    assert len(f) == 1 and "may lie up to 20.00" in f[0] and "(not shown within 1 nm)" in f[0]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_farthest_of_two_is_the_figure(reverse):
+    """Two n+ strips between the same ties, one 1 um and one 3 um from the nearer: the worse one,
+    drawn first or second, is the figure."""
+    nact = [(500, 0, 2000, 2000), (500, 10000, 6000, 12000)]
+    f, worst = check.latchup_findings(_latch(nact[::-1] if reverse else nact, [(-780, -5000, 0, 20000)]))
+    assert f == [] and worst == pytest.approx(6000, abs=latchup.TOL)
+
+
+def test_an_nsd_block_or_a_well_is_no_n_plus_activ():
+    r = _between(60000)
+    r["nSD_block"] = db.Region(db.Box(0, -100, 60000, 2100))
+    assert check.latchup_findings(r) == ([], None)
+    r = _between(60000)
+    r["NWell"] = db.Region(db.Box(0, -100, 60000, 2100))
+    assert check.latchup_findings(r) == ([], None)
+
+
+def test_n_plus_activ_without_any_tie_fails():
+    f, worst = check.latchup_findings(_latch([(0, 0, 1000, 1000)], []))
+    assert f == ["latch-up: n+ Activ outside the n-wells and no substrate tie (LU.b)"] and worst is None
+
+
+def test_a_slanted_shape_cannot_be_measured():
+    r = _between(10000)
+    r["Activ"] = (r["Activ"] + db.Region(db.Polygon([db.Point(3000, 5000), db.Point(4000, 5000),
+                                                       db.Point(3500, 6000)]))).merged()
+    with pytest.raises(check.CheckError, match=r"n\+ Activ near \(3, 5\) um is not rectilinear"):
+        check.latchup_findings(r)
+    with pytest.raises(ValueError, match="corners swapped"):
+        latchup.farthest((10, 0, 0, 10), [(0, 0, 1, 1)])
+    with pytest.raises(ValueError, match="no substrate tie"):
+        latchup.farthest((0, 0, 10, 10), [])
 
 
 # dummy rule on device lists (nm)

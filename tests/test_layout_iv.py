@@ -9,9 +9,10 @@ import pytest
 
 from thalamsize import netlist, sizes
 from thalamsize.layout import check, col_iv, generate
-from thalamsize.layout.assembly import NACTIV_TO_PTAP
-from thalamsize.layout.builder import LayoutError
-from thalamsize.layout.rows import MosGroup, TieGroup
+from thalamsize.layout import assembly
+from thalamsize.layout.builder import CellBuilder, LayoutError
+from thalamsize.layout.rings import PTAP_T, Ring
+from thalamsize.layout.rows import MosGroup, StripGroup, TieGroup
 
 from conftest import ROOT, drawn_texts, laid_out, set_device
 
@@ -148,32 +149,104 @@ def test_sizes_at_the_bounds_are_drawn(iv, tmp_path):
     assert {"CC", "CF", "RF"} <= {g.name for b in res.router.bands for g in b.groups if not isinstance(g, MosGroup)}
 
 
-def _untied():
-    """col_iv's floorplan without its substrate ties."""
-    bands = [[e for e in band if e[0] != "tie"] for band in col_iv.FLOORPLAN]
-    return SimpleNamespace(**{k: getattr(col_iv, k) for k in ("CELL", "SCHEMATIC", "SUBSTRATE", "ISLAND_OF", "LATCH_UP")},
-                           FLOORPLAN=bands)
+def _plan(latch_up=True):
+    """col_iv's floorplan without the ptap strip under its load."""
+    bands = [band for band in col_iv.FLOORPLAN if band[0][0] != "strip"]
+    assert len(bands) == len(col_iv.FLOORPLAN) - 1
+    return SimpleNamespace(**{k: getattr(col_iv, k) for k in ("CELL", "SCHEMATIC", "SUBSTRATE", "ISLAND_OF")},
+                           FLOORPLAN=bands, LATCH_UP=latch_up)
 
 
-def test_nmos_farther_than_lu_b_from_every_tie_is_refused(iv, tmp_path):
-    """Wider caps widen the cell: just past 20 um from the right ring, the load's inner half needs
-    the ties of the floorplan. The caps' band sets the width once CC widens past the widest band."""
+def _load_row_by_hand(res):
+    """The farthest part of the load's upper row, by hand: on its top edge, between the ring's left
+    side (x = 0) and the top left corner of the tie at the lower row's right end, at the x where
+    x = hypot(x_tie - x, dy); returns x in nm."""
+    band, g, x = next((b, g, x) for b in res.router.bands for g, x in zip(b.groups, b.xs) if g.name == "MLD_MLM_r0")
+    tie_band, tie, x_tie = next((b, g, x) for b in res.router.bands for g, x in zip(b.groups, b.xs)
+                                if isinstance(g, TieGroup) and b.yb < band.yb)
+    assert tie.activ[:2] == (0, 0) and x + g.chunks[0].x > 0
+    dy = band.yb + g.height - (tie_band.yb + tie.activ[3])
+    assert dy > g.height
+    return (x_tie ** 2 + dy ** 2) / (2 * x_tie)
+
+
+def test_load_without_its_strip_is_refused(iv, monkeypatch):
+    """Each part of the n+ Activ counts: the load's rows are 42 um long, and without the strip their
+    middle lies over 20 um from the ring on the left and the ties on the right."""
     spice = iv[0]
-    res = generate.build(_untied(), IV_SIZES, spice)
-    load = next((b, g, x) for b in res.router.bands for g, x in zip(b.groups, b.xs) if g.name == "MLD_MLM_r0")
-    right = load[2] + load[1].chunks[-1].x + load[1].chunks[-1].width
-    caps = next(b for b in res.router.bands if any(g.name == "CC" for g in b.groups))
-    caps_w = max(x + g.width for g, x in zip(caps.groups, caps.xs)) + NACTIV_TO_PTAP
-    grow = 20000 - (caps_w - right) + 10
-    assert caps_w + grow - 20 > res.boundary[2] + res.boundary[0]
-    cc = sizes.load(IV_SIZES, col_iv.SCHEMATIC)["CC"]
-    past = _sized(tmp_path, CC={"w": round(cc.w + grow / 1000, 2)})
-    with pytest.raises(LayoutError, match=r"MLD_MLM_r\d: its n\+ Activ at .* lies 20.01 um from the guard ring "
-                                          r"and every tie, over LU.b's 20 um"):
-        generate.build(_untied(), past, spice)
-    generate.build(_untied(), _sized(tmp_path, "within.toml", CC={"w": round(cc.w + (grow - 20) / 1000, 2)}), spice)
-    ties = [g for b in generate.build(col_iv, past, spice).router.bands for g in b.groups if isinstance(g, TieGroup)]
-    assert len(ties) == 2
+    far = _load_row_by_hand(generate.build(_plan(latch_up=False), IV_SIZES, spice))
+    assert 21000 < far < 23000
+    with pytest.raises(LayoutError) as e:
+        generate.build(_plan(), IV_SIZES, spice)
+    m = re.fullmatch(r"MLD_MLM_r0: its n\+ Activ at \(([\d.]+), -[\d.]+\) um lies ([\d.]+) um from the guard ring, "
+                     r"its bars and every tie, over LU.b's 20 um; a tie or a ptap strip brings it nearer "
+                     r"\(\d+ more part\(s\) over\)", str(e.value))
+    assert m, str(e.value)
+    assert abs(float(m[2]) * 1000 - far) <= 1.5 and abs(float(m[1]) * 1000 - far) <= 2
+    # the limit just past the hand figure, then just under it
+    monkeypatch.setattr(assembly, "LU_B", round(far) + 5)
+    generate.build(_plan(), IV_SIZES, spice)
+    monkeypatch.setattr(assembly, "LU_B", round(far) - 5)
+    with pytest.raises(LayoutError, match=r"MLD_MLM_r0: .* over LU.b's"):
+        generate.build(_plan(), IV_SIZES, spice)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_farthest_part_is_named_whatever_the_order(iv, reverse):
+    """The load's upper row has two pieces of n+ Activ, both over 20 um from every tie; the one
+    farther right is farther, listed first or last."""
+    res = generate.build(_plan(latch_up=False), IV_SIZES, iv[0])
+    far = _load_row_by_hand(res)
+    g = next(g for b in res.router.bands for g in b.groups if g.name == "MLD_MLM_r0")
+    assert len(g.chunks) == 2 and g.chunks[0].x < g.chunks[1].x
+    if reverse:
+        g.chunks = g.chunks[::-1]
+    with pytest.raises(LayoutError) as e:
+        assembly._latch_up(SimpleNamespace(bands=res.router.bands), SimpleNamespace(t=PTAP_T, bars=[]), res.bbox)
+    lies = float(re.search(r"lies ([\d.]+) um", str(e.value))[1]) * 1000
+    assert str(e.value).startswith("MLD_MLM_r0:") and abs(lies - far) <= 1.5
+
+
+def test_strip_runs_under_the_load_from_ring_to_ring(iv):
+    res = generate.build(col_iv, IV_SIZES, iv[0])
+    bands = res.router.bands
+    k = next(i for i, b in enumerate(bands) if isinstance(b.groups[0], StripGroup))
+    assert any(g.name == "MLD_MLM_r1" for g in bands[k - 1].groups)
+    assert any(g.name == "CC" for g in bands[k + 1].groups)
+    assert bands[k].tracks == [] and bands[k].yb < bands[k - 1].yb
+
+
+def test_a_strip_across_a_well_island_is_refused(iv):
+    bands = [b for b in col_iv.FLOORPLAN if b[0][0] != "strip"]
+    k = next(i for i, b in enumerate(bands) if b[0][1] == ("MINN", "MINP"))
+    bands.insert(k + 1, [("strip", (), None, 0, 1)])
+    plan = SimpleNamespace(**{k: getattr(col_iv, k) for k in ("CELL", "SCHEMATIC", "SUBSTRATE", "ISLAND_OF", "LATCH_UP")},
+                           FLOORPLAN=bands)
+    with pytest.raises(LayoutError, match=rf"the ptap strip of band {k + 1} crosses a well island"):
+        generate.build(plan, IV_SIZES, iv[0])
+
+
+@pytest.mark.parametrize("y", [-780, 0, 8440, 9000])
+def test_a_bar_outside_its_ring_is_refused(y):
+    ring = Ring("ptap1", (-780, -780, 10780, 10000), PTAP_T, "VSS", bars=[y])
+    with pytest.raises(LayoutError, match=r"a bar at \[-?\d+\] is not inside it"):
+        ring.draw(CellBuilder("t"))
+
+
+@pytest.mark.parametrize("y", [10, 8430])
+def test_a_bar_just_inside_its_ring_is_drawn(y):
+    ring = Ring("ptap1", (-780, -780, 10780, 10000), PTAP_T, "VSS", bars=[y])
+    assert len(ring.draw(CellBuilder("t"))) == 5
+
+
+def test_a_strip_must_have_its_band_alone(iv):
+    bands = [list(b) for b in col_iv.FLOORPLAN]
+    k = next(i for i, b in enumerate(bands) if b[0][0] == "strip")
+    bands[k].append(("tie", (), None, 0, 1))
+    plan = SimpleNamespace(**{k: getattr(col_iv, k) for k in ("CELL", "SCHEMATIC", "SUBSTRATE", "ISLAND_OF", "LATCH_UP")},
+                           FLOORPLAN=bands)
+    with pytest.raises(LayoutError, match=r"a ptap strip shares its band with tie_\d+_1; it goes in a band of its own"):
+        generate.build(plan, IV_SIZES, iv[0])
 
 
 # the project's layout check on the drawn cell
@@ -196,13 +269,33 @@ def test_iv_without_its_guard_ring(iv, tmp_path):
     ly.read(str(gds))
     ring = [i for i in ly.cell("col_iv").each_inst()
             if i.cell.name.startswith("ptap1") and max(i.bbox().width(), i.bbox().height()) > 10000]
-    assert len(ring) == 4
+    assert len(ring) == 5      # four sides and the strip
     for i in ring:
         i.delete()
     out = tmp_path / "noring.gds"
     ly.write(str(out))
     findings, _ = check.check(out, "col_iv", spice)
     assert findings[0] == "guard ring: no closed ptap ring (Activ under pSD, outside the n-wells) in col_iv"
+
+
+def test_iv_without_its_strip(iv, tmp_path):
+    """The drawn cell with the ptap strip under its load taken out: the load's middle is over LU.b's
+    20 um from every tie, by the hand figure of the generator's test."""
+    spice, _, _, gds = iv
+    far = _load_row_by_hand(generate.build(_plan(latch_up=False), IV_SIZES, spice))
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.cell("col_iv")
+    ring = [i for i in top.each_inst() if i.cell.name.startswith("ptap1") and i.bbox().width() > 10000]
+    strip = [i for i in ring if top.bbox().bottom + 1000 < i.bbox().bottom and i.bbox().top < top.bbox().top - 1000]
+    assert len(ring) == 3 and len(strip) == 1      # the bottom and top sides, and the strip
+    strip[0].delete()
+    out = tmp_path / "nostrip.gds"
+    ly.write(str(out))
+    findings, _ = check.check(out, "col_iv", spice)
+    assert findings and all(f.startswith("latch-up: n+ Activ at (") for f in findings), findings
+    lies = [float(re.search(r"lies ([\d.]+) um", f)[1]) * 1000 for f in findings]
+    assert max(lies) == pytest.approx(far, abs=1.5)
 
 
 def test_iv_without_one_end_dummy(iv, tmp_path):

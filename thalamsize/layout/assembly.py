@@ -9,7 +9,8 @@ from . import tech
 from .builder import CellBuilder, LayoutError, snap_down, snap_up
 from .rings import NTAP_T, NWELL_OVER, PTAP_T, Island, Ring
 from .router import KEEP_OUT, MIN_TRACK, SPINE_IN_RING, KeepOut, Router
-from .rows import GATE_POLY_BOTTOM, NMOS, Band, MosGroup, TieGroup
+from .latchup import LU_B, TOL, farthest
+from .rows import GATE_POLY_BOTTOM, NMOS, Band, MosGroup, StripGroup, TieGroup
 from .tech import RULE, VIA_EXT, M2_PITCH, M2_WIDTH
 
 # clearances (nm) beyond the bare rules
@@ -25,7 +26,6 @@ RING_TO_RING = 2 * NWELL_OVER + RULE["NW.b1"] + 100
 RING_TO_PTAP = NWELL_OVER + RULE["NW.f1"] + 100
 NACTIV_TO_PTAP = 550     # nMOS Activ to the substrate ring (pSD.j1 400 + pSD 30)
 TOP_PAD = (330, 290)     # Metal1 over a gate contacted above its finger, centred (0.096 um2, M1.d 0.09)
-LU_B = 20000             # n+ Activ to the nearest substrate tie, at most (LU.b)
 
 
 @dataclass
@@ -39,7 +39,7 @@ class Floorplan:
     labels: list[str] = field(default_factory=list)          # ports and probed nets, in order
     ports: list[str] = field(default_factory=list)           # the subcircuit's ports
     sensitive: dict = field(default_factory=dict)            # net -> nets allowed beside it (see KeepOut)
-    latch_up: bool = False                                   # refuse n+ Activ beyond LU.b of every tie
+    latch_up: bool = False                                   # refuse n+ Activ with a part beyond LU.b of every tie
 
 
 @dataclass
@@ -95,6 +95,9 @@ def _x_layout(fp: Floorplan) -> int:
     for band in fp.bands:
         x, prev = 0, "ring"
         band.xs = []
+        if _is_strip(band):      # as wide as the ring, set by the other bands
+            band.xs = [0]
+            continue
         for isl, groups in _segments(band):
             if isl is None:
                 for g in groups:
@@ -128,6 +131,15 @@ def _x_layout(fp: Floorplan) -> int:
         ends = [gx + g.width for g, gx in zip(band.groups, band.xs) if g.island is None and not g.rise]
         beside = 0 if any(g.island for g in band.groups) else max([beside] + ends)
     return snap_up(max(widths), tech.PLACE_PITCH)
+
+
+def _is_strip(band: Band) -> bool:
+    if any(isinstance(g, StripGroup) for g in band.groups):
+        if len(band.groups) > 1:
+            raise LayoutError(f"a ptap strip shares its band with {', '.join(g.name for g in band.groups[1:])}; "
+                              f"it goes in a band of its own")
+        return True
+    return False
 
 
 def assemble(fp: Floorplan) -> Result:
@@ -172,7 +184,9 @@ def assemble(fp: Floorplan) -> Result:
     router.choose_spines()
     router.pack()
 
-    # y, top down from the guard ring's inner edge at 0
+    # y, top down from the guard ring's inner edge at 0, or from the last strip's bottom
+    ceiling = 0
+    bars = []
     metal_floor = -RING_TO_METAL
     nactiv_floor = None                    # lowest nMOS Activ so far
     rings_above: list[tuple[int, str]] = []   # (outer bottom y, net) of the island rings above
@@ -180,20 +194,32 @@ def assemble(fp: Floorplan) -> Result:
     for bi, band in enumerate(fp.bands):
         starting = [n for n, isl in fp.islands.items() if isl.bands and isl.bands[0] == bi]
         ending = [n for n, isl in fp.islands.items() if isl.bands and isl.bands[-1] == bi]
+        if _is_strip(band):
+            if any(isl.bands and isl.bands[0] <= bi <= isl.bands[-1] for isl in fp.islands.values()):
+                raise LayoutError(f"the ptap strip of band {bi} crosses a well island")
+            t = band.height
+            bounds = [metal_floor - RING_TO_METAL - t] + [y - RING_TO_PTAP - t for y, net in rings_above]
+            if nactiv_floor is not None:
+                bounds.append(nactiv_floor - NACTIV_TO_PTAP - t)
+            band.yb = ceiling = snap_down(min(bounds), tech.PLACE_PITCH)
+            band.tracks = []
+            bars.append(band.yb)
+            metal_floor = ceiling - RING_TO_METAL
+            continue
         bounds = [metal_floor - ROW_SPACE_METAL - band.height]
         for g in band.groups:
             if g.island is None and g.nmos:
-                bounds.append(-NACTIV_TO_PTAP - g.height)
+                bounds.append(ceiling - NACTIV_TO_PTAP - g.height)
                 bounds += [y - RING_TO_NACTIV - g.height for y, net in rings_above]
         for g, x in zip(band.groups, band.xs):
             if g.rise:
-                bounds.append(-RING_TO_METAL - ROW_SPACE_METAL - g.height)
+                bounds.append(ceiling - RING_TO_METAL - ROW_SPACE_METAL - g.height)
                 bounds += [y - g.height for x0, x1, y in shelves if x0 < x + g.width + GROUP_GAP and x1 > x - GROUP_GAP]
         for n in starting:
             h = max(g.height for g in band.groups if g.island == n)
             over = h + ISLAND_INNER_TOP + NTAP_T          # yb to the ring's outer Activ
             bounds.append(metal_floor - RING_TO_METAL - over)
-            bounds.append(-RING_TO_PTAP - over)
+            bounds.append(ceiling - RING_TO_PTAP - over)
             if nactiv_floor is not None:
                 bounds.append(nactiv_floor - RING_TO_NACTIV - over)
             bounds += [y - RING_TO_RING - over for y, net in rings_above if net != fp.islands[n].net]
@@ -218,8 +244,9 @@ def assemble(fp: Floorplan) -> Result:
                        + [y - RING_TO_PTAP for y, net in rings_above])
     bottom_inner = snap_down(bottom_inner, tech.PLACE_PITCH)
     bbox = (ring_out[0], bottom_inner - PTAP_T, ring_out[1], PTAP_T)
+    outer.bars = bars
     if fp.latch_up:
-        _latch_up(fp, inner_w, bottom_inner)
+        _latch_up(fp, outer, bbox)
 
     # draw devices, wells, rings, thick oxide, routes
     for band in fp.bands:
@@ -256,10 +283,16 @@ def _gap(a, b) -> float:
     return (dx * dx + dy * dy) ** 0.5
 
 
-def _latch_up(fp: Floorplan, inner_w: int, bottom: int) -> None:
-    """Refuse n+ Activ farther than LU.b from the guard ring (inside 0..inner_w, bottom..0) and every tie."""
-    ties = [(x + g.activ[0], band.yb + g.activ[1], x + g.activ[2], band.yb + g.activ[3])
-            for band in fp.bands for g, x in zip(band.groups, band.xs) if isinstance(g, TieGroup)]
+def _latch_up(fp: Floorplan, outer: Ring, bbox: tuple) -> None:
+    """Refuse n+ Activ of an nMOS with a part farther than LU.b from the guard ring, its bars and every
+    tie, naming the farthest; each part is found to within latchup.TOL, and one not shown within is refused."""
+    x0, y0, x1, y1 = bbox
+    t = outer.t
+    ties = [(x0, y0, x0 + t, y1), (x1 - t, y0, x1, y1), (x0, y0, x1, y0 + t), (x0, y1 - t, x1, y1)]
+    ties += [(x0, y, x1, y + t) for y in outer.bars]
+    ties += [(x + g.activ[0], band.yb + g.activ[1], x + g.activ[2], band.yb + g.activ[3])
+             for band in fp.bands for g, x in zip(band.groups, band.xs) if isinstance(g, TieGroup)]
+    past = []
     for band in fp.bands:
         for g, x in zip(band.groups, band.xs):
             if not isinstance(g, MosGroup) or g.island is not None:
@@ -267,12 +300,16 @@ def _latch_up(fp: Floorplan, inner_w: int, bottom: int) -> None:
             for c in g.chunks:
                 if c.cell != NMOS:
                     continue
-                a = (x + c.x, band.yb, x + c.x + c.width, band.yb + c.height)
-                d = min([a[0], inner_w - a[2], -a[3], a[1] - bottom] + [_gap(a, t) for t in ties])
-                if d > LU_B:
-                    raise LayoutError(f"{g.name}: its n+ Activ at ({a[0] / 1000:g}, {a[1] / 1000:g}) um lies "
-                                      f"{d / 1000:.2f} um from the guard ring and every tie, over LU.b's "
-                                      f"{LU_B / 1000:g} um; a tie in its band brings it nearer")
+                lo, hi, at = farthest((x + c.x, band.yb, x + c.x + c.width, band.yb + c.height), ties)
+                if hi > LU_B:
+                    past.append((lo, hi, at, g.name))
+    if past:
+        lo, hi, (px, py), name = max(past)
+        far = (f"lies {lo / 1000:.3f} um" if lo > LU_B else
+               f"may lie up to {hi / 1000:.4f} um (not shown within {TOL:g} nm)")
+        raise LayoutError(f"{name}: its n+ Activ at ({px / 1000:.3f}, {py / 1000:.3f}) um {far} from the guard "
+                          f"ring, its bars and every tie, over LU.b's {LU_B / 1000:g} um; a tie or a ptap strip "
+                          f"brings it nearer" + (f" ({len(past) - 1} more part(s) over)" if len(past) > 1 else ""))
 
 
 def _row_route(cell: CellBuilder, fp: Floorplan, k: KeepOut, rings: dict) -> tuple:

@@ -1,4 +1,4 @@
-"""The project's own layout check of a drawn cell, on its GDS: the guard ring and the mirror dummies."""
+"""The project's own layout check of a drawn cell, on its GDS: the guard ring, latch-up and the mirror dummies."""
 from __future__ import annotations
 
 import sys
@@ -9,6 +9,7 @@ import klayout.db as db
 
 from .. import netlist as netlist_mod
 from . import tech
+from .latchup import LU_B, TOL, farthest
 
 # layers the extraction reads; the optional ones may be absent from a drawing
 LAYERS = {name: tech.LAYERS[(name, "drawing")] for name in
@@ -213,6 +214,43 @@ def ring_findings(r: dict[str, db.Region], net_at, ring_net: str, cell: str,
     return out
 
 
+# latch-up (LU.b, each part of the n+ Activ; the kit's deck flags a shape only when all of it is farther)
+
+def _boxes(region: db.Region, what: str) -> list[tuple[int, int, int, int]]:
+    out = []
+    for p in region.each():
+        for t in p.decompose_trapezoids():
+            if not t.is_box():
+                b = t.bbox()
+                raise CheckError(f"{what} near ({b.left / 1000:g}, {b.bottom / 1000:g}) um is not rectilinear; "
+                                 f"the latch-up check measures boxes only")
+            b = t.bbox()
+            out.append((b.left, b.bottom, b.right, b.top))
+    return out
+
+
+def latchup_findings(r: dict[str, db.Region], limit: int = LU_B) -> tuple[list[str], float | None]:
+    """(findings, the farthest distance in nm of any part of the n+ Activ outside the n-wells from a
+    ptap, or None where there is no such Activ), on merged regions in nm."""
+    nact = ((r["Activ"] - (r["pSD"] + r["nSD_block"])) - r["NWell"]).merged()
+    ptap = ((r["Activ"] & r["pSD"]) - r["NWell"]).merged()
+    if nact.is_empty():
+        return [], None
+    if ptap.is_empty():
+        return ["latch-up: n+ Activ outside the n-wells and no substrate tie (LU.b)"], None
+    ties = _boxes(ptap, "a substrate tie")
+    out, worst = [], 0.0
+    for box in _boxes(nact, "n+ Activ"):
+        lo, hi, (x, y) = farthest(box, ties)
+        worst = max(worst, lo)
+        if hi > limit:
+            far = (f"lies {lo / 1000:.3f} um" if lo > limit else
+                   f"may lie up to {hi / 1000:.4f} um (not shown within {TOL:g} nm)")
+            out.append(f"latch-up: n+ Activ at ({x / 1000:.3f}, {y / 1000:.3f}) um {far} from every "
+                       f"substrate tie, over LU.b's {limit / 1000:g} um")
+    return out, worst
+
+
 # mirrors and their dummies
 
 def mirrors(devices: list[Mos]) -> dict[tuple[str, str, str], list[Mos]]:
@@ -311,13 +349,17 @@ def check(gds: str | Path, cell: str, schematic: str | Path, ring_net: str = "VS
     want = schematic_mirrors(schematic, cell)
     ex = Extraction(ly, top)
     findings = ring_findings(ex.regions, ex.net_at, ring_net, cell)
+    latch, worst = latchup_findings(ex.regions)
+    findings += latch
     dummies, rows = dummy_findings(ex.devices)
     findings += dummies
     got = _by_rail(mirrors(ex.devices))
     if got != want:
         findings.append(f"dummies: the drawing's mirrors {got} are not the schematic's {want} "
                         f"((kind, rail): fingers of each mirror)")
-    summary = (f"{cell}: {len(ex.devices)} MOS inside one closed ptap ring at {ring_net}; "
+    near = ("no n+ Activ outside the n-wells" if worst is None else
+            f"n+ Activ at most {worst / 1000:.3f} um from a substrate tie")
+    summary = (f"{cell}: {len(ex.devices)} MOS inside one closed ptap ring at {ring_net}; {near}; "
                f"{sum(len(v) for v in got.values())} mirrors in {rows} rows, each row with a dummy at both ends")
     return findings, summary
 

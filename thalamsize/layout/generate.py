@@ -9,7 +9,7 @@ from .. import sizes as sizes_mod
 from . import export, rows
 from .assembly import Floorplan, assemble
 from .builder import LayoutError
-from .rings import Island
+from .rings import PTAP_T, Island
 
 DEFAULT_CELL = "col_tile"
 
@@ -49,8 +49,8 @@ class Netlist:
 
 def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     """plan.FLOORPLAN lists bands top to bottom, each a list of (kind, devices, island, row, rows);
-    kind is a key of rows.KINDS, and a group drawn in several rows appears once a band, with its row
-    index. A device in plan.RISE goes right of the groups in the bands above it and reaches up beside
+    kind is a key of rows.KINDS, 'tie' or 'strip' (a ptap bar across the guard ring, alone in its
+    band), and a group drawn in several rows appears once a band, with its row index. A device in plan.RISE goes right of the groups in the bands above it and reaches up beside
     them. A device left out of the netlist is left out here."""
     flip = set(getattr(plan, "FLIP", ()))
     rise = set(getattr(plan, "RISE", ()))
@@ -60,10 +60,11 @@ def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     for spec in plan.FLOORPLAN:
         groups = []
         for kind, devs, island, row, row_count in spec:
-            if kind == "tie":     # of no device: a ptap at the substrate's net
+            if kind in ("tie", "strip"):     # of no device: a ptap at the substrate's net
                 if island is not None:
-                    raise LayoutError(f"{plan.CELL}: a substrate tie in well island {island}")
-                groups.append(rows.TieGroup(f"tie_{len(bands)}_{len(groups)}", plan.SUBSTRATE))
+                    raise LayoutError(f"{plan.CELL}: a substrate {kind} in well island {island}")
+                name = f"{kind}_{len(bands)}_{len(groups)}"
+                groups.append(rows.TieGroup(name, plan.SUBSTRATE) if kind == "tie" else rows.StripGroup(name, PTAP_T))
                 continue
             devs = tuple(d for d in devs if d in nl.devices)
             if not devs:

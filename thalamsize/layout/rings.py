@@ -30,6 +30,7 @@ class Ring:
     t: int
     net: str
     bands: list = None       # bands it encloses (None: all)
+    bars: list = field(default_factory=list)   # y of the outer Activ bottom of each bar across it
 
     def segments(self):
         """(x, y, w, l) of the four PCells: left, right (full height), bottom, top (between them)."""
@@ -37,6 +38,12 @@ class Ring:
         t, g = self.t, RING_GAP
         return [(x0, y0, t, y1 - y0), (x1 - t, y0, t, y1 - y0),
                 (x0 + t + g, y0, x1 - x0 - 2 * (t + g), t), (x0 + t + g, y1 - t, x1 - x0 - 2 * (t + g), t)]
+
+    def bar_segments(self):
+        """(x, y, w, l) of each bar's PCell, between the left and right sides as the bottom is."""
+        x0, _, x1, _ = self.box
+        t, g = self.t, RING_GAP
+        return [(x0 + t + g, y, x1 - x0 - 2 * (t + g), t) for y in self.bars]
 
     def m1(self):
         """Metal1 of the left, right, bottom and top sides (absolute)."""
@@ -59,21 +66,23 @@ class Ring:
         if self.kind == "ntap":
             return self._draw_ntap(cell)
         kind, (x0, y0, x1, y1), t, g = self.kind, self.box, self.t, RING_GAP
+        if any(not y0 + t < y < y1 - 2 * t for y in self.bars):
+            raise LayoutError(f"{self.kind} ring around {self.net}: a bar at {self.bars} is not inside it ({self.box})")
         shapes = []
-        for (x, y, w, l) in self.segments():
+        for (x, y, w, l) in self.segments() + self.bar_segments():
             if w < t or l < t:
                 raise LayoutError(f"{self.kind} ring around {self.net} is too small ({self.box})")
             cell.instance(kind, {"w": pcells.um(w), "l": pcells.um(l)}, x, y, f"ring_{self.net}")
             m = pcells.read(kind, {"w": pcells.um(w), "l": pcells.um(l)}).extent("Metal1")
             shapes.append((x + m[0], y + m[1], x + m[2], y + m[3]))
-        left, right, bottom, top = shapes
+        left, right, *horizontals = shapes
         # fill the gaps between verticals and horizontals
         for xa, xb in ((x0 + t, x0 + t + g), (x1 - t - g, x1 - t)):
-            for ya, yb in ((y0, y0 + t), (y1 - t, y1)):
+            for ya, yb in [(y0, y0 + t), (y1 - t, y1)] + [(y, y + t) for y in self.bars]:
                 cell.rect("Activ", (xa, ya, xb, yb))
                 cell.rect("pSD", (xa, ya - 30, xb, yb + 30))
                 cell.rect("Substrate", (xa, ya, xb, yb))
-        for hz in (bottom, top):
+        for hz in horizontals:
             for vt, at_left in ((left, True), (right, False)):
                 ya, yb = max(hz[1], vt[1]), min(hz[3], vt[3])
                 xa, xb = (vt[2] - 10, hz[0] + 10) if at_left else (hz[2] - 10, vt[0] + 10)

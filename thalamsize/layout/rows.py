@@ -455,6 +455,21 @@ class TieGroup(Group):
         cell.instance("ptap1", self.params, x0, yb, self.name)
 
 
+class StripGroup(Group):
+    """A ptap bar across the guard ring, joined to its left and right sides and drawn with it, for
+    n+ Activ that the ring's sides and the ties leave too far (LU.b)."""
+    nmos = True     # p+ Activ outside the wells: kept off them as n+ Activ is (NW.f1)
+
+    def __init__(self, name: str, thickness: int):
+        self.name, self.height = name, thickness
+
+    def terms(self, x0, yb):
+        return []
+
+    def emit(self, cell, x0, yb):
+        pass
+
+
 @dataclass
 class Band:
     groups: list[Group]

@@ -32,8 +32,9 @@ its bias lies inside the window at every corner, then col_iv's feedback resistor
 current source; build/sizes/column.sizes.toml, bias.sizes.toml, iv.sizes.toml and solve.json; a table
 no size can meet is refused, naming the row that binds), `make build` (netlists and layout of every cell from the
 committed sizes, never the solver), `make check-layout`
-(the project's own check of each drawn GDS: a closed ptap guard ring at VSS around every device, and a
-dummy at both ends of every mirror row; signoff checks neither), `make signoff`,
+(the project's own check of each drawn GDS: a closed ptap guard ring at VSS around every device and a
+dummy at both ends of every mirror row, which signoff does not check, and each part of the n+ Activ
+within 20 um of a substrate tie, LU.b, which signoff's drc holds only for whole shapes), `make signoff`,
 `make pending` (prints signoff/pending), `make figures` (the small plot copy in docs/),
 `make predict` (every figure of the equation layer at every corner, from the tables and the
 committed sizes: slopes, supply current, the mirrors' flat-field error and Pelgrom sigma, the link

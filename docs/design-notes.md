@@ -367,10 +367,13 @@ col_tile's inner nets VC and VGMN3 are labelled too, for the benches' probes.
 
 signoff's drc and lvs see neither the guard ring nor the mirror dummies: the kit's rule deck asks for
 no ring, and LVS drops a device whose gate, source and drain share a net, so a missing dummy leaves
-the extracted netlist as it was. thalamsize/layout/check.py reads the drawn GDS (what signoff signs,
+the extracted netlist as it was. Nor does signoff's drc see a part of an n+ Activ shape farther than
+LU.b's 20 um from every substrate tie while the rest of it is nearer: the kit's deck marks only the
+shapes that do not touch the ties grown by 20 um, while the rule (SG13G2 layout rules, section 7.2
+Latch-up) is for any part of the n+ Activ. thalamsize/layout/check.py reads the drawn GDS (what signoff signs,
 never the generator's JSON). It extracts the MOS fingers and nets with klayout.db's LayoutToNetlist,
 using the layer derivations and MOS extraction of the kit's KLayout LVS rule deck for sg13_hv_nmos
-and sg13_hv_pmos, with net names from the labels. It then holds two rules:
+and sg13_hv_pmos, with net names from the labels. It then holds three rules:
 
 - Guard ring: a closed ring of substrate tie (Activ under pSD, outside the n-wells, no gate poly) with
   every Activ shape of the cell inside it. Its Metal1 must be closed over it, and its contacts must run
@@ -385,11 +388,18 @@ and sg13_hv_pmos, with net names from the labels. It then holds two rules:
   between gates and an Activ break 0.93 um. The mirrors found must be the schematic's, read from
   build/cells/col_tile.spice by the same rule. So a drawing that the extraction cannot read as the
   schematic fails, and a check that has found no mirror cannot pass.
+- Latch-up: each part of the n+ Activ outside the n-wells (Activ under neither pSD nor nSD_block, as
+  the kit's deck derives it) within 20 um of a substrate tie (Activ under pSD outside the n-wells).
+  Both are cut into boxes, and the farthest point of each n+ box from the nearest tie box is found by
+  halving the box, to within 1 nm (thalamsize/layout/latchup.py); a box past 20 um, or not shown
+  within, is a finding with its farthest point and distance. n+ Activ with no tie in the cell is a
+  finding, and a shape that is not rectilinear stops the check (exit 2). The clean line gives the
+  farthest distance in the cell.
 
 It prints one line per finding and exits 1 on any finding. It exits 2 on a missing or unreadable GDS,
 a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic. Each
 cell is checked against its own rendered schematic, build/cells/CELL.spice: `make check-layout` runs
-it on col_tile and on col_bias (`--cell col_bias`). The Substrate layer and the two recognition layers
+it on col_tile, col_bias (`--cell col_bias`) and col_iv (`--cell col_iv`). The Substrate layer and the two recognition layers
 of the kit's LVS deck that the generator never draws (nSD_block 7/21, Recog_diode 99/31) are taken
 as empty where a drawing lacks them. Where several closed ptap rings are found, the one that leaves the
 fewest Activ shapes outside is judged, the larger on a tie, whatever the drawing's order. The 1 um
@@ -407,6 +417,17 @@ in 4 rows, each row with a dummy at both ends. By hand from design/column.sizes.
 - The pMOS mirror has 6 fingers (MPD, MP2, MP3 at nf = 2) and the nMOS mirror 4, each 1.5/3 um.
 - On the drawn ring, the contacts close when grown by 0.15 um each side but not by 0.13 um, so the
   widest gap is between 0.26 and 0.3 um (at the corners where the four ptap1 PCells meet).
+
+Run LU1: `make build check-layout` and `signoff run signoff/column.toml --only drc,lvs,pex` on the
+working tree of the change that added the latch-up rule and col_iv's strip, 2026-12-24. check-layout
+was clean on the three cells and gave the farthest n+ Activ from a substrate tie as 16.340 um in
+col_tile, 12.710 um in col_bias and 8.140 um in col_iv; drc, lvs and pex passed on the three. On
+col_iv as `make build` drew it at commit 224ff4f, before the strip, the kit's deck found no LU.b
+violation, the same day: through `signoff run signoff/column.toml --only drc` (the three cells
+passed) and through its run_drc.py, with the table latchup alone and with the full deck. On the
+drawn cell with the strip taken out, the latch-up rule finds four n+ boxes of the load past 20 um,
+the farthest at 22.037 um, the hand figure of the section "I/V converter: col_iv", part "Layout"
+(tests/test_layout_iv.py::test_iv_without_its_strip).
 
 tests/test_layout_check.py holds these figures, and device centres on their gates.
 
@@ -1571,24 +1592,32 @@ check with those capacitors removed from the extracted netlist, first solve's si
 
 ### Layout
 
-col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator, 56.18 x 69.02 um
-(col_iv.area_um2 3877.5, run CI16). Top to bottom: MI1 in two
+col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator, 56.18 x 70.66 um
+(col_iv.area_um2 3969.7, run LU1). Top to bottom: MI1 in two
 rows in an n-well at VDDPH in its own n-tap ring, beside the MBD/MBM mirror with dummies; one n-well
 at VDD in its n-tap ring holding the MBPD/MTAIL/MSRC mirror in one row (symmetric about MBPD,
 dummies at both ends) and the input pair common-centroid in two rows (MINN six, MINP six, then MINP
 six, MINN six), a dummy at each end of each row; the MLD/MLM load in two cross-coupled rows with
-dummies, MCS and a ptap tie in each band; and at the bottom CC, RZ and RF (the kit's rppd), and CF.
-All sit in one ptap guard ring at VSS. Each capacitor's bottom plate (Metal5) comes down to Metal1
+dummies, MCS and a ptap tie in each band; a ptap strip across the guard ring under the load; and
+at the bottom CC, RZ and RF (the kit's rppd), and CF. All sit in one ptap guard ring at VSS. Each capacitor's bottom plate (Metal5) comes down to Metal1
 through the kit's via stack at its left edge, and each top plate (TopMetal1) by a 1.64 um strap to
 a landing stack below the plate, 0.6 um clear of the bottom plate. The generator refuses a capacitor
 side under 2.4 um (there the kit's PCell draws a top plate 1.26 um wide, under TopMetal1's 1.64 um
 minimum), an rppd with an even b (a head at each end), and an rppd with b of 2 or more and ps over
 0.36 um (the kit's PCell fails with a NameError in its own code and leaves a pSD notch that the DRC
-deck flags at 0.37 and 0.39 um). Wide capacitors widen the cell, and n+ Activ farther than 20 um
-from the ring and every tie broke LU.b in a DRC probe at 75 x 40 um capacitors, so the generator adds
-the ties in the load's bands and refuses n+ Activ farther than 20 um from any tie (LATCH_UP in the
-floorplan, on for col_iv alone; on for col_tile it would refuse the tile test case with every device
-at its largest, whose MN5/MN6/MN7 group sits 25.8 um away). The extraction carries both kit devices,
+deck flags at 0.37 and 0.39 um). LU.b (SG13G2 layout rules, section 7.2 Latch-up) holds each part of
+the n+ Activ outside the n-wells within 20 um of a substrate tie. Each of the load's two rows is 42.37
+um long, its middle farther than 20 um from both the ring's left side and the tie at the row's right
+end: 22.04 um by hand for the upper row (on its top edge, where x = hypot(43.72 um - x, 3.94 um)), and
+the kit's deck, which marks a shape only when all of it lies farther, passed it. So the floorplan
+runs a ptap strip from the ring's left side to its right under the load, drawn as the ring's bottom
+side is (the kit's ptap1 between the two sides, the gaps filled, Metal1 joined to theirs), which made
+the cell 1.64 um taller. The generator finds the farthest part of each nMOS's n+ Activ from the ring,
+its strips and the ties to within 1 nm (thalamsize/layout/latchup.py) and refuses one past 20 um, or
+one it cannot show within, naming the farthest (LATCH_UP in the floorplan, on for col_iv alone; on
+for col_tile it would refuse the tile test case with every device at its largest, whose MN5/MN6/MN7
+group sits 25.8 um away). Without the strip it refuses the committed sizes, naming the upper row at
+the hand figure (tests/test_layout_iv.py::test_load_without_its_strip_is_refused). The extraction carries both kit devices,
 the top plate first as the kit's PCell and model have it. `make check-layout` checks the three cells.
 
 ## Column array: col_array16 (build step 3)

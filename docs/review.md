@@ -50,6 +50,7 @@ corners of the specification.
 |---|---|
 | a closed ptap guard ring at VSS around every device of the tile | `make check-layout` (thalamsize/layout/check.py) in `make test` before `signoff run`; tests/test_layout_check.py: a 1 nm cut in the ring's Activ, pSD or Metal1, a contact gap of 1 um and of 1.01 um, Activ outside the ring, a ring on another net, two nested rings in both orders, the drawn tile clean, without its ring and without one side of it; planted fault no_guard_ring (signoff's faults check) |
 | a dummy at both ends of every mirror row, of the row's W and L, on the rail | the same command; tests/test_layout_check.py: a missing dummy at either end, L 2.99 against 3 um, W 1.51 against 1.5 um, a gate off the rail, 1 um and 1.01 um from the end finger, the nearest device in both list orders, a dummy in another row, the drawn tile clean and without one end dummy, the mirrors found against the schematic's; planted fault no_dummy |
+| each part of the n+ Activ outside the n-wells within 20 um of a substrate tie (LU.b, which signoff's drc holds only for whole shapes; signoff/pending, row tool:drc_lu_b) | the same command on the three cells; tests/test_layout_check.py: the farthest part by hand (half a 43.72 um gap, a 3-4-5 corner), the nearest of two ties in both orders, an n+ strip whose middle lies 19.995 and 20.005 um from both ties, one at 20 um not shown within 1 nm, the farther of two n+ shapes in both orders, nSD_block and an n-well taken out, n+ Activ with no tie, a slanted shape; tests/test_layout_iv.py::test_iv_without_its_strip (the drawn col_iv without the strip under its load, at the hand figure 22.037 um) |
 | a check that cannot read its input fails | tests/test_layout_check.py::test_unreadable_inputs_fail (missing, garbled and cell-less GDS, a missing layer, a missing schematic: exit status 2) |
 
 ## Garbled inputs and `make` on a fresh clone
@@ -144,8 +145,8 @@ The design notes, section "I/V converter: col_iv", give the cell, the requiremen
 | the committed sizes are the solver's | the third [[rebuilt]] in signoff run; tests/test_solver.py::test_the_committed_converter_sizes_say_they_are_generated |
 | the passives' bounds (rppd, cap_cmim) just inside and just past each, and the kit's own | tests/test_sizes.py::test_iv_passives_just_inside_and_past_each_bound, ::test_iv_passive_bounds_are_the_kits |
 | the new conditions (iv_bus_peak, iv_headroom, bus_cap) just inside and just past each bound, missing or garbled | tests/test_specification.py |
-| the layout: every device at its committed size, INN apart from BUS, each capacitor plate on its net, refusals of what the kit's PCells draw broken, LU.b | tests/test_layout_iv.py; drc, lvs and pex of col_iv in signoff run |
-| the project's layout check on col_iv | tests/test_layout_iv.py::test_drawn_iv_is_clean, ::test_iv_without_its_guard_ring, ::test_iv_without_one_end_dummy; `make check-layout` before signoff run |
+| the layout: every device at its committed size, INN apart from BUS, each capacitor plate on its net, refusals of what the kit's PCells draw broken, LU.b for each part of the load's n+ Activ (the strip under the load) | tests/test_layout_iv.py (::test_load_without_its_strip_is_refused at the hand figure and with the limit 5 nm either side of it, ::test_the_farthest_part_is_named_whatever_the_order, ::test_strip_runs_under_the_load_from_ring_to_ring, ::test_a_strip_across_a_well_island_is_refused, ::test_a_strip_must_have_its_band_alone, ::test_a_bar_outside_its_ring_is_refused, ::test_a_bar_just_inside_its_ring_is_drawn); drc, lvs and pex of col_iv in signoff run |
+| the project's layout check on col_iv | tests/test_layout_iv.py::test_drawn_iv_is_clean, ::test_iv_without_its_guard_ring, ::test_iv_without_its_strip, ::test_iv_without_one_end_dummy; `make check-layout` before signoff run |
 | the compensation | planted fault miller_cut (fails = "spec:iv_pm"), the design notes, section "Planted faults" |
 
 ## col_array16, the column array on the schematic (build step 3)
