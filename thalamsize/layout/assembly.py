@@ -277,12 +277,6 @@ def assemble(fp: Floorplan) -> Result:
     return Result(cell, boundary, bbox, labels, router)
 
 
-def _gap(a, b) -> float:
-    dx = max(b[0] - a[2], a[0] - b[2], 0)
-    dy = max(b[1] - a[3], a[1] - b[3], 0)
-    return (dx * dx + dy * dy) ** 0.5
-
-
 def _latch_up(fp: Floorplan, outer: Ring, bbox: tuple) -> None:
     """Refuse n+ Activ of an nMOS with a part farther than LU.b from the guard ring, its bars and every
     tie, naming the farthest; each part is found to within latchup.TOL, and one not shown within is refused."""

@@ -50,8 +50,9 @@ class Netlist:
 def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
     """plan.FLOORPLAN lists bands top to bottom, each a list of (kind, devices, island, row, rows);
     kind is a key of rows.KINDS, 'tie' or 'strip' (a ptap bar across the guard ring, alone in its
-    band), and a group drawn in several rows appears once a band, with its row index. A device in plan.RISE goes right of the groups in the bands above it and reaches up beside
-    them. A device left out of the netlist is left out here."""
+    band), and a group drawn in several rows appears once a band, with its row index. A device in
+    plan.RISE goes right of the groups in the bands above it and reaches up beside them. A device
+    left out of the netlist is left out here."""
     flip = set(getattr(plan, "FLIP", ()))
     rise = set(getattr(plan, "RISE", ()))
     placed = set()

@@ -28,7 +28,7 @@ def farthest(area, ties, tol: float = TOL) -> tuple[float, float, tuple[float, f
         return min(_to_box(x, y, t) for t in ties)
 
     best, at = max((f(x, y), (x, y)) for x in (x0, x1) for y in (y0, y1))
-    # the distance moves by at most the step, so a box's centre value plus its half-diagonal bounds it
+    # the distance changes no faster than the point moves: a box's centre value plus its half-diagonal bounds it
     heap = []
 
     def push(b):
