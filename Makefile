@@ -90,8 +90,8 @@ layout: netlist
 build: netlist layout
 
 # The project's own layout check on the drawn GDS (guard ring, mirror dummies, each part of the n+
-# Activ within LU.b of a tie), which signoff does not make. It reads each cell's build/gds/CELL.gds and build/cells/CELL.spice as they are and fails
-# when either is missing; `make build` makes them.
+# Activ within LU.b of a tie), which signoff does not make. It reads each cell's build/gds/CELL.gds
+# and build/cells/CELL.spice as they are and fails when either is missing; `make build` makes them.
 check-layout: venv
 	$(PY) -m thalamsize check-layout build/gds/col_tile.gds --schematic build/cells/col_tile.spice
 	$(PY) -m thalamsize check-layout build/gds/col_bias.gds --cell col_bias --schematic build/cells/col_bias.spice

@@ -129,7 +129,7 @@ def test_of_two_rings_the_one_around_everything_is_judged(inner_first):
 
 # latch-up rule (LU.b) on drawn regions (nm)
 
-def _latch(nact, ptap, nsd_block=None):
+def _latch(nact, ptap):
     """Regions of n+ Activ boxes and ptap boxes (Activ under pSD), nothing in an n-well."""
     activ = db.Region()
     for b in nact + ptap:
@@ -137,7 +137,7 @@ def _latch(nact, ptap, nsd_block=None):
     psd = db.Region()
     for b in ptap:
         psd.insert(db.Box(*b).enlarged(30, 30))
-    r = {"Activ": activ, "pSD": psd, "NWell": db.Region(), "nSD_block": nsd_block or db.Region()}
+    r = {"Activ": activ, "pSD": psd, "NWell": db.Region(), "nSD_block": db.Region()}
     return {k: v.merged() for k, v in r.items()}
 
 

@@ -9,7 +9,7 @@ from . import tech
 from .builder import CellBuilder, LayoutError, snap_down, snap_up
 from .rings import NTAP_T, NWELL_OVER, PTAP_T, Island, Ring
 from .router import KEEP_OUT, MIN_TRACK, SPINE_IN_RING, KeepOut, Router
-from .latchup import LU_B, TOL, farthest
+from .latchup import LU_B, beyond, farthest
 from .rows import GATE_POLY_BOTTOM, NMOS, Band, MosGroup, StripGroup, TieGroup
 from .tech import RULE, VIA_EXT, M2_PITCH, M2_WIDTH
 
@@ -299,11 +299,9 @@ def _latch_up(fp: Floorplan, outer: Ring, bbox: tuple) -> None:
                     past.append((lo, hi, at, g.name))
     if past:
         lo, hi, (px, py), name = max(past)
-        far = (f"lies {lo / 1000:.3f} um" if lo > LU_B else
-               f"may lie up to {hi / 1000:.4f} um (not shown within {TOL:g} nm)")
-        raise LayoutError(f"{name}: its n+ Activ at ({px / 1000:.3f}, {py / 1000:.3f}) um {far} from the guard "
-                          f"ring, its bars and every tie, over LU.b's {LU_B / 1000:g} um; a tie or a ptap strip "
-                          f"brings it nearer" + (f" ({len(past) - 1} more part(s) over)" if len(past) > 1 else ""))
+        raise LayoutError(f"{name}: its n+ Activ at ({px / 1000:.3f}, {py / 1000:.3f}) um {beyond(lo, hi, LU_B)} "
+                          f"from the guard ring, its bars and every tie, over LU.b's {LU_B / 1000:g} um; a tie or a "
+                          f"ptap strip brings it nearer" + (f" ({len(past) - 1} more part(s) over)" if len(past) > 1 else ""))
 
 
 def _row_route(cell: CellBuilder, fp: Floorplan, k: KeepOut, rings: dict) -> tuple:

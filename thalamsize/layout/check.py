@@ -9,7 +9,8 @@ import klayout.db as db
 
 from .. import netlist as netlist_mod
 from . import tech
-from .latchup import LU_B, TOL, farthest
+from . import latchup
+from .latchup import LU_B, farthest
 
 # layers the extraction reads; the optional ones may be absent from a drawing
 LAYERS = {name: tech.LAYERS[(name, "drawing")] for name in
@@ -244,10 +245,8 @@ def latchup_findings(r: dict[str, db.Region], limit: int = LU_B) -> tuple[list[s
         lo, hi, (x, y) = farthest(box, ties)
         worst = max(worst, lo)
         if hi > limit:
-            far = (f"lies {lo / 1000:.3f} um" if lo > limit else
-                   f"may lie up to {hi / 1000:.4f} um (not shown within {TOL:g} nm)")
-            out.append(f"latch-up: n+ Activ at ({x / 1000:.3f}, {y / 1000:.3f}) um {far} from every "
-                       f"substrate tie, over LU.b's {limit / 1000:g} um")
+            out.append(f"latch-up: n+ Activ at ({x / 1000:.3f}, {y / 1000:.3f}) um {latchup.beyond(lo, hi, limit)} "
+                       f"from every substrate tie, over LU.b's {limit / 1000:g} um")
     return out, worst
 
 

@@ -9,7 +9,7 @@ from .. import sizes as sizes_mod
 from . import export, rows
 from .assembly import Floorplan, assemble
 from .builder import LayoutError
-from .rings import PTAP_T, Island
+from .rings import Island
 
 DEFAULT_CELL = "col_tile"
 
@@ -65,7 +65,7 @@ def floorplan(plan, sizes, nl: Netlist) -> Floorplan:
                 if island is not None:
                     raise LayoutError(f"{plan.CELL}: a substrate {kind} in well island {island}")
                 name = f"{kind}_{len(bands)}_{len(groups)}"
-                groups.append(rows.TieGroup(name, plan.SUBSTRATE) if kind == "tie" else rows.StripGroup(name, PTAP_T))
+                groups.append(rows.TieGroup(name, plan.SUBSTRATE) if kind == "tie" else rows.StripGroup(name))
                 continue
             devs = tuple(d for d in devs if d in nl.devices)
             if not devs:

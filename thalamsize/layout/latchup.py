@@ -8,6 +8,13 @@ LU_B = 20000      # n+ Activ outside the n-wells: each part of it within this of
 TOL = 1.0         # the farthest distance is found to within this
 
 
+def beyond(lo: float, hi: float, limit: float) -> str:
+    """How far a part past `limit` lies, for a finding: lo..hi from farthest()."""
+    if lo > limit:
+        return f"lies {lo / 1000:.3f} um"
+    return f"may lie up to {hi / 1000:.4f} um (not shown within {TOL:g} nm)"
+
+
 def _to_box(px: float, py: float, t) -> float:
     dx = max(t[0] - px, 0, px - t[2])
     dy = max(t[1] - py, 0, py - t[3])

@@ -35,15 +35,17 @@ class Ring:
     def segments(self):
         """(x, y, w, l) of the four PCells: left, right (full height), bottom, top (between them)."""
         x0, y0, x1, y1 = self.box
-        t, g = self.t, RING_GAP
-        return [(x0, y0, t, y1 - y0), (x1 - t, y0, t, y1 - y0),
-                (x0 + t + g, y0, x1 - x0 - 2 * (t + g), t), (x0 + t + g, y1 - t, x1 - x0 - 2 * (t + g), t)]
+        t = self.t
+        return [(x0, y0, t, y1 - y0), (x1 - t, y0, t, y1 - y0), self._across(y0), self._across(y1 - t)]
 
     def bar_segments(self):
         """(x, y, w, l) of each bar's PCell, between the left and right sides as the bottom is."""
+        return [self._across(y) for y in self.bars]
+
+    def _across(self, y):
         x0, _, x1, _ = self.box
         t, g = self.t, RING_GAP
-        return [(x0 + t + g, y, x1 - x0 - 2 * (t + g), t) for y in self.bars]
+        return (x0 + t + g, y, x1 - x0 - 2 * (t + g), t)
 
     def m1(self):
         """Metal1 of the left, right, bottom and top sides (absolute)."""

@@ -5,6 +5,7 @@ import itertools
 from dataclasses import dataclass, field
 
 from . import pcells
+from .rings import PTAP_T
 from .builder import CellBuilder, LayoutError, snap_down
 from .tech import PLACE_PITCH, RULE
 
@@ -460,8 +461,8 @@ class StripGroup(Group):
     n+ Activ that the ring's sides and the ties leave too far (LU.b)."""
     nmos = True     # p+ Activ outside the wells: kept off them as n+ Activ is (NW.f1)
 
-    def __init__(self, name: str, thickness: int):
-        self.name, self.height = name, thickness
+    def __init__(self, name: str):
+        self.name, self.height = name, PTAP_T
 
     def terms(self, x0, yb):
         return []

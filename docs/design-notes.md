@@ -365,15 +365,16 @@ col_tile's inner nets VC and VGMN3 are labelled too, for the benches' probes.
 
 ## Layout check (`make check-layout`)
 
-signoff's drc and lvs see neither the guard ring nor the mirror dummies: the kit's rule deck asks for
-no ring, and LVS drops a device whose gate, source and drain share a net, so a missing dummy leaves
-the extracted netlist as it was. Nor does signoff's drc see a part of an n+ Activ shape farther than
-LU.b's 20 um from every substrate tie while the rest of it is nearer: the kit's deck marks only the
-shapes that do not touch the ties grown by 20 um, while the rule (SG13G2 layout rules, section 7.2
-Latch-up) is for any part of the n+ Activ. thalamsize/layout/check.py reads the drawn GDS (what signoff signs,
-never the generator's JSON). It extracts the MOS fingers and nets with klayout.db's LayoutToNetlist,
-using the layer derivations and MOS extraction of the kit's KLayout LVS rule deck for sg13_hv_nmos
-and sg13_hv_pmos, with net names from the labels. It then holds three rules:
+signoff's drc and lvs see neither the guard ring nor the mirror dummies: the kit's rule deck asks
+for no ring, and LVS drops a device whose gate, source and drain share a net, so a missing dummy
+leaves the extracted netlist as it was. Nor does signoff's drc see a part of an n+ Activ shape
+farther than LU.b's 20 um from every substrate tie while the rest of it is nearer: the kit's deck
+marks only the shapes that do not touch the ties grown by 20 um, while the rule (SG13G2 layout
+rules, section 7.2 Latch-up) is for any part of the n+ Activ. thalamsize/layout/check.py reads the
+drawn GDS (what signoff signs, never the generator's JSON). It extracts the MOS fingers and nets
+with klayout.db's LayoutToNetlist, using the layer derivations and MOS extraction of the kit's
+KLayout LVS rule deck for sg13_hv_nmos and sg13_hv_pmos, with net names from the labels. It then
+holds three rules:
 
 - Guard ring: a closed ring of substrate tie (Activ under pSD, outside the n-wells, no gate poly) with
   every Activ shape of the cell inside it. Its Metal1 must be closed over it, and its contacts must run
@@ -396,17 +397,18 @@ and sg13_hv_pmos, with net names from the labels. It then holds three rules:
   finding, and a shape that is not rectilinear stops the check (exit 2). The clean line gives the
   farthest distance in the cell.
 
-It prints one line per finding and exits 1 on any finding. It exits 2 on a missing or unreadable GDS,
-a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic. Each
-cell is checked against its own rendered schematic, build/cells/CELL.spice: `make check-layout` runs
-it on col_tile, col_bias (`--cell col_bias`) and col_iv (`--cell col_iv`). The Substrate layer and the two recognition layers
-of the kit's LVS deck that the generator never draws (nSD_block 7/21, Recog_diode 99/31) are taken
-as empty where a drawing lacks them. Where several closed ptap rings are found, the one that leaves the
-fewest Activ shapes outside is judged, the larger on a tie, whatever the drawing's order. The 1 um
-dummy limit keeps the end finger in the neighbourhood the inner fingers have. tests/test_layout_check.py
-also holds col_bias clean (2 mirrors in 6 rows), without its four ptap1 PCells, and without the left
-dummy of its lowest nMOS row, and a copy whose source sits on a resistor as part of its mirror.
-`make test` (and so CI) runs it after `make build` and before `signoff run`.
+It prints one line per finding and exits 1 on any finding. It exits 2 on a missing or unreadable
+GDS, a missing cell, a layer that the extraction needs and the cell lacks, or a missing schematic.
+Each cell is checked against its own rendered schematic, build/cells/CELL.spice: `make check-layout`
+runs it on col_tile, col_bias (`--cell col_bias`) and col_iv (`--cell col_iv`). The Substrate layer
+and the two recognition layers of the kit's LVS deck that the generator never draws (nSD_block 7/21,
+Recog_diode 99/31) are taken as empty where a drawing lacks them. Where several closed ptap rings
+are found, the one that leaves the fewest Activ shapes outside is judged, the larger on a tie,
+whatever the drawing's order. The 1 um dummy limit keeps the end finger in the neighbourhood the
+inner fingers have. tests/test_layout_check.py also holds col_bias clean (2 mirrors in 6 rows),
+without its four ptap1 PCells, and without the left dummy of its lowest nMOS row, and a copy whose
+source sits on a resistor as part of its mirror. `make test` (and so CI) runs it after `make build`
+and before `signoff run`.
 
 Run C1: `make check-layout` on the tile of `make build`, 2026-12-22, at commit 2235e34 with this
 change's working tree. It was clean and printed: 50 MOS inside one closed ptap ring at VSS, 2 mirrors
@@ -1593,32 +1595,34 @@ check with those capacitors removed from the extracted netlist, first solve's si
 ### Layout
 
 col_iv is drawn by thalamsize/layout/col_iv.py on the shared generator, 56.18 x 70.66 um
-(col_iv.area_um2 3969.7, run LU1). Top to bottom: MI1 in two
-rows in an n-well at VDDPH in its own n-tap ring, beside the MBD/MBM mirror with dummies; one n-well
-at VDD in its n-tap ring holding the MBPD/MTAIL/MSRC mirror in one row (symmetric about MBPD,
-dummies at both ends) and the input pair common-centroid in two rows (MINN six, MINP six, then MINP
-six, MINN six), a dummy at each end of each row; the MLD/MLM load in two cross-coupled rows with
-dummies, MCS and a ptap tie in each band; a ptap strip across the guard ring under the load; and
-at the bottom CC, RZ and RF (the kit's rppd), and CF. All sit in one ptap guard ring at VSS. Each capacitor's bottom plate (Metal5) comes down to Metal1
-through the kit's via stack at its left edge, and each top plate (TopMetal1) by a 1.64 um strap to
-a landing stack below the plate, 0.6 um clear of the bottom plate. The generator refuses a capacitor
-side under 2.4 um (there the kit's PCell draws a top plate 1.26 um wide, under TopMetal1's 1.64 um
-minimum), an rppd with an even b (a head at each end), and an rppd with b of 2 or more and ps over
-0.36 um (the kit's PCell fails with a NameError in its own code and leaves a pSD notch that the DRC
-deck flags at 0.37 and 0.39 um). LU.b (SG13G2 layout rules, section 7.2 Latch-up) holds each part of
-the n+ Activ outside the n-wells within 20 um of a substrate tie. Each of the load's two rows is 42.37
-um long, its middle farther than 20 um from both the ring's left side and the tie at the row's right
-end: 22.04 um by hand for the upper row (on its top edge, where x = hypot(43.72 um - x, 3.94 um)), and
-the kit's deck, which marks a shape only when all of it lies farther, passed it. So the floorplan
-runs a ptap strip from the ring's left side to its right under the load, drawn as the ring's bottom
-side is (the kit's ptap1 between the two sides, the gaps filled, Metal1 joined to theirs), which made
-the cell 1.64 um taller. The generator finds the farthest part of each nMOS's n+ Activ from the ring,
-its strips and the ties to within 1 nm (thalamsize/layout/latchup.py) and refuses one past 20 um, or
-one it cannot show within, naming the farthest (LATCH_UP in the floorplan, on for col_iv alone; on
-for col_tile it would refuse the tile test case with every device at its largest, whose MN5/MN6/MN7
-group sits 25.8 um away). Without the strip it refuses the committed sizes, naming the upper row at
-the hand figure (tests/test_layout_iv.py::test_load_without_its_strip_is_refused). The extraction carries both kit devices,
-the top plate first as the kit's PCell and model have it. `make check-layout` checks the three cells.
+(col_iv.area_um2 3969.7, run LU1). Top to bottom: MI1 in two rows in an n-well at VDDPH in its own
+n-tap ring, beside the MBD/MBM mirror with dummies; one n-well at VDD in its n-tap ring holding the
+MBPD/MTAIL/MSRC mirror in one row (symmetric about MBPD, dummies at both ends) and the input pair
+common-centroid in two rows (MINN six, MINP six, then MINP six, MINN six), a dummy at each end of
+each row; the MLD/MLM load in two cross-coupled rows with dummies, MCS and a ptap tie in each band;
+a ptap strip across the guard ring under the load; and at the bottom CC, RZ and RF (the kit's rppd),
+and CF. All sit in one ptap guard ring at VSS. Each capacitor's bottom plate (Metal5) comes down to
+Metal1 through the kit's via stack at its left edge, and each top plate (TopMetal1) by a 1.64 um
+strap to a landing stack below the plate, 0.6 um clear of the bottom plate. The generator refuses a
+capacitor side under 2.4 um (there the kit's PCell draws a top plate 1.26 um wide, under TopMetal1's
+1.64 um minimum), an rppd with an even b (a head at each end), and an rppd with b of 2 or more and
+ps over 0.36 um (the kit's PCell fails with a NameError in its own code and leaves a pSD notch that
+the DRC deck flags at 0.37 and 0.39 um). LU.b (SG13G2 layout rules, section 7.2 Latch-up) holds each
+part of the n+ Activ outside the n-wells within 20 um of a substrate tie. Each of the load's two
+rows is 42.37 um long, its middle farther than 20 um from both the ring's left side and the tie at
+the row's right end: 22.04 um by hand for the upper row (on its top edge, where x =
+hypot(43.72 um - x, 3.94 um)), and the kit's deck, which marks a shape only when all of it lies farther, passed it
+(run LU1). So the floorplan runs a ptap strip from the ring's left side to its right under the load,
+drawn as the ring's bottom side is (the kit's ptap1 between the two sides, the gaps filled, Metal1
+joined to theirs), which made the cell 1.64 um taller. The generator finds the farthest part of each
+nMOS's n+ Activ from the ring, its strips and the ties to within 1 nm (thalamsize/layout/latchup.py)
+and refuses one past 20 um, or one it cannot show within, naming the farthest (LATCH_UP in the
+floorplan, on for col_iv alone; on for col_tile it would refuse the tile test case with every device
+at its largest, whose MN5/MN6/MN7 group sits 25.8 um away). Without the strip it refuses the
+committed sizes, naming the upper row at the hand figure
+(tests/test_layout_iv.py::test_load_without_its_strip_is_refused). The extraction carries both kit
+devices, the top plate first as the kit's PCell and model have it. `make check-layout` checks the
+three cells.
 
 ## Column array: col_array16 (build step 3)
 
